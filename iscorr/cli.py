@@ -1,0 +1,185 @@
+import argparse
+import concurrent.futures
+import json
+import math
+import multiprocessing
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import IscorrError, check, extract, kit, netlist
+
+NOT_BUILT = {"export": "iscorr:export", "report": "iscorr:report"}
+
+
+def pool(jobs):
+    return concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn"),
+                                                  max_tasks_per_child=1)
+
+
+def jobs_default():
+    return max(1, min(len(os.sched_getaffinity(0)), 8))
+
+
+def run_jobs(function, arguments, jobs):
+    """Run each job in a fresh process; the first failure stops the command."""
+    with pool(jobs) as executor:
+        futures = [executor.submit(function, *each) for each in arguments]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+def command_extract(options):
+    name, _ = kit.built_pad(options.pad)
+    corners = kit.parse_corners(options.corner)
+    root = Path(".")
+    netlist.ensure(root)
+    started = time.time()
+    results = run_jobs(extract.extract_job, [(name, corner.name, str(root)) for corner in corners], options.jobs)
+    from .ibis import writer
+
+    model, report = extract.assemble(name, {result["corner"]: result for result in results}, {corner.name: corner for corner in corners})
+    missed = sorted(kit.corners()[corner].column for corner in kit.missed_corners(name) if corner in kit.corners())
+    output = Path(options.output)
+    (output / "full").mkdir(parents=True, exist_ok=True)
+    if missed:
+        # The full file keeps every column, so that CI can go on checking the missed corners without gating.
+        full = writer.write(component(name, model, corners, []), output / "full" / kit.file_name(name))
+        path = writer.write(component(name, extract.without_columns(model, missed), corners, missed), output / kit.file_name(name))
+        print(f"the {', '.join(missed)} column of {name} misses a bound of the check and is written as NA (signoff/pending); "
+              f"{full} keeps it")
+    else:
+        (output / "full" / kit.file_name(name)).unlink(missing_ok=True)
+        path = writer.write(component(name, model, corners, []), output / kit.file_name(name))
+    results_folder = root / "build" / "results" / name
+    results_folder.mkdir(parents=True, exist_ok=True)
+    (results_folder / "extract.json").write_text(json.dumps(report, indent=1, default=float) + "\n")
+    print(f"wrote {path} in {time.time() - started:.1f} s")
+    for table, entry in report["tables"].items():
+        print(f"  {table:12s} {entry['points']:4d} points, interpolation within {entry['error_pct']:.3f} % of full scale")
+    for wave, entry in report["waveforms"].items():
+        print(f"  {wave:16s} {entry['points']:4d} points, interpolation within {entry['error_pct']:.3f} % of the swing")
+    for column, entry in report["ccomp"].items():
+        print(f"  C_comp {column}  {entry['value'] * 1e15:.1f} fF")
+        for bias, value, reference in entry["outliers"]:
+            print(f"    bias point {bias:.3f} V reads {value * 1e15:.1f} fF against {reference * 1e15:.1f} fF at its neighbours; left out of the mean")
+    return 0
+
+
+def component(name, model, corners, missed):
+    from .ibis import model as ibis
+
+    notes = ("Package left out. typ, min and max are the typ, slow and fast corners. C_comp is ordered by value; "
+             "[C Comp Corner] pairs it with the corners.")
+    if missed:
+        notes += f" The {', '.join(missed)} column misses a bound of the check and is NA until it passes."
+    return ibis.IbisFile(
+        ibis_ver="7.0", file_name=kit.file_name(name), component=name, manufacturer="IHP (sg13g2_io library of the ihp-sg13g2 kit)",
+        models={name: model}, pins=[ibis.Pin("pad", "pad", name), ibis.Pin("iovdd", "iovdd", "POWER"), ibis.Pin("iovss", "iovss", "GND")],
+        package={"R_pkg": {"typ": 0.0}, "L_pkg": {"typ": 0.0}, "C_pkg": {"typ": 0.0}}, file_rev="1.0", date=time.strftime("%Y-%m-%d"),
+        source=f"iscorr extract from ngspice runs of the kit netlist at the corners {', '.join(corner.name for corner in corners)}",
+        notes=notes)
+
+
+def find_file(given):
+    path = Path(given)
+    if path.is_file():
+        return path, False
+    lower = path.with_name(path.name.lower())
+    if lower.is_file():
+        return lower, True
+    raise IscorrError(f"no IBIS file {given}")
+
+
+def model_of(component):
+    pads = {name.lower(): name for name in kit.pads()}
+    for name, model in component.models.items():
+        if name.lower() in pads:
+            return pads[name.lower()], model
+    if component.component.lower() in pads and len(component.models) == 1:
+        return pads[component.component.lower()], next(iter(component.models.values()))
+    raise IscorrError(f"{component.path}: no [Model] is named after a kit pad ({', '.join(component.models)})")
+
+
+def signoff_setting():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        return None
+    header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not cells:
+        raise IscorrError("SIGNOFF_CORNER is set without SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    return corner, Path(header).read_text(), Path(cells)
+
+
+def command_check(options):
+    from .ibis import parser
+
+    path, renamed = find_file(options.file)
+    component = parser.parse(path, any_case=renamed or path.name != path.name.lower())
+    pad, model = model_of(component)
+    _, ports = kit.pad(pad)
+    paths = check.networks(options.net)
+    setting = signoff_setting()
+    netlist.require(Path("."))
+    if setting:
+        corner_name, header, cells = setting
+        corners = [kit.corner(corner_name)]
+        given = {corner_name: (header, str(cells))}
+    else:
+        corners = kit.parse_corners(options.corner) if options.corner else list(kit.corners().values())
+        given = {}
+    written = [corner for corner in corners if check.has_column(model, corner.column)]
+    for corner in corners:
+        if corner not in written:
+            print(f"column {corner.column} of {model.name} is NA in this file, so corner {corner.name} is not checked")
+    if not written:
+        raise IscorrError(f"{path}: none of the asked corners has a column in this file")
+    corners = written
+    print(f"iscorr check of {path}{' (the kit spelling ' + options.file + ' names this file)' if renamed else ''}, model {model.name}")
+    arguments = [(pad, ports, corner.name, model, [str(one) for one in paths], given.get(corner.name), options.pkg) for corner in corners]
+    results = run_jobs(check.check_job, arguments, options.jobs)
+    status = 0
+    for result in results:
+        check.report(result, sys.stdout)
+        check.store(result)
+    if setting:
+        for name, value in check.figures(results[0]).items():
+            print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="iscorr", description="IBIS extraction and correlation for the sg13g2_io pads")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("extract", help="extract the IBIS file of one pad")
+    one.add_argument("--pad", required=True)
+    one.add_argument("--corner", default="typ,slow,fast")
+    one.add_argument("-o", "--output", default="build/ibis")
+    one.add_argument("-j", "--jobs", type=int, default=jobs_default())
+    two = commands.add_parser("check", help="check an IBIS file against the transistor pad")
+    two.add_argument("file")
+    two.add_argument("--net", action="append")
+    two.add_argument("--corner")
+    two.add_argument("--pkg", choices=("on", "off"))
+    two.add_argument("-j", "--jobs", type=int, default=jobs_default())
+    for name in NOT_BUILT:
+        commands.add_parser(name, help=f"{name} (not built yet)")
+    options = parser.parse_args(argv)
+    try:
+        if options.command == "extract":
+            return command_extract(options)
+        if options.command == "check":
+            if options.pkg:
+                raise IscorrError("check --pkg is not built yet; it stands on signoff/pending as iscorr:pkg")
+            return command_check(options)
+        raise IscorrError(f"iscorr {options.command} is not built yet; it stands on signoff/pending as {NOT_BUILT[options.command]}")
+    except IscorrError as error:
+        print(f"iscorr: {error}", file=sys.stderr)
+        return 2

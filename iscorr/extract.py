@@ -1,0 +1,316 @@
+import json
+import math
+import string
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import IscorrError, kit, netlist, tables
+from .spice import SimulationError
+
+DECKS = kit.ROOT / "decks"
+TABLE_RANGE = (-3.6, 7.2)
+STEP = 0.005
+EDGE = 100e-12
+R_FIXTURE = 50.0
+VT_STOP = 20e-9
+VT_STEP = 10e-12
+VT_DOUBLINGS = 3
+VT_SETTLED = 1e-3
+CCOMP_FRACTIONS = np.round(np.linspace(0.1, 0.9, 17), 4)
+CCOMP_FREQUENCY = 10e6
+CCOMP_OUTLIER = 0.2
+IV_TOLERANCE = 0.001
+VT_TOLERANCE = 0.001
+
+
+def template(name):
+    return string.Template((DECKS / name).read_text())
+
+
+@dataclass
+class Bench:
+    """The measurements of one pad at one corner in one ngspice session."""
+
+    session: object
+    pad: str
+    ports: list
+    corner: kit.Corner
+    header: str
+    netlist: Path
+
+    def deck(self, name, **values):
+        values = {"pad": self.pad, "header": self.header, "netlist": Path(self.netlist).resolve(), **values}
+        try:
+            return template(name).substitute(values)
+        except KeyError as error:
+            raise IscorrError(f"deck {name} needs a value for {error}") from None
+
+    def what(self, deck, detail=""):
+        return f"{self.pad} at {self.corner.name}, deck {deck}{' ' + detail if detail else ''}"
+
+    def run(self, name, commands, vectors, detail="", **values):
+        deck = self.deck(name, **values)
+        try:
+            return self.session.simulate(deck, commands, vectors, what=self.what(name, detail), corner=self.corner.name)
+        except SimulationError as error:
+            raise SimulationError(str(error).replace(self.session.label, "", 1)) from None
+
+    def sweep_range(self):
+        low = min(TABLE_RANGE[0], self.corner.iovdd - TABLE_RANGE[1])
+        high = max(TABLE_RANGE[1], self.corner.iovdd - TABLE_RANGE[0])
+        return low, high
+
+    def iv_sweep(self, state):
+        """Pad voltage and the currents into the pad, and those returned by iovss and iovdd, over the whole range."""
+        subckt, ports, controls = netlist.fixture(self.pad, self.ports, state)
+        low, high = self.sweep_range()
+        vectors = self.run("iv.sp", [f"dc vpad {low:.4f} {high:.4f} {STEP}"], ["v-sweep", "vpad#branch", "viovss#branch", "viovdd#branch"],
+                           state, state=state, subckt=subckt, ports=ports, controls=controls)
+        return {"v": vectors["v-sweep"], "pad": -vectors["vpad#branch"], "gnd": vectors["viovss#branch"], "power": vectors["viovdd#branch"]}
+
+    def iv_points(self, state, voltages):
+        """Currents at chosen pad voltages, from one DC sweep over an index that a PWL source maps to them."""
+        voltages = np.asarray(voltages, dtype=float)
+        subckt, ports, controls = netlist.fixture(self.pad, self.ports, state)
+        pairs = ", ".join(f"{index}, {value:.6g}" for index, value in enumerate(voltages))
+        if len(voltages) == 1:
+            pairs += f", 1, {voltages[0]:.6g}"
+        vectors = self.run("iv_points.sp", [f"dc vindex 0 {max(len(voltages) - 1, 1)} 1"],
+                           ["v(pad)", "vpad#branch", "viovss#branch", "viovdd#branch"], f"{state} points",
+                           state=state, subckt=subckt, ports=ports, controls=controls, points=pairs)
+        count = len(voltages)
+        applied = vectors["v(pad)"][:count]
+        if not np.allclose(applied, voltages, atol=1e-6):
+            raise SimulationError(f"{self.what('iv_points.sp')}: the pad did not reach the asked voltages")
+        return {"v": voltages, "pad": vectors["vpad#branch"][:count], "gnd": vectors["viovss#branch"][:count],
+                "power": vectors["viovdd#branch"][:count]}
+
+    def waveform(self, edge, v_fixture, stop=VT_STOP):
+        """The pad voltage after a c2p edge at t = 0 into R_FIXTURE to v_fixture, run until it has settled."""
+        vdd = self.corner.vdd
+        first, second = (0, vdd) if edge == "rising" else (vdd, 0)
+        enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in self.ports else ""
+        for _ in range(VT_DOUBLINGS + 1):
+            commands = [f"alter vfixture dc={v_fixture:.6g}", f"alter @vc2p[pulse] = [ {first:.6g} {second:.6g} 0 {EDGE:.6g} {EDGE:.6g} 1 2 ]",
+                        f"tran {VT_STEP:.4g} {stop:.4g} 0 {VT_STEP:.4g}"]
+            vectors = self.run("vt.sp", commands, ["time", "pad"], f"{edge} into {v_fixture:g} V", ports=" ".join(self.ports),
+                               edge=f"{EDGE:.6g}", enable=enable, r_fixture=f"{R_FIXTURE:g}")
+            t, v = vectors["time"], vectors["pad"]
+            swing = abs(v[-1] - v[0])
+            tail = v[t >= 0.75 * stop]
+            if swing > 0 and np.ptp(tail) <= VT_SETTLED * swing:
+                return t, v
+            stop *= 2
+        raise SimulationError(f"{self.what('vt.sp', edge)}: the pad had not settled after {stop / 2:.3g} s")
+
+    def ccomp_ac(self):
+        """Small-signal capacitance with the driver off at bias points between 10 % and 90 % of iovdd."""
+        subckt, ports, controls = netlist.fixture(self.pad, self.ports, "off")
+        values = []
+        for fraction in CCOMP_FRACTIONS:
+            bias = fraction * self.corner.iovdd
+            vectors = self.run("ccomp_ac.sp", [f"alter vpad dc={bias:.6g}", f"ac lin 1 {CCOMP_FREQUENCY:g} {CCOMP_FREQUENCY:g}"],
+                               ["vpad#branch"], f"at {bias:.3f} V", subckt=subckt, ports=ports, controls=controls)
+            admittance = -vectors["vpad#branch"][0]
+            values.append(admittance.imag / (2 * math.pi * CCOMP_FREQUENCY))
+        return CCOMP_FRACTIONS * self.corner.iovdd, np.array(values)
+
+    def ccomp_ramp(self, seconds=1e-6):
+        """Driver-off capacitance from the charge taken over a slow ramp up and down between 10 % and 90 % of iovdd.
+
+        Taking the ramp both ways cancels the leakage, which flows the same way on both."""
+        subckt, ports, controls = netlist.fixture(self.pad, self.ports, "off")
+        low, high = 0.1 * self.corner.iovdd, 0.9 * self.corner.iovdd
+        hold = seconds / 10
+        times = {"hold": hold, "top": hold + seconds, "fall": 2 * hold + seconds, "end": 2 * hold + 2 * seconds}
+        stop = times["end"] + hold
+        vectors = self.run("ccomp_ramp.sp", [f"tran {seconds / 500:.4g} {stop:.4g} 0 {seconds / 500:.4g}"], ["time", "vpad#branch"], "ramp",
+                           subckt=subckt, ports=ports, controls=controls, low=f"{low:.6g}", high=f"{high:.6g}",
+                           **{key: f"{value:.6g}" for key, value in times.items()})
+        t, current = vectors["time"], -vectors["vpad#branch"]
+        up = (t >= hold) & (t <= times["top"])
+        down = (t >= times["fall"]) & (t <= times["end"])
+        charge_up = np.trapezoid(current[up], t[up])
+        charge_down = np.trapezoid(current[down], t[down])
+        return (charge_up - charge_down) / (2 * (high - low))
+
+
+def ccomp_mean(bias, values):
+    """The mean of the bias points, less any point more than 20 % off the mean of its neighbours."""
+    outliers = []
+    for index in range(len(values)):
+        neighbours = [values[other] for other in (index - 1, index + 1) if 0 <= other < len(values)]
+        reference = float(np.mean(neighbours))
+        if reference > 0 and abs(values[index] - reference) > CCOMP_OUTLIER * reference:
+            outliers.append((float(bias[index]), float(values[index]), reference))
+    kept = [value for value, voltage in zip(values, bias) if all(voltage != outlier[0] for outlier in outliers)]
+    if not kept:
+        raise IscorrError("every C_comp bias point is an outlier")
+    return float(np.mean(kept)), outliers
+
+
+def measure_corner(bench):
+    """Everything extraction needs of one pad at one corner."""
+    result = {"corner": bench.corner.name, "iv": {}, "waveforms": []}
+    for state in ("low", "high", "off"):
+        result["iv"][state] = bench.iv_sweep(state)
+    for edge in ("rising", "falling"):
+        for v_fixture in (0.0, bench.corner.iovdd):
+            t, v = bench.waveform(edge, v_fixture)
+            result["waveforms"].append({"edge": edge, "v_fixture": v_fixture, "t": t, "v": v})
+    bias, values = bench.ccomp_ac()
+    result["ccomp"], result["ccomp_outliers"] = ccomp_mean(bias, values)
+    result["ccomp_points"] = {"bias": bias, "values": values}
+    return result
+
+
+def table_grid():
+    count = int(round((TABLE_RANGE[1] - TABLE_RANGE[0]) / STEP))
+    return np.round(TABLE_RANGE[0] + STEP * np.arange(count + 1), 6)
+
+
+def iv_columns(result, corner):
+    """The four I-V tables of one corner on the shared table grid, currents into the pad."""
+    grid, iv = table_grid(), result["iv"]
+    v = iv["off"]["v"]
+
+    def at(state, key, volts):
+        return tables.interpolate(np.round(iv[state]["v"], 6), iv[state][key], np.round(volts, 6))
+
+    for state in ("low", "high"):
+        if not np.allclose(iv[state]["v"], v):
+            raise IscorrError(f"{corner.name}: the {state} and off sweeps were taken at different voltages")
+    referenced = corner.iovdd - grid
+    return {
+        "pulldown": at("low", "pad", grid) - at("off", "pad", grid),
+        "pullup": at("high", "pad", referenced) - at("off", "pad", referenced),
+        "gnd_clamp": at("off", "gnd", grid),
+        "power_clamp": at("off", "power", referenced),
+    }
+
+
+def ramp(t, v):
+    """(dV, dt) of the 20 % to 80 % part of an edge, from its first and last values."""
+    first, last = v[0], v[-1]
+    swing = last - first
+    low, high = first + 0.2 * swing, first + 0.8 * swing
+
+    def crossing(level):
+        side = (v - level) * np.sign(swing) >= 0
+        index = int(np.argmax(side))
+        if not side[index] or index == 0:
+            raise IscorrError("the ramp edge does not cross its 20 % and 80 % levels")
+        return t[index - 1] + (level - v[index - 1]) * (t[index] - t[index - 1]) / (v[index] - v[index - 1])
+
+    return abs(0.6 * swing), crossing(high) - crossing(low)
+
+
+def merge_waveforms(waves):
+    """The waveforms of the three corners on one time axis; a run that ended earlier holds its settled value."""
+    stop = max(wave["t"][-1] for wave in waves.values())
+    times = np.unique(np.concatenate([wave["t"] for wave in waves.values()]))
+    times = times[times <= stop]
+    return times, {name: np.interp(times, wave["t"], wave["v"]) for name, wave in waves.items()}
+
+
+def assemble(pad, results, corners):
+    """The IBIS model of one pad from the results of its three corners, and what the extraction measured."""
+    from .ibis import model as ibis
+
+    by_column = {corner.column: corner for corner in corners.values()}
+    missing = [column for column in ibis.COLUMNS if column not in by_column]
+    if missing:
+        raise IscorrError(f"{pad}: extraction needs the typ, min and max corners, {', '.join(missing)} missing")
+    columns = {column: results[by_column[column].name] for column in ibis.COLUMNS}
+    report = {"pad": pad, "tables": {}, "waveforms": {}, "ccomp": {}, "ramp": {}}
+    grid = table_grid()
+    iv = {column: iv_columns(result, by_column[column]) for column, result in columns.items()}
+    must = sorted({0.0, *(corner.iovdd for corner in corners.values())})
+    made = {}
+    for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp"):
+        currents = [iv[column][name] for column in ibis.COLUMNS]
+        chosen, error = tables.place_iv(grid, currents, 100, IV_TOLERANCE, must)
+        made[name] = ibis.Table(grid[chosen], *(current[chosen] for current in currents))
+        report["tables"][name] = {"points": len(chosen), "error_pct": error * 100}
+
+    waves = {}
+    for edge in ("rising", "falling"):
+        waves[edge] = []
+        for fixture in ("ground", "iovdd"):
+            picked = {}
+            for column, result in columns.items():
+                corner = by_column[column]
+                target = 0.0 if fixture == "ground" else corner.iovdd
+                picked[column] = next(wave for wave in result["waveforms"] if wave["edge"] == edge and abs(wave["v_fixture"] - target) < 1e-9)
+            times, volts = merge_waveforms(picked)
+            chosen, error = tables.place_vt(times, [volts[column] for column in ibis.COLUMNS], 1000, VT_TOLERANCE)
+            table = ibis.Table(times[chosen], *(volts[column][chosen] for column in ibis.COLUMNS))
+            fixtures = {column: 0.0 if fixture == "ground" else by_column[column].iovdd for column in ibis.COLUMNS}
+            waves[edge].append(ibis.Waveform(R_FIXTURE, fixtures["typ"], table, fixtures["min"], fixtures["max"]))
+            report["waveforms"][f"{edge}_{fixture}"] = {"points": len(chosen), "error_pct": error * 100}
+
+    rising, falling = {}, {}
+    for column, result in columns.items():
+        corner = by_column[column]
+        up = next(wave for wave in result["waveforms"] if wave["edge"] == "rising" and wave["v_fixture"] == 0.0)
+        down = next(wave for wave in result["waveforms"] if wave["edge"] == "falling" and wave["v_fixture"] != 0.0)
+        rising[column], falling[column] = ramp(up["t"], up["v"]), ramp(down["t"], down["v"])
+        report["ramp"][column] = {"rising": rising[column], "falling": falling[column]}
+
+    corner_ccomp = {column: result["ccomp"] for column, result in columns.items()}
+    ordered = sorted(corner_ccomp.values())
+    for column, result in columns.items():
+        report["ccomp"][column] = {"value": result["ccomp"], "outliers": result["ccomp_outliers"]}
+    model = ibis.Model(
+        name=pad, model_type=kit.MODEL_TYPES[pad],
+        c_comp={"typ": corner_ccomp["typ"], "min": ordered[0], "max": ordered[-1]},
+        c_comp_corner=corner_ccomp,
+        voltage_range={column: by_column[column].iovdd for column in ibis.COLUMNS},
+        temperature_range={column: by_column[column].temp for column in ibis.COLUMNS},
+        pulldown=made["pulldown"], pullup=made["pullup"], gnd_clamp=made["gnd_clamp"], power_clamp=made["power_clamp"],
+        ramp=ibis.Ramp(rising, falling, R_FIXTURE), rising=waves["rising"], falling=waves["falling"])
+    return model, report
+
+
+def session_for(pad, corner_name, root=Path(".")):
+    from .spice import Session
+
+    folder = Path(root) / "build" / "runs" / pad / corner_name
+    return Session(folder, f"{pad} at {corner_name}: ", root), folder
+
+
+def extract_job(pad, corner_name, root="."):
+    """One worker: all measurements of one pad at one corner, in its own process and run folder."""
+    corner = kit.corner(corner_name)
+    name, ports = kit.built_pad(pad)
+    session, folder = session_for(name, corner_name, root)
+    try:
+        bench = Bench(session, name, ports, corner, corner.header(), netlist.path(root))
+        return measure_corner(bench)
+    finally:
+        (folder / "ngspice.log").write_text(session.log())
+
+
+def without_columns(model, columns):
+    """A copy of the model with the given columns written as NA: their corners miss a bound of the check."""
+    import copy
+
+    if "typ" in columns:
+        raise IscorrError(f"{model.name}: a miss at typ leaves the whole pad out, not a column")
+    kept = copy.deepcopy(model)
+    for table in (kept.pulldown, kept.pullup, kept.gnd_clamp, kept.power_clamp,
+                  *(wave.table for wave in kept.rising + kept.falling)):
+        for column in columns:
+            getattr(table, column)[:] = np.nan
+    for wave in kept.rising + kept.falling:
+        for column in columns:
+            setattr(wave, f"v_fixture_{column}", None)
+    for column in columns:
+        kept.ramp.rising[column] = None
+        kept.ramp.falling[column] = None
+        kept.voltage_range[column] = math.nan
+        kept.temperature_range[column] = math.nan
+        kept.c_comp_corner[column] = math.nan
+    return kept

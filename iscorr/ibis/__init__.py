@@ -1,0 +1,3 @@
+from .model import IbisFile, Model, Pin, Ramp, Table, Waveform
+from .parser import parse, parse_text, read_number
+from .writer import format_number, render, write

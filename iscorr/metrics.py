@@ -1,0 +1,258 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import IscorrError
+
+
+SETTLING = "settling limit"
+
+
+class MetricError(IscorrError):
+    """A waveform, clock or window that the five metrics cannot be taken on."""
+
+
+def _ns(seconds):
+    return f"{seconds * 1e9:.4g} ns"
+
+
+def _waveform(t, v):
+    try:
+        t = np.asarray(t, dtype=float)
+        v = np.asarray(v, dtype=float)
+    except (TypeError, ValueError):
+        raise MetricError("the waveform is not numeric") from None
+    if t.ndim != 1 or v.ndim != 1:
+        raise MetricError("time and voltage must be one-dimensional arrays")
+    if t.size != v.size:
+        raise MetricError(f"time has {t.size} samples but voltage has {v.size}")
+    if t.size < 3:
+        raise MetricError(f"a waveform needs at least 3 samples, this one has {t.size}")
+    if not (np.isfinite(t).all() and np.isfinite(v).all()):
+        raise MetricError("the waveform holds NaN or inf")
+    bad = np.flatnonzero(np.diff(t) <= 0)
+    if bad.size:
+        raise MetricError(f"time is not strictly increasing at sample {bad[0] + 1} ({_ns(t[bad[0] + 1])})")
+    return t, v
+
+
+def _clock(edge, half):
+    try:
+        edge = float(edge)
+        half = float(half)
+    except (TypeError, ValueError):
+        raise MetricError("the clock edge and half period must be numbers") from None
+    if not (math.isfinite(edge) and math.isfinite(half)):
+        raise MetricError("the clock edge and half period must be finite")
+    if half <= 0:
+        raise MetricError(f"the half period must be positive, got {half:g} s")
+    return edge, half
+
+
+def _inside(t, span, name):
+    start, stop = span
+    if start < t[0]:
+        raise MetricError(f"the {name} window starts at {_ns(start)}, before the run begins at {_ns(t[0])}")
+    if stop > t[-1]:
+        raise MetricError(f"the {name} window ends at {_ns(stop)}, after the run ends at {_ns(t[-1])}")
+
+
+def _span(t, v, start, stop):
+    keep = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[keep], [stop]))
+    return times, np.interp(times, t, v)
+
+
+def _mean(t, v, start, stop):
+    times, values = _span(t, v, start, stop)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def _crossing(t, v, level, start, rising, name):
+    keep = t > start
+    times = np.concatenate(([start], t[keep]))
+    values = np.concatenate(([np.interp(start, t, v)], v[keep]))
+    before, after = values[:-1], values[1:]
+    if rising:
+        hits = np.flatnonzero((before < level) & (after >= level))
+    else:
+        hits = np.flatnonzero((before > level) & (after <= level))
+    if not hits.size:
+        raise MetricError(f"no {name} crossing of {level:.4g} V at or after {_ns(start)}")
+    i = hits[0]
+    return float(times[i] + (level - before[i]) / (after[i] - before[i]) * (times[i + 1] - times[i]))
+
+
+def delay(t, v, edge, half):
+    t, v = _waveform(t, v)
+    edge, half = _clock(edge, half)
+    _inside(t, (edge, edge + 2 * half), "delay search")
+    threshold = _span(t, v, edge, edge + 2 * half)[1].max() / 2
+    return _crossing(t, v, threshold, edge, True, "rising delay threshold") - edge
+
+
+@dataclass(frozen=True)
+class Windows:
+    edge: float
+    half: float
+    delay: float
+
+    def __post_init__(self):
+        _clock(self.edge, self.half)
+        if not math.isfinite(self.delay):
+            raise MetricError("the delay must be finite")
+
+    @property
+    def high(self):
+        start = self.edge + self.delay + self.half / 3
+        return start, start + self.half / 3
+
+    @property
+    def low(self):
+        start = self.edge + self.half + self.delay + self.half / 3
+        return start, start + self.half / 3
+
+
+def windows(t, v, edge, half):
+    found = delay(t, v, edge, half)
+    return Windows(float(edge), float(half), found)
+
+
+@dataclass(frozen=True)
+class Metrics:
+    high: float
+    low: float
+    rise: float
+    fall: float
+    duty: float
+    t20r: float
+    t80r: float
+    t80f: float
+    t20f: float
+    t50r: float
+    t50f: float
+    t50r2: float
+
+    @property
+    def swing(self):
+        return self.high - self.low
+
+
+def _levels(t, v, windows):
+    _inside(t, windows.high, "high level")
+    _inside(t, windows.low, "low level")
+    high = _mean(t, v, *windows.high)
+    low = _mean(t, v, *windows.low)
+    if high <= low:
+        raise MetricError(f"the high level {high:.4g} V is not above the low level {low:.4g} V")
+    return high, low
+
+
+def measure(t, v, windows):
+    t, v = _waveform(t, v)
+    high, low = _levels(t, v, windows)
+    swing = high - low
+    edge, half = windows.edge, windows.half
+
+    t20r = _crossing(t, v, low + 0.2 * swing, edge, True, "20 % rising")
+    t80r = _crossing(t, v, low + 0.8 * swing, t20r, True, "80 % rising")
+    t80f = _crossing(t, v, low + 0.8 * swing, edge + half, False, "80 % falling")
+    t20f = _crossing(t, v, low + 0.2 * swing, t80f, False, "20 % falling")
+
+    t50r = _crossing(t, v, low + 0.5 * swing, edge, True, "50 % rising")
+    t50f = _crossing(t, v, low + 0.5 * swing, edge + half, False, "50 % falling")
+    t50r2 = _crossing(t, v, low + 0.5 * swing, edge + 2 * half, True, "second 50 % rising")
+    time_high = t50f - t50r
+    time_low = t50r2 - t50f
+
+    return Metrics(high, low, t80r - t20r, t20f - t80f, time_high / (time_high + time_low),
+                   t20r, t80r, t80f, t20f, t50r, t50f, t50r2)
+
+
+def errors(reference, model):
+    found = {
+        "high_mv": (model.high - reference.high) * 1e3,
+        "low_mv": (model.low - reference.low) * 1e3,
+    }
+    for name in ("rise", "fall", "duty"):
+        base = getattr(reference, name)
+        if not math.isfinite(base) or base == 0:
+            raise MetricError(f"the reference {name} is {base:g}; a relative error needs a finite non-zero reference")
+        found[f"{name}_pct"] = (getattr(model, name) - base) / base * 100
+    for key, value in found.items():
+        if not math.isfinite(value):
+            raise MetricError(f"the {key} error is {value}")
+    return found
+
+
+def _settling(t, v, span, name, settle_volts):
+    # Take the final value at the window end. The end of the half period is where the
+    # next edge crosses 50 % when the rise and fall delays match, so it is not a level.
+    start, stop = span
+    final = float(np.interp(stop, t, v))
+    deviation = float(np.abs(_span(t, v, start, stop)[1] - final).max())
+    if deviation > settle_volts:
+        return (f"{name} level strays {deviation * 1e3:.1f} mV from its final value {final:.4g} V "
+                f"inside its window ({SETTLING} {settle_volts * 1e3:g} mV)")
+    return None
+
+
+def well_posed(t, v, windows, metrics, settle_volts=5e-3, shift=0.01, limit=0.05):
+    """Reasons the point is ill-posed, judged on the transistor waveform alone; empty when it is well posed."""
+    t, v = _waveform(t, v)
+    if not settle_volts > 0:
+        raise MetricError(f"the settling limit must be positive, got {settle_volts:g} V")
+    if not 0 < shift < 0.2:
+        raise MetricError(f"the threshold shift must lie between 0 and 0.2 of the swing, got {shift:g}")
+    if not limit > 0:
+        raise MetricError(f"the crossing movement limit must be positive, got {limit:g}")
+    _inside(t, windows.high, "high level")
+    _inside(t, windows.low, "low level")
+    reasons = []
+
+    # settling
+    for span, name in ((windows.high, "high"), (windows.low, "low")):
+        reason = _settling(t, v, span, name, settle_volts)
+        if reason:
+            reasons.append(reason)
+
+    # threshold sensitivity
+    edge, half = windows.edge, windows.half
+    crossings = (
+        ("20 % rising", 0.2, True, edge, metrics.t20r),
+        ("50 % rising", 0.5, True, edge, metrics.t50r),
+        ("80 % rising", 0.8, True, metrics.t20r, metrics.t80r),
+        ("80 % falling", 0.8, False, edge + half, metrics.t80f),
+        ("50 % falling", 0.5, False, edge + half, metrics.t50f),
+        ("20 % falling", 0.2, False, metrics.t80f, metrics.t20f),
+    )
+    for name, fraction, rising, start, nominal in crossings:
+        edge_name, edge_time = ("rise", metrics.rise) if rising else ("fall", metrics.fall)
+        movement = 0.0
+        for offset in (shift, -shift):
+            level = metrics.low + (fraction + offset) * metrics.swing
+            try:
+                moved = _crossing(t, v, level, start, rising, name)
+            except MetricError:
+                reasons.append(f"{name} crossing has no counterpart at {(fraction + offset) * 100:g} % of the swing")
+                break
+            movement = max(movement, abs(moved - nominal))
+        else:
+            if movement >= limit * edge_time:
+                reasons.append(f"{name} crossing moves {movement / edge_time * 100:.1f} % of the {edge_name} time "
+                               f"for a {shift * 100:g} % threshold shift")
+    return reasons
+
+
+def worst(values):
+    """The (key, value) of largest magnitude; the first one wins a tie."""
+    if not values:
+        raise MetricError("there is no value to pick the worst of")
+    best_key, best_value = None, None
+    for key, value in values.items():
+        if math.isnan(value):
+            raise MetricError(f"{key} is NaN")
+        if best_key is None or abs(value) > abs(best_value):
+            best_key, best_value = key, value
+    return best_key, best_value

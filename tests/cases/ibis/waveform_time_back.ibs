@@ -1,0 +1,36 @@
+[IBIS Ver]        7.0
+[File Name]       waveform_time_back.ibs
+[File Rev]        1.0
+|
+[Component]       sg13g2_io
+[Manufacturer]    IHP
+[Package]
+| variable        typ          min          max
+R_pkg             200.0mOhm    NA           NA
+L_pkg             1.0nH        NA           NA
+C_pkg             500.0fF      NA           NA
+|
+[Pin]  signal_name  model_name
+1      pad          out4ma
+2      iovdd        POWER
+3      iovss        GND
+|
+[Model]           out4ma
+Model_type        Output
+| variable        typ          min          max
+C_comp            216.0fF      200.0fF      230.0fF
+[Voltage Range]   3.3V         3.0V         3.6V
+[Pulldown]
+| voltage   I(typ)    I(min)    I(max)
+-3.3        -30mA     -25mA     -35mA
+0           0         0         0
+3.3         30mA      25mA      35mA
+[Falling Waveform]
+R_fixture = 50
+V_fixture = 3.3
+| time      V(typ)    V(min)    V(max)
+0           3.3       3.0       3.6
+1n          1.6       1.5       1.8
+0.9n        0.1       0.1       0.1      | refused
+2n          0         0         0
+[End]
