@@ -12,6 +12,7 @@ from .spice import SimulationError
 DECKS = kit.ROOT / "decks"
 TABLE_RANGE = (-3.6, 7.2)
 STEP = 0.005
+FINE_STEP = 0.001
 EDGE = 100e-12
 R_FIXTURE = 50.0
 VT_STOP = 20e-9
@@ -87,6 +88,31 @@ class Bench:
         return {"v": voltages, "pad": vectors["vpad#branch"][:count], "gnd": vectors["viovss#branch"][:count],
                 "power": vectors["viovdd#branch"][:count]}
 
+    def iv_refined(self):
+        """The three sweeps, with 1 mV points added wherever the 5 mV grid would misplace a table by more than a
+        share of its tolerance. The output stage has sharp bends well above iovdd at the fast corner, where a
+        table between 5 mV points misses a fresh sweep by 0.2 % of full scale."""
+        sweeps = {state: self.iv_sweep(state) for state in ("low", "high", "off")}
+        curves = [sweeps["low"]["pad"] - sweeps["off"]["pad"], sweeps["high"]["pad"] - sweeps["off"]["pad"],
+                  sweeps["off"]["gnd"], sweeps["off"]["power"]]
+        v = np.round(sweeps["off"]["v"], 6)
+        marked = np.zeros(len(v) - 1, dtype=bool)
+        for curve in curves:
+            scale = float(np.max(np.abs(curve))) or 1.0
+            bend = np.abs(curve[2:] - 2 * curve[1:-1] + curve[:-2]) / scale
+            for index in np.flatnonzero(bend > IV_TOLERANCE) + 1:
+                marked[index - 1:index + 1] = True
+        if not marked.any():
+            return sweeps
+        count = int(round(STEP / FINE_STEP))
+        fine = np.unique(np.round(np.concatenate([v[index] + FINE_STEP * np.arange(1, count) for index in np.flatnonzero(marked)]), 6))
+        for state in sweeps:
+            added = self.iv_points(state, fine)
+            merged = {key: np.concatenate([sweeps[state][key], added[key]]) for key in ("v", "pad", "gnd", "power")}
+            order = np.argsort(merged["v"])
+            sweeps[state] = {key: value[order] for key, value in merged.items()}
+        return sweeps
+
     def waveform(self, edge, v_fixture, stop=VT_STOP):
         """The pad voltage after a c2p edge at t = 0 into R_FIXTURE to v_fixture, run until it has settled."""
         vdd = self.corner.vdd
@@ -154,8 +180,7 @@ def ccomp_mean(bias, values):
 def measure_corner(bench):
     """Everything extraction needs of one pad at one corner."""
     result = {"corner": bench.corner.name, "iv": {}, "waveforms": []}
-    for state in ("low", "high", "off"):
-        result["iv"][state] = bench.iv_sweep(state)
+    result["iv"] = bench.iv_refined()
     for edge in ("rising", "falling"):
         for v_fixture in (0.0, bench.corner.iovdd):
             t, v = bench.waveform(edge, v_fixture)
@@ -166,14 +191,20 @@ def measure_corner(bench):
     return result
 
 
-def table_grid():
+def table_grid(results=(), corners=()):
+    """The shared voltage column: the 5 mV grid and every refined point of any corner, in table coordinates."""
     count = int(round((TABLE_RANGE[1] - TABLE_RANGE[0]) / STEP))
-    return np.round(TABLE_RANGE[0] + STEP * np.arange(count + 1), 6)
+    parts = [TABLE_RANGE[0] + STEP * np.arange(count + 1)]
+    for result, corner in zip(results, corners):
+        v = np.asarray(result["iv"]["off"]["v"])
+        parts += [v, corner.iovdd - v]
+    grid = np.unique(np.round(np.concatenate(parts), 6))
+    return grid[(grid >= TABLE_RANGE[0]) & (grid <= TABLE_RANGE[1])]
 
 
-def iv_columns(result, corner):
+def iv_columns(result, corner, grid):
     """The four I-V tables of one corner on the shared table grid, currents into the pad."""
-    grid, iv = table_grid(), result["iv"]
+    iv = result["iv"]
     v = iv["off"]["v"]
 
     def at(state, key, volts):
@@ -225,8 +256,8 @@ def assemble(pad, results, corners):
         raise IscorrError(f"{pad}: extraction needs the typ, min and max corners, {', '.join(missing)} missing")
     columns = {column: results[by_column[column].name] for column in ibis.COLUMNS}
     report = {"pad": pad, "tables": {}, "waveforms": {}, "ccomp": {}, "ramp": {}}
-    grid = table_grid()
-    iv = {column: iv_columns(result, by_column[column]) for column, result in columns.items()}
+    grid = table_grid(list(columns.values()), [by_column[column] for column in columns])
+    iv = {column: iv_columns(result, by_column[column], grid) for column, result in columns.items()}
     must = sorted({0.0, *(corner.iovdd for corner in corners.values())})
     made = {}
     for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp"):

@@ -1,0 +1,276 @@
+######
+iscorr
+######
+
+iscorr extracts IBIS models of the IHP sg13g2_io pads from transistor-level ngspice runs and checks any IBIS file of
+those pads against the same transistor netlist on the same network. This manual describes the design, the normal
+operation of ``extract`` and ``check``, and then the special cases and the departures from the plan.
+
+.. contents::
+   :local:
+
+Design
+======
+
+Extraction and checking share one path through the code. The kit's IO netlist is read from ``$PDK_ROOT``, a working
+copy is written under ``build/netlist/``, and each pad and corner gets one worker process with one libngspice session
+and its own run folder ``build/runs/PAD/CORNER/``. The session loads each deck once and alters source values between
+points. Every run is single-threaded.
+
+============================  ==============================================================================
+module                        contents
+============================  ==============================================================================
+``iscorr/cli.py``             argument parsing, the worker pool and the commands
+``iscorr/kit.py``             kit paths, the corner table, the pad catalogue, missed corners
+``iscorr/netlist.py``         the working netlist, its stamp and the driver-off variants
+``iscorr/spice.py``           the libngspice session through ctypes
+``iscorr/cache.py``           the result cache
+``iscorr/extract.py``         I-V, V-t, ramp and C_comp measurements and the assembly of the model
+``iscorr/tables.py``          point placement and checked interpolation
+``iscorr/ibis/``              data model, strict parser and writer
+``iscorr/playback.py``        the behavioural subcircuit and its switching coefficients
+``iscorr/check.py``           check points, I-V midpoints, C_comp and the figures
+``iscorr/metrics.py``         the five waveform metrics and the well-posed rule
+``iscorr/pending.py``         the reading of ``signoff/pending`` for CI
+``iscorr/hazard.py``          the measurement of the antenna diode workaround
+``decks/``                    SPICE deck templates with ``string.Template`` placeholders
+============================  ==============================================================================
+
+Commands
+--------
+
+================================================================  ===================================================
+command                                                           result
+================================================================  ===================================================
+``iscorr extract --pad PAD --corner typ,slow,fast -o build/ibis/``  one IBIS 7.0 file for the pad, package left out
+``iscorr check FILE.ibs``                                         findings, I-V and C_comp comparisons, and the five
+                                                                  metrics on every network of ``tests/cases/``
+``iscorr check FILE.ibs --net NET.cir --corner slow``             the same on one network at one corner
+================================================================  ===================================================
+
+A pad is named as in the kit. The file name is the pad name in lower case, as the IBIS specification requires, and
+``check`` accepts the kit's spelling of an existing file and says which file it read. Every command exits with code 2
+and one line on bad input: an unknown pad (the line lists the kit's pads), a kit pad that is not modelled yet, an
+unknown corner, a missing file, or a network file without ``.subckt network pad probe``. ``check --pkg``, ``export``
+and ``report`` are not built yet and say so.
+
+Corners
+=======
+
+The corner table is kept once, in ``signoff/iscorr.limits.toml``, and iscorr reads it from there. The IBIS column
+follows from the process: tt is typ, ss is min and ff is max. The model sections are those that signoff writes into
+its header, so a check under signoff and a check on its own load the same models.
+
+=======  ======  =======  ========  ========  ==========  =========  ================
+corner   column  process  diode     resistor  vdd (V)     iovdd (V)  temperature (C)
+=======  ======  =======  ========  ========  ==========  =========  ================
+typ      typ     tt       dio_tt    res_typ   1.20        3.30       25
+slow     min     ss       dio_ss    res_wcs   1.08        3.00       125
+fast     max     ff       dio_ff    res_bcs   1.32        3.60       -40
+=======  ======  =======  ========  ========  ==========  =========  ================
+
+C_comp under ``[Model]`` is ordered by value. ``[C Comp Corner]`` pairs the values with the corners, and the check
+reads it. A file without ``[C Comp Corner]`` is paired by rank with the driver-off charge of the transistor pad at
+the three corners, and the check says so.
+
+Pads
+====
+
+The built pads are sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA. Their ports (vss vdd iovss iovdd c2p pad) are read
+from the kit netlist at run time. An output-only pad has no enable, so the working netlist holds a driver-off variant
+``PAD_off`` that instantiates the pad's own output clamps and diodes with the N gate tied to iovss and the P gate to
+iovdd. The clamp tables and C_comp come from that variant. The other pads of the plan stand on ``signoff/pending``.
+
+Working netlist
+===============
+
+``extract`` writes ``build/netlist/sg13g2_io.spi`` and a stamp beside it. The stamp is the SHA-256 of the kit's IO
+netlist, the kit's ``diodes.lib`` and the generator. ``extract`` writes the netlist again when the stamp differs, and
+``check`` stops when the netlist is missing or its stamp differs, so a model is never checked against a pad that the
+kit no longer holds. The stamp does not cover the working netlist itself, so a planted netlist fault survives into the
+check.
+
+Antenna diodes
+--------------
+
+The kit's antenna diode models (dantenna, dpantenna) combine a transit time of 0.7 us with a soft breakdown (nbv).
+ngspice-45 stops every pad transient with ``Timestep too small`` once a driver gate nears 0 V. The working netlist
+therefore renames both subcircuits and their models with the prefix ``iscorr_`` and drops nbv. The test
+``test_kit_antenna_models_still_stop_a_pad_transient`` shows that the kit's own models still fail, so that the
+workaround can go once they converge.
+
+Both figures below come from ``python3 -m iscorr.hazard`` on this machine. The DC clamp current with the driver off
+agrees between the kit's models and the working models over -3.6 V to 7.2 V at every corner.
+
+======================  ======  ==================  =================================
+pad                     corner  largest current     worst difference (where larger
+                                (mA)                than 1 uA, relative)
+======================  ======  ==================  =================================
+sg13g2_IOPadOut4mA      typ     27.5                1.2 nA (0.15 %) at 3.67 V
+sg13g2_IOPadOut4mA      slow    28.9                5.1 nA (0.64 %) at 3.29 V
+sg13g2_IOPadOut4mA      fast    26.2                0.27 nA (0.03 %) at 4.00 V
+sg13g2_IOPadOut16mA     typ     105.7               1.2 nA (0.15 %) at 3.63 V
+sg13g2_IOPadOut16mA     slow    110.8               4.9 nA (0.63 %) at 3.24 V
+sg13g2_IOPadOut16mA     fast    101.1               0.26 nA (0.03 %) at 3.97 V
+======================  ======  ==================  =================================
+
+The 20 % to 80 % edge times into 50 ohm with nbv dropped agree with those with the transit time dropped instead to
+within 0.004 % at every corner of both pads, for example 446.15 ps rising and 529.41 ps falling for
+sg13g2_IOPadOut16mA at typ in both versions.
+
+Measurements
+============
+
+=========================  ==================================================================================
+quantity                   fixture and method
+=========================  ==================================================================================
+[Pulldown]                 driver low, pad swept by DC; pad current less the driver-off current at the same
+                           voltage
+[Pullup]                   driver high, same sweep; tabulated against iovdd minus the pad voltage
+[GND Clamp]                driver off; the current returned by iovss
+[POWER Clamp]              driver off; the current returned by iovdd, tabulated against iovdd minus the pad
+                           voltage
+[Rising Waveform],         50 ohm to 0 V and to iovdd, package left out; transient from the c2p edge at
+[Falling Waveform]         t = 0 (a 100 ps ramp), run until the last quarter moves less than 0.1 % of the swing
+[Ramp]                     20 % to 80 % of the swing; rising into 50 ohm to 0 V, falling into 50 ohm to iovdd
+C_comp                     driver off; small-signal AC at 10 MHz at 17 bias points from 10 % to 90 % of iovdd,
+                           averaged, with any point more than 20 % off its neighbours reported and left out
+=========================  ==================================================================================
+
+I-V tables
+----------
+
+All corners are swept over one table range, -3.6 V to 7.2 V, so the pad is swept from the lower of -3.6 V and
+iovdd - 7.2 V to the higher of 7.2 V and iovdd + 3.6 V. The DC sweeps step 5 mV with ``reltol=1e-6``. The default
+reltol of 1e-3 left the same point 0.2 % of full scale apart between two sweeps that reached it from different
+voltages. Where the second difference of a table over three grid points exceeds 0.1 % of its full scale, the sweep
+adds points every 1 mV. The output stage of both pads has such a bend near 5.92 V at the fast corner, where a table
+on the 5 mV grid missed a fresh sweep at a midpoint by 0.22 % of full scale.
+
+The table points are placed on the shared grid of the three corners, greedily at the worst point, until linear
+interpolation between them is within 0.1 % of each column's full scale everywhere, and never beyond 100 points.
+``extract`` prints the count and the error of each table.
+
+V-t tables
+----------
+
+The transient uses a maximum step of 10 ps and Gear integration (see Special cases). The three corners share one time
+column, made from the union of their time points, and a corner that settled earlier holds its final value. Up to
+1000 points are placed until linear interpolation is within 0.1 % of each column's swing; the written tables hold 70
+to 110 points.
+
+Check
+=====
+
+``check`` parses the file strictly, prints its findings section, compares the I-V tables and C_comp with fresh
+simulations, and plays the model back on each network.
+
+Playback
+--------
+
+The behavioural subcircuit implements the IBIS equation. The pad current is Ku(t) times the pull-up table plus Kd(t)
+times the pull-down table, plus both clamp tables and C_comp times dV/dt. The tables become B-sources with
+``pwl()``, which ngspice extrapolates linearly beyond the table ends. Ku(t) and Kd(t) are solved at every time point
+of each edge from the two waveforms into the 0 V and iovdd fixtures, with the C_comp current included, and enter the
+deck as PWL sources timed from the stimulus edges. A file with one waveform per edge is solved with Ku + Kd = 1, and
+a file with [Ramp] alone gets Ku and Kd that move linearly over the 0 to 100 % time of the ramp. The check prints which
+method it used.
+
+The transistor pad and the behavioural pad run in two decks of the same template family, driven by the same c2p
+stimulus on the same network, and the level windows of both come from the transistor deck.
+
+Networks
+--------
+
+Each file in ``tests/cases/*.cir`` defines ``.subckt network pad probe`` and is one check point. None of them is
+used by the extraction.
+
+====================  =====================  ==============  ===============  ==========================
+network               series resistor        line Z0         line delay       far end
+====================  =====================  ==============  ===============  ==========================
+tline_probe           22 ohm                 50 ohm          1 ns             2 pF probe
+short_stub            10 ohm                 65 ohm          0.3 ns           5 pF probe
+terminated_line       33 ohm                 50 ohm          2 ns             150 ohm to ground, 1 pF
+heavy_load            5 ohm                  40 ohm          0.2 ns           15 pF
+long_line             47 ohm                 75 ohm          0.5 ns           10 pF
+lumped_load           15 ohm                 50 ohm          0.1 ns           8 pF
+short_trace           27 ohm                 60 ohm          0.15 ns          3 pF
+====================  =====================  ==============  ===============  ==========================
+
+The stimulus rises at 2 ns, falls after one half period and rises again after another. The half period starts at
+20 ns and doubles, at most six times, until the transistor's probe settles. The maximum time step starts at the
+smaller of 0.2 ns and a fifth of the line delay, and halves, at most four times, until each 20 % to 80 % edge of the
+transistor's probe holds 20 time points. ngspice sets no breakpoint where a delayed edge reaches the far end of a
+line, so a step that suits the line can still leave a fast far-end edge with a handful of points.
+
+Well-posed rule
+---------------
+
+A point counts only if it is well posed on the transistor waveform alone.
+
+* The probe stays within 5 mV of its final value, taken at the end of each level window, from the start of that
+  window to its end.
+* Moving any of the 20 %, 50 % and 80 % thresholds by 1 % of the swing moves its crossing by less than 5 % of the
+  edge time.
+
+A point that fails is reported as ill-posed with its reason, and every pad and corner needs at least three
+well-posed points.
+
+Metrics
+-------
+
+All five are computed from the probe node, following IBIS-to-Spice Correlation: a story of 5 metrics, section
+Example Spice Deck Excerpts.
+
+===========  ================================================================  ==============
+metric       definition                                                        error
+===========  ================================================================  ==============
+high level   mean over the middle third of the high half period                absolute, mV
+low level    mean over the middle third of the low half period                 absolute, mV
+rise time    20 % to 80 % of the measured swing, first crossings after the     relative, %
+             rising stimulus edge
+fall time    80 % to 20 % of the measured swing, after the falling edge        relative, %
+duty cycle   high time over period, at the 50 % crossings                      relative, %
+===========  ================================================================  ==============
+
+The windows start one third of a half period after the stimulus edge plus the transistor's delay to the bootstrap
+threshold (half the maximum), and both decks use the transistor's windows. A missing crossing, a window outside the
+run or a swing that is not positive is an error, never a zero.
+
+I-V and C_comp comparisons
+--------------------------
+
+Each I-V table is compared with fresh DC sweeps of the transistor pad at the midpoints between its rows; the error is
+given in percent of the column's full scale. C_comp is compared with the charge that the transistor pad takes with the
+driver off over a slow ramp from 10 % to 90 % of iovdd and back, which cancels the leakage. The C_comp figure is the
+error in percent of the larger of 5 % of the measured value and 10 fF.
+
+Sign-off
+========
+
+Each built pad has a ``[[bench]]`` whose command is ``iscorr check`` on its file under ``build/ibis/``. Under signoff
+the check reads ``$SIGNOFF_CORNER``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and ends with ``name = number``
+lines, each a magnitude.
+
+=======================  ============================================================  =========
+figure                   meaning                                                       bound
+=======================  ============================================================  =========
+rise_error_pct           worst rise-time error over the well-posed points              5 %
+fall_error_pct           worst fall-time error over the well-posed points              5 %
+duty_error_pct           worst duty-cycle error over the well-posed points             5 %
+high_error_mv            worst high-level error                                        20 mV
+low_error_mv             worst low-level error                                         20 mV
+ccomp_error_score        C_comp error in percent of the larger of 5 % and 10 fF        100
+iv_midpoint_error_pct    worst I-V error at the midpoints, in percent of full scale    0.2 %
+well_posed_points        well-posed check points                                       at least 3
+=======================  ============================================================  =========
+
+The level figures of a good model are a few tenths of a millivolt, which signoff's unit guard reads as a missing
+prefix, so the benches list them in ``as_printed``. A corner whose model misses a bound is written as NA in its column
+and left out of the gating rows, and its row on ``signoff/pending`` gives the measured error. ``extract`` keeps the
+whole model in ``build/ibis/full/``, and CI checks the missed corner there without gating and prints its current
+error beside its row. Every spec row bounds an accuracy figure, so CI fails when any ``NAME:spec`` row stands on the
+pending list.
+
+Rows of the pending list that belong to the plan carry the name ``iscorr-plan``, not ``iscorr``: signoff takes every
+row under the configuration's own name as an item of one of its checks and refuses any other.

@@ -1,0 +1,41 @@
+# iscorr
+
+iscorr extracts IBIS models of the IHP sg13g2_io pads from transistor-level ngspice runs and checks any IBIS file of those pads against the same transistor netlist on the same network. It plays the model back as a behavioural subcircuit beside the transistor pad and reports the five waveform metrics of both, with their errors. Every number comes from its own ngspice runs at the corner in question.
+
+The reference manual is `doc/iscorr.rst`. The design review table is `doc/design_review.rst`.
+
+## Set-up
+
+On a fresh machine of this project's kind, two commands do all the set-up. The first installs iscorr and extracts one pad at the three corners:
+
+    python3 -m pip install -e '.[test]' && iscorr extract --pad sg13g2_IOPadOut16mA --corner typ,slow,fast -o build/ibis/
+
+The second runs the tests:
+
+    python3 -m pytest -q
+
+`.ci/run` runs the second command, extracts both built pads and runs the sign-off.
+
+## What the project needs
+
+| tool | use |
+|---|---|
+| Python 3.11 with numpy, scipy, pandas and matplotlib | iscorr itself, installed by the first command |
+| pytest | the tests |
+| ngspice-45 as a shared library (`libngspice.so.0`) | every simulation, driven through ctypes |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | device models, OSDI files and the IO netlist |
+| `signoff` | the project's sign-off |
+
+The sign-off is `signoff run signoff/iscorr.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which also lists every part of the plan not built yet.
+
+## Commands
+
+| command | result |
+|---|---|
+| `iscorr extract --pad PAD --corner typ,slow,fast -o build/ibis/` | one IBIS file for the pad, package left out, named in lower case |
+| `iscorr check FILE.ibs` | the check against every network in `tests/cases/` at every corner |
+| `iscorr check FILE.ibs --net NETWORK.cir --corner slow` | the check on one network at one corner |
+
+The built pads are sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA. `check --pkg`, `export` and `report` are not built yet and say so. Results of every check are stored under `build/results/`.
+
+The second IBIS parser of the plan is not built yet. pybis is not served by the package registry (the PyPI package of that name is an unrelated client), so pyibis-ami's parser is meant to stand in. Until it does, no written file has been compared with a second parser, and the comparison stands on `signoff/pending`.
