@@ -34,6 +34,9 @@ def networks(given=None):
     paths = [Path(path) for path in given] if given else sorted((kit.ROOT / "tests" / "cases").glob("*.cir"))
     if not paths:
         raise IscorrError("no network file: give --net or add one to tests/cases/")
+    stems = [path.stem for path in paths]
+    if len(set(stems)) != len(stems):
+        raise IscorrError(f"two network files share a name: {', '.join(sorted({stem for stem in stems if stems.count(stem) > 1}))}")
     for path in paths:
         read_network(path)
     return paths
@@ -227,7 +230,7 @@ def figures(result):
     good = [point for point in result["points"] if point.well_posed]
     found = {}
     for name, key in FIGURES:
-        values = {point.network: point.errors[key] for point in good}
+        values = {(index, point.network): point.errors[key] for index, point in enumerate(good)}
         if not values or any(not math.isfinite(value) for value in values.values()):
             found[name] = math.nan
         else:
@@ -296,9 +299,9 @@ def report(result, stream):
     good = [point for point in result["points"] if point.well_posed]
     write(f"\nWorst case over {len(good)} well-posed points\n")
     for name, key in FIGURES:
-        values = {point.network: point.errors[key] for point in good if math.isfinite(point.errors[key])}
+        values = {(index, point.network): point.errors[key] for index, point in enumerate(good) if math.isfinite(point.errors[key])}
         if values:
-            where, value = metrics.worst(values)
+            (_, where), value = metrics.worst(values)
             write(f"  {name:16s} {value:10.4f} on {where}\n")
         else:
             write(f"  {name:16s} no value\n")

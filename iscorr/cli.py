@@ -12,7 +12,7 @@ import numpy as np
 
 from . import IscorrError, check, extract, kit, netlist
 
-NOT_BUILT = {"export": "iscorr:export", "report": "iscorr:report"}
+NOT_BUILT = {"export": "iscorr-plan:commands:export", "report": "iscorr-plan:commands:report"}
 
 
 def pool(jobs):
@@ -177,7 +177,7 @@ def main(argv=None):
             return command_extract(options)
         if options.command == "check":
             if options.pkg:
-                raise IscorrError("check --pkg is not built yet; it stands on signoff/pending as iscorr:pkg")
+                raise IscorrError("check --pkg is not built yet; it stands on signoff/pending as iscorr-plan:commands:pkg")
             return command_check(options)
         raise IscorrError(f"iscorr {options.command} is not built yet; it stands on signoff/pending as {NOT_BUILT[options.command]}")
     except IscorrError as error:

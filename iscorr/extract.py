@@ -164,11 +164,14 @@ class Bench:
 
 
 def ccomp_mean(bias, values):
-    """The mean of the bias points, less any point more than 20 % off the mean of its neighbours."""
+    """The mean of the bias points, less any point more than 20 % off the median of its neighbours.
+
+    The median of up to two neighbours on each side keeps a lone low reading from dragging its good neighbours
+    out with it."""
     outliers = []
     for index in range(len(values)):
-        neighbours = [values[other] for other in (index - 1, index + 1) if 0 <= other < len(values)]
-        reference = float(np.mean(neighbours))
+        neighbours = [values[other] for other in (index - 2, index - 1, index + 1, index + 2) if 0 <= other < len(values)]
+        reference = float(np.median(neighbours))
         if reference > 0 and abs(values[index] - reference) > CCOMP_OUTLIER * reference:
             outliers.append((float(bias[index]), float(values[index]), reference))
     kept = [value for value, voltage in zip(values, bias) if all(voltage != outlier[0] for outlier in outliers)]

@@ -1,0 +1,194 @@
+import multiprocessing
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from iscorr import IscorrError, extract, playback
+from iscorr.ibis import model as ibis
+from iscorr.spice import Session
+
+NS = 1e-9
+VCC = 3.3
+R_DOWN = 40.0
+R_UP = 60.0
+R_FIXTURE = 50.0
+TIME = np.linspace(0.0, 2 * NS, 201)
+
+
+def in_child(function, *arguments):
+    """Run a libngspice session in a fresh process: the library keeps global state."""
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        return pool.apply(function, arguments)
+
+
+def coefficient_ramp(start, stop, rising=True):
+    on = np.clip((TIME - start * NS) / ((stop - start) * NS), 0.0, 1.0)
+    return on if rising else 1.0 - on
+
+
+KU = {"rising": coefficient_ramp(0.2, 1.2), "falling": coefficient_ramp(0.1, 0.9, rising=False)}
+KD = {"rising": coefficient_ramp(0.1, 0.9, rising=False), "falling": coefficient_ramp(0.2, 1.2)}
+
+
+def divider(ku, kd, v_fixture):
+    """Pad voltage of the linear driver on R_FIXTURE to v_fixture, from the current balance at the pad.
+
+    The fixture drives (v_fixture - v) / R_FIXTURE into the pad, which the pull-up takes as
+    ku * -(VCC - v) / R_UP and the pull-down as kd * v / R_DOWN."""
+    return (v_fixture / R_FIXTURE + ku * VCC / R_UP) / (1 / R_FIXTURE + ku / R_UP + kd / R_DOWN)
+
+
+def table(x, typ):
+    empty = np.full_like(typ, np.nan)
+    return ibis.Table(np.asarray(x, dtype=float), np.asarray(typ, dtype=float), empty, empty.copy())
+
+
+def linear_model(fixtures=(0.0, VCC), ku=KU, kd=KD):
+    volts = np.linspace(-VCC, 2 * VCC, 7)
+    model = ibis.Model("synthetic", "Output", c_comp={"typ": 0.0, "min": 0.0, "max": 0.0},
+                       voltage_range={"typ": VCC, "min": np.nan, "max": np.nan},
+                       pulldown=table(volts, volts / R_DOWN), pullup=table(volts, -volts / R_UP))
+    for edge in ("rising", "falling"):
+        waves = [ibis.Waveform(R_FIXTURE, v, table(TIME, divider(ku[edge], kd[edge], v))) for v in fixtures]
+        setattr(model, edge, waves)
+    return model
+
+
+# switching coefficients
+
+def test_two_waveforms_recover_ku_and_kd():
+    solved, method = playback.switching(playback.column(linear_model(), "typ", 0.0))
+    assert method == "two waveforms per edge"
+    for edge in ("rising", "falling"):
+        t, ku, kd = solved[edge]
+        np.testing.assert_array_equal(t, TIME)
+        np.testing.assert_allclose(ku, KU[edge], rtol=0, atol=1e-6)
+        np.testing.assert_allclose(kd, KD[edge], rtol=0, atol=1e-6)
+
+
+def test_one_waveform_recovers_ku_with_complementary_kd():
+    complement = {edge: 1.0 - KU[edge] for edge in KU}
+    model = linear_model(fixtures=(0.0,), kd=complement)
+    solved, method = playback.switching(playback.column(model, "typ", 0.0))
+    assert method == "one waveform per edge with Ku + Kd = 1"
+    for edge in ("rising", "falling"):
+        _, ku, kd = solved[edge]
+        np.testing.assert_allclose(ku, KU[edge], rtol=0, atol=1e-6)
+        np.testing.assert_allclose(ku + kd, 1.0, rtol=0, atol=1e-12)
+
+
+def test_ramp_alone_gives_linear_ku():
+    model = linear_model(fixtures=())
+    model.ramp = ibis.Ramp({"typ": (1.8, 0.3 * NS)}, {"typ": (1.8, 0.45 * NS)})
+    solved, method = playback.switching(playback.column(model, "typ", 0.0))
+    assert method == "[Ramp] alone, linear Ku and Kd"
+    t, ku, kd = solved["rising"]
+    np.testing.assert_allclose(t, [0.0, 0.5 * NS])
+    np.testing.assert_array_equal(ku, [0.0, 1.0])
+    np.testing.assert_array_equal(kd, [1.0, 0.0])
+    t, ku, kd = solved["falling"]
+    np.testing.assert_allclose(t, [0.0, 0.75 * NS])
+    np.testing.assert_array_equal(ku, [1.0, 0.0])
+
+
+def test_identical_fixtures_are_singular():
+    with pytest.raises(IscorrError, match="rising waveforms do not determine Ku and Kd"):
+        playback.switching(playback.column(linear_model(fixtures=(0.0, 0.0)), "typ", 0.0))
+
+
+def test_no_waveform_and_no_ramp_is_refused():
+    with pytest.raises(IscorrError, match="neither a rising waveform nor \\[Ramp\\]"):
+        playback.switching(playback.column(linear_model(fixtures=()), "typ", 0.0))
+
+
+# table currents
+
+TABLE = (np.array([0.0, 1.0, 2.0, 4.0]), np.array([1.0, 3.0, 4.0, 10.0]))
+
+
+def test_current_extrapolates_both_ways():
+    x = np.array([-1.0, 0.0, 0.5, 3.0, 4.0, 6.0])
+    np.testing.assert_allclose(playback._current(TABLE, x), [-1.0, 1.0, 2.0, 7.0, 10.0, 16.0])
+    np.testing.assert_array_equal(playback._current(None, x), np.zeros_like(x))
+
+
+def pwl_sweep(root, pairs):
+    session = Session(Path(root) / "run", "pwl test: ", root)
+    deck = f"* pwl beyond its table\nvin in 0 0\nrin in 0 1k\nbout out 0 v = pwl(v(in), {pairs})\nrout out 0 1k\n.end"
+    return session.simulate(deck, ["dc vin -1 6 0.25"], ["v-sweep", "v(out)"], what="pwl sweep")
+
+
+def test_current_extrapolates_as_ngspice_pwl(tmp_path):
+    found = in_child(pwl_sweep, tmp_path, playback._pairs(*TABLE))
+    np.testing.assert_allclose(found["v(out)"], playback._current(TABLE, found["v-sweep"]), rtol=1e-9, atol=1e-9)
+
+
+# stimulus and coefficients
+
+def test_coefficients_concatenate_and_truncate():
+    t = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    up = np.array([0.0, 0.3, 0.7, 1.0])
+    solved = {"rising": (t, up, 1.0 - up), "falling": (t, up[::-1], 1.0 - up[::-1])}
+    ku, kd = playback.coefficients(solved, [(2 * NS, "rising"), (4 * NS, "falling")], 10 * NS)
+    ku_pairs = np.array(ku.split(), dtype=float).reshape(-1, 2)
+    kd_pairs = np.array(kd.split(), dtype=float).reshape(-1, 2)
+    np.testing.assert_allclose(ku_pairs[:, 0], np.array([0.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]) * NS)
+    np.testing.assert_allclose(ku_pairs[:, 1], [0.0, 0.0, 0.3, 1.0, 0.7, 0.3, 0.0])
+    np.testing.assert_allclose(kd_pairs[:, 1], 1.0 - ku_pairs[:, 1])
+
+
+def test_stimulus_of_c2p():
+    text = playback.stimulus([(2 * NS, "rising"), (22 * NS, "falling")], 1.2, 0.1 * NS, 50 * NS)
+    assert text == "0 0 2e-09 0 2.1e-09 1.2 2.2e-08 1.2 2.21e-08 0 5e-08 0"
+
+
+def test_line_delay():
+    network = ".subckt network pad probe\ntfar near 0 probe 0 z0=50 TD=1n\nTnear pad 0 near 0 Z0=50 td=0.3ns\n.ends network\n"
+    assert playback.line_delay(network) == pytest.approx(0.3 * NS)
+    assert playback.line_delay(".subckt network pad probe\nrload pad probe 50\n.ends network\n") is None
+
+
+# extraction helpers
+
+def test_ramp_of_a_straight_edge():
+    t = np.linspace(0.0, 1.0, 101) * NS
+    up = np.clip((t - 0.2 * NS) / (0.5 * NS), 0.0, 1.0) * 3.0
+    dv, dt = extract.ramp(t, up)
+    assert dv == pytest.approx(1.8)
+    assert dt == pytest.approx(0.3 * NS)
+    dv, dt = extract.ramp(t, 3.0 - up)
+    assert dv == pytest.approx(1.8)
+    assert dt == pytest.approx(0.3 * NS)
+
+
+def test_merge_holds_the_final_value_of_a_shorter_run():
+    waves = {"typ": {"t": np.array([0.0, 1.0, 2.0]), "v": np.array([0.0, 1.0, 1.5])},
+             "min": {"t": np.array([0.0, 2.0, 4.0]), "v": np.array([0.0, 0.5, 1.4])}}
+    times, volts = extract.merge_waveforms(waves)
+    np.testing.assert_array_equal(times, [0.0, 1.0, 2.0, 4.0])
+    np.testing.assert_allclose(volts["typ"], [0.0, 1.0, 1.5, 1.5])
+    np.testing.assert_allclose(volts["min"], [0.0, 0.25, 0.5, 1.4])
+
+
+# playback in ngspice
+
+def play_on_load(root, behavioural, ku, kd, network):
+    session = Session(Path(root) / "run", "playback test: ", root)
+    deck = extract.template("playback_model.sp").substitute(model="synthetic", column="typ", network="load",
+                                                             network_file=network, behavioural=behavioural, ku=ku, kd=kd)
+    return session.simulate(deck, ["tran 1e-11 3e-9 0 1e-11"], ["time", "probe"], what="rising on 50 ohm")
+
+
+def test_behavioural_model_reproduces_the_divider_level(tmp_path):
+    column = playback.column(linear_model(), "typ", 0.0)
+    solved, _ = playback.switching(column)
+    ku, kd = playback.coefficients(solved, [(0.5 * NS, "rising")], 3 * NS)
+    network = tmp_path / "load.cir"
+    network.write_text(".subckt network pad probe\nrload pad 0 50\nrprobe pad probe 1\n.ends network\n")
+    found = in_child(play_on_load, tmp_path, playback.subcircuit(column), ku, kd, str(network))
+    t, probe = found["time"], found["probe"]
+    assert np.max(np.abs(probe[t < 0.5 * NS])) < 1e-6
+    high = probe[t > 2 * NS]
+    assert high == pytest.approx(divider(1.0, 0.0, 0.0), abs=1e-6)
+    assert divider(1.0, 0.0, 0.0) == pytest.approx(1.5)
