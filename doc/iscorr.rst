@@ -39,14 +39,15 @@ module                        contents
 Commands
 --------
 
-================================================================  ===================================================
-command                                                           result
-================================================================  ===================================================
-``iscorr extract --pad PAD --corner typ,slow,fast -o build/ibis/``  one IBIS 7.0 file for the pad, package left out
-``iscorr check FILE.ibs``                                         findings, I-V and C_comp comparisons, and the five
-                                                                  metrics on every network of ``tests/cases/``
-``iscorr check FILE.ibs --net NET.cir --corner slow``             the same on one network at one corner
-================================================================  ===================================================
+=====================================================  ===================================================
+command                                                result
+=====================================================  ===================================================
+``iscorr extract --pad PAD -o build/ibis/``            one IBIS 7.0 file for the pad at typ, slow and fast,
+                                                       package left out
+``iscorr check FILE.ibs``                              findings, I-V and C_comp comparisons, and the five
+                                                       metrics on every network of ``tests/cases/``
+``iscorr check FILE.ibs --net NET.cir --corner slow``  the same on one network at one corner
+=====================================================  ===================================================
 
 A pad is named as in the kit. The file name is the pad name in lower case, as the IBIS specification requires, and
 ``check`` accepts the kit's spelling of an existing file and says which file it read. Every command exits with code 2
@@ -96,7 +97,7 @@ Antenna diodes
 The kit's antenna diode models (dantenna, dpantenna) combine a transit time of 0.7 us with a soft breakdown (nbv).
 ngspice-45 stops every pad transient with ``Timestep too small`` once a driver gate nears 0 V. The working netlist
 therefore renames both subcircuits and their models with the prefix ``iscorr_`` and drops nbv. The test
-``test_kit_antenna_models_still_stop_a_pad_transient`` shows that the kit's own models still fail, so that the
+``tests/test_spice.py::test_kit_antenna_diodes_still_stop_a_pad_transient`` shows that the kit's own models still fail, so that the
 workaround can go once they converge.
 
 Both figures below come from ``python3 -m iscorr.hazard`` on this machine. The DC clamp current with the driver off
@@ -106,12 +107,12 @@ agrees between the kit's models and the working models over -3.6 V to 7.2 V at e
 pad                     corner  largest current     worst difference (where larger
                                 (mA)                than 1 uA, relative)
 ======================  ======  ==================  =================================
-sg13g2_IOPadOut4mA      typ     27.5                1.2 nA (0.15 %) at 3.67 V
-sg13g2_IOPadOut4mA      slow    28.9                5.1 nA (0.64 %) at 3.29 V
-sg13g2_IOPadOut4mA      fast    26.2                0.27 nA (0.03 %) at 4.00 V
-sg13g2_IOPadOut16mA     typ     105.7               1.2 nA (0.15 %) at 3.63 V
-sg13g2_IOPadOut16mA     slow    110.8               4.9 nA (0.63 %) at 3.24 V
-sg13g2_IOPadOut16mA     fast    101.1               0.26 nA (0.03 %) at 3.97 V
+sg13g2_IOPadOut4mA       typ     27.5   1.2     nA      (0.15   %)     at          3.67        V
+sg13g2_IOPadOut4mA       slow    28.9   5.1     nA      (0.64   %)     at          3.29        V
+sg13g2_IOPadOut4mA       fast    26.2   0.27    nA      (0.03   %)     at          4.00        V
+sg13g2_IOPadOut16mA      typ     105.7  1.2     nA      (0.15   %)     at          3.63        V
+sg13g2_IOPadOut16mA      slow    110.8  4.9     nA      (0.63   %)     at          3.24        V
+sg13g2_IOPadOut16mA      fast    101.1  0.26    nA      (0.03   %)     at          3.97        V
 ======================  ======  ==================  =================================
 
 The 20 % to 80 % edge times into 50 ohm with nbv dropped agree with those with the transit time dropped instead to
@@ -157,7 +158,7 @@ V-t tables
 The transient uses a maximum step of 10 ps and Gear integration (see Special cases). The three corners share one time
 column, made from the union of their time points, and a corner that settled earlier holds its final value. Up to
 1000 points are placed until linear interpolation is within 0.1 % of each column's swing; the written tables hold 70
-to 110 points.
+to 100 points.
 
 Check
 =====
@@ -274,3 +275,94 @@ pending list.
 
 Rows of the pending list that belong to the plan carry the name ``iscorr-plan``, not ``iscorr``: signoff takes every
 row under the configuration's own name as an item of one of its checks and refuses any other.
+
+Results
+=======
+
+The figures below come from the CI run of this revision on a clean clone (``bash .ci/run``), whose sign-off ended
+with SIGNOFF PASS. The sg13g2_IOPadOut16mA row at fast comes from ``iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner
+fast`` on the same revision, which CI also runs for the pending list. Errors are model minus transistor. The level errors are in mV, the others in percent.
+
+=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
+pad                      corner  rise   fall    duty    high    low    C_comp      I-V         well-posed
+                                                                       (% of       midpoints   points
+                                                                       allowance)  (% FS)
+=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
+sg13g2_IOPadOut4mA       typ     -0.79  0.61    0.03    -0.13   -0.01  3.5         0.092       7
+sg13g2_IOPadOut4mA       slow    -0.49  -0.27   -0.01   -0.07   0.02   4.4         0.096       5
+sg13g2_IOPadOut4mA       fast    -0.45  0.46    0.08    -0.65   0.01   3.1         0.095       4
+sg13g2_IOPadOut16mA      typ     -2.99  -1.50   -0.09   -0.02   0.00   4.5         0.092       5
+sg13g2_IOPadOut16mA      slow    -2.68  -2.37   -0.21   -0.40   0.09   5.7         0.096       5
+sg13g2_IOPadOut16mA      fast    -2.88  9.72    0.04    0.08    -0.00  4.0         0.095       7
+=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
+
+sg13g2_IOPadOut16mA misses the fall bound at fast on terminated_line, where the driver pulls the line down from the
+high level of a 183 ohm load. The max column of that pad is therefore written as NA and the corner stands on
+``signoff/pending``.
+
+The ill-posed points of the same run are these.
+
+=======================  ======  ================  ============================================================
+pad                      corner  network           reason
+=======================  ======  ================  ============================================================
+sg13g2_IOPadOut4mA       slow    terminated_line   50 % rising crossing moves 42.3 % of the rise time
+sg13g2_IOPadOut4mA       slow    tline_probe       80 % rising crossing moves 7.5 % of the rise time
+sg13g2_IOPadOut4mA       fast    long_line         50 % rising crossing moves 8.3 % of the rise time
+sg13g2_IOPadOut4mA       fast    short_stub        50 % rising crossing moves 9.1 % of the rise time
+sg13g2_IOPadOut4mA       fast    tline_probe       50 % rising crossing moves 13.1 %, 50 % falling 6.5 %
+sg13g2_IOPadOut16mA      typ     terminated_line   20 % falling crossing moves 7.3 % of the fall time
+sg13g2_IOPadOut16mA      typ     tline_probe       80 % rising crossing moves 24.4 % of the rise time
+sg13g2_IOPadOut16mA      slow    terminated_line   80 % rising crossing moves 46.6 % of the rise time
+sg13g2_IOPadOut16mA      slow    tline_probe       20 % falling crossing moves 11.4 % of the fall time
+=======================  ======  ================  ============================================================
+
+Every shift is for a 1 % threshold shift. All points of sg13g2_IOPadOut4mA at typ and of sg13g2_IOPadOut16mA at fast
+are well posed.
+
+Budgets
+=======
+
+``bench/extract_time.sh`` extracts one pad at the three corners on two cores in a scratch copy of the committed tree,
+once with an empty cache and once again. For sg13g2_IOPadOut16mA it gave 42.4 s cold and 3.0 s warm, against budgets
+of 60 s and 5 s. The CI run above took 4 min 9 s on eight cores, of which the sign-off spent 107 s on the five gating
+pad and corner checks.
+
+Special cases
+=============
+
+Departures from the plan
+------------------------
+
+==========================================  ===================================================================
+departure                                   reason
+==========================================  ===================================================================
+crossing-shift limit of 5 % of the edge     at 1 % of the edge time a straight edge (1.7 %) and a single-pole
+time, not 1 %                               edge (3.7 %) fail; re-classifying the check points at 1 % left at
+                                            most one well-posed point for any pad and corner
+settling judged against the value at the    the end of the half period is where the next edge arrives at the
+end of each level window                    probe, so a value taken there is never settled
+transistor and model in two decks           the combined deck stopped with ``Timestep too small`` at 36.5 ns
+                                            for sg13g2_IOPadOut16mA at typ on short_stub, while each half ran
+                                            alone; the transistor deck is then cached across models
+Gear integration in every transient deck    trapezoidal integration stopped sg13g2_IOPadOut4mA at fast on
+                                            heavy_load at 127.7 ns in a quiet stretch; Gear moved the V-t edge
+                                            times by 0.04 % or less
+maximum step halved until each edge holds   the plan's step of 0.2 ns or a fifth of the line delay left a
+20 points                                   0.33 ns far-end edge with a few points
+DC sweeps at ``reltol=1e-6`` with 1 mV      see I-V tables
+points at sharp bends
+pending rows under the name                 signoff refuses rows under its configuration's own name that name
+``iscorr-plan``                             no check of its own
+every spec row counts as an accuracy row    the rows bound playback, I-V midpoint and C_comp errors and the
+on the pending list                         count of points behind them; none may be pending
+check cases of a reduced file               one waveform per edge is solved with Ku + Kd = 1, and [Ramp] alone
+                                            gives linear Ku and Kd
+==========================================  ===================================================================
+
+Fixture resistance
+------------------
+
+The V-t fixtures stay at 50 ohm for both pads. A 30 ohm fixture for sg13g2_IOPadOut16mA was tried on the six lumped
+loads of ``tests/cases/probe/``, which are no check points. It lowered the worst well-posed edge error from 8.4 % to
+6.3 % at fast and from 7.2 % to 5.9 % at typ, but met the 5 % bound at neither, so it was not adopted. Fixtures of
+100 ohm and 200 ohm made the fall error on terminated_line worse (14.1 % and 20.5 % at fast).

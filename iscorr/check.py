@@ -241,7 +241,7 @@ def figures(result):
     return found
 
 
-def check_job(pad, ports, corner_name, model, network_paths, given, pkg=None, root="."):
+def check_job(pad, ports, corner_name, model, network_paths, given, root="."):
     """One worker: the check of one pad at one corner, in its own process and run folder."""
     from . import netlist
 

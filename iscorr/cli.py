@@ -42,10 +42,13 @@ def command_extract(options):
     root = Path(".")
     netlist.ensure(root)
     started = time.time()
-    results = run_jobs(extract.extract_job, [(name, corner.name, str(root)) for corner in corners], options.jobs)
+    if not options.fixture > 0:
+        raise IscorrError(f"the fixture resistance must be positive, got {options.fixture:g} ohm")
+    results = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs)
     from .ibis import writer
 
-    model, report = extract.assemble(name, {result["corner"]: result for result in results}, {corner.name: corner for corner in corners})
+    model, report = extract.assemble(name, {result["corner"]: result for result in results}, {corner.name: corner for corner in corners},
+                                     options.fixture)
     missed = sorted(kit.corners()[corner].column for corner in kit.missed_corners(name) if corner in kit.corners())
     output = Path(options.output)
     (output / "full").mkdir(parents=True, exist_ok=True)
@@ -131,6 +134,10 @@ def command_check(options):
     if setting:
         corner_name, header, cells = setting
         corners = [kit.corner(corner_name)]
+        for name, value in (("VDD", corners[0].vdd), ("IOVDD", corners[0].iovdd), ("TEMP", corners[0].temp)):
+            stated = os.environ.get(f"SIGNOFF_{name}")
+            if stated is not None and abs(float(stated) - value) > 1e-9:
+                raise IscorrError(f"SIGNOFF_{name} is {stated} at corner {corner_name}, but the corner table gives {value:g}")
         given = {corner_name: (header, str(cells))}
     else:
         corners = kit.parse_corners(options.corner) if options.corner else list(kit.corners().values())
@@ -143,16 +150,15 @@ def command_check(options):
         raise IscorrError(f"{path}: none of the asked corners has a column in this file")
     corners = written
     print(f"iscorr check of {path}{' (the kit spelling ' + options.file + ' names this file)' if renamed else ''}, model {model.name}")
-    arguments = [(pad, ports, corner.name, model, [str(one) for one in paths], given.get(corner.name), options.pkg) for corner in corners]
+    arguments = [(pad, ports, corner.name, model, [str(one) for one in paths], given.get(corner.name)) for corner in corners]
     results = run_jobs(check.check_job, arguments, options.jobs)
-    status = 0
     for result in results:
         check.report(result, sys.stdout)
         check.store(result)
     if setting:
         for name, value in check.figures(results[0]).items():
             print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
-    return status
+    return 0
 
 
 def main(argv=None):
@@ -162,6 +168,7 @@ def main(argv=None):
     one.add_argument("--pad", required=True)
     one.add_argument("--corner", default="typ,slow,fast")
     one.add_argument("-o", "--output", default="build/ibis")
+    one.add_argument("--fixture", type=float, default=extract.R_FIXTURE, help="R_fixture of the V-t tables in ohm")
     one.add_argument("-j", "--jobs", type=int, default=jobs_default())
     two = commands.add_parser("check", help="check an IBIS file against the transistor pad")
     two.add_argument("file")

@@ -40,6 +40,7 @@ class Bench:
     corner: kit.Corner
     header: str
     netlist: Path
+    r_fixture: float = R_FIXTURE
 
     def deck(self, name, **values):
         values = {"pad": self.pad, "header": self.header, "netlist": Path(self.netlist).resolve(), **values}
@@ -114,7 +115,7 @@ class Bench:
         return sweeps
 
     def waveform(self, edge, v_fixture, stop=VT_STOP):
-        """The pad voltage after a c2p edge at t = 0 into R_FIXTURE to v_fixture, run until it has settled."""
+        """The pad voltage after a c2p edge at t = 0 into the fixture resistance to v_fixture, run until it has settled."""
         vdd = self.corner.vdd
         first, second = (0, vdd) if edge == "rising" else (vdd, 0)
         enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in self.ports else ""
@@ -122,7 +123,7 @@ class Bench:
             commands = [f"alter vfixture dc={v_fixture:.6g}", f"alter @vc2p[pulse] = [ {first:.6g} {second:.6g} 0 {EDGE:.6g} {EDGE:.6g} 1 2 ]",
                         f"tran {VT_STEP:.4g} {stop:.4g} 0 {VT_STEP:.4g}"]
             vectors = self.run("vt.sp", commands, ["time", "pad"], f"{edge} into {v_fixture:g} V", ports=" ".join(self.ports),
-                               edge=f"{EDGE:.6g}", enable=enable, r_fixture=f"{R_FIXTURE:g}")
+                               edge=f"{EDGE:.6g}", enable=enable, r_fixture=f"{self.r_fixture:g}")
             t, v = vectors["time"], vectors["pad"]
             swing = abs(v[-1] - v[0])
             tail = v[t >= 0.75 * stop]
@@ -249,7 +250,7 @@ def merge_waveforms(waves):
     return times, {name: np.interp(times, wave["t"], wave["v"]) for name, wave in waves.items()}
 
 
-def assemble(pad, results, corners):
+def assemble(pad, results, corners, r_fixture=R_FIXTURE):
     """The IBIS model of one pad from the results of its three corners, and what the extraction measured."""
     from .ibis import model as ibis
 
@@ -282,7 +283,7 @@ def assemble(pad, results, corners):
             chosen, error = tables.place_vt(times, [volts[column] for column in ibis.COLUMNS], 1000, VT_TOLERANCE)
             table = ibis.Table(times[chosen], *(volts[column][chosen] for column in ibis.COLUMNS))
             fixtures = {column: 0.0 if fixture == "ground" else by_column[column].iovdd for column in ibis.COLUMNS}
-            waves[edge].append(ibis.Waveform(R_FIXTURE, fixtures["typ"], table, fixtures["min"], fixtures["max"]))
+            waves[edge].append(ibis.Waveform(r_fixture, fixtures["typ"], table, fixtures["min"], fixtures["max"]))
             report["waveforms"][f"{edge}_{fixture}"] = {"points": len(chosen), "error_pct": error * 100}
 
     rising, falling = {}, {}
@@ -304,7 +305,7 @@ def assemble(pad, results, corners):
         voltage_range={column: by_column[column].iovdd for column in ibis.COLUMNS},
         temperature_range={column: by_column[column].temp for column in ibis.COLUMNS},
         pulldown=made["pulldown"], pullup=made["pullup"], gnd_clamp=made["gnd_clamp"], power_clamp=made["power_clamp"],
-        ramp=ibis.Ramp(rising, falling, R_FIXTURE), rising=waves["rising"], falling=waves["falling"])
+        ramp=ibis.Ramp(rising, falling, r_fixture), rising=waves["rising"], falling=waves["falling"])
     return model, report
 
 
@@ -315,13 +316,13 @@ def session_for(pad, corner_name, root=Path(".")):
     return Session(folder, f"{pad} at {corner_name}: ", root), folder
 
 
-def extract_job(pad, corner_name, root="."):
+def extract_job(pad, corner_name, root=".", r_fixture=R_FIXTURE):
     """One worker: all measurements of one pad at one corner, in its own process and run folder."""
     corner = kit.corner(corner_name)
     name, ports = kit.built_pad(pad)
     session, folder = session_for(name, corner_name, root)
     try:
-        bench = Bench(session, name, ports, corner, corner.header(), netlist.path(root))
+        bench = Bench(session, name, ports, corner, corner.header(), netlist.path(root), r_fixture)
         return measure_corner(bench)
     finally:
         (folder / "ngspice.log").write_text(session.log())

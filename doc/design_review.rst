@@ -1,0 +1,219 @@
+#############
+Design review
+#############
+
+This document follows the findings on the plan of iscorr into the tool as built. The first table has one row for each
+finding R1 to R9 of the design review of the plan and one row for each of its smaller points S1 to S3. The second
+table holds the cases C1 to C6 of a second review of the plan. Each row gives the failing case, its severity, the fix
+or the reason there is none, and the test or run that covers it. The design review gave the smaller points no
+severity of their own. A row whose part is not built yet names its row on ``signoff/pending``. Tests are given as
+file and function under ``tests/``, and the signoff run is ``signoff run signoff/iscorr.toml`` on the two built pads.
+The reference manual iscorr describes each mechanism in full.
+
+.. contents::
+   :local:
+
+Findings of the design review of the plan
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 33 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - IBIS orders C_comp by value, but the check read it by corner. The slow corner holds the largest value, so a
+       sound model missed its C_comp bound at slow and at fast.
+     - high
+     - Fixed. The writer emits ``[C Comp Corner]`` beside the C_comp ordered by value, and the check reads it. A file
+       without that keyword is paired by rank with the transistor's driver-off charge at the three corners, and the
+       check says so. The built pads also hold the largest value at slow. For sg13g2_IOPadOut16mA, ``iscorr
+       extract`` gives 166.1 fF at slow, 158.0 fF at typ and 150.5 fF at fast.
+     - Row Out16mA_ccomp at slow in the signoff run, with 166.13 fF in the model against 165.56 fF of driver-off
+       charge, which is 5.7 % of the allowance.
+
+       * ``tests/test_check.py::test_ccomp_paired_by_rank_without_corner_keyword``
+       * ``tests/test_check.py::test_ccomp_from_corner_keyword``
+       * ``tests/test_ibis.py::test_c_comp_ordered_and_corner_kept``
+   * - R2
+     - With the rising and falling tables swapped, the playback is the transistor waveform inverted and half a period
+       late. Rise time, fall time and duty cycle still agree, so the rows named for this fault could not fail.
+     - high
+     - The fix is built. The level windows start from the stimulus edges offset by the transistor's delay, and both
+       decks share them (``Windows`` in ``iscorr/metrics.py``, ``run_point`` in ``iscorr/check.py``). This ties the
+       swap to the level rows. The planted fault that would show it is not built yet.
+     - ``tests/test_metrics.py::test_delay_and_windows`` for the windows. The ``[[fault]]`` entry for the swap stands
+       on ``signoff/pending`` as ``iscorr-plan:faults:swapped_waveforms``.
+   * - R3
+     - sg13g2_IOPadIn has no c2p, so the network had no source and the probe stayed flat. The bench failed at every
+       corner, and the pad could neither pass nor be listed.
+     - high
+     - Not built yet. An input model needs the receiver form of the network with a source behind the line, and its
+       switching at p2c is compared with Vinl and Vinh. The same row carries the Vinl and Vinh rule of C3.
+     - ``iscorr-plan:pads:sg13g2_IOPadIn``
+   * - R4
+     - The cache key held the deck and the analysis line but not the values altered between points. The two V-t
+       fixtures differ only in an altered source, so the second one got the first one's waveform and the Ku and Kd
+       system became singular.
+     - high
+     - Fixed. The key is the SHA-256 of the deck with every include read in, each alter and analysis line, the saved
+       vectors, the corner, the libngspice file and the OSDI files.
+     - * ``tests/test_cache.py::test_altered_source_value_is_simulated`` runs the two V-t fixtures that differ only
+         by ``alter vfixture``.
+       * ``tests/test_cache.py::test_key_changes_with_every_part``
+   * - R5
+     - The order rule for the min, typ and max columns also judged the clamp tables. Clamp current follows
+       temperature rather than drive, so every sound file got the finding and the min and max swap fault had nothing
+       left to fail.
+     - high
+     - Not built yet. The rule belongs to the column-order finding, whose row restricts it to pull-up and pull-down
+       between 0 V and iovdd, ``[Ramp]``, V-t timing, ranges and C_comp.
+     - ``iscorr-plan:findings:column_order``, with the planted fault ``iscorr-plan:faults:minmax_swap``.
+   * - R6
+     - The far-end waveforms of current-limited pads are staircases, and a plateau just under a threshold let a 1 %
+       current error move a rise time by 29 %. At slow the far end of the 4 mA pad had not settled within a 20 ns half
+       period, so the level windows averaged a ramp.
+     - high
+     - Fixed, with the crossing limit changed as in C1. The half period starts at 20 ns and doubles, at most six
+       times, until the transistor's probe settles within 5 mV. Each pad and corner needs three well-posed points,
+       and the check lists the ill-posed ones with their reasons.
+     - Rows Out4mA_points and Out16mA_points. In the signoff run every pad and corner has four to seven well-posed
+       points of seven.
+
+       * ``tests/test_metrics.py::test_staircase_near_80_is_ill_posed``
+       * ``tests/test_metrics.py::test_unsettled_low_level``
+       * ``tests/test_metrics.py::test_settling_limit``
+       * ``tests/test_check.py::test_figures_ignore_ill_posed_points``
+   * - R7
+     - No maximum time step was set. A 1 ns step overstated the rise time of sg13g2_IOPadOut30mA at slow by 5.4 %
+       before the run stopped, and the default step of 10 ps made the check runs far too long and too large.
+     - medium
+     - Fixed. The step starts at the smaller of 0.2 ns and a fifth of the line delay, and halves, at most four
+       times, until each 20 % to 80 % edge of the transistor's probe holds 20 time points. ngspice sets no breakpoint
+       where a delayed edge reaches the far end, so a step chosen for the line alone can leave a fast far-end edge
+       with a handful of points.
+
+       Transient decks use Gear integration. Trapezoidal integration stopped sg13g2_IOPadOut4mA at fast on
+       heavy_load with ``Timestep too small`` at 127.7 ns, in a quiet stretch of the waveform. Gear moved the edge
+       times of the V-t fixtures by 0.04 % or less.
+     - The signoff run. Its spec check took 99 s for the five pad and corner checks of seven points on 8 cores.
+   * - R8
+     - A good model's level error is a few tenths of a millivolt, and signoff's unit guard read it as a figure that
+       had lost its prefix. A 20 mV row failed on a good model.
+     - medium
+     - Fixed. The benches in ``signoff/iscorr.toml`` list ``high_error_mv`` and ``low_error_mv`` in ``as_printed``.
+     - The level rows pass in the signoff run, with a worst level error of 0.65 mV.
+   * - R9
+     - A pad that missed a bound left the configuration. Its error was never measured again, its fault entries
+       pointed at rows that no longer existed, and its passing corners were thrown away.
+     - medium
+     - Fixed. A missed corner is written as NA in its column, and the full model stays in ``build/ibis/full/``. The
+       gating rows leave that corner out with a reason. CI checks it there without gating and prints its current
+       error beside its row. Its faults are listed with the other faults that are not built yet.
+     - ``python3 -m iscorr.pending`` in CI. It is in use for sg13g2_IOPadOut16mA at fast, whose fall error is 9.72 %
+       on terminated_line, on row ``iscorr-plan:corners:sg13g2_IOPadOut16mA/fast``.
+
+       * ``tests/test_ibis.py::test_writer_writes_na_inside_a_column``
+       * ``tests/test_kit.py::test_missed_corners_from_the_pending_file``
+   * - S1
+     - The corners run at different iovdd, so sweeps over ranges of their own cannot fill the one voltage column that
+       the three corners of a table share.
+     - smaller point
+     - Fixed. Every corner is swept over the table range of -3.6 V to 7.2 V. The pad goes from the lower of -3.6 V
+       and iovdd - 7.2 V to the higher of 7.2 V and iovdd + 3.6 V.
+     - ``table_grid`` in ``iscorr/extract.py``, and the I-V rows Out4mA_iv_midpoint and Out16mA_iv_midpoint.
+   * - S2
+     - A check that rewrote the working netlist would remove a fault planted in it before the check could find it.
+     - smaller point
+     - Fixed. ``check`` never writes the working netlist.
+     - * ``tests/test_netlist.py::test_require_stops_on_a_missing_netlist``
+       * ``tests/test_netlist.py::test_require_stops_on_a_stale_stamp``
+       * ``tests/test_netlist.py::test_require_passes_a_planted_fault``
+   * - S3
+     - One C_comp bias point can read far below its neighbours and pull the mean down. sg13g2_IOPadInOut4mA at typ
+       reads 58.5 fF at 0.33 V against about 128 fF at 0.30 V and 0.36 V.
+     - smaller point
+     - Fixed. A point more than 20 % off the median of up to two neighbours on each side is reported and left out
+       of the mean. No such point occurred on the two built pads.
+     - * ``tests/test_check.py::test_ccomp_mean_leaves_out_an_outlier``
+       * ``tests/test_check.py::test_ccomp_mean_keeps_the_neighbours_of_a_lone_outlier``
+
+Cases of the second review
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 33 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The plan's well-posed rule allowed a 1 % threshold shift to move a crossing by only 1 % of the edge time.
+       Ordinary edges move more than that, so almost no check point counted.
+     - high
+     - The case holds. Classifying the seven check points of both built pads again at 1 % leaves one well-posed
+       point, terminated_line, for sg13g2_IOPadOut4mA at typ and at fast, and none for every other pad and corner.
+
+       A 1 % threshold shift must now move each crossing by less than 5 % of the edge time, which is the bound of the
+       rise and fall rows. Straight edges (1.7 %) and single-pole edges (3.7 %) count, and the staircases measured
+       here (6.4 % to 46.6 %) are rejected.
+     - * ``tests/test_metrics.py::test_straight_edge_is_well_posed``
+       * ``tests/test_metrics.py::test_straight_edge_moves_one_sixtieth``
+       * ``tests/test_metrics.py::test_single_pole_edge_is_well_posed``
+       * ``tests/test_metrics.py::test_single_pole_edge_moves_most_near_the_settled_level``
+       * ``tests/test_metrics.py::test_staircase_near_80_is_ill_posed``
+   * - C2
+     - The plan wrote the working netlist only when it was absent. After a kit change, extraction and check went on
+       using pads that the kit no longer holds.
+     - medium
+     - The case holds for the plan. A stamp beside the netlist holds the SHA-256 of the kit IO netlist, the kit
+       ``diodes.lib`` and the generator. ``extract`` writes the netlist again when the stamp differs, and ``check``
+       stops. The netlist itself is not hashed, so a planted fault survives.
+     - * ``tests/test_netlist.py::test_ensure_rewrites_a_stale_netlist``
+       * ``tests/test_netlist.py::test_fingerprint_follows_kit_and_generator``
+       * ``tests/test_netlist.py::test_require_stops_on_a_stale_stamp``
+       * ``tests/test_netlist.py::test_ensure_keeps_a_planted_fault``
+   * - C3
+     - No row judges Vinl and Vinh, so an input model with wrong thresholds would pass.
+     - high
+     - Not built yet, as the input models are not. The rule is a spec row and a finding that bound the Vinl and Vinh
+       errors at each corner, with the corner values under ``[Model Spec]``.
+     - ``iscorr-plan:pads:sg13g2_IOPadIn`` and ``iscorr-plan:pads:sg13g2_IOPadInOut4mA``
+   * - C4
+     - CI let an accuracy row such as the I-V midpoint row stand on the pending list, so a pad could miss its bound
+       and CI would still pass.
+     - high
+     - The case holds for the plan's wording. Every spec row of iscorr bounds an accuracy figure, which is playback,
+       I-V midpoints, C_comp or the count of well-posed points behind them. CI fails when any ``NAME:spec`` row
+       stands on ``signoff/pending`` (``iscorr/pending.py``, called by ``.ci/run``).
+     - * ``tests/test_pending.py::test_a_spec_row_is_an_accuracy_row``
+       * ``tests/test_pending.py::test_the_command_fails_on_an_accuracy_row``
+       * ``tests/test_pending.py::test_plan_rows_are_no_accuracy_rows``
+   * - C5
+     - A legal IBIS file may hold one waveform per edge, or only ``[Ramp]``. The plan solved Ku and Kd from two
+       fixtures, so such a file could not be played back.
+     - medium
+     - The case holds. One waveform per edge is solved with Ku + Kd = 1. With ``[Ramp]`` alone, Ku and Kd move
+       linearly over the 0 to 100 % time of the ramp. The check prints the method it used.
+     - The files in ``tests/cases/reduced/``, made by ``reduce.py`` from the extracted sg13g2_IOPadOut4mA file.
+
+       * ``tests/test_reduced.py::test_reduced_files_play_back_with_their_method``
+       * ``tests/test_playback.py::test_one_waveform_recovers_ku_with_complementary_kd``
+       * ``tests/test_playback.py::test_ramp_alone_gives_linear_ku``
+
+       One ``iscorr check`` at typ on the seven networks gave worst errors of -0.81 % rise, 0.60 % fall and 0.04 %
+       duty for the one-waveform file, and -1.02 % rise, 1.45 % fall and 0.50 % duty for the ramp-only file.
+   * - C6
+     - A file whose V-t tables start at a valid time origin of their own would be reported as having coarse tables.
+     - medium
+     - Not built yet, with the V-t too coarse finding. Its row sets the rule. The finding removes one time offset
+       common to the tables of a corner and prints it, and reports any shift that remains between tables as a timing
+       error.
+     - ``iscorr-plan:findings:vt_coarse``

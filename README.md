@@ -8,7 +8,7 @@ The reference manual is `doc/iscorr.rst`. The design review table is `doc/design
 
 On a fresh machine of this project's kind, two commands do all the set-up. The first installs iscorr and extracts one pad at the three corners:
 
-    python3 -m pip install -e '.[test]' && iscorr extract --pad sg13g2_IOPadOut16mA --corner typ,slow,fast -o build/ibis/
+    python3 -m pip install -e '.[test]' && python3 -m iscorr extract --pad sg13g2_IOPadOut16mA --corner typ,slow,fast -o build/ibis/
 
 The second runs the tests:
 
@@ -29,6 +29,8 @@ The second runs the tests:
 The sign-off is `signoff run signoff/iscorr.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which also lists every part of the plan not built yet.
 
 ## Commands
+
+The console script `iscorr` is the same program as `python3 -m iscorr`; where a Python version manager has not yet made its shim, use the second form.
 
 | command | result |
 |---|---|
