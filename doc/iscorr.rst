@@ -107,16 +107,16 @@ agrees between the kit's models and the working models over -3.6 V to 7.2 V at e
 pad                     corner  largest current     worst difference (where larger
                                 (mA)                than 1 uA, relative)
 ======================  ======  ==================  =================================
-sg13g2_IOPadOut4mA       typ     27.5   1.2     nA      (0.15   %)     at          3.67        V
-sg13g2_IOPadOut4mA       slow    28.9   5.1     nA      (0.64   %)     at          3.29        V
-sg13g2_IOPadOut4mA       fast    26.2   0.27    nA      (0.03   %)     at          4.00        V
-sg13g2_IOPadOut16mA      typ     105.7  1.2     nA      (0.15   %)     at          3.63        V
-sg13g2_IOPadOut16mA      slow    110.8  4.9     nA      (0.63   %)     at          3.24        V
-sg13g2_IOPadOut16mA      fast    101.1  0.26    nA      (0.03   %)     at          3.97        V
+sg13g2_IOPadOut4mA      typ     27.5                1.2 nA (0.12 %) at 3.67 V
+sg13g2_IOPadOut4mA      slow    28.9                5.1 nA (0.56 %) at 3.29 V
+sg13g2_IOPadOut4mA      fast    26.2                0.27 nA (0.03 %) at 4.00 V
+sg13g2_IOPadOut16mA     typ     105.7               1.2 nA (0.13 %) at 3.63 V
+sg13g2_IOPadOut16mA     slow    110.8               4.9 nA (0.55 %) at 3.24 V
+sg13g2_IOPadOut16mA     fast    101.1               0.26 nA (0.03 %) at 3.97 V
 ======================  ======  ==================  =================================
 
 The 20 % to 80 % edge times into 50 ohm with nbv dropped agree with those with the transit time dropped instead to
-within 0.004 % at every corner of both pads, for example 446.15 ps rising and 529.41 ps falling for
+within 0.004 % at every corner of both pads, for example 446.31 ps rising and 529.31 ps falling for
 sg13g2_IOPadOut16mA at typ in both versions.
 
 Measurements
@@ -359,10 +359,29 @@ check cases of a reduced file               one waveform per edge is solved with
                                             gives linear Ku and Kd
 ==========================================  ===================================================================
 
+Probe loads
+-----------
+
+The six lumped loads of ``tests/cases/probe/`` (33, 83 and 150 ohm, 47 ohm with 10 pF, 100 ohm with 5 pF, 220 ohm with
+2 pF, each to ground behind a 50 ohm line of 20 ps) are no check points. They were run with ``iscorr check FILE
+--net tests/cases/probe/LOAD.cir`` on the full files of this revision, and every probe point was well posed. Three pad
+and corner pairs miss the 5 % bound there, all on a falling edge, and each stands on ``signoff/pending``.
+
+=======================  ======  ===========================  ===========================
+pad                      corner  worst rise error             worst fall error
+=======================  ======  ===========================  ===========================
+sg13g2_IOPadOut4mA       typ     -0.79 % on load_220r_2p      1.66 % on load_150r
+sg13g2_IOPadOut4mA       slow    -0.56 % on load_220r_2p      1.15 % on load_47r_10p
+sg13g2_IOPadOut4mA       fast    2.09 % on load_150r          6.05 % on load_150r
+sg13g2_IOPadOut16mA      typ     -3.30 % on load_150r         7.68 % on load_100r_5p
+sg13g2_IOPadOut16mA      slow    -2.51 % on load_220r_2p      4.79 % on load_100r_5p
+sg13g2_IOPadOut16mA      fast    -3.60 % on load_150r         9.12 % on load_100r_5p
+=======================  ======  ===========================  ===========================
+
 Fixture resistance
 ------------------
 
-The V-t fixtures stay at 50 ohm for both pads. A 30 ohm fixture for sg13g2_IOPadOut16mA was tried on the six lumped
-loads of ``tests/cases/probe/``, which are no check points. It lowered the worst well-posed edge error from 8.4 % to
-6.3 % at fast and from 7.2 % to 5.9 % at typ, but met the 5 % bound at neither, so it was not adopted. Fixtures of
-100 ohm and 200 ohm made the fall error on terminated_line worse (14.1 % and 20.5 % at fast).
+The V-t fixtures stay at 50 ohm for both pads. ``iscorr extract --pad sg13g2_IOPadOut16mA --fixture 30 -o
+build/ibis30/`` followed by the check of its full file on the probe loads and the check networks lowered the worst
+fall error on the probes to 5.25 % at typ and 2.91 % at slow, but raised it to 8.26 % at fast (load_150r), and no
+corner met 5 % on every probe. The 30 ohm fixture was therefore not adopted.

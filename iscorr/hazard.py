@@ -23,22 +23,23 @@ def variant_netlist(drop, root="."):
     return path.resolve()
 
 
-def clamp_job(pad, corner_name, variant, root="."):
+def _bench(pad, corner_name, variant, root):
     corner = kit.corner(corner_name)
     name, ports = kit.pad(pad)
-    session, folder = extract.session_for(f"hazard_{pad}_{variant.replace(' ', '_')}", corner_name, root)
-    bench = extract.Bench(session, name, ports, corner, corner.header(), variant_netlist(VARIANTS[variant], root))
-    sweep = bench.iv_sweep("off")
+    session, _ = extract.session_for(f"hazard_{pad}_{variant.replace(' ', '_')}", corner_name, root)
+    path = Path(root) / "build" / "hazard" / f"sg13g2_io_{VARIANTS[variant] or 'kit'}.spi"
+    return extract.Bench(session, name, ports, corner, corner.header(), path.resolve())
+
+
+def clamp_job(pad, corner_name, variant, root="."):
+    sweep = _bench(pad, corner_name, variant, root).iv_sweep("off")
     return {"v": sweep["v"], "pad": sweep["pad"]}
 
 
 def edge_job(pad, corner_name, variant, root="."):
-    corner = kit.corner(corner_name)
-    name, ports = kit.pad(pad)
-    session, folder = extract.session_for(f"hazard_{pad}_{variant.replace(' ', '_')}", corner_name, root)
-    bench = extract.Bench(session, name, ports, corner, corner.header(), variant_netlist(VARIANTS[variant], root))
+    bench = _bench(pad, corner_name, variant, root)
     found = {}
-    for edge, v_fixture in (("rising", 0.0), ("falling", corner.iovdd)):
+    for edge, v_fixture in (("rising", 0.0), ("falling", bench.corner.iovdd)):
         t, v = bench.waveform(edge, v_fixture)
         found[edge] = extract.ramp(t, v)[1]
     return found
@@ -48,6 +49,8 @@ def main():
     from .cli import jobs_default, run_jobs
 
     corners = list(kit.corners())
+    for drop in VARIANTS.values():
+        variant_netlist(drop)
     clamp_args = [(pad, corner, variant) for pad in PADS for corner in corners for variant in ("kit", "nbv dropped")]
     clamps = dict(zip(clamp_args, run_jobs(clamp_job, clamp_args, jobs_default())))
     print("DC clamp current with the driver off, -3.6 V to 7.2 V: working models (nbv dropped) against the kit's")
