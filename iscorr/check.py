@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 from . import IscorrError, extract, kit, metrics, playback
-from .spice import SimulationError
 
 FIRST_EDGE = 2e-9
 FIRST_HALF = 20e-9
@@ -110,10 +109,6 @@ def ccomp_score(model_value, measured):
     return abs(model_value - measured) / max(CCOMP_SHARE * measured, CCOMP_FLOOR) * 100
 
 
-def levels(t, v, windows):
-    return metrics._mean(t, v, *windows.high), metrics._mean(t, v, *windows.low)
-
-
 def edge_samples(t, found):
     """The fewest time points inside the 20 % to 80 % part of either edge."""
     rising = np.count_nonzero((t >= found.t20r) & (t <= found.t80r))
@@ -174,7 +169,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
                         header="", model=bench.pad, column=bench.corner.column, network=point.network,
                         network_file=Path(path).resolve(), behavioural=playback.subcircuit(col), ku=ku, kd=kd)
     t_model, model = vectors["time"], vectors["probe"]
-    high, low = levels(t_model, model, windows)
+    high, low = metrics.levels(t_model, model, windows)
     point.errors = {"high_mv": (high - point.transistor.high) * 1e3, "low_mv": (low - point.transistor.low) * 1e3}
     try:
         point.model = metrics.measure(t_model, model, windows)

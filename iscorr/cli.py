@@ -8,7 +8,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
 
 from . import IscorrError, check, extract, kit, netlist
 

@@ -1,4 +1,3 @@
-import json
 import math
 import string
 from dataclasses import dataclass

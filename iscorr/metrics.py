@@ -139,11 +139,16 @@ class Metrics:
         return self.high - self.low
 
 
-def _levels(t, v, windows):
+def levels(t, v, windows):
+    """The high and low levels over the windows, in either order, so that an inverted model shows its level error."""
+    t, v = _waveform(t, v)
     _inside(t, windows.high, "high level")
     _inside(t, windows.low, "low level")
-    high = _mean(t, v, *windows.high)
-    low = _mean(t, v, *windows.low)
+    return _mean(t, v, *windows.high), _mean(t, v, *windows.low)
+
+
+def _levels(t, v, windows):
+    high, low = levels(t, v, windows)
     if high <= low:
         raise MetricError(f"the high level {high:.4g} V is not above the low level {low:.4g} V")
     return high, low

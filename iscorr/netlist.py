@@ -133,7 +133,7 @@ def fixture(pad, ports, state):
         return off_name(pad), " ".join(kept), ""
     controls = []
     if "c2p" in ports:
-        controls.append(f"vc2p c2p 0 {{vdd}}" if state == "high" else "vc2p c2p 0 0")
+        controls.append("vc2p c2p 0 {vdd}" if state == "high" else "vc2p c2p 0 0")
     if enable:
         controls.append("vc2p_en c2p_en 0 0" if state == "off" else "vc2p_en c2p_en 0 {vdd}")
     return pad, " ".join(ports), "\n".join(controls)

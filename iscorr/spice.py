@@ -1,7 +1,6 @@
 import ctypes
 import ctypes.util
 import hashlib
-import math
 import os
 import re
 from pathlib import Path
@@ -192,8 +191,3 @@ class Session:
     def log(self):
         return "".join(line if line.endswith("\n") else line + "\n" for line in self.lines)
 
-
-def finite(value, what):
-    if not math.isfinite(value):
-        raise SimulationError(f"{what} is not a finite number")
-    return value

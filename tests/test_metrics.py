@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from iscorr import IscorrError
-from iscorr.metrics import Metrics, Windows, delay, errors, measure, well_posed, windows, worst
+from iscorr.metrics import MetricError, Metrics, Windows, delay, errors, levels, measure, well_posed, windows, worst
 
 NS = 1e-9
 EDGE = 10 * NS
@@ -286,3 +286,13 @@ def test_settling_limit(offset, settled):
     else:
         assert len(reasons) == 1
         assert reasons[0].startswith("high level strays 6.0 mV")
+
+
+def test_levels_of_an_inverted_waveform_keep_their_order():
+    t = np.linspace(0.0, 60e-9, 601)
+    v = np.where((t > 12e-9) & (t < 32e-9), 0.1, 3.0)
+    found = windows(t, 3.1 - v, 10e-9, 20e-9)
+    high, low = levels(t, v, found)
+    assert high == pytest.approx(0.1) and low == pytest.approx(3.0)
+    with pytest.raises(MetricError, match="not above"):
+        measure(t, v, found)

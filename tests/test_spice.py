@@ -1,4 +1,3 @@
-import math
 import multiprocessing
 from pathlib import Path
 
@@ -57,9 +56,6 @@ def test_nan_is_refused(tmp_path):
     with pytest.raises(SimulationError, match="vector bad holds NaN or inf"):
         in_child(simulate, tmp_path, DIVIDER, ["op", "let bad = v(b) * 1e308 * 10 * 0"], ["bad"], "nan")
     assert not list(tmp_path.rglob("*.npz"))
-    with pytest.raises(SimulationError, match="C_comp is not a finite number"):
-        spice.finite(math.nan, "C_comp")
-    assert spice.finite(216e-15, "C_comp") == 216e-15
 
 
 def test_missing_vector_is_refused(tmp_path):
