@@ -279,8 +279,8 @@ row under the configuration's own name as an item of one of its checks and refus
 Results
 =======
 
-The figures below come from the CI run of this revision on a clean clone (``bash .ci/run``), whose sign-off ended
-with SIGNOFF PASS. The sg13g2_IOPadOut16mA row at fast comes from ``iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner
+The figures below come from ``bash .ci/run`` on a clean clone of this revision, whose sign-off ended with SIGNOFF
+PASS; the run pinned to two cores gave the same figures. The sg13g2_IOPadOut16mA row at fast comes from ``iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner
 fast`` on the same revision, which CI also runs for the pending list. Errors are model minus transistor. The level errors are in mV, the others in percent.
 
 =======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
@@ -324,8 +324,11 @@ Budgets
 
 ``bench/extract_time.sh`` extracts one pad at the three corners on two cores in a scratch copy of the committed tree,
 once with an empty cache and once again. For sg13g2_IOPadOut16mA it gave 42.4 s cold and 3.0 s warm, against budgets
-of 60 s and 5 s. The CI run above took 4 min 9 s on eight cores, of which the sign-off spent 107 s on the five gating
-pad and corner checks.
+of 60 s and 5 s. A cold check of sg13g2_IOPadOut16mA at slow on tline_probe under ``/usr/bin/time -v`` peaked at
+79 MB resident, against the budget of 1 GB for a libngspice session. ``bash .ci/run`` on a clean clone with an empty HOME took
+4 min 9 s on eight cores and 5 min 42 s pinned to two cores (``taskset -c 0,1``), where the sign-off spent 178 s on
+the five gating pad and corner checks, against the budget of 60 minutes on two cores. The comparison of ``extract`` with the same
+decks run as separate ``ngspice -b`` processes is not made yet and stands on ``signoff/pending``.
 
 Special cases
 =============
