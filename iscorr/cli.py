@@ -8,7 +8,6 @@ import sys
 import time
 from pathlib import Path
 
-
 from . import IscorrError, check, extract, kit, netlist
 
 NOT_BUILT = {"export": "iscorr-plan:commands:export", "report": "iscorr-plan:commands:report"}
