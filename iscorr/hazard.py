@@ -51,8 +51,12 @@ def main():
     corners = list(kit.corners())
     for drop in VARIANTS.values():
         variant_netlist(drop)
-    clamp_args = [(pad, corner, variant) for pad in PADS for corner in corners for variant in ("kit", "nbv dropped")]
-    clamps = dict(zip(clamp_args, run_jobs(clamp_job, clamp_args, jobs_default())))
+
+    def each(job, variants):
+        arguments = [(pad, corner, variant) for pad in PADS for corner in corners for variant in variants]
+        return dict(zip(arguments, run_jobs(job, arguments, jobs_default())))
+
+    clamps = each(clamp_job, ("kit", "nbv dropped"))
     print("DC clamp current with the driver off, -3.6 V to 7.2 V: working models (nbv dropped) against the kit's")
     print(f"{'pad':22s} {'corner':6s} {'largest |I| mA':>14s} {'worst difference':>18s} {'at V':>6s}")
     for pad in PADS:
@@ -64,8 +68,7 @@ def main():
             worst = int(np.argmax(difference / np.maximum(scale, 1e-6)))
             relative = difference[worst] / max(scale[worst], 1e-12) * 100
             print(f"{pad:22s} {corner:6s} {scale.max() * 1e3:14.3f} {difference[worst] * 1e9:9.3g} nA {relative:6.3g} % {kit_run['v'][inside][worst]:6.2f}")
-    edge_args = [(pad, corner, variant) for pad in PADS for corner in corners for variant in ("nbv dropped", "tt dropped")]
-    edges = dict(zip(edge_args, run_jobs(edge_job, edge_args, jobs_default())))
+    edges = each(edge_job, ("nbv dropped", "tt dropped"))
     print("\n20 % to 80 % edge times into 50 ohm: nbv dropped against tt dropped")
     print(f"{'pad':22s} {'corner':6s} {'edge':8s} {'nbv dropped ps':>15s} {'tt dropped ps':>14s} {'difference %':>13s}")
     for pad in PADS:
