@@ -50,6 +50,7 @@ class Point:
     transistor: object = None
     model: object = None
     errors: dict = None
+    levels: tuple = None
     failure: str = ""
 
     @property
@@ -169,7 +170,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
                         header="", model=bench.pad, column=bench.corner.column, network=point.network,
                         network_file=Path(path).resolve(), behavioural=playback.subcircuit(col), ku=ku, kd=kd)
     t_model, model = vectors["time"], vectors["probe"]
-    high, low = metrics.levels(t_model, model, windows)
+    point.levels = high, low = metrics.levels(t_model, model, windows)
     point.errors = {"high_mv": (high - point.transistor.high) * 1e3, "low_mv": (low - point.transistor.low) * 1e3}
     try:
         point.model = metrics.measure(t_model, model, windows)
@@ -220,19 +221,27 @@ FIGURES = (("rise_error_pct", "rise_pct"), ("fall_error_pct", "fall_pct"), ("dut
            ("high_error_mv", "high_mv"), ("low_error_mv", "low_mv"))
 
 
-def figures(result):
-    """The name = number figures of one pad and corner; magnitudes, with nan where a figure has no value."""
+def worst_cases(result):
+    """{figure: (network, signed error)} over the well-posed points; nan where a point has no value or none is well posed."""
     good = [point for point in result["points"] if point.well_posed]
     found = {}
     for name, key in FIGURES:
         values = {(index, point.network): point.errors[key] for index, point in enumerate(good)}
         if not values or any(not math.isfinite(value) for value in values.values()):
-            found[name] = math.nan
+            found[name] = ("", math.nan)
         else:
-            found[name] = abs(metrics.worst(values)[1])
+            (_, where), value = metrics.worst(values)
+            found[name] = (where, value)
+    return found, len(good)
+
+
+def figures(result):
+    """The name = number figures of one pad and corner; magnitudes, with nan where a figure has no value."""
+    cases, count = worst_cases(result)
+    found = {name: abs(value) for name, (_, value) in cases.items()}
     found["ccomp_error_score"] = result["ccomp"]["score"]
     found["iv_midpoint_error_pct"] = max(entry["error_pct"] for entry in result["iv"].values()) if result["iv"] else math.nan
-    found["well_posed_points"] = len(good)
+    found["well_posed_points"] = count
     return found
 
 
@@ -283,23 +292,19 @@ def report(result, stream):
             continue
         for name, (unit, scale, key, error_unit) in units.items():
             reference = getattr(point.transistor, name) * scale
-            model = getattr(point.model, name) * scale if point.model is not None else (
-                (point.transistor.high + point.errors["high_mv"] / 1e3) if name == "high" else
-                (point.transistor.low + point.errors["low_mv"] / 1e3) if name == "low" else math.nan)
+            if point.model is not None:
+                model = getattr(point.model, name) * scale
+            else:
+                model = dict(zip(("high", "low"), point.levels or ())).get(name, math.nan)
             error = point.errors.get(key, math.nan)
             write(f"  {point.network:16s} {point.half * 1e9:8.1f} {name:8s} {reference:11.5g} {model:11.5g} {error:9.3f} {error_unit}"
                   f"{'' if point.well_posed else '  (ill-posed)'}\n")
         if point.failure:
             write(f"  {point.network:16s} model metrics failed: {point.failure}\n")
-    good = [point for point in result["points"] if point.well_posed]
-    write(f"\nWorst case over {len(good)} well-posed points\n")
-    for name, key in FIGURES:
-        values = {(index, point.network): point.errors[key] for index, point in enumerate(good) if math.isfinite(point.errors[key])}
-        if values:
-            (_, where), value = metrics.worst(values)
-            write(f"  {name:16s} {value:10.4f} on {where}\n")
-        else:
-            write(f"  {name:16s} no value\n")
+    cases, count = worst_cases(result)
+    write(f"\nWorst case over {count} well-posed points\n")
+    for name, (where, value) in cases.items():
+        write(f"  {name:16s} {value:10.4f} on {where}\n" if math.isfinite(value) else f"  {name:16s} no value\n")
     ill = [point for point in result["points"] if not point.well_posed]
     write("\nIll-posed points\n" + ("" if ill else "  none\n"))
     for point in ill:
