@@ -1,5 +1,6 @@
 import hashlib
 import os
+import sys
 import tempfile
 from pathlib import Path
 
@@ -20,16 +21,30 @@ def entry(name, root=Path(".")):
     return Path(root) / FOLDER / name[:2] / f"{name}.npz"
 
 
-def load(name, root=Path(".")):
-    """The cached vectors, or None when there is no entry or it cannot be read (it is then simulated again)."""
+def load(name, root=Path("."), wanted=()):
+    """The cached vectors, or None when there is no entry or it cannot answer the point (it is then simulated again).
+
+    An entry that cannot be read, lacks a wanted vector or holds wanted vectors of different lengths is named on
+    stderr, so that a damaged cache shows in the log instead of in a later error that names no entry."""
     path = entry(name, root)
     if not path.is_file():
         return None
     try:
         with np.load(path, allow_pickle=False) as data:
-            return {vector: data[vector].copy() for vector in data.files}
+            found = {vector: data[vector].copy() for vector in data.files}
     except Exception:
-        return None
+        return unusable(path, "cannot be read")
+    missing = [vector for vector in wanted if vector not in found]
+    if missing:
+        return unusable(path, f"lacks vector {missing[0]}")
+    if len({found[vector].shape for vector in wanted}) > 1:
+        return unusable(path, f"holds vectors {', '.join(wanted)} of different lengths")
+    return found
+
+
+def unusable(path, reason):
+    print(f"iscorr: cache entry {path} {reason}; simulated again", file=sys.stderr)
+    return None
 
 
 def store(name, vectors, root=Path(".")):

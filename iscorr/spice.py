@@ -164,7 +164,7 @@ class Session:
     def simulate(self, deck, commands, vectors, what="", corner=""):
         """Run one point: the deck, then the alter lines and the analysis. Every altered value is set by every point."""
         name = cache.key([expand_deck(deck), *commands, *vectors, corner, self.library, *self.osdi])
-        found = cache.load(name, self.root)
+        found = cache.load(name, self.root, vectors)
         if found is not None:
             return found
         self.load(deck, what)

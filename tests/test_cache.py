@@ -1,3 +1,5 @@
+import contextlib
+import io
 import multiprocessing
 from pathlib import Path
 
@@ -103,3 +105,42 @@ def test_store_and_load(tmp_path):
     np.testing.assert_array_equal(loaded["pad"], vectors["pad"])
     assert cache.load(cache.key(["absent"]), tmp_path) is None
     assert not list(tmp_path.rglob("*.tmp"))
+
+
+DIVIDER = "* divider\nv1 a 0 pulse(0 1 1n 1n 1n 5n 20n)\nr1 a b 1k\nr2 b 0 1k\n.end"
+
+
+def damaged_entry(root, damage):
+    """A divider point run, its cache entry damaged, and the same point asked for again."""
+    root = Path(root)
+    session = Session(root / "run", "cache: ", root)
+    first = session.simulate(DIVIDER, ["tran 0.1n 10n"], ["time", "v(b)"], what="divider")
+    path = next((root / cache.FOLDER).rglob("*.npz"))
+    if damage == "unreadable":
+        path.write_bytes(b"not a numpy archive")
+    elif damage == "missing vector":
+        np.savez(path, time=first["time"])
+    else:
+        np.savez(path, time=first["time"], **{"v(b)": first["v(b)"][:-1]})
+
+    errors = io.StringIO()
+    with contextlib.redirect_stderr(errors):
+        again = session.simulate(DIVIDER, ["tran 0.1n 10n"], ["time", "v(b)"], what="divider")
+    return first, again, session.runs, str(path), errors.getvalue()
+
+
+REASONS = {
+    "unreadable": "cannot be read",
+    "missing vector": "lacks vector v(b)",
+    "lengths": "holds vectors time, v(b) of different lengths",
+}
+
+
+@pytest.mark.parametrize("damage", REASONS)
+def test_damaged_entry_is_named_and_simulated_again(tmp_path, damage):
+    first, again, runs, path, errors = in_child(damaged_entry, tmp_path, damage)
+    assert runs == 2
+    assert errors == f"iscorr: cache entry {path} {REASONS[damage]}; simulated again\n"
+    for vector in ("time", "v(b)"):
+        np.testing.assert_array_equal(again[vector], first[vector])
+    assert cache.load(Path(path).stem, tmp_path, ["time", "v(b)"]) is not None

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -133,6 +134,32 @@ def test_c_comp_ordered_and_corner_kept():
     model = parse_text(render(pad_file())).models["sg13g2_IOPadOut4mA"]
     assert model.c_comp == {"typ": 216e-15, "min": 203.25e-15, "max": 231.5e-15}
     assert model.c_comp_corner == {"typ": 216e-15, "min": 231.5e-15, "max": 203.25e-15}
+
+
+@pytest.mark.parametrize("given, written", [
+    ((216, 231.5, 203.25), (216, 203.25, 231.5)),
+    ((216, 203.25, 231.5), (216, 203.25, 231.5)),
+    ((240, 203.25, 231.5), (240, 203.25, 240)),
+    ((190, 231.5, 203.25), (190, 190, 231.5)),
+], ids=["largest at min", "largest at max", "typ largest", "typ least"])
+def test_c_comp_bounds_in_either_order(given, written):
+    ibis = pad_file()
+    ibis.models["sg13g2_IOPadOut4mA"].c_comp = dict(zip(("typ", "min", "max"), (value * 1e-15 for value in given)))
+    model = parse_text(render(ibis)).models["sg13g2_IOPadOut4mA"]
+    assert [model.c_comp[column] for column in ("typ", "min", "max")] == pytest.approx(
+        [value * 1e-15 for value in written], rel=1e-9, abs=0)
+
+
+def test_line_of_120_characters_is_written_and_121_refused():
+    ibis = pad_file()
+    ibis.pins[1].signal = "iovdd_" + "x" * 43
+    text = render(ibis)
+    assert max(len(line) for line in text.splitlines()) == 120
+    assert parse_text(text).pins[1].signal == ibis.pins[1].signal
+
+    ibis.pins[1].signal += "x"
+    with pytest.raises(IscorrError, match="is 121 characters long; IBIS allows 120"):
+        render(ibis)
 
 
 def test_rendered_lines_fit():
@@ -289,6 +316,35 @@ def test_parser_refuses(name, message):
     with pytest.raises(IscorrError, match=message) as refusal:
         parse(path)
     assert str(refusal.value).startswith(f"{path}:{marked_line(path)}: ")
+
+
+def handwritten_with(old, new):
+    text = (CASES / "handwritten.ibs").read_text()
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("keyword, row", [
+    ("[pulldown]", "-3.3 -40m -30m -50m"),
+    ("[PULLUP]", "-3.3 40m 30m 50m"),
+    ("[GND_Clamp]", "-3.6 -120mA NA NA"),
+    ("[power clamp]", "-3.6 120mA NA NA"),
+    ("[Rising Waveform]", "0.0ns 0.0 0.0 0.0"),
+    ("[Falling Waveform]", "0 3.3 3.0 3.6"),
+])
+def test_table_keyword_carrying_a_row_is_refused(keyword, row):
+    text = handwritten_with(f"{keyword}\n", f"{keyword} {row}\n")
+    line = text.splitlines().index(f"{keyword} {row}") + 1
+    with pytest.raises(IscorrError, match=rf"^case:{line}: {re.escape(keyword)} takes nothing on its own line, "
+                                          rf"found '{re.escape(row)}'$"):
+        parse_text(text, "case")
+
+
+def test_table_keyword_followed_by_a_comment_is_read():
+    text = handwritten_with("[pulldown]\n", "[pulldown]   | voltage I(typ) I(min) I(max)\n")
+    model = parse_text(text).models["out4ma"]
+    np.testing.assert_array_equal(model.pulldown.x, [-3.3, 0.0, 1.65, 3.3])
+    np.testing.assert_array_equal(model.pulldown.typ, [-30e-3, 0.0, 20e-3, 30e-3])
 
 
 def test_any_case_reads_the_kit_spelling():

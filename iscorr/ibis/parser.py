@@ -262,9 +262,9 @@ class _Reader:
         elif name in RANGES:
             setattr(self.model, RANGES[name], self.typ_min_max(argument.split(), shown))
         elif name in IV_TABLES:
-            self.open_table(IV_TABLES[name], shown, IV_ROWS)
+            self.open_table(IV_TABLES[name], shown, IV_ROWS, argument)
         elif name in WAVEFORMS:
-            self.open_table(WAVEFORMS[name], shown, WAVEFORM_ROWS)
+            self.open_table(WAVEFORMS[name], shown, WAVEFORM_ROWS, argument)
         else:
             getattr(self, "keyword_" + name.replace(" ", "_"))(argument, shown)
 
@@ -505,7 +505,9 @@ class _Reader:
 
     # tables
 
-    def open_table(self, kind, shown, limit):
+    def open_table(self, kind, shown, limit, argument):
+        if argument:
+            self.fail(f"{shown} takes nothing on its own line, found '{argument}'")
         self.table = {"kind": kind, "shown": shown, "limit": limit, "rows": [], "fixture": {}}
         self.block_line = self.line
         self.content = self.table_line
