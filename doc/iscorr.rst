@@ -17,6 +17,11 @@ copy is written under ``build/netlist/``, and each pad and corner gets one worke
 and its own run folder ``build/runs/PAD/CORNER/``. The session loads each deck once and alters source values between
 points. Every run is single-threaded.
 
+Each point is stored in the result cache under ``build/cache/``, keyed by the deck with every file it includes, the
+alter and analysis lines, the wanted vectors, the corner, the library and the OSDI files. An entry that cannot be
+read, lacks a wanted vector or holds wanted vectors of different lengths is simulated again, and one line on stderr
+names its path.
+
 ============================  ==============================================================================
 module                        contents
 ============================  ==============================================================================
@@ -54,6 +59,33 @@ A pad is named as in the kit. The file name is the pad name in lower case, as th
 and one line on bad input: an unknown pad (the line lists the kit's pads), a kit pad that is not modelled yet, an
 unknown corner, a missing file, or a network file without ``.subckt network pad probe``. ``check --pkg``, ``export``
 and ``report`` are not built yet and say so.
+
+``check`` ends the report of each pad and corner with one verdict, which is the same on its own and under signoff.
+
+===========  ====================================================================================================
+verdict      meaning
+===========  ====================================================================================================
+pass         every figure is within the bound of its spec row, and each metric has enough well-posed points
+miss         a figure is outside its bound, or the model could not be measured on a well-posed point
+undecided    no figure misses, but a metric has fewer well-posed points than needed
+===========  ====================================================================================================
+
+The bounds are read from the spec rows of ``signoff/iscorr.limits.toml``, which give the same bounds to every pad.
+On the networks of ``tests/cases/`` each metric needs as many well-posed points as the row of
+``well_posed_points`` asks. With ``--net`` it needs that many or one per network given, whichever is fewer, so a
+single network needs one.
+
+==========  ======================================================================================================
+exit code   ``check`` on its own
+==========  ======================================================================================================
+0           every verdict is pass
+1           a verdict is miss or undecided
+2           bad input, a failed set-up, a transistor deck that stops, or a transistor waveform that cannot be
+            measured (see Well-posed rule); the other corners are still reported
+==========  ======================================================================================================
+
+Under signoff, ``check`` prints its verdict and then its figures, and exits 0 once they are printed, so that the spec
+rows judge them. It still exits 2 when the transistor side fails.
 
 Corners
 =======
@@ -166,6 +198,9 @@ Check
 ``check`` parses the file strictly, prints its findings section, compares the I-V tables and C_comp with fresh
 simulations, and plays the model back on each network.
 
+A table keyword such as [Pulldown] or [Rising Waveform] takes nothing but a comment on its own line. A row written
+there is refused with its line number rather than dropped.
+
 Playback
 --------
 
@@ -199,23 +234,52 @@ short_trace           27 ohm                 60 ohm          0.15 ns          3 
 ====================  =====================  ==============  ===============  ==========================
 
 The stimulus rises at 2 ns, falls after one half period and rises again after another. The half period starts at
-20 ns and doubles, at most six times, until the transistor's probe settles. The maximum time step starts at the
-smaller of 0.2 ns and a fifth of the line delay, and halves, at most four times, until each 20 % to 80 % edge of the
-transistor's probe holds 20 time points. ngspice sets no breakpoint where a delayed edge reaches the far end of a
-line, so a step that suits the line can still leave a fast far-end edge with a handful of points.
+20 ns and the maximum time step at the smaller of 0.2 ns and a fifth of the line delay, and both are adjusted as the
+well-posed rule describes. ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step
+that suits the line can still leave a fast far-end edge with a handful of points.
 
 Well-posed rule
 ---------------
 
-A point counts only if it is well posed on the transistor waveform alone.
+Each point is first made measurable on the transistor waveform. The half period doubles, at most six times, until
+both level windows are settled: the probe stays within 5 mV of its final value, taken at the end of each window,
+from the start of that window to its end. The maximum step then halves, at most four times, until each 20 % to 80 %
+edge holds 20 time points. A transistor waveform that still cannot be measured fails the check of its pad and corner
+with the network named. That is a waveform without a crossing, one that has not settled after the last doubling, or
+one with an edge of too few points after the last halving.
 
-* The probe stays within 5 mV of its final value, taken at the end of each level window, from the start of that
-  window to its end.
-* Moving any of the 20 %, 50 % and 80 % thresholds by 1 % of the swing moves its crossing by less than 5 % of the
-  edge time.
+A measurable point may still be ill-posed for some of its metrics. The rule is judged for each edge on the transistor
+waveform alone, and an edge is ill-conditioned in two cases.
 
-A point that fails is reported as ill-posed with its reason, and every pad and corner needs at least three
-well-posed points.
+* One of its thresholds is crossed more than once between its stimulus edge and the start of the level window that
+  follows. The second rising edge ends at the end of the run if that comes first.
+* Moving one of its thresholds by 1 % of the swing moves the crossing by 5 % of the edge time or more.
+
+The thresholds are 20 %, 50 % and 80 % on the rising and the falling edge, and 50 % on the second rising edge. Each
+metric is ill-posed when an edge that it uses is ill-conditioned.
+
+===========  ======================================
+metric       edges it uses
+===========  ======================================
+rise time    rising
+fall time    falling
+duty cycle   rising, falling and second rising
+high level   none
+low level    none
+===========  ======================================
+
+A staircase near the 80 % threshold of the rising edge therefore makes the rise time and duty cycle of its point
+ill-posed, while the fall time and the levels are still gated. An ill-posed metric is reported with its reason and its
+error, never as a pass. Every pad and corner needs at least three well-posed points for each metric, and the
+figure ``well_posed_points`` is the least of the five counts.
+
+Model that cannot be measured
+-----------------------------
+
+A model whose deck stops, whose waveform lacks a crossing, or whose switching coefficients cannot be solved is the
+model's miss and not a failed run. Its figures on that point are nan, the reason is printed, and the check goes on
+with the other points. A nan on a well-posed point makes the pad and corner a miss, and under signoff it fails the
+row, so a planted fault that breaks the model counts as caught.
 
 Metrics
 -------
@@ -263,7 +327,7 @@ high_error_mv            worst high-level error                                 
 low_error_mv             worst low-level error                                         20 mV
 ccomp_error_score        C_comp error in percent of the larger of 5 % and 10 fF        100
 iv_midpoint_error_pct    worst I-V error at the midpoints, in percent of full scale    0.2 %
-well_posed_points        well-posed check points                                       at least 3
+well_posed_points        least count of well-posed points over the five metrics        at least 3
 =======================  ============================================================  =========
 
 The level figures of a good model are a few tenths of a millivolt, which signoff's unit guard reads as a missing

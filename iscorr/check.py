@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import IscorrError, extract, kit, metrics, playback
+from .spice import SimulationError
 
 FIRST_EDGE = 2e-9
 FIRST_HALF = 20e-9
@@ -41,21 +42,27 @@ def networks(given=None):
     return paths
 
 
+ERROR_KEYS = {"rise": "rise_pct", "fall": "fall_pct", "duty": "duty_pct", "high": "high_mv", "low": "low_mv"}
+
+
+class TransistorFailure(IscorrError):
+    """A transistor waveform that cannot be measured; it fails the check of its pad and corner."""
+
+
 @dataclass
 class Point:
     network: str
     half: float = None
     step: float = None
-    reasons: list = field(default_factory=list)
+    ill_posed: dict = field(default_factory=dict)
     transistor: object = None
     model: object = None
     errors: dict = None
     levels: tuple = None
     failure: str = ""
 
-    @property
-    def well_posed(self):
-        return not self.reasons
+    def well_posed(self, metric):
+        return not self.ill_posed.get(metric)
 
 
 def iv_midpoints(bench, col):
@@ -119,7 +126,8 @@ def edge_samples(t, found):
 
 def run_point(bench, col, solved, path, events_for, edge_time):
     """One network: the half period grows until the transistor's probe settles, the time step shrinks until each
-    edge holds EDGE_SAMPLES points, and then the model is played back with the same step.
+    edge holds EDGE_SAMPLES points, and then the model is played back with the same step. solved is the reason
+    text instead of the coefficients when the model's switching coefficients could not be solved.
 
     ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a maximum step that suits
     the line can still leave a fast far-end edge with a handful of points."""
@@ -137,48 +145,59 @@ def run_point(bench, col, solved, path, events_for, edge_time):
                             f"on {point.network} with half period {half * 1e9:g} ns", network=point.network,
                             network_file=Path(path).resolve(), stimulus=playback.stimulus(events, bench.corner.vdd, edge_time, stop),
                             enable=enable, ports=" ".join(bench.ports))
-        t, reference = vectors["time"], vectors["probe"]
-        try:
-            windows = metrics.windows(t, reference, FIRST_EDGE, half)
-            found = metrics.measure(t, reference, windows)
-            reasons = metrics.well_posed(t, reference, windows, found)
-        except metrics.MetricError as error:
-            return t, None, None, [f"transistor waveform: {error}"], events, stop, analysis
-        return t, windows, found, reasons, events, stop, analysis
+        return vectors["time"], vectors["probe"], events, stop, analysis
+
+    def failure(problem):
+        return TransistorFailure(f"{bench.pad} at {bench.corner.name} on {point.network}: the transistor waveform {problem}")
 
     half, doublings, halvings = FIRST_HALF, 0, 0
     while True:
-        t, windows, found, reasons, events, stop, analysis = transistor(half, step)
-        settled = windows is not None and not any(metrics.SETTLING in reason for reason in reasons)
-        if not settled:
+        t, reference, events, stop, analysis = transistor(half, step)
+        try:
+            windows = metrics.windows(t, reference, FIRST_EDGE, half)
+            unsettled = metrics.settling(t, reference, windows)
+        except metrics.MetricError as error:
+            unsettled = [str(error)]
+        if unsettled:
             if doublings == HALF_DOUBLINGS:
-                reasons = reasons + [f"not settled after {HALF_DOUBLINGS} doublings of the half period"]
-                break
+                raise failure(f"is not settled after {HALF_DOUBLINGS} doublings of the half period "
+                              f"({half * 1e9:g} ns): {'; '.join(unsettled)}")
             half, doublings = half * 2, doublings + 1
-        elif settled and edge_samples(t, found) < EDGE_SAMPLES:
+            continue
+        try:
+            found = metrics.measure(t, reference, windows)
+        except metrics.MetricError as error:
+            raise failure(f"cannot be measured: {error}") from None
+        samples = edge_samples(t, found)
+        if samples < EDGE_SAMPLES:
             if halvings == STEP_HALVINGS:
-                reasons = reasons + [f"an edge holds {edge_samples(t, found)} time points after {STEP_HALVINGS} halvings of the step"]
-                break
+                raise failure(f"has an edge of {samples} time points after {STEP_HALVINGS} halvings of the step "
+                              f"({step * 1e12:.4g} ps); {EDGE_SAMPLES} are needed")
             step, halvings = step / 2, halvings + 1
-        else:
-            break
-    point.half, point.step, point.transistor, point.reasons = half, step, found, reasons
-    if windows is None:
+            continue
+        break
+    point.half, point.step, point.transistor = half, step, found
+    point.ill_posed = metrics.well_posed(t, reference, windows, found)
+    point.errors = dict.fromkeys(ERROR_KEYS.values(), math.nan)
+    if isinstance(solved, str):
+        point.failure = f"model: {solved}"
         return point
     ku, kd = playback.coefficients(solved, events, stop)
-    vectors = bench.run("playback_model.sp", analysis, ["time", "probe"], f"model on {point.network} with half period {half * 1e9:g} ns",
-                        header="", model=bench.pad, column=bench.corner.column, network=point.network,
-                        network_file=Path(path).resolve(), behavioural=playback.subcircuit(col), ku=ku, kd=kd)
-    t_model, model = vectors["time"], vectors["probe"]
-    point.levels = high, low = metrics.levels(t_model, model, windows)
-    point.errors = {"high_mv": (high - point.transistor.high) * 1e3, "low_mv": (low - point.transistor.low) * 1e3}
     try:
+        vectors = bench.run("playback_model.sp", analysis, ["time", "probe"], f"model on {point.network} with half period {half * 1e9:g} ns",
+                            header="", model=bench.pad, column=bench.corner.column, network=point.network,
+                            network_file=Path(path).resolve(), behavioural=playback.subcircuit(col), ku=ku, kd=kd)
+    except SimulationError as error:
+        point.failure = f"model deck: {error}"
+        return point
+    t_model, model = vectors["time"], vectors["probe"]
+    try:
+        point.levels = high, low = metrics.levels(t_model, model, windows)
+        point.errors.update(high_mv=(high - point.transistor.high) * 1e3, low_mv=(low - point.transistor.low) * 1e3)
         point.model = metrics.measure(t_model, model, windows)
         point.errors = metrics.errors(point.transistor, point.model)
     except metrics.MetricError as error:
         point.failure = f"model waveform: {error}"
-        for name in ("rise_pct", "fall_pct", "duty_pct"):
-            point.errors[name] = math.nan
     return point
 
 
@@ -204,7 +223,10 @@ def check_corner(bench, model, networks_paths, measure_all=None):
     column = bench.corner.column
     c_comp, pairing = ccomp_for_corner(model, column, measure_all)
     col = playback.column(model, column, c_comp)
-    solved, method = playback.switching(col)
+    try:
+        solved, method = playback.switching(col)
+    except IscorrError as error:
+        solved = method = f"the switching coefficients cannot be solved: {error}"
     result = {"pad": bench.pad, "corner": bench.corner.name, "column": column, "pairing": pairing, "method": method}
     result["iv"] = iv_midpoints(bench, col)
     measured = bench.ccomp_ramp()
@@ -217,32 +239,71 @@ def check_corner(bench, model, networks_paths, measure_all=None):
     return result
 
 
-FIGURES = (("rise_error_pct", "rise_pct"), ("fall_error_pct", "fall_pct"), ("duty_error_pct", "duty_pct"),
-           ("high_error_mv", "high_mv"), ("low_error_mv", "low_mv"))
+FIGURES = {"rise_error_pct": "rise", "fall_error_pct": "fall", "duty_error_pct": "duty", "high_error_mv": "high",
+           "low_error_mv": "low"}
 
 
 def worst_cases(result):
-    """{figure: (network, signed error)} over the well-posed points; nan where a point has no value or none is well posed."""
-    good = [point for point in result["points"] if point.well_posed]
+    """{figure: (network, signed error, well-posed points)} over the points where the figure's metric is well posed.
+
+    The error is nan where no point is well posed, or where the model could not be measured on one of them."""
     found = {}
-    for name, key in FIGURES:
+    for name, metric in FIGURES.items():
+        key = ERROR_KEYS[metric]
+        good = [point for point in result["points"] if point.well_posed(metric)]
         values = {(index, point.network): point.errors[key] for index, point in enumerate(good)}
-        if not values or any(not math.isfinite(value) for value in values.values()):
-            found[name] = ("", math.nan)
+        broken = [where for where, value in values.items() if not math.isfinite(value)]
+        if not values:
+            found[name] = ("", math.nan, 0)
+        elif broken:
+            found[name] = (broken[0][1], math.nan, len(good))
         else:
             (_, where), value = metrics.worst(values)
-            found[name] = (where, value)
-    return found, len(good)
+            found[name] = (where, value, len(good))
+    return found
 
 
 def figures(result):
-    """The name = number figures of one pad and corner; magnitudes, with nan where a figure has no value."""
-    cases, count = worst_cases(result)
-    found = {name: abs(value) for name, (_, value) in cases.items()}
+    """The name = number figures of one pad and corner; magnitudes, with nan where a figure has no value.
+    well_posed_points is the least count of well-posed points over the five metrics."""
+    cases = worst_cases(result)
+    found = {name: abs(value) for name, (_, value, _) in cases.items()}
     found["ccomp_error_score"] = result["ccomp"]["score"]
     found["iv_midpoint_error_pct"] = max(entry["error_pct"] for entry in result["iv"].values()) if result["iv"] else math.nan
-    found["well_posed_points"] = count
+    found["well_posed_points"] = min(count for _, _, count in cases.values())
     return found
+
+
+def verdict(result, bounds, needed):
+    """("pass", "miss" or "undecided", reasons) of one pad and corner under the specification's bounds.
+
+    A miss of any bound decides. Without one, a metric with fewer than needed well-posed points leaves the
+    pad and corner undecided."""
+    cases = worst_cases(result)
+    found = figures(result)
+    misses, short = [], []
+    for name, value in found.items():
+        if name == "well_posed_points":
+            continue
+        if name not in bounds:
+            raise IscorrError(f"the limits file gives no bound for {name}")
+        least, greatest = bounds[name]
+        where = f" on {cases[name][0]}" if name in cases and cases[name][0] else ""
+        if name in cases and cases[name][2] == 0:
+            continue
+        if not math.isfinite(value):
+            misses.append(f"{name} has no value: the model could not be measured{where}")
+        elif (greatest is not None and value > greatest) or (least is not None and value < least):
+            limit = f"at most {greatest:g}" if greatest is not None and value > greatest else f"at least {least:g}"
+            misses.append(f"{name} is {value:.4g}{where}, {limit}")
+    for name, (_, _, count) in cases.items():
+        if count < needed:
+            short.append(f"{FIGURES[name]} has {count} well-posed point{'s' if count != 1 else ''}, {needed} needed")
+    if misses:
+        return "miss", misses
+    if short:
+        return "undecided", short
+    return "pass", []
 
 
 def check_job(pad, ports, corner_name, model, network_paths, given, root="."):
@@ -267,11 +328,7 @@ def check_job(pad, ports, corner_name, model, network_paths, given, root="."):
         (folder / "ngspice.log").write_text(session.log())
 
 
-def _ns(value):
-    return f"{value * 1e9:9.4f}" if value is not None and math.isfinite(value) else "      n/a"
-
-
-def report(result, stream):
+def report(result, stream, decision=None):
     write = stream.write
     write(f"\npad {result['pad']}, corner {result['corner']}, IBIS column {result['column']}\n")
     write(f"  C_comp from {result['pairing']}; switching coefficients from {result['method']}\n")
@@ -285,43 +342,47 @@ def report(result, stream):
           f"error {abs(c['model'] - c['measured']) * 1e15:.2f} fF ({c['score']:.1f} % of the allowance)\n")
     write("\nWaveform metrics at the probe (transistor, model, error)\n")
     write(f"  {'network':16s} {'half ns':>8s} {'metric':8s} {'transistor':>11s} {'model':>11s} {'error':>10s}\n")
-    units = {"high": ("V", 1, "high_mv", "mV"), "low": ("V", 1, "low_mv", "mV"), "rise": ("ns", 1e9, "rise_pct", "%"),
-             "fall": ("ns", 1e9, "fall_pct", "%"), "duty": ("", 1, "duty_pct", "%")}
+    units = {"high": ("V", 1, "mV"), "low": ("V", 1, "mV"), "rise": ("ns", 1e9, "%"), "fall": ("ns", 1e9, "%"), "duty": ("", 1, "%")}
     for point in result["points"]:
-        if point.transistor is None:
-            continue
-        for name, (unit, scale, key, error_unit) in units.items():
+        for name, (unit, scale, error_unit) in units.items():
             reference = getattr(point.transistor, name) * scale
             if point.model is not None:
                 model = getattr(point.model, name) * scale
             else:
                 model = dict(zip(("high", "low"), point.levels or ())).get(name, math.nan)
-            error = point.errors.get(key, math.nan)
+            error = point.errors.get(ERROR_KEYS[name], math.nan)
             write(f"  {point.network:16s} {point.half * 1e9:8.1f} {name:8s} {reference:11.5g} {model:11.5g} {error:9.3f} {error_unit}"
-                  f"{'' if point.well_posed else '  (ill-posed)'}\n")
+                  f"{'' if point.well_posed(name) else '  (ill-posed)'}\n")
         if point.failure:
-            write(f"  {point.network:16s} model metrics failed: {point.failure}\n")
-    cases, count = worst_cases(result)
-    write(f"\nWorst case over {count} well-posed points\n")
-    for name, (where, value) in cases.items():
-        write(f"  {name:16s} {value:10.4f} on {where}\n" if math.isfinite(value) else f"  {name:16s} no value\n")
-    ill = [point for point in result["points"] if not point.well_posed]
-    write("\nIll-posed points\n" + ("" if ill else "  none\n"))
-    for point in ill:
-        for reason in point.reasons:
-            write(f"  {point.network}: {reason}\n")
+            write(f"  {point.network:16s} the model cannot be measured, so its figures are nan: {point.failure}\n")
+    write("\nWorst case over the well-posed points of each metric\n")
+    for name, (where, value, count) in worst_cases(result).items():
+        shown = f"{value:10.4f} on {where}" if math.isfinite(value) else f"{'nan':>10s}" + (f" on {where}" if where else "")
+        write(f"  {name:16s} {shown}  ({count} well-posed point{'s' if count != 1 else ''})\n")
+    ill = [(point, metric, reason) for point in result["points"] for metric in metrics.METRICS
+           for reason in point.ill_posed.get(metric, [])]
+    write("\nIll-posed metrics\n" + ("" if ill else "  none\n"))
+    for point, metric, reason in ill:
+        error = point.errors.get(ERROR_KEYS[metric], math.nan)
+        write(f"  {point.network} {metric} (error {error:.3f} {units[metric][2]}): {reason}\n")
+    if decision is not None:
+        state, reasons = decision
+        write(f"\nVerdict for {result['pad']} at {result['corner']}: {state}\n")
+        for reason in reasons:
+            write(f"  {reason}\n")
 
 
-def store(result, root="."):
+def store(result, decision, root="."):
     import json
 
     folder = Path(root) / "build" / "results" / result["pad"] / result["corner"]
     folder.mkdir(parents=True, exist_ok=True)
     points = []
     for point in result["points"]:
-        points.append({"network": point.network, "half": point.half, "well_posed": point.well_posed, "reasons": point.reasons,
+        points.append({"network": point.network, "half": point.half, "step": point.step, "ill_posed": point.ill_posed,
                        "errors": point.errors, "failure": point.failure,
                        "transistor": None if point.transistor is None else point.transistor.__dict__,
                        "model": None if point.model is None else point.model.__dict__})
     data = {key: value for key, value in result.items() if key != "points"} | {"points": points, "figures": figures(result)}
+    data["verdict"] = {"state": decision[0], "reasons": decision[1]}
     (folder / "check.json").write_text(json.dumps(data, indent=1, default=float) + "\n")

@@ -6,6 +6,7 @@ import multiprocessing
 import os
 import sys
 import time
+import traceback
 from pathlib import Path
 
 from . import IscorrError, check, extract, kit, netlist
@@ -32,6 +33,20 @@ def run_jobs(function, arguments, jobs):
             for future in futures:
                 future.cancel()
             raise
+
+
+def gather_jobs(function, arguments, jobs):
+    """Run each job in a fresh process and keep going past a failed one: each outcome is a result or the
+    IscorrError that stopped its job. Any other exception ends the command."""
+    with pool(jobs) as executor:
+        futures = [executor.submit(function, *each) for each in arguments]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append(future.result())
+            except IscorrError as error:
+                outcomes.append(error)
+        return outcomes
 
 
 def command_extract(options):
@@ -147,16 +162,33 @@ def command_check(options):
     if not written:
         raise IscorrError(f"{path}: none of the asked corners has a column in this file")
     corners = written
+    bounds = kit.bounds()
+    needed = bounds["well_posed_points"][0] if "well_posed_points" in bounds else None
+    if needed is None:
+        raise IscorrError(f"{kit.LIMITS}: no spec row sets the least count of well-posed points")
+    if options.net:
+        needed = min(needed, len(paths))
     print(f"iscorr check of {path}{' (the kit spelling ' + options.file + ' names this file)' if renamed else ''}, model {model.name}")
     arguments = [(pad, ports, corner.name, model, [str(one) for one in paths], given.get(corner.name)) for corner in corners]
-    results = run_jobs(check.check_job, arguments, options.jobs)
-    for result in results:
-        check.report(result, sys.stdout)
-        check.store(result)
+    states, failures = [], []
+    for corner, outcome in zip(corners, gather_jobs(check.check_job, arguments, options.jobs)):
+        if isinstance(outcome, IscorrError):
+            failures.append(str(outcome) if str(outcome).startswith(pad) else f"{pad} at {corner.name}: {outcome}")
+            continue
+        decision = check.verdict(outcome, bounds, needed)
+        check.report(outcome, sys.stdout, decision)
+        check.store(outcome, decision)
+        states.append(decision[0])
+        if setting:
+            for name, value in check.figures(outcome).items():
+                print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
+    for message in failures:
+        print(f"iscorr: {message}", file=sys.stderr)
+    if failures:
+        return 2
     if setting:
-        for name, value in check.figures(results[0]).items():
-            print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
-    return 0
+        return 0
+    return 0 if all(state == "pass" for state in states) else 1
 
 
 def main(argv=None):
@@ -187,4 +219,8 @@ def main(argv=None):
         raise IscorrError(f"iscorr {options.command} is not built yet; it stands on signoff/pending as {NOT_BUILT[options.command]}")
     except IscorrError as error:
         print(f"iscorr: {error}", file=sys.stderr)
+        return 2
+    except Exception:
+        # a crash is a failed run, never a miss of the model, so it takes the exit status of bad input
+        traceback.print_exc()
         return 2

@@ -111,6 +111,29 @@ def corners(path=LIMITS):
     return found
 
 
+def bounds(path=LIMITS):
+    """{figure: (least, greatest)} of the spec rows, with None where a row sets no such bound. Every pad has the
+    same bounds, so a figure whose rows disagree between pads is refused."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise IscorrError(f"the limits file is missing: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise IscorrError(f"{path}: {error}") from None
+    found = {}
+    for row in table.get("spec", []):
+        figure = str(row.get("figure", ""))
+        if "." not in figure or ("min" not in row and "max" not in row):
+            raise IscorrError(f"{path}: spec row {row.get('name', '?')} needs a figure PAD.NAME and a min or max")
+        name = figure.split(".", 1)[1]
+        bound = (row.get("min"), row.get("max"))
+        if found.setdefault(name, bound) != bound:
+            raise IscorrError(f"{path}: the spec rows of {name} disagree between pads ({found[name]} and {bound})")
+    if not found:
+        raise IscorrError(f"{path} holds no [[spec]] row")
+    return found
+
+
 def corner(name, path=LIMITS):
     table = corners(path)
     if name not in table:

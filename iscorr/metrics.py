@@ -191,63 +191,89 @@ def errors(reference, model):
     return found
 
 
-def _settling(t, v, span, name, settle_volts):
-    # Take the final value at the window end. The end of the half period is where the
-    # next edge crosses 50 % when the rise and fall delays match, so it is not a level.
-    start, stop = span
-    final = float(np.interp(stop, t, v))
-    deviation = float(np.abs(_span(t, v, start, stop)[1] - final).max())
-    if deviation > settle_volts:
-        return (f"{name} level strays {deviation * 1e3:.1f} mV from its final value {final:.4g} V "
-                f"inside its window ({SETTLING} {settle_volts * 1e3:g} mV)")
-    return None
+METRICS = ("rise", "fall", "duty", "high", "low")
+EDGES = {"rise": ("rising",), "fall": ("falling",), "duty": ("rising", "falling", "second rising"), "high": (), "low": ()}
 
 
-def well_posed(t, v, windows, metrics, settle_volts=5e-3, shift=0.01, limit=0.05):
-    """Reasons the point is ill-posed, judged on the transistor waveform alone; empty when it is well posed."""
+def settling(t, v, windows, settle_volts=5e-3):
+    """Reasons the level windows are not settled, judged against the value at each window's end; empty when settled.
+
+    The end of the half period is where the next edge crosses 50 % when the rise and fall delays match, so the
+    final value is taken at the window end instead."""
     t, v = _waveform(t, v)
     if not settle_volts > 0:
         raise MetricError(f"the settling limit must be positive, got {settle_volts:g} V")
+    _inside(t, windows.high, "high level")
+    _inside(t, windows.low, "low level")
+    reasons = []
+    for (start, stop), name in ((windows.high, "high"), (windows.low, "low")):
+        final = float(np.interp(stop, t, v))
+        deviation = float(np.abs(_span(t, v, start, stop)[1] - final).max())
+        if deviation > settle_volts:
+            reasons.append(f"{name} level strays {deviation * 1e3:.1f} mV from its final value {final:.4g} V "
+                           f"inside its window ({SETTLING} {settle_volts * 1e3:g} mV)")
+    return reasons
+
+
+def edge_spans(t, windows):
+    """Each edge from its stimulus edge to the start of the level window after it; the second rising edge ends
+    where the run does if that comes first."""
+    edge, half, delay = windows.edge, windows.half, windows.delay
+    return {"rising": (edge, windows.high[0]), "falling": (edge + half, windows.low[0]),
+            "second rising": (edge + 2 * half, min(edge + 2 * half + delay + half / 3, float(t[-1])))}
+
+
+def crossing_count(t, v, level, start, stop):
+    """How often the waveform passes the level between start and stop."""
+    above = _span(t, v, start, stop)[1] >= level
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def well_posed(t, v, windows, metrics, shift=0.01, limit=0.05):
+    """{metric: reasons it is ill-posed}, judged on a settled transistor waveform alone; a metric is well posed
+    when its list is empty.
+
+    A metric is ill-posed when a threshold of an edge it uses is crossed more than once within that edge, or when
+    moving the threshold by shift of the swing moves its crossing by limit of the edge time or more. Levels use
+    no edge."""
+    t, v = _waveform(t, v)
     if not 0 < shift < 0.2:
         raise MetricError(f"the threshold shift must lie between 0 and 0.2 of the swing, got {shift:g}")
     if not limit > 0:
         raise MetricError(f"the crossing movement limit must be positive, got {limit:g}")
-    _inside(t, windows.high, "high level")
-    _inside(t, windows.low, "low level")
-    reasons = []
-
-    # settling
-    for span, name in ((windows.high, "high"), (windows.low, "low")):
-        reason = _settling(t, v, span, name, settle_volts)
-        if reason:
-            reasons.append(reason)
-
-    # threshold sensitivity
     edge, half = windows.edge, windows.half
+    spans = edge_spans(t, windows)
     crossings = (
-        ("20 % rising", 0.2, True, edge, metrics.t20r),
-        ("50 % rising", 0.5, True, edge, metrics.t50r),
-        ("80 % rising", 0.8, True, metrics.t20r, metrics.t80r),
-        ("80 % falling", 0.8, False, edge + half, metrics.t80f),
-        ("50 % falling", 0.5, False, edge + half, metrics.t50f),
-        ("20 % falling", 0.2, False, metrics.t80f, metrics.t20f),
+        ("20 % rising", "rising", 0.2, edge, metrics.t20r),
+        ("50 % rising", "rising", 0.5, edge, metrics.t50r),
+        ("80 % rising", "rising", 0.8, metrics.t20r, metrics.t80r),
+        ("80 % falling", "falling", 0.8, edge + half, metrics.t80f),
+        ("50 % falling", "falling", 0.5, edge + half, metrics.t50f),
+        ("20 % falling", "falling", 0.2, metrics.t80f, metrics.t20f),
+        ("50 % second rising", "second rising", 0.5, edge + 2 * half, metrics.t50r2),
     )
-    for name, fraction, rising, start, nominal in crossings:
+    by_edge = {name: [] for name in spans}
+    for name, which, fraction, start, nominal in crossings:
+        rising = which != "falling"
         edge_name, edge_time = ("rise", metrics.rise) if rising else ("fall", metrics.fall)
+        level = metrics.low + fraction * metrics.swing
+        count = crossing_count(t, v, level, *spans[which])
+        if count > 1:
+            by_edge[which].append(f"{name} threshold is crossed {count} times within the {which} edge")
+            continue
         movement = 0.0
         for offset in (shift, -shift):
-            level = metrics.low + (fraction + offset) * metrics.swing
             try:
-                moved = _crossing(t, v, level, start, rising, name)
+                moved = _crossing(t, v, level + offset * metrics.swing, start, rising, name)
             except MetricError:
-                reasons.append(f"{name} crossing has no counterpart at {(fraction + offset) * 100:g} % of the swing")
+                by_edge[which].append(f"{name} crossing has no counterpart at {(fraction + offset) * 100:g} % of the swing")
                 break
             movement = max(movement, abs(moved - nominal))
         else:
             if movement >= limit * edge_time:
-                reasons.append(f"{name} crossing moves {movement / edge_time * 100:.1f} % of the {edge_name} time "
-                               f"for a {shift * 100:g} % threshold shift")
-    return reasons
+                by_edge[which].append(f"{name} crossing moves {movement / edge_time * 100:.1f} % of the {edge_name} time "
+                                      f"for a {shift * 100:g} % threshold shift")
+    return {metric: [reason for which in EDGES[metric] for reason in by_edge[which]] for metric in METRICS}
 
 
 def worst(values):

@@ -34,13 +34,19 @@ def current_error(pad, corner, root=Path(".")):
         return f"no full file {path}, so no current error"
     done = subprocess.run([sys.executable, "-m", "iscorr", "check", str(path), "--corner", corner, "-j", "1"],
                           capture_output=True, text=True, cwd=root)
-    if done.returncode != 0:
+    if done.returncode not in (0, 1):
         return f"check failed: {(done.stderr.strip().splitlines() or ['no message'])[-1]}"
     lines = done.stdout.splitlines()
     start = next((index for index, line in enumerate(lines) if line.startswith("Worst case")), None)
-    if start is None:
-        return "check printed no worst case"
-    return "; ".join(" ".join(line.split()) for line in lines[start + 1:start + 6])
+    state = next((line.split(": ", 1)[1] for line in lines if line.startswith("Verdict for")), None)
+    if start is None or state is None:
+        return "check printed no worst case or no verdict"
+    worst = []
+    for line in lines[start + 1:]:
+        if not line.strip():
+            break
+        worst.append(" ".join(line.split()))
+    return f"{state}; " + "; ".join(worst)
 
 
 def main(argv=None):

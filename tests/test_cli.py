@@ -1,11 +1,11 @@
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-
-from iscorr import kit
+from iscorr import check, cli, kit, metrics
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -91,3 +91,80 @@ def test_not_built_message_names_its_pending_row(tmp_path):
             if line.strip() and not line.startswith("#")}
     for arguments in NOT_BUILT:
         assert one_line(iscorr(tmp_path, *arguments)).split()[-1] in rows
+
+
+# verdict and exit status
+
+def sound_point(network, ill=(), **errors):
+    found = metrics.Metrics(3.0, 0.0, 1e-9, 1.2e-9, 0.5, *[math.nan] * 7)
+    point = check.Point(network, half=20e-9, step=0.2e-9, transistor=found, model=found, levels=(3.0, 0.0),
+                        ill_posed={metric: ["80 % rising crossing moves 24.4 %"] if metric in ill else [] for metric in metrics.METRICS},
+                        errors={"rise_pct": 0.5, "fall_pct": -0.5, "duty_pct": 0.1, "high_mv": 0.2, "low_mv": 0.1, **errors})
+    return point
+
+
+def fake_result(pad, corner, points):
+    return {"pad": pad, "corner": corner.name, "column": corner.column, "pairing": "[C Comp Corner]", "method": "two waveforms per edge",
+            "iv": {"pulldown": {"points": 78, "error_pct": 0.09, "at": 1.0, "table": 1e-3, "fresh": 1e-3}},
+            "ccomp": {"model": 216e-15, "measured": 215e-15, "score": 9.3}, "points": points}
+
+
+def check_with(monkeypatch, tmp_path, outcome, *arguments):
+    """cli.main on the hand-written file with the corner jobs run in this process and answered by outcome."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    path = kit_pad_file(tmp_path)
+    monkeypatch.setattr(cli.netlist, "require", lambda root: None)
+    monkeypatch.setattr(cli, "gather_jobs", lambda function, jobs, count: [function(*each) for each in jobs])
+
+    def job(pad, ports, corner_name, model, paths, given):
+        found = outcome(kit.corner(corner_name), [Path(one).stem for one in paths])
+        if isinstance(found, Exception):
+            raise found
+        return fake_result(pad, kit.corner(corner_name), found)
+
+    monkeypatch.setattr(cli.check, "check_job", job)
+    return cli.main(["check", path.name, "--corner", "typ", *arguments])
+
+
+def test_check_exits_0_on_a_model_that_holds(monkeypatch, tmp_path, capsys):
+    status = check_with(monkeypatch, tmp_path, lambda corner, names: [sound_point(name) for name in names])
+    assert status == 0
+    assert "Verdict for sg13g2_IOPadOut4mA at typ: pass" in capsys.readouterr().out
+    assert (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / "check.json").is_file()
+
+
+def test_check_exits_1_on_a_miss(monkeypatch, tmp_path, capsys):
+    status = check_with(monkeypatch, tmp_path, lambda corner, names: [sound_point(name, fall_pct=9.72) for name in names])
+    assert status == 1
+    out = capsys.readouterr().out
+    assert "Verdict for sg13g2_IOPadOut4mA at typ: miss" in out
+    assert "fall_error_pct is 9.72 on" in out
+
+
+def test_check_exits_1_on_a_single_ill_posed_network(monkeypatch, tmp_path, capsys):
+    status = check_with(monkeypatch, tmp_path, lambda corner, names: [sound_point(name, ill=("rise", "duty")) for name in names],
+                        "--net", str(CASES / "tline_probe.cir"))
+    assert status == 1
+    assert "Verdict for sg13g2_IOPadOut4mA at typ: undecided" in capsys.readouterr().out
+
+
+def test_check_exits_2_when_the_transistor_waveform_fails(monkeypatch, tmp_path, capsys):
+    failure = check.TransistorFailure("sg13g2_IOPadOut4mA at typ on tline_probe: the transistor waveform is not settled")
+    status = check_with(monkeypatch, tmp_path, lambda corner, names: failure)
+    assert status == 2
+    assert capsys.readouterr().err.strip() == f"iscorr: {failure}"
+
+
+def test_check_under_signoff_exits_0_after_its_figures(monkeypatch, tmp_path, capsys):
+    header, cells = tmp_path / "header.sp", tmp_path / "cells.sp"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", cells), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(cli, "signoff_setting", lambda: ("typ", "* header\n", cells))
+    status = check_with(monkeypatch, tmp_path, lambda corner, names: [sound_point(name, fall_pct=9.72) for name in names])
+    assert status == 0
+    out = capsys.readouterr().out
+    assert "fall_error_pct = 9.72" in out
+    assert out.index("Verdict for") < out.index("fall_error_pct = ")

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from iscorr import IscorrError
-from iscorr.metrics import MetricError, Metrics, Windows, delay, errors, levels, measure, well_posed, windows, worst
+from iscorr.metrics import (METRICS, MetricError, Metrics, Windows, crossing_count, delay, errors, levels, measure, settling,
+                            well_posed, windows, worst)
 
 NS = 1e-9
 EDGE = 10 * NS
@@ -54,10 +55,10 @@ def metrics(**values):
 def test_delay_and_windows():
     t, v = clock()
     expected = (11.0 + 2.0 * (HIGH / 2 - LOW) / SWING) * NS - EDGE
-    assert delay(t, v, EDGE, HALF) == pytest.approx(expected, rel=1e-9)
+    assert delay(t, v, EDGE, HALF) == pytest.approx(expected, rel=1e-9, abs=0)
     found = windows(t, v, EDGE, HALF)
-    assert found.high == pytest.approx((EDGE + expected + HALF / 3, EDGE + expected + 2 * HALF / 3))
-    assert found.low == pytest.approx((EDGE + HALF + expected + HALF / 3, EDGE + HALF + expected + 2 * HALF / 3))
+    assert found.high == pytest.approx((EDGE + expected + HALF / 3, EDGE + expected + 2 * HALF / 3), rel=1e-9, abs=0)
+    assert found.low == pytest.approx((EDGE + HALF + expected + HALF / 3, EDGE + HALF + expected + 2 * HALF / 3), rel=1e-9, abs=0)
 
 
 def test_five_metrics_by_hand():
@@ -67,15 +68,15 @@ def test_five_metrics_by_hand():
     assert found.low == pytest.approx(LOW, abs=1e-12)
 
     # rising ramp 11 to 13 ns, falling ramp 30.5 to 34.5 ns, next rise at 51 ns
-    assert found.t20r == pytest.approx(11.4 * NS, rel=1e-9)
-    assert found.t80r == pytest.approx(12.6 * NS, rel=1e-9)
-    assert found.t80f == pytest.approx(31.3 * NS, rel=1e-9)
-    assert found.t20f == pytest.approx(33.7 * NS, rel=1e-9)
-    assert found.t50r == pytest.approx(12.0 * NS, rel=1e-9)
-    assert found.t50f == pytest.approx(32.5 * NS, rel=1e-9)
-    assert found.t50r2 == pytest.approx(52.0 * NS, rel=1e-9)
-    assert found.rise == pytest.approx(1.2 * NS, rel=1e-9)
-    assert found.fall == pytest.approx(2.4 * NS, rel=1e-9)
+    assert found.t20r == pytest.approx(11.4 * NS, rel=1e-9, abs=0)
+    assert found.t80r == pytest.approx(12.6 * NS, rel=1e-9, abs=0)
+    assert found.t80f == pytest.approx(31.3 * NS, rel=1e-9, abs=0)
+    assert found.t20f == pytest.approx(33.7 * NS, rel=1e-9, abs=0)
+    assert found.t50r == pytest.approx(12.0 * NS, rel=1e-9, abs=0)
+    assert found.t50f == pytest.approx(32.5 * NS, rel=1e-9, abs=0)
+    assert found.t50r2 == pytest.approx(52.0 * NS, rel=1e-9, abs=0)
+    assert found.rise == pytest.approx(1.2 * NS, rel=1e-9, abs=0)
+    assert found.fall == pytest.approx(2.4 * NS, rel=1e-9, abs=0)
     assert found.duty == pytest.approx(20.5 / 40.0, rel=1e-9)
 
 
@@ -97,8 +98,8 @@ def test_crossings_between_samples_with_extra_points():
     extra = [(11.13, LOW + SWING * 0.065), (31.0, HIGH - SWING * 0.125), (40.0, LOW)]
     t, v = pwl(knots() + extra)
     found = measure(t, v, windows(t, v, EDGE, HALF))
-    assert found.rise == pytest.approx(1.2 * NS, rel=1e-9)
-    assert found.fall == pytest.approx(2.4 * NS, rel=1e-9)
+    assert found.rise == pytest.approx(1.2 * NS, rel=1e-9, abs=0)
+    assert found.fall == pytest.approx(2.4 * NS, rel=1e-9, abs=0)
 
 
 def test_errors_keep_sign():
@@ -216,48 +217,106 @@ def check(t, v, **options):
     return well_posed(t, v, window, measure(t, v, window), **options)
 
 
+def ill(found):
+    return {metric: reasons for metric, reasons in found.items() if reasons}
+
+
 def test_straight_edge_is_well_posed():
     t, v = clock()
-    assert check(t, v) == []
+    found = check(t, v)
+    assert set(found) == set(METRICS)
+    assert ill(found) == {}
 
 
 def test_straight_edge_moves_one_sixtieth():
     # 1 % of the swing on a straight edge is 1/60 of its 20-80 time
     t, v = clock()
-    reasons = check(t, v, limit=0.016)
-    assert len(reasons) == 6
-    assert all("1.7 %" in reason for reason in reasons)
-    assert check(t, v, limit=0.017) == []
+    found = check(t, v, limit=0.016)
+    assert [len(found[metric]) for metric in METRICS] == [3, 3, 7, 0, 0]
+    assert all("1.7 %" in reason for reason in found["duty"])
+    assert ill(check(t, v, limit=0.017)) == {}
 
 
 def test_single_pole_edge_is_well_posed():
     t, v = exponential_clock()
-    assert check(t, v) == []
+    assert ill(check(t, v)) == {}
 
 
 def test_single_pole_edge_moves_most_near_the_settled_level():
     # The crossing nearest the settled level moves tau*ln(0.20/0.19) against a 20-80 time
     # of tau*ln 4, which is 3.7 %. That is 80 % on the rise and 20 % on the fall.
     t, v = exponential_clock()
-    reasons = check(t, v, limit=0.03)
-    assert sorted(reason.split(" crossing")[0] for reason in reasons) == ["20 % falling", "80 % rising"]
-    assert all("3.7 %" in reason for reason in reasons)
+    found = check(t, v, limit=0.03)
+    assert [reason.split(" crossing")[0] for reason in found["rise"]] == ["80 % rising"]
+    assert [reason.split(" crossing")[0] for reason in found["fall"]] == ["20 % falling"]
+    assert all("3.7 %" in reason for reason in found["rise"] + found["fall"])
 
 
-def test_staircase_near_80_is_ill_posed():
+def staircase():
     # the first step stops 10 mV below the 80 % threshold and holds there for 2 ns
     plateau = LOW + 0.8 * SWING - 0.010
     points = [point for point in knots() if point not in ((11.0, LOW), (13.0, HIGH))]
-    t, v = pwl(points + [(11.0, LOW), (12.0, plateau), (14.0, plateau), (14.3, HIGH)])
-    reasons = check(t, v)
-    assert len(reasons) == 1
-    assert reasons[0].startswith("80 % rising crossing moves")
+    return plateau, pwl(points + [(11.0, LOW), (12.0, plateau), (14.0, plateau), (14.3, HIGH)])
+
+
+def test_staircase_near_80_is_ill_posed():
+    plateau, (t, v) = staircase()
+    found = check(t, v)
+    assert len(found["rise"]) == 1
+    assert found["rise"][0].startswith("80 % rising crossing moves")
 
     t20 = 11.0 + 0.2 * SWING / (plateau - LOW)
     t79 = 11.0 + 0.79 * SWING / (plateau - LOW)
     t80 = 14.0 + 0.3 * 0.010 / (HIGH - plateau)
-    moved = float(reasons[0].split("moves ")[1].split(" %")[0])
+    moved = float(found["rise"][0].split("moves ")[1].split(" %")[0])
     assert moved == pytest.approx((t80 - t79) / (t80 - t20) * 100, abs=0.05)
+
+
+def test_rising_staircase_leaves_fall_and_levels_gated():
+    _, (t, v) = staircase()
+    found = check(t, v)
+    assert found["duty"] == found["rise"]
+    assert found["fall"] == found["high"] == found["low"] == []
+
+
+def test_falling_staircase_leaves_rise_gated():
+    # the fall stops 10 mV above the 20 % threshold for 2 ns
+    plateau = LOW + 0.2 * SWING + 0.010
+    points = [point for point in knots() if point not in ((30.5, HIGH), (34.5, LOW))]
+    t, v = pwl(points + [(30.5, HIGH), (31.5, plateau), (33.5, plateau), (33.8, LOW)])
+    found = check(t, v)
+    assert [reason.split(" crossing")[0] for reason in found["fall"]] == ["20 % falling"]
+    assert found["duty"] == found["fall"]
+    assert found["rise"] == []
+
+
+def ringing(dip):
+    # the rise overshoots, comes back to dip of the swing, and settles at HIGH
+    points = [point for point in knots() if point != (13.0, HIGH)]
+    return pwl(points + [(12.0, HIGH + 0.3), (12.5, LOW + dip * SWING), (13.5, HIGH)])
+
+
+def test_threshold_crossed_three_times_is_ill_posed():
+    t, v = ringing(0.75)
+    found = check(t, v)
+    assert found["rise"] == ["80 % rising threshold is crossed 3 times within the rising edge"]
+    assert found["duty"] == found["rise"]
+    assert found["fall"] == []
+
+
+def test_threshold_crossed_once_just_above_the_dip():
+    t, v = ringing(0.81)
+    found = check(t, v)
+    assert not any("crossed" in reason for reason in found["rise"])
+
+
+def test_crossing_count():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.4, 1.0, 1.0])
+    assert crossing_count(t, v, 0.5, 0.0, 4.0) == 3
+    assert crossing_count(t, v, 0.5, 0.0, 1.5) == 1
+    assert crossing_count(t, v, 0.3, 0.0, 4.0) == 1
+    assert crossing_count(t, v, 2.0, 0.0, 4.0) == 0
 
 
 def test_unsettled_low_level():
@@ -268,7 +327,7 @@ def test_unsettled_low_level():
     tail = (t >= 32.5 * NS) & (t < 51.0 * NS)
     v[ramp] = HIGH - (HIGH - LOW - 0.2) * (t[ramp] - 30.5 * NS) / (2 * NS)
     v[tail] = LOW + 0.2 * np.exp(-(t[tail] - 32.5 * NS) / (3 * NS))
-    reasons = check(t, v)
+    reasons = settling(t, v, windows(t, v, EDGE, HALF))
     assert len(reasons) == 1
     assert reasons[0].startswith("low level strays")
 
@@ -280,12 +339,18 @@ def test_settling_limit(offset, settled):
     t, v = pwl(points + [(13.0, HIGH + offset), (20.0, HIGH + offset), (24.0, HIGH)])
     window = windows(t, v, EDGE, HALF)
     assert window.high[0] < 20 * NS < 24 * NS < window.high[1]
-    reasons = check(t, v)
+    reasons = settling(t, v, window)
     if settled:
         assert reasons == []
     else:
         assert len(reasons) == 1
         assert reasons[0].startswith("high level strays 6.0 mV")
+
+
+def test_settling_refuses_a_bad_limit():
+    t, v = clock()
+    with pytest.raises(MetricError, match="settling limit must be positive"):
+        settling(t, v, windows(t, v, EDGE, HALF), settle_volts=0.0)
 
 
 def test_levels_of_an_inverted_waveform_keep_their_order():

@@ -1,0 +1,167 @@
+import math
+
+import numpy as np
+import pytest
+
+from iscorr import check, kit, playback
+from iscorr.spice import SimulationError
+
+NS = 1e-9
+HIGH = 3.0
+DELAY = 1 * NS
+RAMP = 1 * NS
+CREEP = 1.0
+
+
+class Bench:
+    """A stand-in for extract.Bench that answers each deck with a clock of straight edges at the probe.
+
+    Each edge holds samples * MAX_STEP / step time points between its 20 % and 80 % levels, and each level
+    starts CREEP off its final value and reaches it settle seconds after the ramp ends. The model deck gets the
+    same waveform unless model says otherwise."""
+
+    pad = "fakepad"
+    ports = ["vss", "vdd", "iovss", "iovdd", "c2p", "pad"]
+    corner = kit.corner("typ")
+
+    def __init__(self, samples=40, settle=5 * NS, model=None):
+        self.samples, self.settle, self.model = samples, settle, model
+        self.runs = []
+
+    def run(self, name, analysis, vectors, detail="", **values):
+        words = analysis[0].split()
+        stop, step = float(words[2]), float(words[4])
+        self.runs.append((name, stop, step))
+        if name == "playback_model.sp" and self.model is not None:
+            return self.model(stop, step)
+        return dict(zip(("time", "probe"), clock(stop, step, self.samples, self.settle)))
+
+
+def clock(stop, step, samples, settle, high=HIGH, ramp=RAMP):
+    half = (stop - check.FIRST_EDGE) / 2.5
+    count = int(round(samples * check.MAX_STEP / step))
+    starts = [(check.FIRST_EDGE + DELAY + index * half, index % 2 == 0) for index in range(3)]
+    times = list(np.arange(0.0, stop, check.MAX_STEP)) + [stop]
+    for start, _ in starts:
+        inside = start + (0.2 + 0.6 * (np.arange(count) + 0.5) / count) * ramp
+        times = [time for time in times if not start <= time <= start + ramp + settle]
+        times += [start, *inside, start + ramp, start + ramp + settle]
+        times += list(np.arange(start + ramp, start + ramp + settle, check.MAX_STEP / 4))
+    t = np.unique(np.round(times, 18))
+    t = t[t <= stop]
+    v = np.zeros_like(t)
+    for start, rising in starts:
+        share = np.clip((t - start) / ramp, 0.0, 1.0)
+        creep = CREEP * np.clip(1 - (t - start - ramp) / settle, 0.0, 1.0) * (t >= start + ramp)
+        level = share * high + creep if rising else (1 - share) * high - creep
+        after = t >= start
+        v[after] = level[after]
+    return t, v
+
+
+def network(tmp_path):
+    path = tmp_path / "lumped.cir"
+    path.write_text(".subckt network pad probe\nrseries pad probe 10\ncprobe probe 0 2p\n.ends network\n")
+    return path
+
+
+def events_for(half):
+    return [(check.FIRST_EDGE, "rising"), (check.FIRST_EDGE + half, "falling"), (check.FIRST_EDGE + 2 * half, "rising")]
+
+
+COLUMN = playback.Column(None, None, None, None, 1e-12, 3.3, [], [])
+SOLVED = {edge: (np.array([0.0, 1 * NS]), np.array(up), 1 - np.array(up))
+          for edge, up in (("rising", [0.0, 1.0]), ("falling", [1.0, 0.0]))}
+
+
+def run(tmp_path, bench, solved=SOLVED):
+    return check.run_point(bench, COLUMN, solved, network(tmp_path), events_for, 0.1 * NS)
+
+
+# half period and step
+
+def test_sound_point_takes_one_run_each(tmp_path):
+    bench = Bench()
+    found = run(tmp_path, bench)
+    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp", "playback_model.sp"]
+    assert found.half == check.FIRST_HALF
+    assert found.step == check.MAX_STEP
+    assert all(not reasons for reasons in found.ill_posed.values())
+    assert found.errors == pytest.approx(dict.fromkeys(check.ERROR_KEYS.values(), 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("settle, doublings", [(5 * NS, 0), (20 * NS, 2), (300 * NS, check.HALF_DOUBLINGS)])
+def test_half_period_doubles_until_settled(tmp_path, settle, doublings):
+    found = run(tmp_path, Bench(settle=settle))
+    assert found.half == pytest.approx(check.FIRST_HALF * 2 ** doublings, rel=1e-12, abs=0)
+
+
+def test_unsettled_after_the_last_doubling_fails(tmp_path):
+    with pytest.raises(check.TransistorFailure, match="fakepad at typ on lumped: the transistor waveform is not settled "
+                                                      "after 6 doublings of the half period"):
+        run(tmp_path, Bench(settle=450 * NS))
+
+
+@pytest.mark.parametrize("samples, halvings", [(check.EDGE_SAMPLES, 0), (check.EDGE_SAMPLES - 1, 1), (2, check.STEP_HALVINGS)])
+def test_step_halves_until_each_edge_holds_its_points(tmp_path, samples, halvings):
+    found = run(tmp_path, Bench(samples=samples))
+    assert found.step == pytest.approx(check.MAX_STEP / 2 ** halvings, rel=1e-12, abs=0)
+
+
+def test_too_few_points_after_the_last_halving_fails(tmp_path):
+    with pytest.raises(check.TransistorFailure, match="an edge of 16 time points after 4 halvings of the step"):
+        run(tmp_path, Bench(samples=1))
+
+
+def test_transistor_waveform_without_a_crossing_fails(tmp_path):
+    bench = Bench()
+    bench.run = lambda name, analysis, vectors, detail="", **values: {"time": np.linspace(0, 1e-6, 11), "probe": np.zeros(11)}
+    with pytest.raises(check.TransistorFailure, match="on lumped: the transistor waveform"):
+        run(tmp_path, bench)
+
+
+@pytest.mark.parametrize("rising, falling", [(30, 25), (25, 30)])
+def test_edge_samples_take_the_fewer(rising, falling):
+    t = np.linspace(0.0, 1.0, 1001)
+    found = type("Found", (), {"t20r": 0.1, "t80r": 0.1 + (rising - 1) / 1000, "t80f": 0.5, "t20f": 0.5 + (falling - 1) / 1000})
+    assert check.edge_samples(t, found) == 25
+
+
+# model that cannot be measured
+
+def test_model_deck_that_stops_gives_nan(tmp_path):
+    def stops(stop, step):
+        raise SimulationError("fakepad at typ, deck playback_model.sp: ngspice: Timestep too small")
+
+    found = run(tmp_path, Bench(model=stops))
+    assert found.failure.startswith("model deck: ") and "Timestep too small" in found.failure
+    assert all(math.isnan(value) for value in found.errors.values())
+    assert found.transistor is not None
+
+
+def test_flat_model_keeps_its_levels_and_loses_its_edges(tmp_path):
+    def flat(stop, step):
+        t = np.linspace(0.0, stop, 2001)
+        return {"time": t, "probe": np.full_like(t, 1.0)}
+
+    found = run(tmp_path, Bench(model=flat))
+    assert found.failure.startswith("model waveform: ")
+    assert found.errors["high_mv"] == pytest.approx((1.0 - HIGH) * 1e3, rel=1e-6)
+    assert found.errors["low_mv"] == pytest.approx(1.0e3, rel=1e-6)
+    assert math.isnan(found.errors["rise_pct"]) and math.isnan(found.errors["duty_pct"])
+
+
+def test_model_without_switching_coefficients_gives_nan(tmp_path):
+    bench = Bench()
+    found = run(tmp_path, bench, solved="the rising waveforms do not determine Ku and Kd")
+    assert found.failure == "model: the rising waveforms do not determine Ku and Kd"
+    assert all(math.isnan(value) for value in found.errors.values())
+    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"]
+
+
+def test_slower_model_reads_a_longer_rise(tmp_path):
+    found = run(tmp_path, Bench(model=lambda stop, step: dict(zip(("time", "probe"), clock(stop, step, 40, 5 * NS, ramp=1.1 * RAMP)))))
+    assert found.failure == ""
+    assert found.errors["rise_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert found.errors["fall_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert found.errors["high_mv"] == pytest.approx(0.0, abs=1e-6)
