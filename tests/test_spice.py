@@ -74,5 +74,5 @@ def test_kit_antenna_diodes_still_stop_a_pad_transient(tmp_path):
     with pytest.raises(SimulationError, match="Timestep too small"):
         in_child(rising_edge, tmp_path / "kit", "kit")
     found = in_child(rising_edge, tmp_path / "working", "working")
-    assert found["time"][-1] == pytest.approx(5e-9)
+    assert found["time"][-1] == pytest.approx(5e-9, rel=1e-9, abs=0)
     assert found["pad"][-1] > 0.5

@@ -41,18 +41,20 @@ def test_interpolate_corners_apart():
     # typ, min and max differ at every voltage, so a column mix-up shows
     voltage = np.array([0.0, 1.0, 2.0, 3.3])
     table = {
-        "typ": np.array([0.0, 12e-3, 20e-3, 24e-3]),
-        "min": np.array([0.0, 8e-3, 13e-3, 15e-3]),
-        "max": np.array([0.0, 17e-3, 29e-3, 36e-3]),
+        "typ": np.array([1e-3, 12e-3, 20e-3, 24e-3]),
+        "min": np.array([0.5e-3, 8e-3, 13e-3, 15e-3]),
+        "max": np.array([2e-3, 17e-3, 29e-3, 36e-3]),
     }
     expected = {"typ": 22e-3, "min": 14e-3, "max": 32.5e-3}
     at = 2.0 + 1.3 * 0.5
     for name, column in table.items():
-        assert interpolate(voltage, column, at) == pytest.approx(expected[name])
-    together = interpolate(voltage, np.column_stack(list(table.values())), [at, 1.5])
-    assert together.shape == (2, 3)
-    assert together[0] == pytest.approx(list(expected.values()))
-    assert together[1] == pytest.approx([16e-3, 10.5e-3, 23e-3])
+        assert interpolate(voltage, column, at) == pytest.approx(expected[name], rel=1e-9, abs=0)
+    together = interpolate(voltage, np.column_stack(list(table.values())), [at, 1.5, 0.25, 3.04])
+    assert together.shape == (4, 3)
+    assert together[0] == pytest.approx(list(expected.values()), rel=1e-9, abs=0)
+    assert together[1] == pytest.approx([16e-3, 10.5e-3, 23e-3], rel=1e-9, abs=0)
+    assert together[2] == pytest.approx([3.75e-3, 2.375e-3, 5.75e-3], rel=1e-9, abs=0)
+    assert together[3] == pytest.approx([23.2e-3, 14.6e-3, 34.6e-3], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("x, y", [

@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from iscorr import extract, kit
+
+NS = 1e-9
+FF = 1e-15
+PAD = "sg13g2_IOPadOut4mA"
+CORNERS = kit.corners()
+SWEEP = np.round(np.linspace(-4.5, 7.5, 241), 6)
+
+# every corner differs in strength, edge timing, run length and C_comp
+STRENGTH = {"typ": 1.0, "slow": 0.7, "fast": 1.4}
+DELAY = {"typ": 0.2 * NS, "slow": 0.3 * NS, "fast": 0.15 * NS}
+EDGE = {"typ": 0.5 * NS, "slow": 0.8 * NS, "fast": 0.35 * NS}
+STOP = {"typ": 3.0 * NS, "slow": 4.0 * NS, "fast": 2.5 * NS}
+CCOMP = {"typ": 200 * FF, "slow": 260 * FF, "fast": 170 * FF}
+
+TABLES = {
+    "pulldown": lambda corner, x: STRENGTH[corner.name] * (x / 40 + 1e-3),
+    "pullup": lambda corner, x: -STRENGTH[corner.name] * (x / 60 + 2e-3),
+    "gnd_clamp": lambda corner, x: STRENGTH[corner.name] * (x * 1e-3 - 3e-4),
+    "power_clamp": lambda corner, x: STRENGTH[corner.name] * (x * 2e-3 + 5e-4),
+}
+
+
+def off_pad(corner, v):
+    return STRENGTH[corner.name] * (v * 2e-4 + 1e-5)
+
+
+def levels(corner, edge, fixture):
+    """Start and end of one edge into 50 ohm to 0 V or to iovdd."""
+    iovdd = corner.iovdd
+    low, high = (0.0, 0.55 * iovdd) if fixture == 0.0 else (0.4 * iovdd, iovdd)
+    return (low, high) if edge == "rising" else (high, low)
+
+
+def edge_voltage(corner, edge, fixture, t):
+    start, end = levels(corner, edge, fixture)
+    return start + (end - start) * np.clip((t - DELAY[corner.name]) / EDGE[corner.name], 0.0, 1.0)
+
+
+def corner_result(corner):
+    v = SWEEP
+    off = {"v": v, "pad": off_pad(corner, v), "gnd": TABLES["gnd_clamp"](corner, v),
+           "power": TABLES["power_clamp"](corner, corner.iovdd - v)}
+    low = {**off, "pad": TABLES["pulldown"](corner, v) + off_pad(corner, v)}
+    high = {**off, "pad": TABLES["pullup"](corner, corner.iovdd - v) + off_pad(corner, v)}
+    t = np.linspace(0.0, STOP[corner.name], round(STOP[corner.name] / 10e-12) + 1)
+    waveforms = [{"edge": edge, "v_fixture": fixture, "t": t, "v": edge_voltage(corner, edge, fixture, t)}
+                 for edge in ("rising", "falling") for fixture in (0.0, corner.iovdd)]
+    return {"corner": corner.name, "iv": {"low": low, "high": high, "off": off}, "waveforms": waveforms,
+            "ccomp": CCOMP[corner.name], "ccomp_outliers": [], "ccomp_points": {"bias": np.array([]), "values": np.array([])}}
+
+
+def assembled():
+    results = {name: corner_result(corner) for name, corner in CORNERS.items()}
+    model, _ = extract.assemble(PAD, results, CORNERS)
+    return model, {corner.column: corner for corner in CORNERS.values()}
+
+
+def test_assemble_fills_each_column_from_its_corner():
+    model, by_column = assembled()
+    for column, corner in by_column.items():
+        for name, current in TABLES.items():
+            table = getattr(model, name)
+            np.testing.assert_allclose(table.column(column), current(corner, table.x), rtol=1e-9, atol=1e-12)
+
+        for edge in ("rising", "falling"):
+            ground, iovdd = getattr(model, edge)
+            assert ground.fixture_voltage(column) == 0.0
+            assert iovdd.fixture_voltage(column) == corner.iovdd
+            for wave, fixture in ((ground, 0.0), (iovdd, corner.iovdd)):
+                expected = edge_voltage(corner, edge, fixture, wave.table.x)
+                np.testing.assert_allclose(wave.table.column(column), expected, rtol=0, atol=1e-9)
+
+
+def test_assemble_ramp_of_each_corner():
+    model, by_column = assembled()
+    for column, corner in by_column.items():
+        edge = EDGE[corner.name]
+        assert model.ramp.rising[column] == pytest.approx((0.6 * 0.55 * corner.iovdd, 0.6 * edge), rel=1e-9, abs=0)
+        assert model.ramp.falling[column] == pytest.approx((0.6 * 0.6 * corner.iovdd, 0.6 * edge), rel=1e-9, abs=0)
+
+
+def test_assemble_pairs_ccomp_with_its_corner():
+    model, by_column = assembled()
+    for column, corner in by_column.items():
+        assert model.c_comp_corner[column] == pytest.approx(CCOMP[corner.name], rel=1e-9, abs=0)
+    assert model.c_comp == {"typ": pytest.approx(200 * FF, rel=1e-9, abs=0), "min": pytest.approx(170 * FF, rel=1e-9, abs=0),
+                            "max": pytest.approx(260 * FF, rel=1e-9, abs=0)}

@@ -1,0 +1,112 @@
+import multiprocessing
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from iscorr import IscorrError, extract, kit, netlist
+from iscorr.spice import Session, SimulationError
+
+PAD = "test_pad"
+PORTS = ["vss", "vdd", "iovss", "iovdd", "c2p", "pad"]
+CORNER = kit.Corner("typ", "tt", 1.2, 3.3, 25.0)
+HEADER = ".temp 25\n.param vdd=1.2\n.param iovdd=3.3\n.model leak d (is=1n cjo=0)\n"
+CAPACITANCE = 200e-15
+
+# both leak far more than a pad does, and both must cancel between the ramp up and the ramp down
+COMPANIONS = {"diode": "dleak iovss pad leak", "resistor": "rleak pad iovss 1meg"}
+
+
+def in_child(function, *arguments):
+    """Run a libngspice session in a fresh process: the library keeps global state."""
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        return pool.apply(function, arguments)
+
+
+def off_variant(companion):
+    subckt, ports, _ = netlist.fixture(PAD, PORTS, "off")
+    return f".subckt {subckt} {ports}\ncpad pad iovss 200f\n{companion}\n.ends {subckt}\n"
+
+
+def measure(root, method, cells, header):
+    root = Path(root)
+    path = root / "cells.spi"
+    if cells is not None:
+        path.write_text(cells)
+    session = Session(root / "run", "", root)
+    return getattr(extract.Bench(session, PAD, PORTS, CORNER, header, path), method)()
+
+
+# C_comp of a known capacitor
+
+@pytest.mark.parametrize("companion", COMPANIONS)
+def test_ccomp_ac_reads_the_capacitor(tmp_path, companion):
+    bias, values = in_child(measure, tmp_path, "ccomp_ac", off_variant(COMPANIONS[companion]), HEADER)
+    np.testing.assert_allclose(bias, extract.CCOMP_FRACTIONS * CORNER.iovdd)
+    assert values == pytest.approx(np.full(len(bias), CAPACITANCE), rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("companion", COMPANIONS)
+def test_ccomp_ramp_reads_the_capacitor(tmp_path, companion):
+    value = in_child(measure, tmp_path, "ccomp_ramp", off_variant(COMPANIONS[companion]), HEADER)
+    assert value == pytest.approx(CAPACITANCE, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("method", ["ccomp_ac", "ccomp_ramp"])
+@pytest.mark.parametrize("cells, header, error, message", [
+    ("* no subcircuit\n", HEADER, SimulationError, "unknown subckt"),
+    (off_variant(COMPANIONS["diode"]), HEADER.replace(".param iovdd=3.3\n", ""), SimulationError,
+     r"Undefined parameter \[iovdd\]"),
+    (None, HEADER, IscorrError, "which does not exist"),
+], ids=["no subcircuit", "no iovdd", "no netlist"])
+def test_ccomp_refuses_a_broken_input(tmp_path, method, cells, header, error, message):
+    with pytest.raises(error, match=message):
+        in_child(measure, tmp_path, method, cells, header)
+
+
+# V-t settling
+
+class Settling:
+    """Stands in for a session: a rising pad whose last quarter still moves by a share of the swing until the
+    stop time reaches settles."""
+
+    label = ""
+
+    def __init__(self, moving, settles=np.inf):
+        self.moving, self.settles, self.stops = moving, settles, []
+
+    def simulate(self, deck, commands, vectors, what="", corner=""):
+        stop = float(commands[-1].split()[2])
+        self.stops.append(stop)
+        share = self.moving if stop < self.settles else 0.0
+        time = np.linspace(0.0, stop, 401)
+        pad = np.interp(time, [0.0, 0.5 * stop, 0.75 * stop, stop], [0.0, 1 - share, 1 - share, 1.0])
+        return {"time": time, "pad": pad}
+
+
+def settling_run(tmp_path, session):
+    return extract.Bench(session, PAD, PORTS, CORNER, "* no models\n", tmp_path / "cells.spi").waveform("rising", 0.0)
+
+
+def test_waveform_just_settled_is_kept(tmp_path):
+    session = Settling(0.999 * extract.VT_SETTLED)
+    time, _ = settling_run(tmp_path, session)
+    assert session.stops == [extract.VT_STOP]
+    assert time[-1] == extract.VT_STOP
+
+
+def test_waveform_still_moving_runs_twice_as_long(tmp_path):
+    session = Settling(1.001 * extract.VT_SETTLED, settles=2 * extract.VT_STOP)
+    time, _ = settling_run(tmp_path, session)
+    assert session.stops == pytest.approx([extract.VT_STOP, 2 * extract.VT_STOP], rel=1e-9, abs=0)
+    assert time[-1] == pytest.approx(2 * extract.VT_STOP, rel=1e-9, abs=0)
+
+
+def test_waveform_never_settled_fails(tmp_path):
+    session = Settling(1.001 * extract.VT_SETTLED)
+    longest = extract.VT_STOP * 2 ** extract.VT_DOUBLINGS
+    with pytest.raises(SimulationError, match=re.escape(f"had not settled after {longest:.3g} s")):
+        settling_run(tmp_path, session)
+    assert session.stops == pytest.approx([extract.VT_STOP * 2 ** count for count in range(extract.VT_DOUBLINGS + 1)],
+                                          rel=1e-9, abs=0)
