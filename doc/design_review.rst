@@ -4,7 +4,9 @@ Design review
 
 This document follows the findings on the plan of iscorr into the tool as built. The first table has one row for each
 finding R1 to R9 of the design review of the plan and one row for each of its smaller points S1 to S3. The second
-table holds the cases C1 to C6 of a second review of the plan. Each row gives the failing case, its severity, the fix
+table holds the cases C1 to C6 of a second review of the plan. The third holds the findings V1, V3 and V5 of the
+review of the revised plan, and the fourth the rules M1 and M2 that a mutation review of the measurement code
+changed. Each row gives the failing case, its severity, the fix
 or the reason there is none, and the test or run that covers it. The design review gave the smaller points no
 severity of their own. A row whose part is not built yet names its row on ``signoff/pending``. Tests are given as
 file and function under ``tests/``, and the signoff run is ``signoff run signoff/iscorr.toml`` on the two built pads.
@@ -87,7 +89,7 @@ Findings of the design review of the plan
        * ``tests/test_metrics.py::test_staircase_near_80_is_ill_posed``
        * ``tests/test_metrics.py::test_unsettled_low_level``
        * ``tests/test_metrics.py::test_settling_limit``
-       * ``tests/test_check.py::test_figures_ignore_ill_posed_points``
+       * ``tests/test_check.py::test_ill_posed_metric_leaves_the_others_gated``
    * - R7
      - No maximum time step was set. A 1 ns step overstated the rise time of sg13g2_IOPadOut30mA at slow by 5.4 %
        before the run stopped, and the default step of 10 ps made the check runs far too long and too large.
@@ -217,3 +219,105 @@ Cases of the second review
        common to the tables of a corner and prints it, and reports any shift that remains between tables as a timing
        error.
      - ``iscorr-plan:findings:vt_coarse``
+
+Findings of the review of the revised plan
+==========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 33 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - ``check`` on its own exited 0 when nothing was judged. A pad and corner whose only point was ill-posed had no
+       bound applied, and the exit status was 0.
+     - high
+     - Fixed. ``check`` prints one verdict for each pad and corner, the same on its own and under signoff: pass,
+       miss, or undecided when a metric has fewer well-posed points than needed (as many as the spec row of
+       ``well_posed_points`` asks on ``tests/cases/``, and at most one per network given with ``--net``). On its own
+       it exits 0 when every verdict is pass, 1 on a miss or undecided, and 2 on bad input or a failed transistor
+       side. Under signoff it exits 0 once its figures are printed. The bounds come from the spec rows. The
+       findings are not built yet, so none adds to the verdict yet (``iscorr-plan:findings:*``).
+     - ``iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner fast``, which CI runs for the pending list,
+       prints a miss on terminated_line and exits 1.
+
+       * ``tests/test_check.py::test_verdict_single_ill_posed_network_is_undecided``
+       * ``tests/test_check.py::test_verdict_miss_just_past_each_metric_bound``
+       * ``tests/test_check.py::test_verdict_undecided_with_too_few_well_posed_points``
+       * ``tests/test_cli.py::test_check_exits_0_on_a_model_that_holds``
+       * ``tests/test_cli.py::test_check_exits_1_on_a_miss``
+       * ``tests/test_cli.py::test_check_exits_1_on_a_single_ill_posed_network``
+       * ``tests/test_cli.py::test_check_under_signoff_exits_0_after_its_figures``
+   * - V3
+     - A planted fault that breaks the model gave a missing crossing, which stopped ``check`` with exit 2. signoff
+       records that as an error, not a failed row, so the fault would count as not caught.
+     - high
+     - Fixed. A model whose deck stops, whose waveform lacks a crossing, or whose switching coefficients cannot be
+       solved is the model's miss. Its figures on that point are nan with the reason, the check goes on with the
+       other points, and the verdict is a miss. Only a transistor deck, a transistor waveform that cannot be
+       measured or the set-up exits 2. The planted fault of the pull-up table referenced to ground is not built yet.
+     - * ``tests/test_run_point.py::test_model_deck_that_stops_gives_nan``
+       * ``tests/test_run_point.py::test_flat_model_keeps_its_levels_and_loses_its_edges``
+       * ``tests/test_run_point.py::test_model_without_switching_coefficients_gives_nan``
+       * ``tests/test_check.py::test_verdict_model_that_cannot_be_measured_is_a_miss``
+       * ``iscorr-plan:faults:pullup_ground``
+   * - V5
+     - One ill-conditioned threshold made the whole point ill-posed, so a fall error on a point with a staircase on
+       its rising edge was neither gated nor listed.
+     - medium
+     - Fixed. Conditioning is judged for each edge, and a metric is ill-posed only when an edge it uses is
+       ill-conditioned. Rise time uses the rising edge, fall time the falling edge, the duty cycle both rising edges
+       and the falling edge, and the levels none. Every well-posed metric is gated, every ill-posed one is reported
+       with its reason and its error, and each metric needs three well-posed points.
+     - In the CI run of this revision, terminated_line is ill-posed for the rise time of sg13g2_IOPadOut4mA at slow,
+       and its fall time is gated at -0.69 %. The fall of sg13g2_IOPadOut16mA at typ on the same network is
+       ill-posed and listed with its error of 14.1 %.
+
+       * ``tests/test_metrics.py::test_rising_staircase_leaves_fall_and_levels_gated``
+       * ``tests/test_metrics.py::test_falling_staircase_leaves_rise_gated``
+       * ``tests/test_check.py::test_ill_posed_metric_leaves_the_others_gated``
+
+Rules changed by the mutation review of the measurement code
+============================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 33 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - A transistor waveform that could not be measured became an ill-posed reason. The point dropped out and the
+       figures stayed finite, so a broken reference passed unnoticed.
+     - high
+     - Fixed. Ill-posed means only the crossing conditioning of a measurable waveform. A transistor waveform with a
+       missing crossing, no settling after the last doubling of the half period, or an edge of too few points after
+       the last halving of the step fails the check of its pad and corner with the network named, and ``check``
+       exits 2.
+     - * ``tests/test_run_point.py::test_unsettled_after_the_last_doubling_fails``
+       * ``tests/test_run_point.py::test_too_few_points_after_the_last_halving_fails``
+       * ``tests/test_run_point.py::test_transistor_waveform_without_a_crossing_fails``
+       * ``tests/test_run_point.py::test_half_period_doubles_until_settled``
+       * ``tests/test_run_point.py::test_step_halves_until_each_edge_holds_its_points``
+       * ``tests/test_cli.py::test_check_exits_2_when_the_transistor_waveform_fails``
+   * - M2
+     - A waveform that crossed a threshold more than once within one edge was measured at its first crossing and
+       called well posed.
+     - medium
+     - Fixed. Each threshold's crossings are counted from the stimulus edge to the start of the next level window,
+       and more than one makes the metrics of that edge ill-posed with the count as the reason. A crossing inside a
+       level window breaks the 5 mV settling rule, so the half period doubles and, after the last doubling, the
+       check fails.
+     - In the CI run of this revision, the 50 % rising threshold of sg13g2_IOPadOut4mA on terminated_line is
+       crossed three times at typ, slow and fast. Its far end holds a plateau near 50 % of a 0.58 V swing at typ.
+
+       * ``tests/test_metrics.py::test_threshold_crossed_three_times_is_ill_posed``
+       * ``tests/test_metrics.py::test_threshold_crossed_once_just_above_the_dip``
+       * ``tests/test_metrics.py::test_crossing_count``

@@ -343,45 +343,52 @@ row under the configuration's own name as an item of one of its checks and refus
 Results
 =======
 
-The figures below come from ``bash .ci/run`` on a clean clone of this revision, whose sign-off ended with SIGNOFF
-PASS; the run pinned to two cores gave the same figures. The sg13g2_IOPadOut16mA row at fast comes from ``iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner
-fast`` on the same revision, which CI also runs for the pending list. Errors are model minus transistor. The level errors are in mV, the others in percent.
+The figures below come from ``bash .ci/run`` on a clean clone of this revision, pinned to two cores, whose sign-off
+ended with SIGNOFF PASS. The sg13g2_IOPadOut16mA row at fast comes from ``iscorr check
+build/ibis/full/sg13g2_iopadout16ma.ibs --corner fast`` in the same run, which CI makes for the pending list. Errors
+are model minus transistor, each the worst over the points where its metric is well posed. The level errors are in
+mV, the others in percent. The last column counts the well-posed points of the rise time, the fall time and the duty
+cycle. Both levels are well posed on all seven points of every pad and corner.
 
 =======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
 pad                      corner  rise   fall    duty    high    low    C_comp      I-V         well-posed
                                                                        (% of       midpoints   points
                                                                        allowance)  (% FS)
 =======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
-sg13g2_IOPadOut4mA       typ     -0.79  0.61    0.03    -0.13   -0.01  3.5         0.092       7
-sg13g2_IOPadOut4mA       slow    -0.49  -0.27   -0.01   -0.07   0.02   4.4         0.096       5
-sg13g2_IOPadOut4mA       fast    -0.45  0.46    0.08    -0.65   0.01   3.1         0.095       4
-sg13g2_IOPadOut16mA      typ     -2.99  -1.50   -0.09   -0.02   0.00   4.5         0.092       5
-sg13g2_IOPadOut16mA      slow    -2.68  -2.37   -0.21   -0.40   0.09   5.7         0.096       5
-sg13g2_IOPadOut16mA      fast    -2.88  9.72    0.04    0.08    -0.00  4.0         0.095       7
+sg13g2_IOPadOut4mA       typ     -0.79  0.61    0.03    -0.13   -0.01  3.5         0.092       6, 7, 6
+sg13g2_IOPadOut4mA       slow    -0.49  -0.69   -0.01   -0.07   0.02   4.4         0.096       5, 7, 5
+sg13g2_IOPadOut4mA       fast    -0.45  0.46    0.08    -0.65   -0.01  3.1         0.095       3, 6, 3
+sg13g2_IOPadOut16mA      typ     -2.99  -1.50   -0.09   -0.29   0.00   4.5         0.092       6, 6, 5
+sg13g2_IOPadOut16mA      slow    -2.68  -2.37   -0.21   -0.40   0.09   5.7         0.096       6, 6, 5
+sg13g2_IOPadOut16mA      fast    -2.88  9.72    0.04    0.08    -0.00  4.0         0.095       7, 7, 7
 =======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
 
 sg13g2_IOPadOut16mA misses the fall bound at fast on terminated_line, where the driver pulls the line down from the
 high level of a 183 ohm load. The max column of that pad is therefore written as NA and the corner stands on
 ``signoff/pending``.
 
-The ill-posed points of the same run are these.
+The ill-posed metrics of the same run are these. A threshold shift is always 1 % of the swing, and the duty cycle of
+each point below is ill-posed with the edge named.
 
-=======================  ======  ================  ============================================================
-pad                      corner  network           reason
-=======================  ======  ================  ============================================================
-sg13g2_IOPadOut4mA       slow    terminated_line   50 % rising crossing moves 42.3 % of the rise time
-sg13g2_IOPadOut4mA       slow    tline_probe       80 % rising crossing moves 7.5 % of the rise time
-sg13g2_IOPadOut4mA       fast    long_line         50 % rising crossing moves 8.3 % of the rise time
-sg13g2_IOPadOut4mA       fast    short_stub        50 % rising crossing moves 9.1 % of the rise time
-sg13g2_IOPadOut4mA       fast    tline_probe       50 % rising crossing moves 13.1 %, 50 % falling 6.5 %
-sg13g2_IOPadOut16mA      typ     terminated_line   20 % falling crossing moves 7.3 % of the fall time
-sg13g2_IOPadOut16mA      typ     tline_probe       80 % rising crossing moves 24.4 % of the rise time
-sg13g2_IOPadOut16mA      slow    terminated_line   80 % rising crossing moves 46.6 % of the rise time
-sg13g2_IOPadOut16mA      slow    tline_probe       20 % falling crossing moves 11.4 % of the fall time
-=======================  ======  ================  ============================================================
+=======================  ======  ================  ======  ===========================================================
+pad                      corner  network           metric  reason
+=======================  ======  ================  ======  ===========================================================
+sg13g2_IOPadOut4mA       typ     terminated_line   rise    50 % rising threshold crossed 3 times
+sg13g2_IOPadOut4mA       slow    terminated_line   rise    50 % rising threshold crossed 3 times
+sg13g2_IOPadOut4mA       slow    tline_probe       rise    80 % rising crossing moves 7.5 % of the rise time
+sg13g2_IOPadOut4mA       fast    long_line         rise    50 % rising crossing moves 8.3 % of the rise time
+sg13g2_IOPadOut4mA       fast    short_stub        rise    50 % rising crossing moves 9.1 % of the rise time
+sg13g2_IOPadOut4mA       fast    terminated_line   rise    50 % rising threshold crossed 3 times
+sg13g2_IOPadOut4mA       fast    tline_probe       rise    50 % rising threshold crossed 3 times
+sg13g2_IOPadOut4mA       fast    tline_probe       fall    50 % falling crossing moves 6.5 % of the fall time
+sg13g2_IOPadOut16mA      typ     terminated_line   fall    20 % falling crossing moves 7.3 % of the fall time
+sg13g2_IOPadOut16mA      typ     tline_probe       rise    80 % rising crossing moves 24.4 % of the rise time
+sg13g2_IOPadOut16mA      slow    terminated_line   rise    80 % rising crossing moves 46.6 % of the rise time
+sg13g2_IOPadOut16mA      slow    tline_probe       fall    20 % falling crossing moves 11.4 % of the fall time
+=======================  ======  ================  ======  ===========================================================
 
-Every shift is for a 1 % threshold shift. All points of sg13g2_IOPadOut4mA at typ and of sg13g2_IOPadOut16mA at fast
-are well posed.
+No metric of sg13g2_IOPadOut16mA at fast is ill-posed. The fall time of sg13g2_IOPadOut16mA at typ on terminated_line
+is 14.1 % off and ill-posed, so it is reported and not gated.
 
 Budgets
 =======
@@ -390,8 +397,8 @@ Budgets
 once with an empty cache and once again. For sg13g2_IOPadOut16mA it gave 42.4 s cold and 3.0 s warm, against budgets
 of 60 s and 5 s. A cold check of sg13g2_IOPadOut16mA at slow on tline_probe under ``/usr/bin/time -v`` peaked at
 79 MB resident, against the budget of 1 GB for a libngspice session. ``bash .ci/run`` on a clean clone with an empty HOME took
-4 min 9 s on eight cores and 5 min 42 s pinned to two cores (``taskset -c 0,1``), where the sign-off spent 178 s on
-the five gating pad and corner checks, against the budget of 60 minutes on two cores. The comparison of ``extract`` with the same
+5 min 29 s pinned to two cores (``taskset -c 0,1``), of which the tests took 51 s and the sign-off's spec check
+152 s for the five gating pad and corner checks, against the budget of 60 minutes on two cores. The comparison of ``extract`` with the same
 decks run as separate ``ngspice -b`` processes is not made yet and stands on ``signoff/pending``.
 
 Special cases

@@ -38,6 +38,8 @@ The console script `iscorr` is the same program as `python3 -m iscorr`; where a 
 | `iscorr check FILE.ibs` | the check against every network in `tests/cases/` at every corner |
 | `iscorr check FILE.ibs --net NETWORK.cir --corner slow` | the check on one network at one corner |
 
+`check` ends each pad and corner with a verdict of pass, miss, or undecided when a metric has too few well-posed points. On its own it exits 0 when every verdict is pass, 1 on a miss or undecided, and 2 on bad input or when the transistor side fails. Under signoff it exits 0 once its figures are printed.
+
 The built pads are sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA. The networks in `tests/cases/*.cir` are the check points; the lumped loads in `tests/cases/probe/` are probes for `--net`, not check points. `check --pkg`, `export` and `report` are not built yet and say so. Results of every check are stored under `build/results/`.
 
 The second IBIS parser of the plan is not built yet. pybis is not served by the package registry (the PyPI package of that name is an unrelated client), so pyibis-ami's parser is meant to stand in. Until it does, no written file has been compared with a second parser, and the comparison stands on `signoff/pending`.
