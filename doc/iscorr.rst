@@ -393,13 +393,14 @@ is 14.1 % off and ill-posed, so it is reported and not gated.
 Budgets
 =======
 
-``bench/extract_time.sh`` extracts one pad at the three corners on two cores in a scratch copy of the committed tree,
-once with an empty cache and once again. For sg13g2_IOPadOut16mA it gave 42.4 s cold and 3.0 s warm, against budgets
-of 60 s and 5 s. A cold check of sg13g2_IOPadOut16mA at slow on tline_probe under ``/usr/bin/time -v`` peaked at
-79 MB resident, against the budget of 1 GB for a libngspice session. ``bash .ci/run`` on a clean clone with an empty HOME took
-5 min 29 s pinned to two cores (``taskset -c 0,1``), of which the tests took 51 s and the sign-off's spec check
-152 s for the five gating pad and corner checks, against the budget of 60 minutes on two cores. The comparison of ``extract`` with the same
-decks run as separate ``ngspice -b`` processes is not made yet and stands on ``signoff/pending``.
+The figures below were measured on this revision. ``bench/extract_time.sh`` extracts one pad at the three corners on
+two cores in a scratch copy of the committed tree, once with an empty cache and once again. For sg13g2_IOPadOut16mA
+it gave 30.2 s cold and 3.1 s warm, against budgets of 60 s and 5 s. A cold check of sg13g2_IOPadOut16mA at slow on
+tline_probe under ``/usr/bin/time -v`` peaked at 79 MB resident, against the budget of 1 GB for a libngspice session.
+``bash .ci/run`` on a clean clone with an empty HOME took 5 min 29 s pinned to two cores (``taskset -c 0,1``). The
+tests took 51 s of it and the sign-off's spec check 152 s for the five gating pad and corner checks, against the
+budget of 60 minutes on two cores. The comparison of ``extract`` with the same decks run as separate ``ngspice -b``
+processes is not made yet and stands on ``signoff/pending``.
 
 Special cases
 =============
