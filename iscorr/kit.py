@@ -89,13 +89,17 @@ class Corner:
         return "\n".join(lines) + "\n"
 
 
-def corners(path=LIMITS):
+def limits(path=LIMITS):
     try:
-        table = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise IscorrError(f"the corner table is missing: {path}") from None
+        raise IscorrError(f"the limits file with the corner table is missing: {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise IscorrError(f"{path}: {error}") from None
+
+
+def corners(path=LIMITS):
+    table = limits(path)
     found = {}
     for entry in table.get("corner", []):
         try:
@@ -114,12 +118,7 @@ def corners(path=LIMITS):
 def bounds(path=LIMITS):
     """{figure: (least, greatest)} of the spec rows, with None where a row sets no such bound. Every pad has the
     same bounds, so a figure whose rows disagree between pads is refused."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise IscorrError(f"the limits file is missing: {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise IscorrError(f"{path}: {error}") from None
+    table = limits(path)
     found = {}
     for row in table.get("spec", []):
         figure = str(row.get("figure", ""))
