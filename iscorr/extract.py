@@ -2,6 +2,7 @@ import math
 import string
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -17,12 +18,35 @@ R_FIXTURE = 50.0
 VT_STOP = 20e-9
 VT_STEP = 10e-12
 VT_DOUBLINGS = 3
+VT_HALVINGS = 4
 VT_SETTLED = 1e-3
 CCOMP_FRACTIONS = np.round(np.linspace(0.1, 0.9, 17), 4)
 CCOMP_FREQUENCY = 10e6
 CCOMP_OUTLIER = 0.2
 IV_TOLERANCE = 0.001
 VT_TOLERANCE = 0.001
+
+
+class VtWaveform(NamedTuple):
+    """One V-t run: the finest run's time points and pad voltage, its maximum step, and how far it moved from the
+    run at twice that step, as a share of its swing."""
+
+    t: np.ndarray
+    v: np.ndarray
+    step: float
+    movement: float
+
+
+def movement(coarse, fine):
+    """The largest difference between two runs of one waveform as a share of the finer run's swing, on the union of
+    their time points. Both are read as linear between their points, as a table is, so the union holds every point
+    where the difference can peak."""
+    (t_coarse, v_coarse), (t_fine, v_fine) = coarse, fine
+    swing = abs(v_fine[-1] - v_fine[0])
+    if not swing > 0:
+        raise SimulationError("the finer run has no swing")
+    times = np.union1d(t_coarse, t_fine)
+    return float(np.max(np.abs(np.interp(times, t_coarse, v_coarse) - np.interp(times, t_fine, v_fine)))) / swing
 
 
 def template(name):
@@ -114,22 +138,60 @@ class Bench:
         return sweeps
 
     def waveform(self, edge, v_fixture, stop=VT_STOP):
-        """The pad voltage after a c2p edge at t = 0 into the fixture resistance to v_fixture, run until it has settled."""
+        """The pad voltage after a c2p edge at t = 0 into the fixture resistance to v_fixture. The run at VT_STEP
+        doubles its stop time until the pad has settled; then the maximum step halves, at the same stop time, until
+        the waveform moves by less than VT_TOLERANCE of its swing from the run before. The finest run is kept."""
         vdd = self.corner.vdd
         first, second = (0, vdd) if edge == "rising" else (vdd, 0)
         enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in self.ports else ""
-        for _ in range(VT_DOUBLINGS + 1):
+        fixture = f"{edge} into {self.r_fixture:g} ohm to {v_fixture:g} V"
+
+        def run(step, stop):
             commands = [f"alter vfixture dc={v_fixture:.6g}", f"alter @vc2p[pulse] = [ {first:.6g} {second:.6g} 0 {EDGE:.6g} {EDGE:.6g} 1 2 ]",
-                        f"tran {VT_STEP:.4g} {stop:.4g} 0 {VT_STEP:.4g}"]
-            vectors = self.run("vt.sp", commands, ["time", "pad"], f"{edge} into {v_fixture:g} V", ports=" ".join(self.ports),
+                        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
+            detail = f"{edge} into {v_fixture:g} V" + ("" if step == VT_STEP else f" at step {step * 1e12:.4g} ps")
+            vectors = self.run("vt.sp", commands, ["time", "pad"], detail, ports=" ".join(self.ports),
                                edge=f"{EDGE:.6g}", enable=enable, r_fixture=f"{self.r_fixture:g}")
-            t, v = vectors["time"], vectors["pad"]
+            t, v = np.asarray(vectors["time"], dtype=float), np.asarray(vectors["pad"], dtype=float)
+            problem = None
+            if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+                problem = f"{t.size} time points against {v.size} pad voltages"
+            elif t.size < 2:
+                problem = f"{t.size} time points"
+            elif not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+                problem = "NaN or inf"
+            elif np.any(np.diff(t) < 0):
+                problem = "time points out of order"
+            elif abs(t[0]) > 1e-6 * stop or abs(t[-1] - stop) > 1e-6 * stop:
+                problem = f"time points from {t[0]:.4g} s to {t[-1]:.4g} s, not from 0 to {stop:.4g} s"
+            if problem:
+                raise SimulationError(f"{self.what('vt.sp', fixture)} at step {step * 1e12:.4g} ps: the run gave {problem}")
+            return t, v
+
+        for _ in range(VT_DOUBLINGS + 1):
+            t, v = run(VT_STEP, stop)
             swing = abs(v[-1] - v[0])
             tail = v[t >= 0.75 * stop]
             if swing > 0 and np.ptp(tail) <= VT_SETTLED * swing:
-                return t, v
+                break
             stop *= 2
-        raise SimulationError(f"{self.what('vt.sp', edge)}: the pad had not settled after {stop / 2:.3g} s")
+        else:
+            raise SimulationError(f"{self.what('vt.sp', edge)}: the pad had not settled after {stop / 2:.3g} s")
+
+        step, last = VT_STEP, (t, v)
+        for _ in range(VT_HALVINGS):
+            step /= 2
+            finer = run(step, stop)
+            try:
+                moved = movement(last, finer)
+            except SimulationError as error:
+                raise SimulationError(f"{self.what('vt.sp', fixture)} at step {step * 1e12:.4g} ps: {error}") from None
+            if moved < VT_TOLERANCE:
+                return VtWaveform(*finer, step, moved)
+            last = finer
+        raise SimulationError(f"{self.what('vt.sp', fixture)}: the waveform still moved by {moved * 100:.3f} % of the swing "
+                              f"between the steps of {2 * step * 1e12:.4g} ps and {step * 1e12:.4g} ps after {VT_HALVINGS} halvings "
+                              f"of the step; less than {VT_TOLERANCE * 100:g} % is needed")
 
     def ccomp_ac(self):
         """Small-signal capacitance with the driver off at bias points between 10 % and 90 % of iovdd."""
@@ -186,8 +248,9 @@ def measure_corner(bench):
     result["iv"] = bench.iv_refined()
     for edge in ("rising", "falling"):
         for v_fixture in (0.0, bench.corner.iovdd):
-            t, v = bench.waveform(edge, v_fixture)
-            result["waveforms"].append({"edge": edge, "v_fixture": v_fixture, "t": t, "v": v})
+            wave = bench.waveform(edge, v_fixture)
+            result["waveforms"].append({"edge": edge, "v_fixture": v_fixture, "t": wave.t, "v": wave.v, "step": wave.step,
+                                        "movement": wave.movement})
     bias, values = bench.ccomp_ac()
     result["ccomp"], result["ccomp_outliers"] = ccomp_mean(bias, values)
     result["ccomp_points"] = {"bias": bias, "values": values}
@@ -283,7 +346,13 @@ def assemble(pad, results, corners, r_fixture=R_FIXTURE):
             table = ibis.Table(times[chosen], *(volts[column][chosen] for column in ibis.COLUMNS))
             fixtures = {column: 0.0 if fixture == "ground" else by_column[column].iovdd for column in ibis.COLUMNS}
             waves[edge].append(ibis.Waveform(r_fixture, fixtures["typ"], table, fixtures["min"], fixtures["max"]))
-            report["waveforms"][f"{edge}_{fixture}"] = {"points": len(chosen), "error_pct": error * 100}
+            # the finest step and the largest movement of the three corners, and each corner's own
+            report["waveforms"][f"{edge}_{fixture}"] = {
+                "points": len(chosen), "error_pct": error * 100,
+                "step_ps": min(wave["step"] for wave in picked.values()) * 1e12,
+                "movement_pct": max(wave["movement"] for wave in picked.values()) * 100,
+                "corners": {by_column[column].name: {"step_ps": wave["step"] * 1e12, "movement_pct": wave["movement"] * 100}
+                            for column, wave in picked.items()}}
 
     rising, falling = {}, {}
     for column, result in columns.items():
@@ -347,4 +416,6 @@ def without_columns(model, columns):
         kept.voltage_range[column] = math.nan
         kept.temperature_range[column] = math.nan
         kept.c_comp_corner[column] = math.nan
+    remaining = sorted(value for value in kept.c_comp_corner.values() if math.isfinite(value))
+    kept.c_comp = {"typ": kept.c_comp_corner["typ"], "min": remaining[0], "max": remaining[-1]}
     return kept

@@ -40,8 +40,8 @@ def edge_job(pad, corner_name, variant, root="."):
     bench = _bench(pad, corner_name, variant, root)
     found = {}
     for edge, v_fixture in (("rising", 0.0), ("falling", bench.corner.iovdd)):
-        t, v = bench.waveform(edge, v_fixture)
-        found[edge] = extract.ramp(t, v)[1]
+        wave = bench.waveform(edge, v_fixture)
+        found[edge] = extract.ramp(wave.t, wave.v)[1]
     return found
 
 

@@ -15,6 +15,9 @@ DELAY = {"typ": 0.2 * NS, "slow": 0.3 * NS, "fast": 0.15 * NS}
 EDGE = {"typ": 0.5 * NS, "slow": 0.8 * NS, "fast": 0.35 * NS}
 STOP = {"typ": 3.0 * NS, "slow": 4.0 * NS, "fast": 2.5 * NS}
 CCOMP = {"typ": 200 * FF, "slow": 260 * FF, "fast": 170 * FF}
+# the V-t step and the movement against the run at twice the step, of each corner and fixture
+VT_STEPS = {"typ": (5e-12, 2.5e-12), "slow": (2.5e-12, 5e-12), "fast": (1.25e-12, 5e-12)}
+VT_MOVEMENTS = {"typ": (4e-4, 2e-4), "slow": (1e-4, 9e-4), "fast": (6e-4, 3e-4)}
 
 TABLES = {
     "pulldown": lambda corner, x: STRENGTH[corner.name] * (x / 40 + 1e-3),
@@ -47,8 +50,9 @@ def corner_result(corner):
     low = {**off, "pad": TABLES["pulldown"](corner, v) + off_pad(corner, v)}
     high = {**off, "pad": TABLES["pullup"](corner, corner.iovdd - v) + off_pad(corner, v)}
     t = np.linspace(0.0, STOP[corner.name], round(STOP[corner.name] / 10e-12) + 1)
-    waveforms = [{"edge": edge, "v_fixture": fixture, "t": t, "v": edge_voltage(corner, edge, fixture, t)}
-                 for edge in ("rising", "falling") for fixture in (0.0, corner.iovdd)]
+    waveforms = [{"edge": edge, "v_fixture": fixture, "t": t, "v": edge_voltage(corner, edge, fixture, t),
+                  "step": VT_STEPS[corner.name][index], "movement": VT_MOVEMENTS[corner.name][index]}
+                 for edge in ("rising", "falling") for index, fixture in enumerate((0.0, corner.iovdd))]
     return {"corner": corner.name, "iv": {"low": low, "high": high, "off": off}, "waveforms": waveforms,
             "ccomp": CCOMP[corner.name], "ccomp_outliers": [], "ccomp_points": {"bias": np.array([]), "values": np.array([])}}
 
@@ -89,3 +93,16 @@ def test_assemble_pairs_ccomp_with_its_corner():
         assert model.c_comp_corner[column] == pytest.approx(CCOMP[corner.name], rel=1e-9, abs=0)
     assert model.c_comp == {"typ": pytest.approx(200 * FF, rel=1e-9, abs=0), "min": pytest.approx(170 * FF, rel=1e-9, abs=0),
                             "max": pytest.approx(260 * FF, rel=1e-9, abs=0)}
+
+
+def test_assemble_reports_the_finest_step_and_the_largest_movement():
+    results = {name: corner_result(corner) for name, corner in CORNERS.items()}
+    _, report = extract.assemble(PAD, results, CORNERS)
+    for edge in ("rising", "falling"):
+        for index, fixture in enumerate(("ground", "iovdd")):
+            entry = report["waveforms"][f"{edge}_{fixture}"]
+            assert entry["step_ps"] == pytest.approx(min(steps[index] for steps in VT_STEPS.values()) * 1e12, rel=1e-12)
+            assert entry["movement_pct"] == pytest.approx(max(moves[index] for moves in VT_MOVEMENTS.values()) * 100, rel=1e-12)
+            for name in CORNERS:
+                assert entry["corners"][name]["step_ps"] == pytest.approx(VT_STEPS[name][index] * 1e12, rel=1e-12)
+                assert entry["corners"][name]["movement_pct"] == pytest.approx(VT_MOVEMENTS[name][index] * 100, rel=1e-12)

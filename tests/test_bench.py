@@ -74,11 +74,12 @@ class Settling:
     label = ""
 
     def __init__(self, moving, settles=np.inf):
-        self.moving, self.settles, self.stops = moving, settles, []
+        self.moving, self.settles, self.stops, self.steps = moving, settles, [], []
 
     def simulate(self, deck, commands, vectors, what="", corner=""):
         stop = float(commands[-1].split()[2])
         self.stops.append(stop)
+        self.steps.append(float(commands[-1].split()[1]))
         share = self.moving if stop < self.settles else 0.0
         time = np.linspace(0.0, stop, 401)
         pad = np.interp(time, [0.0, 0.5 * stop, 0.75 * stop, stop], [0.0, 1 - share, 1 - share, 1.0])
@@ -89,18 +90,26 @@ def settling_run(tmp_path, session):
     return extract.Bench(session, PAD, PORTS, CORNER, "* no models\n", tmp_path / "cells.spi").waveform("rising", 0.0)
 
 
+def settling_stops(session):
+    """The stop times of the runs at the first step, those that look for the settled pad; the fake's waveform does
+    not change with the step, so one halving follows at the last of them."""
+    assert session.steps[-1] == pytest.approx(extract.VT_STEP / 2, rel=1e-12, abs=0)
+    assert session.stops[-1] == session.stops[-2]
+    return [stop for stop, step in zip(session.stops, session.steps) if step == extract.VT_STEP]
+
+
 def test_waveform_just_settled_is_kept(tmp_path):
     session = Settling(0.999 * extract.VT_SETTLED)
-    time, _ = settling_run(tmp_path, session)
-    assert session.stops == [extract.VT_STOP]
-    assert time[-1] == extract.VT_STOP
+    wave = settling_run(tmp_path, session)
+    assert settling_stops(session) == [extract.VT_STOP]
+    assert wave.t[-1] == extract.VT_STOP
 
 
 def test_waveform_still_moving_runs_twice_as_long(tmp_path):
     session = Settling(1.001 * extract.VT_SETTLED, settles=2 * extract.VT_STOP)
-    time, _ = settling_run(tmp_path, session)
-    assert session.stops == pytest.approx([extract.VT_STOP, 2 * extract.VT_STOP], rel=1e-9, abs=0)
-    assert time[-1] == pytest.approx(2 * extract.VT_STOP, rel=1e-9, abs=0)
+    wave = settling_run(tmp_path, session)
+    assert settling_stops(session) == pytest.approx([extract.VT_STOP, 2 * extract.VT_STOP], rel=1e-9, abs=0)
+    assert wave.t[-1] == pytest.approx(2 * extract.VT_STOP, rel=1e-9, abs=0)
 
 
 def test_waveform_never_settled_fails(tmp_path):
