@@ -1,4 +1,5 @@
 * iscorr playback of ${model} (${column}) on ${network}
+.param iovdd=${iovdd}
 .include ${network_file}
 ${behavioural}
 vku ku 0 pwl(${ku})

@@ -12,7 +12,7 @@ FIRST_EDGE = 2e-9
 FIRST_HALF = 20e-9
 HALF_DOUBLINGS = 6
 EDGE_SAMPLES = 20
-STEP_HALVINGS = 4
+STEP_HALVINGS = 6
 MAX_STEP = 0.2e-9
 NETWORK = re.compile(r"(?im)^\.subckt\s+network\s+pad\s+probe\s*$")
 TABLES = {"pulldown": ("low", False), "pullup": ("high", True), "gnd_clamp": ("off", False), "power_clamp": ("off", True)}
@@ -30,16 +30,117 @@ def read_network(path):
     return text
 
 
-def networks(given=None):
-    paths = [Path(path) for path in given] if given else sorted((kit.ROOT / "tests" / "cases").glob("*.cir"))
-    if not paths:
-        raise IscorrError("no network file: give --net or add one to tests/cases/")
+GROUND = ("0", "gnd")
+
+
+def _elements(text):
+    """(name, nodes, parameters) of each element line of the network subcircuit, continuation lines joined."""
+    body = re.search(r"(?ims)^\.subckt\s+network\s+pad\s+probe\s*$(.*?)^\.ends\b", text)
+    if not body:
+        raise IscorrError("no '.ends' closes the subcircuit 'network pad probe'")
+    lines = []
+    for line in body[1].splitlines():
+        line = line.split(";", 1)[0].split("$ ", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = []
+    for line in lines:
+        words = line.replace(" = ", "=").split()
+        if words[0].startswith("."):
+            found.append((words[0], [], {}))
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        parameters = {key.lower(): value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+        found.append((words[0].lower(), nodes, parameters))
+    return found
+
+
+def network_form(text):
+    """(series ohm, Zo ohm, Td s, probe F) of a network of the specification's form: a series resistor from pad
+    (left out at 0 ohm), one lossless line to probe, and a capacitance from probe to ground, with no other
+    element. Any other network is refused with the element that breaks the form."""
+    resistors, lines, capacitors = [], [], []
+    elements = _elements(text)
+    for name, nodes, _ in elements:
+        if name[0] == "r" and len(nodes) >= 3 and "probe" in nodes[:2]:
+            raise IscorrError(f"{name} is a DC path at the far end")
+    for name, nodes, parameters in elements:
+        if name[0] == "r" and len(nodes) >= 3:
+            resistors.append((name, nodes[:2], nodes[2]))
+        elif name[0] == "t" and len(nodes) == 4:
+            lines.append((name, nodes, parameters))
+        elif name[0] == "c" and len(nodes) >= 3:
+            capacitors.append((name, nodes[:2], nodes[2]))
+        else:
+            raise IscorrError(f"{name} is no element of the form (series resistor, lossless line, probe capacitance)")
+    if len(lines) != 1:
+        raise IscorrError(f"the form has one lossless line, this network has {len(lines)}")
+    name, (near, near_return, far, far_return), parameters = lines[0]
+    if far != "probe" or near_return not in GROUND or far_return not in GROUND:
+        raise IscorrError(f"{name} must run from the series resistor or pad to probe, with both returns at ground")
+    if "z0" not in parameters or "td" not in parameters:
+        raise IscorrError(f"{name} needs z0 and td")
+    series = 0.0
+    if near == "pad":
+        if resistors:
+            raise IscorrError(f"{resistors[0][0]} is outside the form: the line starts at pad")
+    else:
+        if len(resistors) != 1 or sorted(resistors[0][1]) != sorted(["pad", near]):
+            raise IscorrError(f"the form has one series resistor from pad to {near}, this network has "
+                              f"{', '.join(resistor[0] for resistor in resistors) or 'none'}")
+        series = playback._number(resistors[0][2])
+    if len(capacitors) != 1 or sorted(capacitors[0][1]) not in (["0", "probe"], ["gnd", "probe"]):
+        raise IscorrError(f"the form has one capacitance from probe to ground, this network has "
+                          f"{', '.join(capacitor[0] for capacitor in capacitors) or 'none'}")
+    return series, playback._number(parameters["z0"]), playback._number(parameters["td"]), playback._number(capacitors[0][2])
+
+
+def _distinct(paths):
     stems = [path.stem for path in paths]
     if len(set(stems)) != len(stems):
         raise IscorrError(f"two network files share a name: {', '.join(sorted({stem for stem in stems if stems.count(stem) > 1}))}")
-    for path in paths:
-        read_network(path)
     return paths
+
+
+def networks(given=None, folder=None):
+    """The networks of a check: the given files in any form, or else the gate's list, where every file must have
+    the specification's form."""
+    if given:
+        paths = [Path(path) for path in given]
+        for path in paths:
+            read_network(path)
+        return _distinct(paths)
+    folder = Path(folder) if folder else kit.ROOT / "tests" / "cases"
+    paths = sorted(folder.glob("*.cir"))
+    if not paths:
+        raise IscorrError(f"no network file: give --net or add one to {folder}/")
+    for path in paths:
+        try:
+            network_form(read_network(path))
+        except IscorrError as error:
+            raise IscorrError(f"{path} is not of the specification's network form, so it cannot be a check point of the gate: "
+                              f"{error}; a network with a DC path at the far end belongs in {folder / 'terminations'}/") from None
+    return _distinct(paths)
+
+
+def study_networks(folder=None):
+    """The termination study: networks with a DC path at the far end, run after the gate and never gated."""
+    folder = Path(folder) if folder else kit.ROOT / "tests" / "cases" / "terminations"
+    paths = sorted(folder.glob("*.cir"))
+    if not paths:
+        raise IscorrError(f"the termination study has no network in {folder}/")
+    for path in paths:
+        text = read_network(path)
+        try:
+            network_form(text)
+        except IscorrError:
+            continue
+        raise IscorrError(f"{path} has the specification's network form, so it belongs to the gate in {folder.parent}/")
+    return _distinct(paths)
 
 
 ERROR_KEYS = {"rise": "rise_pct", "fall": "fall_pct", "duty": "duty_pct", "high": "high_mv", "low": "low_mv"}
@@ -152,7 +253,18 @@ def run_point(bench, col, solved, path, events_for, edge_time):
 
     half, doublings, halvings = FIRST_HALF, 0, 0
     while True:
-        t, reference, events, stop, analysis = transistor(half, step)
+        # ngspice stops a lossless line driven straight from the pad with 'Timestep too small' where one of the
+        # line's breakpoints falls a rounding error away from a stimulus breakpoint; a smaller step moves them apart.
+        try:
+            t, reference, events, stop, analysis = transistor(half, step)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            if halvings == STEP_HALVINGS:
+                raise failure(f"stops with 'Timestep too small' after {STEP_HALVINGS} halvings of the step "
+                              f"({step * 1e12:.4g} ps)") from None
+            step, halvings = step / 2, halvings + 1
+            continue
         try:
             windows = metrics.windows(t, reference, FIRST_EDGE, half)
             unsettled = metrics.settling(t, reference, windows)
@@ -185,7 +297,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     ku, kd = playback.coefficients(solved, events, stop)
     try:
         vectors = bench.run("playback_model.sp", analysis, ["time", "probe"], f"model on {point.network} with half period {half * 1e9:g} ns",
-                            header="", model=bench.pad, column=bench.corner.column, network=point.network,
+                            header="", model=bench.pad, column=bench.corner.column, network=point.network, iovdd=f"{bench.corner.iovdd:g}",
                             network_file=Path(path).resolve(), behavioural=playback.subcircuit(col), ku=ku, kd=kd)
     except SimulationError as error:
         point.failure = f"model deck: {error}"
@@ -219,7 +331,7 @@ def has_column(model, column):
     return any(table is not None and np.isfinite(table.column(column)).any() for table in tables)
 
 
-def check_corner(bench, model, networks_paths, measure_all=None):
+def check_corner(bench, model, networks_paths, measure_all=None, study_paths=()):
     column = bench.corner.column
     c_comp, pairing = ccomp_for_corner(model, column, measure_all)
     col = playback.column(model, column, c_comp)
@@ -236,6 +348,7 @@ def check_corner(bench, model, networks_paths, measure_all=None):
         return [(FIRST_EDGE, "rising"), (FIRST_EDGE + half, "falling"), (FIRST_EDGE + 2 * half, "rising")]
 
     result["points"] = [run_point(bench, col, solved, path, events_for, extract.EDGE) for path in networks_paths]
+    result["study"] = [run_point(bench, col, solved, path, events_for, extract.EDGE) for path in study_paths]
     return result
 
 
@@ -306,7 +419,24 @@ def verdict(result, bounds, needed):
     return "pass", []
 
 
-def check_job(pad, ports, corner_name, model, network_paths, given, root="."):
+def study_misses(result, bounds):
+    """[(network, metric, signed error)] of the termination study: each well-posed metric beyond its bound, or
+    without a value because the model could not be measured."""
+    found = []
+    for point in result.get("study", []):
+        for figure, metric in FIGURES.items():
+            if figure not in bounds:
+                raise IscorrError(f"the limits file gives no bound for {figure}")
+            if not point.well_posed(metric):
+                continue
+            value = point.errors[ERROR_KEYS[metric]]
+            greatest = bounds[figure][1]
+            if not math.isfinite(value) or (greatest is not None and abs(value) > greatest):
+                found.append((point.network, metric, value))
+    return found
+
+
+def check_job(pad, ports, corner_name, model, network_paths, given, root=".", study_paths=()):
     """One worker: the check of one pad at one corner, in its own process and run folder."""
     from . import netlist
 
@@ -323,12 +453,12 @@ def check_job(pad, ports, corner_name, model, network_paths, given, root="."):
                 found[other.column] = other_bench.ccomp_ramp()
             return found
 
-        return check_corner(bench, model, network_paths, measure_all)
+        return check_corner(bench, model, network_paths, measure_all, study_paths)
     finally:
         (folder / "ngspice.log").write_text(session.log())
 
 
-def report(result, stream, decision=None):
+def report(result, stream, decision=None, bounds=None):
     write = stream.write
     write(f"\npad {result['pad']}, corner {result['corner']}, IBIS column {result['column']}\n")
     write(f"  C_comp from {result['pairing']}; switching coefficients from {result['method']}\n")
@@ -340,49 +470,82 @@ def report(result, stream, decision=None):
     c = result["ccomp"]
     write(f"\nC_comp: model {c['model'] * 1e15:.2f} fF, driver-off charge {c['measured'] * 1e15:.2f} fF, "
           f"error {abs(c['model'] - c['measured']) * 1e15:.2f} fF ({c['score']:.1f} % of the allowance)\n")
-    write("\nWaveform metrics at the probe (transistor, model, error)\n")
-    write(f"  {'network':16s} {'half ns':>8s} {'metric':8s} {'transistor':>11s} {'model':>11s} {'error':>10s}\n")
-    units = {"high": ("V", 1, "mV"), "low": ("V", 1, "mV"), "rise": ("ns", 1e9, "%"), "fall": ("ns", 1e9, "%"), "duty": ("", 1, "%")}
-    for point in result["points"]:
-        for name, (unit, scale, error_unit) in units.items():
+    write("\nWaveform metrics at the probe on the gate's networks (transistor, model, error)\n")
+    metric_table(result["points"], write)
+    write("\nWorst case over the well-posed points of each metric\n")
+    for name, (where, value, count) in worst_cases(result).items():
+        shown = f"{value:10.4f} on {where}" if math.isfinite(value) else f"{'nan':>10s}" + (f" on {where}" if where else "")
+        write(f"  {name:16s} {shown}  ({count} well-posed point{'s' if count != 1 else ''})\n")
+    ill_posed_list(result["points"], write)
+    if decision is not None:
+        state, reasons = decision
+        write(f"\nVerdict for {result['pad']} at {result['corner']}: {state}\n")
+        for reason in reasons:
+            write(f"  {reason}\n")
+    if result.get("study"):
+        write("\nTermination study, not gated (transistor, model, error)\n")
+        metric_table(result["study"], write)
+        ill_posed_list(result["study"], write)
+        write("\nTermination study misses\n")
+        misses = study_misses(result, bounds) if bounds else []
+        for network, metric, value in misses:
+            write(f"  {network} {metric} {value:+.2f} {UNITS[metric][2]}\n")
+        if not misses:
+            write("  none\n" if bounds else "  not judged: no bounds were given\n")
+
+
+UNITS = {"high": ("V", 1, "mV"), "low": ("V", 1, "mV"), "rise": ("ns", 1e9, "%"), "fall": ("ns", 1e9, "%"), "duty": ("", 1, "%")}
+
+
+def metric_table(points, write):
+    write(f"  {'network':20s} {'half ns':>8s} {'metric':8s} {'transistor':>11s} {'model':>11s} {'error':>10s}\n")
+    for point in points:
+        for name, (unit, scale, error_unit) in UNITS.items():
             reference = getattr(point.transistor, name) * scale
             if point.model is not None:
                 model = getattr(point.model, name) * scale
             else:
                 model = dict(zip(("high", "low"), point.levels or ())).get(name, math.nan)
             error = point.errors.get(ERROR_KEYS[name], math.nan)
-            write(f"  {point.network:16s} {point.half * 1e9:8.1f} {name:8s} {reference:11.5g} {model:11.5g} {error:9.3f} {error_unit}"
+            write(f"  {point.network:20s} {point.half * 1e9:8.1f} {name:8s} {reference:11.5g} {model:11.5g} {error:9.3f} {error_unit}"
                   f"{'' if point.well_posed(name) else '  (ill-posed)'}\n")
         if point.failure:
-            write(f"  {point.network:16s} the model cannot be measured, so its figures are nan: {point.failure}\n")
-    write("\nWorst case over the well-posed points of each metric\n")
-    for name, (where, value, count) in worst_cases(result).items():
-        shown = f"{value:10.4f} on {where}" if math.isfinite(value) else f"{'nan':>10s}" + (f" on {where}" if where else "")
-        write(f"  {name:16s} {shown}  ({count} well-posed point{'s' if count != 1 else ''})\n")
-    ill = [(point, metric, reason) for point in result["points"] for metric in metrics.METRICS
-           for reason in point.ill_posed.get(metric, [])]
+            write(f"  {point.network:20s} the model cannot be measured, so its figures are nan: {point.failure}\n")
+
+
+def ill_posed_list(points, write):
+    ill = [(point, metric, reason) for point in points for metric in metrics.METRICS for reason in point.ill_posed.get(metric, [])]
     write("\nIll-posed metrics\n" + ("" if ill else "  none\n"))
     for point, metric, reason in ill:
         error = point.errors.get(ERROR_KEYS[metric], math.nan)
-        write(f"  {point.network} {metric} (error {error:.3f} {units[metric][2]}): {reason}\n")
-    if decision is not None:
-        state, reasons = decision
-        write(f"\nVerdict for {result['pad']} at {result['corner']}: {state}\n")
-        for reason in reasons:
-            write(f"  {reason}\n")
+        write(f"  {point.network} {metric} (error {error:.3f} {UNITS[metric][2]}): {reason}\n")
 
 
-def store(result, decision, root="."):
+def _point_record(point):
+    return {"network": point.network, "half": point.half, "step": point.step, "ill_posed": point.ill_posed,
+            "errors": point.errors, "failure": point.failure,
+            "transistor": None if point.transistor is None else point.transistor.__dict__,
+            "model": None if point.model is None else point.model.__dict__}
+
+
+def file_digest(path):
+    import hashlib
+
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def store(result, decision, source, bounds, root="."):
+    """build/results/PAD/CORNER/check.json, with the checked file's digest so that a reader can tell a result of
+    another file apart."""
     import json
 
     folder = Path(root) / "build" / "results" / result["pad"] / result["corner"]
     folder.mkdir(parents=True, exist_ok=True)
-    points = []
-    for point in result["points"]:
-        points.append({"network": point.network, "half": point.half, "step": point.step, "ill_posed": point.ill_posed,
-                       "errors": point.errors, "failure": point.failure,
-                       "transistor": None if point.transistor is None else point.transistor.__dict__,
-                       "model": None if point.model is None else point.model.__dict__})
-    data = {key: value for key, value in result.items() if key != "points"} | {"points": points, "figures": figures(result)}
-    data["verdict"] = {"state": decision[0], "reasons": decision[1]}
+    data = {key: value for key, value in result.items() if key not in ("points", "study")}
+    data |= {"file": str(source), "file_sha256": file_digest(source), "figures": figures(result),
+             "worst": {name: list(case) for name, case in worst_cases(result).items()},
+             "points": [_point_record(point) for point in result["points"]],
+             "study": [_point_record(point) for point in result.get("study", [])],
+             "study_misses": [list(miss) for miss in study_misses(result, bounds)],
+             "verdict": {"state": decision[0], "reasons": decision[1]}}
     (folder / "check.json").write_text(json.dumps(data, indent=1, default=float) + "\n")

@@ -62,18 +62,26 @@ def command_extract(options):
 
     model, report = extract.assemble(name, {result["corner"]: result for result in results}, {corner.name: corner for corner in corners},
                                      options.fixture)
-    missed = sorted(kit.corners()[corner].column for corner in kit.missed_corners(name) if corner in kit.corners())
+    left_out = kit.pending_reasons(name, "corners")
+    missed = sorted(kit.corners()[corner].column for corner in left_out if corner in kit.corners())
+    study = kit.pending_reasons(name, "terminations")
     output = Path(options.output)
     (output / "full").mkdir(parents=True, exist_ok=True)
+    written = output / kit.file_name(name)
     if missed:
         # The full file keeps every column, so that CI can go on checking the missed corners without gating.
-        full = writer.write(component(name, model, corners, []), output / "full" / kit.file_name(name))
-        path = writer.write(component(name, extract.without_columns(model, missed), corners, missed), output / kit.file_name(name))
-        print(f"the {', '.join(missed)} column of {name} misses a bound of the check and is written as NA (signoff/pending); "
-              f"{full} keeps it")
+        path = writer.write(component(name, model, corners, {}, study), output / "full" / kit.file_name(name))
+        if "typ" in missed:
+            written.unlink(missing_ok=True)
+            print(f"{name} misses a bound of the check at typ, so no file of it is written (signoff/pending); {path} keeps every column")
+        else:
+            reasons = {kit.corners()[corner].column: reason for corner, reason in left_out.items()}
+            full, path = path, writer.write(component(name, extract.without_columns(model, missed), corners, reasons, study), written)
+            print(f"the {', '.join(missed)} column of {name} misses a bound of the check and is written as NA (signoff/pending); "
+                  f"{full} keeps it")
     else:
         (output / "full" / kit.file_name(name)).unlink(missing_ok=True)
-        path = writer.write(component(name, model, corners, []), output / kit.file_name(name))
+        path = writer.write(component(name, model, corners, {}, study), written)
     results_folder = root / "build" / "results" / name
     results_folder.mkdir(parents=True, exist_ok=True)
     (results_folder / "extract.json").write_text(json.dumps(report, indent=1, default=float) + "\n")
@@ -81,7 +89,8 @@ def command_extract(options):
     for table, entry in report["tables"].items():
         print(f"  {table:12s} {entry['points']:4d} points, interpolation within {entry['error_pct']:.3f} % of full scale")
     for wave, entry in report["waveforms"].items():
-        print(f"  {wave:16s} {entry['points']:4d} points, interpolation within {entry['error_pct']:.3f} % of the swing")
+        print(f"  {wave:16s} {entry['points']:4d} points, interpolation within {entry['error_pct']:.3f} % of the swing, "
+              f"finest step {entry['step_ps']:.4g} ps, moved at most {entry['movement_pct']:.3f} % of the swing from the run at twice the step")
     for column, entry in report["ccomp"].items():
         print(f"  C_comp {column}  {entry['value'] * 1e15:.1f} fF")
         for bias, value, reference in entry["outliers"]:
@@ -89,19 +98,35 @@ def command_extract(options):
     return 0
 
 
-def component(name, model, corners, missed):
+def component(name, model, corners, missed, study):
+    """The component of one pad. missed is {column: pending reason} of the columns written as NA and study is
+    {item: pending reason} of the pad's termination study misses."""
+    from . import check
     from .ibis import model as ibis
 
-    notes = ("Package left out. typ, min and max are the typ, slow and fast corners. C_comp is ordered by value; "
-             "[C Comp Corner] pairs it with the corners.")
-    if missed:
-        notes += f" The {', '.join(missed)} column misses a bound of the check and is NA until it passes."
+    gate = len(check.networks())
+    notes = [("Package left out. typ, min and max are the typ, slow and fast corners. C_comp is ordered by value over "
+              "the columns that are written; [C Comp Corner] pairs it with the corners."),
+             (f"Correlated by iscorr check on the {gate} networks of the specification's form, a series resistor, a lossless "
+              "line and a probe capacitance with no DC path at the far end.")]
+    for column, reason in sorted(missed.items()):
+        notes.append(f"The {column} column is NA because its corner misses a bound of the check ({reason.split(' (')[0]}); "
+                     f"readers fall back to typ there.")
+    if study:
+        errors = {item: kit.stated_error(reason) for item, reason in study.items()}
+        item = max(errors, key=lambda each: abs(errors[each][0]))
+        corner, network, metric = item.split("/")
+        value, unit = errors[item]
+        notes.append(f"On loads with a DC path at the far end, outside that form, the worst error of the termination study is "
+                     f"{metric} {value:+.2f} {unit} on {network} at the {corner} corner.")
+    else:
+        notes.append("No termination study miss of this pad stands open, so its loads with a DC path at the far end are within the bounds.")
     return ibis.IbisFile(
         ibis_ver="7.0", file_name=kit.file_name(name), component=name, manufacturer="IHP (sg13g2_io library of the ihp-sg13g2 kit)",
         models={name: model}, pins=[ibis.Pin("pad", "pad", name), ibis.Pin("iovdd", "iovdd", "POWER"), ibis.Pin("iovss", "iovss", "GND")],
         package={"R_pkg": {"typ": 0.0}, "L_pkg": {"typ": 0.0}, "C_pkg": {"typ": 0.0}}, file_rev="1.0", date=time.strftime("%Y-%m-%d"),
         source=f"iscorr extract from ngspice runs of the kit netlist at the corners {', '.join(corner.name for corner in corners)}",
-        notes=notes)
+        notes=" ".join(notes))
 
 
 def find_file(given):
@@ -169,15 +194,16 @@ def command_check(options):
     if options.net:
         needed = min(needed, len(paths))
     print(f"iscorr check of {path}{' (the kit spelling ' + options.file + ' names this file)' if renamed else ''}, model {model.name}")
-    arguments = [(pad, ports, corner.name, model, [str(one) for one in paths], given.get(corner.name)) for corner in corners]
+    study = [] if options.net else [str(one) for one in check.study_networks()]
+    arguments = [(pad, ports, corner.name, model, [str(one) for one in paths], given.get(corner.name), ".", study) for corner in corners]
     states, failures = [], []
     for corner, outcome in zip(corners, gather_jobs(check.check_job, arguments, options.jobs)):
         if isinstance(outcome, IscorrError):
             failures.append(str(outcome) if str(outcome).startswith(pad) else f"{pad} at {corner.name}: {outcome}")
             continue
         decision = check.verdict(outcome, bounds, needed)
-        check.report(outcome, sys.stdout, decision)
-        check.store(outcome, decision)
+        check.report(outcome, sys.stdout, decision, bounds)
+        check.store(outcome, decision, path, bounds)
         states.append(decision[0])
         if setting:
             for name, value in check.figures(outcome).items():

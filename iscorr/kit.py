@@ -184,6 +184,29 @@ PENDING = ROOT / "signoff" / "pending"
 MISSED = re.compile(r"^iscorr-plan:corners:(\w+)/(\w+)\s")
 
 
+STATED = re.compile(r"([-+]?\d+\.\d+) (%|mV)")
+
+
+def pending_reasons(pad, group, path=PENDING):
+    """{item: reason} of the pad's rows iscorr-plan:GROUP:PAD/ITEM."""
+    if not Path(path).is_file():
+        return {}
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(rf"^iscorr-plan:{group}:(\w+)/(\S+)\s+(.*\S)", line)
+        if match and match[1] == pad:
+            found[match[2]] = match[3]
+    return found
+
+
+def stated_error(reason):
+    """(value, unit) of the first error that a pending reason states."""
+    match = STATED.search(reason)
+    if not match:
+        raise IscorrError(f"the pending reason '{reason}' states no error in % or mV")
+    return float(match[1]), match[2]
+
+
 def missed_corners(pad, path=PENDING):
     """Corners of a pad whose model misses a bound; they are written as NA until they pass."""
     if not Path(path).is_file():

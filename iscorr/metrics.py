@@ -88,7 +88,9 @@ def delay(t, v, edge, half):
     t, v = _waveform(t, v)
     edge, half = _clock(edge, half)
     _inside(t, (edge, edge + 2 * half), "delay search")
-    threshold = _span(t, v, edge, edge + 2 * half)[1].max() / 2
+    # midway between the extremes, so that a load that holds the low level far above ground still crosses it
+    span = _span(t, v, edge, edge + 2 * half)[1]
+    threshold = (span.max() + span.min()) / 2
     return _crossing(t, v, threshold, edge, True, "rising delay threshold") - edge
 
 

@@ -1,11 +1,17 @@
+import json
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from . import IscorrError, kit
+from . import IscorrError, check, kit
 
 SPEC_ROW = re.compile(r"^[^:\s]+:spec(:|$)")
+CORNER_ROW = re.compile(r"iscorr-plan:corners:(\w+)/(\w+)")
+STUDY_ROW = re.compile(r"iscorr-plan:terminations:(\w+)/(\w+)/(\w+)/(\w+)")
+STALE = 0.05
+UNITS = {"rise": "%", "fall": "%", "duty": "%", "high": "mV", "low": "mV"}
 
 
 def rows(text):
@@ -27,31 +33,124 @@ def accuracy_rows(text):
     return [key for key, _ in rows(text) if SPEC_ROW.match(key)]
 
 
-def current_error(pad, corner, root=Path(".")):
-    """The worst errors of a missed corner, from a check of the full file without gating."""
-    path = Path(root) / "build" / "ibis" / "full" / kit.file_name(pad)
+def missed(table):
+    """{(pad, corner)} of the corners that the written files leave out."""
+    return {(match[1], match[2]) for key, _ in table if (match := CORNER_ROW.fullmatch(key))}
+
+
+def checked_file(pad, corner, left_out, root):
+    """The file whose check gives the current figures of a pad and corner: the full file where the written one
+    leaves the corner out."""
+    folder = Path(root) / "build" / "ibis"
+    return (folder / "full" if (pad, corner) in left_out else folder) / kit.file_name(pad)
+
+
+def stored(pad, corner, path, root):
+    """The stored check of this very file, or None."""
+    found = Path(root) / "build" / "results" / pad / corner / "check.json"
+    if not found.is_file():
+        return None
+    try:
+        data = json.loads(found.read_text())
+    except (OSError, ValueError):
+        return None
+    return data if data.get("file_sha256") == check.file_digest(path) else None
+
+
+def results(pad, corner, left_out, root=Path(".")):
+    """The current check of one pad and corner: the stored one when it was made of the same file, or else a new
+    check without gating."""
+    path = checked_file(pad, corner, left_out, root)
     if not path.is_file():
-        return f"no full file {path}, so no current error"
-    done = subprocess.run([sys.executable, "-m", "iscorr", "check", str(path), "--corner", corner, "-j", "1"],
+        raise IscorrError(f"no IBIS file {path}, so no current figures of {pad} at {corner}")
+    data = stored(pad, corner, path, root)
+    if data is not None:
+        return data
+    done = subprocess.run([sys.executable, "-m", "iscorr", "check", str(path.relative_to(root)), "--corner", corner, "-j", "1"],
                           capture_output=True, text=True, cwd=root)
     if done.returncode not in (0, 1):
-        return f"check failed: {(done.stderr.strip().splitlines() or ['no message'])[-1]}"
-    lines = done.stdout.splitlines()
-    start = next((index for index, line in enumerate(lines) if line.startswith("Worst case")), None)
-    state = next((line.split(": ", 1)[1] for line in lines if line.startswith("Verdict for")), None)
-    if start is None or state is None:
-        return "check printed no worst case or no verdict"
-    worst = []
-    for line in lines[start + 1:]:
-        if not line.strip():
-            break
-        worst.append(" ".join(line.split()))
-    return f"{state}; " + "; ".join(worst)
+        raise IscorrError(f"the check of {pad} at {corner} failed: {(done.stderr.strip().splitlines() or ['no message'])[-1]}")
+    data = stored(pad, corner, path, root)
+    if data is None:
+        raise IscorrError(f"the check of {pad} at {corner} stored no result of {path}")
+    return data
+
+
+def corner_error(data):
+    worst = "; ".join(f"{name} {value:.4f} on {where} ({count} well-posed points)" if value is not None and math.isfinite(value)
+                      else f"{name} nan" for name, (where, value, count) in data["worst"].items())
+    return f"{data['verdict']['state']}; {worst}"
+
+
+def study_error(data, network, metric):
+    """The signed error of one metric of the study on one network, or None where the study has no such point."""
+    point = next((point for point in data.get("study", []) if point["network"] == network), None)
+    if point is None or metric not in UNITS:
+        return None
+    return point["errors"][check.ERROR_KEYS[metric]]
+
+
+def audit(table, figures):
+    """Problems of the termination rows against the current figures {(pad, corner): stored check}: a study miss
+    without its row, a row whose point no longer misses, and a row whose stated error is not the current one."""
+    problems = []
+    listed = {}
+    for key, reason in table:
+        match = STUDY_ROW.fullmatch(key)
+        if match:
+            listed[tuple(match.groups())] = reason
+    misses = {(pad, corner, network, metric): value for (pad, corner), data in figures.items()
+              for network, metric, value in data.get("study_misses", [])}
+    for (pad, corner, network, metric), value in sorted(misses.items()):
+        if (pad, corner, network, metric) not in listed:
+            problems.append(f"the study miss of {pad} at {corner} on {network}, {metric} {value:+.2f} {UNITS.get(metric, '')}, "
+                            f"has no row iscorr-plan:terminations:{pad}/{corner}/{network}/{metric}")
+    for where, reason in listed.items():
+        key = "iscorr-plan:terminations:" + "/".join(where)
+        if where[:2] not in figures:
+            problems.append(f"{key} names no built pad and corner")
+        elif where not in misses:
+            problems.append(f"{key} is no study miss in the current check; remove the row")
+        else:
+            value = misses[where]
+            try:
+                stated, unit = kit.stated_error(reason)
+            except IscorrError:
+                problems.append(f"{key} states no error")
+                continue
+            if math.isfinite(value) and abs(stated - value) > STALE:
+                problems.append(f"{key} states {stated:+.2f} {unit}, the current error is {value:+.2f}")
+    return problems
+
+
+CAUSES = {
+    "fall": "the two-table form scales the full-drive pull-down table, while the pad's partly-on NMOS saturates on a load "
+            "with a DC path (reference manual, section Termination study)",
+    "rise": "the two-table form scales the full-drive pull-up table, while the pad's partly-on PMOS saturates on a load "
+            "with a DC path (reference manual, section Termination study)",
+}
+
+
+def study_rows(figures, bounds):
+    """The termination rows that the current figures call for, one for each study miss."""
+    names = {metric: figure for figure, metric in check.FIGURES.items()}
+    found = []
+    for (pad, corner), data in sorted(figures.items()):
+        for network, metric, value in data.get("study_misses", []):
+            bound = bounds[names[metric]][1]
+            cause = CAUSES.get(metric, "a load with a DC path at the far end, outside the form that the model was correlated on "
+                                       "(reference manual, section Termination study)")
+            found.append(f"iscorr-plan:terminations:{pad}/{corner}/{network}/{metric}   {metric} error {value:+.2f} "
+                         f"{UNITS[metric]} against the {bound:g} {UNITS[metric]} bound; cause: {cause}")
+    return found
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    listing = "--rows" in arguments
+    arguments = [argument for argument in arguments if argument != "--rows"]
     path = Path(arguments[0] if arguments else kit.PENDING)
+    root = Path(".")
     try:
         text = path.read_text()
         table = rows(text)
@@ -59,15 +158,36 @@ def main(argv=None):
     except (OSError, IscorrError) as error:
         print(f"pending: {error}", file=sys.stderr)
         return 2
+    left_out = missed(table)
+    figures, failures = {}, []
+    for pad in kit.BUILT:
+        for corner in kit.corners():
+            try:
+                figures[(pad, corner)] = results(pad, corner, left_out, root)
+            except IscorrError as error:
+                failures.append(str(error))
+    if listing:
+        for row in study_rows(figures, kit.bounds()):
+            print(row)
+        for failure in failures:
+            print(f"pending: {failure}", file=sys.stderr)
+        return 1 if failures else 0
     for key, reason in table:
         print(f"{key:44s} {reason}")
-        match = re.fullmatch(r"iscorr-plan:corners:(\w+)/(\w+)", key)
-        if match:
-            print(f"{'':44s} current error: {current_error(match[1], match[2])}")
+        match = CORNER_ROW.fullmatch(key)
+        study = STUDY_ROW.fullmatch(key)
+        if match and (match[1], match[2]) in figures:
+            print(f"{'':44s} current error: {corner_error(figures[(match[1], match[2])])}")
+        elif study and tuple(study.groups()[:2]) in figures:
+            value = study_error(figures[tuple(study.groups()[:2])], study[3], study[4])
+            shown = "no such point in the study" if value is None else f"{value:+.2f} {UNITS[study[4]]}"
+            print(f"{'':44s} current error: {shown}")
+    problems = failures + audit(table, figures)
+    for problem in problems:
+        print(f"pending: {problem}", file=sys.stderr)
     if accuracy:
         print(f"pending: accuracy rows stand on the list: {', '.join(accuracy)}", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if accuracy or problems else 0
 
 
 if __name__ == "__main__":

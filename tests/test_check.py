@@ -33,6 +33,100 @@ def test_check_points_are_the_cases_folder():
         check.networks([CASES / "lumped_load.cir", BAD / "no_network.cir"])
 
 
+def gate_folder(tmp_path, body):
+    folder = tmp_path / "cases"
+    (folder / "terminations").mkdir(parents=True)
+    (folder / "tline_probe.cir").write_text((CASES / "tline_probe.cir").read_text())
+    (folder / "edited.cir").write_text(f".subckt network pad probe\n{body}\n.ends network\n")
+    return folder
+
+
+def test_gate_networks_have_the_form():
+    found = {path.stem: check.network_form(path.read_text()) for path in check.networks()}
+    assert found["tline_probe"] == pytest.approx((22.0, 50.0, 1e-9, 2e-12), rel=1e-9, abs=0)
+    assert found["r0_z90_td3n_c20"] == pytest.approx((0.0, 90.0, 3e-9, 20e-12), rel=1e-9, abs=0)
+    assert len(found) >= 12
+
+
+def test_gate_list_is_the_written_rule():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("gate_networks", CASES / "gate_networks.py")
+    rule = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(rule)
+    for name, text in rule.networks().items():
+        assert (CASES / f"{name}.cir").read_text() == text
+    columns = list(zip(*rule.ARRAY))
+    for first in range(4):
+        for second in range(first + 1, 4):
+            assert len(set(zip(columns[first], columns[second]))) == 9
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("rseries pad near 22\ntline near 0 probe 0 z0=50 td=1n\ncprobe probe 0 2p\nrterm probe 0 10meg", "rterm is a DC path at the far end"),
+    ("rseries pad near 22\ntline near 0 probe 0 z0=50 td=1n\ncprobe probe 0 2p\nlwire probe 0 1n", "lwire is no element of the form"),
+    ("rseries pad near 22\ntline near 0 mid 0 z0=50 td=1n\ntsecond mid 0 probe 0 z0=50 td=1n\ncprobe probe 0 2p", "one lossless line, this network has 2"),
+    ("rseries pad near 22\ntline near 0 probe 0 z0=50 td=1n\ncprobe probe 0 2p\ncnear near 0 1p", "one capacitance from probe to ground"),
+    ("rseries pad near 22\ntline near 0 probe 0 z0=50\ncprobe probe 0 2p", "tline needs z0 and td"),
+    ("rshunt pad 0 1k\ntline pad 0 probe 0 z0=50 td=1n\ncprobe probe 0 2p", "rshunt is outside the form"),
+])
+def test_network_just_outside_the_form_is_refused_from_the_gate(tmp_path, body, reason):
+    folder = gate_folder(tmp_path, body)
+    with pytest.raises(IscorrError) as caught:
+        check.networks(folder=folder)
+    message = str(caught.value)
+    assert "edited.cir is not of the specification's network form" in message
+    assert reason in message
+    assert "belongs in" in message and "terminations" in message
+
+
+def test_network_of_the_form_without_series_resistor_is_taken(tmp_path):
+    folder = gate_folder(tmp_path, "tline pad 0 probe 0 z0=30 td=50p\ncprobe probe 0 0.5p")
+    assert [path.stem for path in check.networks(folder=folder)] == ["edited", "tline_probe"]
+
+
+def test_study_refuses_a_network_of_the_gate_form(tmp_path):
+    folder = tmp_path / "terminations"
+    folder.mkdir()
+    (folder / "load_150r.cir").write_text((CASES / "terminations" / "load_150r.cir").read_text())
+    assert [path.stem for path in check.study_networks(folder)] == ["load_150r"]
+    (folder / "tline_probe.cir").write_text((CASES / "tline_probe.cir").read_text())
+    with pytest.raises(IscorrError, match="tline_probe.cir has the specification's network form, so it belongs to the gate"):
+        check.study_networks(folder)
+
+
+def test_study_without_networks_fails(tmp_path):
+    with pytest.raises(IscorrError, match="the termination study has no network"):
+        check.study_networks(tmp_path)
+
+
+def test_every_termination_has_a_dc_path_at_the_far_end():
+    for path in check.study_networks():
+        with pytest.raises(IscorrError, match="DC path at the far end"):
+            check.network_form(path.read_text())
+
+
+# study misses
+
+def study_point(network, ill=(), **errors):
+    point = check.Point(network, ill_posed={metric: ["crossed 3 times"] if metric in ill else [] for metric in metrics.METRICS})
+    point.errors = {"rise_pct": 0.5, "fall_pct": -0.5, "duty_pct": 0.1, "high_mv": 0.2, "low_mv": 0.1, **errors}
+    return point
+
+
+def test_study_misses_take_the_bounds_just_past_each_limit():
+    bounds = kit.bounds()
+    result = {"study": [study_point("a", fall_pct=5.0, rise_pct=-5.001), study_point("b", high_mv=20.0, low_mv=-20.01),
+                        study_point("c", ill=("fall",), fall_pct=9.7), study_point("d", duty_pct=math.nan)]}
+    assert check.study_misses(result, bounds) == [("a", "rise", -5.001), ("b", "low", -20.01), ("d", "duty", pytest.approx(math.nan, nan_ok=True))]
+
+
+def test_study_misses_need_a_bound_for_every_figure():
+    bounds = {name: value for name, value in kit.bounds().items() if name != "fall_error_pct"}
+    with pytest.raises(IscorrError, match="no bound for fall_error_pct"):
+        check.study_misses({"study": [study_point("a")]}, bounds)
+
+
 # C_comp score
 
 @pytest.mark.parametrize("model, measured", [(1.05e-12, 1e-12), (0.95e-12, 1e-12), (110 * FF, 100 * FF), (90 * FF, 100 * FF)])

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -117,11 +118,13 @@ def check_with(monkeypatch, tmp_path, outcome, *arguments):
     monkeypatch.setattr(cli.netlist, "require", lambda root: None)
     monkeypatch.setattr(cli, "gather_jobs", lambda function, jobs, count: [function(*each) for each in jobs])
 
-    def job(pad, ports, corner_name, model, paths, given):
+    def job(pad, ports, corner_name, model, paths, given, root=".", study=()):
         found = outcome(kit.corner(corner_name), [Path(one).stem for one in paths])
         if isinstance(found, Exception):
             raise found
-        return fake_result(pad, kit.corner(corner_name), found)
+        result = fake_result(pad, kit.corner(corner_name), found)
+        result["study"] = outcome(kit.corner(corner_name), [Path(one).stem for one in study]) if study else []
+        return result
 
     monkeypatch.setattr(cli.check, "check_job", job)
     return cli.main(["check", path.name, "--corner", "typ", *arguments])
@@ -140,6 +143,21 @@ def test_check_exits_1_on_a_miss(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "Verdict for sg13g2_IOPadOut4mA at typ: miss" in out
     assert "fall_error_pct is 9.72 on" in out
+
+
+def test_study_miss_is_reported_but_not_gated(monkeypatch, tmp_path, capsys):
+    def outcome(corner, names):
+        return [sound_point(name, fall_pct=9.72 if name == "terminated_line" else -0.5) for name in names]
+
+    status = check_with(monkeypatch, tmp_path, outcome)
+    assert status == 0
+    out = capsys.readouterr().out
+    study = out[out.index("Termination study, not gated"):]
+    assert "Verdict for sg13g2_IOPadOut4mA at typ: pass" in out
+    assert "terminated_line fall +9.72 %" in study
+    stored = json.loads((tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / "check.json").read_text())
+    assert stored["study_misses"] == [["terminated_line", "fall", 9.72]]
+    assert len(stored["file_sha256"]) == 64
 
 
 def test_check_exits_1_on_a_single_ill_posed_network(monkeypatch, tmp_path, capsys):

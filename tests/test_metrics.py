@@ -54,11 +54,17 @@ def metrics(**values):
 
 def test_delay_and_windows():
     t, v = clock()
-    expected = (11.0 + 2.0 * (HIGH / 2 - LOW) / SWING) * NS - EDGE
+    expected = (11.0 + 2.0 * 0.5) * NS - EDGE
     assert delay(t, v, EDGE, HALF) == pytest.approx(expected, rel=1e-9, abs=0)
     found = windows(t, v, EDGE, HALF)
     assert found.high == pytest.approx((EDGE + expected + HALF / 3, EDGE + expected + 2 * HALF / 3), rel=1e-9, abs=0)
     assert found.low == pytest.approx((EDGE + HALF + expected + HALF / 3, EDGE + HALF + expected + 2 * HALF / 3), rel=1e-9, abs=0)
+
+
+def test_delay_of_a_clock_held_far_above_ground():
+    t, v = clock()
+    lifted = 1.8 + (v - LOW) * (3.3 - 1.8) / SWING
+    assert delay(t, lifted, EDGE, HALF) == pytest.approx(delay(t, v, EDGE, HALF), rel=1e-9, abs=0)
 
 
 def test_five_metrics_by_hand():

@@ -1,8 +1,9 @@
+import json
 import subprocess
 
 import pytest
 
-from iscorr import IscorrError, pending
+from iscorr import IscorrError, check, pending
 
 LIST = """# comment
 iscorr-plan:pads:sg13g2_IOPadIn       pad not built yet
@@ -26,48 +27,177 @@ def test_a_row_without_its_reason_is_refused():
         pending.rows("# list\niscorr-plan:pads:x   too short\n")
 
 
-def test_the_command_fails_on_an_accuracy_row(tmp_path, capsys):
+def quiet_figures(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(pending, "results", lambda pad, corner, left_out, root: {"study_misses": [], "study": []})
+
+
+def test_the_command_fails_on_an_accuracy_row(monkeypatch, tmp_path, capsys):
+    quiet_figures(monkeypatch, tmp_path)
     path = tmp_path / "pending"
     path.write_text("iscorr:spec:Out4mA_iv_midpoint   0.3 % against the 0.2 % bound\n")
     assert pending.main([str(path)]) == 1
     assert "accuracy rows" in capsys.readouterr().err
 
 
+def test_the_command_passes_a_list_that_agrees_with_the_figures(monkeypatch, tmp_path):
+    quiet_figures(monkeypatch, tmp_path)
+    path = tmp_path / "pending"
+    path.write_text(LIST.replace("iscorr-plan:corners:sg13g2_IOPadOut16mA/fast  fall error 9.7 % on terminated_line\n", ""))
+    assert pending.main([str(path)]) == 0
+
+
+def test_the_command_fails_when_a_check_cannot_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+
+    def results(pad, corner, left_out, root):
+        raise IscorrError(f"no IBIS file build/ibis/{pad}, so no current figures of {pad} at {corner}")
+
+    monkeypatch.setattr(pending, "results", results)
+    path = tmp_path / "pending"
+    path.write_text("iscorr-plan:pads:sg13g2_IOPadIn       pad not built yet\n")
+    assert pending.main([str(path)]) == 1
+    assert "no current figures" in capsys.readouterr().err
+
+
 def test_the_command_fails_on_a_missing_list(tmp_path):
     assert pending.main([str(tmp_path / "absent")]) == 2
 
 
-REPORT = """Worst case over the well-posed points of each metric
-  rise_error_pct      -2.8840 on short_trace  (7 well-posed points)
-  fall_error_pct       9.7247 on terminated_line  (7 well-posed points)
-
-Ill-posed metrics
-  none
-
-Verdict for sg13g2_IOPadOut16mA at fast: miss
-  fall_error_pct is 9.725 on terminated_line, at most 5
-"""
+PAD = "sg13g2_IOPadOut16mA"
 
 
-def fake_check(monkeypatch, tmp_path, status, out, err=""):
-    full = tmp_path / "build" / "ibis" / "full"
-    full.mkdir(parents=True)
-    (full / "sg13g2_iopadout16ma.ibs").write_text("")
-    finished = subprocess.CompletedProcess([], status, out, err)
-    monkeypatch.setattr(pending.subprocess, "run", lambda *arguments, **options: finished)
+def files(tmp_path, text="[IBIS Ver] 7.0\n"):
+    for folder in (tmp_path / "build" / "ibis", tmp_path / "build" / "ibis" / "full"):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sg13g2_iopadout16ma.ibs").write_text(text + folder.name)
+    return tmp_path / "build" / "ibis" / "sg13g2_iopadout16ma.ibs", tmp_path / "build" / "ibis" / "full" / "sg13g2_iopadout16ma.ibs"
 
 
-def test_current_error_of_a_missed_corner(monkeypatch, tmp_path):
-    fake_check(monkeypatch, tmp_path, 1, REPORT)
-    found = pending.current_error("sg13g2_IOPadOut16mA", "fast", tmp_path)
-    assert found == "miss; rise_error_pct -2.8840 on short_trace (7 well-posed points); fall_error_pct 9.7247 on terminated_line (7 well-posed points)"
+def stored_check(tmp_path, corner, source, misses=(), study=()):
+    folder = tmp_path / "build" / "results" / PAD / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    data = {"file_sha256": check.file_digest(source), "verdict": {"state": "miss", "reasons": []},
+            "worst": {"fall_error_pct": ["tline_probe", 9.7247, 15], "rise_error_pct": ["short_trace", -2.884, 15]},
+            "study_misses": [list(miss) for miss in misses],
+            "study": [{"network": network, "errors": {"fall_pct": value}} for network, value in study]}
+    (folder / "check.json").write_text(json.dumps(data))
+    return data
 
 
-def test_current_error_of_a_failed_check(monkeypatch, tmp_path):
-    fake_check(monkeypatch, tmp_path, 2, "", "iscorr: the working netlist is missing\n")
-    assert pending.current_error("sg13g2_IOPadOut16mA", "fast", tmp_path) == "check failed: iscorr: the working netlist is missing"
+def refuse_runs(monkeypatch):
+    def run(*arguments, **options):
+        raise AssertionError("no check should run")
+
+    monkeypatch.setattr(pending.subprocess, "run", run)
 
 
-def test_current_error_without_a_verdict(monkeypatch, tmp_path):
-    fake_check(monkeypatch, tmp_path, 0, REPORT.split("Verdict")[0])
-    assert pending.current_error("sg13g2_IOPadOut16mA", "fast", tmp_path) == "check printed no worst case or no verdict"
+def test_stored_check_of_the_same_file_is_read(monkeypatch, tmp_path):
+    written, full = files(tmp_path)
+    stored_check(tmp_path, "typ", written)
+    refuse_runs(monkeypatch)
+    data = pending.results(PAD, "typ", set(), tmp_path)
+    assert pending.corner_error(data) == ("miss; fall_error_pct 9.7247 on tline_probe (15 well-posed points); "
+                                          "rise_error_pct -2.8840 on short_trace (15 well-posed points)")
+
+
+def test_left_out_corner_reads_the_full_file(monkeypatch, tmp_path):
+    written, full = files(tmp_path)
+    stored_check(tmp_path, "fast", written)
+    with pytest.raises(IscorrError, match="stored no result of .*full"):
+        monkeypatch.setattr(pending.subprocess, "run", lambda *arguments, **options: subprocess.CompletedProcess([], 1, "", ""))
+        pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)
+    stored_check(tmp_path, "fast", full)
+    refuse_runs(monkeypatch)
+    assert pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)["file_sha256"] == check.file_digest(full)
+
+
+def test_result_of_another_file_runs_the_check_again(monkeypatch, tmp_path):
+    written, full = files(tmp_path)
+    stored_check(tmp_path, "typ", full)
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        stored_check(tmp_path, "typ", written)
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(pending.subprocess, "run", run)
+    assert pending.results(PAD, "typ", set(), tmp_path)["file_sha256"] == check.file_digest(written)
+    assert calls and calls[0][-5:] == ["build/ibis/sg13g2_iopadout16ma.ibs", "--corner", "typ", "-j", "1"]
+
+
+def test_failed_check_fails(monkeypatch, tmp_path):
+    files(tmp_path)
+    failed = subprocess.CompletedProcess([], 2, "", "iscorr: the working netlist is missing\n")
+    monkeypatch.setattr(pending.subprocess, "run", lambda *arguments, **options: failed)
+    with pytest.raises(IscorrError, match="failed: iscorr: the working netlist is missing"):
+        pending.results(PAD, "typ", set(), tmp_path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(IscorrError, match="no IBIS file"):
+        pending.results(PAD, "typ", set(), tmp_path)
+
+
+def test_garbled_stored_check_runs_the_check_again(monkeypatch, tmp_path):
+    written, _ = files(tmp_path)
+    folder = tmp_path / "build" / "results" / PAD / "typ"
+    folder.mkdir(parents=True)
+    (folder / "check.json").write_text("{ not json")
+    monkeypatch.setattr(pending.subprocess, "run", lambda *arguments, **options: subprocess.CompletedProcess([], 0, "", ""))
+    with pytest.raises(IscorrError, match="stored no result"):
+        pending.results(PAD, "typ", set(), tmp_path)
+
+
+# termination rows
+
+ROW = f"iscorr-plan:terminations:{PAD}/typ/load_100r_5p/fall"
+
+
+def test_study_miss_with_its_row_passes():
+    figures = {(PAD, "typ"): {"study_misses": [["load_100r_5p", "fall", 7.68]]}}
+    assert pending.audit([(ROW, "fall error +7.68 % against the 5 % bound; cause: saturation")], figures) == []
+
+
+def test_study_miss_without_its_row_fails():
+    figures = {(PAD, "typ"): {"study_misses": [["load_100r_5p", "fall", 7.68]]}}
+    problems = pending.audit([], figures)
+    assert problems == [f"the study miss of {PAD} at typ on load_100r_5p, fall +7.68 %, has no row {ROW}"]
+
+
+def test_row_of_a_point_that_passes_now_fails():
+    figures = {(PAD, "typ"): {"study_misses": []}}
+    assert pending.audit([(ROW, "fall error +7.68 % against the 5 % bound")], figures) == [
+        f"{ROW} is no study miss in the current check; remove the row"]
+
+
+@pytest.mark.parametrize("stated, current, stale", [("+7.68", 7.72, False), ("+7.68", 7.74, True), ("+7.68", 7.62, True), ("-7.68", 7.68, True)])
+def test_row_that_states_another_error_fails(stated, current, stale):
+    figures = {(PAD, "typ"): {"study_misses": [["load_100r_5p", "fall", current]]}}
+    problems = pending.audit([(ROW, f"fall error {stated} % against the 5 % bound")], figures)
+    assert bool(problems) == stale
+
+
+def test_row_of_an_unknown_pad_fails():
+    row = "iscorr-plan:terminations:sg13g2_IOPadIn/typ/load_150r/fall"
+    assert pending.audit([(row, "fall error +6.00 % against the bound")], {}) == [f"{row} names no built pad and corner"]
+
+
+def test_study_error_of_a_listed_point():
+    data = {"study": [{"network": "load_150r", "errors": {"fall_pct": 6.05}}]}
+    assert pending.study_error(data, "load_150r", "fall") == 6.05
+    assert pending.study_error(data, "load_33r", "fall") is None
+
+
+def test_rows_for_the_study_misses():
+    figures = {(PAD, "typ"): {"study_misses": [["load_100r_5p", "fall", 7.674], ["pullup_iovdd", "high", -21.5]]},
+               ("sg13g2_IOPadOut4mA", "slow"): {"study_misses": [["thevenin_midrail", "rise", 6.62]]}}
+    found = pending.study_rows(figures, {"fall_error_pct": (None, 5), "rise_error_pct": (None, 5), "high_error_mv": (None, 20)})
+    assert [row.split()[0] for row in found] == ["iscorr-plan:terminations:sg13g2_IOPadOut16mA/typ/load_100r_5p/fall",
+                                                 "iscorr-plan:terminations:sg13g2_IOPadOut16mA/typ/pullup_iovdd/high",
+                                                 "iscorr-plan:terminations:sg13g2_IOPadOut4mA/slow/thevenin_midrail/rise"]
+    assert "fall error +7.67 % against the 5 % bound; cause: the two-table form scales the full-drive pull-down" in found[0]
+    assert "high error -21.50 mV against the 20 mV bound" in found[1]
+    rows = [tuple(row.split(None, 1)) for row in found]
+    assert pending.audit(rows, figures) == []

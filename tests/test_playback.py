@@ -313,7 +313,7 @@ def test_merge_holds_the_final_value_of_a_shorter_run():
 
 def play_on_load(root, behavioural, ku, kd, network):
     session = Session(Path(root) / "run", "playback test: ", root)
-    deck = extract.template("playback_model.sp").substitute(model="synthetic", column="typ", network="load",
+    deck = extract.template("playback_model.sp").substitute(model="synthetic", column="typ", network="load", iovdd="3.3",
                                                              network_file=network, behavioural=behavioural, ku=ku, kd=kd)
     return session.simulate(deck, ["tran 1e-11 3e-9 0 1e-11"], ["time", "probe"], what="rising on 50 ohm")
 
@@ -330,3 +330,13 @@ def test_behavioural_model_reproduces_the_divider_level(tmp_path):
     high = probe[t > 2 * NS]
     assert high == pytest.approx(divider(1.0, 0.0, 0.0), abs=1e-6)
     assert divider(1.0, 0.0, 0.0) == pytest.approx(1.5)
+
+
+def test_study_network_takes_the_corner_iovdd_in_the_model_deck(tmp_path):
+    column = playback.column(linear_model(), "typ", 0.0)
+    solved, _ = playback.switching(column)
+    ku, kd = playback.coefficients(solved, [(0.5 * NS, "rising")], 3 * NS)
+    idle = ".subckt iscorr_model pad ku kd\nccomp pad 0 1p\n.ends iscorr_model"
+    network = Path(__file__).parent / "cases" / "terminations" / "thevenin_midrail.cir"
+    found = in_child(play_on_load, tmp_path, idle, ku, kd, str(network))
+    assert found["probe"][-1] == pytest.approx(3.3 / 2, rel=1e-6)

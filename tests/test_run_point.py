@@ -102,15 +102,54 @@ def test_unsettled_after_the_last_doubling_fails(tmp_path):
         run(tmp_path, Bench(settle=450 * NS))
 
 
-@pytest.mark.parametrize("samples, halvings", [(check.EDGE_SAMPLES, 0), (check.EDGE_SAMPLES - 1, 1), (2, check.STEP_HALVINGS)])
+@pytest.mark.parametrize("samples, halvings", [(check.EDGE_SAMPLES, 0), (check.EDGE_SAMPLES - 1, 1),
+                                               (check.EDGE_SAMPLES / 2 ** check.STEP_HALVINGS, check.STEP_HALVINGS)])
 def test_step_halves_until_each_edge_holds_its_points(tmp_path, samples, halvings):
     found = run(tmp_path, Bench(samples=samples))
     assert found.step == pytest.approx(check.MAX_STEP / 2 ** halvings, rel=1e-12, abs=0)
 
 
 def test_too_few_points_after_the_last_halving_fails(tmp_path):
-    with pytest.raises(check.TransistorFailure, match="an edge of 16 time points after 4 halvings of the step"):
-        run(tmp_path, Bench(samples=1))
+    with pytest.raises(check.TransistorFailure, match=f"an edge of 19 time points after {check.STEP_HALVINGS} halvings of the step"):
+        run(tmp_path, Bench(samples=(check.EDGE_SAMPLES - 1) / 2 ** check.STEP_HALVINGS))
+
+
+class StoppingBench(Bench):
+    """Answers the transistor deck with 'Timestep too small' at the given steps."""
+
+    def __init__(self, stopping, **options):
+        super().__init__(**options)
+        self.stopping = stopping
+
+    def run(self, name, analysis, vectors, detail="", **values):
+        step = float(analysis[0].split()[4])
+        if name == "playback_transistor.sp" and any(abs(step - each) < 1e-18 for each in self.stopping):
+            self.runs.append((name, None, step))
+            raise SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23")
+        return super().run(name, analysis, vectors, detail, **values)
+
+
+def test_transistor_deck_that_stops_runs_again_at_half_the_step(tmp_path):
+    bench = StoppingBench([check.MAX_STEP])
+    found = run(tmp_path, bench)
+    assert found.step == pytest.approx(check.MAX_STEP / 2, rel=1e-12, abs=0)
+    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2 + ["playback_model.sp"]
+    assert bench.runs[-1][2] == found.step
+
+
+def test_transistor_deck_that_stops_at_every_step_fails(tmp_path):
+    steps = [check.MAX_STEP / 2 ** count for count in range(check.STEP_HALVINGS + 1)]
+    with pytest.raises(check.TransistorFailure, match=f"stops with 'Timestep too small' after {check.STEP_HALVINGS} halvings of the step"):
+        run(tmp_path, StoppingBench(steps))
+    found = run(tmp_path, StoppingBench(steps[:-1]))
+    assert found.step == pytest.approx(steps[-1], rel=1e-12, abs=0)
+
+
+def test_other_transistor_deck_error_is_no_retry(tmp_path):
+    bench = Bench()
+    bench.run = lambda *arguments, **values: (_ for _ in ()).throw(SimulationError("ngspice: unknown subckt"))
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        run(tmp_path, bench)
 
 
 def test_transistor_waveform_without_a_crossing_fails(tmp_path):

@@ -1,0 +1,78 @@
+import math
+
+import pytest
+
+from iscorr import IscorrError, check, cli, extract, kit, playback
+from iscorr.ibis import parser, writer
+from test_assemble import CCOMP, CORNERS, PAD, assembled
+
+FF = 1e-15
+REASON = "fall error 9.72 % on terminated_line against the 5 % bound (iscorr check build/ibis/full/x.ibs --corner fast); the max column is NA"
+STUDY = {"typ/load_100r_5p/fall": "fall error +7.68 % against the 5 % bound; cause: saturation",
+         "fast/pullup_iovdd/rise": "rise error -12.30 % against the 5 % bound; cause: saturation"}
+
+
+def written(tmp_path, missed, study=STUDY):
+    model, _ = assembled()
+    kept = extract.without_columns(model, list(missed))
+    path = writer.write(cli.component(PAD, kept, list(CORNERS.values()), missed, study), tmp_path / kit.file_name(PAD))
+    return parser.parse(path), path
+
+
+def test_left_out_corner_leaves_its_c_comp_out(tmp_path):
+    component, _ = written(tmp_path, {"max": REASON})
+    model = component.models[PAD]
+    assert model.c_comp["typ"] == pytest.approx(CCOMP["typ"], rel=1e-5, abs=0)
+    assert model.c_comp["min"] == pytest.approx(CCOMP["typ"], rel=1e-5, abs=0)
+    assert model.c_comp["max"] == pytest.approx(CCOMP["slow"], rel=1e-5, abs=0)
+    assert math.isnan(model.c_comp_corner["max"])
+    assert model.c_comp_corner["min"] == pytest.approx(CCOMP["slow"], rel=1e-5, abs=0)
+    assert not check.has_column(model, "max")
+    assert check.ccomp_for_corner(model, "max", None)[0] == pytest.approx(CCOMP["typ"], rel=1e-5, abs=0)
+
+
+def test_left_out_slow_corner_orders_from_typ_and_fast(tmp_path):
+    component, _ = written(tmp_path, {"min": REASON})
+    model = component.models[PAD]
+    assert (model.c_comp["min"], model.c_comp["max"]) == (pytest.approx(CCOMP["fast"], rel=1e-5, abs=0),
+                                                          pytest.approx(CCOMP["typ"], rel=1e-5, abs=0))
+
+
+def test_notes_state_the_na_column_the_form_and_the_study(tmp_path):
+    component, _ = written(tmp_path, {"max": REASON})
+    notes = " ".join(component.notes.split())
+    assert "The max column is NA because its corner misses a bound of the check (fall error 9.72 % on terminated_line against the 5 % bound)" in notes
+    assert "readers fall back to typ there" in notes
+    assert f"on the {len(check.networks())} networks of the specification's form" in notes
+    assert "the worst error of the termination study is rise -12.30 % on pullup_iovdd at the fast corner" in notes
+
+
+def test_notes_without_study_misses(tmp_path):
+    component, _ = written(tmp_path, {}, {})
+    notes = " ".join(component.notes.split())
+    assert "NA" not in notes
+    assert "No termination study miss of this pad stands open" in notes
+
+
+def test_study_row_without_its_error_is_refused(tmp_path):
+    with pytest.raises(IscorrError, match="states no error"):
+        written(tmp_path, {}, {"typ/load_150r/fall": "fall misses the bound"})
+
+
+def test_left_out_column_plays_back_typ(tmp_path):
+    component, _ = written(tmp_path, {"max": REASON})
+    model = component.models[PAD]
+    fast = playback.column(model, "max", 1e-13)
+    typ = playback.column(model, "typ", 1e-13)
+    assert fast.vcc == typ.vcc
+    assert (fast.pulldown[1] == typ.pulldown[1]).all()
+
+
+def test_pending_reasons_of_a_pad(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"iscorr-plan:corners:{PAD}/fast   {REASON}\n"
+                    f"iscorr-plan:terminations:{PAD}/typ/load_150r/fall   fall error +6.05 % against the 5 % bound\n"
+                    "iscorr-plan:terminations:sg13g2_IOPadOut16mA/typ/load_150r/fall   fall error +7.00 % against the 5 % bound\n")
+    assert kit.pending_reasons(PAD, "corners", path) == {"fast": REASON}
+    assert kit.pending_reasons(PAD, "terminations", path) == {"typ/load_150r/fall": "fall error +6.05 % against the 5 % bound"}
+    assert kit.pending_reasons(PAD, "corners", tmp_path / "absent") == {}
