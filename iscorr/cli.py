@@ -86,6 +86,10 @@ def command_extract(options):
     results_folder.mkdir(parents=True, exist_ok=True)
     (results_folder / "extract.json").write_text(json.dumps(report, indent=1, default=float) + "\n")
     print(f"wrote {path} in {time.time() - started:.1f} s")
+    if options.fixture == extract.R_FIXTURE:
+        print(f"  R_fixture {options.fixture:g} ohm, the value that the manual's rule sets for every pad")
+    else:
+        print(f"  R_fixture {options.fixture:g} ohm, a trial value; judge it on networks outside the gate and the termination study")
     for table, entry in report["tables"].items():
         print(f"  {table:12s} {entry['points']:4d} points, interpolation within {entry['error_pct']:.3f} % of full scale")
     for wave, entry in report["waveforms"].items():

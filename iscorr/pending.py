@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -60,20 +61,37 @@ def stored(pad, corner, path, root):
 def results(pad, corner, left_out, root=Path(".")):
     """The current check of one pad and corner: the stored one when it was made of the same file, or else a new
     check without gating."""
-    path = checked_file(pad, corner, left_out, root)
-    if not path.is_file():
-        raise IscorrError(f"no IBIS file {path}, so no current figures of {pad} at {corner}")
-    data = stored(pad, corner, path, root)
-    if data is not None:
-        return data
-    done = subprocess.run([sys.executable, "-m", "iscorr", "check", str(path.relative_to(root)), "--corner", corner, "-j", "1"],
-                          capture_output=True, text=True, cwd=root)
-    if done.returncode not in (0, 1):
-        raise IscorrError(f"the check of {pad} at {corner} failed: {(done.stderr.strip().splitlines() or ['no message'])[-1]}")
-    data = stored(pad, corner, path, root)
-    if data is None:
-        raise IscorrError(f"the check of {pad} at {corner} stored no result of {path}")
-    return data
+    return gather([(pad, corner)], left_out, root)[(pad, corner)]
+
+
+def gather(wanted, left_out, root=Path("."), jobs=1):
+    """{(pad, corner): stored check} of each wanted pair. Pairs without a stored check of their current file are
+    checked again, one run of iscorr check a file with all its corners."""
+    found, runs = {}, {}
+    for pad, corner in wanted:
+        path = checked_file(pad, corner, left_out, root)
+        if not path.is_file():
+            raise IscorrError(f"no IBIS file {path}, so no current figures of {pad} at {corner}")
+        data = stored(pad, corner, path, root)
+        if data is None:
+            runs.setdefault(path, []).append(corner)
+        else:
+            found[(pad, corner)] = data
+    for path, corners in runs.items():
+        done = subprocess.run([sys.executable, "-m", "iscorr", "check", str(path.relative_to(root)), "--corner", ",".join(corners),
+                               "-j", str(jobs)], capture_output=True, text=True, cwd=root)
+        if done.returncode not in (0, 1):
+            raise IscorrError(f"the check of {path} at {', '.join(corners)} failed: "
+                              f"{(done.stderr.strip().splitlines() or ['no message'])[-1]}")
+    for pad, corner in wanted:
+        if (pad, corner) in found:
+            continue
+        path = checked_file(pad, corner, left_out, root)
+        data = stored(pad, corner, path, root)
+        if data is None:
+            raise IscorrError(f"the check of {pad} at {corner} stored no result of {path}")
+        found[(pad, corner)] = data
+    return found
 
 
 def corner_error(data):
@@ -149,6 +167,7 @@ def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     listing = "--rows" in arguments
     arguments = [argument for argument in arguments if argument != "--rows"]
+    jobs = max(1, min(len(os.sched_getaffinity(0)), 8))
     path = Path(arguments[0] if arguments else kit.PENDING)
     root = Path(".")
     try:
@@ -160,12 +179,10 @@ def main(argv=None):
         return 2
     left_out = missed(table)
     figures, failures = {}, []
-    for pad in kit.BUILT:
-        for corner in kit.corners():
-            try:
-                figures[(pad, corner)] = results(pad, corner, left_out, root)
-            except IscorrError as error:
-                failures.append(str(error))
+    try:
+        figures = gather([(pad, corner) for pad in kit.BUILT for corner in kit.corners()], left_out, root, jobs)
+    except IscorrError as error:
+        failures.append(str(error))
     if listing:
         for row in study_rows(figures, kit.bounds()):
             print(row)

@@ -29,7 +29,7 @@ def test_a_row_without_its_reason_is_refused():
 
 def quiet_figures(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(pending, "results", lambda pad, corner, left_out, root: {"study_misses": [], "study": []})
+    monkeypatch.setattr(pending, "gather", lambda wanted, left_out, root, jobs: {pair: {"study_misses": [], "study": []} for pair in wanted})
 
 
 def test_the_command_fails_on_an_accuracy_row(monkeypatch, tmp_path, capsys):
@@ -50,10 +50,10 @@ def test_the_command_passes_a_list_that_agrees_with_the_figures(monkeypatch, tmp
 def test_the_command_fails_when_a_check_cannot_run(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(tmp_path)
 
-    def results(pad, corner, left_out, root):
-        raise IscorrError(f"no IBIS file build/ibis/{pad}, so no current figures of {pad} at {corner}")
+    def gather(wanted, left_out, root, jobs):
+        raise IscorrError("no IBIS file build/ibis/sg13g2_iopadout4ma.ibs, so no current figures of sg13g2_IOPadOut4mA at typ")
 
-    monkeypatch.setattr(pending, "results", results)
+    monkeypatch.setattr(pending, "gather", gather)
     path = tmp_path / "pending"
     path.write_text("iscorr-plan:pads:sg13g2_IOPadIn       pad not built yet\n")
     assert pending.main([str(path)]) == 1
@@ -125,6 +125,24 @@ def test_result_of_another_file_runs_the_check_again(monkeypatch, tmp_path):
     monkeypatch.setattr(pending.subprocess, "run", run)
     assert pending.results(PAD, "typ", set(), tmp_path)["file_sha256"] == check.file_digest(written)
     assert calls and calls[0][-5:] == ["build/ibis/sg13g2_iopadout16ma.ibs", "--corner", "typ", "-j", "1"]
+
+
+def test_missing_checks_of_one_file_run_together(monkeypatch, tmp_path):
+    written, full = files(tmp_path)
+    stored_check(tmp_path, "typ", full)
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        for corner in ("slow", "fast"):
+            stored_check(tmp_path, corner, full)
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(pending.subprocess, "run", run)
+    left_out = {(PAD, corner) for corner in ("typ", "slow", "fast")}
+    found = pending.gather([(PAD, "typ"), (PAD, "slow"), (PAD, "fast")], left_out, tmp_path, 3)
+    assert sorted(corner for _, corner in found) == ["fast", "slow", "typ"]
+    assert len(calls) == 1 and calls[0][-5:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "slow,fast", "-j", "3"]
 
 
 def test_failed_check_fails(monkeypatch, tmp_path):
