@@ -13,6 +13,9 @@ FIRST_HALF = 20e-9
 HALF_DOUBLINGS = 6
 EDGE_SAMPLES = 20
 STEP_HALVINGS = 6
+REFERENCE_HALVINGS = 4
+REFERENCE_TIMING = 0.005
+REFERENCE_LEVEL = 1e-3
 MAX_STEP = 0.2e-9
 NETWORK = re.compile(r"(?im)^\.subckt\s+network\s+pad\s+probe\s*$")
 TABLES = {"pulldown": ("low", False), "pullup": ("high", True), "gnd_clamp": ("off", False), "power_clamp": ("off", True)}
@@ -161,6 +164,7 @@ class Point:
     errors: dict = None
     levels: tuple = None
     failure: str = ""
+    moved: dict = field(default_factory=dict)
 
     def well_posed(self, metric):
         return not self.ill_posed.get(metric)
@@ -288,7 +292,33 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             step, halvings = step / 2, halvings + 1
             continue
         break
-    point.half, point.step, point.transistor = half, step, found
+    # The edge-point rule alone leaves some references unconverged: at a 0.2 ns step the rise time of
+    # sg13g2_IOPadOut16mA at typ into thevenin_midrail reads 8 % long. Halve until the reference stops moving.
+    for converging in range(REFERENCE_HALVINGS + 1):
+        if converging == REFERENCE_HALVINGS:
+            raise failure(f"still moves after {REFERENCE_HALVINGS} halvings of the step ({step * 1e12:.4g} ps): "
+                          + "; ".join(f"{name} by {value:.4g}" for name, value in moved.items()))
+        try:
+            finer = transistor(half, step / 2)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            step /= 2
+            moved = {"run": math.inf}
+            continue
+        try:
+            finer_windows = metrics.windows(finer[0], finer[1], FIRST_EDGE, half)
+            finer_found = metrics.measure(finer[0], finer[1], finer_windows)
+        except metrics.MetricError as error:
+            raise failure(f"cannot be measured at a step of {step / 2 * 1e12:.4g} ps: {error}") from None
+        ill = metrics.well_posed(finer[0], finer[1], finer_windows, finer_found)
+        moved = reference_movement(found, finer_found, ill)
+        step = step / 2
+        t, reference, events, stop, analysis = finer
+        windows, found = finer_windows, finer_found
+        if all(value < (REFERENCE_LEVEL if name in ("high", "low") else REFERENCE_TIMING) for name, value in moved.items()):
+            break
+    point.half, point.step, point.transistor, point.moved = half, step, found, moved
     point.ill_posed = metrics.well_posed(t, reference, windows, found)
     point.errors = dict.fromkeys(ERROR_KEYS.values(), math.nan)
     if isinstance(solved, str):
@@ -311,6 +341,18 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     except metrics.MetricError as error:
         point.failure = f"model waveform: {error}"
     return point
+
+
+def reference_movement(coarse, fine, ill_posed):
+    """How far each well-posed metric of the transistor moved between two steps: relative for the edges and the
+    duty cycle, in volts for the levels."""
+    moved = {}
+    for name in ("high", "low"):
+        moved[name] = abs(getattr(fine, name) - getattr(coarse, name))
+    for name in ("rise", "fall", "duty"):
+        if not ill_posed.get(name):
+            moved[name] = abs(getattr(fine, name) - getattr(coarse, name)) / abs(getattr(fine, name))
+    return moved
 
 
 def ccomp_for_corner(model, column, measure_all):
@@ -522,7 +564,7 @@ def ill_posed_list(points, write):
 
 
 def _point_record(point):
-    return {"network": point.network, "half": point.half, "step": point.step, "ill_posed": point.ill_posed,
+    return {"network": point.network, "half": point.half, "step": point.step, "moved": point.moved, "ill_posed": point.ill_posed,
             "errors": point.errors, "failure": point.failure,
             "transistor": None if point.transistor is None else point.transistor.__dict__,
             "model": None if point.model is None else point.model.__dict__}

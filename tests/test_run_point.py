@@ -17,15 +17,16 @@ class Bench:
     """A stand-in for extract.Bench that answers each deck with a clock of straight edges at the probe.
 
     Each edge holds samples * MAX_STEP / step time points between its 20 % and 80 % levels, and each level
-    starts CREEP off its final value and reaches it settle seconds after the ramp ends. The model deck gets the
+    starts CREEP off its final value just after the ramp ends and reaches it settle seconds later. The model deck gets the
     same waveform unless model says otherwise."""
 
     pad = "fakepad"
     ports = ["vss", "vdd", "iovss", "iovdd", "c2p", "pad"]
     corner = kit.corner("typ")
 
-    def __init__(self, samples=40, settle=5 * NS, model=None):
+    def __init__(self, samples=40, settle=5 * NS, model=None, drift=None):
         self.samples, self.settle, self.model = samples, settle, model
+        self.drift = drift or (lambda step: 0.0)
         self.runs = []
 
     def run(self, name, analysis, vectors, detail="", **values):
@@ -34,7 +35,8 @@ class Bench:
         self.runs.append((name, stop, step))
         if name == "playback_model.sp" and self.model is not None:
             return self.model(stop, step)
-        return dict(zip(("time", "probe"), clock(stop, step, self.samples, self.settle)))
+        ramp = RAMP * (1 + self.drift(step)) if name == "playback_transistor.sp" else RAMP
+        return dict(zip(("time", "probe"), clock(stop, step, self.samples, self.settle, ramp=ramp)))
 
 
 def clock(stop, step, samples, settle, high=HIGH, ramp=RAMP):
@@ -52,7 +54,7 @@ def clock(stop, step, samples, settle, high=HIGH, ramp=RAMP):
     v = np.zeros_like(t)
     for start, rising in starts:
         share = np.clip((t - start) / ramp, 0.0, 1.0)
-        creep = CREEP * np.clip(1 - (t - start - ramp) / settle, 0.0, 1.0) * (t >= start + ramp)
+        creep = CREEP * np.clip(1 - (t - start - ramp) / settle, 0.0, 1.0) * (t > start + ramp)
         level = share * high + creep if rising else (1 - share) * high - creep
         after = t >= start
         v[after] = level[after]
@@ -80,12 +82,13 @@ def run(tmp_path, bench, solved=SOLVED):
 
 # half period and step
 
-def test_sound_point_takes_one_run_each(tmp_path):
+def test_sound_point_takes_two_transistor_runs_and_one_model_run(tmp_path):
     bench = Bench()
     found = run(tmp_path, bench)
-    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp", "playback_model.sp"]
+    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2 + ["playback_model.sp"]
     assert found.half == check.FIRST_HALF
-    assert found.step == check.MAX_STEP
+    assert found.step == check.MAX_STEP / 2
+    assert bench.runs[-1][2] == found.step
     assert all(not reasons for reasons in found.ill_posed.values())
     assert found.errors == pytest.approx(dict.fromkeys(check.ERROR_KEYS.values(), 0.0), abs=1e-9)
 
@@ -106,7 +109,52 @@ def test_unsettled_after_the_last_doubling_fails(tmp_path):
                                                (check.EDGE_SAMPLES / 2 ** check.STEP_HALVINGS, check.STEP_HALVINGS)])
 def test_step_halves_until_each_edge_holds_its_points(tmp_path, samples, halvings):
     found = run(tmp_path, Bench(samples=samples))
+    assert found.step == pytest.approx(check.MAX_STEP / 2 ** (halvings + 1), rel=1e-12, abs=0)
+
+
+# convergence of the reference
+
+def settling_drift(halvings, share=check.REFERENCE_TIMING):
+    """A rise and fall time that shrinks by a quarter at each halving and moves by just under the tolerance after
+    the given number of halvings."""
+    def drift(step):
+        count = round(math.log2(check.MAX_STEP / step))
+        return 0.99 * share * 4 / 3 * 4.0 ** (halvings - 1 - count)
+    return drift
+
+
+@pytest.mark.parametrize("halvings", [1, 2, check.REFERENCE_HALVINGS])
+def test_reference_halves_until_it_stops_moving(tmp_path, halvings):
+    bench = Bench(drift=settling_drift(halvings))
+    found = run(tmp_path, bench)
     assert found.step == pytest.approx(check.MAX_STEP / 2 ** halvings, rel=1e-12, abs=0)
+    assert found.moved["rise"] < check.REFERENCE_TIMING
+    assert found.moved["fall"] < check.REFERENCE_TIMING
+
+
+def test_reference_just_past_the_tolerance_halves_again(tmp_path):
+    moved = check.REFERENCE_TIMING * 1.02
+
+    def drift(step):
+        return moved if step == check.MAX_STEP else 0.0
+
+    found = run(tmp_path, Bench(drift=drift))
+    assert found.step == pytest.approx(check.MAX_STEP / 4, rel=1e-12, abs=0)
+    found = run(tmp_path, Bench(drift=lambda step: check.REFERENCE_TIMING * 0.98 if step == check.MAX_STEP else 0.0))
+    assert found.step == pytest.approx(check.MAX_STEP / 2, rel=1e-12, abs=0)
+
+
+def test_reference_that_never_settles_fails(tmp_path):
+    with pytest.raises(check.TransistorFailure, match=f"still moves after {check.REFERENCE_HALVINGS} halvings of the step"):
+        run(tmp_path, Bench(drift=lambda step: 0.2 * step / check.MAX_STEP))
+
+
+def test_reference_movement_of_each_metric():
+    coarse = type("Found", (), {"high": 3.0, "low": 0.0, "rise": 1.0e-9, "fall": 2.0e-9, "duty": 0.5})
+    fine = type("Found", (), {"high": 2.9985, "low": 0.002, "rise": 1.01e-9, "fall": 1.98e-9, "duty": 0.5})
+    moved = check.reference_movement(coarse, fine, {"duty": ["crossed 3 times"]})
+    assert moved == pytest.approx({"high": 1.5e-3, "low": 2e-3, "rise": 0.01 / 1.01, "fall": 0.02 / 1.98}, rel=1e-6)
+    assert check.reference_movement(fine, coarse, {}) ["rise"] == pytest.approx(0.01, rel=1e-6)
 
 
 def test_too_few_points_after_the_last_halving_fails(tmp_path):
@@ -132,8 +180,8 @@ class StoppingBench(Bench):
 def test_transistor_deck_that_stops_runs_again_at_half_the_step(tmp_path):
     bench = StoppingBench([check.MAX_STEP])
     found = run(tmp_path, bench)
-    assert found.step == pytest.approx(check.MAX_STEP / 2, rel=1e-12, abs=0)
-    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2 + ["playback_model.sp"]
+    assert found.step == pytest.approx(check.MAX_STEP / 4, rel=1e-12, abs=0)
+    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 3 + ["playback_model.sp"]
     assert bench.runs[-1][2] == found.step
 
 
@@ -142,7 +190,14 @@ def test_transistor_deck_that_stops_at_every_step_fails(tmp_path):
     with pytest.raises(check.TransistorFailure, match=f"stops with 'Timestep too small' after {check.STEP_HALVINGS} halvings of the step"):
         run(tmp_path, StoppingBench(steps))
     found = run(tmp_path, StoppingBench(steps[:-1]))
-    assert found.step == pytest.approx(steps[-1], rel=1e-12, abs=0)
+    assert found.step == pytest.approx(steps[-1] / 2, rel=1e-12, abs=0)
+
+
+def test_finer_reference_that_stops_is_passed_over(tmp_path):
+    bench = StoppingBench([check.MAX_STEP / 2])
+    found = run(tmp_path, bench)
+    assert found.step == pytest.approx(check.MAX_STEP / 4, rel=1e-12, abs=0)
+    assert [step for name, _, step in bench.runs if name == "playback_transistor.sp"] == [check.MAX_STEP, check.MAX_STEP / 2, check.MAX_STEP / 4]
 
 
 def test_other_transistor_deck_error_is_no_retry(tmp_path):
@@ -195,7 +250,7 @@ def test_model_without_switching_coefficients_gives_nan(tmp_path):
     found = run(tmp_path, bench, solved="the rising waveforms do not determine Ku and Kd")
     assert found.failure == "model: the rising waveforms do not determine Ku and Kd"
     assert all(math.isnan(value) for value in found.errors.values())
-    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"]
+    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2
 
 
 def test_slower_model_reads_a_longer_rise(tmp_path):
