@@ -133,3 +133,30 @@ def test_output_stage_brings_the_gates_out():
     assert "Xpclamp iovss iovdd pad pgate sg13g2_Clamp_P2N2D" in text
     assert "GateLevelUpInv" not in text
     assert text.splitlines()[0] == ".subckt padx_study_stage iovss iovdd pad ngate pgate"
+
+
+# gate waveforms of the driven stage
+
+bias = load("rise_bias")
+
+
+def test_gate_segment_ends_once_both_gates_have_settled():
+    t = np.linspace(0.0, 10e-9, 1001)
+    ngate = 3.3 * np.clip(1 - (t - 1e-9) / 1e-9, 0.0, 1.0)
+    pgate = 3.3 * np.clip(1 - (t - 1.5e-9) / 1e-9, 0.0, 1.0)
+    (kept, n, p), error = bias.gate_segment(t, ngate, pgate)
+    assert kept[0] == 0.0
+    assert 2.5e-9 <= kept[-1] <= 2.6e-9
+    assert error <= bias.GATE_PWL_TOLERANCE
+
+
+def test_gate_pwl_places_each_edge_and_holds_until_stop():
+    rising = (np.array([0.0, 1e-9, 2e-9]), np.array([3.3, 1.0, 0.0]), np.array([3.3, 2.0, 0.0]))
+    falling = (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 2.0, 3.3]), np.array([0.0, 1.0, 3.3]))
+    ngate, pgate = bias.gate_pwl({"rising": rising, "falling": falling}, [(2e-9, "rising"), (12e-9, "falling")], 30e-9)
+    pairs = np.array(ngate.replace("+", " ").split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(pairs[:, 0]) > 0)
+    assert pairs[0].tolist() == [0.0, 3.3]
+    assert pairs[-1].tolist() == [30e-9, 3.3]
+    assert [3e-9, 1.0] in pairs.tolist() and [13e-9, 2.0] in pairs.tolist()
+    assert np.array(pgate.replace("+", " ").split(), dtype=float).reshape(-1, 2)[:, 0].tolist() == pairs[:, 0].tolist()
