@@ -1,5 +1,3 @@
-"""DC fit of the output stage of the built pads at the gate voltages of mid-edge."""
-
 import argparse
 import concurrent.futures
 import json
@@ -23,8 +21,6 @@ PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA")
 CORNERS = ("typ", "slow", "fast")
 STUDY = ROOT / "build" / "study"
 IBIS = ROOT / "build" / "ibis"
-# The max column of sg13g2_IOPadOut16mA is NA in the gating file, so that column is read from the full one.
-FULL = {("sg13g2_IOPadOut16mA", "max"): IBIS / "full" / "sg13g2_iopadout16ma.ibs"}
 # A 1 ps maximum step stopped tline_probe with 'Timestep too small'. On the other gate networks 5 ps moved the
 # P gate's 50 % crossing by less than 0.3 ps from 1 ps.
 GATE_STEP = 5e-12
@@ -35,7 +31,9 @@ FIXTURES = (("falling", "ground"), ("falling", "iovdd"), ("rising", "ground"), (
 
 
 def ibis_file(pad, column):
-    return FULL.get((pad, column), IBIS / kit.file_name(pad))
+    # a pad with a left-out corner keeps every column only in its full file
+    full = IBIS / "full" / kit.file_name(pad)
+    return full if full.is_file() else IBIS / kit.file_name(pad)
 
 
 def model_of(pad, column):

@@ -1,5 +1,3 @@
-"""Rise-time bias of sg13g2_IOPadOut16mA: output-stage gate timing by load, and what else moves the rise error."""
-
 import argparse
 import contextlib
 import dataclasses

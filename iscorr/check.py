@@ -17,6 +17,7 @@ REFERENCE_HALVINGS = 4
 REFERENCE_TIMING = 0.005
 REFERENCE_LEVEL = 1e-3
 MAX_STEP = 0.2e-9
+STEP_SKEW = 0.93
 NETWORK = re.compile(r"(?im)^\.subckt\s+network\s+pad\s+probe\s*$")
 TABLES = {"pulldown": ("low", False), "pullup": ("high", True), "gnd_clamp": ("off", False), "power_clamp": ("off", True)}
 CCOMP_FLOOR = 10e-15
@@ -229,6 +230,16 @@ def edge_samples(t, found):
     return min(rising, falling)
 
 
+def first_step(delay):
+    """The maximum step that a point starts from: the smaller of MAX_STEP and a fifth of the line delay, times
+    STEP_SKEW.
+
+    A step that divides the line delay puts time points a rounding error away from the line's breakpoints, where
+    ngspice stops with 'Timestep too small' or never returns: the model deck of sg13g2_IOPadOut16mA at fast on
+    r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and at 2.6 ps and had not returned after 300 s at 2.5 ps."""
+    return (min(MAX_STEP, delay / 5) if delay else MAX_STEP) * STEP_SKEW
+
+
 def run_point(bench, col, solved, path, events_for, edge_time):
     """One network: the half period grows until the transistor's probe settles, the time step shrinks until each
     edge holds EDGE_SAMPLES points, and then the model is played back with the same step. solved is the reason
@@ -238,7 +249,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     the line can still leave a fast far-end edge with a handful of points."""
     text = read_network(path)
     delay = playback.line_delay(text)
-    step = min(MAX_STEP, delay / 5) if delay else MAX_STEP
+    step = first_step(delay)
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
     point = Point(Path(path).stem)
 

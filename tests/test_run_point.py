@@ -7,6 +7,7 @@ from iscorr import check, kit, playback
 from iscorr.spice import SimulationError
 
 NS = 1e-9
+START = check.first_step(None)
 HIGH = 3.0
 DELAY = 1 * NS
 RAMP = 1 * NS
@@ -41,14 +42,14 @@ class Bench:
 
 def clock(stop, step, samples, settle, high=HIGH, ramp=RAMP):
     half = (stop - check.FIRST_EDGE) / 2.5
-    count = int(round(samples * check.MAX_STEP / step))
+    count = int(round(samples * START / step))
     starts = [(check.FIRST_EDGE + DELAY + index * half, index % 2 == 0) for index in range(3)]
-    times = list(np.arange(0.0, stop, check.MAX_STEP)) + [stop]
+    times = list(np.arange(0.0, stop, START)) + [stop]
     for start, _ in starts:
         inside = start + (0.2 + 0.6 * (np.arange(count) + 0.5) / count) * ramp
         times = [time for time in times if not start <= time <= start + ramp + settle]
         times += [start, *inside, start + ramp, start + ramp + settle]
-        times += list(np.arange(start + ramp, start + ramp + settle, check.MAX_STEP / 4))
+        times += list(np.arange(start + ramp, start + ramp + settle, START / 4))
     t = np.unique(np.round(times, 18))
     t = t[t <= stop]
     v = np.zeros_like(t)
@@ -87,7 +88,7 @@ def test_sound_point_takes_two_transistor_runs_and_one_model_run(tmp_path):
     found = run(tmp_path, bench)
     assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2 + ["playback_model.sp"]
     assert found.half == check.FIRST_HALF
-    assert found.step == check.MAX_STEP / 2
+    assert found.step == START / 2
     assert bench.runs[-1][2] == found.step
     assert all(not reasons for reasons in found.ill_posed.values())
     assert found.errors == pytest.approx(dict.fromkeys(check.ERROR_KEYS.values(), 0.0), abs=1e-9)
@@ -109,7 +110,7 @@ def test_unsettled_after_the_last_doubling_fails(tmp_path):
                                                (check.EDGE_SAMPLES / 2 ** check.STEP_HALVINGS, check.STEP_HALVINGS)])
 def test_step_halves_until_each_edge_holds_its_points(tmp_path, samples, halvings):
     found = run(tmp_path, Bench(samples=samples))
-    assert found.step == pytest.approx(check.MAX_STEP / 2 ** (halvings + 1), rel=1e-12, abs=0)
+    assert found.step == pytest.approx(START / 2 ** (halvings + 1), rel=1e-12, abs=0)
 
 
 # convergence of the reference
@@ -118,7 +119,7 @@ def settling_drift(halvings, share=check.REFERENCE_TIMING):
     """A rise and fall time that shrinks by a quarter at each halving and moves by just under the tolerance after
     the given number of halvings."""
     def drift(step):
-        count = round(math.log2(check.MAX_STEP / step))
+        count = round(math.log2(START / step))
         return 0.99 * share * 4 / 3 * 4.0 ** (halvings - 1 - count)
     return drift
 
@@ -127,7 +128,7 @@ def settling_drift(halvings, share=check.REFERENCE_TIMING):
 def test_reference_halves_until_it_stops_moving(tmp_path, halvings):
     bench = Bench(drift=settling_drift(halvings))
     found = run(tmp_path, bench)
-    assert found.step == pytest.approx(check.MAX_STEP / 2 ** halvings, rel=1e-12, abs=0)
+    assert found.step == pytest.approx(START / 2 ** halvings, rel=1e-12, abs=0)
     assert found.moved["rise"] < check.REFERENCE_TIMING
     assert found.moved["fall"] < check.REFERENCE_TIMING
 
@@ -136,17 +137,17 @@ def test_reference_just_past_the_tolerance_halves_again(tmp_path):
     moved = check.REFERENCE_TIMING * 1.02
 
     def drift(step):
-        return moved if step == check.MAX_STEP else 0.0
+        return moved if step == START else 0.0
 
     found = run(tmp_path, Bench(drift=drift))
-    assert found.step == pytest.approx(check.MAX_STEP / 4, rel=1e-12, abs=0)
-    found = run(tmp_path, Bench(drift=lambda step: check.REFERENCE_TIMING * 0.98 if step == check.MAX_STEP else 0.0))
-    assert found.step == pytest.approx(check.MAX_STEP / 2, rel=1e-12, abs=0)
+    assert found.step == pytest.approx(START / 4, rel=1e-12, abs=0)
+    found = run(tmp_path, Bench(drift=lambda step: check.REFERENCE_TIMING * 0.98 if step == START else 0.0))
+    assert found.step == pytest.approx(START / 2, rel=1e-12, abs=0)
 
 
 def test_reference_that_never_settles_fails(tmp_path):
     with pytest.raises(check.TransistorFailure, match=f"still moves after {check.REFERENCE_HALVINGS} halvings of the step"):
-        run(tmp_path, Bench(drift=lambda step: 0.2 * step / check.MAX_STEP))
+        run(tmp_path, Bench(drift=lambda step: 0.2 * step / START))
 
 
 def test_reference_movement_of_each_metric():
@@ -171,22 +172,22 @@ class StoppingBench(Bench):
 
     def run(self, name, analysis, vectors, detail="", **values):
         step = float(analysis[0].split()[4])
-        if name == "playback_transistor.sp" and any(abs(step - each) < 1e-18 for each in self.stopping):
+        if name == "playback_transistor.sp" and any(abs(step - each) < 1e-3 * each for each in self.stopping):
             self.runs.append((name, None, step))
             raise SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23")
         return super().run(name, analysis, vectors, detail, **values)
 
 
 def test_transistor_deck_that_stops_runs_again_at_half_the_step(tmp_path):
-    bench = StoppingBench([check.MAX_STEP])
+    bench = StoppingBench([START])
     found = run(tmp_path, bench)
-    assert found.step == pytest.approx(check.MAX_STEP / 4, rel=1e-12, abs=0)
+    assert found.step == pytest.approx(START / 4, rel=1e-12, abs=0)
     assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 3 + ["playback_model.sp"]
     assert bench.runs[-1][2] == found.step
 
 
 def test_transistor_deck_that_stops_at_every_step_fails(tmp_path):
-    steps = [check.MAX_STEP / 2 ** count for count in range(check.STEP_HALVINGS + 1)]
+    steps = [START / 2 ** count for count in range(check.STEP_HALVINGS + 1)]
     with pytest.raises(check.TransistorFailure, match=f"stops with 'Timestep too small' after {check.STEP_HALVINGS} halvings of the step"):
         run(tmp_path, StoppingBench(steps))
     found = run(tmp_path, StoppingBench(steps[:-1]))
@@ -194,10 +195,10 @@ def test_transistor_deck_that_stops_at_every_step_fails(tmp_path):
 
 
 def test_finer_reference_that_stops_is_passed_over(tmp_path):
-    bench = StoppingBench([check.MAX_STEP / 2])
+    bench = StoppingBench([START / 2])
     found = run(tmp_path, bench)
-    assert found.step == pytest.approx(check.MAX_STEP / 4, rel=1e-12, abs=0)
-    assert [step for name, _, step in bench.runs if name == "playback_transistor.sp"] == [check.MAX_STEP, check.MAX_STEP / 2, check.MAX_STEP / 4]
+    assert found.step == pytest.approx(START / 4, rel=1e-12, abs=0)
+    assert [step for name, _, step in bench.runs if name == "playback_transistor.sp"] == [START, START / 2, START / 4]
 
 
 def test_other_transistor_deck_error_is_no_retry(tmp_path):
@@ -259,3 +260,14 @@ def test_slower_model_reads_a_longer_rise(tmp_path):
     assert found.errors["rise_pct"] == pytest.approx(10.0, rel=1e-6)
     assert found.errors["fall_pct"] == pytest.approx(10.0, rel=1e-6)
     assert found.errors["high_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay, expected", [(None, 0.2 * NS), (3 * NS, 0.2 * NS), (1 * NS, 0.2 * NS), (0.39 * NS, 0.078 * NS),
+                                             (0.05 * NS, 0.01 * NS)])
+def test_first_step_is_skewed_off_the_line_delay(delay, expected):
+    step = check.first_step(delay)
+    assert step == pytest.approx(expected * check.STEP_SKEW, rel=1e-12, abs=0)
+    if delay:
+        for halvings in range(check.STEP_HALVINGS + check.REFERENCE_HALVINGS + 1):
+            ratio = delay / (step / 2 ** halvings)
+            assert abs(ratio - round(ratio)) > 1e-3
