@@ -309,7 +309,7 @@ def report(results, write=print):
 
 
 def main(argv=None):
-    options = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    options = argparse.ArgumentParser(description="DC fit of the output stage at the gate voltages of mid-edge")
     options.add_argument("--pad", action="append", choices=PADS)
     options.add_argument("--corner", action="append", choices=CORNERS)
     options.add_argument("-j", "--jobs", type=int, default=MOST_JOBS)

@@ -408,7 +408,7 @@ def report(results, write=print):
 
 
 def main(argv=None):
-    options = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    options = argparse.ArgumentParser(description="rise-time bias of sg13g2_IOPadOut16mA by the output gates and the tables")
     options.add_argument("--pad", action="append", choices=study.PADS)
     options.add_argument("--corner", action="append", choices=study.CORNERS)
     options.add_argument("-j", "--jobs", type=int, default=study.MOST_JOBS)

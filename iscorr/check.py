@@ -14,6 +14,8 @@ HALF_DOUBLINGS = 6
 EDGE_SAMPLES = 20
 STEP_HALVINGS = 6
 REFERENCE_HALVINGS = 4
+NUDGES = 3
+NUDGE = 0.9
 REFERENCE_TIMING = 0.005
 REFERENCE_LEVEL = 1e-3
 MAX_STEP = 0.2e-9
@@ -266,20 +268,25 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     def failure(problem):
         return TransistorFailure(f"{bench.pad} at {bench.corner.name} on {point.network}: the transistor waveform {problem}")
 
+    def attempt(half, step):
+        """(run, step) of the transistor deck at the step, or at a step nudged down where ngspice stops with
+        'Timestep too small': one of a line's breakpoints then fell a rounding error away from another breakpoint,
+        and another step moves them apart."""
+        first = step
+        for nudge in range(NUDGES + 1):
+            try:
+                return transistor(half, step), step
+            except SimulationError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                if nudge == NUDGES:
+                    raise failure(f"stops with 'Timestep too small' at {NUDGES + 1} steps from {first * 1e12:.4g} ps "
+                                  f"to {step * 1e12:.4g} ps") from None
+                step *= NUDGE
+
     half, doublings, halvings = FIRST_HALF, 0, 0
     while True:
-        # ngspice stops a lossless line driven straight from the pad with 'Timestep too small' where one of the
-        # line's breakpoints falls a rounding error away from a stimulus breakpoint; a smaller step moves them apart.
-        try:
-            t, reference, events, stop, analysis = transistor(half, step)
-        except SimulationError as error:
-            if "Timestep too small" not in str(error):
-                raise
-            if halvings == STEP_HALVINGS:
-                raise failure(f"stops with 'Timestep too small' after {STEP_HALVINGS} halvings of the step "
-                              f"({step * 1e12:.4g} ps)") from None
-            step, halvings = step / 2, halvings + 1
-            continue
+        (t, reference, events, stop, analysis), step = attempt(half, step)
         try:
             windows = metrics.windows(t, reference, FIRST_EDGE, half)
             unsettled = metrics.settling(t, reference, windows)
@@ -309,22 +316,15 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         if converging == REFERENCE_HALVINGS:
             raise failure(f"still moves after {REFERENCE_HALVINGS} halvings of the step ({step * 1e12:.4g} ps): "
                           + "; ".join(f"{name} by {value:.4g}" for name, value in moved.items()))
-        try:
-            finer = transistor(half, step / 2)
-        except SimulationError as error:
-            if "Timestep too small" not in str(error):
-                raise
-            step /= 2
-            moved = {"run": math.inf}
-            continue
+        finer, finer_step = attempt(half, step / 2)
         try:
             finer_windows = metrics.windows(finer[0], finer[1], FIRST_EDGE, half)
             finer_found = metrics.measure(finer[0], finer[1], finer_windows)
         except metrics.MetricError as error:
-            raise failure(f"cannot be measured at a step of {step / 2 * 1e12:.4g} ps: {error}") from None
+            raise failure(f"cannot be measured at a step of {finer_step * 1e12:.4g} ps: {error}") from None
         ill = metrics.well_posed(finer[0], finer[1], finer_windows, finer_found)
         moved = reference_movement(found, finer_found, ill)
-        step = step / 2
+        step = finer_step
         t, reference, events, stop, analysis = finer
         windows, found = finer_windows, finer_found
         if all(value < (REFERENCE_LEVEL if name in ("high", "low") else REFERENCE_TIMING) for name, value in moved.items()):

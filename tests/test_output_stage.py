@@ -113,9 +113,16 @@ def test_crossing_of_a_flat_waveform_fails():
 
 def test_missing_ibis_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(stage, "IBIS", tmp_path)
-    monkeypatch.setattr(stage, "FULL", {})
     with pytest.raises(IscorrError, match="no such IBIS file"):
         stage.model_of("sg13g2_IOPadOut4mA", "typ")
+
+
+def test_full_file_is_read_where_it_exists(tmp_path, monkeypatch):
+    monkeypatch.setattr(stage, "IBIS", tmp_path)
+    assert stage.ibis_file("sg13g2_IOPadOut16mA", "typ") == tmp_path / "sg13g2_iopadout16ma.ibs"
+    (tmp_path / "full").mkdir()
+    (tmp_path / "full" / "sg13g2_iopadout16ma.ibs").write_text("")
+    assert stage.ibis_file("sg13g2_IOPadOut16mA", "typ") == tmp_path / "full" / "sg13g2_iopadout16ma.ibs"
 
 
 def test_output_stage_without_its_clamps_fails():

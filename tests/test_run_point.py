@@ -178,27 +178,29 @@ class StoppingBench(Bench):
         return super().run(name, analysis, vectors, detail, **values)
 
 
-def test_transistor_deck_that_stops_runs_again_at_half_the_step(tmp_path):
+def test_transistor_deck_that_stops_runs_again_at_a_nudged_step(tmp_path):
     bench = StoppingBench([START])
     found = run(tmp_path, bench)
-    assert found.step == pytest.approx(START / 4, rel=1e-12, abs=0)
-    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 3 + ["playback_model.sp"]
-    assert bench.runs[-1][2] == found.step
+    steps = [step for name, _, step in bench.runs if name == "playback_transistor.sp"]
+    assert steps == pytest.approx([START, START * check.NUDGE, START * check.NUDGE / 2], rel=1e-3, abs=0)
+    assert found.step == pytest.approx(START * check.NUDGE / 2, rel=1e-3, abs=0)
+    assert bench.runs[-1] == ("playback_model.sp", bench.runs[-2][1], bench.runs[-2][2])
 
 
-def test_transistor_deck_that_stops_at_every_step_fails(tmp_path):
-    steps = [START / 2 ** count for count in range(check.STEP_HALVINGS + 1)]
-    with pytest.raises(check.TransistorFailure, match=f"stops with 'Timestep too small' after {check.STEP_HALVINGS} halvings of the step"):
+def test_transistor_deck_that_stops_at_every_nudge_fails(tmp_path):
+    steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    with pytest.raises(check.TransistorFailure, match=f"stops with 'Timestep too small' at {check.NUDGES + 1} steps from"):
         run(tmp_path, StoppingBench(steps))
     found = run(tmp_path, StoppingBench(steps[:-1]))
-    assert found.step == pytest.approx(steps[-1] / 2, rel=1e-12, abs=0)
+    assert found.step == pytest.approx(steps[-1] / 2, rel=1e-3, abs=0)
 
 
-def test_finer_reference_that_stops_is_passed_over(tmp_path):
+def test_finer_reference_that_stops_is_nudged(tmp_path):
     bench = StoppingBench([START / 2])
     found = run(tmp_path, bench)
-    assert found.step == pytest.approx(START / 4, rel=1e-12, abs=0)
-    assert [step for name, _, step in bench.runs if name == "playback_transistor.sp"] == [START, START / 2, START / 4]
+    assert found.step == pytest.approx(START / 2 * check.NUDGE, rel=1e-3, abs=0)
+    assert [step for name, _, step in bench.runs if name == "playback_transistor.sp"] == pytest.approx(
+        [START, START / 2, START / 2 * check.NUDGE], rel=1e-3, abs=0)
 
 
 def test_other_transistor_deck_error_is_no_retry(tmp_path):
