@@ -18,7 +18,8 @@ from iscorr import IscorrError, check, extract, kit, metrics, netlist, playback,
 from iscorr.ibis import parser  # noqa: E402
 from iscorr.spice import Session  # noqa: E402
 
-POINTS = ("sg13g2_IOPadOut16mA:typ:load_100r_5p", "sg13g2_IOPadOut16mA:fast:terminated_line", "sg13g2_IOPadOut4mA:fast:load_150r")
+POINTS = ("sg13g2_IOPadOut16mA:slow:thevenin_midrail", "sg13g2_IOPadOut16mA:fast:pullup_iovdd", "sg13g2_IOPadOut4mA:typ:thevenin_midrail",
+          "sg13g2_IOPadOut4mA:fast:load_150r")
 TERMINATIONS = kit.ROOT / "tests" / "cases" / "terminations"
 OUTPUT = kit.ROOT / "build" / "study"
 WORKERS = 2

@@ -4,9 +4,10 @@ Design review
 
 This document follows the findings on the plan of iscorr into the tool as built. The first table has one row for each
 finding R1 to R9 of the design review of the plan and one row for each of its smaller points S1 to S3. The second
-table holds the cases C1 to C6 of a second review of the plan. The third holds the findings V1, V3 and V5 of the
-review of the revised plan, and the fourth the rules M1 and M2 that a mutation review of the measurement code
-changed. Each row gives the failing case, its severity, the fix
+table holds the cases C1 to C6 of a second review of the plan. The third holds the findings V1 to V5 of the
+review of the revised plan, the fourth the rules M1 and M2 that a mutation review of the measurement code
+changed, and the fifth the change of the accuracy gate to the specification's network form with what that change
+brought up. Each row gives the failing case, its severity, the fix
 or the reason there is none, and the test or run that covers it. The design review gave the smaller points no
 severity of their own. A row whose part is not built yet names its row on ``signoff/pending``. Tests are given as
 file and function under ``tests/``, and the signoff run is ``signoff run signoff/iscorr.toml`` on the two built pads.
@@ -252,6 +253,21 @@ Findings of the review of the revised plan
        * ``tests/test_cli.py::test_check_exits_1_on_a_miss``
        * ``tests/test_cli.py::test_check_exits_1_on_a_single_ill_posed_network``
        * ``tests/test_cli.py::test_check_under_signoff_exits_0_after_its_figures``
+   * - V2
+     - A corner left out as NA would still be gated if its spec rows kept every corner, and [Model] C_comp kept the
+       left-out corner's value among the three ordered by value. The written sg13g2_IOPadOut16mA file held the fast
+       corner's 150.5 fF as its min.
+     - high
+     - Fixed. A left-out min or max corner is NA in every table and in [C Comp Corner], [Model] C_comp is ordered
+       from the corners that remain, and [Notes] states the NA column, its measured error from the pending row and
+       that readers fall back to typ there. The pad's spec rows carry ``corners`` with the pending row as the
+       reason. A miss at typ leaves the whole pad out of the written files, the benches and the spec rows. On this
+       revision sg13g2_IOPadOut16mA misses the gate at typ, so no pad has an NA column in CI, and the tests below
+       are what exercises the NA column.
+     - * ``tests/test_left_out.py::test_left_out_corner_leaves_its_c_comp_out``
+       * ``tests/test_left_out.py::test_left_out_slow_corner_orders_from_typ_and_fast``
+       * ``tests/test_left_out.py::test_notes_state_the_na_column_the_form_and_the_study``
+       * ``tests/test_left_out.py::test_left_out_column_plays_back_typ``
    * - V3
      - A planted fault that breaks the model gave a missing crossing, which stopped ``check`` with exit 2. signoff
        records that as an error, not a failed row, so the fault would count as not caught.
@@ -265,6 +281,16 @@ Findings of the review of the revised plan
        * ``tests/test_run_point.py::test_model_without_switching_coefficients_gives_nan``
        * ``tests/test_check.py::test_verdict_model_that_cannot_be_measured_is_a_miss``
        * ``iscorr-plan:faults:pullup_ground``
+   * - V4
+     - The plan let R_fixture be chosen where it improved the playback on the listed networks, so the extraction
+       would have been tuned on the gate's own points.
+     - medium
+     - Fixed. R_fixture is 50 ohm for every pad, stated in the manual as the rule, and never chosen by the check's
+       results. ``extract --fixture`` takes a trial value and says in its log that a trial is judged on networks
+       outside the gate and the termination study. An earlier 30 ohm trial that was judged on the gate's networks
+       and the lumped loads is no longer cited.
+     - The extraction's log in CI, which prints ``R_fixture 50 ohm, the value that the manual's rule sets for every
+       pad``; the manual's section Fixture resistance.
    * - V5
      - One ill-conditioned threshold made the whole point ill-posed, so a fall error on a point with a staircase on
        its rising edge was neither gated nor listed.

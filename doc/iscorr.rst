@@ -49,16 +49,18 @@ command                                                result
 =====================================================  ===================================================
 ``iscorr extract --pad PAD -o build/ibis/``            one IBIS 7.0 file for the pad at typ, slow and fast,
                                                        package left out
-``iscorr check FILE.ibs``                              findings, I-V and C_comp comparisons, and the five
-                                                       metrics on every network of ``tests/cases/``
+``iscorr check FILE.ibs``                              findings, I-V and C_comp comparisons, the five
+                                                       metrics on every network of the gate, and the
+                                                       termination study
 ``iscorr check FILE.ibs --net NET.cir --corner slow``  the same on one network at one corner
 =====================================================  ===================================================
 
 A pad is named as in the kit. The file name is the pad name in lower case, as the IBIS specification requires, and
 ``check`` accepts the kit's spelling of an existing file and says which file it read. Every command exits with code 2
 and one line on bad input: an unknown pad (the line lists the kit's pads), a kit pad that is not modelled yet, an
-unknown corner, a missing file, or a network file without ``.subckt network pad probe``. ``check --pkg``, ``export``
-and ``report`` are not built yet and say so.
+unknown corner, a missing file, a network file without ``.subckt network pad probe``, or a file in the gate's folder
+that is not of the specification's network form. ``check --pkg``, ``export`` and ``report`` are not built yet and say
+so.
 
 ``check`` ends the report of each pad and corner with one verdict, which is the same on its own and under signoff.
 
@@ -71,8 +73,7 @@ undecided    no figure misses, but a metric has fewer well-posed points than nee
 ===========  ====================================================================================================
 
 The bounds are read from the spec rows of ``signoff/iscorr.limits.toml``, which give the same bounds to every pad.
-On the networks of ``tests/cases/`` each metric needs as many well-posed points as the row of
-``well_posed_points`` asks. With ``--net`` it needs that many or one per network given, whichever is fewer, so a
+On the gate's networks each metric needs as many well-posed points as the row of ``well_posed_points`` asks. With ``--net`` it needs that many or one per network given, whichever is fewer, so a
 single network needs one.
 
 ==========  ======================================================================================================
@@ -109,8 +110,9 @@ the three corners, and the check says so.
 Pads
 ====
 
-The built pads are sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA. Their ports (vss vdd iovss iovdd c2p pad) are read
-from the kit netlist at run time. An output-only pad has no enable, so the working netlist holds a driver-off variant
+The built pads are sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA. sg13g2_IOPadOut16mA misses the gate at every corner
+(see Results), so only its full file under ``build/ibis/full/`` is written and it stands on ``signoff/pending``.
+The ports of both (vss vdd iovss iovdd c2p pad) are read from the kit netlist at run time. An output-only pad has no enable, so the working netlist holds a driver-off variant
 ``PAD_off`` that instantiates the pad's own output clamps and diodes with the N gate tied to iovss and the P gate to
 iovdd. The clamp tables and C_comp come from that variant. The other pads of the plan stand on ``signoff/pending``.
 
@@ -163,9 +165,11 @@ quantity                   fixture and method
 [GND Clamp]                driver off; the current returned by iovss
 [POWER Clamp]              driver off; the current returned by iovdd, tabulated against iovdd minus the pad
                            voltage
-[Rising Waveform],         50 ohm to 0 V and to iovdd, package left out; transient from the c2p edge at
-[Falling Waveform]         t = 0 (a 100 ps ramp), run until the last quarter moves less than 0.1 % of the swing
-[Ramp]                     20 % to 80 % of the swing; rising into 50 ohm to 0 V, falling into 50 ohm to iovdd
+[Rising Waveform],         R_fixture to 0 V and to iovdd, package left out; transient from the c2p edge at
+[Falling Waveform]         t = 0 (a 100 ps ramp), run until the last quarter moves less than 0.1 % of the swing,
+                           at a step that halves until the waveform stops moving (see V-t tables)
+[Ramp]                     20 % to 80 % of the swing; rising into R_fixture to 0 V, falling into R_fixture to
+                           iovdd
 C_comp                     driver off; small-signal AC at 10 MHz at 17 bias points from 10 % to 90 % of iovdd,
                            averaged, with any point more than 20 % off its neighbours reported and left out
 =========================  ==================================================================================
@@ -187,10 +191,34 @@ interpolation between them is within 0.1 % of each column's full scale everywher
 V-t tables
 ----------
 
-The transient uses a maximum step of 10 ps and Gear integration (see Special cases). The three corners share one time
-column, made from the union of their time points, and a corner that settled earlier holds its final value. Up to
-1000 points are placed until linear interpolation is within 0.1 % of each column's swing; the written tables hold 70
-to 100 points.
+The transient uses Gear integration (see Special cases). Each run first finds its stop time at a maximum step of
+10 ps. The stop time starts at 20 ns and doubles, at most three times, until the last quarter of the run moves less
+than 0.1 % of the swing. The maximum step then halves at that stop time, at most four times, until the waveform moves
+by less than 0.1 % of its swing between two successive runs, which is the tolerance of the written table. The
+movement is the largest difference between the two runs, each read as linear between its points, at every time
+point of either run. The finest run is kept. A waveform that still moves by 0.1 % or more after the fourth halving
+fails the extraction with the pad, corner, edge, fixture, step and movement named, and so does a run whose vectors
+are empty, differ in length or do not span the stop time. ``extract`` prints the finest step of the three corners and
+the largest movement for each table, and ``build/results/PAD/extract.json`` keeps both for each corner.
+
+In the extraction of this revision every waveform of both pads settled within 20 ns and converged at 5, 2.5 or
+1.25 ps, and the kept runs moved by 0.004 % to 0.099 % of the swing from the run before. The runs at the former fixed
+step of 10 ps were 0.07 % to 0.66 % of the swing off the kept runs, the most for sg13g2_IOPadOut4mA at fast on the
+rising edge into 0 V. Checked on the gate's fifteen networks with the check code of the commit that fixed the
+networks, the converged tables moved the worst errors by at most 0.04 percentage points and 0.01 mV against tables
+made at 10 ps, and changed no verdict.
+
+The three corners share one time column, made from the union of their time points, and a corner that settled earlier
+holds its final value. Up to 1000 points are placed until linear interpolation is within 0.1 % of each column's
+swing; the written tables hold 72 to 110 points.
+
+Fixture resistance
+------------------
+
+R_fixture is 50 ohm for every pad, and no other rule is in use. The fixture is never chosen by the results of the
+check, because the gate's networks must stay unused by the extraction. ``extract --fixture`` takes another value for
+a trial and says so in its log. A trial is judged on networks outside the gate and outside the termination study,
+and none is adopted on this revision.
 
 Check
 =====
@@ -218,24 +246,22 @@ stimulus on the same network, and the level windows of both come from the transi
 Networks
 --------
 
-Each file in ``tests/cases/*.cir`` defines ``.subckt network pad probe`` and is one check point. None of them is
-used by the extraction.
+The gate is the specification's network form: a series resistor from the pad (left out at 0 ohm), one lossless line
+with stated Zo and Td to the probe, and one capacitance from the probe to ground, with no DC path at the far end.
+Every file in ``tests/cases/*.cir`` is a check point of the gate at every corner of every pad. ``check`` refuses a
+file of any other form from that folder, names the element that breaks the form, and names the folder of the
+termination study, where a network with a DC path at the far end belongs. A network given with ``--net`` may have any
+form and is checked alone.
 
-====================  =====================  ==============  ===============  ==========================
-network               series resistor        line Z0         line delay       far end
-====================  =====================  ==============  ===============  ==========================
-tline_probe           22 ohm                 50 ohm          1 ns             2 pF probe
-short_stub            10 ohm                 65 ohm          0.3 ns           5 pF probe
-terminated_line       33 ohm                 50 ohm          2 ns             150 ohm to ground, 1 pF
-heavy_load            5 ohm                  40 ohm          0.2 ns           15 pF
-long_line             47 ohm                 75 ohm          0.5 ns           10 pF
-lumped_load           15 ohm                 50 ohm          0.1 ns           8 pF
-short_trace           27 ohm                 60 ohm          0.15 ns          3 pF
-====================  =====================  ==============  ===============  ==========================
+The gate holds fifteen networks. Six were written with the first landing. The other nine were fixed before any of
+them was run, by an L9 orthogonal array over series R of 0, 30 and 60 ohm, Zo of 30, 60 and 90 ohm, Td of 0.05, 0.39
+and 3 ns and probe capacitance of 0.5, 3.2 and 20 pF. The generator ``tests/cases/gate_networks.py`` and the table of
+all fifteen networks sit beside the files, and a test compares the files with the generator. None of them is used by
+the extraction, and a network that misses stays in the list.
 
 The stimulus rises at 2 ns, falls after one half period and rises again after another. The half period starts at
 20 ns and the maximum time step at the smaller of 0.2 ns and a fifth of the line delay, and both are adjusted as the
-well-posed rule describes. ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step
+well-posed rule describes. A network that refers to ``{iovdd}`` takes the corner's iovdd in both decks. ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step
 that suits the line can still leave a fast far-end edge with a handful of points.
 
 Well-posed rule
@@ -243,10 +269,14 @@ Well-posed rule
 
 Each point is first made measurable on the transistor waveform. The half period doubles, at most six times, until
 both level windows are settled: the probe stays within 5 mV of its final value, taken at the end of each window,
-from the start of that window to its end. The maximum step then halves, at most four times, until each 20 % to 80 %
-edge holds 20 time points. A transistor waveform that still cannot be measured fails the check of its pad and corner
-with the network named. That is a waveform without a crossing, one that has not settled after the last doubling, or
-one with an edge of too few points after the last halving.
+from the start of that window to its end. The maximum step then halves, at most six times, until each 20 % to 80 %
+edge holds 20 time points. A transistor deck that stops with ``Timestep too small`` halves the step as well, within
+the same count. The reference is then converged: its step halves, at most four more times, until no well-posed metric
+moves by 0.5 % or more (the edge times and the duty cycle) or by 1 mV or more (the levels) between two successive
+runs, and the finer run is kept. The model deck runs at the step of the kept run. A transistor waveform that still
+cannot be measured fails the check of its pad and corner with the network named. That is a waveform without a
+crossing, one that has not settled after the last doubling, one with an edge of too few points or that still stops
+after the last halving, or one that still moves after the last halving for convergence.
 
 A measurable point may still be ill-posed for some of its metrics. The rule is judged for each edge on the transistor
 waveform alone, and an edge is ill-conditioned in two cases.
@@ -299,7 +329,8 @@ duty cycle   high time over period, at the 50 % crossings                      r
 ===========  ================================================================  ==============
 
 The windows start one third of a half period after the stimulus edge plus the transistor's delay to the bootstrap
-threshold (half the maximum), and both decks use the transistor's windows. A missing crossing, a window outside the
+threshold, midway between the lowest and the highest value of the first period, and both decks use the transistor's
+windows. A load that holds the low level far above ground still crosses that threshold. A missing crossing, a window outside the
 run or a swing that is not positive is an error, never a zero.
 
 I-V and C_comp comparisons
@@ -313,9 +344,10 @@ error in percent of the larger of 5 % of the measured value and 10 fF.
 Sign-off
 ========
 
-Each built pad has a ``[[bench]]`` whose command is ``iscorr check`` on its file under ``build/ibis/``. Under signoff
-the check reads ``$SIGNOFF_CORNER``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and ends with ``name = number``
-lines, each a magnitude.
+Each written pad has a ``[[bench]]`` whose command is ``iscorr check`` on its file under ``build/ibis/``, and spec rows
+for every corner that its file holds. Under signoff the check reads ``$SIGNOFF_CORNER``, ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` and ends with ``name = number`` lines, each a magnitude. The termination study prints no
+figures for signoff.
 
 =======================  ============================================================  =========
 figure                   meaning                                                       bound
@@ -331,11 +363,22 @@ well_posed_points        least count of well-posed points over the five metrics 
 =======================  ============================================================  =========
 
 The level figures of a good model are a few tenths of a millivolt, which signoff's unit guard reads as a missing
-prefix, so the benches list them in ``as_printed``. A corner whose model misses a bound is written as NA in its column
-and left out of the gating rows, and its row on ``signoff/pending`` gives the measured error. ``extract`` keeps the
-whole model in ``build/ibis/full/``, and CI checks the missed corner there without gating and prints its current
-error beside its row. Every spec row bounds an accuracy figure, so CI fails when any ``NAME:spec`` row stands on the
-pending list.
+prefix, so the benches list them in ``as_printed``.
+
+A corner whose model misses a bound on the gate has a row ``iscorr-plan:corners:PAD/CORNER`` on ``signoff/pending``
+with its measured error. ``extract`` reads these rows. It writes a missed min or max corner as NA in every table and
+in [C Comp Corner], orders [Model] C_comp from the corners that remain, and states in [Notes] the NA column, its error
+and that readers fall back to typ there; the pad's spec rows then carry ``corners`` with the pending row as the reason.
+A miss at typ leaves the whole pad out of the written files, of the benches and of the spec rows. ``extract`` keeps
+the whole model in ``build/ibis/full/`` in both cases.
+
+``python3 -m iscorr.pending`` prints every row. It takes the current figures of each built pad and corner from the
+check stored under ``build/results/``, when that check was made of the same file (the written one, or the full one
+for a corner that is left out), and otherwise checks that file again without gating, all its missing corners in one
+run. It prints the current errors beside each corner and termination row, and it fails when a study miss has no row,
+when a row's point no longer misses, when a row states an error more than 0.05 off the current one, when a check
+cannot run, or when a ``NAME:spec`` row stands on the list, since every spec row bounds an accuracy figure. ``python3
+-m iscorr.pending --rows`` prints the termination rows that the current figures call for.
 
 Rows of the pending list that belong to the plan carry the name ``iscorr-plan``, not ``iscorr``: signoff takes every
 row under the configuration's own name as an item of one of its checks and refuses any other.
