@@ -167,20 +167,8 @@ def segments_of(wave, events, half):
 
 def gate_pwl(segments, events, stop):
     """PWL text of the N and P gates for stimulus edges [(time, edge)], held at the last value until stop."""
-    first = events[0][1]
-    before = segments["falling" if first == "rising" else "rising"]
-    times, ngate, pgate = [0.0], [before[1][-1]], [before[2][-1]]
-    for index, (at, edge) in enumerate(events):
-        until = events[index + 1][0] if index + 1 < len(events) else stop
-        t, n, p = segments[edge]
-        inside = at + t < until
-        times += list(at + t[inside])
-        ngate += list(n[inside])
-        pgate += list(p[inside])
-    times += [stop]
-    ngate += [ngate[-1]]
-    pgate += [pgate[-1]]
-    times, ngate, pgate = np.array(times), np.array(ngate), np.array(pgate)
+    times, ngate, pgate = playback.join_edges(segments, events, stop)
+    times, ngate, pgate = np.append(times, stop), np.append(ngate, ngate[-1]), np.append(pgate, pgate[-1])
     keep = np.concatenate([[True], np.diff(times) > 1e-15])
 
     def text(values):

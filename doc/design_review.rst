@@ -10,7 +10,7 @@ changed, and the fifth the change of the accuracy gate to the specification's ne
 brought up. Each row gives the failing case, its severity, the fix
 or the reason there is none, and the test or run that covers it. The design review gave the smaller points no
 severity of their own. A row whose part is not built yet names its row on ``signoff/pending``. Tests are given as
-file and function under ``tests/``, and the signoff run is ``signoff run signoff/iscorr.toml`` on the two built pads.
+file and function under ``tests/``, and the signoff run is ``signoff run signoff/iscorr.toml`` on the written pad, sg13g2_IOPadOut4mA.
 The reference manual iscorr describes each mechanism in full.
 
 .. contents::
@@ -34,10 +34,9 @@ Findings of the design review of the plan
      - high
      - Fixed. The writer emits ``[C Comp Corner]`` beside the C_comp ordered by value, and the check reads it. A file
        without that keyword is paired by rank with the transistor's driver-off charge at the three corners, and the
-       check says so. The built pads also hold the largest value at slow. For sg13g2_IOPadOut16mA, ``iscorr
-       extract`` gives 166.1 fF at slow, 158.0 fF at typ and 150.5 fF at fast.
-     - Row Out16mA_ccomp at slow in the signoff run, with 166.13 fF in the model against 165.56 fF of driver-off
-       charge, which is 5.7 % of the allowance.
+       check says so. The built pads also hold the largest value at slow. For sg13g2_IOPadOut4mA, ``iscorr
+       extract`` gives 113.7 fF at slow, 108.6 fF at typ and 103.4 fF at fast.
+     - Row Out4mA_ccomp at slow in the signoff run, at 4.4 % of the allowance.
 
        * ``tests/test_check.py::test_ccomp_paired_by_rank_without_corner_keyword``
        * ``tests/test_check.py::test_ccomp_from_corner_keyword``
@@ -95,15 +94,16 @@ Findings of the design review of the plan
      - No maximum time step was set. A 1 ns step overstated the rise time of sg13g2_IOPadOut30mA at slow by 5.4 %
        before the run stopped, and the default step of 10 ps made the check runs far too long and too large.
      - medium
-     - Fixed. The step starts at the smaller of 0.2 ns and a fifth of the line delay, and halves, at most four
-       times, until each 20 % to 80 % edge of the transistor's probe holds 20 time points. ngspice sets no breakpoint
-       where a delayed edge reaches the far end, so a step chosen for the line alone can leave a fast far-end edge
-       with a handful of points.
+     - Fixed. The step starts at 0.93 times the smaller of 0.2 ns and a fifth of the line delay, and halves, at
+       most six times, until each 20 % to 80 % edge of the transistor's probe holds 20 time points. It then halves,
+       at most four more times, until the transistor's well-posed metrics stop moving (G2). ngspice sets no
+       breakpoint where a delayed edge reaches the far end, so a step chosen for the line alone can leave a fast
+       far-end edge with a handful of points.
 
        Transient decks use Gear integration. Trapezoidal integration stopped sg13g2_IOPadOut4mA at fast on
        heavy_load with ``Timestep too small`` at 127.7 ns, in a quiet stretch of the waveform. Gear moved the edge
        times of the V-t fixtures by 0.04 % or less.
-     - The signoff run. Its spec check took 99 s for the five pad and corner checks of seven points on 8 cores.
+     - The signoff run and the budgets in the manual.
    * - R8
      - A good model's level error is a few tenths of a millivolt, and signoff's unit guard read it as a figure that
        had lost its prefix. A 20 mV row failed on a good model.
@@ -117,8 +117,8 @@ Findings of the design review of the plan
      - Fixed. A missed corner is written as NA in its column, and the full model stays in ``build/ibis/full/``. The
        gating rows leave that corner out with a reason. CI checks it there without gating and prints its current
        error beside its row. Its faults are listed with the other faults that are not built yet.
-     - ``python3 -m iscorr.pending`` in CI. It is in use for sg13g2_IOPadOut16mA at fast, whose fall error is 9.72 %
-       on terminated_line, on row ``iscorr-plan:corners:sg13g2_IOPadOut16mA/fast``.
+     - ``python3 -m iscorr.pending`` in CI. It is in use for sg13g2_IOPadOut16mA, whose three corners miss the gate
+       on r0_z30_td50p_c0p5 and stand on the rows ``iscorr-plan:corners:sg13g2_IOPadOut16mA/*``.
 
        * ``tests/test_ibis.py::test_writer_writes_na_inside_a_column``
        * ``tests/test_kit.py::test_missed_corners_from_the_pending_file``
@@ -244,7 +244,7 @@ Findings of the review of the revised plan
        side. Under signoff it exits 0 once its figures are printed. The bounds come from the spec rows. The
        findings are not built yet, so none adds to the verdict yet (``iscorr-plan:findings:*``).
      - ``iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner fast``, which CI runs for the pending list,
-       prints a miss on terminated_line and exits 1.
+       prints a miss on r0_z30_td50p_c0p5 and exits 1.
 
        * ``tests/test_check.py::test_verdict_single_ill_posed_network_is_undecided``
        * ``tests/test_check.py::test_verdict_miss_just_past_each_metric_bound``
@@ -299,9 +299,9 @@ Findings of the review of the revised plan
        ill-conditioned. Rise time uses the rising edge, fall time the falling edge, the duty cycle both rising edges
        and the falling edge, and the levels none. Every well-posed metric is gated, every ill-posed one is reported
        with its reason and its error, and each metric needs three well-posed points.
-     - In the CI run of this revision, terminated_line is ill-posed for the rise time of sg13g2_IOPadOut4mA at slow,
-       and its fall time is gated at -0.69 %. The fall of sg13g2_IOPadOut16mA at typ on the same network is
-       ill-posed and listed with its error of 14.1 %.
+     - In the CI run of this revision, tline_probe is ill-posed for the rise time of sg13g2_IOPadOut4mA at typ,
+       and its fall time is gated at -0.04 %. In the termination study, the fall of sg13g2_IOPadOut16mA at typ on
+       terminated_line is ill-posed and listed with its error of 14.04 %.
 
        * ``tests/test_metrics.py::test_rising_staircase_leaves_fall_and_levels_gated``
        * ``tests/test_metrics.py::test_falling_staircase_leaves_rise_gated``
@@ -341,9 +341,83 @@ Rules changed by the mutation review of the measurement code
        and more than one makes the metrics of that edge ill-posed with the count as the reason. A crossing inside a
        level window breaks the 5 mV settling rule, so the half period doubles and, after the last doubling, the
        check fails.
-     - In the CI run of this revision, the 50 % rising threshold of sg13g2_IOPadOut4mA on terminated_line is
-       crossed three times at typ, slow and fast. Its far end holds a plateau near 50 % of a 0.58 V swing at typ.
+     - In the CI run of this revision, the 50 % rising threshold of sg13g2_IOPadOut4mA on terminated_line, now a
+       network of the termination study, is crossed three times at typ, slow and fast.
 
        * ``tests/test_metrics.py::test_threshold_crossed_three_times_is_ill_posed``
        * ``tests/test_metrics.py::test_threshold_crossed_once_just_above_the_dip``
        * ``tests/test_metrics.py::test_crossing_count``
+
+The accuracy gate and the termination study
+===========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 33 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - The same miss was treated two ways. sg13g2_IOPadOut16mA at fast was left out for a fall error of 9.7 % on
+       terminated_line, a network with a DC path at the far end, while its typ corner missed by 7.7 % on a lumped
+       load with a DC path and stayed in, as a probe that was no check point. The seven networks of the gate had
+       been chosen by hand.
+     - high
+     - Fixed. The gate holds only networks of the specification's form, and ``check`` refuses any other file from
+       its folder. Nine networks were added by an L9 orthogonal array over the four ranges before any of them was
+       run, so the gate holds fifteen. Every pad and corner is written or left out by the gate alone. Loads with a
+       DC path form the termination study, run and reported without gating, and each study miss stands on
+       ``signoff/pending`` with its error and cause. On this revision sg13g2_IOPadOut16mA misses the gate at every
+       corner on r0_z30_td50p_c0p5 (fall -7.53 % at typ), so it leaves the written files and the sign-off
+       configuration, and sg13g2_IOPadOut4mA passes at every corner.
+     - * ``tests/test_check.py::test_network_just_outside_the_form_is_refused_from_the_gate``
+       * ``tests/test_check.py::test_gate_list_is_the_written_rule``
+       * ``tests/test_check.py::test_study_refuses_a_network_of_the_gate_form``
+       * ``tests/test_cli.py::test_study_miss_is_reported_but_not_gated``
+       * ``tests/test_pending.py::test_study_miss_without_its_row_fails``
+       * ``tests/test_pending.py::test_row_of_a_point_that_passes_now_fails``
+       * ``python3 -m iscorr.pending`` in CI, which prints the current error of every termination row
+   * - G2
+     - The edge-point rule did not make the transistor reference converge. At the check's 0.2 ns step the rise time
+       of sg13g2_IOPadOut16mA at typ on thevenin_midrail read 7.8 % longer than at an eighth of the step, which hid a
+       rise error of about 10 %.
+     - high
+     - Fixed. After the edge-point rule the step halves, at most four more times, until no well-posed metric of the
+       transistor moves by 0.5 % (edge times, duty cycle) or 1 mV (levels) between two runs; the finer run is kept
+       for both decks, and a reference that still moves fails its pad and corner.
+     - * ``tests/test_run_point.py::test_reference_halves_until_it_stops_moving``
+       * ``tests/test_run_point.py::test_reference_just_past_the_tolerance_halves_again``
+       * ``tests/test_run_point.py::test_reference_that_never_settles_fails``
+       * ``tests/test_run_point.py::test_reference_movement_of_each_metric``
+   * - G3
+     - ngspice stopped or never returned where a time point fell a rounding error away from a breakpoint of a
+       lossless line. The check of sg13g2_IOPadOut16mA at fast stopped with ``Timestep too small`` on
+       r0_z30_td50p_c0p5 at 42 ns, and later did not return on r60_z60_td50p_c20, whose model deck ran 0.6 s at 2.4 ps
+       and 2.6 ps and had not returned after 300 s at 2.5 ps.
+     - high
+     - Fixed as far as these cases go. The first step is 0.93 times the step of the rule, so that no step of a point
+       divides its line delay, and a transistor deck that stops with ``Timestep too small`` runs again at 0.9 times
+       the step, at most three times. A deck that never returns is not caught by the check itself; the sign-off
+       bench's time-out of 30 minutes is what ends it.
+     - * ``tests/test_run_point.py::test_first_step_is_skewed_off_the_line_delay``
+       * ``tests/test_run_point.py::test_transistor_deck_that_stops_runs_again_at_a_nudged_step``
+       * ``tests/test_run_point.py::test_transistor_deck_that_stops_at_every_nudge_fails``
+       * ``tests/test_run_point.py::test_finer_reference_that_stops_is_nudged``
+   * - G4
+     - The V-t transients ran at a fixed 10 ps step and were up to 0.66 % of the swing off a converged run, against
+       the 0.1 % that the extraction reports for its tables.
+     - medium
+     - Fixed. The step halves until the waveform moves by less than 0.1 % of its swing, at most four times. The
+       converged tables moved the worst gate errors by at most 0.04 points.
+     - * ``tests/test_vt_step.py``
+       * the extraction's printed step and movement in CI
+   * - G5
+     - Under a pull-up termination the low level of sg13g2_IOPadOut4mA stays above half the high level, so the
+       delay threshold at half the maximum was never crossed and the check failed.
+     - medium
+     - Fixed. The delay threshold lies midway between the lowest and the highest value of the first period.
+     - ``tests/test_metrics.py::test_delay_of_a_clock_held_far_above_ground``
+

@@ -386,64 +386,182 @@ row under the configuration's own name as an item of one of its checks and refus
 Results
 =======
 
-The figures below come from ``bash .ci/run`` on a clean clone of this revision, pinned to two cores, whose sign-off
-ended with SIGNOFF PASS. The sg13g2_IOPadOut16mA row at fast comes from ``iscorr check
-build/ibis/full/sg13g2_iopadout16ma.ibs --corner fast`` in the same run, which CI makes for the pending list. Errors
-are model minus transistor, each the worst over the points where its metric is well posed. The level errors are in
-mV, the others in percent. The last column counts the well-posed points of the rise time, the fall time and the duty
-cycle. Both levels are well posed on all seven points of every pad and corner.
+The figures below come from ``bash .ci/run`` on a clean clone of this revision. The rows of sg13g2_IOPadOut4mA come
+from the sign-off's benches, and those of sg13g2_IOPadOut16mA from the checks of its full file that ``python3 -m
+iscorr.pending`` makes in the same run. Errors are model minus transistor, each the worst over the points of the gate
+where its metric is well posed. The level errors are in mV, the others in percent. The last column counts the
+well-posed points of the rise time, the fall time and the duty cycle. Both levels are well posed on all fifteen points
+of every pad and corner.
 
-=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
-pad                      corner  rise   fall    duty    high    low    C_comp      I-V         well-posed
+=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========  =======
+pad                      corner  rise   fall    duty    high    low    C_comp      I-V         well-posed   verdict
                                                                        (% of       midpoints   points
                                                                        allowance)  (% FS)
-=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
-sg13g2_IOPadOut4mA       typ     -0.79  0.61    0.03    -0.13   -0.01  3.5         0.092       6, 7, 6
-sg13g2_IOPadOut4mA       slow    -0.49  -0.69   -0.01   -0.07   0.02   4.4         0.096       5, 7, 5
-sg13g2_IOPadOut4mA       fast    -0.45  0.46    0.08    -0.65   -0.01  3.1         0.095       3, 6, 3
-sg13g2_IOPadOut16mA      typ     -2.99  -1.50   -0.09   -0.29   0.00   4.5         0.092       6, 6, 5
-sg13g2_IOPadOut16mA      slow    -2.68  -2.37   -0.21   -0.40   0.09   5.7         0.096       6, 6, 5
-sg13g2_IOPadOut16mA      fast    -2.88  9.72    0.04    0.08    -0.00  4.0         0.095       7, 7, 7
-=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========
+=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========  =======
+sg13g2_IOPadOut4mA       typ     -1.26  0.75    0.03    -0.06   0.01   3.5         0.092       12, 13, 11   pass
+sg13g2_IOPadOut4mA       slow    -1.10  -0.59   0.04    -0.06   0.02   4.4         0.096       9, 13, 9     pass
+sg13g2_IOPadOut4mA       fast    -1.46  -0.77   0.09    -0.05   -0.01  3.1         0.095       9, 9, 7      pass
+sg13g2_IOPadOut16mA      typ     -2.94  -7.53   -0.26   -0.03   0.01   4.5         0.092       13, 15, 13   miss
+sg13g2_IOPadOut16mA      slow    -2.87  -8.24   -0.37   -0.40   0.08   5.7         0.096       13, 13, 12   miss
+sg13g2_IOPadOut16mA      fast    -2.93  -6.52   -0.08   -0.04   0.01   4.0         0.095       14, 14, 13   miss
+=======================  ======  =====  ======  ======  ======  =====  ==========  ==========  ===========  =======
 
-sg13g2_IOPadOut16mA misses the fall bound at fast on terminated_line, where the driver pulls the line down from the
-high level of a 183 ohm load. The max column of that pad is therefore written as NA and the corner stands on
-``signoff/pending``.
+sg13g2_IOPadOut16mA misses the fall bound at every corner on r0_z30_td50p_c0p5, a 30 ohm line of 50 ps with a
+0.5 pF probe driven straight from the pad, where the model falls faster than the transistor. At fast it also misses
+by -5.12 % on r60_z90_td390p_c0p5. A miss at typ leaves the whole pad out, so no file of sg13g2_IOPadOut16mA is
+written under ``build/ibis/`` and its three corners stand on ``signoff/pending``. Its rise times read 2.9 % short at
+every corner (see Rise times of sg13g2_IOPadOut16mA).
 
-The ill-posed metrics of the same run are these. A threshold shift is always 1 % of the swing, and the duty cycle of
-each point below is ill-posed with the edge named.
+The rise and fall times of these networks are ill-posed in the same run, each for a crossing that a 1 % threshold
+shift moves by 5 % of the edge time or more, or for a threshold crossed more than once. They are reported with their
+errors and not gated.
 
-=======================  ======  ================  ======  ===========================================================
-pad                      corner  network           metric  reason
-=======================  ======  ================  ======  ===========================================================
-sg13g2_IOPadOut4mA       typ     terminated_line   rise    50 % rising threshold crossed 3 times
-sg13g2_IOPadOut4mA       slow    terminated_line   rise    50 % rising threshold crossed 3 times
-sg13g2_IOPadOut4mA       slow    tline_probe       rise    80 % rising crossing moves 7.5 % of the rise time
-sg13g2_IOPadOut4mA       fast    long_line         rise    50 % rising crossing moves 8.3 % of the rise time
-sg13g2_IOPadOut4mA       fast    short_stub        rise    50 % rising crossing moves 9.1 % of the rise time
-sg13g2_IOPadOut4mA       fast    terminated_line   rise    50 % rising threshold crossed 3 times
-sg13g2_IOPadOut4mA       fast    tline_probe       rise    50 % rising threshold crossed 3 times
-sg13g2_IOPadOut4mA       fast    tline_probe       fall    50 % falling crossing moves 6.5 % of the fall time
-sg13g2_IOPadOut16mA      typ     terminated_line   fall    20 % falling crossing moves 7.3 % of the fall time
-sg13g2_IOPadOut16mA      typ     tline_probe       rise    80 % rising crossing moves 24.4 % of the rise time
-sg13g2_IOPadOut16mA      slow    terminated_line   rise    80 % rising crossing moves 46.6 % of the rise time
-sg13g2_IOPadOut16mA      slow    tline_probe       fall    20 % falling crossing moves 11.4 % of the fall time
-=======================  ======  ================  ======  ===========================================================
+=======================  ======  ======  ======================================================================
+pad                      corner  metric  networks
+=======================  ======  ======  ======================================================================
+sg13g2_IOPadOut4mA       typ     rise    r0_z60_td390p_c3p2, r0_z90_td3n_c20, tline_probe
+sg13g2_IOPadOut4mA       typ     fall    r0_z90_td3n_c20, r60_z30_td3n_c3p2
+sg13g2_IOPadOut4mA       slow    rise    r0_z60_td390p_c3p2, r0_z90_td3n_c20, r30_z60_td3n_c0p5, r60_z30_td3n_c3p2,
+                                         r60_z90_td390p_c0p5, tline_probe
+sg13g2_IOPadOut4mA       slow    fall    r0_z90_td3n_c20, r60_z30_td3n_c3p2
+sg13g2_IOPadOut4mA       fast    rise    r0_z60_td390p_c3p2, r30_z30_td390p_c20, r30_z60_td3n_c0p5, r60_z30_td3n_c3p2,
+                                         short_stub, tline_probe
+sg13g2_IOPadOut4mA       fast    fall    r0_z60_td390p_c3p2, r0_z90_td3n_c20, r30_z60_td3n_c0p5, r60_z30_td3n_c3p2,
+                                         r60_z90_td390p_c0p5, tline_probe
+sg13g2_IOPadOut16mA      typ     rise    r60_z30_td3n_c3p2, tline_probe
+sg13g2_IOPadOut16mA      slow    rise    r0_z90_td3n_c20, r60_z30_td3n_c3p2
+sg13g2_IOPadOut16mA      slow    fall    r0_z90_td3n_c20, tline_probe
+sg13g2_IOPadOut16mA      fast    rise    r60_z90_td390p_c0p5
+sg13g2_IOPadOut16mA      fast    fall    r60_z30_td3n_c3p2
+=======================  ======  ======  ======================================================================
 
-No metric of sg13g2_IOPadOut16mA at fast is ill-posed. The fall time of sg13g2_IOPadOut16mA at typ on terminated_line
-is 14.1 % off and ill-posed, so it is reported and not gated.
+The duty cycle of each of these points is ill-posed with it. ``build/results/PAD/CORNER/check.json`` holds every
+point with its reasons.
+
+Termination study
+=================
+
+Networks with a DC path at the far end are no check points of the gate. They form the termination study in
+``tests/cases/terminations/``: terminated_line, series_parallel, thevenin_midrail, pullup_iovdd and six lumped loads
+behind a 20 ps line, listed with their values beside the files. ``check`` runs them at every corner after the gate,
+with the same rules for the half period, the step and the well-posed metrics, and reports them in a section of their
+own with the same five metrics and bounds. The study never gates: the verdict, the exit status and the figures for
+signoff come from the gate alone.
+
+Each well-posed study metric beyond its bound is a study miss, and each has its own row
+``iscorr-plan:terminations:PAD/CORNER/NETWORK/METRIC`` on ``signoff/pending`` with its error and cause. Each written
+file states in [Notes] that it was correlated on the specification's network form and gives the worst error of the
+termination study from these rows. The CI run of this revision gave these worst errors over the well-posed study
+metrics, in percent.
+
+=======================  ======  ===========================  ===========================  ======
+pad                      corner  worst rise error             worst fall error             misses
+=======================  ======  ===========================  ===========================  ======
+sg13g2_IOPadOut4mA       typ     5.28 on thevenin_midrail     12.29 on thevenin_midrail    2
+sg13g2_IOPadOut4mA       slow    6.62 on thevenin_midrail     10.86 on thevenin_midrail    2
+sg13g2_IOPadOut4mA       fast    4.06 on thevenin_midrail     5.71 on load_150r            1
+sg13g2_IOPadOut16mA      typ     12.30 on pullup_iovdd        13.69 on thevenin_midrail    5
+sg13g2_IOPadOut16mA      slow    9.79 on thevenin_midrail     14.70 on thevenin_midrail    3
+sg13g2_IOPadOut16mA      fast    13.98 on pullup_iovdd        10.48 on thevenin_midrail    7
+=======================  ======  ===========================  ===========================  ======
+
+No study level error reaches 2 mV. The model is slower than the transistor on every study miss but one
+(sg13g2_IOPadOut16mA at fast on load_150r, fall -6.08 %).
+
+Cause of the misses
+-------------------
+
+``bench/termination_study.py`` studies the worst study points on the extracted files, the full file for
+sg13g2_IOPadOut16mA. On this revision its default
+points are sg13g2_IOPadOut16mA at slow on thevenin_midrail (fall +14.70 %, the worst of the study) and at fast on
+pullup_iovdd (rise +13.98 %), and sg13g2_IOPadOut4mA at typ on thevenin_midrail (fall +12.29 %) and at fast on
+load_150r (fall +5.71 %). Each point runs in its own worker with its own ngspice session. The figures below come from
+one cold run at commit 13da302, ``python3 bench/termination_study.py -o build/study/final``, which took 814 s on two
+workers.
+
+(a) The transistor reference is converged. On the worst point, a quarter of the step with reltol 1e-4 moves the fall
+time by -0.012 % and the rise time by -0.014 %, and an eighth of the step by -0.013 % and -0.015 %. On load_150r a
+quarter of the step moves the fall time by -0.026 %. reltol 1e-4 alone moves no point by more than 0.005 %. Seven of
+the sixteen reruns stopped with ``Timestep too small`` (a quarter and an eighth of the step on pullup_iovdd and on
+the 4 mA thevenin_midrail point, an eighth on load_150r); the run prints them and they gave no figure.
+
+(b) Ku and Kd solved with the model's own tables and C_comp from other fixture pairs differ from those of the 50 ohm
+pair to 0 V and iovdd. The pairs are 150 ohm and 25 ohm to 0 V and iovdd, 50 ohm to 0 V and iovdd/2, and 50 ohm to
+iovdd/2 and iovdd, each with a DC load. The largest difference over an edge is 0.197 in Kd of sg13g2_IOPadOut16mA at
+fast on the falling edge, 0.47 ns after the c2p edge, from the pair to 0 V and iovdd/2. It is 0.116 at slow for the
+same pad, 0.115 for sg13g2_IOPadOut4mA at typ and 0.130 at fast. A written file holds one pair of coefficients per
+edge, so into a load with a DC path the output stage still switches as it did into the two 50 ohm fixtures.
+
+(c) The DC fit below shows why the coefficients depend on the load.
+
+(d) Finer V-t tables leave every miss in place, so the miss has no V-t interpolation cause and earns no wider bound.
+Tables rebuilt at a tenth of the table tolerance from the extraction's own runs give a fall error of +14.53 % on the
+worst point against +14.70 % with the written tables, and tables of up to 1000 points from runs at a quarter of the
+step give +14.53 % as well. For sg13g2_IOPadOut4mA the same tables give +11.68 % and +12.13 % at typ on
+thevenin_midrail, against +12.29 %, and +5.36 % and +5.49 % at fast on load_150r, against +5.71 %. The largest
+reduction is 0.61 points.
+
+``bench/output_stage_fit.py`` holds the output stage of each pad at the gate voltages of mid-edge and fits its DC
+current. It records the N and P gates of the output stage when the pad crosses 50 % of its swing in each 50 ohm
+fixture of the extraction, holds them there, sweeps the pad from 0 V to iovdd, and fits the swept current by least
+squares as Ku times the pull-up table plus Kd times the pull-down table of the pad's own model, with the clamp tables
+added unscaled. With both gates at a rail the fit gives the tables back, with Ku and Kd within 0.0012 of their
+full-drive values and a worst miss of 0.12 % of the largest swept current. At the gate voltages of mid-edge no pair
+of Ku and Kd fits: the worst miss is 9.7 % to 21.4 % of the largest swept current for both pads at every corner and
+on both edges, always at 0 V or at iovdd. For sg13g2_IOPadOut16mA at typ, falling into 50 ohm to 0 V, the N gate
+stands at 1.77 V and the P gate at 0.67 V, and the best fit, Ku of 0.55 and Kd of 0.20, misses by 1.35 mA at 3.3 V.
+A partly-on output transistor is saturated over most of the sweep, so its current is not a scaled copy of the
+full-drive table, and a load whose operating point lies away from the two fixtures' sees the difference. The run that
+made these figures is ``python3 bench/output_stage_fit.py`` at commit 216d01e on the files of this revision, 5 s on a
+warm cache.
+
+The two-table form is what every IBIS simulator plays back, so the written files keep it, and no bound is widened
+for the study. A form that holds on loads with a DC path needs the dynamics of the output gates, for example an
+IBIS-ISS output stage under [External Model], which is later work.
+
+Rise times of sg13g2_IOPadOut16mA
+---------------------------------
+
+The rise times of sg13g2_IOPadOut16mA read 2.9 % short at every corner, on short_trace at typ and fast and on
+r30_z90_td50p_c3p2 at slow. ``bench/rise_bias.py`` records both gates of the output stage at typ in the four fixtures
+of the extraction and on tline_probe, short_trace, long_line and heavy_load, and plays back variants of the model on
+those networks. The figures below come from one run of it at commit 216d01e on the files of this revision (307 s).
+
+On the rising edge the P gate crosses 50 % of its swing 1090 ps after the c2p edge into 50 ohm to 0 V and 1166 ps
+after it into 50 ohm to iovdd, and between 1090 ps and 1093 ps on the four networks. The end of its swing follows the
+load more strongly: it reaches 95 % at 1724 ps into 50 ohm to 0 V, 1924 ps into 50 ohm to iovdd, 1739 ps on
+tline_probe and 1799 ps on short_trace. The predriver drives the output gates through a finite resistance, and the
+load acts back on them through the gate-drain capacitance of the output transistors. The output stage alone, driven
+by the gate waveform recorded on a network, gives the pad's rise time on that network within 0.1 %. A model made
+from the stage's own two fixtures with the gates recorded on tline_probe plays back the rise time within 0.24 % on all
+four networks, and with the gates of the pad's own fixtures it reads 0.39 % short on short_trace and 1.08 % short on
+heavy_load. The model as written reads 2.94 % short on short_trace, 1.39 % on heavy_load and 0.52 % on long_line,
+and its rise time on tline_probe is ill-posed. Most of the bias on short_trace therefore comes from the gate timing
+that the load imposes on the network itself, which no pair of fixtures carries, and the later P gate of the iovdd
+fixture adds to it.
+
+The bias is not in the tables or the step. On short_trace, halving the check's step moves the rise error by
+0.01 points, Ku and Kd solved at a 1 ps step by 0.005 points, fresh V-t tables played at full resolution by 0.04
+points, fresh I-V tables at full resolution by 0.08 points and both together by 0.12 points. C_comp 10 % higher or
+lower moves it by 0.21 points. The same stage driven by one load-independent gate waveform still misses its fall time
+by 1.54 % on short_trace, which this study does not explain. The fall-time miss of sg13g2_IOPadOut16mA on
+r0_z30_td50p_c0p5 was not studied further. On the falling edge the P gate crosses 50 % at 1142 ps into 50 ohm to 0 V
+and at 1333 ps into 50 ohm to iovdd, against 1300 ps to 1359 ps on the four networks.
 
 Budgets
 =======
 
-The figures below were measured on this revision. ``bench/extract_time.sh`` extracts one pad at the three corners on
-two cores in a scratch copy of the committed tree, once with an empty cache and once again. For sg13g2_IOPadOut16mA
-it gave 30.2 s cold and 3.1 s warm, against budgets of 60 s and 5 s. A cold check of sg13g2_IOPadOut16mA at slow on
-tline_probe under ``/usr/bin/time -v`` peaked at 79 MB resident, against the budget of 1 GB for a libngspice session.
-``bash .ci/run`` on a clean clone with an empty HOME took 5 min 29 s pinned to two cores (``taskset -c 0,1``). The
-tests took 51 s of it and the sign-off's spec check 152 s for the five gating pad and corner checks, against the
-budget of 60 minutes on two cores. The comparison of ``extract`` with the same decks run as separate ``ngspice -b``
-processes is not made yet and stands on ``signoff/pending``.
+The figures below were measured at commit 13da302, whose decks and checks are those of this revision; later commits
+changed documents and refactored the playback code without changing any deck. ``bash .ci/run`` on a clean clone with
+an empty HOME, pinned to two cores (``taskset -c 0,1``), took 41 min 31 s against the budget of 60 minutes. In it the tests took under a
+minute, the cold extraction of one pad at the three corners took 92.1 s for sg13g2_IOPadOut4mA and 102.7 s for
+sg13g2_IOPadOut16mA, the sign-off's spec check took 1045 s for the three corners of sg13g2_IOPadOut4mA, and the
+checks of sg13g2_IOPadOut16mA that the pending list makes took most of the rest. The extraction misses its budget of
+60 s because of the halving of the V-t step, and the miss stands on ``signoff/pending``. A second extraction on a
+warm cache took 3.7 s and 3.0 s on two cores. A cold check of sg13g2_IOPadOut4mA at slow on tline_probe alone, in a
+scratch copy with an empty cache under ``/usr/bin/time -v``, peaked at 80 MB resident and took 27.5 s, against the
+budget of 1 GB for a libngspice session. The comparison of ``extract`` with the same decks run as separate ``ngspice
+-b`` processes is not made yet and stands on ``signoff/pending``.
 
 Special cases
 =============
@@ -466,7 +584,22 @@ Gear integration in every transient deck    trapezoidal integration stopped sg13
                                             heavy_load at 127.7 ns in a quiet stretch; Gear moved the V-t edge
                                             times by 0.04 % or less
 maximum step halved until each edge holds   the plan's step of 0.2 ns or a fifth of the line delay left a
-20 points                                   0.33 ns far-end edge with a few points
+20 points, at most six times                0.33 ns far-end edge with a few points, and sg13g2_IOPadOut4mA at
+                                            typ on series_parallel still had 14 points after four halvings
+transistor reference halved until its       at the check's 0.2 ns step the rise time of sg13g2_IOPadOut16mA at
+metrics stop moving                         typ on thevenin_midrail read 7.8 % longer than at an eighth of the
+                                            step with reltol 1e-4 (``bench/termination_study.py`` at the commit
+                                            before the rule), which hid a rise error of about 10 %
+first step 0.93 times the smaller of 0.2    with a step that divides the line delay, the check of
+ns and a fifth of the line delay            sg13g2_IOPadOut16mA at fast did not return: its model deck on
+                                            r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and at 2.6 ps and had not
+                                            returned after 300 s at 2.5 ps
+transistor deck that stops with             sg13g2_IOPadOut16mA at fast on r0_z30_td50p_c0p5 stopped at 42 ns at
+``Timestep too small`` runs again at 0.9    10 ps and ran at 5 ps, and at typ on load_47r_10p it stopped at
+times the step, at most three times         1.86 ps and ran at 1.9 ps and 1.7 ps; the time was each time one of
+                                            the line's breakpoints
+delay threshold midway between the          a pull-up termination holds the low level of sg13g2_IOPadOut4mA
+extremes of the first period                above half the high level, so half the maximum was never crossed
 DC sweeps at ``reltol=1e-6`` with 1 mV      see I-V tables
 points at sharp bends
 pending rows under the name                 signoff refuses rows under its configuration's own name that name
@@ -476,30 +609,3 @@ on the pending list                         count of points behind them; none ma
 check cases of a reduced file               one waveform per edge is solved with Ku + Kd = 1, and [Ramp] alone
                                             gives linear Ku and Kd
 ==========================================  ===================================================================
-
-Probe loads
------------
-
-The six lumped loads of ``tests/cases/probe/`` (33, 83 and 150 ohm, 47 ohm with 10 pF, 100 ohm with 5 pF, 220 ohm with
-2 pF, each to ground behind a 50 ohm line of 20 ps) are no check points. They were run with ``iscorr check FILE
---net tests/cases/probe/LOAD.cir`` on the full files of this revision, and every probe point was well posed. Three pad
-and corner pairs miss the 5 % bound there, all on a falling edge, and each stands on ``signoff/pending``.
-
-=======================  ======  ===========================  ===========================
-pad                      corner  worst rise error             worst fall error
-=======================  ======  ===========================  ===========================
-sg13g2_IOPadOut4mA       typ     -0.79 % on load_220r_2p      1.66 % on load_150r
-sg13g2_IOPadOut4mA       slow    -0.56 % on load_220r_2p      1.15 % on load_47r_10p
-sg13g2_IOPadOut4mA       fast    2.09 % on load_150r          6.05 % on load_150r
-sg13g2_IOPadOut16mA      typ     -3.30 % on load_150r         7.68 % on load_100r_5p
-sg13g2_IOPadOut16mA      slow    -2.51 % on load_220r_2p      4.79 % on load_100r_5p
-sg13g2_IOPadOut16mA      fast    -3.60 % on load_150r         9.12 % on load_100r_5p
-=======================  ======  ===========================  ===========================
-
-Fixture resistance
-------------------
-
-The V-t fixtures stay at 50 ohm for both pads. ``iscorr extract --pad sg13g2_IOPadOut16mA --fixture 30 -o
-build/ibis30/`` followed by the check of its full file on the probe loads and the check networks lowered the worst
-fall error on the probes to 5.25 % at typ and 2.91 % at slow, but raised it to 8.26 % at fast (load_150r), and no
-corner met 5 % on every probe. The 30 ohm fixture was therefore not adopted.

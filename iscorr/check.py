@@ -244,7 +244,8 @@ def first_step(delay):
 
 def run_point(bench, col, solved, path, events_for, edge_time):
     """One network: the half period grows until the transistor's probe settles, the time step shrinks until each
-    edge holds EDGE_SAMPLES points, and then the model is played back with the same step. solved is the reason
+    edge holds EDGE_SAMPLES points and then until the transistor's metrics stop moving, and the model is played
+    back with the step of the kept run. solved is the reason
     text instead of the coefficients when the model's switching coefficients could not be solved.
 
     ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a maximum step that suits

@@ -177,22 +177,28 @@ def subcircuit(col, name="iscorr_model"):
     return "\n".join(lines)
 
 
-def coefficients(solved, events, stop):
-    """PWL text of Ku and Kd for stimulus edges [(time, 'rising' or 'falling')], from the state before the first."""
+def join_edges(segments, events, stop):
+    """(times, *signals) of per-edge segments {edge: (t, *signals)} laid at stimulus edges [(time, 'rising' or
+    'falling')], each cut where the next edge starts, from the state that the edge before the first left."""
     first = events[0][1]
-    before = "falling" if first == "rising" else "rising"
-    start = (solved[before][1][-1], solved[before][2][-1])
-    times, ku, kd = [0.0], [start[0]], [start[1]]
+    before = segments["falling" if first == "rising" else "rising"]
+    times, signals = [0.0], [[values[-1]] for values in before[1:]]
     for index, (at, edge) in enumerate(events):
         until = events[index + 1][0] if index + 1 < len(events) else stop
-        t, up, down = solved[edge]
+        t, *values = segments[edge]
         inside = at + t < until
         times += list(at + t[inside])
-        ku += list(up[inside])
-        kd += list(down[inside])
-    times, ku, kd = np.array(times), np.array(ku), np.array(kd)
+        for signal, value in zip(signals, values):
+            signal += list(value[inside])
+    times = np.array(times)
     keep = np.concatenate([[True], np.diff(times) > 1e-15])
-    return _wrap(_pairs(times[keep], ku[keep]).replace(",", "")), _wrap(_pairs(times[keep], kd[keep]).replace(",", ""))
+    return (times[keep], *(np.array(signal)[keep] for signal in signals))
+
+
+def coefficients(solved, events, stop):
+    """PWL text of Ku and Kd for stimulus edges [(time, 'rising' or 'falling')], from the state before the first."""
+    times, ku, kd = join_edges(solved, events, stop)
+    return _wrap(_pairs(times, ku).replace(",", "")), _wrap(_pairs(times, kd).replace(",", ""))
 
 
 def stimulus(events, vdd, edge_time, stop):

@@ -35,11 +35,13 @@ The console script `iscorr` is the same program as `python3 -m iscorr`; where a 
 | command | result |
 |---|---|
 | `iscorr extract --pad PAD --corner typ,slow,fast -o build/ibis/` | one IBIS file for the pad, package left out, named in lower case |
-| `iscorr check FILE.ibs` | the check against every network in `tests/cases/` at every corner |
+| `iscorr check FILE.ibs` | the check on every network of the gate at every corner, then the termination study |
 | `iscorr check FILE.ibs --net NETWORK.cir --corner slow` | the check on one network at one corner |
 
 `check` ends each pad and corner with a verdict of pass, miss, or undecided when a metric has too few well-posed points. On its own it exits 0 when every verdict is pass, 1 on a miss or undecided, and 2 on bad input or when the transistor side fails. Under signoff it exits 0 once its figures are printed.
 
-The built pads are sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA. The networks in `tests/cases/*.cir` are the check points; the lumped loads in `tests/cases/probe/` are probes for `--net`, not check points. `check --pkg`, `export` and `report` are not built yet and say so. Results of every check are stored under `build/results/`.
+The built pads are sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA. sg13g2_IOPadOut16mA misses the accuracy gate at every corner, so `extract` writes it only under `build/ibis/full/` and it stands on `signoff/pending`.
+
+The accuracy gate is the specification's network form: the fifteen networks in `tests/cases/*.cir`, each a series resistor, a lossless line and a probe capacitance with no DC path at the far end. `check` refuses a file of any other form there. The networks with a DC path at the far end in `tests/cases/terminations/` form the termination study, which `check` runs and reports without gating; every study miss stands on `signoff/pending` with its cause. `check --pkg`, `export` and `report` are not built yet and say so. Results of every check are stored under `build/results/`.
 
 The second IBIS parser of the plan is not built yet. pybis is not served by the package registry (the PyPI package of that name is an unrelated client), so pyibis-ami's parser is meant to stand in. Until it does, no written file has been compared with a second parser, and the comparison stands on `signoff/pending`.
