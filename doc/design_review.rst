@@ -121,7 +121,7 @@ Findings of the design review of the plan
        on r0_z30_td50p_c0p5 and stand on the rows ``iscorr-plan:corners:sg13g2_IOPadOut16mA/*``.
 
        * ``tests/test_ibis.py::test_writer_writes_na_inside_a_column``
-       * ``tests/test_kit.py::test_missed_corners_from_the_pending_file``
+       * ``tests/test_kit.py::test_left_out_corners_from_the_pending_file``
    * - S1
      - The corners run at different iovdd, so sweeps over ranges of their own cannot fill the one voltage column that
        the three corners of a table share.

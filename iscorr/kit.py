@@ -181,9 +181,6 @@ def file_name(pad_name):
 
 
 PENDING = ROOT / "signoff" / "pending"
-MISSED = re.compile(r"^iscorr-plan:corners:(\w+)/(\w+)\s")
-
-
 STATED = re.compile(r"([-+]?\d+\.\d+) (%|mV)")
 
 
@@ -205,15 +202,3 @@ def stated_error(reason):
     if not match:
         raise IscorrError(f"the pending reason '{reason}' states no error in % or mV")
     return float(match[1]), match[2]
-
-
-def missed_corners(pad, path=PENDING):
-    """Corners of a pad whose model misses a bound; they are written as NA until they pass."""
-    if not Path(path).is_file():
-        return set()
-    found = set()
-    for line in Path(path).read_text().splitlines():
-        match = MISSED.match(line)
-        if match and match[1] == pad:
-            found.add(match[2])
-    return found

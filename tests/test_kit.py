@@ -100,7 +100,7 @@ def test_pdk_root_not_set(monkeypatch):
 
 # pending corners
 
-def test_missed_corners_from_the_pending_file(tmp_path):
+def test_left_out_corners_from_the_pending_file(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text(
         "# parts of the plan not built yet\n"
@@ -109,6 +109,7 @@ def test_missed_corners_from_the_pending_file(tmp_path):
         "iscorr-plan:corners:sg13g2_IOPadOut4mA/typ     typical column misses the rise bound\n"
         "iscorr-plan:pads:sg13g2_IOPadOut30mA           pad not built yet\n"
         "# iscorr-plan:corners:sg13g2_IOPadOut16mA/typ  typical column passes again\n")
-    assert kit.missed_corners("sg13g2_IOPadOut16mA", pending) == {"slow", "fast"}
-    assert kit.missed_corners("sg13g2_IOPadOut4mA", pending) == {"typ"}
-    assert kit.missed_corners("sg13g2_IOPadOut16mA", tmp_path / "absent") == set()
+    assert kit.pending_reasons("sg13g2_IOPadOut16mA", "corners", pending) == {
+        "slow": "slow column misses the fall bound", "fast": "fast column misses the low-level bound"}
+    assert set(kit.pending_reasons("sg13g2_IOPadOut4mA", "corners", pending)) == {"typ"}
+    assert kit.pending_reasons("sg13g2_IOPadOut16mA", "corners", tmp_path / "absent") == {}
