@@ -266,7 +266,7 @@ def revision():
     def git(*words):
         return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True).stdout.strip()
 
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no", "--", "iscorr", "decks").splitlines()]
+    changed = [line.split(None, 1)[1] for line in git("status", "--porcelain", "--untracked-files=no", "--", "iscorr", "decks").splitlines()]
     return git("rev-parse", "--short", "HEAD") + (f" with {', '.join(changed)} changed" if changed else "")
 
 

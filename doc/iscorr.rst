@@ -53,6 +53,7 @@ command                                                result
                                                        metrics on every network of the gate, and the
                                                        termination study
 ``iscorr check FILE.ibs --net NET.cir --corner slow``  the same on one network at one corner
+``iscorr check FILE.ibs --part tables,playback``       the named parts of the check only
 =====================================================  ===================================================
 
 A pad is named as in the kit. The file name is the pad name in lower case, as the IBIS specification requires, and
@@ -226,6 +227,20 @@ Check
 ``check`` parses the file strictly, prints its findings section, compares the I-V tables and C_comp with fresh
 simulations, and plays the model back on each network.
 
+The check has three parts, and ``--part`` runs some of them. Without it all three run, and with ``--net`` the first
+two. Each part of each corner is split into jobs: the tables are one job, and every network is a job of its own. Each
+job runs in its own process and run folder, ``build/runs/PAD/CORNER/PART-NETWORK/``, so ``-j`` spreads the networks of
+one corner over several cores. The results of each part are stored in ``build/results/PAD/CORNER/PART.json`` with the
+SHA-256 of the checked file.
+
+==========  ==========================================================  ================================================
+part        content                                                     figures
+==========  ==========================================================  ================================================
+tables      findings, I-V tables at the midpoints, C_comp               ``ccomp_error_score``, ``iv_midpoint_error_pct``
+playback    the five metrics on every network of the gate               the five error figures, ``well_posed_points``
+study       the five metrics on the termination study's networks       none, and no verdict
+==========  ==========================================================  ================================================
+
 A table keyword such as [Pulldown] or [Rising Waveform] takes nothing but a comment on its own line. A row written
 there is refused with its line number rather than dropped.
 
@@ -344,10 +359,11 @@ error in percent of the larger of 5 % of the measured value and 10 fF.
 Sign-off
 ========
 
-Each written pad has a ``[[bench]]`` whose command is ``iscorr check`` on its file under ``build/ibis/``, and spec rows
-for every corner that its file holds. Under signoff the check reads ``$SIGNOFF_CORNER``, ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` and ends with ``name = number`` lines, each a magnitude. The termination study prints no
-figures for signoff.
+Each written pad has two benches, both ``iscorr check`` on its file under ``build/ibis/``, and spec rows for every
+corner that its file holds. The bench ``PAD_tables`` runs the tables part and ``PAD_playback`` the playback part with
+two workers. A planted fault aimed at a table row then runs no playback. Under signoff the check reads
+``$SIGNOFF_CORNER``, ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and ends with ``name = number`` lines, each a
+magnitude. The termination study prints no figures for signoff and runs in ``python3 -m iscorr.pending``.
 
 =======================  ============================================================  =========
 figure                   meaning                                                       bound
@@ -363,7 +379,7 @@ well_posed_points        least count of well-posed points over the five metrics 
 =======================  ============================================================  =========
 
 The level figures of a good model are a few tenths of a millivolt, which signoff's unit guard reads as a missing
-prefix, so the benches list them in ``as_printed``.
+prefix, so the playback benches list them in ``as_printed``.
 
 A corner whose model misses a bound on the gate has a row ``iscorr-plan:corners:PAD/CORNER`` on ``signoff/pending``
 with its measured error. ``extract`` reads these rows. It writes a missed min or max corner as NA in every table and
@@ -372,10 +388,10 @@ and that readers fall back to typ there; the pad's spec rows then carry ``corner
 A miss at typ leaves the whole pad out of the written files, of the benches and of the spec rows. ``extract`` keeps
 the whole model in ``build/ibis/full/`` in both cases.
 
-``python3 -m iscorr.pending`` prints every row. It takes the current figures of each built pad and corner from the
-check stored under ``build/results/``, when that check was made of the same file (the written one, or the full one
-for a corner that is left out), and otherwise checks that file again without gating, all its missing corners in one
-run. It prints the current errors beside each corner and termination row, and it fails when a study miss has no row,
+``python3 -m iscorr.pending`` prints every row. It needs the termination study of each built pad and corner, and
+the playback as well where the corner is left out of the written file. It reads those parts from ``build/results/``
+when they were stored from the same file (the written one, or the full one for a corner that is left out), and
+otherwise runs ``iscorr check FILE --part ...`` on that file without gating, all its missing corners in one run. It prints the current errors beside each corner and termination row, and it fails when a study miss has no row,
 when a row's point no longer misses, when a row states an error more than 0.05 off the current one, when a check
 cannot run, or when a ``NAME:spec`` row stands on the list, since every spec row bounds an accuracy figure. ``python3
 -m iscorr.pending --rows`` prints the termination rows that the current figures call for.

@@ -385,7 +385,11 @@ def has_column(model, column):
     return any(table is not None and np.isfinite(table.column(column)).any() for table in tables)
 
 
-def check_corner(bench, model, networks_paths, measure_all=None, study_paths=()):
+PARTS = ("tables", "playback", "study")
+
+
+def corner_model(bench, model, measure_all):
+    """(column, switching coefficients or the reason they cannot be solved, heading) of the model at the bench's corner."""
     column = bench.corner.column
     c_comp, pairing = ccomp_for_corner(model, column, measure_all)
     col = playback.column(model, column, c_comp)
@@ -393,17 +397,17 @@ def check_corner(bench, model, networks_paths, measure_all=None, study_paths=())
         solved, method = playback.switching(col)
     except IscorrError as error:
         solved = method = f"the switching coefficients cannot be solved: {error}"
-    result = {"pad": bench.pad, "corner": bench.corner.name, "column": column, "pairing": pairing, "method": method}
-    result["iv"] = iv_midpoints(bench, col)
+    heading = {"pad": bench.pad, "corner": bench.corner.name, "column": column, "pairing": pairing, "method": method}
+    return col, solved, heading
+
+
+def check_tables(bench, col):
     measured = bench.ccomp_ramp()
-    result["ccomp"] = {"model": c_comp, "measured": measured, "score": ccomp_score(c_comp, measured)}
+    return {"iv": iv_midpoints(bench, col), "ccomp": {"model": col.c_comp, "measured": measured, "score": ccomp_score(col.c_comp, measured)}}
 
-    def events_for(half):
-        return [(FIRST_EDGE, "rising"), (FIRST_EDGE + half, "falling"), (FIRST_EDGE + 2 * half, "rising")]
 
-    result["points"] = [run_point(bench, col, solved, path, events_for, extract.EDGE) for path in networks_paths]
-    result["study"] = [run_point(bench, col, solved, path, events_for, extract.EDGE) for path in study_paths]
-    return result
+def events_for(half):
+    return [(FIRST_EDGE, "rising"), (FIRST_EDGE + half, "falling"), (FIRST_EDGE + 2 * half, "rising")]
 
 
 FIGURES = {"rise_error_pct": "rise", "fall_error_pct": "fall", "duty_error_pct": "duty", "high_error_mv": "high",
@@ -431,13 +435,17 @@ def worst_cases(result):
 
 
 def figures(result):
-    """The name = number figures of one pad and corner; magnitudes, with nan where a figure has no value.
-    well_posed_points is the least count of well-posed points over the five metrics."""
-    cases = worst_cases(result)
-    found = {name: abs(value) for name, (_, value, _) in cases.items()}
-    found["ccomp_error_score"] = result["ccomp"]["score"]
-    found["iv_midpoint_error_pct"] = max(entry["error_pct"] for entry in result["iv"].values()) if result["iv"] else math.nan
-    found["well_posed_points"] = min(count for _, _, count in cases.values())
+    """The name = number figures of one pad and corner from the parts that were run; magnitudes, with nan where a
+    figure has no value. well_posed_points is the least count of well-posed points over the five metrics."""
+    found = {}
+    if "points" in result:
+        cases = worst_cases(result)
+        found |= {name: abs(value) for name, (_, value, _) in cases.items()}
+        found["well_posed_points"] = min(count for _, _, count in cases.values())
+    if "ccomp" in result:
+        found["ccomp_error_score"] = result["ccomp"]["score"]
+    if "iv" in result:
+        found["iv_midpoint_error_pct"] = max(entry["error_pct"] for entry in result["iv"].values()) if result["iv"] else math.nan
     return found
 
 
@@ -446,7 +454,7 @@ def verdict(result, bounds, needed):
 
     A miss of any bound decides. Without one, a metric with fewer than needed well-posed points leaves the
     pad and corner undecided."""
-    cases = worst_cases(result)
+    cases = worst_cases(result) if "points" in result else {}
     found = figures(result)
     misses, short = [], []
     for name, value in found.items():
@@ -490,13 +498,17 @@ def study_misses(result, bounds):
     return found
 
 
-def check_job(pad, ports, corner_name, model, network_paths, given, root=".", study_paths=()):
-    """One worker: the check of one pad at one corner, in its own process and run folder."""
+def check_job(pad, ports, corner_name, model, task, given, root="."):
+    """One worker, in its own process and run folder: the tables of one pad at one corner for the task ("tables",
+    None), or the playback of one network for ("playback", path) or ("study", path)."""
     from . import netlist
 
+    part, path = task
+    if part not in PARTS:
+        raise IscorrError(f"unknown part {part} of a check")
     corner = kit.corner(corner_name)
     header, cells = given if given else (corner.header(), str(netlist.path(root)))
-    session, folder = extract.session_for(pad, corner_name, root)
+    session, folder = extract.session_for(pad, corner_name, root, f"{part}-{Path(path).stem}" if path else part)
     try:
         bench = extract.Bench(session, pad, ports, corner, header, Path(cells))
 
@@ -507,36 +519,52 @@ def check_job(pad, ports, corner_name, model, network_paths, given, root=".", st
                 found[other.column] = other_bench.ccomp_ramp()
             return found
 
-        return check_corner(bench, model, network_paths, measure_all, study_paths)
+        col, solved, heading = corner_model(bench, model, measure_all)
+        if part == "tables":
+            return heading | check_tables(bench, col)
+        return heading | {"point": run_point(bench, col, solved, path, events_for, extract.EDGE)}
     finally:
         (folder / "ngspice.log").write_text(session.log())
+
+
+def corner_result(outcomes):
+    """The result of one pad and corner from the (part, outcome) pairs of its jobs, in the order of the jobs."""
+    result = {key: outcomes[0][1][key] for key in ("pad", "corner", "column", "pairing", "method")}
+    for part, outcome in outcomes:
+        if part == "tables":
+            result |= {"iv": outcome["iv"], "ccomp": outcome["ccomp"]}
+        else:
+            result.setdefault("points" if part == "playback" else "study", []).append(outcome["point"])
+    return result
 
 
 def report(result, stream, decision=None, bounds=None):
     write = stream.write
     write(f"\npad {result['pad']}, corner {result['corner']}, IBIS column {result['column']}\n")
     write(f"  C_comp from {result['pairing']}; switching coefficients from {result['method']}\n")
-    write("\nFindings\n  none reported: the six static findings are not built yet (signoff/pending)\n")
-    write("\nI-V tables against fresh DC sweeps at the midpoints between rows\n")
-    write(f"  {'table':12s} {'midpoints':>9s} {'worst %FS':>9s} {'at V':>8s} {'table A':>12s} {'sweep A':>12s}\n")
-    for name, entry in result["iv"].items():
-        write(f"  {name:12s} {entry['points']:9d} {entry['error_pct']:9.4f} {entry['at']:8.3f} {entry['table']:12.5g} {entry['fresh']:12.5g}\n")
-    c = result["ccomp"]
-    write(f"\nC_comp: model {c['model'] * 1e15:.2f} fF, driver-off charge {c['measured'] * 1e15:.2f} fF, "
-          f"error {abs(c['model'] - c['measured']) * 1e15:.2f} fF ({c['score']:.1f} % of the allowance)\n")
-    write("\nWaveform metrics at the probe on the gate's networks (transistor, model, error)\n")
-    metric_table(result["points"], write)
-    write("\nWorst case over the well-posed points of each metric\n")
-    for name, (where, value, count) in worst_cases(result).items():
-        shown = f"{value:10.4f} on {where}" if math.isfinite(value) else f"{'nan':>10s}" + (f" on {where}" if where else "")
-        write(f"  {name:16s} {shown}  ({count} well-posed point{'s' if count != 1 else ''})\n")
-    ill_posed_list(result["points"], write)
+    if "iv" in result:
+        write("\nFindings\n  none reported: the six static findings are not built yet (signoff/pending)\n")
+        write("\nI-V tables against fresh DC sweeps at the midpoints between rows\n")
+        write(f"  {'table':12s} {'midpoints':>9s} {'worst %FS':>9s} {'at V':>8s} {'table A':>12s} {'sweep A':>12s}\n")
+        for name, entry in result["iv"].items():
+            write(f"  {name:12s} {entry['points']:9d} {entry['error_pct']:9.4f} {entry['at']:8.3f} {entry['table']:12.5g} {entry['fresh']:12.5g}\n")
+        c = result["ccomp"]
+        write(f"\nC_comp: model {c['model'] * 1e15:.2f} fF, driver-off charge {c['measured'] * 1e15:.2f} fF, "
+              f"error {abs(c['model'] - c['measured']) * 1e15:.2f} fF ({c['score']:.1f} % of the allowance)\n")
+    if "points" in result:
+        write("\nWaveform metrics at the probe on the gate's networks (transistor, model, error)\n")
+        metric_table(result["points"], write)
+        write("\nWorst case over the well-posed points of each metric\n")
+        for name, (where, value, count) in worst_cases(result).items():
+            shown = f"{value:10.4f} on {where}" if math.isfinite(value) else f"{'nan':>10s}" + (f" on {where}" if where else "")
+            write(f"  {name:16s} {shown}  ({count} well-posed point{'s' if count != 1 else ''})\n")
+        ill_posed_list(result["points"], write)
     if decision is not None:
         state, reasons = decision
         write(f"\nVerdict for {result['pad']} at {result['corner']}: {state}\n")
         for reason in reasons:
             write(f"  {reason}\n")
-    if result.get("study"):
+    if "study" in result:
         write("\nTermination study, not gated (transistor, model, error)\n")
         metric_table(result["study"], write)
         ill_posed_list(result["study"], write)
@@ -588,18 +616,30 @@ def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def store(result, decision, source, bounds, root="."):
-    """build/results/PAD/CORNER/check.json, with the checked file's digest so that a reader can tell a result of
-    another file apart."""
+def store(result, source, bounds, needed, root="."):
+    """build/results/PAD/CORNER/PART.json for each part of the check that was run, with the checked file's digest so
+    that a reader can tell a result of another file apart. The tables and the playback each carry their own figures
+    and verdict."""
     import json
 
     folder = Path(root) / "build" / "results" / result["pad"] / result["corner"]
     folder.mkdir(parents=True, exist_ok=True)
-    data = {key: value for key, value in result.items() if key not in ("points", "study")}
-    data |= {"file": str(source), "file_sha256": file_digest(source), "figures": figures(result),
-             "worst": {name: list(case) for name, case in worst_cases(result).items()},
-             "points": [_point_record(point) for point in result["points"]],
-             "study": [_point_record(point) for point in result.get("study", [])],
-             "study_misses": [list(miss) for miss in study_misses(result, bounds)],
-             "verdict": {"state": decision[0], "reasons": decision[1]}}
-    (folder / "check.json").write_text(json.dumps(data, indent=1, default=float) + "\n")
+    heading = {key: result[key] for key in ("pad", "corner", "column", "pairing", "method")}
+    heading |= {"file": str(source), "file_sha256": file_digest(source)}
+    parts = {}
+    if "iv" in result:
+        parts["tables"] = heading | {"iv": result["iv"], "ccomp": result["ccomp"]}
+    if "points" in result:
+        parts["playback"] = heading | {"points": result["points"]}
+    for name in ("tables", "playback"):
+        if name in parts:
+            state, reasons = verdict(parts[name], bounds, needed)
+            parts[name] |= {"figures": figures(parts[name]), "verdict": {"state": state, "reasons": reasons}}
+    if "playback" in parts:
+        parts["playback"] |= {"worst": {name: list(case) for name, case in worst_cases(result).items()},
+                              "points": [_point_record(point) for point in result["points"]]}
+    if "study" in result:
+        parts["study"] = heading | {"study": [_point_record(point) for point in result["study"]],
+                                    "study_misses": [list(miss) for miss in study_misses(result, bounds)]}
+    for name, data in parts.items():
+        (folder / f"{name}.json").write_text(json.dumps(data, indent=1, default=float) + "\n")

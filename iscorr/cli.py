@@ -166,6 +166,7 @@ def signoff_setting():
 def command_check(options):
     from .ibis import parser
 
+    parts = check_parts(options)
     path, renamed = find_file(options.file)
     component = parser.parse(path, any_case=renamed or path.name != path.name.lower())
     pad, model = model_of(component)
@@ -198,17 +199,28 @@ def command_check(options):
     if options.net:
         needed = min(needed, len(paths))
     print(f"iscorr check of {path}{' (the kit spelling ' + options.file + ' names this file)' if renamed else ''}, model {model.name}")
-    study = [] if options.net else [str(one) for one in check.study_networks()]
-    arguments = [(pad, ports, corner.name, model, [str(one) for one in paths], given.get(corner.name), ".", study) for corner in corners]
+    study = [str(one) for one in check.study_networks()] if "study" in parts else []
+    tasks = []
+    for corner in corners:
+        if "tables" in parts:
+            tasks.append((corner, ("tables", None)))
+        tasks += [(corner, ("playback", str(one))) for one in paths] if "playback" in parts else []
+        tasks += [(corner, ("study", one)) for one in study]
+    outcomes = gather_jobs(check.check_job, [(pad, ports, corner.name, model, task, given.get(corner.name), ".") for corner, task in tasks],
+                           options.jobs)
     states, failures = [], []
-    for corner, outcome in zip(corners, gather_jobs(check.check_job, arguments, options.jobs)):
-        if isinstance(outcome, IscorrError):
-            failures.append(str(outcome) if str(outcome).startswith(pad) else f"{pad} at {corner.name}: {outcome}")
+    for corner in corners:
+        mine = [(task[0], outcome) for (each, task), outcome in zip(tasks, outcomes) if each == corner]
+        broken = [outcome for _, outcome in mine if isinstance(outcome, IscorrError)]
+        if broken:
+            failures.append(str(broken[0]) if str(broken[0]).startswith(pad) else f"{pad} at {corner.name}: {broken[0]}")
             continue
-        decision = check.verdict(outcome, bounds, needed)
+        outcome = check.corner_result(mine)
+        decision = check.verdict(outcome, bounds, needed) if {"tables", "playback"} & set(parts) else None
         check.report(outcome, sys.stdout, decision, bounds)
-        check.store(outcome, decision, path, bounds)
-        states.append(decision[0])
+        check.store(outcome, path, bounds, needed)
+        if decision:
+            states.append(decision[0])
         if setting:
             for name, value in check.figures(outcome).items():
                 print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
@@ -219,6 +231,19 @@ def command_check(options):
     if setting:
         return 0
     return 0 if all(state == "pass" for state in states) else 1
+
+
+def check_parts(options):
+    """The parts of the check that the options ask for, in the order of check.PARTS."""
+    if options.part:
+        asked = [part.strip() for part in options.part.split(",") if part.strip()]
+        unknown = [part for part in asked if part not in check.PARTS]
+        if unknown or not asked:
+            raise IscorrError(f"--part takes {', '.join(check.PARTS)}, with commas between them; got '{options.part}'")
+        if options.net and "study" in asked:
+            raise IscorrError("--net names the networks of the playback, so it cannot run the termination study")
+        return [part for part in check.PARTS if part in asked]
+    return ["tables", "playback"] if options.net else list(check.PARTS)
 
 
 def main(argv=None):
@@ -234,6 +259,7 @@ def main(argv=None):
     two.add_argument("file")
     two.add_argument("--net", action="append")
     two.add_argument("--corner")
+    two.add_argument("--part", help="tables, playback or study, with commas between them (default: all three)")
     two.add_argument("--pkg", choices=("on", "off"))
     two.add_argument("-j", "--jobs", type=int, default=jobs_default())
     for name in NOT_BUILT:

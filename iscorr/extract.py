@@ -377,10 +377,12 @@ def assemble(pad, results, corners, r_fixture=R_FIXTURE):
     return model, report
 
 
-def session_for(pad, corner_name, root=Path(".")):
+def session_for(pad, corner_name, root=Path("."), job=None):
     from .spice import Session
 
     folder = Path(root) / "build" / "runs" / pad / corner_name
+    if job:
+        folder = folder / job
     return Session(folder, f"{pad} at {corner_name}: ", root), folder
 
 

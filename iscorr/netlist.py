@@ -70,9 +70,12 @@ def sources():
 
 
 def fingerprint():
+    """A digest of the sources' names and contents. The generator is named without its folder, so that a copy of
+    the project elsewhere (a planted fault's copy) reads the same stamp."""
     digest = hashlib.sha256()
     for path in sources():
-        digest.update(str(path).encode() + b"\0" + path.read_bytes())
+        name = path.name if path == Path(__file__) else str(path)
+        digest.update(name.encode() + b"\0" + path.read_bytes())
     return digest.hexdigest()
 
 

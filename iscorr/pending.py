@@ -46,16 +46,27 @@ def checked_file(pad, corner, left_out, root):
     return (folder / "full" if (pad, corner) in left_out else folder) / kit.file_name(pad)
 
 
-def stored(pad, corner, path, root):
-    """The stored check of this very file, or None."""
-    found = Path(root) / "build" / "results" / pad / corner / "check.json"
-    if not found.is_file():
-        return None
-    try:
-        data = json.loads(found.read_text())
-    except (OSError, ValueError):
-        return None
-    return data if data.get("file_sha256") == check.file_digest(path) else None
+def parts_for(pad, corner, left_out):
+    """The parts of the check whose figures the list needs: the termination study of every built pad and corner, and
+    the playback as well where the corner is left out of the written file."""
+    return ("playback", "study") if (pad, corner) in left_out else ("study",)
+
+
+def stored(pad, corner, path, root, parts=("study",)):
+    """The stored parts of a check of this very file, merged into one record, or None when one is missing."""
+    merged = {}
+    for part in parts:
+        found = Path(root) / "build" / "results" / pad / corner / f"{part}.json"
+        if not found.is_file():
+            return None
+        try:
+            data = json.loads(found.read_text())
+        except (OSError, ValueError):
+            return None
+        if data.get("file_sha256") != check.file_digest(path):
+            return None
+        merged |= data
+    return merged
 
 
 def results(pad, corner, left_out, root=Path(".")):
@@ -66,20 +77,21 @@ def results(pad, corner, left_out, root=Path(".")):
 
 def gather(wanted, left_out, root=Path("."), jobs=1):
     """{(pad, corner): stored check} of each wanted pair. Pairs without a stored check of their current file are
-    checked again, one run of iscorr check a file with all its corners."""
+    checked again, one run of iscorr check for each file and set of parts, with all its corners."""
     found, runs = {}, {}
     for pad, corner in wanted:
         path = checked_file(pad, corner, left_out, root)
         if not path.is_file():
             raise IscorrError(f"no IBIS file {path}, so no current figures of {pad} at {corner}")
-        data = stored(pad, corner, path, root)
+        parts = parts_for(pad, corner, left_out)
+        data = stored(pad, corner, path, root, parts)
         if data is None:
-            runs.setdefault(path, []).append(corner)
+            runs.setdefault((path, parts), []).append(corner)
         else:
             found[(pad, corner)] = data
-    for path, corners in runs.items():
+    for (path, parts), corners in runs.items():
         done = subprocess.run([sys.executable, "-m", "iscorr", "check", str(path.relative_to(root)), "--corner", ",".join(corners),
-                               "-j", str(jobs)], capture_output=True, text=True, cwd=root)
+                               "--part", ",".join(parts), "-j", str(jobs)], capture_output=True, text=True, cwd=root)
         if done.returncode not in (0, 1):
             raise IscorrError(f"the check of {path} at {', '.join(corners)} failed: "
                               f"{(done.stderr.strip().splitlines() or ['no message'])[-1]}")
@@ -87,7 +99,7 @@ def gather(wanted, left_out, root=Path("."), jobs=1):
         if (pad, corner) in found:
             continue
         path = checked_file(pad, corner, left_out, root)
-        data = stored(pad, corner, path, root)
+        data = stored(pad, corner, path, root, parts_for(pad, corner, left_out))
         if data is None:
             raise IscorrError(f"the check of {pad} at {corner} stored no result of {path}")
         found[(pad, corner)] = data

@@ -50,27 +50,30 @@ def expand(path, seen=None):
         return ""
     seen.add(path)
     text = path.read_text(errors="replace")
-    parts = [f"* file {path}\n", text]
+    return _read_in(text, path.parent, seen)
+
+
+def _read_in(text, folder, seen):
+    # The key holds each included file's text in place of its path, so that a copy of the project in
+    # another folder (a planted fault's copy, a CI clone) meets the same cache entries.
+    parts = [INCLUDE.sub(lambda match: match[0].replace(match[1], "<included>"), text)]
     for match in INCLUDE.finditer(text):
         name = Path(match[1])
-        other = name if name.is_absolute() else path.parent / name
-        if other.is_file():
-            parts.append(expand(other, seen))
-        else:
-            raise IscorrError(f"{path} includes {match[1]}, which does not exist")
+        other = name if name.is_absolute() else folder / name
+        if not other.is_file():
+            raise IscorrError(f"{folder} includes {match[1]}, which does not exist")
+        parts.append(expand(other, seen))
     return "".join(parts)
 
 
 def expand_deck(text):
-    parts, seen = [text], set()
     for match in INCLUDE.finditer(text):
         name = Path(match[1])
         if not name.is_absolute():
             raise IscorrError(f"a deck names {match[1]} by a relative path; decks use absolute paths")
         if not name.is_file():
             raise IscorrError(f"a deck includes {name}, which does not exist")
-        parts.append(expand(name, seen))
-    return "".join(parts)
+    return _read_in(text, Path("/"), set())
 
 
 class Session:

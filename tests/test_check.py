@@ -427,3 +427,20 @@ def test_iv_midpoints_skips_a_missing_table():
 def test_iv_midpoints_refuses_a_table_of_zeros():
     with pytest.raises(IscorrError, match="pullup table holds only zeros"):
         check.iv_midpoints(LinearBench(), linear_column(pullup=(VOLTS, np.zeros_like(VOLTS))))
+
+
+def test_check_job_refuses_an_unknown_part():
+    with pytest.raises(IscorrError, match="unknown part tabels"):
+        check.check_job("sg13g2_IOPadOut4mA", [], "typ", None, ("tabels", None), None)
+
+
+def test_corner_result_keeps_the_order_of_its_jobs():
+    heading = {"pad": "sg13g2_IOPadOut4mA", "corner": "slow", "column": "min", "pairing": "[C Comp Corner]", "method": "two waveforms"}
+    outcomes = [("playback", heading | {"point": check.Point("r0_z90_td3n_c20")}),
+                ("tables", heading | {"iv": {"pulldown": {}}, "ccomp": {"score": 4.4}}),
+                ("study", heading | {"point": check.Point("load_150r")}),
+                ("playback", heading | {"point": check.Point("lumped_load")})]
+    result = check.corner_result(outcomes)
+    assert [point.network for point in result["points"]] == ["r0_z90_td3n_c20", "lumped_load"]
+    assert [point.network for point in result["study"]] == ["load_150r"]
+    assert result["ccomp"] == {"score": 4.4} and result["column"] == "min"

@@ -118,23 +118,28 @@ def check_with(monkeypatch, tmp_path, outcome, *arguments):
     monkeypatch.setattr(cli.netlist, "require", lambda root: None)
     monkeypatch.setattr(cli, "gather_jobs", lambda function, jobs, count: [function(*each) for each in jobs])
 
-    def job(pad, ports, corner_name, model, paths, given, root=".", study=()):
-        found = outcome(kit.corner(corner_name), [Path(one).stem for one in paths])
+    def job(pad, ports, corner_name, model, task, given, root="."):
+        part, path = task
+        result = fake_result(pad, kit.corner(corner_name), [])
+        if part == "tables":
+            return {key: value for key, value in result.items() if key != "points"}
+        found = outcome(kit.corner(corner_name), [Path(path).stem])
         if isinstance(found, Exception):
             raise found
-        result = fake_result(pad, kit.corner(corner_name), found)
-        result["study"] = outcome(kit.corner(corner_name), [Path(one).stem for one in study]) if study else []
-        return result
+        return {key: value for key, value in result.items() if key not in ("points", "iv", "ccomp")} | {"point": found[0]}
 
     monkeypatch.setattr(cli.check, "check_job", job)
-    return cli.main(["check", path.name, "--corner", "typ", *arguments])
+    if "--corner" not in arguments:
+        arguments = ("--corner", "typ", *arguments)
+    return cli.main(["check", path.name, *arguments])
 
 
 def test_check_exits_0_on_a_model_that_holds(monkeypatch, tmp_path, capsys):
     status = check_with(monkeypatch, tmp_path, lambda corner, names: [sound_point(name) for name in names])
     assert status == 0
     assert "Verdict for sg13g2_IOPadOut4mA at typ: pass" in capsys.readouterr().out
-    assert (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / "check.json").is_file()
+    for part in ("tables", "playback", "study"):
+        assert (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / f"{part}.json").is_file()
 
 
 def test_check_exits_1_on_a_miss(monkeypatch, tmp_path, capsys):
@@ -155,7 +160,7 @@ def test_study_miss_is_reported_but_not_gated(monkeypatch, tmp_path, capsys):
     study = out[out.index("Termination study, not gated"):]
     assert "Verdict for sg13g2_IOPadOut4mA at typ: pass" in out
     assert "terminated_line fall +9.72 %" in study
-    stored = json.loads((tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / "check.json").read_text())
+    stored = json.loads((tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / "study.json").read_text())
     assert stored["study_misses"] == [["terminated_line", "fall", 9.72]]
     assert len(stored["file_sha256"]) == 64
 
@@ -186,3 +191,69 @@ def test_check_under_signoff_exits_0_after_its_figures(monkeypatch, tmp_path, ca
     out = capsys.readouterr().out
     assert "fall_error_pct = 9.72" in out
     assert out.index("Verdict for") < out.index("fall_error_pct = ")
+
+
+# parts and corners
+
+def test_each_corner_is_judged_on_its_own(monkeypatch, tmp_path, capsys):
+    def outcome(corner, names):
+        return [sound_point(name, fall_pct=9.72 if corner.name == "slow" and name == "r60_z30_td3n_c3p2" else -0.5) for name in names]
+
+    status = check_with(monkeypatch, tmp_path, outcome, "--corner", "typ,slow,fast", "--part", "playback")
+    assert status == 1
+    out = capsys.readouterr().out
+    verdicts = re.findall(r"Verdict for sg13g2_IOPadOut4mA at (\w+): (\w+)", out)
+    assert verdicts == [("typ", "pass"), ("slow", "miss"), ("fast", "pass")]
+    assert "fall_error_pct is 9.72 on r60_z30_td3n_c3p2" in out
+    results = tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA"
+    states = {corner: json.loads((results / corner / "playback.json").read_text())["verdict"]["state"] for corner in ("typ", "slow", "fast")}
+    assert states == {"typ": "pass", "slow": "miss", "fast": "pass"}
+
+
+def test_tables_part_runs_no_playback(monkeypatch, tmp_path, capsys):
+    def outcome(corner, names):
+        raise AssertionError("the tables part runs no network")
+
+    status = check_with(monkeypatch, tmp_path, outcome, "--part", "tables")
+    assert status == 0
+    out = capsys.readouterr().out
+    assert "Verdict for sg13g2_IOPadOut4mA at typ: pass" in out
+    assert "Waveform metrics" not in out and "Termination study" not in out
+    folder = tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ"
+    assert sorted(path.name for path in folder.iterdir()) == ["tables.json"]
+
+
+def test_parts_under_signoff_print_only_their_figures(monkeypatch, tmp_path, capsys):
+    cells = tmp_path / "cells.sp"
+    cells.write_text("* cells\n")
+    monkeypatch.setattr(cli, "signoff_setting", lambda: ("typ", "* header\n", cells))
+    check_with(monkeypatch, tmp_path, lambda corner, names: [sound_point(name) for name in names], "--part", "tables")
+    printed = re.findall(r"^(\w+) = ", capsys.readouterr().out, re.M)
+    assert printed == ["ccomp_error_score", "iv_midpoint_error_pct"]
+    check_with(monkeypatch, tmp_path, lambda corner, names: [sound_point(name) for name in names], "--part", "playback")
+    printed = re.findall(r"^(\w+) = ", capsys.readouterr().out, re.M)
+    assert printed == ["rise_error_pct", "fall_error_pct", "duty_error_pct", "high_error_mv", "low_error_mv", "well_posed_points"]
+
+
+def test_study_part_reports_its_misses_without_a_verdict(monkeypatch, tmp_path, capsys):
+    def outcome(corner, names):
+        return [sound_point(name, fall_pct=9.72 if name == "load_150r" else -0.5) for name in names]
+
+    status = check_with(monkeypatch, tmp_path, outcome, "--part", "study")
+    assert status == 0
+    out = capsys.readouterr().out
+    assert "Verdict for" not in out
+    assert "load_150r fall +9.72 %" in out
+
+
+def test_garbled_part_is_refused(monkeypatch, tmp_path, capsys):
+    for given in ("tabels", ",", "tables,playbak"):
+        status = check_with(monkeypatch, tmp_path, lambda corner, names: [], "--part", given)
+        assert status == 2
+        assert capsys.readouterr().err.strip() == f"iscorr: --part takes tables, playback, study, with commas between them; got '{given}'"
+
+
+def test_study_with_given_networks_is_refused(monkeypatch, tmp_path, capsys):
+    status = check_with(monkeypatch, tmp_path, lambda corner, names: [], "--net", str(CASES / "tline_probe.cir"), "--part", "study")
+    assert status == 2
+    assert "cannot run the termination study" in capsys.readouterr().err

@@ -1,4 +1,9 @@
+import os
 import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -136,6 +141,18 @@ def test_fingerprint_follows_kit_and_generator(monkeypatch, tmp_path):
         assert netlist.fingerprint() != first
         copy.write_bytes(original)
     assert netlist.fingerprint() == first
+
+
+def test_fingerprint_of_a_copy_in_another_folder(tmp_path):
+    package = Path(netlist.__file__).resolve().parent
+    printed = []
+    for folder in (tmp_path / "one", tmp_path / "two" / "deeper"):
+        shutil.copytree(package, folder / "iscorr", ignore=shutil.ignore_patterns("__pycache__"))
+        done = subprocess.run([sys.executable, "-c", "from iscorr import netlist; print(netlist.__file__, netlist.fingerprint())"],
+                              cwd=folder, env={**os.environ, "PYTHONPATH": str(folder)}, capture_output=True, text=True, check=True)
+        printed.append(done.stdout.split())
+    assert printed[0][0] != printed[1][0]
+    assert printed[0][1] == printed[1][1] == netlist.fingerprint()
 
 
 def contents(folder):

@@ -74,14 +74,18 @@ def files(tmp_path, text="[IBIS Ver] 7.0\n"):
     return tmp_path / "build" / "ibis" / "sg13g2_iopadout16ma.ibs", tmp_path / "build" / "ibis" / "full" / "sg13g2_iopadout16ma.ibs"
 
 
-def stored_check(tmp_path, corner, source, misses=(), study=()):
+def stored_check(tmp_path, corner, source, misses=(), study=(), parts=("playback", "study")):
     folder = tmp_path / "build" / "results" / PAD / corner
     folder.mkdir(parents=True, exist_ok=True)
-    data = {"file_sha256": check.file_digest(source), "verdict": {"state": "miss", "reasons": []},
-            "worst": {"fall_error_pct": ["tline_probe", 9.7247, 15], "rise_error_pct": ["short_trace", -2.884, 15]},
-            "study_misses": [list(miss) for miss in misses],
-            "study": [{"network": network, "errors": {"fall_pct": value}} for network, value in study]}
-    (folder / "check.json").write_text(json.dumps(data))
+    records = {"playback": {"verdict": {"state": "miss", "reasons": []},
+                            "worst": {"fall_error_pct": ["tline_probe", 9.7247, 15], "rise_error_pct": ["short_trace", -2.884, 15]}},
+               "study": {"study_misses": [list(miss) for miss in misses],
+                         "study": [{"network": network, "errors": {"fall_pct": value}} for network, value in study]}}
+    data = {}
+    for part in parts:
+        records[part]["file_sha256"] = check.file_digest(source)
+        (folder / f"{part}.json").write_text(json.dumps(records[part]))
+        data |= records[part]
     return data
 
 
@@ -94,11 +98,10 @@ def refuse_runs(monkeypatch):
 
 def test_stored_check_of_the_same_file_is_read(monkeypatch, tmp_path):
     written, full = files(tmp_path)
-    stored_check(tmp_path, "typ", written)
+    stored_check(tmp_path, "typ", written, misses=[("load_150r", "fall", 5.71)], parts=("study",))
     refuse_runs(monkeypatch)
     data = pending.results(PAD, "typ", set(), tmp_path)
-    assert pending.corner_error(data) == ("miss; fall_error_pct 9.7247 on tline_probe (15 well-posed points); "
-                                          "rise_error_pct -2.8840 on short_trace (15 well-posed points)")
+    assert data["study_misses"] == [["load_150r", "fall", 5.71]]
 
 
 def test_left_out_corner_reads_the_full_file(monkeypatch, tmp_path):
@@ -109,7 +112,25 @@ def test_left_out_corner_reads_the_full_file(monkeypatch, tmp_path):
         pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)
     stored_check(tmp_path, "fast", full)
     refuse_runs(monkeypatch)
-    assert pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)["file_sha256"] == check.file_digest(full)
+    data = pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)
+    assert data["file_sha256"] == check.file_digest(full)
+    assert pending.corner_error(data) == ("miss; fall_error_pct 9.7247 on tline_probe (15 well-posed points); "
+                                          "rise_error_pct -2.8840 on short_trace (15 well-posed points)")
+
+
+def test_left_out_corner_without_its_stored_playback_runs_both_parts(monkeypatch, tmp_path):
+    written, full = files(tmp_path)
+    stored_check(tmp_path, "fast", full, parts=("study",))
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        stored_check(tmp_path, "fast", full)
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(pending.subprocess, "run", run)
+    pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)
+    assert calls[0][-7:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "fast", "--part", "playback,study", "-j", "1"]
 
 
 def test_result_of_another_file_runs_the_check_again(monkeypatch, tmp_path):
@@ -119,12 +140,12 @@ def test_result_of_another_file_runs_the_check_again(monkeypatch, tmp_path):
 
     def run(command, **options):
         calls.append(command)
-        stored_check(tmp_path, "typ", written)
+        stored_check(tmp_path, "typ", written, parts=("study",))
         return subprocess.CompletedProcess(command, 1, "", "")
 
     monkeypatch.setattr(pending.subprocess, "run", run)
     assert pending.results(PAD, "typ", set(), tmp_path)["file_sha256"] == check.file_digest(written)
-    assert calls and calls[0][-5:] == ["build/ibis/sg13g2_iopadout16ma.ibs", "--corner", "typ", "-j", "1"]
+    assert calls and calls[0][-7:] == ["build/ibis/sg13g2_iopadout16ma.ibs", "--corner", "typ", "--part", "study", "-j", "1"]
 
 
 def test_missing_checks_of_one_file_run_together(monkeypatch, tmp_path):
@@ -142,7 +163,8 @@ def test_missing_checks_of_one_file_run_together(monkeypatch, tmp_path):
     left_out = {(PAD, corner) for corner in ("typ", "slow", "fast")}
     found = pending.gather([(PAD, "typ"), (PAD, "slow"), (PAD, "fast")], left_out, tmp_path, 3)
     assert sorted(corner for _, corner in found) == ["fast", "slow", "typ"]
-    assert len(calls) == 1 and calls[0][-5:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "slow,fast", "-j", "3"]
+    assert len(calls) == 1
+    assert calls[0][-7:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "slow,fast", "--part", "playback,study", "-j", "3"]
 
 
 def test_failed_check_fails(monkeypatch, tmp_path):
@@ -162,7 +184,7 @@ def test_garbled_stored_check_runs_the_check_again(monkeypatch, tmp_path):
     written, _ = files(tmp_path)
     folder = tmp_path / "build" / "results" / PAD / "typ"
     folder.mkdir(parents=True)
-    (folder / "check.json").write_text("{ not json")
+    (folder / "study.json").write_text("{ not json")
     monkeypatch.setattr(pending.subprocess, "run", lambda *arguments, **options: subprocess.CompletedProcess([], 0, "", ""))
     with pytest.raises(IscorrError, match="stored no result"):
         pending.results(PAD, "typ", set(), tmp_path)
@@ -219,3 +241,14 @@ def test_rows_for_the_study_misses():
     assert "high error -21.50 mV against the 20 mV bound" in found[1]
     rows = [tuple(row.split(None, 1)) for row in found]
     assert pending.audit(rows, figures) == []
+
+
+def test_audit_names_only_the_one_stale_row_of_many():
+    pads = (PAD, "sg13g2_IOPadOut4mA")
+    figures = {(pad, corner): {"study_misses": [["thevenin_midrail", "fall", 10.0 + index]]}
+               for index, (pad, corner) in enumerate((pad, corner) for pad in pads for corner in ("typ", "slow", "fast"))}
+    figures[("sg13g2_IOPadOut4mA", "slow")]["study_misses"][0][2] = 14.2
+    table = [(f"iscorr-plan:terminations:{pad}/{corner}/thevenin_midrail/fall", f"fall error +{10.0 + index:.2f} % against the 5 % bound")
+             for index, (pad, corner) in enumerate((pad, corner) for pad in pads for corner in ("typ", "slow", "fast"))]
+    assert pending.audit(table, figures) == ["iscorr-plan:terminations:sg13g2_IOPadOut4mA/slow/thevenin_midrail/fall states "
+                                             "+14.00 %, the current error is +14.20"]

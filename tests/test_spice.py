@@ -68,6 +68,36 @@ def test_deck_with_a_relative_include_is_refused():
         spice.expand_deck("* relative\n.include cells.spi\n.end")
 
 
+def project_copy(root, cells, network):
+    """A deck that includes a cell file, which includes a network file in turn, all under root."""
+    root.mkdir(parents=True)
+    (root / "network.spi").write_text(network)
+    (root / "cells.spi").write_text(f"{cells}\n.include network.spi\n")
+    return f"* deck\n.include {root / 'cells.spi'}\nx1 a 0 cell\n.end"
+
+
+def test_key_text_follows_content_not_folder(tmp_path):
+    first = project_copy(tmp_path / "one", ".subckt cell a b\nr1 a b 1k\n.ends", "r9 a 0 1")
+    second = project_copy(tmp_path / "two" / "deeper", ".subckt cell a b\nr1 a b 1k\n.ends", "r9 a 0 1")
+    assert first != second
+    assert spice.expand_deck(first) == spice.expand_deck(second)
+
+
+def test_key_text_changes_with_an_included_file(tmp_path):
+    sound = project_copy(tmp_path / "sound", ".subckt cell a b\nr1 a b 1k\n.ends", "r9 a 0 1")
+    patched = project_copy(tmp_path / "patched", ".subckt cell a b\nr1 a b 2k\n.ends", "r9 a 0 1")
+    nested = project_copy(tmp_path / "nested", ".subckt cell a b\nr1 a b 1k\n.ends", "r9 a 0 2")
+    keys = {spice.expand_deck(deck) for deck in (sound, patched, nested)}
+    assert len(keys) == 3
+
+
+def test_missing_nested_include_is_refused(tmp_path):
+    deck = project_copy(tmp_path / "copy", ".subckt cell a b\nr1 a b 1k\n.ends", "r9 a 0 1")
+    (tmp_path / "copy" / "network.spi").unlink()
+    with pytest.raises(spice.IscorrError, match="includes network.spi, which does not exist"):
+        spice.expand_deck(deck)
+
+
 # The kit's antenna diode models stop a pad transient in ngspice-45. When this test fails, the kit's models
 # converge and the iscorr_ copies in the working netlist can go.
 def test_kit_antenna_diodes_still_stop_a_pad_transient(tmp_path):

@@ -37,6 +37,7 @@ The console script `iscorr` is the same program as `python3 -m iscorr`; where a 
 | `iscorr extract --pad PAD --corner typ,slow,fast -o build/ibis/` | one IBIS file for the pad, package left out, named in lower case |
 | `iscorr check FILE.ibs` | the check on every network of the gate at every corner, then the termination study |
 | `iscorr check FILE.ibs --net NETWORK.cir --corner slow` | the check on one network at one corner |
+| `iscorr check FILE.ibs --part tables` | only the named parts of the check: `tables`, `playback` or `study`, with commas between them |
 
 `check` ends each pad and corner with a verdict of pass, miss, or undecided when a metric has too few well-posed points. On its own it exits 0 when every verdict is pass, 1 on a miss or undecided, and 2 on bad input or when the transistor side fails. Under signoff it exits 0 once its figures are printed.
 
