@@ -45,11 +45,13 @@ Findings of the design review of the plan
      - With the rising and falling tables swapped, the playback is the transistor waveform inverted and half a period
        late. Rise time, fall time and duty cycle still agree, so the rows named for this fault could not fail.
      - high
-     - The fix is built. The level windows start from the stimulus edges offset by the transistor's delay, and both
-       decks share them (``Windows`` in ``iscorr/metrics.py``, ``run_point`` in ``iscorr/check.py``). This ties the
-       swap to the level rows. The planted fault that would show it is not built yet.
-     - ``tests/test_metrics.py::test_delay_and_windows`` for the windows. The ``[[fault]]`` entry for the swap stands
-       on ``signoff/pending`` as ``iscorr-plan:faults:swapped_waveforms``.
+     - Fixed. The level windows start from the stimulus edges offset by the transistor's delay, and both decks share
+       them (``Windows`` in ``iscorr/metrics.py``, ``run_point`` in ``iscorr/check.py``). This ties the swap to the
+       level rows.
+     - The ``[[fault]]`` entries swapped_waveforms_high and swapped_waveforms_low in the signoff run at commit
+       1b4868d. The swapped file misses Out4mA_high and Out4mA_low by 3600 mV at fast, iovdd at every corner.
+
+       * ``tests/test_metrics.py::test_delay_and_windows``
    * - R3
      - sg13g2_IOPadIn has no c2p, so the network had no source and the probe stayed flat. The bench failed at every
        corner, and the pad could neither pass nor be listed.
@@ -108,7 +110,8 @@ Findings of the design review of the plan
      - A good model's level error is a few tenths of a millivolt, and signoff's unit guard read it as a figure that
        had lost its prefix. A 20 mV row failed on a good model.
      - medium
-     - Fixed. The benches in ``signoff/iscorr.toml`` list ``high_error_mv`` and ``low_error_mv`` in ``as_printed``.
+     - Fixed. The playback benches in ``signoff/iscorr.toml`` list ``high_error_mv`` and ``low_error_mv`` in
+       ``as_printed``.
      - The level rows pass in the signoff run, with a worst level error of 0.65 mV.
    * - R9
      - A pad that missed a bound left the configuration. Its error was never measured again, its fault entries
@@ -116,9 +119,11 @@ Findings of the design review of the plan
      - medium
      - Fixed. A missed corner is written as NA in its column, and the full model stays in ``build/ibis/full/``. The
        gating rows leave that corner out with a reason. CI checks it there without gating and prints its current
-       error beside its row. Its faults are listed with the other faults that are not built yet.
+       error beside its row. The planted faults aim at the rows of the written pad, sg13g2_IOPadOut4mA, so none
+       points at a row that is gone. A pad left out whole, as sg13g2_IOPadOut16mA is, has no row for a fault to fail.
      - ``python3 -m iscorr.pending`` in CI. It is in use for sg13g2_IOPadOut16mA, whose three corners miss the gate
-       on r0_z30_td50p_c0p5 and stand on the rows ``iscorr-plan:corners:sg13g2_IOPadOut16mA/*``.
+       on r0_z30_td50p_c0p5 and stand on the rows ``iscorr-plan:corners:sg13g2_IOPadOut16mA/*``. All six
+       ``[[fault]]`` entries were caught on the rows of sg13g2_IOPadOut4mA in the signoff run at commit 1b4868d.
 
        * ``tests/test_ibis.py::test_writer_writes_na_inside_a_column``
        * ``tests/test_kit.py::test_left_out_corners_from_the_pending_file``

@@ -233,13 +233,13 @@ job runs in its own process and run folder, ``build/runs/PAD/CORNER/PART-NETWORK
 one corner over several cores. The results of each part are stored in ``build/results/PAD/CORNER/PART.json`` with the
 SHA-256 of the checked file.
 
-==========  ==========================================================  ================================================
-part        content                                                     figures
-==========  ==========================================================  ================================================
-tables      findings, I-V tables at the midpoints, C_comp               ``ccomp_error_score``, ``iv_midpoint_error_pct``
-playback    the five metrics on every network of the gate               the five error figures, ``well_posed_points``
-study       the five metrics on the termination study's networks       none, and no verdict
-==========  ==========================================================  ================================================
+==========  ============================================================  ================================================
+part        content                                                       figures
+==========  ============================================================  ================================================
+tables      findings, I-V tables at the midpoints, C_comp                 ``ccomp_error_score``, ``iv_midpoint_error_pct``
+playback    the five metrics on every network of the gate                 the five error figures, ``well_posed_points``
+study       the five metrics on the termination study's networks          none, and no verdict
+==========  ============================================================  ================================================
 
 A table keyword such as [Pulldown] or [Rising Waveform] takes nothing but a comment on its own line. A row written
 there is refused with its line number rather than dropped.
@@ -389,7 +389,7 @@ A miss at typ leaves the whole pad out of the written files, of the benches and 
 the whole model in ``build/ibis/full/`` in both cases.
 
 ``python3 -m iscorr.pending`` prints every row. It needs the termination study of each built pad and corner, and
-the playback as well where the corner is left out of the written file. It reads those parts from ``build/results/``
+the whole check where the corner is left out of the written file. It reads those parts from ``build/results/``
 when they were stored from the same file (the written one, or the full one for a corner that is left out), and
 otherwise runs ``iscorr check FILE --part ...`` on that file without gating, all its missing corners in one run. It prints the current errors beside each corner and termination row, and it fails when a study miss has no row,
 when a row's point no longer misses, when a row states an error more than 0.05 off the current one, when a check
@@ -398,6 +398,60 @@ cannot run, or when a ``NAME:spec`` row stands on the list, since every spec row
 
 Rows of the pending list that belong to the plan carry the name ``iscorr-plan``, not ``iscorr``: signoff takes every
 row under the configuration's own name as an item of one of its checks and refuses any other.
+
+Planted faults
+--------------
+
+Each planted fault is a ``[[fault]]`` entry of ``signoff/iscorr.toml`` with its patch in ``tests/faults/``, whose
+first lines say that it is a deliberate test bug. signoff applies the patch to a copy of the project, runs the entry's
+build there and then the one spec row that the entry names. The fault is caught when that row turns from pass to
+fail, so a fault that must fail two rows has two entries. The writer faults write the IBIS file of sg13g2_IOPadOut4mA
+again with the patched writer, from the cached runs of the extraction. The netlist fault patches the working netlist
+after the file was extracted from the sound one, so the check sets the sound model beside the faulty pad. Cache
+entries and the netlist stamp are keyed on content, not on the project's folder, so a copy reuses the runs that its
+patch leaves alone. sg13g2_IOPadOut16mA has no spec row, so no fault is planted on it.
+
+The figures below are those of ``signoff run signoff/iscorr.toml`` at commit 1b4868d. A row's figure is its worst
+over the three corners.
+
+======================  ============================  ==================  ==============================================
+entry                   patch                         row                 figure reached
+======================  ============================  ==================  ==============================================
+swapped_waveforms_high  ``swapped_waveforms.patch``   Out4mA_high         3600 mV at fast, iovdd at every corner
+swapped_waveforms_low   ``swapped_waveforms.patch``   Out4mA_low          3600 mV at fast, iovdd at every corner
+ccomp_units             ``ccomp_units.patch``         Out4mA_ccomp        1136200 % of the allowance at slow
+nmos_length_fall        ``nmos_length.patch``         Out4mA_fall         25.44 % at slow, 21.94 % at the least
+nmos_length_iv          ``nmos_length.patch``         Out4mA_iv_midpoint  28.27 % of full scale at slow, 19.85 % at the
+                                                                          least
+one_pulldown_point      ``one_pulldown_point.patch``  Out4mA_iv_midpoint  1.313 % of full scale at slow only
+======================  ============================  ==================  ==============================================
+
+With the waveform tables swapped, the playback is the transistor waveform inverted. Its edges alone would still
+agree, but the level windows come from the stimulus edges, so each level misses by the whole swing. With C_comp a
+thousand times too large, the C_comp figure is read from the file and needs no playback.
+
+The netlist fault doubles the length of finger Xclamp_g1 of sg13g2_Clamp_N2N2D, one of the two NMOS fingers of the
+final stage of sg13g2_IOPadOut4mA (instance Xnclamp), from 0.6 um to 1.2 um. ``python3 bench/nmos_length.py`` at
+commit 1b4868d gives the pad with and without it at typ, in one run.
+
+=====================================  ==========  ==========  ========
+quantity                               sound       faulty      change
+=====================================  ==========  ==========  ========
+pull-down current at 0.4 V             1.6748 mA   1.2715 mA   -24.1 %
+pull-down current at 1.65 V            3.6574 mA   2.9236 mA   -20.1 %
+pull-down current at 3.3 V             4.0022 mA   3.2017 mA   -20.0 %
+fall time on r0_z30_td50p_c0p5         1307.9 ps   1650.2 ps   +26.2 %
+fall time on r60_z90_td390p_c0p5       3272.2 ps   3582.8 ps   +9.5 %
+=====================================  ==========  ==========  ========
+
+The single-item case of the spec check is ``one_pulldown_point``. Its patch moves one point of the min column of the
+[Pulldown] table of sg13g2_IOPadOut4mA, the row at -2.025 V, by -0.15 mA, which is 2.8 % of that column's full scale.
+No network of the gate drives the pad that far below ground. ``python3 bench/fault_spec.py one_pulldown_point`` runs
+every spec row at every corner on a patched copy. At commit 1b4868d one item of 24 failed, Out4mA_iv_midpoint at
+slow, and every other row at every corner kept the figure of the sound file. A check that failed everything, or judged
+only the first corner, would not give that result. The project's own checks over several corners or rows have
+single-item cases among the tests: ``tests/test_cli.py::test_each_corner_is_judged_on_its_own`` and
+``tests/test_pending.py::test_audit_names_only_the_one_stale_row_of_many``.
 
 Results
 =======
@@ -451,7 +505,7 @@ sg13g2_IOPadOut16mA      fast    rise    r60_z90_td390p_c0p5
 sg13g2_IOPadOut16mA      fast    fall    r60_z30_td3n_c3p2
 =======================  ======  ======  ======================================================================
 
-The duty cycle of each of these points is ill-posed with it. ``build/results/PAD/CORNER/check.json`` holds every
+The duty cycle of each of these points is ill-posed with it. ``build/results/PAD/CORNER/playback.json`` holds every
 point with its reasons.
 
 Termination study
@@ -459,10 +513,10 @@ Termination study
 
 Networks with a DC path at the far end are no check points of the gate. They form the termination study in
 ``tests/cases/terminations/``: terminated_line, series_parallel, thevenin_midrail, pullup_iovdd and six lumped loads
-behind a 20 ps line, listed with their values beside the files. ``check`` runs them at every corner after the gate,
-with the same rules for the half period, the step and the well-posed metrics, and reports them in a section of their
-own with the same five metrics and bounds. The study never gates: the verdict, the exit status and the figures for
-signoff come from the gate alone.
+behind a 20 ps line, listed with their values beside the files. ``check`` runs them at every corner as its study
+part, with the same rules for the half period, the step and the well-posed metrics, and reports them in a section of
+their own with the same five metrics and bounds. The study never gates: the verdict, the exit status and the figures
+for signoff come from the tables and the gate alone. In CI the study runs in ``python3 -m iscorr.pending``.
 
 Each well-posed study metric beyond its bound is a study miss, and each has its own row
 ``iscorr-plan:terminations:PAD/CORNER/NETWORK/METRIC`` on ``signoff/pending`` with its error and cause. Each written
@@ -567,17 +621,32 @@ and at 1333 ps into 50 ohm to iovdd, against 1300 ps to 1359 ps on the four netw
 Budgets
 =======
 
-The figures below were measured at commit 13da302, whose decks and checks are those of this revision; later commits
-changed documents and refactored the playback code without changing any deck. ``bash .ci/run`` on a clean clone with
-an empty HOME, pinned to two cores (``taskset -c 0,1``), took 41 min 31 s against the budget of 60 minutes. In it the tests took under a
-minute, the cold extraction of one pad at the three corners took 92.1 s for sg13g2_IOPadOut4mA and 102.7 s for
-sg13g2_IOPadOut16mA, the sign-off's spec check took 1045 s for the three corners of sg13g2_IOPadOut4mA, and the
-checks of sg13g2_IOPadOut16mA that the pending list makes took most of the rest. The extraction misses its budget of
-60 s because of the halving of the V-t step, and the miss stands on ``signoff/pending``. A second extraction on a
-warm cache took 3.7 s and 3.0 s on two cores. A cold check of sg13g2_IOPadOut4mA at slow on tline_probe alone, in a
-scratch copy with an empty cache under ``/usr/bin/time -v``, peaked at 80 MB resident and took 27.5 s, against the
-budget of 1 GB for a libngspice session. The comparison of ``extract`` with the same decks run as separate ``ngspice
--b`` processes is not made yet and stands on ``signoff/pending``.
+The figures below were measured at commit 1b4868d, whose code, decks and configuration are those of this revision.
+``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores (``taskset -c 0,1``), took 50 min 59 s
+against the budget of 60 minutes.
+
+=========================================================  ==========
+step of that run                                           time
+=========================================================  ==========
+tests                                                      59 s
+cold extraction of sg13g2_IOPadOut4mA at three corners     91.3 s
+cold extraction of sg13g2_IOPadOut16mA at three corners    113.3 s
+spec check of the sign-off                                 676 s
+planted faults of the sign-off, six entries                858 s
+``python3 -m iscorr.pending``                              about 22 min
+=========================================================  ==========
+
+The pending list's run held the termination study of sg13g2_IOPadOut4mA and the playback and study of
+sg13g2_IOPadOut16mA, all with a cold cache. The tables of sg13g2_IOPadOut16mA, a few DC sweeps and ramps, joined
+that run after it was measured. Of the fault run, nearly all the time goes to nmos_length_fall, whose copy
+runs every transistor deck of the gate again at three corners. The writer faults and the single-item case reuse the
+copied cache and run only their model decks, and nmos_length_iv runs only the tables. The extraction misses its
+budget of 60 s because of the halving of the V-t step, and the miss stands on ``signoff/pending``. A second
+extraction on a warm cache took 3.7 s and 3.0 s on two cores at commit 13da302. A cold check of sg13g2_IOPadOut4mA at
+slow on tline_probe alone, in a scratch copy with an empty cache under ``/usr/bin/time -v``, peaked at 80 MB resident
+and took 27.5 s at commit 13da302, against the budget of 1 GB for a libngspice session. The comparison of
+``extract`` with the same decks run as separate ``ngspice -b`` processes is not made yet and stands on
+``signoff/pending``.
 
 Special cases
 =============
@@ -624,4 +693,10 @@ every spec row counts as an accuracy row    the rows bound playback, I-V midpoin
 on the pending list                         count of points behind them; none may be pending
 check cases of a reduced file               one waveform per edge is solved with Ku + Kd = 1, and [Ramp] alone
                                             gives linear Ku and Kd
+two benches for each written pad, tables    a planted fault runs every bench of its row at three corners, and
+and playback                                the netlist fault must fail an I-V row without the playback of
+                                            fifteen networks that its other entry already pays for
+termination study outside the sign-off      a netlist fault reruns every transistor deck that it reaches, and the
+benches, in ``python3 -m iscorr.pending``   study's ten networks gate nothing; CI on two cores stays within its
+                                            budget only without them
 ==========================================  ===================================================================

@@ -48,8 +48,8 @@ def checked_file(pad, corner, left_out, root):
 
 def parts_for(pad, corner, left_out):
     """The parts of the check whose figures the list needs: the termination study of every built pad and corner, and
-    the playback as well where the corner is left out of the written file."""
-    return ("playback", "study") if (pad, corner) in left_out else ("study",)
+    the whole check where the corner is left out of the written file, since no bench runs it there."""
+    return ("tables", "playback", "study") if (pad, corner) in left_out else ("study",)
 
 
 def stored(pad, corner, path, root, parts=("study",)):

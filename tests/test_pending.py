@@ -74,10 +74,11 @@ def files(tmp_path, text="[IBIS Ver] 7.0\n"):
     return tmp_path / "build" / "ibis" / "sg13g2_iopadout16ma.ibs", tmp_path / "build" / "ibis" / "full" / "sg13g2_iopadout16ma.ibs"
 
 
-def stored_check(tmp_path, corner, source, misses=(), study=(), parts=("playback", "study")):
+def stored_check(tmp_path, corner, source, misses=(), study=(), parts=("tables", "playback", "study")):
     folder = tmp_path / "build" / "results" / PAD / corner
     folder.mkdir(parents=True, exist_ok=True)
-    records = {"playback": {"verdict": {"state": "miss", "reasons": []},
+    records = {"tables": {"figures": {"ccomp_error_score": 4.5, "iv_midpoint_error_pct": 0.092}},
+               "playback": {"verdict": {"state": "miss", "reasons": []},
                             "worst": {"fall_error_pct": ["tline_probe", 9.7247, 15], "rise_error_pct": ["short_trace", -2.884, 15]}},
                "study": {"study_misses": [list(miss) for miss in misses],
                          "study": [{"network": network, "errors": {"fall_pct": value}} for network, value in study]}}
@@ -118,7 +119,7 @@ def test_left_out_corner_reads_the_full_file(monkeypatch, tmp_path):
                                           "rise_error_pct -2.8840 on short_trace (15 well-posed points)")
 
 
-def test_left_out_corner_without_its_stored_playback_runs_both_parts(monkeypatch, tmp_path):
+def test_left_out_corner_without_its_stored_playback_runs_every_part(monkeypatch, tmp_path):
     written, full = files(tmp_path)
     stored_check(tmp_path, "fast", full, parts=("study",))
     calls = []
@@ -130,7 +131,7 @@ def test_left_out_corner_without_its_stored_playback_runs_both_parts(monkeypatch
 
     monkeypatch.setattr(pending.subprocess, "run", run)
     pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)
-    assert calls[0][-7:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "fast", "--part", "playback,study", "-j", "1"]
+    assert calls[0][-7:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "fast", "--part", "tables,playback,study", "-j", "1"]
 
 
 def test_result_of_another_file_runs_the_check_again(monkeypatch, tmp_path):
@@ -164,7 +165,7 @@ def test_missing_checks_of_one_file_run_together(monkeypatch, tmp_path):
     found = pending.gather([(PAD, "typ"), (PAD, "slow"), (PAD, "fast")], left_out, tmp_path, 3)
     assert sorted(corner for _, corner in found) == ["fast", "slow", "typ"]
     assert len(calls) == 1
-    assert calls[0][-7:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "slow,fast", "--part", "playback,study", "-j", "3"]
+    assert calls[0][-7:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "slow,fast", "--part", "tables,playback,study", "-j", "3"]
 
 
 def test_failed_check_fails(monkeypatch, tmp_path):

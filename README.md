@@ -26,7 +26,7 @@ The second runs the tests:
 | the ihp-sg13g2 kit under `$PDK_ROOT` | device models, OSDI files and the IO netlist |
 | `signoff` | the project's sign-off |
 
-The sign-off is `signoff run signoff/iscorr.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which also lists every part of the plan not built yet.
+The sign-off is `signoff run signoff/iscorr.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which also lists every part of the plan not built yet. The sign-off also plants each fault of `tests/faults/` in a copy of the project and requires the row that it names to fail.
 
 ## Commands
 
