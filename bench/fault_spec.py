@@ -23,9 +23,10 @@ def fault_entry(name):
     return found[0]
 
 
-def bounds():
-    rows = tomllib.loads((ROOT / "signoff" / "iscorr.limits.toml").read_text())["spec"]
-    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+def limits():
+    """({row: (least, greatest)}, [corner]) of the limits file."""
+    table = tomllib.loads((ROOT / "signoff" / "iscorr.limits.toml").read_text())
+    return {row["name"]: (row.get("min"), row.get("max")) for row in table["spec"]}, [corner["name"] for corner in table["corner"]]
 
 
 def judged(value, bound):
@@ -60,17 +61,25 @@ def main(argv=None):
             measured = list(csv.DictReader(stream))
     finally:
         shutil.rmtree(copy.parent, ignore_errors=True)
-    limits = bounds()
+    bounds, corners = limits()
+    values = {(row["row"], row["where"]): row for row in measured}
     failed = []
     print(f"spec rows of a copy with the fault {options.fault} ({entry.get('patch', 'no patch')})")
     print(f"  {'row':22s} {'corner':6s} {'value':>12s} {'unit':4s} status")
-    for row in measured:
-        value = float(row["value"])
-        status = judged(value, limits[row["row"]])
-        print(f"  {row['row']:22s} {row['where']:6s} {value:12.6g} {row['unit']:4s} {status}")
-        if status == "fail":
-            failed.append(f"{row['row']} at {row['where']}")
-    print(f"\n{len(failed)} of {len(measured)} items fail: {', '.join(failed) or 'none'}; {time.time() - started:.0f} s")
+    # A row that printed nan or nothing at a corner is absent from values.csv; it fails as having no value.
+    for name, bound in bounds.items():
+        for corner in corners:
+            row = values.get((name, corner))
+            if row is None:
+                print(f"  {name:22s} {corner:6s} {'no value':>12s} {'':4s} fail")
+                failed.append(f"{name} at {corner}")
+                continue
+            value = float(row["value"])
+            status = judged(value, bound)
+            print(f"  {name:22s} {corner:6s} {value:12.6g} {row['unit']:4s} {status}")
+            if status == "fail":
+                failed.append(f"{name} at {corner}")
+    print(f"\n{len(failed)} of {len(bounds) * len(corners)} items fail: {', '.join(failed) or 'none'}; {time.time() - started:.0f} s")
     return 0
 
 

@@ -426,9 +426,14 @@ nmos_length_iv          ``nmos_length.patch``         Out4mA_iv_midpoint  28.27 
 one_pulldown_point      ``one_pulldown_point.patch``  Out4mA_iv_midpoint  1.313 % of full scale at slow only
 ======================  ============================  ==================  ==============================================
 
-With the waveform tables swapped, the playback is the transistor waveform inverted. Its edges alone would still
-agree, but the level windows come from the stimulus edges, so each level misses by the whole swing. With C_comp a
-thousand times too large, the C_comp figure is read from the file and needs no playback.
+With the waveform tables swapped, the playback is the transistor waveform inverted. Its edges alone could still
+agree, but the level windows come from the stimulus edges, so each level misses by the whole swing. The check then
+finds the model's high level below its low level and prints its rise, fall and duty-cycle figures as nan, which fail
+those rows too. With C_comp a thousand times too large, the C_comp figure is read from the file and needs no
+playback. The playback of that file is slow but measurable, and fails every playback row with finite figures: rise
+errors of 276 % to 332 % and high-level errors of about 2.7 V. ``python3 bench/fault_spec.py NAME`` runs every spec
+row at every corner on a copy with the fault NAME, and gave these figures at commit 4233be9. A row without a value
+at a corner fails there.
 
 The netlist fault doubles the length of finger Xclamp_g1 of sg13g2_Clamp_N2N2D, one of the two NMOS fingers of the
 final stage of sg13g2_IOPadOut4mA (instance Xnclamp), from 0.6 um to 1.2 um. ``python3 bench/nmos_length.py`` at
