@@ -432,12 +432,14 @@ finds the model's high level below its low level and prints its rise, fall and d
 those rows too. With C_comp a thousand times too large, the C_comp figure is read from the file and needs no
 playback. The playback of that file is slow but measurable, and fails every playback row with finite figures: rise
 errors of 276 % to 332 % and high-level errors of about 2.7 V. ``python3 bench/fault_spec.py NAME`` runs every spec
-row at every corner on a copy with the fault NAME, and gave these figures at commit 4233be9. A row without a value
+row at every corner on a copy with the fault NAME, and gave these figures at commit 2eeb349. A row without a value
 at a corner fails there.
 
 The netlist fault doubles the length of finger Xclamp_g1 of sg13g2_Clamp_N2N2D, one of the two NMOS fingers of the
-final stage of sg13g2_IOPadOut4mA (instance Xnclamp), from 0.6 um to 1.2 um. ``python3 bench/nmos_length.py`` at
-commit 1b4868d gives the pad with and without it at typ, in one run.
+final stage of sg13g2_IOPadOut4mA (instance Xnclamp), from 0.6 um to 1.2 um. On a copy with it, ``python3
+bench/fault_spec.py nmos_length_iv`` at commit 2eeb349 failed the fall and I-V midpoint rows at each corner and
+nothing else. ``python3 bench/nmos_length.py`` at commit 1b4868d gives the pad with and without it at typ, in one
+run.
 
 =====================================  ==========  ==========  ========
 quantity                               sound       faulty      change
@@ -451,9 +453,9 @@ fall time on r60_z90_td390p_c0p5       3272.2 ps   3582.8 ps   +9.5 %
 
 The single-item case of the spec check is ``one_pulldown_point``. Its patch moves one point of the min column of the
 [Pulldown] table of sg13g2_IOPadOut4mA, the row at -2.025 V, by -0.15 mA, which is 2.8 % of that column's full scale.
-No network of the gate drives the pad that far below ground. ``python3 bench/fault_spec.py one_pulldown_point`` runs
-every spec row at every corner on a patched copy. At commit 1b4868d one item of 24 failed, Out4mA_iv_midpoint at
-slow, and every other row at every corner kept the figure of the sound file. A check that failed everything, or judged
+No network of the gate drives the pad that far below ground. With ``python3 bench/fault_spec.py one_pulldown_point``
+at commit 2eeb349 one item of 24 failed, Out4mA_iv_midpoint at slow with 1.313 %, and every other row at every corner
+kept the figure of the sound file. A check that failed everything, or judged
 only the first corner, would not give that result. The project's own checks over several corners or rows have
 single-item cases among the tests: ``tests/test_cli.py::test_each_corner_is_judged_on_its_own`` and
 ``tests/test_pending.py::test_audit_names_only_the_one_stale_row_of_many``.
