@@ -453,11 +453,11 @@ fall time on r60_z90_td390p_c0p5       3272.2 ps   3582.8 ps   +9.5 %
 
 The single-item case of the spec check is ``one_pulldown_point``. Its patch moves one point of the min column of the
 [Pulldown] table of sg13g2_IOPadOut4mA, the row at -2.025 V, by -0.15 mA, which is 2.8 % of that column's full scale.
-No network of the gate drives the pad that far below ground. With ``python3 bench/fault_spec.py one_pulldown_point``
-at commit 2eeb349 one item of 24 failed, Out4mA_iv_midpoint at slow with 1.313 %, and every other row at every corner
-kept the figure of the sound file. A check that failed everything, or judged
-only the first corner, would not give that result. The project's own checks over several corners or rows have
-single-item cases among the tests: ``tests/test_cli.py::test_each_corner_is_judged_on_its_own`` and
+With ``python3 bench/fault_spec.py one_pulldown_point`` at commit 2eeb349 one item of 24 failed, Out4mA_iv_midpoint
+at slow with 1.313 %, and every other row at every corner kept the figure of the sound file. No playback figure at
+slow moved, so no network of the gate reached that point. A check that failed everything, or judged only the first
+corner, would not give that result. The project's own checks over several corners or rows have single-item cases
+among the tests: ``tests/test_cli.py::test_each_corner_is_judged_on_its_own`` and
 ``tests/test_pending.py::test_audit_names_only_the_one_stale_row_of_many``.
 
 Results
