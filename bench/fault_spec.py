@@ -62,25 +62,31 @@ def main(argv=None):
     finally:
         shutil.rmtree(copy.parent, ignore_errors=True)
     bounds, corners = limits()
-    values = {(row["row"], row["where"]): row for row in measured}
-    failed = []
     print(f"spec rows of a copy with the fault {options.fault} ({entry.get('patch', 'no patch')})")
     print(f"  {'row':22s} {'corner':6s} {'value':>12s} {'unit':4s} status")
-    # A row that printed nan or nothing at a corner is absent from values.csv; it fails as having no value.
+    found = items(measured, bounds, corners)
+    for name, corner, value, unit, status in found:
+        shown = "no value" if value is None else f"{value:.6g}"
+        print(f"  {name:22s} {corner:6s} {shown:>12s} {unit:4s} {status}")
+    failed = [f"{name} at {corner}" for name, corner, _, _, status in found if status == "fail"]
+    print(f"\n{len(failed)} of {len(found)} items fail: {', '.join(failed) or 'none'}; {time.time() - started:.0f} s")
+    return 0
+
+
+def items(measured, bounds, corners):
+    """(row, corner, value, unit, status) of every row at every corner. A row that printed nan or nothing at a
+    corner is absent from values.csv, and fails there with no value."""
+    values = {(row["row"], row["where"]): row for row in measured}
+    found = []
     for name, bound in bounds.items():
         for corner in corners:
             row = values.get((name, corner))
             if row is None:
-                print(f"  {name:22s} {corner:6s} {'no value':>12s} {'':4s} fail")
-                failed.append(f"{name} at {corner}")
+                found.append((name, corner, None, "", "fail"))
                 continue
             value = float(row["value"])
-            status = judged(value, bound)
-            print(f"  {name:22s} {corner:6s} {value:12.6g} {row['unit']:4s} {status}")
-            if status == "fail":
-                failed.append(f"{name} at {corner}")
-    print(f"\n{len(failed)} of {len(bounds) * len(corners)} items fail: {', '.join(failed) or 'none'}; {time.time() - started:.0f} s")
-    return 0
+            found.append((name, corner, value, row["unit"], judged(value, bound)))
+    return found
 
 
 if __name__ == "__main__":

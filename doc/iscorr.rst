@@ -451,6 +451,9 @@ fall time on r0_z30_td50p_c0p5         1307.9 ps   1650.2 ps   +26.2 %
 fall time on r60_z90_td390p_c0p5       3272.2 ps   3582.8 ps   +9.5 %
 =====================================  ==========  ==========  ========
 
+The sound column agrees with two other runs of the same pad. The typ column of the written [Pulldown] table holds
+4.00218 mA at 3.3 V, and the check's transistor fall times at typ are 1307.9 ps and 3272.2 ps on the same networks.
+
 The single-item case of the spec check is ``one_pulldown_point``. Its patch moves one point of the min column of the
 [Pulldown] table of sg13g2_IOPadOut4mA, the row at -2.025 V, by -0.15 mA, which is 2.8 % of that column's full scale.
 With ``python3 bench/fault_spec.py one_pulldown_point`` at commit 2eeb349 one item of 24 failed, Out4mA_iv_midpoint
