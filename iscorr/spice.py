@@ -50,18 +50,18 @@ def expand(path, seen=None):
         return ""
     seen.add(path)
     text = path.read_text(errors="replace")
-    return _read_in(text, path.parent, seen)
+    return _read_in(text, path, seen)
 
 
-def _read_in(text, folder, seen):
+def _read_in(text, source, seen):
     # The key holds each included file's text in place of its path, so that a copy of the project in
     # another folder (a planted fault's copy, a CI clone) meets the same cache entries.
     parts = [INCLUDE.sub(lambda match: match[0].replace(match[1], "<included>"), text)]
     for match in INCLUDE.finditer(text):
         name = Path(match[1])
-        other = name if name.is_absolute() else folder / name
+        other = name if name.is_absolute() else source.parent / name
         if not other.is_file():
-            raise IscorrError(f"{folder} includes {match[1]}, which does not exist")
+            raise IscorrError(f"{source} includes {match[1]}, which does not exist")
         parts.append(expand(other, seen))
     return "".join(parts)
 
@@ -73,7 +73,7 @@ def expand_deck(text):
             raise IscorrError(f"a deck names {match[1]} by a relative path; decks use absolute paths")
         if not name.is_file():
             raise IscorrError(f"a deck includes {name}, which does not exist")
-    return _read_in(text, Path("/"), set())
+    return _read_in(text, Path("the deck"), set())
 
 
 class Session:

@@ -94,7 +94,7 @@ def test_key_text_changes_with_an_included_file(tmp_path):
 def test_missing_nested_include_is_refused(tmp_path):
     deck = project_copy(tmp_path / "copy", ".subckt cell a b\nr1 a b 1k\n.ends", "r9 a 0 1")
     (tmp_path / "copy" / "network.spi").unlink()
-    with pytest.raises(spice.IscorrError, match="includes network.spi, which does not exist"):
+    with pytest.raises(spice.IscorrError, match="cells.spi includes network.spi, which does not exist"):
         spice.expand_deck(deck)
 
 
