@@ -1,12 +1,16 @@
 import argparse
 import concurrent.futures
+import contextlib
 import json
 import math
 import multiprocessing
+import multiprocessing.connection
 import os
+import signal
 import sys
 import time
 import traceback
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from . import IscorrError, check, extract, kit, netlist
@@ -23,30 +27,135 @@ def jobs_default():
     return max(1, min(len(os.sched_getaffinity(0)), 8))
 
 
-def run_jobs(function, arguments, jobs):
-    """Run each job in a fresh process; the first failure stops the command."""
+class LostJob(IscorrError):
+    """A job whose worker died again when it ran alone."""
+
+
+class RemoteTraceback(Exception):
+    def __str__(self):
+        return self.args[0]
+
+
+def run_jobs(function, arguments, jobs, name):
+    """Run each job in a fresh process; the first failure stops the command. name(*job) names a job in messages."""
+    return _outcomes(function, arguments, jobs, name, keep=False)
+
+
+def gather_jobs(function, arguments, jobs, name):
+    """Run each job in a fresh process and keep going past a failed one: each outcome is a result or the
+    IscorrError that stopped its job. Any other exception ends the command."""
+    return _outcomes(function, arguments, jobs, name, keep=True)
+
+
+def _outcomes(function, arguments, jobs, name, keep):
+    outcomes, lost = {}, []
     with pool(jobs) as executor:
-        futures = [executor.submit(function, *each) for each in arguments]
+        futures = [_submit(executor, function, each) for each in arguments]
         try:
-            return [future.result() for future in futures]
+            for index, future in enumerate(futures):
+                try:
+                    outcomes[index] = future.result()
+                except BrokenProcessPool:
+                    lost.append(index)
+                except IscorrError as error:
+                    if not keep:
+                        raise
+                    outcomes[index] = error
         except BaseException:
             for future in futures:
                 future.cancel()
             raise
 
+    # A worker that dies breaks the whole pool, and every job still pending or running in it is lost with it.
+    # Each lost job runs once more in a process of its own, so that a second death takes no other job along.
+    for index in lost:
+        print(f"iscorr: a worker died and broke the pool, so {name(*arguments[index])} runs again in a worker of its own",
+              file=sys.stderr)
+    with contextlib.closing(_alone(function, [arguments[index] for index in lost], jobs)) as again:
+        for number, (kind, *found) in again:
+            index = lost[number]
+            if kind == "result":
+                outcomes[index] = found[0]
+                continue
+            if kind == "died":
+                error = LostJob(f"{name(*arguments[index])}: the worker died twice, the second time with {exit_reason(found[0])}")
+            else:
+                error, text = found
+                error.__cause__ = RemoteTraceback(f"\n'''\n{text}'''")
+            if not (keep and isinstance(error, IscorrError)):
+                raise error
+            outcomes[index] = error
+    return [outcomes[index] for index in range(len(arguments))]
 
-def gather_jobs(function, arguments, jobs):
-    """Run each job in a fresh process and keep going past a failed one: each outcome is a result or the
-    IscorrError that stopped its job. Any other exception ends the command."""
-    with pool(jobs) as executor:
-        futures = [executor.submit(function, *each) for each in arguments]
-        outcomes = []
-        for future in futures:
-            try:
-                outcomes.append(future.result())
-            except IscorrError as error:
-                outcomes.append(error)
-        return outcomes
+
+def _submit(executor, function, each):
+    try:
+        return executor.submit(function, *each)
+    except BrokenProcessPool as error:
+        lost = concurrent.futures.Future()
+        lost.set_exception(error)
+        return lost
+
+
+def _alone(function, arguments, jobs):
+    """(index, outcome) of each job as it ends, each run in a process of its own, at most jobs at a time. An outcome
+    is ("result", value), ("error", exception, traceback text) or ("died", exit code). Closing the generator ends
+    the jobs still running."""
+    context = multiprocessing.get_context("spawn")
+    waiting, running = list(enumerate(arguments)), {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < jobs:
+                index, each = waiting.pop(0)
+                reader, writer = context.Pipe(duplex=False)
+                process = context.Process(target=_worker, args=(writer, function, each))
+                process.start()
+                writer.close()
+                running[reader] = (index, process)
+            for reader in multiprocessing.connection.wait(list(running)):
+                index, process = running.pop(reader)
+                try:
+                    outcome = reader.recv()
+                except EOFError:
+                    outcome = None
+                reader.close()
+                process.join()
+                yield index, outcome or ("died", process.exitcode)
+    finally:
+        for reader, (_, process) in running.items():
+            reader.close()
+            process.terminate()
+            process.join()
+
+
+def _worker(connection, function, arguments):
+    try:
+        outcome = ("result", function(*arguments))
+    except BaseException as error:
+        outcome = ("error", error, traceback.format_exc())
+    try:
+        connection.send(outcome)
+    except Exception as error:
+        connection.send(("error", RuntimeError(f"the worker could not send its outcome back: {error!r}"), traceback.format_exc()))
+    connection.close()
+
+
+def exit_reason(code):
+    if code < 0:
+        try:
+            return f"signal {signal.Signals(-code).name}"
+        except ValueError:
+            return f"signal {-code}"
+    return f"exit code {code}"
+
+
+def check_job_name(pad, ports, corner_name, model, task, given, root="."):
+    part, path = task
+    return f"{pad} at {corner_name}, {part}" + (f" on {Path(path).stem}" if path else "")
+
+
+def extract_job_name(pad, corner_name, root=".", r_fixture=None):
+    return f"{pad} at {corner_name}"
 
 
 def command_extract(options):
@@ -57,7 +166,8 @@ def command_extract(options):
     started = time.time()
     if not options.fixture > 0:
         raise IscorrError(f"the fixture resistance must be positive, got {options.fixture:g} ohm")
-    results = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs)
+    results = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs,
+                       extract_job_name)
     from .ibis import writer
 
     model, report = extract.assemble(name, {result["corner"]: result for result in results}, {corner.name: corner for corner in corners},
@@ -207,13 +317,14 @@ def command_check(options):
         tasks += [(corner, ("playback", str(one))) for one in paths] if "playback" in parts else []
         tasks += [(corner, ("study", one)) for one in study]
     outcomes = gather_jobs(check.check_job, [(pad, ports, corner.name, model, task, given.get(corner.name), ".") for corner, task in tasks],
-                           options.jobs)
+                           options.jobs, check_job_name)
     states, failures = [], []
     for corner in corners:
         mine = [(task[0], outcome) for (each, task), outcome in zip(tasks, outcomes) if each == corner]
-        broken = [outcome for _, outcome in mine if isinstance(outcome, IscorrError)]
+        broken = [(task, outcome) for (each, task), outcome in zip(tasks, outcomes) if each == corner and isinstance(outcome, IscorrError)]
         if broken:
-            failures.append(str(broken[0]) if str(broken[0]).startswith(pad) else f"{pad} at {corner.name}: {broken[0]}")
+            task, error = broken[0]
+            failures.append(str(error) if str(error).startswith(pad) else f"{check_job_name(pad, ports, corner.name, model, task, None)}: {error}")
             continue
         outcome = check.corner_result(mine)
         decision = check.verdict(outcome, bounds, needed) if {"tables", "playback"} & set(parts) else None

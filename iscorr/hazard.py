@@ -45,6 +45,10 @@ def edge_job(pad, corner_name, variant, root="."):
     return found
 
 
+def job_name(pad, corner_name, variant, root="."):
+    return f"{pad} at {corner_name}, {variant}"
+
+
 def main():
     from .cli import jobs_default, run_jobs
 
@@ -54,7 +58,7 @@ def main():
 
     def each(job, variants):
         arguments = [(pad, corner, variant) for pad in PADS for corner in corners for variant in variants]
-        return dict(zip(arguments, run_jobs(job, arguments, jobs_default())))
+        return dict(zip(arguments, run_jobs(job, arguments, jobs_default(), job_name)))
 
     clamps = each(clamp_job, ("kit", "nbv dropped"))
     print("DC clamp current with the driver off, -3.6 V to 7.2 V: working models (nbv dropped) against the kit's")

@@ -2,11 +2,13 @@ import json
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
-from iscorr import check, cli, kit, metrics
+from iscorr import IscorrError, check, cli, kit, metrics
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -110,23 +112,43 @@ def fake_result(pad, corner, points):
             "ccomp": {"model": 216e-15, "measured": 215e-15, "score": 9.3}, "points": points}
 
 
+def answer(pad, corner_name, task, found):
+    """What check_job returns for a task, with found as the point of a playback or study task."""
+    result = fake_result(pad, kit.corner(corner_name), [])
+    if task[0] == "tables":
+        return {key: value for key, value in result.items() if key != "points"}
+    return {key: value for key, value in result.items() if key not in ("points", "iv", "ccomp")} | {"point": found}
+
+
+def gather_here(function, arguments, jobs, name):
+    """cli.gather_jobs in this process: the IscorrError of a job becomes its outcome, and the other jobs go on."""
+    outcomes = []
+    for each in arguments:
+        try:
+            outcomes.append(function(*each))
+        except IscorrError as error:
+            outcomes.append(error)
+    return outcomes
+
+
 def check_with(monkeypatch, tmp_path, outcome, *arguments):
     """cli.main on the hand-written file with the corner jobs run in this process and answered by outcome."""
     monkeypatch.chdir(tmp_path)
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     path = kit_pad_file(tmp_path)
-    monkeypatch.setattr(cli.netlist, "require", lambda root: None)
-    monkeypatch.setattr(cli, "gather_jobs", lambda function, jobs, count: [function(*each) for each in jobs])
+    working = tmp_path / "build" / "netlist" / "sg13g2_io.spi"
+    working.parent.mkdir(parents=True, exist_ok=True)
+    working.write_text("* stand-in for the working netlist\n")
+    monkeypatch.setattr(cli.netlist, "require", lambda root: working)
+    monkeypatch.setattr(cli, "gather_jobs", gather_here)
 
     def job(pad, ports, corner_name, model, task, given, root="."):
-        part, path = task
-        result = fake_result(pad, kit.corner(corner_name), [])
-        if part == "tables":
-            return {key: value for key, value in result.items() if key != "points"}
-        found = outcome(kit.corner(corner_name), [Path(path).stem])
+        if task[0] == "tables":
+            return answer(pad, corner_name, task, None)
+        found = outcome(kit.corner(corner_name), [Path(task[1]).stem])
         if isinstance(found, Exception):
             raise found
-        return {key: value for key, value in result.items() if key not in ("points", "iv", "ccomp")} | {"point": found[0]}
+        return answer(pad, corner_name, task, found[0])
 
     monkeypatch.setattr(cli.check, "check_job", job)
     if "--corner" not in arguments:
@@ -193,6 +215,23 @@ def test_check_under_signoff_exits_0_after_its_figures(monkeypatch, tmp_path, ca
     assert out.index("Verdict for") < out.index("fall_error_pct = ")
 
 
+def test_failed_network_at_one_corner_leaves_the_others_reported(monkeypatch, tmp_path, capsys):
+    failure = IscorrError("the pulldown table holds only zeros")
+
+    def outcome(corner, names):
+        if corner.name == "slow" and names == ["r60_z30_td3n_c3p2"]:
+            return failure
+        return [sound_point(name) for name in names]
+
+    status = check_with(monkeypatch, tmp_path, outcome, "--corner", "typ,slow,fast", "--part", "playback")
+    assert status == 2
+    captured = capsys.readouterr()
+    assert re.findall(r"Verdict for sg13g2_IOPadOut4mA at (\w+): (\w+)", captured.out) == [("typ", "pass"), ("fast", "pass")]
+    assert captured.err.strip() == f"iscorr: sg13g2_IOPadOut4mA at slow, playback on r60_z30_td3n_c3p2: {failure}"
+    results = tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA"
+    assert sorted(path.name for path in results.iterdir()) == ["fast", "typ"]
+
+
 # parts and corners
 
 def test_each_corner_is_judged_on_its_own(monkeypatch, tmp_path, capsys):
@@ -257,3 +296,131 @@ def test_study_with_given_networks_is_refused(monkeypatch, tmp_path, capsys):
     status = check_with(monkeypatch, tmp_path, lambda corner, names: [], "--net", str(CASES / "tline_probe.cir"), "--part", "study")
     assert status == 2
     assert "cannot run the termination study" in capsys.readouterr().err
+
+
+# a worker that dies
+
+def count_run(label):
+    """Count one more run of a job in a marker file of the working folder, which the workers share; the runs so far."""
+    marker = Path(f"{label}.runs")
+    runs = len(marker.read_text()) if marker.exists() else 0
+    marker.write_text("x" * (runs + 1))
+    return runs
+
+
+def runs_of(folder, label):
+    marker = folder / f"{label}.runs"
+    return len(marker.read_text()) if marker.exists() else 0
+
+
+def mortal_check_job(pad, ports, corner_name, model, task, given, root="."):
+    """check_job that dies where the file deaths.json of the working folder says: "once" exits on the first run,
+    "always" is killed on every run."""
+    label = f"{corner_name}-{Path(task[1]).stem if task[1] else task[0]}"
+    plan = json.loads(Path("deaths.json").read_text()).get(label)
+    runs = count_run(label)
+    if plan == "once" and runs == 0:
+        os._exit(3)
+    if plan == "always":
+        os.kill(os.getpid(), signal.SIGKILL)
+    return answer(pad, corner_name, task, sound_point(Path(task[1]).stem) if task[1] else None)
+
+
+def mortal_job(label, plan):
+    runs = count_run(label)
+    if plan == "once" and runs == 0:
+        os._exit(3)
+    if plan == "always":
+        os._exit(5)
+    if plan == "waits" and runs == 0:
+        for _ in range(400):
+            time.sleep(0.05)
+    if plan == "dies once a and c run" and runs == 0:
+        for _ in range(400):
+            if Path("a.runs").exists() and Path("c.runs").exists():
+                break
+            time.sleep(0.05)
+        os._exit(3)
+    return f"{label} after {runs + 1} runs"
+
+
+def mortal_extract_job(pad, corner_name, root=".", r_fixture=None):
+    os._exit(5)
+
+
+def check_with_deaths(monkeypatch, tmp_path, deaths):
+    """cli.main on the hand-written file with the real worker pool and mortal_check_job."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    (tmp_path / "deaths.json").write_text(json.dumps(deaths))
+    path = kit_pad_file(tmp_path)
+    working = tmp_path / "build" / "netlist" / "sg13g2_io.spi"
+    working.parent.mkdir(parents=True)
+    working.write_text("* stand-in for the working netlist\n")
+    monkeypatch.setattr(cli.netlist, "require", lambda root: working)
+    monkeypatch.setattr(cli.check, "check_job", mortal_check_job)
+    return cli.main(["check", path.name, "--corner", "typ,slow", "--part", "playback", "-j", "2",
+                     "--net", str(CASES / "r60_z30_td3n_c3p2.cir"), "--net", str(CASES / "tline_probe.cir")])
+
+
+def test_worker_that_dies_once_runs_again_and_the_check_goes_on(monkeypatch, tmp_path, capsys):
+    status = check_with_deaths(monkeypatch, tmp_path, {"slow-r60_z30_td3n_c3p2": "once"})
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert re.findall(r"Verdict for sg13g2_IOPadOut4mA at (\w+): (\w+)", captured.out) == [("typ", "pass"), ("slow", "pass")]
+    lines = captured.err.strip().splitlines()
+    assert ("iscorr: a worker died and broke the pool, so sg13g2_IOPadOut4mA at slow, playback on r60_z30_td3n_c3p2 runs again "
+            "in a worker of its own") in lines
+    assert all(line.endswith("runs again in a worker of its own") for line in lines)
+    assert runs_of(tmp_path, "slow-r60_z30_td3n_c3p2") == 2
+
+
+def test_worker_that_dies_every_time_fails_its_corner_only(monkeypatch, tmp_path, capsys):
+    status = check_with_deaths(monkeypatch, tmp_path, {"slow-r60_z30_td3n_c3p2": "always"})
+    captured = capsys.readouterr()
+    assert status == 2
+    assert re.findall(r"Verdict for sg13g2_IOPadOut4mA at (\w+): (\w+)", captured.out) == [("typ", "pass")]
+    assert captured.err.strip().splitlines()[-1] == ("iscorr: sg13g2_IOPadOut4mA at slow, playback on r60_z30_td3n_c3p2: the worker "
+                                                     "died twice, the second time with signal SIGKILL")
+    assert runs_of(tmp_path, "slow-r60_z30_td3n_c3p2") == 2
+
+
+def test_job_running_beside_a_dead_worker_runs_again(monkeypatch, tmp_path, capsys):
+    # The pool watches the workers that it knew when it last woke up, so a worker started by a later submit can die
+    # unseen until another job ends. Job c ends beside the two others so that the death shows while a still runs.
+    monkeypatch.chdir(tmp_path)
+    arguments = [("b", "dies once a and c run"), ("a", "waits"), ("c", "sound")]
+    outcomes = cli.gather_jobs(mortal_job, arguments, 3, lambda label, plan: f"job {label}")
+    assert outcomes[:2] == ["b after 2 runs", "a after 2 runs"]
+    assert outcomes[2] in ("c after 1 runs", "c after 2 runs")
+    lines = capsys.readouterr().err.splitlines()
+    for label in ("a", "b"):
+        assert f"iscorr: a worker died and broke the pool, so job {label} runs again in a worker of its own" in lines
+
+
+def test_pending_jobs_of_a_broken_pool_run_again(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    outcomes = cli.run_jobs(mortal_job, [("a", "once"), ("b", "sound"), ("c", "sound")], 1, lambda label, plan: f"job {label}")
+    assert outcomes == ["a after 2 runs", "b after 1 runs", "c after 1 runs"]
+    assert "job b runs again" in capsys.readouterr().err
+
+
+def test_second_death_is_the_failure_of_its_job_alone(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    outcomes = cli.gather_jobs(mortal_job, [("a", "sound"), ("b", "always")], 1, lambda label, plan: f"job {label}")
+    assert outcomes[0] == "a after 1 runs"
+    assert isinstance(outcomes[1], cli.LostJob)
+    assert str(outcomes[1]) == "job b: the worker died twice, the second time with exit code 5"
+
+
+def test_extract_ends_in_one_line_when_a_worker_dies_twice(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli.netlist, "ensure", lambda root: None)
+    monkeypatch.setattr(cli.extract, "extract_job", mortal_extract_job)
+    status = cli.main(["extract", "--pad", "sg13g2_IOPadOut4mA", "--corner", "typ,slow,fast", "-j", "1"])
+    assert status == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines[:-1] == [f"iscorr: a worker died and broke the pool, so sg13g2_IOPadOut4mA at {corner} runs again in a worker of its own"
+                          for corner in ("typ", "slow", "fast")]
+    assert lines[-1] == "iscorr: sg13g2_IOPadOut4mA at typ: the worker died twice, the second time with exit code 5"
+    assert not (tmp_path / "build" / "ibis").exists()
