@@ -159,13 +159,31 @@ def extract_job_name(pad, corner_name, root=".", r_fixture=None):
 
 
 def command_extract(options):
+    from .ibis import model as ibis
+
     name, _ = kit.built_pad(options.pad)
     corners = kit.parse_corners(options.corner)
+    columns = {corner.column for corner in corners}
+    if not all(column in columns for column in ibis.COLUMNS):
+        table = kit.corners().values()
+        needed = [corner.name for corner in table if corner.column in ibis.COLUMNS]
+        missing = [corner.name for corner in table if corner.column not in columns]
+        raise IscorrError(f"extraction fills the typ, min and max columns from the corners {', '.join(needed)}; "
+                          f"--corner {options.corner} leaves out {', '.join(missing)}")
+    if not (math.isfinite(options.fixture) and options.fixture > 0):
+        raise IscorrError(f"the fixture resistance must be positive and finite, got {options.fixture:g} ohm")
+    worker_count(options.jobs)
+    output = Path(options.output)
+    writable_folder(output, "the output folder")
+    writable_folder(output / "full", "the output folder")
+    for path in (output / kit.file_name(name), output / "full" / kit.file_name(name)):
+        writable_file(path, "the IBIS file")
     root = Path(".")
+    for folder in ("netlist", "runs", "results", "cache"):
+        writable_folder(root / "build" / folder, "the working folder")
+
     netlist.ensure(root)
     started = time.time()
-    if not options.fixture > 0:
-        raise IscorrError(f"the fixture resistance must be positive, got {options.fixture:g} ohm")
     results = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs,
                        extract_job_name)
     from .ibis import writer
@@ -175,7 +193,6 @@ def command_extract(options):
     left_out = kit.pending_reasons(name, "corners")
     missed = sorted(kit.corners()[corner].column for corner in left_out if corner in kit.corners())
     study = kit.pending_reasons(name, "terminations")
-    output = Path(options.output)
     (output / "full").mkdir(parents=True, exist_ok=True)
     written = output / kit.file_name(name)
     if missed:
@@ -243,13 +260,57 @@ def component(name, model, corners, missed, study):
         notes=" ".join(notes))
 
 
+def worker_count(jobs):
+    if jobs < 1:
+        raise IscorrError(f"-j takes a count of one or more workers, got {jobs}")
+    return jobs
+
+
+def writable_folder(path, what):
+    """Refuse a folder that is a file, lies below a file or cannot be written, before anything runs."""
+    path = Path(path)
+    existing = path
+    while not (existing.exists() or existing.is_symlink()) and existing.parts:
+        existing = existing.parent
+    shown = existing if existing.parts else Path.cwd()
+    if not existing.is_dir():
+        raise IscorrError(f"{what} {path} is a file" if existing == path else f"{what} {path} cannot be made, since {shown} is a file")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise IscorrError(f"{what} {path} is not writable" if existing == path else
+                          f"{what} {path} cannot be made in {shown}, which is not writable")
+    return path
+
+
+def writable_file(path, what):
+    path = Path(path)
+    if path.is_dir():
+        raise IscorrError(f"{what} {path} is a folder")
+    if path.exists() and not os.access(path, os.W_OK):
+        raise IscorrError(f"{what} {path} is not writable")
+    return path
+
+
+def readable_file(path, what):
+    path = Path(path)
+    if path.is_dir():
+        raise IscorrError(f"{what} {path} is a folder")
+    if not path.exists():
+        raise IscorrError(f"{what} {path} does not exist")
+    try:
+        with path.open("rb"):
+            pass
+    except OSError as error:
+        raise IscorrError(f"{what} {path} cannot be read: {error.strerror}") from None
+    return path
+
+
 def find_file(given):
     path = Path(given)
-    if path.is_file():
-        return path, False
+    if path.exists():
+        return readable_file(path, "the IBIS file"), False
     lower = path.with_name(path.name.lower())
-    if lower.is_file():
-        return lower, True
+    if lower.exists():
+        return readable_file(lower, "the IBIS file"), True
     raise IscorrError(f"no IBIS file {given}")
 
 
@@ -270,26 +331,38 @@ def signoff_setting():
     header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not cells:
         raise IscorrError("SIGNOFF_CORNER is set without SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    return corner, Path(header).read_text(), Path(cells)
+    readable_file(cells, "SIGNOFF_NETLIST")
+    return corner, readable_file(header, "SIGNOFF_HEADER").read_text(), Path(cells)
 
 
 def command_check(options):
     from .ibis import parser
 
     parts = check_parts(options)
+    worker_count(options.jobs)
     path, renamed = find_file(options.file)
     component = parser.parse(path, any_case=renamed or path.name != path.name.lower())
     pad, model = model_of(component)
     _, ports = kit.pad(pad)
+    for given in options.net or ():
+        readable_file(given, "the network file")
     paths = check.networks(options.net)
     setting = signoff_setting()
-    netlist.require(Path("."))
+    readable_file(netlist.require(Path(".")), "the working netlist")
+    for folder in ("runs", "results", "cache"):
+        writable_folder(Path("build") / folder, "the working folder")
     if setting:
         corner_name, header, cells = setting
         corners = [kit.corner(corner_name)]
         for name, value in (("VDD", corners[0].vdd), ("IOVDD", corners[0].iovdd), ("TEMP", corners[0].temp)):
             stated = os.environ.get(f"SIGNOFF_{name}")
-            if stated is not None and abs(float(stated) - value) > 1e-9:
+            if stated is None:
+                continue
+            try:
+                number = float(stated)
+            except ValueError:
+                raise IscorrError(f"SIGNOFF_{name} is '{stated}', which is not a number") from None
+            if not abs(number - value) <= 1e-9:
                 raise IscorrError(f"SIGNOFF_{name} is {stated} at corner {corner_name}, but the corner table gives {value:g}")
         given = {corner_name: (header, str(cells))}
     else:
@@ -386,6 +459,13 @@ def main(argv=None):
         raise IscorrError(f"iscorr {options.command} is not built yet; it stands on signoff/pending as {NOT_BUILT[options.command]}")
     except IscorrError as error:
         print(f"iscorr: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        # A file that cannot be read or written is bad input, not a crash, when the error names it.
+        if error.filename is None:
+            traceback.print_exc()
+        else:
+            print(f"iscorr: {error.filename}: {error.strerror}", file=sys.stderr)
         return 2
     except Exception:
         # a crash is a failed run, never a miss of the model, so it takes the exit status of bad input

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -14,10 +15,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
-def iscorr(folder, *arguments):
-    """The command as a user runs it, in a scratch folder so that nothing lands in the work tree."""
-    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
-    return subprocess.run([sys.executable, "-m", "iscorr", *arguments], cwd=folder, env=environment,
+def iscorr(folder, *arguments, module="iscorr", environment=(), denied=False):
+    """The command as a user runs it, in a scratch folder so that nothing lands in the work tree. denied runs it
+    without root's override of file permissions."""
+    line = [sys.executable, "-m", module, *arguments]
+    if denied and os.geteuid() == 0:
+        # Root reads and writes any file whatever its mode, so it gives up the two capabilities that allow it.
+        setpriv = shutil.which("setpriv")
+        assert setpriv, "setpriv (util-linux) is needed to deny root a file"
+        line = [setpriv, "--bounding-set", "-dac_override,-dac_read_search", *line]
+    return subprocess.run(line, cwd=folder, env={**os.environ, "PYTHONPATH": str(ROOT), **dict(environment)},
                           capture_output=True, text=True, timeout=60)
 
 
@@ -94,6 +101,155 @@ def test_not_built_message_names_its_pending_row(tmp_path):
             if line.strip() and not line.startswith("#")}
     for arguments in NOT_BUILT:
         assert one_line(iscorr(tmp_path, *arguments)).split()[-1] in rows
+
+
+# bad paths
+
+def refused(finished, message):
+    assert finished.returncode == 2, finished.stdout + finished.stderr
+    assert finished.stderr.strip() == message
+
+
+def locked(path, mode):
+    path.chmod(mode)
+    return path
+
+
+def test_extract_into_an_existing_file_is_refused(tmp_path):
+    (tmp_path / "afile").write_text("")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "afile"), "iscorr: the output folder afile is a file")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["afile"]
+
+
+def test_extract_below_a_file_is_refused(tmp_path):
+    (tmp_path / "afile").write_text("")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "afile/ibis"),
+            "iscorr: the output folder afile/ibis cannot be made, since afile is a file")
+    assert not (tmp_path / "build").exists()
+
+
+def test_extract_where_the_file_or_full_folder_cannot_be_written_is_refused(tmp_path):
+    (tmp_path / "one" / "sg13g2_iopadout4ma.ibs").mkdir(parents=True)
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "one"), "iscorr: the IBIS file one/sg13g2_iopadout4ma.ibs is a folder")
+    (tmp_path / "two").mkdir()
+    (tmp_path / "two" / "full").write_text("")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "two"), "iscorr: the output folder two/full is a file")
+    assert not (tmp_path / "build").exists()
+
+
+def test_extract_into_a_folder_without_write_permission_is_refused(tmp_path):
+    (tmp_path / "out").mkdir(mode=0o555)
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "out", denied=True), "iscorr: the output folder out is not writable")
+    assert not (tmp_path / "build").exists()
+
+
+def test_extract_in_a_working_folder_without_write_permission_is_refused(tmp_path):
+    work = tmp_path / "work"
+    work.mkdir(mode=0o555)
+    refused(iscorr(work, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", str(tmp_path / "out"), denied=True),
+            f"iscorr: the working folder build/netlist cannot be made in {work}, which is not writable")
+
+
+def test_extract_of_too_few_corners_is_refused(tmp_path):
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "--corner", "typ,fast"),
+            "iscorr: extraction fills the typ, min and max columns from the corners typ, slow, fast; --corner typ,fast leaves out slow")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_extract_with_a_fixture_or_worker_count_out_of_range_is_refused(tmp_path):
+    for value in ("0", "-50", "nan", "inf"):
+        refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "--fixture", value),
+                f"iscorr: the fixture resistance must be positive and finite, got {float(value):g} ohm")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-j", "0"), "iscorr: -j takes a count of one or more workers, got 0")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_check_of_a_folder_or_an_unreadable_file_is_refused(tmp_path):
+    (tmp_path / "adir").mkdir()
+    refused(iscorr(tmp_path, "check", "adir"), "iscorr: the IBIS file adir is a folder")
+    locked(kit_pad_file(tmp_path), 0)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", denied=True), "iscorr: the IBIS file handwritten.ibs cannot be read: Permission denied")
+
+
+def test_check_on_a_network_folder_or_an_unreadable_network_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    (tmp_path / "adir").mkdir()
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", "adir"), "iscorr: the network file adir is a folder")
+    locked(Path(shutil.copy(CASES / "tline_probe.cir", tmp_path)), 0)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", "tline_probe.cir", denied=True),
+            "iscorr: the network file tline_probe.cir cannot be read: Permission denied")
+
+
+def stamped_netlist(folder):
+    """A working netlist with the stamp of the kit on this machine, so that the check reaches its folders."""
+    target = folder / "build" / "netlist"
+    target.mkdir(parents=True)
+    (target / "sg13g2_io.spi").write_text("* stand-in for the working netlist\n")
+    (target / "sg13g2_io.stamp").write_text(cli.netlist.fingerprint() + "\n")
+    return target
+
+
+def test_check_in_a_working_folder_without_write_permission_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    stamped_netlist(tmp_path)
+    locked(tmp_path / "build", 0o555)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir"), denied=True),
+            "iscorr: the working folder build/runs cannot be made in build, which is not writable")
+
+
+def test_check_with_an_unreadable_working_netlist_or_stamp_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    target = stamped_netlist(tmp_path)
+    locked(target / "sg13g2_io.spi", 0)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir"), denied=True),
+            "iscorr: the working netlist build/netlist/sg13g2_io.spi cannot be read: Permission denied")
+    locked(target / "sg13g2_io.spi", 0o644)
+    locked(target / "sg13g2_io.stamp", 0)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir"), denied=True),
+            "iscorr: build/netlist/sg13g2_io.stamp: Permission denied")
+
+
+BAD_SETTINGS = (
+    ("SIGNOFF_HEADER", "absent.sp", "iscorr: SIGNOFF_HEADER absent.sp does not exist"),
+    ("SIGNOFF_NETLIST", "adir", "iscorr: SIGNOFF_NETLIST adir is a folder"),
+    ("SIGNOFF_VDD", "1,2", "iscorr: SIGNOFF_VDD is '1,2', which is not a number"),
+    ("SIGNOFF_VDD", "nan", "iscorr: SIGNOFF_VDD is nan at corner typ, but the corner table gives 1.2"),
+)
+
+
+def test_check_with_bad_signoff_settings_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    stamped_netlist(tmp_path)
+    (tmp_path / "adir").mkdir()
+    (tmp_path / "header.sp").write_text("* header\n")
+    setting = {"SIGNOFF_CORNER": "typ", "SIGNOFF_HEADER": "header.sp", "SIGNOFF_NETLIST": "header.sp"}
+    for name, value, message in BAD_SETTINGS:
+        finished = iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir"), environment={**setting, name: value})
+        refused(finished, message)
+
+
+def test_check_with_no_workers_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "-j", "0"), "iscorr: -j takes a count of one or more workers, got 0")
+
+
+def test_pending_list_that_is_a_folder_or_unreadable_fails_in_one_line(tmp_path):
+    (tmp_path / "adir").mkdir()
+    locked(Path(shutil.copy(ROOT / "signoff" / "pending", tmp_path)), 0)
+    for name, denied, reason in (("adir", False, "Is a directory"), ("pending", True, "Permission denied")):
+        finished = iscorr(tmp_path, name, module="iscorr.pending", denied=denied)
+        assert finished.returncode == 2
+        assert one_line(finished).startswith("pending: ")
+        assert name in one_line(finished) and reason in one_line(finished)
+    assert not (tmp_path / "build").exists()
+
+
+def test_hazard_refuses_arguments_and_a_working_folder_without_write_permission(tmp_path):
+    refused(iscorr(tmp_path, "-j", "1", module="iscorr.hazard"), "hazard: python3 -m iscorr.hazard takes no arguments, got -j 1")
+    work = tmp_path / "work"
+    work.mkdir(mode=0o555)
+    refused(iscorr(work, module="iscorr.hazard", denied=True),
+            f"hazard: the working folder build/hazard cannot be made in {work}, which is not writable")
 
 
 # verdict and exit status
