@@ -181,6 +181,7 @@ def command_extract(options):
     root = Path(".")
     for folder in ("netlist", "runs", "results", "cache"):
         writable_folder(root / "build" / folder, "the working folder")
+    writable_folder(root / "build" / "results" / name, "the results folder")
 
     netlist.ensure(root)
     started = time.time()
@@ -375,6 +376,8 @@ def command_check(options):
     if not written:
         raise IscorrError(f"{path}: none of the asked corners has a column in this file")
     corners = written
+    for corner in corners:
+        writable_folder(Path("build") / "results" / pad / corner.name, "the results folder")
     bounds = kit.bounds()
     needed = bounds["well_posed_points"][0] if "well_posed_points" in bounds else None
     if needed is None:

@@ -197,6 +197,31 @@ def test_check_in_a_working_folder_without_write_permission_is_refused(tmp_path)
             "iscorr: the working folder build/runs cannot be made in build, which is not writable")
 
 
+def test_check_where_a_results_folder_is_a_file_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    stamped_netlist(tmp_path)
+    (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA").mkdir(parents=True)
+    (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "slow").write_text("")
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir")),
+            "iscorr: the results folder build/results/sg13g2_IOPadOut4mA/slow is a file")
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_extract_where_the_results_folder_is_a_file_is_refused(tmp_path):
+    (tmp_path / "build" / "results").mkdir(parents=True)
+    (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA").write_text("")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA"), "iscorr: the results folder build/results/sg13g2_IOPadOut4mA is a file")
+    assert not (tmp_path / "build" / "netlist").exists()
+
+
+def test_commands_without_the_kit_are_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    nokit = tmp_path / "nokit"
+    for arguments in (["extract", "--pad", "sg13g2_IOPadOut4mA"], ["check", "handwritten.ibs"]):
+        refused(iscorr(tmp_path, *arguments, environment={"PDK_ROOT": str(nokit)}), f"iscorr: no ihp-sg13g2 kit under {nokit}")
+    refused(iscorr(tmp_path, module="iscorr.hazard", environment={"PDK_ROOT": str(nokit)}), f"hazard: no ihp-sg13g2 kit under {nokit}")
+
+
 def test_check_with_an_unreadable_working_netlist_or_stamp_is_refused(tmp_path):
     kit_pad_file(tmp_path)
     target = stamped_netlist(tmp_path)
