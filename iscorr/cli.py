@@ -98,9 +98,7 @@ def _submit(executor, function, each):
 
 
 def _alone(function, arguments, jobs):
-    """(index, outcome) of each job as it ends, each run in a process of its own, at most jobs at a time. An outcome
-    is ("result", value), ("error", exception, traceback text) or ("died", exit code). Closing the generator ends
-    the jobs still running."""
+    """(index, outcome) of each job as it ends, each in a process of its own, at most jobs at a time."""
     context = multiprocessing.get_context("spawn")
     waiting, running = list(enumerate(arguments)), {}
     try:
@@ -122,6 +120,7 @@ def _alone(function, arguments, jobs):
                 process.join()
                 yield index, outcome or ("died", process.exitcode)
     finally:
+        # the caller stopped at a failure, so the jobs still running are ended
         for reader, (_, process) in running.items():
             reader.close()
             process.terminate()
