@@ -1,5 +1,4 @@
 import argparse
-import concurrent.futures
 import contextlib
 import json
 import math
@@ -10,7 +9,6 @@ import signal
 import sys
 import time
 import traceback
-from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from . import IscorrError, check, extract, kit, netlist
@@ -18,17 +16,12 @@ from . import IscorrError, check, extract, kit, netlist
 NOT_BUILT = {"export": "iscorr-plan:commands:export", "report": "iscorr-plan:commands:report"}
 
 
-def pool(jobs):
-    return concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn"),
-                                                  max_tasks_per_child=1)
-
-
 def jobs_default():
     return max(1, min(len(os.sched_getaffinity(0)), 8))
 
 
 class LostJob(IscorrError):
-    """A job whose worker died again when it ran alone."""
+    """A job whose worker died on both of its runs."""
 
 
 class RemoteTraceback(Exception):
@@ -37,68 +30,44 @@ class RemoteTraceback(Exception):
 
 
 def run_jobs(function, arguments, jobs, name):
-    """Run each job in a fresh process; the first failure stops the command. name(*job) names a job in messages."""
+    """Each job's result; the first failure stops the command. name(*job) names a job in messages."""
     return _outcomes(function, arguments, jobs, name, keep=False)
 
 
 def gather_jobs(function, arguments, jobs, name):
-    """Run each job in a fresh process and keep going past a failed one: each outcome is a result or the
-    IscorrError that stopped its job. Any other exception ends the command."""
+    """Each job's result, or the IscorrError that stopped it. Any other exception ends the command."""
     return _outcomes(function, arguments, jobs, name, keep=True)
 
 
 def _outcomes(function, arguments, jobs, name, keep):
-    outcomes, lost = {}, []
-    with pool(jobs) as executor:
-        futures = [_submit(executor, function, each) for each in arguments]
-        try:
-            for index, future in enumerate(futures):
-                try:
-                    outcomes[index] = future.result()
-                except BrokenProcessPool:
-                    lost.append(index)
-                except IscorrError as error:
-                    if not keep:
-                        raise
-                    outcomes[index] = error
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-
-    # A worker that dies breaks the whole pool, and every job still pending or running in it is lost with it.
-    # Each lost job runs once more in a process of its own, so that a second death takes no other job along.
-    for index in lost:
-        print(f"iscorr: a worker died and broke the pool, so {name(*arguments[index])} runs again in a worker of its own",
-              file=sys.stderr)
-    with contextlib.closing(_alone(function, [arguments[index] for index in lost], jobs)) as again:
-        for number, (kind, *found) in again:
-            index = lost[number]
-            if kind == "result":
-                outcomes[index] = found[0]
-                continue
-            if kind == "died":
-                error = LostJob(f"{name(*arguments[index])}: the worker died twice, the second time with {exit_reason(found[0])}")
-            else:
-                error, text = found
-                error.__cause__ = RemoteTraceback(f"\n'''\n{text}'''")
-            if not (keep and isinstance(error, IscorrError)):
-                raise error
-            outcomes[index] = error
+    # Each job has a process of its own, so a worker that dies takes no other job with it and is named at once.
+    # A shared pool breaks as a whole on one death, and it watches only the workers it knew when it last woke up.
+    outcomes = {}
+    for attempt in (1, 2):
+        wanted = [index for index in range(len(arguments)) if index not in outcomes]
+        with contextlib.closing(_processes(function, [arguments[index] for index in wanted], jobs)) as ended:
+            for number, (kind, *found) in ended:
+                index = wanted[number]
+                if kind == "result":
+                    outcomes[index] = found[0]
+                    continue
+                if kind == "died" and attempt == 1:
+                    print(f"iscorr: the worker of {name(*arguments[index])} died with {exit_reason(found[0])}, "
+                          f"so the job runs again in a fresh worker", file=sys.stderr)
+                    continue
+                if kind == "died":
+                    error = LostJob(f"{name(*arguments[index])}: the worker died twice, the second time with {exit_reason(found[0])}")
+                else:
+                    error, text = found
+                    error.__cause__ = RemoteTraceback(f"\n'''\n{text}'''")
+                if not (keep and isinstance(error, IscorrError)):
+                    raise error
+                outcomes[index] = error
     return [outcomes[index] for index in range(len(arguments))]
 
 
-def _submit(executor, function, each):
-    try:
-        return executor.submit(function, *each)
-    except BrokenProcessPool as error:
-        lost = concurrent.futures.Future()
-        lost.set_exception(error)
-        return lost
-
-
-def _alone(function, arguments, jobs):
-    """(index, outcome) of each job as it ends, each in a process of its own, at most jobs at a time."""
+def _processes(function, arguments, jobs):
+    """(index, outcome) of each job as it ends, each in a fresh process, at most jobs at a time."""
     context = multiprocessing.get_context("spawn")
     waiting, running = list(enumerate(arguments)), {}
     try:

@@ -513,8 +513,10 @@ def mortal_job(label, plan):
         os._exit(3)
     if plan == "always":
         os._exit(5)
-    if plan == "waits" and runs == 0:
+    if plan == "waits for b" and runs == 0:
         for _ in range(400):
+            if Path("b.runs").exists():
+                break
             time.sleep(0.05)
     if plan == "dies once a and c run" and runs == 0:
         for _ in range(400):
@@ -550,9 +552,8 @@ def test_worker_that_dies_once_runs_again_and_the_check_goes_on(monkeypatch, tmp
     assert status == 0, captured.err
     assert re.findall(r"Verdict for sg13g2_IOPadOut4mA at (\w+): (\w+)", captured.out) == [("typ", "pass"), ("slow", "pass")]
     lines = captured.err.strip().splitlines()
-    assert ("iscorr: a worker died and broke the pool, so sg13g2_IOPadOut4mA at slow, playback on r60_z30_td3n_c3p2 runs again "
-            "in a worker of its own") in lines
-    assert all(line.endswith("runs again in a worker of its own") for line in lines)
+    assert lines == ["iscorr: the worker of sg13g2_IOPadOut4mA at slow, playback on r60_z30_td3n_c3p2 died with exit code 3, "
+                     "so the job runs again in a fresh worker"]
     assert runs_of(tmp_path, "slow-r60_z30_td3n_c3p2") == 2
 
 
@@ -566,24 +567,19 @@ def test_worker_that_dies_every_time_fails_its_corner_only(monkeypatch, tmp_path
     assert runs_of(tmp_path, "slow-r60_z30_td3n_c3p2") == 2
 
 
-def test_job_running_beside_a_dead_worker_runs_again(monkeypatch, tmp_path, capsys):
-    # The pool watches the workers that it knew when it last woke up, so a worker started by a later submit can die
-    # unseen until another job ends. Job c ends beside the two others so that the death shows while a still runs.
+def test_job_running_beside_a_dead_worker_keeps_its_result(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(tmp_path)
-    arguments = [("b", "dies once a and c run"), ("a", "waits"), ("c", "sound")]
+    arguments = [("b", "dies once a and c run"), ("a", "waits for b"), ("c", "sound")]
     outcomes = cli.gather_jobs(mortal_job, arguments, 3, lambda label, plan: f"job {label}")
-    assert outcomes[:2] == ["b after 2 runs", "a after 2 runs"]
-    assert outcomes[2] in ("c after 1 runs", "c after 2 runs")
-    lines = capsys.readouterr().err.splitlines()
-    for label in ("a", "b"):
-        assert f"iscorr: a worker died and broke the pool, so job {label} runs again in a worker of its own" in lines
+    assert outcomes == ["b after 2 runs", "a after 1 runs", "c after 1 runs"]
+    assert capsys.readouterr().err.splitlines() == ["iscorr: the worker of job b died with exit code 3, so the job runs again in a fresh worker"]
 
 
-def test_pending_jobs_of_a_broken_pool_run_again(monkeypatch, tmp_path, capsys):
+def test_jobs_queued_behind_a_dead_worker_run_once(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(tmp_path)
     outcomes = cli.run_jobs(mortal_job, [("a", "once"), ("b", "sound"), ("c", "sound")], 1, lambda label, plan: f"job {label}")
     assert outcomes == ["a after 2 runs", "b after 1 runs", "c after 1 runs"]
-    assert "job b runs again" in capsys.readouterr().err
+    assert capsys.readouterr().err.splitlines() == ["iscorr: the worker of job a died with exit code 3, so the job runs again in a fresh worker"]
 
 
 def test_second_death_is_the_failure_of_its_job_alone(monkeypatch, tmp_path):
@@ -601,7 +597,7 @@ def test_extract_ends_in_one_line_when_a_worker_dies_twice(monkeypatch, tmp_path
     status = cli.main(["extract", "--pad", "sg13g2_IOPadOut4mA", "--corner", "typ,slow,fast", "-j", "1"])
     assert status == 2
     lines = capsys.readouterr().err.strip().splitlines()
-    assert lines[:-1] == [f"iscorr: a worker died and broke the pool, so sg13g2_IOPadOut4mA at {corner} runs again in a worker of its own"
+    assert lines[:-1] == [f"iscorr: the worker of sg13g2_IOPadOut4mA at {corner} died with exit code 5, so the job runs again in a fresh worker"
                           for corner in ("typ", "slow", "fast")]
     assert lines[-1] == "iscorr: sg13g2_IOPadOut4mA at typ: the worker died twice, the second time with exit code 5"
     assert not (tmp_path / "build" / "ibis").exists()
