@@ -1,9 +1,11 @@
 import argparse
-import concurrent.futures
+import contextlib
 import json
 import math
 import multiprocessing
+import multiprocessing.connection
 import os
+import signal
 import sys
 import time
 import traceback
@@ -14,50 +16,145 @@ from . import IscorrError, check, extract, kit, netlist
 NOT_BUILT = {"export": "iscorr-plan:commands:export", "report": "iscorr-plan:commands:report"}
 
 
-def pool(jobs):
-    return concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn"),
-                                                  max_tasks_per_child=1)
-
-
 def jobs_default():
     return max(1, min(len(os.sched_getaffinity(0)), 8))
 
 
-def run_jobs(function, arguments, jobs):
-    """Run each job in a fresh process; the first failure stops the command."""
-    with pool(jobs) as executor:
-        futures = [executor.submit(function, *each) for each in arguments]
+class LostJob(IscorrError):
+    """A job whose worker died on both of its runs."""
+
+
+class RemoteTraceback(Exception):
+    def __str__(self):
+        return self.args[0]
+
+
+def run_jobs(function, arguments, jobs, name):
+    """Each job's result; the first failure stops the command. name(*job) names a job in messages."""
+    return _outcomes(function, arguments, jobs, name, keep=False)
+
+
+def gather_jobs(function, arguments, jobs, name):
+    """Each job's result, or the IscorrError that stopped it. Any other exception ends the command."""
+    return _outcomes(function, arguments, jobs, name, keep=True)
+
+
+def _outcomes(function, arguments, jobs, name, keep):
+    # Each job has a process of its own, so a worker that dies takes no other job with it and is named at once.
+    # A shared pool breaks as a whole on one death, and it watches only the workers it knew when it last woke up.
+    outcomes = {}
+    for attempt in (1, 2):
+        wanted = [index for index in range(len(arguments)) if index not in outcomes]
+        with contextlib.closing(_processes(function, [arguments[index] for index in wanted], jobs)) as ended:
+            for number, (kind, *found) in ended:
+                index = wanted[number]
+                if kind == "result":
+                    outcomes[index] = found[0]
+                    continue
+                if kind == "died" and attempt == 1:
+                    print(f"iscorr: the worker of {name(*arguments[index])} died with {exit_reason(found[0])}, "
+                          f"so the job runs again in a fresh worker", file=sys.stderr)
+                    continue
+                if kind == "died":
+                    error = LostJob(f"{name(*arguments[index])}: the worker died twice, the second time with {exit_reason(found[0])}")
+                else:
+                    error, text = found
+                    error.__cause__ = RemoteTraceback(f"\n'''\n{text}'''")
+                if not (keep and isinstance(error, IscorrError)):
+                    raise error
+                outcomes[index] = error
+    return [outcomes[index] for index in range(len(arguments))]
+
+
+def _processes(function, arguments, jobs):
+    """(index, outcome) of each job as it ends, each in a fresh process, at most jobs at a time."""
+    context = multiprocessing.get_context("spawn")
+    waiting, running = list(enumerate(arguments)), {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < jobs:
+                index, each = waiting.pop(0)
+                reader, writer = context.Pipe(duplex=False)
+                process = context.Process(target=_worker, args=(writer, function, each))
+                process.start()
+                writer.close()
+                running[reader] = (index, process)
+            for reader in multiprocessing.connection.wait(list(running)):
+                index, process = running.pop(reader)
+                try:
+                    outcome = reader.recv()
+                except EOFError:
+                    outcome = None
+                reader.close()
+                process.join()
+                yield index, outcome or ("died", process.exitcode)
+    finally:
+        # the caller stopped at a failure, so the jobs still running are ended
+        for reader, (_, process) in running.items():
+            reader.close()
+            process.terminate()
+            process.join()
+
+
+def _worker(connection, function, arguments):
+    try:
+        outcome = ("result", function(*arguments))
+    except BaseException as error:
+        outcome = ("error", error, traceback.format_exc())
+    try:
+        connection.send(outcome)
+    except Exception as error:
+        connection.send(("error", RuntimeError(f"the worker could not send its outcome back: {error!r}"), traceback.format_exc()))
+    connection.close()
+
+
+def exit_reason(code):
+    if code < 0:
         try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+            return f"signal {signal.Signals(-code).name}"
+        except ValueError:
+            return f"signal {-code}"
+    return f"exit code {code}"
 
 
-def gather_jobs(function, arguments, jobs):
-    """Run each job in a fresh process and keep going past a failed one: each outcome is a result or the
-    IscorrError that stopped its job. Any other exception ends the command."""
-    with pool(jobs) as executor:
-        futures = [executor.submit(function, *each) for each in arguments]
-        outcomes = []
-        for future in futures:
-            try:
-                outcomes.append(future.result())
-            except IscorrError as error:
-                outcomes.append(error)
-        return outcomes
+def check_job_name(pad, ports, corner_name, model, task, given, root="."):
+    part, path = task
+    return f"{pad} at {corner_name}, {part}" + (f" on {Path(path).stem}" if path else "")
+
+
+def extract_job_name(pad, corner_name, root=".", r_fixture=None):
+    return f"{pad} at {corner_name}"
 
 
 def command_extract(options):
+    from .ibis import model as ibis
+
     name, _ = kit.built_pad(options.pad)
     corners = kit.parse_corners(options.corner)
+    columns = {corner.column for corner in corners}
+    if not all(column in columns for column in ibis.COLUMNS):
+        table = kit.corners().values()
+        needed = [corner.name for corner in table if corner.column in ibis.COLUMNS]
+        missing = [corner.name for corner in table if corner.column not in columns]
+        raise IscorrError(f"extraction fills the typ, min and max columns from the corners {', '.join(needed)}; "
+                          f"--corner {options.corner} leaves out {', '.join(missing)}")
+    if not (math.isfinite(options.fixture) and options.fixture > 0):
+        raise IscorrError(f"the fixture resistance must be positive and finite, got {options.fixture:g} ohm")
+    worker_count(options.jobs)
+    output = Path(options.output)
+    writable_folder(output, "the output folder")
+    writable_folder(output / "full", "the output folder")
+    for path in (output / kit.file_name(name), output / "full" / kit.file_name(name)):
+        writable_file(path, "the IBIS file")
     root = Path(".")
+    for folder in ("netlist", "runs", "results", "cache"):
+        writable_folder(root / "build" / folder, "the working folder")
+    writable_folder(root / "build" / "results" / name, "the results folder")
+
     netlist.ensure(root)
     started = time.time()
-    if not options.fixture > 0:
-        raise IscorrError(f"the fixture resistance must be positive, got {options.fixture:g} ohm")
-    results = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs)
+    results = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs,
+                       extract_job_name)
     from .ibis import writer
 
     model, report = extract.assemble(name, {result["corner"]: result for result in results}, {corner.name: corner for corner in corners},
@@ -65,7 +162,6 @@ def command_extract(options):
     left_out = kit.pending_reasons(name, "corners")
     missed = sorted(kit.corners()[corner].column for corner in left_out if corner in kit.corners())
     study = kit.pending_reasons(name, "terminations")
-    output = Path(options.output)
     (output / "full").mkdir(parents=True, exist_ok=True)
     written = output / kit.file_name(name)
     if missed:
@@ -133,13 +229,57 @@ def component(name, model, corners, missed, study):
         notes=" ".join(notes))
 
 
+def worker_count(jobs):
+    if jobs < 1:
+        raise IscorrError(f"-j takes a count of one or more workers, got {jobs}")
+    return jobs
+
+
+def writable_folder(path, what):
+    """Refuse a folder that is a file, lies below a file or cannot be written, before anything runs."""
+    path = Path(path)
+    existing = path
+    while not (existing.exists() or existing.is_symlink()) and existing.parts:
+        existing = existing.parent
+    shown = existing if existing.parts else Path.cwd()
+    if not existing.is_dir():
+        raise IscorrError(f"{what} {path} is a file" if existing == path else f"{what} {path} cannot be made, since {shown} is a file")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise IscorrError(f"{what} {path} is not writable" if existing == path else
+                          f"{what} {path} cannot be made in {shown}, which is not writable")
+    return path
+
+
+def writable_file(path, what):
+    path = Path(path)
+    if path.is_dir():
+        raise IscorrError(f"{what} {path} is a folder")
+    if path.exists() and not os.access(path, os.W_OK):
+        raise IscorrError(f"{what} {path} is not writable")
+    return path
+
+
+def readable_file(path, what):
+    path = Path(path)
+    if path.is_dir():
+        raise IscorrError(f"{what} {path} is a folder")
+    if not path.exists():
+        raise IscorrError(f"{what} {path} does not exist")
+    try:
+        with path.open("rb"):
+            pass
+    except OSError as error:
+        raise IscorrError(f"{what} {path} cannot be read: {error.strerror}") from None
+    return path
+
+
 def find_file(given):
     path = Path(given)
-    if path.is_file():
-        return path, False
+    if path.exists():
+        return readable_file(path, "the IBIS file"), False
     lower = path.with_name(path.name.lower())
-    if lower.is_file():
-        return lower, True
+    if lower.exists():
+        return readable_file(lower, "the IBIS file"), True
     raise IscorrError(f"no IBIS file {given}")
 
 
@@ -160,26 +300,38 @@ def signoff_setting():
     header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not cells:
         raise IscorrError("SIGNOFF_CORNER is set without SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    return corner, Path(header).read_text(), Path(cells)
+    readable_file(cells, "SIGNOFF_NETLIST")
+    return corner, readable_file(header, "SIGNOFF_HEADER").read_text(), Path(cells)
 
 
 def command_check(options):
     from .ibis import parser
 
     parts = check_parts(options)
+    worker_count(options.jobs)
     path, renamed = find_file(options.file)
     component = parser.parse(path, any_case=renamed or path.name != path.name.lower())
     pad, model = model_of(component)
     _, ports = kit.pad(pad)
+    for given in options.net or ():
+        readable_file(given, "the network file")
     paths = check.networks(options.net)
     setting = signoff_setting()
-    netlist.require(Path("."))
+    readable_file(netlist.require(Path(".")), "the working netlist")
+    for folder in ("runs", "results", "cache"):
+        writable_folder(Path("build") / folder, "the working folder")
     if setting:
         corner_name, header, cells = setting
         corners = [kit.corner(corner_name)]
         for name, value in (("VDD", corners[0].vdd), ("IOVDD", corners[0].iovdd), ("TEMP", corners[0].temp)):
             stated = os.environ.get(f"SIGNOFF_{name}")
-            if stated is not None and abs(float(stated) - value) > 1e-9:
+            if stated is None:
+                continue
+            try:
+                number = float(stated)
+            except ValueError:
+                raise IscorrError(f"SIGNOFF_{name} is '{stated}', which is not a number") from None
+            if not abs(number - value) <= 1e-9:
                 raise IscorrError(f"SIGNOFF_{name} is {stated} at corner {corner_name}, but the corner table gives {value:g}")
         given = {corner_name: (header, str(cells))}
     else:
@@ -192,6 +344,8 @@ def command_check(options):
     if not written:
         raise IscorrError(f"{path}: none of the asked corners has a column in this file")
     corners = written
+    for corner in corners:
+        writable_folder(Path("build") / "results" / pad / corner.name, "the results folder")
     bounds = kit.bounds()
     needed = bounds["well_posed_points"][0] if "well_posed_points" in bounds else None
     if needed is None:
@@ -207,13 +361,14 @@ def command_check(options):
         tasks += [(corner, ("playback", str(one))) for one in paths] if "playback" in parts else []
         tasks += [(corner, ("study", one)) for one in study]
     outcomes = gather_jobs(check.check_job, [(pad, ports, corner.name, model, task, given.get(corner.name), ".") for corner, task in tasks],
-                           options.jobs)
+                           options.jobs, check_job_name)
     states, failures = [], []
     for corner in corners:
         mine = [(task[0], outcome) for (each, task), outcome in zip(tasks, outcomes) if each == corner]
-        broken = [outcome for _, outcome in mine if isinstance(outcome, IscorrError)]
+        broken = [(task, outcome) for (each, task), outcome in zip(tasks, outcomes) if each == corner and isinstance(outcome, IscorrError)]
         if broken:
-            failures.append(str(broken[0]) if str(broken[0]).startswith(pad) else f"{pad} at {corner.name}: {broken[0]}")
+            task, error = broken[0]
+            failures.append(str(error) if str(error).startswith(pad) else f"{check_job_name(pad, ports, corner.name, model, task, None)}: {error}")
             continue
         outcome = check.corner_result(mine)
         decision = check.verdict(outcome, bounds, needed) if {"tables", "playback"} & set(parts) else None
@@ -275,6 +430,13 @@ def main(argv=None):
         raise IscorrError(f"iscorr {options.command} is not built yet; it stands on signoff/pending as {NOT_BUILT[options.command]}")
     except IscorrError as error:
         print(f"iscorr: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        # A file that cannot be read or written is bad input, not a crash, when the error names it.
+        if error.filename is None:
+            traceback.print_exc()
+        else:
+            print(f"iscorr: {error.filename}: {error.strerror}", file=sys.stderr)
         return 2
     except Exception:
         # a crash is a failed run, never a miss of the model, so it takes the exit status of bad input

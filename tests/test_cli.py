@@ -2,20 +2,29 @@ import json
 import math
 import os
 import re
+import shutil
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
-from iscorr import check, cli, kit, metrics
+from iscorr import IscorrError, check, cli, kit, metrics
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
-def iscorr(folder, *arguments):
-    """The command as a user runs it, in a scratch folder so that nothing lands in the work tree."""
-    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
-    return subprocess.run([sys.executable, "-m", "iscorr", *arguments], cwd=folder, env=environment,
+def iscorr(folder, *arguments, module="iscorr", environment=(), denied=False):
+    """The command as a user runs it, in a scratch folder so that nothing lands in the work tree. denied runs it
+    without root's override of file permissions."""
+    line = [sys.executable, "-m", module, *arguments]
+    if denied and os.geteuid() == 0:
+        # Root reads and writes any file whatever its mode, so it gives up the two capabilities that allow it.
+        setpriv = shutil.which("setpriv")
+        assert setpriv, "setpriv (util-linux) is needed to deny root a file"
+        line = [setpriv, "--bounding-set", "-dac_override,-dac_read_search", *line]
+    return subprocess.run(line, cwd=folder, env={**os.environ, "PYTHONPATH": str(ROOT), **dict(environment)},
                           capture_output=True, text=True, timeout=60)
 
 
@@ -94,6 +103,180 @@ def test_not_built_message_names_its_pending_row(tmp_path):
         assert one_line(iscorr(tmp_path, *arguments)).split()[-1] in rows
 
 
+# bad paths
+
+def refused(finished, message):
+    assert finished.returncode == 2, finished.stdout + finished.stderr
+    assert finished.stderr.strip() == message
+
+
+def locked(path, mode):
+    path.chmod(mode)
+    return path
+
+
+def test_extract_into_an_existing_file_is_refused(tmp_path):
+    (tmp_path / "afile").write_text("")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "afile"), "iscorr: the output folder afile is a file")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["afile"]
+
+
+def test_extract_below_a_file_is_refused(tmp_path):
+    (tmp_path / "afile").write_text("")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "afile/ibis"),
+            "iscorr: the output folder afile/ibis cannot be made, since afile is a file")
+    assert not (tmp_path / "build").exists()
+
+
+def test_extract_where_the_file_or_full_folder_cannot_be_written_is_refused(tmp_path):
+    (tmp_path / "one" / "sg13g2_iopadout4ma.ibs").mkdir(parents=True)
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "one"), "iscorr: the IBIS file one/sg13g2_iopadout4ma.ibs is a folder")
+    (tmp_path / "two").mkdir()
+    (tmp_path / "two" / "full").write_text("")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "two"), "iscorr: the output folder two/full is a file")
+    assert not (tmp_path / "build").exists()
+
+
+def test_extract_into_a_folder_without_write_permission_is_refused(tmp_path):
+    (tmp_path / "out").mkdir(mode=0o555)
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", "out", denied=True), "iscorr: the output folder out is not writable")
+    assert not (tmp_path / "build").exists()
+
+
+def test_extract_in_a_working_folder_without_write_permission_is_refused(tmp_path):
+    work = tmp_path / "work"
+    work.mkdir(mode=0o555)
+    refused(iscorr(work, "extract", "--pad", "sg13g2_IOPadOut4mA", "-o", str(tmp_path / "out"), denied=True),
+            f"iscorr: the working folder build/netlist cannot be made in {work}, which is not writable")
+
+
+def test_extract_of_too_few_corners_is_refused(tmp_path):
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "--corner", "typ,fast"),
+            "iscorr: extraction fills the typ, min and max columns from the corners typ, slow, fast; --corner typ,fast leaves out slow")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_extract_with_a_fixture_or_worker_count_out_of_range_is_refused(tmp_path):
+    for value in ("0", "-50", "nan", "inf"):
+        refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "--fixture", value),
+                f"iscorr: the fixture resistance must be positive and finite, got {float(value):g} ohm")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA", "-j", "0"), "iscorr: -j takes a count of one or more workers, got 0")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_check_of_a_folder_or_an_unreadable_file_is_refused(tmp_path):
+    (tmp_path / "adir").mkdir()
+    refused(iscorr(tmp_path, "check", "adir"), "iscorr: the IBIS file adir is a folder")
+    locked(kit_pad_file(tmp_path), 0)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", denied=True), "iscorr: the IBIS file handwritten.ibs cannot be read: Permission denied")
+
+
+def test_check_on_a_network_folder_or_an_unreadable_network_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    (tmp_path / "adir").mkdir()
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", "adir"), "iscorr: the network file adir is a folder")
+    locked(Path(shutil.copy(CASES / "tline_probe.cir", tmp_path)), 0)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", "tline_probe.cir", denied=True),
+            "iscorr: the network file tline_probe.cir cannot be read: Permission denied")
+
+
+def stamped_netlist(folder):
+    """A working netlist with the stamp of the kit on this machine, so that the check reaches its folders."""
+    target = folder / "build" / "netlist"
+    target.mkdir(parents=True)
+    (target / "sg13g2_io.spi").write_text("* stand-in for the working netlist\n")
+    (target / "sg13g2_io.stamp").write_text(cli.netlist.fingerprint() + "\n")
+    return target
+
+
+def test_check_in_a_working_folder_without_write_permission_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    stamped_netlist(tmp_path)
+    locked(tmp_path / "build", 0o555)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir"), denied=True),
+            "iscorr: the working folder build/runs cannot be made in build, which is not writable")
+
+
+def test_check_where_a_results_folder_is_a_file_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    stamped_netlist(tmp_path)
+    (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA").mkdir(parents=True)
+    (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "slow").write_text("")
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir")),
+            "iscorr: the results folder build/results/sg13g2_IOPadOut4mA/slow is a file")
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_extract_where_the_results_folder_is_a_file_is_refused(tmp_path):
+    (tmp_path / "build" / "results").mkdir(parents=True)
+    (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA").write_text("")
+    refused(iscorr(tmp_path, "extract", "--pad", "sg13g2_IOPadOut4mA"), "iscorr: the results folder build/results/sg13g2_IOPadOut4mA is a file")
+    assert not (tmp_path / "build" / "netlist").exists()
+
+
+def test_commands_without_the_kit_are_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    nokit = tmp_path / "nokit"
+    for arguments in (["extract", "--pad", "sg13g2_IOPadOut4mA"], ["check", "handwritten.ibs"]):
+        refused(iscorr(tmp_path, *arguments, environment={"PDK_ROOT": str(nokit)}), f"iscorr: no ihp-sg13g2 kit under {nokit}")
+    refused(iscorr(tmp_path, module="iscorr.hazard", environment={"PDK_ROOT": str(nokit)}), f"hazard: no ihp-sg13g2 kit under {nokit}")
+
+
+def test_check_with_an_unreadable_working_netlist_or_stamp_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    target = stamped_netlist(tmp_path)
+    locked(target / "sg13g2_io.spi", 0)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir"), denied=True),
+            "iscorr: the working netlist build/netlist/sg13g2_io.spi cannot be read: Permission denied")
+    locked(target / "sg13g2_io.spi", 0o644)
+    locked(target / "sg13g2_io.stamp", 0)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir"), denied=True),
+            "iscorr: build/netlist/sg13g2_io.stamp: Permission denied")
+
+
+BAD_SETTINGS = (
+    ("SIGNOFF_HEADER", "absent.sp", "iscorr: SIGNOFF_HEADER absent.sp does not exist"),
+    ("SIGNOFF_NETLIST", "adir", "iscorr: SIGNOFF_NETLIST adir is a folder"),
+    ("SIGNOFF_VDD", "1,2", "iscorr: SIGNOFF_VDD is '1,2', which is not a number"),
+    ("SIGNOFF_VDD", "nan", "iscorr: SIGNOFF_VDD is nan at corner typ, but the corner table gives 1.2"),
+)
+
+
+def test_check_with_bad_signoff_settings_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    stamped_netlist(tmp_path)
+    (tmp_path / "adir").mkdir()
+    (tmp_path / "header.sp").write_text("* header\n")
+    setting = {"SIGNOFF_CORNER": "typ", "SIGNOFF_HEADER": "header.sp", "SIGNOFF_NETLIST": "header.sp"}
+    for name, value, message in BAD_SETTINGS:
+        finished = iscorr(tmp_path, "check", "handwritten.ibs", "--net", str(CASES / "tline_probe.cir"), environment={**setting, name: value})
+        refused(finished, message)
+
+
+def test_check_with_no_workers_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    refused(iscorr(tmp_path, "check", "handwritten.ibs", "-j", "0"), "iscorr: -j takes a count of one or more workers, got 0")
+
+
+def test_pending_list_that_is_a_folder_or_unreadable_fails_in_one_line(tmp_path):
+    (tmp_path / "adir").mkdir()
+    locked(Path(shutil.copy(ROOT / "signoff" / "pending", tmp_path)), 0)
+    for name, denied, reason in (("adir", False, "Is a directory"), ("pending", True, "Permission denied")):
+        finished = iscorr(tmp_path, name, module="iscorr.pending", denied=denied)
+        assert finished.returncode == 2
+        assert one_line(finished).startswith("pending: ")
+        assert name in one_line(finished) and reason in one_line(finished)
+    assert not (tmp_path / "build").exists()
+
+
+def test_hazard_refuses_arguments_and_a_working_folder_without_write_permission(tmp_path):
+    refused(iscorr(tmp_path, "-j", "1", module="iscorr.hazard"), "hazard: python3 -m iscorr.hazard takes no arguments, got -j 1")
+    work = tmp_path / "work"
+    work.mkdir(mode=0o555)
+    refused(iscorr(work, module="iscorr.hazard", denied=True),
+            f"hazard: the working folder build/hazard cannot be made in {work}, which is not writable")
+
+
 # verdict and exit status
 
 def sound_point(network, ill=(), **errors):
@@ -110,23 +293,43 @@ def fake_result(pad, corner, points):
             "ccomp": {"model": 216e-15, "measured": 215e-15, "score": 9.3}, "points": points}
 
 
+def answer(pad, corner_name, task, found):
+    """What check_job returns for a task, with found as the point of a playback or study task."""
+    result = fake_result(pad, kit.corner(corner_name), [])
+    if task[0] == "tables":
+        return {key: value for key, value in result.items() if key != "points"}
+    return {key: value for key, value in result.items() if key not in ("points", "iv", "ccomp")} | {"point": found}
+
+
+def gather_here(function, arguments, jobs, name):
+    """cli.gather_jobs in this process: the IscorrError of a job becomes its outcome, and the other jobs go on."""
+    outcomes = []
+    for each in arguments:
+        try:
+            outcomes.append(function(*each))
+        except IscorrError as error:
+            outcomes.append(error)
+    return outcomes
+
+
 def check_with(monkeypatch, tmp_path, outcome, *arguments):
     """cli.main on the hand-written file with the corner jobs run in this process and answered by outcome."""
     monkeypatch.chdir(tmp_path)
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     path = kit_pad_file(tmp_path)
-    monkeypatch.setattr(cli.netlist, "require", lambda root: None)
-    monkeypatch.setattr(cli, "gather_jobs", lambda function, jobs, count: [function(*each) for each in jobs])
+    working = tmp_path / "build" / "netlist" / "sg13g2_io.spi"
+    working.parent.mkdir(parents=True, exist_ok=True)
+    working.write_text("* stand-in for the working netlist\n")
+    monkeypatch.setattr(cli.netlist, "require", lambda root: working)
+    monkeypatch.setattr(cli, "gather_jobs", gather_here)
 
     def job(pad, ports, corner_name, model, task, given, root="."):
-        part, path = task
-        result = fake_result(pad, kit.corner(corner_name), [])
-        if part == "tables":
-            return {key: value for key, value in result.items() if key != "points"}
-        found = outcome(kit.corner(corner_name), [Path(path).stem])
+        if task[0] == "tables":
+            return answer(pad, corner_name, task, None)
+        found = outcome(kit.corner(corner_name), [Path(task[1]).stem])
         if isinstance(found, Exception):
             raise found
-        return {key: value for key, value in result.items() if key not in ("points", "iv", "ccomp")} | {"point": found[0]}
+        return answer(pad, corner_name, task, found[0])
 
     monkeypatch.setattr(cli.check, "check_job", job)
     if "--corner" not in arguments:
@@ -193,6 +396,23 @@ def test_check_under_signoff_exits_0_after_its_figures(monkeypatch, tmp_path, ca
     assert out.index("Verdict for") < out.index("fall_error_pct = ")
 
 
+def test_failed_network_at_one_corner_leaves_the_others_reported(monkeypatch, tmp_path, capsys):
+    failure = IscorrError("the pulldown table holds only zeros")
+
+    def outcome(corner, names):
+        if corner.name == "slow" and names == ["r60_z30_td3n_c3p2"]:
+            return failure
+        return [sound_point(name) for name in names]
+
+    status = check_with(monkeypatch, tmp_path, outcome, "--corner", "typ,slow,fast", "--part", "playback")
+    assert status == 2
+    captured = capsys.readouterr()
+    assert re.findall(r"Verdict for sg13g2_IOPadOut4mA at (\w+): (\w+)", captured.out) == [("typ", "pass"), ("fast", "pass")]
+    assert captured.err.strip() == f"iscorr: sg13g2_IOPadOut4mA at slow, playback on r60_z30_td3n_c3p2: {failure}"
+    results = tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA"
+    assert sorted(path.name for path in results.iterdir()) == ["fast", "typ"]
+
+
 # parts and corners
 
 def test_each_corner_is_judged_on_its_own(monkeypatch, tmp_path, capsys):
@@ -257,3 +477,127 @@ def test_study_with_given_networks_is_refused(monkeypatch, tmp_path, capsys):
     status = check_with(monkeypatch, tmp_path, lambda corner, names: [], "--net", str(CASES / "tline_probe.cir"), "--part", "study")
     assert status == 2
     assert "cannot run the termination study" in capsys.readouterr().err
+
+
+# a worker that dies
+
+def count_run(label):
+    """Count one more run of a job in a marker file of the working folder, which the workers share; the runs so far."""
+    marker = Path(f"{label}.runs")
+    runs = len(marker.read_text()) if marker.exists() else 0
+    marker.write_text("x" * (runs + 1))
+    return runs
+
+
+def runs_of(folder, label):
+    marker = folder / f"{label}.runs"
+    return len(marker.read_text()) if marker.exists() else 0
+
+
+def mortal_check_job(pad, ports, corner_name, model, task, given, root="."):
+    """check_job that dies where the file deaths.json of the working folder says: "once" exits on the first run,
+    "always" is killed on every run."""
+    label = f"{corner_name}-{Path(task[1]).stem if task[1] else task[0]}"
+    plan = json.loads(Path("deaths.json").read_text()).get(label)
+    runs = count_run(label)
+    if plan == "once" and runs == 0:
+        os._exit(3)
+    if plan == "always":
+        os.kill(os.getpid(), signal.SIGKILL)
+    return answer(pad, corner_name, task, sound_point(Path(task[1]).stem) if task[1] else None)
+
+
+def mortal_job(label, plan):
+    runs = count_run(label)
+    if plan == "once" and runs == 0:
+        os._exit(3)
+    if plan == "always":
+        os._exit(5)
+    if plan == "waits for b" and runs == 0:
+        for _ in range(400):
+            if Path("b.runs").exists():
+                break
+            time.sleep(0.05)
+    if plan == "dies once a and c run" and runs == 0:
+        for _ in range(400):
+            if Path("a.runs").exists() and Path("c.runs").exists():
+                break
+            time.sleep(0.05)
+        os._exit(3)
+    return f"{label} after {runs + 1} runs"
+
+
+def mortal_extract_job(pad, corner_name, root=".", r_fixture=None):
+    os._exit(5)
+
+
+def check_with_deaths(monkeypatch, tmp_path, deaths):
+    """cli.main on the hand-written file with the real worker pool and mortal_check_job."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    (tmp_path / "deaths.json").write_text(json.dumps(deaths))
+    path = kit_pad_file(tmp_path)
+    working = tmp_path / "build" / "netlist" / "sg13g2_io.spi"
+    working.parent.mkdir(parents=True)
+    working.write_text("* stand-in for the working netlist\n")
+    monkeypatch.setattr(cli.netlist, "require", lambda root: working)
+    monkeypatch.setattr(cli.check, "check_job", mortal_check_job)
+    return cli.main(["check", path.name, "--corner", "typ,slow", "--part", "playback", "-j", "2",
+                     "--net", str(CASES / "r60_z30_td3n_c3p2.cir"), "--net", str(CASES / "tline_probe.cir")])
+
+
+def test_worker_that_dies_once_runs_again_and_the_check_goes_on(monkeypatch, tmp_path, capsys):
+    status = check_with_deaths(monkeypatch, tmp_path, {"slow-r60_z30_td3n_c3p2": "once"})
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert re.findall(r"Verdict for sg13g2_IOPadOut4mA at (\w+): (\w+)", captured.out) == [("typ", "pass"), ("slow", "pass")]
+    lines = captured.err.strip().splitlines()
+    assert lines == ["iscorr: the worker of sg13g2_IOPadOut4mA at slow, playback on r60_z30_td3n_c3p2 died with exit code 3, "
+                     "so the job runs again in a fresh worker"]
+    assert runs_of(tmp_path, "slow-r60_z30_td3n_c3p2") == 2
+
+
+def test_worker_that_dies_every_time_fails_its_corner_only(monkeypatch, tmp_path, capsys):
+    status = check_with_deaths(monkeypatch, tmp_path, {"slow-r60_z30_td3n_c3p2": "always"})
+    captured = capsys.readouterr()
+    assert status == 2
+    assert re.findall(r"Verdict for sg13g2_IOPadOut4mA at (\w+): (\w+)", captured.out) == [("typ", "pass")]
+    assert captured.err.strip().splitlines()[-1] == ("iscorr: sg13g2_IOPadOut4mA at slow, playback on r60_z30_td3n_c3p2: the worker "
+                                                     "died twice, the second time with signal SIGKILL")
+    assert runs_of(tmp_path, "slow-r60_z30_td3n_c3p2") == 2
+
+
+def test_job_running_beside_a_dead_worker_keeps_its_result(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    arguments = [("b", "dies once a and c run"), ("a", "waits for b"), ("c", "sound")]
+    outcomes = cli.gather_jobs(mortal_job, arguments, 3, lambda label, plan: f"job {label}")
+    assert outcomes == ["b after 2 runs", "a after 1 runs", "c after 1 runs"]
+    assert capsys.readouterr().err.splitlines() == ["iscorr: the worker of job b died with exit code 3, so the job runs again in a fresh worker"]
+
+
+def test_jobs_queued_behind_a_dead_worker_run_once(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    outcomes = cli.run_jobs(mortal_job, [("a", "once"), ("b", "sound"), ("c", "sound")], 1, lambda label, plan: f"job {label}")
+    assert outcomes == ["a after 2 runs", "b after 1 runs", "c after 1 runs"]
+    assert capsys.readouterr().err.splitlines() == ["iscorr: the worker of job a died with exit code 3, so the job runs again in a fresh worker"]
+
+
+def test_second_death_is_the_failure_of_its_job_alone(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    outcomes = cli.gather_jobs(mortal_job, [("a", "sound"), ("b", "always")], 1, lambda label, plan: f"job {label}")
+    assert outcomes[0] == "a after 1 runs"
+    assert isinstance(outcomes[1], cli.LostJob)
+    assert str(outcomes[1]) == "job b: the worker died twice, the second time with exit code 5"
+
+
+def test_extract_ends_in_one_line_when_a_worker_dies_twice(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli.netlist, "ensure", lambda root: None)
+    monkeypatch.setattr(cli.extract, "extract_job", mortal_extract_job)
+    status = cli.main(["extract", "--pad", "sg13g2_IOPadOut4mA", "--corner", "typ,slow,fast", "-j", "1"])
+    assert status == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines[:-1] == [f"iscorr: the worker of sg13g2_IOPadOut4mA at {corner} died with exit code 5, so the job runs again in a fresh worker"
+                          for corner in ("typ", "slow", "fast")]
+    assert lines[-1] == "iscorr: sg13g2_IOPadOut4mA at typ: the worker died twice, the second time with exit code 5"
+    assert not (tmp_path / "build" / "ibis").exists()
