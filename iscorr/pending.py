@@ -13,6 +13,14 @@ CORNER_ROW = re.compile(r"iscorr-plan:corners:(\w+)/(\w+)")
 STUDY_ROW = re.compile(r"iscorr-plan:terminations:(\w+)/(\w+)/(\w+)/(\w+)")
 STALE = 0.05
 UNITS = {"rise": "%", "fall": "%", "duty": "%", "high": "mV", "low": "mV"}
+STATED = re.compile(r"(rise|fall|duty|high|low) error ([-+]?\d+\.\d+) (%|mV)(?: on (\w+))?(?=[\s;,(]|$)")
+# a signed or decimal figure in % or mV, or the word error before any figure in % or mV
+FIGURE = re.compile(r"(?:[-+]\d+(?:\.\d+)?|\d+\.\d+)\s*(?:%|mV)(?!\w)|\berror\b[^;(]*?\d\s*(?:%|mV)(?!\w)")
+MEASURED = "; cause measured at this point"
+NOT_STUDIED = "; cause not studied at this point"
+COMMIT = re.compile(r"\bcommit [0-9a-f]{7,40}\b")
+VERDICT_PARTS = ("tables", "playback")
+STATES = ("pass", "miss", "undecided")
 
 
 def rows(text):
@@ -53,7 +61,8 @@ def parts_for(pad, corner, left_out):
 
 
 def stored(pad, corner, path, root, parts=("study",)):
-    """The stored parts of a check of this very file, merged into one record, or None when one is missing."""
+    """The stored parts of a check of this very file, merged into one record with each part's verdict under
+    "verdicts", or None when one is missing."""
     merged = {}
     for part in parts:
         found = Path(root) / "build" / "results" / pad / corner / f"{part}.json"
@@ -65,6 +74,9 @@ def stored(pad, corner, path, root, parts=("study",)):
             return None
         if data.get("file_sha256") != check.file_digest(path):
             return None
+        # Both the tables and the playback store "verdict", so keep each part's apart: a merged one is the last part's.
+        if "verdict" in data:
+            merged.setdefault("verdicts", {})[part] = data.pop("verdict")
         merged |= data
     return merged
 
@@ -106,10 +118,31 @@ def gather(wanted, left_out, root=Path("."), jobs=1):
     return found
 
 
+def corner_state(data):
+    """The verdict of a corner from its tables and its playback: a miss of either is a miss."""
+    verdicts = data.get("verdicts", {})
+    states = {}
+    for part in VERDICT_PARTS:
+        state = verdicts.get(part, {}).get("state")
+        if state not in STATES:
+            raise IscorrError(f"the stored {part} of the check hold no verdict" if state is None
+                              else f"the stored {part} of the check hold the unknown verdict '{state}'")
+        states[part] = state
+    for state in ("miss", "undecided"):
+        if state in states.values():
+            return state, states
+    return "pass", states
+
+
 def corner_error(data):
+    try:
+        state, states = corner_state(data)
+        shown = f"{state} (" + ", ".join(f"{part} {states[part]}" for part in VERDICT_PARTS) + ")"
+    except IscorrError as error:
+        shown = str(error)
     worst = "; ".join(f"{name} {value:.4f} on {where} ({count} well-posed points)" if value is not None and math.isfinite(value)
-                      else f"{name} nan" for name, (where, value, count) in data["worst"].items())
-    return f"{data['verdict']['state']}; {worst}"
+                      else f"{name} nan" for name, (where, value, count) in data.get("worst", {}).items())
+    return f"{shown}; {worst or 'no worst case stored'}"
 
 
 def study_error(data, network, metric):
@@ -120,15 +153,85 @@ def study_error(data, network, metric):
     return point["errors"][check.ERROR_KEYS[metric]]
 
 
+def stated(reason, metric=None):
+    """(metric, value, unit, network or None) of the error that a reason begins with; metric, where given, is the one
+    that the row's key names."""
+    match = STATED.match(reason)
+    if not match:
+        raise IscorrError("states no error as 'METRIC error VALUE UNIT' at the start of its reason")
+    name, value, unit, network = match[1], float(match[2]), match[3], match[4]
+    if unit != UNITS[name]:
+        raise IscorrError(f"states its {name} error in {unit}, not in {UNITS[name]}")
+    if metric is not None and name != metric:
+        raise IscorrError(f"states a {name} error, while its key names {metric}")
+    return name, value, unit, network
+
+
+def cause_problem(reason):
+    """What is wrong with the cause of a corner or termination row, or None."""
+    measured, not_studied = MEASURED in reason, NOT_STUDIED in reason
+    if measured and not_studied:
+        return "states both a measured cause and none studied"
+    if measured:
+        if not COMMIT.search(reason.split(MEASURED, 1)[1]):
+            return "states a measured cause without the commit of the run that measured it"
+        return None
+    if not_studied:
+        return None
+    return f"states its cause in neither form, '{MEASURED[2:]} ...' or '{NOT_STUDIED[2:]} ...'"
+
+
+def corner_problems(key, reason, data):
+    """Problems of one corner row against the stored check of its pad and corner."""
+    problems = []
+    try:
+        state, states = corner_state(data)
+    except IscorrError as error:
+        return [f"{key}: {error}"]
+    if state == "pass":
+        problems.append(f"{key} passes in the current check (tables pass, playback pass); remove the row and write the corner")
+    try:
+        metric, value, unit, network = stated(reason)
+    except IscorrError as error:
+        return problems + [f"{key} {error}"]
+    if network is None:
+        return problems + [f"{key} names no network after its {metric} error"]
+    figure = next(name for name, each in check.FIGURES.items() if each == metric)
+    if figure not in data.get("worst", {}):
+        return problems + [f"{key}: the stored playback holds no worst case of {figure}"]
+    where, current, count = data["worst"][figure]
+    if current is None or not math.isfinite(current):
+        place = f" on {where}" if where else f" ({count} well-posed points)"
+        problems.append(f"{key} states {metric} {value:+.2f} {unit}, the current worst {metric} error has no value{place}")
+        return problems
+    if where != network:
+        problems.append(f"{key} names {network}, the current worst {metric} error {current:+.2f} {unit} stands on {where}")
+    if abs(value - current) > STALE:
+        problems.append(f"{key} states {metric} {value:+.2f} {unit}, the current worst is {current:+.2f} {unit}")
+    return problems
+
+
 def audit(table, figures):
-    """Problems of the termination rows against the current figures {(pad, corner): stored check}: a study miss
-    without its row, a row whose point no longer misses, and a row whose stated error is not the current one."""
+    """Problems of the rows against the current figures {(pad, corner): stored check}: corner rows against the
+    corner's verdict and worst error, termination rows against the study's misses, the cause of both, and a figure
+    on any other row, which no rule here can check."""
     problems = []
     listed = {}
     for key, reason in table:
-        match = STUDY_ROW.fullmatch(key)
-        if match:
-            listed[tuple(match.groups())] = reason
+        corner, study = CORNER_ROW.fullmatch(key), STUDY_ROW.fullmatch(key)
+        if not corner and not study:
+            if FIGURE.search(reason):
+                problems.append(f"{key} states an error in % or mV, which the audit checks on corner and termination rows only")
+            continue
+        cause = cause_problem(reason)
+        if cause:
+            problems.append(f"{key} {cause}")
+        if study:
+            listed[tuple(study.groups())] = reason
+        elif (corner[1], corner[2]) not in figures:
+            problems.append(f"{key} names no built pad and corner")
+        else:
+            problems.extend(corner_problems(key, reason, figures[(corner[1], corner[2])]))
     misses = {(pad, corner, network, metric): value for (pad, corner), data in figures.items()
               for network, metric, value in data.get("study_misses", [])}
     for (pad, corner, network, metric), value in sorted(misses.items()):
@@ -144,34 +247,52 @@ def audit(table, figures):
         else:
             value = misses[where]
             try:
-                stated, unit = kit.stated_error(reason)
-            except IscorrError:
-                problems.append(f"{key} states no error")
+                _, stated_value, unit, _ = stated(reason, where[3])
+            except IscorrError as error:
+                problems.append(f"{key} {error}")
                 continue
-            if math.isfinite(value) and abs(stated - value) > STALE:
-                problems.append(f"{key} states {stated:+.2f} {unit}, the current error is {value:+.2f}")
+            if value is None or not math.isfinite(value):
+                problems.append(f"{key} states {stated_value:+.2f} {unit}, the current error has no value")
+            elif abs(stated_value - value) > STALE:
+                problems.append(f"{key} states {stated_value:+.2f} {unit}, the current error is {value:+.2f}")
     return problems
 
 
-CAUSES = {
-    "fall": "the two-table form scales the full-drive pull-down table, while the pad's partly-on NMOS saturates on a load "
-            "with a DC path (reference manual, section Termination study)",
-    "rise": "the two-table form scales the full-drive pull-up table, while the pad's partly-on PMOS saturates on a load "
-            "with a DC path (reference manual, section Termination study)",
-}
+def bound_of(metric, bounds):
+    return bounds[next(name for name, each in check.FIGURES.items() if each == metric)][1]
+
+
+def corner_rows(figures, bounds, left_out, root=Path(".")):
+    """The corner rows that the current figures call for: each left-out corner that does not pass, with the gate
+    metric that is the largest share of its bound."""
+    found = []
+    for (pad, corner), data in sorted(figures.items()):
+        if (pad, corner) not in left_out or corner_state(data)[0] == "pass":
+            continue
+        if not data.get("worst"):
+            raise IscorrError(f"the stored playback of {pad} at {corner} holds no worst case")
+        cases = {check.FIGURES[name]: case for name, case in data["worst"].items()}
+        finite = [metric for metric, (_, value, _) in cases.items() if value is not None and math.isfinite(value)]
+        if not finite:
+            raise IscorrError(f"{pad} at {corner} has no gate metric with a value")
+        metric = max(finite, key=lambda name: abs(cases[name][1]) / bound_of(name, bounds))
+        where, value, _ = cases[metric]
+        path = checked_file(pad, corner, left_out, root).relative_to(root)
+        tables = data["verdicts"]["tables"]
+        also = f"; the tables miss, {', '.join(tables['reasons'])}" if tables["state"] == "miss" else ""
+        found.append(f"iscorr-plan:corners:{pad}/{corner}   {metric} error {value:+.2f} {UNITS[metric]} on {where} against the "
+                     f"{bound_of(metric, bounds):g} {UNITS[metric]} bound (iscorr check {path} --corner {corner}){also}{NOT_STUDIED}")
+    return found
 
 
 def study_rows(figures, bounds):
     """The termination rows that the current figures call for, one for each study miss."""
-    names = {metric: figure for figure, metric in check.FIGURES.items()}
     found = []
     for (pad, corner), data in sorted(figures.items()):
         for network, metric, value in data.get("study_misses", []):
-            bound = bounds[names[metric]][1]
-            cause = CAUSES.get(metric, "a load with a DC path at the far end, outside the form that the model was correlated on "
-                                       "(reference manual, section Termination study)")
+            bound = bound_of(metric, bounds)
             found.append(f"iscorr-plan:terminations:{pad}/{corner}/{network}/{metric}   {metric} error {value:+.2f} "
-                         f"{UNITS[metric]} against the {bound:g} {UNITS[metric]} bound; cause: {cause}")
+                         f"{UNITS[metric]} against the {bound:g} {UNITS[metric]} bound{NOT_STUDIED}")
     return found
 
 
@@ -196,8 +317,11 @@ def main(argv=None):
     except IscorrError as error:
         failures.append(str(error))
     if listing:
-        for row in study_rows(figures, kit.bounds()):
-            print(row)
+        try:
+            for row in corner_rows(figures, kit.bounds(), left_out, root) + study_rows(figures, kit.bounds()):
+                print(row)
+        except IscorrError as error:
+            failures.append(str(error))
         for failure in failures:
             print(f"pending: {failure}", file=sys.stderr)
         return 1 if failures else 0

@@ -1,5 +1,6 @@
 import json
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -74,10 +75,11 @@ def files(tmp_path, text="[IBIS Ver] 7.0\n"):
     return tmp_path / "build" / "ibis" / "sg13g2_iopadout16ma.ibs", tmp_path / "build" / "ibis" / "full" / "sg13g2_iopadout16ma.ibs"
 
 
-def stored_check(tmp_path, corner, source, misses=(), study=(), parts=("tables", "playback", "study")):
+def stored_check(tmp_path, corner, source, misses=(), study=(), parts=("tables", "playback", "study"), tables="pass"):
     folder = tmp_path / "build" / "results" / PAD / corner
     folder.mkdir(parents=True, exist_ok=True)
-    records = {"tables": {"figures": {"ccomp_error_score": 4.5, "iv_midpoint_error_pct": 0.092}},
+    records = {"tables": {"figures": {"ccomp_error_score": 4.5, "iv_midpoint_error_pct": 0.092},
+                          "verdict": {"state": tables, "reasons": []}},
                "playback": {"verdict": {"state": "miss", "reasons": []},
                             "worst": {"fall_error_pct": ["tline_probe", 9.7247, 15], "rise_error_pct": ["short_trace", -2.884, 15]}},
                "study": {"study_misses": [list(miss) for miss in misses],
@@ -115,7 +117,7 @@ def test_left_out_corner_reads_the_full_file(monkeypatch, tmp_path):
     refuse_runs(monkeypatch)
     data = pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)
     assert data["file_sha256"] == check.file_digest(full)
-    assert pending.corner_error(data) == ("miss; fall_error_pct 9.7247 on tline_probe (15 well-posed points); "
+    assert pending.corner_error(data) == ("miss (tables pass, playback miss); fall_error_pct 9.7247 on tline_probe (15 well-posed points); "
                                           "rise_error_pct -2.8840 on short_trace (15 well-posed points)")
 
 
@@ -194,11 +196,12 @@ def test_garbled_stored_check_runs_the_check_again(monkeypatch, tmp_path):
 # termination rows
 
 ROW = f"iscorr-plan:terminations:{PAD}/typ/load_100r_5p/fall"
+UNSTUDIED = "; cause not studied at this point"
 
 
 def test_study_miss_with_its_row_passes():
     figures = {(PAD, "typ"): {"study_misses": [["load_100r_5p", "fall", 7.68]]}}
-    assert pending.audit([(ROW, "fall error +7.68 % against the 5 % bound; cause: saturation")], figures) == []
+    assert pending.audit([(ROW, f"fall error +7.68 % against the 5 % bound{UNSTUDIED}")], figures) == []
 
 
 def test_study_miss_without_its_row_fails():
@@ -209,20 +212,20 @@ def test_study_miss_without_its_row_fails():
 
 def test_row_of_a_point_that_passes_now_fails():
     figures = {(PAD, "typ"): {"study_misses": []}}
-    assert pending.audit([(ROW, "fall error +7.68 % against the 5 % bound")], figures) == [
+    assert pending.audit([(ROW, f"fall error +7.68 % against the 5 % bound{UNSTUDIED}")], figures) == [
         f"{ROW} is no study miss in the current check; remove the row"]
 
 
 @pytest.mark.parametrize("stated, current, stale", [("+7.68", 7.72, False), ("+7.68", 7.74, True), ("+7.68", 7.62, True), ("-7.68", 7.68, True)])
 def test_row_that_states_another_error_fails(stated, current, stale):
     figures = {(PAD, "typ"): {"study_misses": [["load_100r_5p", "fall", current]]}}
-    problems = pending.audit([(ROW, f"fall error {stated} % against the 5 % bound")], figures)
+    problems = pending.audit([(ROW, f"fall error {stated} % against the 5 % bound{UNSTUDIED}")], figures)
     assert bool(problems) == stale
 
 
 def test_row_of_an_unknown_pad_fails():
     row = "iscorr-plan:terminations:sg13g2_IOPadIn/typ/load_150r/fall"
-    assert pending.audit([(row, "fall error +6.00 % against the bound")], {}) == [f"{row} names no built pad and corner"]
+    assert pending.audit([(row, f"fall error +6.00 % against the bound{UNSTUDIED}")], {}) == [f"{row} names no built pad and corner"]
 
 
 def test_study_error_of_a_listed_point():
@@ -238,7 +241,7 @@ def test_rows_for_the_study_misses():
     assert [row.split()[0] for row in found] == ["iscorr-plan:terminations:sg13g2_IOPadOut16mA/typ/load_100r_5p/fall",
                                                  "iscorr-plan:terminations:sg13g2_IOPadOut16mA/typ/pullup_iovdd/high",
                                                  "iscorr-plan:terminations:sg13g2_IOPadOut4mA/slow/thevenin_midrail/rise"]
-    assert "fall error +7.67 % against the 5 % bound; cause: the two-table form scales the full-drive pull-down" in found[0]
+    assert found[0].endswith("   fall error +7.67 % against the 5 % bound; cause not studied at this point")
     assert "high error -21.50 mV against the 20 mV bound" in found[1]
     rows = [tuple(row.split(None, 1)) for row in found]
     assert pending.audit(rows, figures) == []
@@ -249,7 +252,205 @@ def test_audit_names_only_the_one_stale_row_of_many():
     figures = {(pad, corner): {"study_misses": [["thevenin_midrail", "fall", 10.0 + index]]}
                for index, (pad, corner) in enumerate((pad, corner) for pad in pads for corner in ("typ", "slow", "fast"))}
     figures[("sg13g2_IOPadOut4mA", "slow")]["study_misses"][0][2] = 14.2
-    table = [(f"iscorr-plan:terminations:{pad}/{corner}/thevenin_midrail/fall", f"fall error +{10.0 + index:.2f} % against the 5 % bound")
+    table = [(f"iscorr-plan:terminations:{pad}/{corner}/thevenin_midrail/fall", f"fall error +{10.0 + index:.2f} % against the 5 % bound{UNSTUDIED}")
              for index, (pad, corner) in enumerate((pad, corner) for pad in pads for corner in ("typ", "slow", "fast"))]
     assert pending.audit(table, figures) == ["iscorr-plan:terminations:sg13g2_IOPadOut4mA/slow/thevenin_midrail/fall states "
                                              "+14.00 %, the current error is +14.20"]
+
+
+def test_termination_row_of_an_unmeasured_miss_fails():
+    figures = {(PAD, "typ"): {"study_misses": [["load_100r_5p", "fall", float("nan")]]}}
+    assert pending.audit([(ROW, f"fall error +7.68 % against the 5 % bound{UNSTUDIED}")], figures) == [
+        f"{ROW} states +7.68 %, the current error has no value"]
+
+
+@pytest.mark.parametrize("reason, problem", [
+    (f"rise error +7.68 % against the 5 % bound{UNSTUDIED}", "states a rise error, while its key names fall"),
+    (f"fall error +7.68 mV against the 5 % bound{UNSTUDIED}", "states its fall error in mV, not in %"),
+    (f"fall error +7.6x % against the 5 % bound{UNSTUDIED}", "states no error"),
+    (f"against the 5 % bound, fall error +7.68 %{UNSTUDIED}", "states no error")])
+def test_termination_row_with_a_garbled_error_fails(reason, problem):
+    figures = {(PAD, "typ"): {"study_misses": [["load_100r_5p", "fall", 7.68]]}}
+    assert [problem in found for found in pending.audit([(ROW, reason)], figures)] == [True]
+
+
+# corner rows
+
+CORNER = f"iscorr-plan:corners:{PAD}/typ"
+GATE = "r0_z30_td50p_c0p5"
+REASON = f"fall error -7.53 % on {GATE} against the 5 % bound (iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner typ)"
+
+
+def corner_figures(tables="pass", playback="miss", fall=(GATE, -7.53, 15), high=("short_trace", 0.4, 15)):
+    reasons = {"pass": [], "miss": ["a bound is missed"], "undecided": ["too few points"]}
+    return {(PAD, "typ"): {"verdicts": {"tables": {"state": tables, "reasons": reasons.get(tables, [])},
+                                        "playback": {"state": playback, "reasons": reasons.get(playback, [])}},
+                           "worst": {"fall_error_pct": list(fall), "high_error_mv": list(high)}, "study_misses": []}}
+
+
+def test_corner_row_that_agrees_with_its_miss_passes():
+    assert pending.audit([(CORNER, REASON + UNSTUDIED)], corner_figures()) == []
+
+
+def test_corner_row_of_a_passing_corner_fails():
+    assert pending.audit([(CORNER, REASON + UNSTUDIED)], corner_figures(playback="pass")) == [
+        f"{CORNER} passes in the current check (tables pass, playback pass); remove the row and write the corner"]
+
+
+@pytest.mark.parametrize("tables, playback", [("miss", "pass"), ("pass", "miss"), ("undecided", "pass"), ("pass", "undecided")])
+def test_corner_row_stays_while_either_part_does_not_pass(tables, playback):
+    assert pending.audit([(CORNER, REASON + UNSTUDIED)], corner_figures(tables, playback)) == []
+
+
+def test_stored_tables_miss_is_not_hidden_by_a_passing_playback(monkeypatch, tmp_path):
+    written, full = files(tmp_path)
+    stored_check(tmp_path, "typ", full, tables="miss")
+    folder = tmp_path / "build" / "results" / PAD / "typ"
+    playback = json.loads((folder / "playback.json").read_text())
+    playback["verdict"]["state"] = "pass"
+    (folder / "playback.json").write_text(json.dumps(playback))
+    refuse_runs(monkeypatch)
+    data = pending.results(PAD, "typ", {(PAD, "typ")}, tmp_path)
+    assert pending.corner_state(data) == ("miss", {"tables": "miss", "playback": "pass"})
+    reason = f"fall error +9.72 % on tline_probe against the 5 % bound{UNSTUDIED}"
+    assert pending.audit([(CORNER, reason)], {(PAD, "typ"): data}) == []
+
+
+def test_corner_row_without_a_stored_verdict_fails():
+    figures = corner_figures()
+    del figures[(PAD, "typ")]["verdicts"]["tables"]
+    assert pending.audit([(CORNER, REASON + UNSTUDIED)], figures) == [f"{CORNER}: the stored tables of the check hold no verdict"]
+
+
+@pytest.mark.parametrize("current, stale", [(-7.579, False), (-7.581, True), (-7.481, False), (-7.479, True), (7.53, True)])
+def test_corner_row_that_states_another_error_fails(current, stale):
+    problems = pending.audit([(CORNER, REASON + UNSTUDIED)], corner_figures(fall=(GATE, current, 15)))
+    assert problems == ([f"{CORNER} states fall -7.53 %, the current worst is {current:+.2f} %"] if stale else [])
+
+
+def test_corner_row_whose_worst_moved_to_another_network_fails():
+    problems = pending.audit([(CORNER, REASON + UNSTUDIED)], corner_figures(fall=("r30_z90_td50p_c3p2", -7.53, 15)))
+    assert problems == [f"{CORNER} names {GATE}, the current worst fall error -7.53 % stands on r30_z90_td50p_c3p2"]
+
+
+@pytest.mark.parametrize("fall, shown", [((GATE, float("nan"), 15), f"on {GATE}"), (("", float("nan"), 0), "(0 well-posed points)")])
+def test_corner_row_without_a_current_value_fails(fall, shown):
+    assert pending.audit([(CORNER, REASON + UNSTUDIED)], corner_figures(fall=fall)) == [
+        f"{CORNER} states fall -7.53 %, the current worst fall error has no value {shown}"]
+
+
+def test_corner_row_of_an_unknown_corner_fails():
+    row = "iscorr-plan:corners:sg13g2_IOPadIn/typ"
+    assert pending.audit([(row, REASON + UNSTUDIED)], corner_figures()) == [f"{row} names no built pad and corner"]
+
+
+@pytest.mark.parametrize("reason", [
+    f"fall error -7.5x % on {GATE} against the 5 % bound",
+    f"fall error -7 % on {GATE} against the 5 % bound",
+    f"fall error -7.53 mV on {GATE} against the 5 % bound",
+    f"fall error nan % on {GATE} against the 5 % bound",
+    f"fall error \u22127.53 % on {GATE} against the 5 % bound",
+    f"fall -7.53 % on {GATE} against the 5 % bound",
+    f"the fall error -7.53 % on {GATE} against the 5 % bound",
+    f"fall error -7.53% on {GATE} against the 5 % bound",
+    "fall error -7.53 % against the 5 % bound",
+    "fall error -7.53 % on"])
+def test_corner_row_with_a_garbled_error_fails(reason):
+    problems = pending.audit([(CORNER, reason + UNSTUDIED)], corner_figures())
+    assert len(problems) == 1 and problems[0].startswith(f"{CORNER} ") and ("states" in problems[0] or "names no network" in problems[0])
+
+
+# cause forms
+
+@pytest.mark.parametrize("key, reason", [(CORNER, REASON), (ROW, "fall error +7.68 % against the 5 % bound")])
+@pytest.mark.parametrize("cause, problem", [
+    ("", "states its cause in neither form"),
+    ("; cause: the partly-on NMOS saturates", "states its cause in neither form"),
+    (" cause not studied at this point", "states its cause in neither form"),
+    ("; cause measured at this point: the partly-on NMOS saturates", "without the commit"),
+    ("; cause measured at this point over 1000000 time points", "without the commit"),
+    ("; cause measured at this point by python3 bench/termination_study.py at commit 13da302; cause not studied at this point",
+     "both a measured cause and none studied")])
+def test_row_without_a_cause_form_fails(key, reason, cause, problem):
+    figures = corner_figures()
+    if key == ROW:
+        figures[(PAD, "typ")]["study_misses"] = [["load_100r_5p", "fall", 7.68]]
+    problems = pending.audit([(key, reason + cause)], figures)
+    assert len(problems) == 1 and problems[0].startswith(key) and problem in problems[0]
+
+
+@pytest.mark.parametrize("key, reason", [(CORNER, REASON), (ROW, "fall error +7.68 % against the 5 % bound")])
+@pytest.mark.parametrize("cause", [
+    "; cause not studied at this point",
+    "; cause not studied at this point; it resembles sg13g2_IOPadOut16mA at slow on thevenin_midrail",
+    "; cause measured at this point by python3 bench/termination_study.py at commit 13da302, Kd off by 0.197 mid-edge"])
+def test_row_with_a_cause_form_passes(key, reason, cause):
+    figures = corner_figures()
+    if key == ROW:
+        figures[(PAD, "typ")]["study_misses"] = [["load_100r_5p", "fall", 7.68]]
+    assert pending.audit([(key, reason + cause)], figures) == []
+
+
+# rows of other keys
+
+@pytest.mark.parametrize("reason", ["finding not built yet; fall error +9.11 % on load_150r",
+                                    "finding not built yet; its error reached 9 % on load_150r",
+                                    "measured 0.31 % against the bound",
+                                    "levels off by +3 mV at slow"])
+def test_row_of_another_key_that_states_an_error_fails(reason):
+    key = "iscorr-plan:findings:ccomp_range"
+    assert pending.audit([(key, reason)], {}) == [
+        f"{key} states an error in % or mV, which the audit checks on corner and termination rows only"]
+
+
+@pytest.mark.parametrize("reason", ["finding not built yet; C_comp off the driver-off value by more than 5 % and 10 fF",
+                                    "took 91 s at commit 1b4868d against the 60 s budget",
+                                    "pad not built yet; needs a spec row that bounds the Vinl and Vinh errors"])
+def test_row_of_another_key_without_an_error_passes(reason):
+    assert pending.audit([("iscorr-plan:findings:ccomp_range", reason)], {}) == []
+
+
+# rows that the figures call for
+
+BOUNDS = {"fall_error_pct": (None, 5), "rise_error_pct": (None, 5), "high_error_mv": (None, 20)}
+
+
+@pytest.mark.parametrize("high, chosen", [(("short_trace", 31.0, 15), "high error +31.00 mV on short_trace against the 20 mV bound"),
+                                          (("short_trace", 29.0, 15), f"fall error -7.53 % on {GATE} against the 5 % bound")])
+def test_corner_row_states_the_metric_furthest_past_its_bound(high, chosen):
+    figures = corner_figures(high=high)
+    found = pending.corner_rows(figures, BOUNDS, {(PAD, "typ")}, Path("."))
+    assert found == [f"{CORNER}   {chosen} (iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner typ); "
+                     "cause not studied at this point"]
+    assert pending.audit([tuple(row.split(None, 1)) for row in found], figures) == []
+
+
+def test_corner_row_names_a_tables_miss():
+    figures = corner_figures(tables="miss", playback="pass", fall=(GATE, -4.10, 15))
+    found = pending.corner_rows(figures, BOUNDS, {(PAD, "typ")}, Path("."))
+    assert found == [f"{CORNER}   fall error -4.10 % on {GATE} against the 5 % bound (iscorr check "
+                     "build/ibis/full/sg13g2_iopadout16ma.ibs --corner typ); the tables miss, a bound is missed; "
+                     "cause not studied at this point"]
+    assert pending.audit([tuple(row.split(None, 1)) for row in found], figures) == []
+
+
+def test_no_corner_row_for_a_passing_or_written_corner():
+    assert pending.corner_rows(corner_figures(playback="pass"), BOUNDS, {(PAD, "typ")}, Path(".")) == []
+    assert pending.corner_rows(corner_figures(), BOUNDS, set(), Path(".")) == []
+
+
+# printed list
+
+def test_current_error_lines_show_the_figures(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    figures = corner_figures()
+    figures[(PAD, "typ")]["study"] = [{"network": "load_100r_5p", "errors": {"fall_pct": 7.6849}}]
+    figures[(PAD, "typ")]["study_misses"] = [["load_100r_5p", "fall", 7.6849]]
+    monkeypatch.setattr(pending, "gather", lambda wanted, left_out, root, jobs: figures)
+    path = tmp_path / "pending"
+    path.write_text(f"{CORNER}   {REASON}{UNSTUDIED}\n{ROW}   fall error +7.68 % against the 5 % bound{UNSTUDIED}\n")
+    assert pending.main([str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1] == (" " * 45 + f"current error: miss (tables pass, playback miss); fall_error_pct -7.5300 on {GATE} "
+                        "(15 well-posed points); high_error_mv 0.4000 on short_trace (15 well-posed points)")
+    assert lines[3] == " " * 45 + "current error: +7.68 %"
