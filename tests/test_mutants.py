@@ -13,7 +13,7 @@ MUTANTS = {
     "ccomp_mean_doubled", "ccomp_rank_reversed", "ccomp_typ_always", "ccomp_ramp_doubled",
     "solve_two_ccomp_dropped", "solve_two_ccomp_sign", "solve_one_ccomp_dropped", "solve_one_ccomp_sign",
     "column_min_for_max", "assemble_min_for_max", "iv_midpoints_iovdd_dropped", "line_delay_last",
-    "iv_error_last", "cache_entry_trusted", "c_comp_bounds_without_typ",
+    "iv_error_last", "cache_entry_trusted", "c_comp_bounds_without_typ", "corner_line_pad_name",
 }
 
 
