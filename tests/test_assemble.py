@@ -106,3 +106,53 @@ def test_assemble_reports_the_finest_step_and_the_largest_movement():
             for name in CORNERS:
                 assert entry["corners"][name]["step_ps"] == pytest.approx(VT_STEPS[name][index] * 1e12, rel=1e-12)
                 assert entry["corners"][name]["movement_pct"] == pytest.approx(VT_MOVEMENTS[name][index] * 100, rel=1e-12)
+
+
+# curved edges, each corner with its own time constant and its own time step
+TAU = {"typ": 0.3 * NS, "slow": 0.5 * NS, "fast": 0.2 * NS}
+STEP = {"typ": 7e-12, "slow": 11e-12, "fast": 5e-12}
+
+
+def curved_voltage(corner, edge, fixture, t):
+    start, end = levels(corner, edge, fixture)
+    tau = TAU[corner.name]
+    if edge == "rising":
+        return start + (end - start) * (1 - np.exp(-np.clip(t - DELAY[corner.name], 0.0, None) / tau))
+    return start + (end - start) * (1 + np.tanh((t - DELAY[corner.name] - 2 * tau) / tau)) / 2
+
+
+def curved_result(corner):
+    result = corner_result(corner)
+    t = np.arange(0.0, STOP[corner.name] + STEP[corner.name] / 2, STEP[corner.name])
+    for wave in result["waveforms"]:
+        wave["t"], wave["v"] = t, curved_voltage(corner, wave["edge"], wave["v_fixture"], t)
+    return result
+
+
+def placement_error(table_t, table_v, source_t, source_v):
+    """Worst gap between the table and its source as a share of the source's swing.
+
+    Both are piecewise linear, so the gap peaks at a breakpoint of one of them. A source that ends before the table
+    holds its last value, as it does in the merged runs."""
+    at = np.union1d(source_t, table_t)
+    gap = np.abs(np.interp(at, table_t, table_v) - np.interp(at, source_t, source_v))
+    return float(gap.max() / np.ptp(source_v))
+
+
+def test_assemble_reports_the_interpolation_error_of_each_vt_table():
+    results = {name: curved_result(corner) for name, corner in CORNERS.items()}
+    model, report = extract.assemble(PAD, results, CORNERS)
+    by_column = {corner.column: corner for corner in CORNERS.values()}
+    worst_columns = set()
+    for edge in ("rising", "falling"):
+        for wave, fixture in zip(getattr(model, edge), ("ground", "iovdd")):
+            errors = {}
+            for column, corner in by_column.items():
+                target = 0.0 if fixture == "ground" else corner.iovdd
+                source = next(each for each in results[corner.name]["waveforms"] if each["edge"] == edge and each["v_fixture"] == target)
+                errors[column] = placement_error(wave.table.x, wave.table.column(column), source["t"], source["v"]) * 100
+            reported = report["waveforms"][f"{edge}_{fixture}"]["error_pct"]
+            assert reported == pytest.approx(max(errors.values()), rel=1e-9, abs=0)
+            assert extract.VT_TOLERANCE * 50 < reported <= extract.VT_TOLERANCE * 100
+            worst_columns.add(max(errors, key=errors.get))
+    assert len(worst_columns) > 1
