@@ -318,7 +318,8 @@ def main(argv=None):
         failures.append(str(error))
     if listing:
         try:
-            for row in corner_rows(figures, kit.bounds(), left_out, root) + study_rows(figures, kit.bounds()):
+            bounds = kit.bounds()
+            for row in corner_rows(figures, bounds, left_out, root) + study_rows(figures, bounds):
                 print(row)
         except IscorrError as error:
             failures.append(str(error))
