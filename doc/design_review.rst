@@ -2,19 +2,12 @@
 Design review
 #############
 
-This document follows the findings on the plan of iscorr into the tool as built. The first table has one row for each
-finding R1 to R9 of the design review of the plan and one row for each of its smaller points S1 to S3. The second
-table holds the cases C1 to C6 of a second review of the plan. The third holds the findings V1 to V5 of the
-review of the revised plan, the fourth the rules M1 and M2 that a mutation review of the measurement code
-changed, and the fifth the change of the accuracy gate to the specification's network form with what that change
-brought up. Each row gives the failing case, its severity, the fix
-or the reason there is none, and the test or run that covers it. The design review gave the smaller points no
-severity of their own. A row whose part is not built yet names its row on ``signoff/pending``. Tests are given as
-file and function under ``tests/``, and the signoff run is ``signoff run signoff/iscorr.toml`` on the written pad, sg13g2_IOPadOut4mA.
-The reference manual iscorr describes each mechanism in full.
-
-.. contents::
-   :local:
+Each review of the plan of iscorr worked concrete cases through it, and each case that failed is carried here into
+the tool as built. A row gives the failing case, its severity, the fix or the reason there is none, and the test or
+run that covers it. The design review gave its smaller points S1 to S3 no severity of their own. A row whose part is
+not built yet names its row on ``signoff/pending``. Tests are named by file and function under ``tests/``. The
+signoff run is ``signoff run signoff/iscorr.toml``, which judges the written pad, sg13g2_IOPadOut4mA. The reference
+manual iscorr describes each mechanism in full.
 
 Findings of the design review of the plan
 =========================================
@@ -51,7 +44,8 @@ Findings of the design review of the plan
      - The ``[[fault]]`` entries swapped_waveforms_high and swapped_waveforms_low in the signoff run at commit
        1b4868d. The swapped file misses Out4mA_high and Out4mA_low by 3600 mV at fast, iovdd at every corner.
 
-       * ``tests/test_metrics.py::test_delay_and_windows``
+       * ``tests/test_metrics.py::test_levels_of_an_inverted_waveform_keep_their_order``, in which the levels of
+         an inverted waveform keep their order in the windows of the upright one, and its edges are refused
    * - R3
      - sg13g2_IOPadIn has no c2p, so the network had no source and the probe stayed flat. The bench failed at every
        corner, and the pad could neither pass nor be listed.
@@ -133,7 +127,11 @@ Findings of the design review of the plan
      - smaller point
      - Fixed. Every corner is swept over the table range of -3.6 V to 7.2 V. The pad goes from the lower of -3.6 V
        and iovdd - 7.2 V to the higher of 7.2 V and iovdd + 3.6 V.
-     - ``table_grid`` in ``iscorr/extract.py``, and the I-V rows Out4mA_iv_midpoint and Out16mA_iv_midpoint.
+     - ``table_grid`` in ``iscorr/extract.py``, the row Out4mA_iv_midpoint in the signoff run, and the I-V midpoint
+       figure of sg13g2_IOPadOut16mA that ``python3 -m iscorr.pending`` prints in CI under the pad's corner rows.
+
+       * ``tests/test_sweep_range.py::test_each_corner_sweeps_both_table_axes_over_the_table_range``
+       * ``tests/test_sweep_range.py::test_grid_spans_the_table_range_with_the_refined_points_of_each_corner``
    * - S2
      - A check that rewrote the working netlist would remove a fault planted in it before the check could find it.
      - smaller point

@@ -3,11 +3,7 @@ iscorr
 ######
 
 iscorr extracts IBIS models of the IHP sg13g2_io pads from transistor-level ngspice runs and checks any IBIS file of
-those pads against the same transistor netlist on the same network. This manual describes the design, the normal
-operation of ``extract`` and ``check``, and then the special cases and the departures from the plan.
-
-.. contents::
-   :local:
+those pads against the same transistor netlist on the same network.
 
 Design
 ======
