@@ -79,8 +79,10 @@ Findings of the design review of the plan
      - Fixed, with the crossing limit changed as in C1. The half period starts at 20 ns and doubles, at most six
        times, until the transistor's probe settles within 5 mV. Each pad and corner needs three well-posed points,
        and the check lists the ill-posed ones with their reasons.
-     - Rows Out4mA_points and Out16mA_points. In the signoff run every pad and corner has four to seven well-posed
-       points of seven.
+     - Row Out4mA_points. ``python3 bench/crossing_limit.py`` at commit 04172c5 counts the well-posed points of the
+       fifteen gate networks at the check's crossing limit: 7 to 13 for the rise time, fall time and duty cycle of
+       sg13g2_IOPadOut4mA and 12 to 15 for those of sg13g2_IOPadOut16mA, at each corner. The least, 7, is the figure
+       of Out4mA_points at fast in the signoff run of CI at commit d98b7c5.
 
        * ``tests/test_metrics.py::test_staircase_near_80_is_ill_posed``
        * ``tests/test_metrics.py::test_unsettled_low_level``
@@ -106,7 +108,11 @@ Findings of the design review of the plan
      - medium
      - Fixed. The playback benches in ``signoff/iscorr.toml`` list ``high_error_mv`` and ``low_error_mv`` in
        ``as_printed``.
-     - The level rows pass in the signoff run, with a worst level error of 0.65 mV.
+     - The level rows pass in the signoff run of CI at commit d98b7c5, with worst level errors of 0.063 mV
+       (Out4mA_high) and 0.024 mV (Out4mA_low), both at slow and both below 1 mV.
+
+       * ``tests/test_configuration.py::test_every_playback_bench_prints_its_levels_as_printed``
+       * ``tests/test_configuration.py::test_a_bench_without_one_level_is_named``
    * - R9
      - A pad that missed a bound left the configuration. Its error was never measured again, its fault entries
        pointed at rows that no longer existed, and its passing corners were thrown away.
@@ -164,8 +170,9 @@ Cases of the second review
      - The plan's well-posed rule allowed a 1 % threshold shift to move a crossing by only 1 % of the edge time.
        Ordinary edges move more than that, so almost no check point counted.
      - high
-     - The case holds. Classifying the seven check points of both built pads again at 1 % leaves one well-posed
-       point, terminated_line, for sg13g2_IOPadOut4mA at typ and at fast, and none for every other pad and corner.
+     - The case holds. ``python3 bench/crossing_limit.py`` at commit 04172c5 classifies the fifteen gate networks of
+       both built pads at both limits. At 1 % it leaves 0 to 3 well-posed points for the rise time, fall time and
+       duty cycle of each pad and corner, against 7 to 15 at 5 %.
 
        A 1 % threshold shift must now move each crossing by less than 5 % of the edge time, which is the bound of the
        rise and fall rows. Straight edges (1.7 %) and single-pole edges (3.7 %) count, and the staircases measured
@@ -214,8 +221,9 @@ Cases of the second review
        * ``tests/test_playback.py::test_one_waveform_recovers_ku_with_complementary_kd``
        * ``tests/test_playback.py::test_ramp_alone_gives_linear_ku``
 
-       One ``iscorr check`` at typ on the seven networks gave worst errors of -0.81 % rise, 0.60 % fall and 0.04 %
-       duty for the one-waveform file, and -1.02 % rise, 1.45 % fall and 0.50 % duty for the ramp-only file.
+       ``iscorr check FILE --corner typ --part playback -j 2`` at commit d98b7c5 on the fifteen gate networks gave
+       worst errors of -1.27 % rise, +0.69 % fall and +0.03 % duty for the one-waveform file, and +1.85 % rise,
+       +2.47 % fall and +0.91 % duty for the ramp-only file.
    * - C6
      - A file whose V-t tables start at a valid time origin of their own would be reported as having coarse tables.
      - medium
@@ -246,8 +254,8 @@ Findings of the review of the revised plan
        it exits 0 when every verdict is pass, 1 on a miss or undecided, and 2 on bad input or a failed transistor
        side. Under signoff it exits 0 once its figures are printed. The bounds come from the spec rows. The
        findings are not built yet, so none adds to the verdict yet (``iscorr-plan:findings:*``).
-     - ``iscorr check build/ibis/full/sg13g2_iopadout16ma.ibs --corner fast``, which CI runs for the pending list,
-       prints a miss on r0_z30_td50p_c0p5 and exits 1.
+     - ``python3 -m iscorr.pending`` in CI checks the full file of sg13g2_IOPadOut16mA at its three corners and
+       prints ``current error: miss`` under each of its corner rows, with the fall error on r0_z30_td50p_c0p5.
 
        * ``tests/test_check.py::test_verdict_single_ill_posed_network_is_undecided``
        * ``tests/test_check.py::test_verdict_miss_just_past_each_metric_bound``

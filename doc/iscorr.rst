@@ -37,6 +37,17 @@ module                        contents
 ``decks/``                    SPICE deck templates with ``string.Template`` placeholders
 ============================  ==============================================================================
 
+Workers
+-------
+
+Each job of ``extract``, ``check`` and ``python3 -m iscorr.hazard`` runs in a fresh process of its own, at most
+``-j`` at a time. A worker that dies takes no other job with it. Its job runs once more in a fresh process, and one
+line on stderr names the job by pad and corner, and for ``check`` by part and network as well. A job whose worker
+dies again fails with its name and the exit code or signal of that worker. In ``check`` this fails its pad and
+corner like any other failed job, and the other corners are still reported. ``extract`` and ``python3 -m
+iscorr.hazard`` stop with one line and exit code 2. A shared worker pool is not used, because one death breaks the
+whole pool, and the pool of this Python watches only the workers that it knew when it last woke up.
+
 Commands
 --------
 
@@ -53,11 +64,37 @@ command                                                result
 =====================================================  ===================================================
 
 A pad is named as in the kit. The file name is the pad name in lower case, as the IBIS specification requires, and
-``check`` accepts the kit's spelling of an existing file and says which file it read. Every command exits with code 2
-and one line on bad input: an unknown pad (the line lists the kit's pads), a kit pad that is not modelled yet, an
-unknown corner, a missing file, a network file without ``.subckt network pad probe``, or a file in the gate's folder
-that is not of the specification's network form. ``check --pkg``, ``export`` and ``report`` are not built yet and say
-so.
+``check`` accepts the kit's spelling of an existing file and says which file it read. ``check --pkg``, ``export`` and
+``report`` are not built yet and say so.
+
+Every command checks its arguments, files and folders before any simulation. On bad input it exits with code 2 and
+one line on stderr that names the input. A file that cannot be read or written later in a run ends the command with
+one line that gives its path and the reason.
+
+=================================  ==========================================================================
+command                            refused input
+=================================  ==========================================================================
+``extract``                        ``PDK_ROOT`` without ihp-sg13g2; an unknown pad (the line lists the kit's
+                                   pads) or a kit pad not modelled yet; an unknown corner, or a ``--corner``
+                                   list without each of typ, slow and fast; a fixture resistance that is not
+                                   positive and finite; ``-j`` below 1; an output folder or its ``full/``
+                                   that is a file, lies below a file or cannot be written; an IBIS file name
+                                   there that is a folder or cannot be written; a working or results folder
+                                   under ``build/`` that cannot be made or written
+``check``                          ``PDK_ROOT`` without ihp-sg13g2; ``-j`` below 1; an IBIS file that is
+                                   missing, a folder or unreadable; a network file that is missing, a folder,
+                                   unreadable or without ``.subckt network pad probe``; a file in the gate's
+                                   folder outside the specification's network form; a working netlist that is
+                                   missing, stale or unreadable; a working or results folder under ``build/``
+                                   that cannot be made or written; ``SIGNOFF_HEADER`` or ``SIGNOFF_NETLIST``
+                                   naming a missing, unreadable file or a folder; ``SIGNOFF_VDD``,
+                                   ``SIGNOFF_IOVDD`` or ``SIGNOFF_TEMP`` that is not a number or differs from
+                                   the corner table
+``python3 -m iscorr.hazard``       any argument; ``PDK_ROOT`` without ihp-sg13g2; a working folder under
+                                   ``build/`` that cannot be made or written
+``python3 -m iscorr.pending``      a pending list that is missing, a folder or unreadable; a row without a key
+                                   and a reason of three words or more
+=================================  ==========================================================================
 
 ``check`` ends the report of each pad and corner with one verdict, which is the same on its own and under signoff.
 
@@ -78,8 +115,9 @@ exit code   ``check`` on its own
 ==========  ======================================================================================================
 0           every verdict is pass
 1           a verdict is miss or undecided
-2           bad input, a failed set-up, a transistor deck that stops, or a transistor waveform that cannot be
-            measured (see Well-posed rule); the other corners are still reported
+2           bad input, a failed set-up, a transistor deck that stops at every nudged step, a transistor
+            waveform that cannot be measured (see Well-posed rule), or a job whose worker died twice; the other
+            corners are still reported
 ==========  ======================================================================================================
 
 Under signoff, ``check`` prints its verdict and then its figures, and exits 0 once they are printed, so that the spec
@@ -384,13 +422,33 @@ and that readers fall back to typ there; the pad's spec rows then carry ``corner
 A miss at typ leaves the whole pad out of the written files, of the benches and of the spec rows. ``extract`` keeps
 the whole model in ``build/ibis/full/`` in both cases.
 
-``python3 -m iscorr.pending`` prints every row. It needs the termination study of each built pad and corner, and
-the whole check where the corner is left out of the written file. It reads those parts from ``build/results/``
-when they were stored from the same file (the written one, or the full one for a corner that is left out), and
-otherwise runs ``iscorr check FILE --part ...`` on that file without gating, all its missing corners in one run. It prints the current errors beside each corner and termination row, and it fails when a study miss has no row,
-when a row's point no longer misses, when a row states an error more than 0.05 off the current one, when a check
-cannot run, or when a ``NAME:spec`` row stands on the list, since every spec row bounds an accuracy figure. ``python3
--m iscorr.pending --rows`` prints the termination rows that the current figures call for.
+``python3 -m iscorr.pending`` prints every row of the pending list, with the current error beneath each corner and
+termination row, and audits every row that states an error. It needs the termination study of each built pad and
+corner, and the whole check where the corner is left out of the written file. It reads those parts from
+``build/results/`` when they were stored from the same file (the written one, or the full one for a corner that is
+left out), and otherwise runs ``iscorr check FILE --part ...`` on that file without gating, all its missing corners
+in one run.
+
+A corner row ``iscorr-plan:corners:PAD/CORNER`` begins with the worst error of one gate metric and its network, as in
+``fall error -7.53 % on r0_z30_td50p_c0p5``. A termination row ``iscorr-plan:terminations:PAD/CORNER/NETWORK/METRIC``
+begins with the error of its own metric, as in ``fall error +9.11 %``. Each of them then states its cause in one of
+two forms. The form ``; cause measured at this point`` names the run that measured it and its commit. The form
+``; cause not studied at this point`` names a studied point of the same class that the row resembles, or says that
+none does.
+
+The audit fails the list in these cases.
+
+* A left-out corner passes. Its tables and its playback are judged together, so a tables miss keeps the row.
+* A corner row's stated error is more than 0.05 off the signed worst error over the well-posed points of that metric,
+  the worst stands on another network than the row names, or the error has no value.
+* A study miss has no row, a termination row's point no longer misses, or its stated error is more than 0.05 off the
+  current one or has no value.
+* A corner or termination row states no cause in either form.
+* A row under any other key states an error in % or mV, which no rule of the audit can check.
+* A check cannot run, or a ``NAME:spec`` row stands on the list, since every spec row bounds an accuracy figure.
+
+The difference of 0.05 is counted in the row's own unit. ``python3 -m iscorr.pending --rows`` prints the corner and
+termination rows that the current figures call for, each with the cause ``cause not studied at this point``.
 
 Rows of the pending list that belong to the plan carry the name ``iscorr-plan``, not ``iscorr``: signoff takes every
 row under the configuration's own name as an item of one of its checks and refuses any other.
