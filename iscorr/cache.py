@@ -22,10 +22,7 @@ def entry(name, root=Path(".")):
 
 
 def load(name, root=Path("."), wanted=()):
-    """The cached vectors, or None when there is no entry or it cannot answer the point (it is then simulated again).
-
-    An entry that cannot be read, lacks a wanted vector or holds wanted vectors of different lengths is named on
-    stderr, so that a damaged cache shows in the log instead of in a later error that names no entry."""
+    """The cached vectors, or None when the point must be simulated again."""
     path = entry(name, root)
     if not path.is_file():
         return None
@@ -43,6 +40,7 @@ def load(name, root=Path("."), wanted=()):
 
 
 def unusable(path, reason):
+    # name the entry, so that a damaged cache shows in the log and not in a later error that names no entry
     print(f"iscorr: cache entry {path} {reason}; simulated again", file=sys.stderr)
     return None
 

@@ -28,8 +28,7 @@ VT_TOLERANCE = 0.001
 
 
 class VtWaveform(NamedTuple):
-    """One V-t run: the finest run's time points and pad voltage, its maximum step, and how far it moved from the
-    run at twice that step, as a share of its swing."""
+    """The finest run, with its movement as a fraction of the swing against the run at twice its step."""
 
     t: np.ndarray
     v: np.ndarray
@@ -38,13 +37,13 @@ class VtWaveform(NamedTuple):
 
 
 def movement(coarse, fine):
-    """The largest difference between two runs of one waveform as a share of the finer run's swing, on the union of
-    their time points. Both are read as linear between their points, as a table is, so the union holds every point
-    where the difference can peak."""
+    """Largest difference of the two runs as a fraction of the finer run's swing."""
     (t_coarse, v_coarse), (t_fine, v_fine) = coarse, fine
     swing = abs(v_fine[-1] - v_fine[0])
     if not swing > 0:
         raise SimulationError("the finer run has no swing")
+
+    # both runs are linear between their points, as a table is, so the difference peaks at a point of either run
     times = np.union1d(t_coarse, t_fine)
     return float(np.max(np.abs(np.interp(times, t_coarse, v_coarse) - np.interp(times, t_fine, v_fine)))) / swing
 
@@ -55,7 +54,7 @@ def template(name):
 
 @dataclass
 class Bench:
-    """The measurements of one pad at one corner in one ngspice session."""
+    """One pad at one corner in one ngspice session."""
 
     session: object
     pad: str
@@ -88,7 +87,7 @@ class Bench:
         return low, high
 
     def iv_sweep(self, state):
-        """Pad voltage and the currents into the pad, and those returned by iovss and iovdd, over the whole range."""
+        """Currents into the pad and those returned by iovss and iovdd, over the whole sweep range."""
         subckt, ports, controls = netlist.fixture(self.pad, self.ports, state)
         low, high = self.sweep_range()
         vectors = self.run("iv.sp", [f"dc vpad {low:.4f} {high:.4f} {STEP}"], ["v-sweep", "vpad#branch", "viovss#branch", "viovdd#branch"],
@@ -96,7 +95,7 @@ class Bench:
         return {"v": vectors["v-sweep"], "pad": -vectors["vpad#branch"], "gnd": vectors["viovss#branch"], "power": vectors["viovdd#branch"]}
 
     def iv_points(self, state, voltages):
-        """Currents at chosen pad voltages, from one DC sweep over an index that a PWL source maps to them."""
+        """One DC sweep over an index that a PWL source maps to the given pad voltages."""
         voltages = np.asarray(voltages, dtype=float)
         subckt, ports, controls = netlist.fixture(self.pad, self.ports, state)
         pairs = ", ".join(f"{index}, {value:.6g}" for index, value in enumerate(voltages))
@@ -113,9 +112,7 @@ class Bench:
                 "power": vectors["viovdd#branch"][:count]}
 
     def iv_refined(self):
-        """The three sweeps, with 1 mV points added wherever the 5 mV grid would misplace a table by more than a
-        share of its tolerance. The output stage has sharp bends well above iovdd at the fast corner, where a
-        table between 5 mV points misses a fresh sweep by 0.2 % of full scale."""
+        """The low, high and off sweeps, with 1 mV points added at sharp bends."""
         sweeps = {state: self.iv_sweep(state) for state in ("low", "high", "off")}
         curves = [sweeps["low"]["pad"] - sweeps["off"]["pad"], sweeps["high"]["pad"] - sweeps["off"]["pad"],
                   sweeps["off"]["gnd"], sweeps["off"]["power"]]
@@ -123,6 +120,8 @@ class Bench:
         marked = np.zeros(len(v) - 1, dtype=bool)
         for curve in curves:
             scale = float(np.max(np.abs(curve))) or 1.0
+            # Refine where the second difference exceeds the tolerance. The output stage bends sharply well above
+            # iovdd at the fast corner, and a table on the 5 mV grid there missed a fresh sweep by 0.2 % of full scale.
             bend = np.abs(curve[2:] - 2 * curve[1:-1] + curve[:-2]) / scale
             for index in np.flatnonzero(bend > IV_TOLERANCE) + 1:
                 marked[index - 1:index + 1] = True
@@ -138,9 +137,7 @@ class Bench:
         return sweeps
 
     def waveform(self, edge, v_fixture, stop=VT_STOP):
-        """The pad voltage after a c2p edge at t = 0 into the fixture resistance to v_fixture. The run at VT_STEP
-        doubles its stop time until the pad has settled; then the maximum step halves, at the same stop time, until
-        the waveform moves by less than VT_TOLERANCE of its swing from the run before. The finest run is kept."""
+        """Pad voltage after a c2p edge at t = 0 into r_fixture to v_fixture, from the finest run."""
         vdd = self.corner.vdd
         first, second = (0, vdd) if edge == "rising" else (vdd, 0)
         enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in self.ports else ""
@@ -194,7 +191,7 @@ class Bench:
                               f"of the step; less than {VT_TOLERANCE * 100:g} % is needed")
 
     def ccomp_ac(self):
-        """Small-signal capacitance with the driver off at bias points between 10 % and 90 % of iovdd."""
+        """(bias voltages, driver-off small-signal capacitance in farads at each)."""
         subckt, ports, controls = netlist.fixture(self.pad, self.ports, "off")
         values = []
         for fraction in CCOMP_FRACTIONS:
@@ -206,9 +203,7 @@ class Bench:
         return CCOMP_FRACTIONS * self.corner.iovdd, np.array(values)
 
     def ccomp_ramp(self, seconds=1e-6):
-        """Driver-off capacitance from the charge taken over a slow ramp up and down between 10 % and 90 % of iovdd.
-
-        Taking the ramp both ways cancels the leakage, which flows the same way on both."""
+        """Driver-off capacitance in farads from the charge taken over a slow ramp up and back down."""
         subckt, ports, controls = netlist.fixture(self.pad, self.ports, "off")
         low, high = 0.1 * self.corner.iovdd, 0.9 * self.corner.iovdd
         hold = seconds / 10
@@ -222,17 +217,17 @@ class Bench:
         down = (t >= times["fall"]) & (t <= times["end"])
         charge_up = np.trapezoid(current[up], t[up])
         charge_down = np.trapezoid(current[down], t[down])
+
+        # take the difference, since the leakage flows the same way on both ramps and cancels
         return (charge_up - charge_down) / (2 * (high - low))
 
 
 def ccomp_mean(bias, values):
-    """The mean of the bias points, less any point more than 20 % off the median of its neighbours.
-
-    The median of up to two neighbours on each side keeps a lone low reading from dragging its good neighbours
-    out with it."""
+    """(mean, outliers), each outlier as (bias, value, reference)."""
     outliers = []
     for index in range(len(values)):
         neighbours = [values[other] for other in (index - 2, index - 1, index + 1, index + 2) if 0 <= other < len(values)]
+        # the median, so that a lone low reading does not drag its good neighbours out with it
         reference = float(np.median(neighbours))
         if reference > 0 and abs(values[index] - reference) > CCOMP_OUTLIER * reference:
             outliers.append((float(bias[index]), float(values[index]), reference))
@@ -243,7 +238,6 @@ def ccomp_mean(bias, values):
 
 
 def measure_corner(bench):
-    """Everything extraction needs of one pad at one corner."""
     result = {"corner": bench.corner.name, "iv": {}, "waveforms": []}
     result["iv"] = bench.iv_refined()
     for edge in ("rising", "falling"):
@@ -258,7 +252,7 @@ def measure_corner(bench):
 
 
 def table_grid(results=(), corners=()):
-    """The shared voltage column: the 5 mV grid and every refined point of any corner, in table coordinates."""
+    """The 5 mV grid and every refined point of any corner, in table coordinates."""
     count = int(round((TABLE_RANGE[1] - TABLE_RANGE[0]) / STEP))
     parts = [TABLE_RANGE[0] + STEP * np.arange(count + 1)]
     for result, corner in zip(results, corners):
@@ -269,7 +263,7 @@ def table_grid(results=(), corners=()):
 
 
 def iv_columns(result, corner, grid):
-    """The four I-V tables of one corner on the shared table grid, currents into the pad."""
+    """The four tables of one corner on the shared grid, currents into the pad."""
     iv = result["iv"]
     v = iv["off"]["v"]
 
@@ -305,7 +299,7 @@ def ramp(t, v):
 
 
 def merge_waveforms(waves):
-    """The waveforms of the three corners on one time axis; a run that ended earlier holds its settled value."""
+    """One time axis, on which a run that ended earlier holds its settled value."""
     stop = max(wave["t"][-1] for wave in waves.values())
     times = np.unique(np.concatenate([wave["t"] for wave in waves.values()]))
     times = times[times <= stop]
@@ -313,7 +307,7 @@ def merge_waveforms(waves):
 
 
 def assemble(pad, results, corners, r_fixture=R_FIXTURE):
-    """The IBIS model of one pad from the results of its three corners, and what the extraction measured."""
+    """(model, report of what the extraction measured)."""
     from .ibis import model as ibis
 
     by_column = {corner.column: corner for corner in corners.values()}
@@ -387,7 +381,7 @@ def session_for(pad, corner_name, root=Path("."), job=None):
 
 
 def extract_job(pad, corner_name, root=".", r_fixture=R_FIXTURE):
-    """One worker: all measurements of one pad at one corner, in its own process and run folder."""
+    """Runs in a worker process of its own."""
     corner = kit.corner(corner_name)
     name, ports = kit.built_pad(pad)
     session, folder = session_for(name, corner_name, root)
@@ -399,7 +393,7 @@ def extract_job(pad, corner_name, root=".", r_fixture=R_FIXTURE):
 
 
 def without_columns(model, columns):
-    """A copy of the model with the given columns written as NA: their corners miss a bound of the check."""
+    """A copy with the given columns written as NA, for corners that miss a bound of the check."""
     import copy
 
     if "typ" in columns:

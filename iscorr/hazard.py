@@ -10,7 +10,7 @@ VARIANTS = {"kit": None, "nbv dropped": "nbv", "tt dropped": "tt"}
 
 
 def variant_netlist(drop, root="."):
-    """The working netlist with another diode parameter dropped, or with the kit's own diode models (drop None)."""
+    """The working netlist without the diode parameter drop, or with the kit's own diode models for drop None."""
     folder = Path(root) / "build" / "hazard"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"sg13g2_io_{drop or 'kit'}.spi"

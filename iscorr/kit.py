@@ -116,8 +116,7 @@ def corners(path=LIMITS):
 
 
 def bounds(path=LIMITS):
-    """{figure: (least, greatest)} of the spec rows, with None where a row sets no such bound. Every pad has the
-    same bounds, so a figure whose rows disagree between pads is refused."""
+    """{figure: (least, greatest)} of the spec rows, None where a row sets no such bound."""
     table = limits(path)
     found = {}
     for row in table.get("spec", []):
@@ -156,7 +155,7 @@ def subcircuits(path):
 
 
 def pads(path=None):
-    """{pad: ports} of the kit's signal pads, read from its IO netlist."""
+    """{pad: ports} of the kit's signal pads."""
     table = subcircuits(path or io_netlist())
     return {name: ports for name, ports in table.items() if re.fullmatch(r"sg13g2_IOPad(In|Out\w*|TriOut\w*|InOut\w*)", name)}
 
@@ -169,7 +168,6 @@ def pad(name, path=None):
 
 
 def built_pad(name, path=None):
-    """A pad that iscorr can model; an existing kit pad that is not built yet fails with the list of built ones."""
     name, ports = pad(name, path)
     if name not in BUILT:
         raise IscorrError(f"pad {name} is not modelled yet; iscorr models {', '.join(BUILT)}")

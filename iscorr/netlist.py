@@ -17,11 +17,7 @@ def off_name(pad):
 
 
 def diode_models(drop="nbv"):
-    """The kit's antenna diode subcircuits and their models under the iscorr_ prefix, with one parameter dropped.
-
-    The kit's models pair a transit time of 0.7 us with a soft breakdown, and ngspice-45 stops every pad
-    transient with 'Timestep too small' once a driver gate nears 0 V. Dropping nbv keeps the DC clamp
-    current and the junction charge; the manual gives both comparisons."""
+    """The kit's antenna diode subcircuits and models under the iscorr_ prefix, without the parameter drop."""
     text = (kit.models_folder() / "diodes.lib").read_text()
     blocks = []
     for name in DIODES:
@@ -33,6 +29,9 @@ def diode_models(drop="nbv"):
     models = []
     for match in re.finditer(r"(?im)^\.model\s+(\w+)\s+d\s*\((.*)\)\s*$", text):
         if match[1].lower() in used:
+            # Drop nbv by default. The kit pairs a transit time of 0.7 us with a soft breakdown, and ngspice-45 then
+            # stops every pad transient with 'Timestep too small' once a driver gate nears 0 V. The DC clamp current
+            # and the junction charge stay as they were.
             parameters = re.sub(rf"(?i)\b{drop}\s*=\s*[-+\d.eE]+", "", match[2])
             models.append(f".model {PREFIX}{match[1]} D ({' '.join(parameters.split())})")
     if len(models) != len(used):
@@ -43,7 +42,7 @@ def diode_models(drop="nbv"):
 
 
 def driver_off(pad, source):
-    """The output stage of an output-only pad with its gates tied off: N gate to iovss, P gate to iovdd."""
+    """Subcircuit PAD_off, the output stage of an output-only pad with its gates tied off."""
     body = re.search(rf"(?ims)^\.subckt\s+{pad}\s+([^\n]*)\n(.*?)^\.ends", source)
     if not body:
         raise IscorrError(f"the kit netlist has no subcircuit {pad}")
@@ -70,10 +69,9 @@ def sources():
 
 
 def fingerprint():
-    """A digest of the sources' names and contents. The generator is named without its folder, so that a copy of
-    the project elsewhere (a planted fault's copy) reads the same stamp."""
     digest = hashlib.sha256()
     for path in sources():
+        # name the generator without its folder, so that a planted fault's copy of the project reads the same stamp
         name = path.name if path == Path(__file__) else str(path)
         digest.update(name.encode() + b"\0" + path.read_bytes())
     return digest.hexdigest()
@@ -96,7 +94,6 @@ def path(root=Path(".")):
 
 
 def ensure(root=Path(".")):
-    """Write the working netlist when it is absent or was made from another kit or generator; return its path."""
     target, stamp = path(root), Path(root) / FOLDER / STAMP
     wanted = fingerprint()
     if target.is_file() and stamp.is_file() and stamp.read_text().strip() == wanted:
@@ -110,10 +107,7 @@ def ensure(root=Path(".")):
 
 
 def require(root=Path("."), given=None):
-    """The working netlist for a check, which never writes it: it stops when the file is missing or stale.
-
-    Only the kit and generator are compared, not the working netlist itself, so that a planted netlist fault
-    survives into the check."""
+    """The working netlist for a check, which never writes it."""
     target = Path(given) if given else path(root)
     if not target.is_file():
         raise IscorrError(f"the working netlist {target} is missing; run iscorr extract first")
@@ -121,6 +115,9 @@ def require(root=Path("."), given=None):
     if not given:
         if not stamp.is_file():
             raise IscorrError(f"the working netlist {target} has no stamp {stamp}; run iscorr extract again")
+
+        # compare the kit and generator only, not the netlist itself, so that a planted netlist fault survives into
+        # the check
         if stamp.read_text().strip() != fingerprint():
             raise IscorrError(f"the working netlist {target} was made from another kit or generator; run iscorr extract again")
     return target

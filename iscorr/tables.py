@@ -41,7 +41,7 @@ def _values(y, size, name):
 
 
 def interpolate(x, y, at):
-    """Linear interpolation of y (one column, or one column per corner) at the points at, inside the table only."""
+    """Linear, with y one column or one column per corner, and never beyond the table ends."""
     x = _axis(x, "x")
     y = _values(y, x.size, "y")
     try:
