@@ -142,7 +142,7 @@ class Metrics:
 
 
 def levels(t, v, windows):
-    """The high and low levels over the windows, in either order, so that an inverted model shows its level error."""
+    """(high, low), accepted in either order so that an inverted model shows its level error."""
     t, v = _waveform(t, v)
     _inside(t, windows.high, "high level")
     _inside(t, windows.low, "low level")
@@ -198,10 +198,7 @@ EDGES = {"rise": ("rising",), "fall": ("falling",), "duty": ("rising", "falling"
 
 
 def settling(t, v, windows, settle_volts=5e-3):
-    """Reasons the level windows are not settled, judged against the value at each window's end; empty when settled.
-
-    The end of the half period is where the next edge crosses 50 % when the rise and fall delays match, so the
-    final value is taken at the window end instead."""
+    """Reasons the level windows are not settled, empty when they are."""
     t, v = _waveform(t, v)
     if not settle_volts > 0:
         raise MetricError(f"the settling limit must be positive, got {settle_volts:g} V")
@@ -209,6 +206,8 @@ def settling(t, v, windows, settle_volts=5e-3):
     _inside(t, windows.low, "low level")
     reasons = []
     for (start, stop), name in ((windows.high, "high"), (windows.low, "low")):
+        # Take the final value at the window end. The next edge crosses 50 % at the end of the half period when
+        # the rise and fall delays match.
         final = float(np.interp(stop, t, v))
         deviation = float(np.abs(_span(t, v, start, stop)[1] - final).max())
         if deviation > settle_volts:
@@ -218,26 +217,19 @@ def settling(t, v, windows, settle_volts=5e-3):
 
 
 def edge_spans(t, windows):
-    """Each edge from its stimulus edge to the start of the level window after it; the second rising edge ends
-    where the run does if that comes first."""
+    """{edge: (start, stop)} from the stimulus edge to the start of the level window after it."""
     edge, half, delay = windows.edge, windows.half, windows.delay
     return {"rising": (edge, windows.high[0]), "falling": (edge + half, windows.low[0]),
             "second rising": (edge + 2 * half, min(edge + 2 * half + delay + half / 3, float(t[-1])))}
 
 
 def crossing_count(t, v, level, start, stop):
-    """How often the waveform passes the level between start and stop."""
     above = _span(t, v, start, stop)[1] >= level
     return int(np.count_nonzero(above[1:] != above[:-1]))
 
 
 def well_posed(t, v, windows, metrics, shift=0.01, limit=0.05):
-    """{metric: reasons it is ill-posed}, judged on a settled transistor waveform alone; a metric is well posed
-    when its list is empty.
-
-    A metric is ill-posed when a threshold of an edge it uses is crossed more than once within that edge, or when
-    moving the threshold by shift of the swing moves its crossing by limit of the edge time or more. Levels use
-    no edge."""
+    """{metric: reasons it is ill-posed}, with shift a fraction of the swing and limit a fraction of the edge time."""
     t, v = _waveform(t, v)
     if not 0 < shift < 0.2:
         raise MetricError(f"the threshold shift must lie between 0 and 0.2 of the swing, got {shift:g}")
@@ -279,7 +271,7 @@ def well_posed(t, v, windows, metrics, shift=0.01, limit=0.05):
 
 
 def worst(values):
-    """The (key, value) of largest magnitude; the first one wins a tie."""
+    """(key, value) of the largest magnitude, the first one on a tie."""
     if not values:
         raise MetricError("there is no value to pick the worst of")
     best_key, best_value = None, None

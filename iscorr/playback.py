@@ -8,7 +8,7 @@ from . import IscorrError
 
 @dataclass
 class Column:
-    """One column of an IBIS model, with NA columns taking the typical values as the IBIS specification says."""
+    """One column of a model, with typ in place of NA as the IBIS specification says."""
 
     pulldown: tuple
     pullup: tuple
@@ -45,7 +45,7 @@ def _value(table, column, what):
 
 
 def column(model, name, c_comp):
-    """The tables of one column. c_comp is the corner's C_comp, chosen by the caller."""
+    """c_comp is the corner's C_comp, chosen by the caller."""
     vcc = _value(model.pullup_reference or model.voltage_range, name, f"{model.name} [Voltage Range]")
     waves = {"rising": [], "falling": []}
     for edge in waves:
@@ -69,7 +69,7 @@ def _current(table, x):
 
 
 def _extrapolation(table, x):
-    """np.interp holds the end values; ngspice's pwl() goes on linearly, so the playback does the same here."""
+    """Linear beyond the table ends, as ngspice's pwl() goes on and np.interp does not."""
     xs, ys = table
     below = np.where(x < xs[0], (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0]), 0.0)
     above = np.where(x > xs[-1], (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]), 0.0)
@@ -81,11 +81,7 @@ def clamp_current(col, v):
 
 
 def switching(col):
-    """Ku(t) and Kd(t) of each edge, with the method used.
-
-    With two waveforms per edge both coefficients are solved at every time point, C_comp current included.
-    With one, Ku + Kd = 1 is assumed. With [Ramp] alone, Ku moves linearly over the 0 to 100 % time of the
-    ramp from t = 0, since the table gives no delay."""
+    """({edge: (t, Ku, Kd)}, the method used)."""
     result, methods = {}, set()
     for edge in ("rising", "falling"):
         waves = getattr(col, edge)
@@ -97,6 +93,7 @@ def switching(col):
             methods.add("one waveform per edge with Ku + Kd = 1")
         elif col.ramp and col.ramp[0 if edge == "rising" else 1]:
             dv, dt = col.ramp[0 if edge == "rising" else 1]
+            # the ramp's dt spans 20 % to 80 %, and the whole edge starts at t = 0, since [Ramp] gives no delay
             full = dt / 0.6
             t = np.array([0.0, full])
             on = np.array([0.0, 1.0]) if edge == "rising" else np.array([1.0, 0.0])
@@ -178,8 +175,8 @@ def subcircuit(col, name="iscorr_model"):
 
 
 def join_edges(segments, events, stop):
-    """(times, *signals) of per-edge segments {edge: (t, *signals)} laid at stimulus edges [(time, 'rising' or
-    'falling')], each cut where the next edge starts, from the state that the edge before the first left."""
+    """(times, *signals) of the segments {edge: (t, *signals)} laid at the events, each cut where the next starts,
+    opening on the final state of the opposite edge."""
     first = events[0][1]
     before = segments["falling" if first == "rising" else "rising"]
     times, signals = [0.0], [[values[-1]] for values in before[1:]]
@@ -196,13 +193,13 @@ def join_edges(segments, events, stop):
 
 
 def coefficients(solved, events, stop):
-    """PWL text of Ku and Kd for stimulus edges [(time, 'rising' or 'falling')], from the state before the first."""
+    """PWL text of Ku and Kd for the events [(time, 'rising' or 'falling')]."""
     times, ku, kd = join_edges(solved, events, stop)
     return _wrap(_pairs(times, ku).replace(",", "")), _wrap(_pairs(times, kd).replace(",", ""))
 
 
 def stimulus(events, vdd, edge_time, stop):
-    """PWL text of c2p: the same ramp as the extraction's, at each event."""
+    """PWL text of c2p with a ramp of edge_time at each event."""
     level = 0.0 if events[0][1] == "rising" else vdd
     points = [(0.0, level)]
     for at, edge in events:
@@ -214,7 +211,7 @@ def stimulus(events, vdd, edge_time, stop):
 
 
 def line_delay(text):
-    """The shortest TD of the network's transmission lines, or None."""
+    """The shortest TD of the network's transmission lines in seconds, or None without a line."""
     found = [_number(match) for match in re.findall(r"(?im)^t\S*\s.*?\btd\s*=\s*(\S+)", text)]
     return min(found) if found else None
 

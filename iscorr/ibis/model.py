@@ -7,7 +7,7 @@ COLUMNS = ("typ", "min", "max")
 
 @dataclass
 class Table:
-    """An I-V or V-t table: one x column (volts or seconds) and a typ, min and max column (nan for NA)."""
+    """An I-V or V-t table, with x in volts or seconds and nan where a column is NA."""
 
     x: np.ndarray
     typ: np.ndarray
@@ -43,7 +43,7 @@ class Waveform:
 
 @dataclass
 class Ramp:
-    """dV/dt_r and dV/dt_f per column, as (dv, dt) pairs; None where the column is NA."""
+    """dV/dt_r and dV/dt_f as {column: (dv, dt)}, None where the column is NA."""
 
     rising: dict
     falling: dict

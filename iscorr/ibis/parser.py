@@ -78,7 +78,7 @@ ASSIGNMENT = re.compile(r"([A-Za-z][\w/]*)\s*(?:=\s*)?(.*)")
 
 
 def read_number(text):
-    """One IBIS number as a scale-free float, nan for NA; ValueError when the text is not a number."""
+    """A float with the scaling factor applied, nan for NA, and ValueError for text that is not a number."""
     if text == "NA":
         return math.nan
     match = NUMBER.fullmatch(text)

@@ -17,7 +17,7 @@ SLOPE = 26
 
 
 def format_number(value):
-    """Six significant digits with an IBIS scaling factor, such as 216.000f or -1.25000M; NA for nan or None."""
+    """Six significant digits with an IBIS scaling factor, such as 216.000f or -1.25000M, and NA for nan or None."""
     if value is None or math.isnan(value):
         return "NA"
     if math.isinf(value):
