@@ -1,2 +1,2 @@
 class IscorrError(Exception):
-    """A failure that the command reports in one line and exits non-zero on."""
+    """A failure that the command reports in one line before it exits non-zero."""

@@ -30,12 +30,12 @@ class RemoteTraceback(Exception):
 
 
 def run_jobs(function, arguments, jobs, name):
-    """Each job's result; the first failure stops the command. name(*job) names a job in messages."""
+    """Each job's result, stopping at the first failure, with name(*job) naming a job in messages."""
     return _outcomes(function, arguments, jobs, name, keep=False)
 
 
 def gather_jobs(function, arguments, jobs, name):
-    """Each job's result, or the IscorrError that stopped it. Any other exception ends the command."""
+    """Each job's result or its IscorrError, while any other exception ends the command."""
     return _outcomes(function, arguments, jobs, name, keep=True)
 
 
@@ -67,7 +67,7 @@ def _outcomes(function, arguments, jobs, name, keep):
 
 
 def _processes(function, arguments, jobs):
-    """(index, outcome) of each job as it ends, each in a fresh process, at most jobs at a time."""
+    """(index, outcome) of each job as it ends."""
     context = multiprocessing.get_context("spawn")
     waiting, running = list(enumerate(arguments)), {}
     try:
@@ -199,8 +199,7 @@ def command_extract(options):
 
 
 def component(name, model, corners, missed, study):
-    """The component of one pad. missed is {column: pending reason} of the columns written as NA and study is
-    {item: pending reason} of the pad's termination study misses."""
+    """missed is {column: pending reason} of the NA columns, and study {item: pending reason} of the study misses."""
     from . import check
     from .ibis import model as ibis
 
@@ -236,7 +235,7 @@ def worker_count(jobs):
 
 
 def writable_folder(path, what):
-    """Refuse a folder that is a file, lies below a file or cannot be written, before anything runs."""
+    """A folder that does not exist yet passes when it can be made."""
     path = Path(path)
     existing = path
     while not (existing.exists() or existing.is_symlink()) and existing.parts:
@@ -389,7 +388,7 @@ def command_check(options):
 
 
 def check_parts(options):
-    """The parts of the check that the options ask for, in the order of check.PARTS."""
+    """The parts asked for, in the order of check.PARTS."""
     if options.part:
         asked = [part.strip() for part in options.part.split(",") if part.strip()]
         unknown = [part for part in asked if part not in check.PARTS]

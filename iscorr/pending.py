@@ -24,7 +24,7 @@ STATES = ("pass", "miss", "undecided")
 
 
 def rows(text):
-    """(key, reason) of each row of a pending list; comments and blank lines are passed over."""
+    """(key, reason) of each row, passing over comments and blank lines."""
     found = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -37,8 +37,7 @@ def rows(text):
 
 
 def accuracy_rows(text):
-    """Rows that name a spec row. Every spec row of iscorr bounds an error against the transistor pad (playback,
-    I-V midpoints, C_comp) or the count of well-posed points behind those errors, so none may be pending."""
+    """Keys of the rows that name a spec row, since every spec row of iscorr bounds an accuracy figure."""
     return [key for key, _ in rows(text) if SPEC_ROW.match(key)]
 
 
@@ -48,21 +47,18 @@ def missed(table):
 
 
 def checked_file(pad, corner, left_out, root):
-    """The file whose check gives the current figures of a pad and corner: the full file where the written one
-    leaves the corner out."""
+    """The IBIS file that gives the current figures, the full one where the written file leaves the corner out."""
     folder = Path(root) / "build" / "ibis"
     return (folder / "full" if (pad, corner) in left_out else folder) / kit.file_name(pad)
 
 
 def parts_for(pad, corner, left_out):
-    """The parts of the check whose figures the list needs: the termination study of every built pad and corner, and
-    the whole check where the corner is left out of the written file, since no bench runs it there."""
+    """The whole check where the written file leaves the corner out, since no bench runs it there, else the study."""
     return ("tables", "playback", "study") if (pad, corner) in left_out else ("study",)
 
 
 def stored(pad, corner, path, root, parts=("study",)):
-    """The stored parts of a check of this very file, merged into one record with each part's verdict under
-    "verdicts", or None when one is missing."""
+    """The parts stored from this very file, each part's verdict under "verdicts", or None when one is missing."""
     merged = {}
     for part in parts:
         found = Path(root) / "build" / "results" / pad / corner / f"{part}.json"
@@ -82,14 +78,12 @@ def stored(pad, corner, path, root, parts=("study",)):
 
 
 def results(pad, corner, left_out, root=Path(".")):
-    """The current check of one pad and corner: the stored one when it was made of the same file, or else a new
-    check without gating."""
+    """The check stored from the same file, or else a new one without gating."""
     return gather([(pad, corner)], left_out, root)[(pad, corner)]
 
 
 def gather(wanted, left_out, root=Path("."), jobs=1):
-    """{(pad, corner): stored check} of each wanted pair. Pairs without a stored check of their current file are
-    checked again, one run of iscorr check for each file and set of parts, with all its corners."""
+    """{(pad, corner): stored check}, with one run of iscorr check for each file and set of parts not stored."""
     found, runs = {}, {}
     for pad, corner in wanted:
         path = checked_file(pad, corner, left_out, root)
@@ -119,7 +113,7 @@ def gather(wanted, left_out, root=Path("."), jobs=1):
 
 
 def corner_state(data):
-    """The verdict of a corner from its tables and its playback: a miss of either is a miss."""
+    """(verdict, {part: verdict}), the worse of the tables and the playback."""
     verdicts = data.get("verdicts", {})
     states = {}
     for part in VERDICT_PARTS:
@@ -146,7 +140,7 @@ def corner_error(data):
 
 
 def study_error(data, network, metric):
-    """The signed error of one metric of the study on one network, or None where the study has no such point."""
+    """The signed error, or None where the study has no such point."""
     point = next((point for point in data.get("study", []) if point["network"] == network), None)
     if point is None or metric not in UNITS:
         return None
@@ -154,8 +148,8 @@ def study_error(data, network, metric):
 
 
 def stated(reason, metric=None):
-    """(metric, value, unit, network or None) of the error that a reason begins with; metric, where given, is the one
-    that the row's key names."""
+    """(metric, value, unit, network or None) of the error that a reason begins with, checked against the metric
+    of the row's key where given."""
     match = STATED.match(reason)
     if not match:
         raise IscorrError("states no error as 'METRIC error VALUE UNIT' at the start of its reason")
@@ -182,7 +176,6 @@ def cause_problem(reason):
 
 
 def corner_problems(key, reason, data):
-    """Problems of one corner row against the stored check of its pad and corner."""
     problems = []
     try:
         state, states = corner_state(data)
@@ -212,9 +205,7 @@ def corner_problems(key, reason, data):
 
 
 def audit(table, figures):
-    """Problems of the rows against the current figures {(pad, corner): stored check}: corner rows against the
-    corner's verdict and worst error, termination rows against the study's misses, the cause of both, and a figure
-    on any other row, which no rule here can check."""
+    """Problems of the rows against the figures {(pad, corner): stored check}."""
     problems = []
     listed = {}
     for key, reason in table:
@@ -263,8 +254,7 @@ def bound_of(metric, bounds):
 
 
 def corner_rows(figures, bounds, left_out, root=Path(".")):
-    """The corner rows that the current figures call for: each left-out corner that does not pass, with the gate
-    metric that is the largest share of its bound."""
+    """A row for each left-out corner that does not pass, naming the gate metric with the largest share of its bound."""
     found = []
     for (pad, corner), data in sorted(figures.items()):
         if (pad, corner) not in left_out or corner_state(data)[0] == "pass":
@@ -286,7 +276,7 @@ def corner_rows(figures, bounds, left_out, root=Path(".")):
 
 
 def study_rows(figures, bounds):
-    """The termination rows that the current figures call for, one for each study miss."""
+    """One termination row for each study miss."""
     found = []
     for (pad, corner), data in sorted(figures.items()):
         for network, metric, value in data.get("study_misses", []):
