@@ -32,7 +32,7 @@ def off_pad(corner, v):
 
 
 def levels(corner, edge, fixture):
-    """Start and end of one edge into 50 ohm to 0 V or to iovdd."""
+    """(start, end) of one edge, with the fixture at 0 V or at iovdd."""
     iovdd = corner.iovdd
     low, high = (0.0, 0.55 * iovdd) if fixture == 0.0 else (0.4 * iovdd, iovdd)
     return (low, high) if edge == "rising" else (high, low)
@@ -130,10 +130,10 @@ def curved_result(corner):
 
 
 def placement_error(table_t, table_v, source_t, source_v):
-    """Worst gap between the table and its source as a share of the source's swing.
+    """Worst gap between the table and its source as a fraction of the source's swing."""
 
-    Both are piecewise linear, so the gap peaks at a breakpoint of one of them. A source that ends before the table
-    holds its last value, as it does in the merged runs."""
+    # Both are piecewise linear, so the gap peaks at a breakpoint of either. A source that ends before the table
+    # holds its last value, as it does in the merged runs.
     at = np.union1d(source_t, table_t)
     gap = np.abs(np.interp(at, table_t, table_v) - np.interp(at, source_t, source_v))
     return float(gap.max() / np.ptp(source_v))

@@ -19,7 +19,7 @@ COMPANIONS = {"diode": "dleak iovss pad leak", "resistor": "rleak pad iovss 1meg
 
 
 def in_child(function, *arguments):
-    """Run a libngspice session in a fresh process: the library keeps global state."""
+    # a fresh process for each session, since libngspice keeps global state
     with multiprocessing.get_context("spawn").Pool(1) as pool:
         return pool.apply(function, arguments)
 
@@ -68,7 +68,7 @@ def test_ccomp_refuses_a_broken_input(tmp_path, method, cells, header, error, me
 # V-t settling
 
 class Settling:
-    """Stands in for a session: a rising pad whose last quarter still moves by a share of the swing until the
+    """Fake session whose rising pad still moves by the fraction moving of its swing in the last quarter, until the
     stop time reaches settles."""
 
     label = ""
@@ -91,8 +91,9 @@ def settling_run(tmp_path, session):
 
 
 def settling_stops(session):
-    """The stop times of the runs at the first step, those that look for the settled pad; the fake's waveform does
-    not change with the step, so one halving follows at the last of them."""
+    """Stop times of the runs at VT_STEP, which look for the settled pad."""
+
+    # the fake's waveform does not change with the step, so one halving follows at the last stop time
     assert session.steps[-1] == pytest.approx(extract.VT_STEP / 2, rel=1e-12, abs=0)
     assert session.stops[-1] == session.stops[-2]
     return [stop for stop, step in zip(session.stops, session.steps) if step == extract.VT_STEP]

@@ -13,7 +13,7 @@ PAD = "sg13g2_IOPadOut16mA"
 
 
 def in_child(function, *arguments):
-    """Run a libngspice session in a fresh process: the library keeps global state."""
+    # a fresh process for each session, since libngspice keeps global state
     with multiprocessing.get_context("spawn").Pool(1) as pool:
         return pool.apply(function, arguments)
 
@@ -111,7 +111,7 @@ DIVIDER = "* divider\nv1 a 0 pulse(0 1 1n 1n 1n 5n 20n)\nr1 a b 1k\nr2 b 0 1k\n.
 
 
 def damaged_entry(root, damage):
-    """A divider point run, its cache entry damaged, and the same point asked for again."""
+    """Runs a divider point, damages its cache entry and asks for the same point again."""
     root = Path(root)
     session = Session(root / "run", "cache: ", root)
     first = session.simulate(DIVIDER, ["tran 0.1n 10n"], ["time", "v(b)"], what="divider")

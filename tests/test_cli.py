@@ -16,8 +16,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def iscorr(folder, *arguments, module="iscorr", environment=(), denied=False):
-    """The command as a user runs it, in a scratch folder so that nothing lands in the work tree. denied runs it
-    without root's override of file permissions."""
+    """denied takes away root's override of file permissions."""
     line = [sys.executable, "-m", module, *arguments]
     if denied and os.geteuid() == 0:
         # Root reads and writes any file whatever its mode, so it gives up the two capabilities that allow it.
@@ -302,7 +301,7 @@ def answer(pad, corner_name, task, found):
 
 
 def gather_here(function, arguments, jobs, name):
-    """cli.gather_jobs in this process: the IscorrError of a job becomes its outcome, and the other jobs go on."""
+    """cli.gather_jobs run in this process."""
     outcomes = []
     for each in arguments:
         try:
@@ -482,7 +481,7 @@ def test_study_with_given_networks_is_refused(monkeypatch, tmp_path, capsys):
 # a worker that dies
 
 def count_run(label):
-    """Count one more run of a job in a marker file of the working folder, which the workers share; the runs so far."""
+    """The runs of a job before this one, counted in a marker file that the workers share."""
     marker = Path(f"{label}.runs")
     runs = len(marker.read_text()) if marker.exists() else 0
     marker.write_text("x" * (runs + 1))
@@ -495,8 +494,8 @@ def runs_of(folder, label):
 
 
 def mortal_check_job(pad, ports, corner_name, model, task, given, root="."):
-    """check_job that dies where the file deaths.json of the working folder says: "once" exits on the first run,
-    "always" is killed on every run."""
+    """check_job that dies as deaths.json says, exiting on the first run for "once" and killed on every run for
+    "always"."""
     label = f"{corner_name}-{Path(task[1]).stem if task[1] else task[0]}"
     plan = json.loads(Path("deaths.json").read_text()).get(label)
     runs = count_run(label)

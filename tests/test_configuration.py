@@ -4,14 +4,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+# a good model's level error of a few tenths of a millivolt reads to signoff's unit guard as a lost prefix
 LEVELS = ("high_error_mv", "low_error_mv")
 
 
 def unguarded_levels(configuration):
-    """(bench, figure) of each level figure that a playback bench prints without listing it in as_printed.
-
-    A good model's level error is a few tenths of a millivolt, which signoff's unit guard reads as a figure that has
-    lost its prefix."""
+    """(bench, figure) of each level figure that a playback bench prints without listing it in as_printed."""
     found = []
     for bench in configuration.get("bench", []):
         if "--part playback" not in bench["command"]:

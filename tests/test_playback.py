@@ -18,7 +18,7 @@ TIME = np.linspace(0.0, 2 * NS, 201)
 
 
 def in_child(function, *arguments):
-    """Run a libngspice session in a fresh process: the library keeps global state."""
+    # a fresh process for each session, since libngspice keeps global state
     with multiprocessing.get_context("spawn").Pool(1) as pool:
         return pool.apply(function, arguments)
 
@@ -33,10 +33,10 @@ KD = {"rising": coefficient_ramp(0.1, 0.9, rising=False), "falling": coefficient
 
 
 def divider(ku, kd, v_fixture):
-    """Pad voltage of the linear driver on R_FIXTURE to v_fixture, from the current balance at the pad.
+    """Pad voltage of the linear driver into R_FIXTURE to v_fixture."""
 
-    The fixture drives (v_fixture - v) / R_FIXTURE into the pad, which the pull-up takes as
-    ku * -(VCC - v) / R_UP and the pull-down as kd * v / R_DOWN."""
+    # the fixture drives (v_fixture - v) / R_FIXTURE into the pad, the pull-up takes ku * -(VCC - v) / R_UP and the
+    # pull-down kd * v / R_DOWN
     return (v_fixture / R_FIXTURE + ku * VCC / R_UP) / (1 / R_FIXTURE + ku / R_UP + kd / R_DOWN)
 
 
@@ -122,9 +122,7 @@ COMPLEMENT = {"rising": smooth_step(0.7, 0.08, rising=False), "falling": smooth_
 
 
 def charging_pad(ku, kd, v_fixture):
-    """Pad voltage of the linear driver with C_COMP at the pad, integrated from its settled level at t = 0.
-
-    C_COMP dV/dt is the fixture current less what the pull-up and pull-down take, with the signs of divider."""
+    """Pad voltage of the linear driver with C_COMP at the pad, integrated from its settled level at t = 0."""
     def slope(t, v):
         return ((v_fixture - v) / R_FIXTURE + ku(t) * (VCC - v) / R_UP - kd(t) * v / R_DOWN) / C_COMP
 

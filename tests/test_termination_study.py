@@ -65,7 +65,7 @@ def linear_column():
 
 
 def fixture_run(fixture, t, ku, kd):
-    """The pad voltage of the linear column into a fixture; without C_comp it follows Ku and Kd at once."""
+    """Pad voltage of the linear column into a fixture, which follows Ku and Kd at once without C_comp."""
     ohms, share = fixture
     v_fixture = share * VCC
     v = (v_fixture / ohms + ku * VCC / R_UP) / (1 / ohms + ku / R_UP + kd / R_DOWN)

@@ -19,11 +19,8 @@ def steps_of(halvings):
 
 
 class Converging:
-    """Stands in for a session: a settled edge of SWING volts with a triangular bump at 5 ns whose height shrinks as
-    the step halves. moves[n] is the height lost between the n-th run at the first stop time and the next, as a share
-    of the swing, so that it is the movement the waveform should report; the bump is gone after the last of them.
-
-    Each run samples its own grid, points spaced by its step, so two runs share few time points."""
+    """Fake session with an edge of SWING volts and a triangular bump at 5 ns, which loses moves[n] of the swing
+    between the runs at n and n + 1 halvings and is gone after the last."""
 
     label = ""
 
@@ -38,6 +35,8 @@ class Converging:
         self.stops.append(stop)
         halvings = int(round(np.log2(extract.VT_STEP / step)))
         height = sum(self.moves[halvings:]) * SWING
+
+        # each run samples a grid of its own step, so two runs share few time points
         time = np.linspace(0.0, stop, int(round(stop / step)) + 1)
         edge = np.clip(time / NS, 0.0, 1.0) * SWING
         bump = height * np.clip(1 - np.abs(time - 5 * NS) / NS, 0.0, None)
@@ -173,7 +172,7 @@ def test_halved_run_without_swing_fails():
 # carried through measure_corner
 
 class Measured:
-    """Stands in for a Bench in measure_corner: each waveform has its own step and movement."""
+    """Fake Bench whose waveforms each have their own step and movement."""
 
     corner = CORNER
 

@@ -1,5 +1,4 @@
-"""Writes the reduced IBIS files of this folder from an extracted file:
-python3 tests/cases/reduced/reduce.py build/ibis/sg13g2_iopadout4ma.ibs"""
+"""Run as python3 tests/cases/reduced/reduce.py build/ibis/sg13g2_iopadout4ma.ibs to write the files of this folder."""
 
 import copy
 import sys
