@@ -1,19 +1,26 @@
 import ctypes
 import ctypes.util
 import hashlib
+import math
 import os
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
 
-from . import IscorrError, cache, kit
+from . import IscorrError, cache, kit, playback
 
 LIBRARY_PLACES = ("/usr/local/lib/libngspice.so.0", "/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0")
 ERROR_LINE = re.compile(r"(?i)^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
                         r"no such command|unable to open|could not find|undefined parameter|"
                         r"is not a valid .* line|too (few|many) parameters|can't evaluate|singular matrix|"
                         r"measure .*failed|gmin stepping failed|source stepping failed")
+FACTOR = 4
+POLL = 0.05
+ANALYSES = ("tran", "dc", "ac", "op")
+UNBOUNDED = ("run", "resume", "noise", "tf", "pz", "sens", "disto", "pss", "sp")
+HALTED = "halted after"
 INCLUDE = re.compile(r"""(?im)^[ \t]*\.(?:include|inc|lib(?=[ \t]+\S+[ \t]+\S))\w*[ \t]+['"]?([^'"\s]+)['"]?""")
 
 
@@ -40,6 +47,80 @@ class VectorInfo(ctypes.Structure):
 SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+SEND_INIT_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def stopped(error):
+    """Whether a run ended with 'Timestep too small' or was halted at its ceiling, which another step can cure."""
+    return "Timestep too small" in str(error) or HALTED in str(error)
+
+
+def _value(word, line):
+    try:
+        return playback._number(word)
+    except IscorrError:
+        raise IscorrError(f"cannot read {word} in the analysis '{line}'") from None
+
+
+def _sweep_points(start, stop, step, line):
+    if step == 0 or (stop - start) / step < 0:
+        raise IscorrError(f"the sweep of '{line}' does not reach its stop")
+    return math.floor((stop - start) / step + 1e-9) + 1
+
+
+def nominal(line):
+    """(points, unit) that an analysis line asks for: stop over the maximum step of a transient, the points of a
+    sweep, one for an operating point; None for a command that runs no analysis.
+
+    The maximum step is the tran line's tmax, or else ngspice's own default, the smaller of tstep and a fiftieth
+    of the span."""
+    words = line.split()
+    kind = words[0].lower() if words else ""
+    if kind in UNBOUNDED:
+        raise IscorrError(f"'{line}' runs an analysis that has no ceiling on its points")
+    if kind not in ANALYSES:
+        return None
+    if kind == "op":
+        return 1, "point"
+    numbers = [word for word in words[1:] if word.lower() != "uic"]
+    if kind == "tran":
+        if len(numbers) < 2:
+            raise IscorrError(f"the analysis '{line}' needs a step and a stop time")
+        values = [_value(word, line) for word in numbers[:4]]
+        step, stop = values[0], values[1]
+        start = values[2] if len(values) > 2 else 0.0
+        largest = values[3] if len(values) > 3 and values[3] > 0 else min(step, (stop - start) / 50)
+        if not (stop > 0 and largest > 0):
+            raise IscorrError(f"the analysis '{line}' has no positive stop time and step")
+        return stop / largest, "stop / step"
+    if kind == "dc":
+        if len(numbers) not in (4, 8):
+            raise IscorrError(f"the analysis '{line}' needs a source, start, stop and step for each sweep")
+        points = 1
+        for first in range(0, len(numbers), 4):
+            start, stop, step = (_value(word, line) for word in numbers[first + 1:first + 4])
+            points *= _sweep_points(start, stop, step, line)
+        return points, "sweep points"
+    if len(numbers) != 4 or numbers[0].lower() not in ("lin", "dec", "oct"):
+        raise IscorrError(f"the analysis '{line}' needs lin, dec or oct, a count and two frequencies")
+    count, low, high = (_value(word, line) for word in numbers[1:])
+    if not (count >= 1 and 0 < low <= high):
+        raise IscorrError(f"the analysis '{line}' has no frequencies to sweep")
+    scale = numbers[0].lower()
+    if scale == "lin":
+        return int(count), "sweep points"
+    span = math.log10(high / low) if scale == "dec" else math.log2(high / low)
+    return math.floor(count * span + 1e-9) + 1, "sweep points"
+
+
+def ceiling(line):
+    """(ceiling, points asked for, unit) of an analysis line, or None for a command that runs no analysis."""
+    asked = nominal(line)
+    if asked is None:
+        return None
+    return math.ceil(FACTOR * asked[0]), *asked
 
 
 def expand(path, seen=None):
@@ -102,8 +183,11 @@ class Session:
         lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
-        self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit))
-        lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+        self.points, self.ceiling, self.finished, self.stuck = 0, math.inf, True, ""
+        self.wake = threading.Event()
+        self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit), SEND_DATA(self._data),
+                           SEND_INIT_DATA(lambda *_: 0), BACKGROUND(self._background))
+        lib.ngSpice_Init(*self._callbacks, None)
         self.library = hashlib.sha256(path.read_bytes()).hexdigest()
         self.osdi = []
         self.command("set num_threads=1")
@@ -129,6 +213,20 @@ class Session:
         self.lines.append(f"ngspice asked to exit with status {status}")
         return status
 
+    def _data(self, _values, _count, _ident, _user):
+        # called once per accepted time point, or per sweep point, from the background thread
+        self.points += 1
+        if self.points > self.ceiling:
+            self.wake.set()
+        return 0
+
+    def _background(self, exited, _ident, _user):
+        # this build passes whether the thread has exited, the reverse of what sharedspice.h says
+        self.finished = bool(exited)
+        if exited:
+            self.wake.set()
+        return 0
+
     def _errors(self, start):
         return [line.strip() for line in self.lines[start:] if ERROR_LINE.search(line)]
 
@@ -152,6 +250,49 @@ class Session:
             raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
         self.loaded = deck
 
+    def analyse(self, line, what=""):
+        """Run one analysis in ngspice's background thread and halt it once its points pass the ceiling."""
+        limit, asked, unit = ceiling(line)
+        if self.stuck:
+            raise SimulationError(f"{self.label}{what}: the session cannot run '{line}': {self.stuck}")
+        lib = Session._lib
+        before = lib.ngSpice_CurPlot().decode()
+        start = len(self.lines)
+        self.points, self.ceiling, self.finished = 0, limit, False
+        self.wake.clear()
+        lib.ngSpice_Command(f"bg_{line}".encode())
+        refused = [text for text in self.lines[start:] if "cannot execute" in text]
+        if refused:
+            raise SimulationError(f"{self.label}{what}: ngspice: {refused[0].strip()}")
+        while not self.finished and not self.exited:
+            self.wake.wait(POLL)
+            if self.points > limit:
+                lib.ngSpice_Command(b"bg_halt")
+                break
+        if not self.finished and not self.exited:
+            self.stuck = f"'{line}' could not be halted after {self.points} points"
+            raise SimulationError(f"{self.label}{what}: {self.stuck}")
+        points, failed = self.points, self._errors(start)
+        if points <= limit and not failed and not self.exited:
+            self.lines.append(f"iscorr: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}")
+            return
+        plot = lib.ngSpice_CurPlot().decode()
+        reached = ""
+        if plot != before:
+            if line.split()[0].lower() == "tran":
+                times = self.vector(plot, "time")
+                reached = f" at t = {times[-1]:.4g} s" if times is not None and len(times) else ""
+            self.command(f"destroy {plot}", what)
+        if points <= limit:
+            raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
+        # A halted sweep leaves its source at the last swept value, so the circuit is loaded afresh.
+        self.command("remcirc", what)
+        self.loaded = None
+        kind = "accepted time points" if unit == "stop / step" else "points"
+        reason = f"{HALTED} {points} {kind}{reached}, past the ceiling of {limit} ({FACTOR:g} x {unit}, with {unit} = {asked:.6g})"
+        self.lines.append(f"iscorr: {line}: {reason}")
+        raise SimulationError(f"{self.label}{what}: {reason}")
+
     def vector(self, plot, name):
         pointer = Session._lib.ngGet_Vec_Info(f"{plot}.{name}".encode())
         if not pointer:
@@ -169,11 +310,20 @@ class Session:
         name = cache.key([expand_deck(deck), *commands, *vectors, corner, self.library, *self.osdi])
         found = cache.load(name, self.root, vectors)
         if found is not None:
+            for line in commands:
+                bound = ceiling(line)
+                if bound is not None:
+                    points = len(found[vectors[0]])
+                    self.lines.append(f"iscorr: {line}: {points} points from the cache, {points / bound[1]:.4g} x {bound[2]}, "
+                                      f"ceiling {bound[0]}")
             return found
         self.load(deck, what)
         start = len(self.lines)
         for line in commands:
-            self.command(line, what)
+            if ceiling(line) is None:
+                self.command(line, what)
+            else:
+                self.analyse(line, what)
         plot = Session._lib.ngSpice_CurPlot().decode()
         result = {}
         for vector in vectors:
