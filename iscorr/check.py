@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import IscorrError, extract, kit, metrics, playback
-from .spice import SimulationError
+from .spice import SimulationError, stop_reason
 
 FIRST_EDGE = 2e-9
 FIRST_HALF = 20e-9
@@ -168,6 +168,7 @@ class Point:
     levels: tuple = None
     failure: str = ""
     moved: dict = field(default_factory=dict)
+    tries: list = field(default_factory=list)
 
     def well_posed(self, metric):
         return not self.ill_posed.get(metric)
@@ -238,15 +239,17 @@ def first_step(delay):
 
     A step that divides the line delay puts time points a rounding error away from the line's breakpoints, where
     ngspice stops with 'Timestep too small' or never returns: the model deck of sg13g2_IOPadOut16mA at fast on
-    r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and at 2.6 ps and had not returned after 300 s at 2.5 ps."""
+    r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and at 2.6 ps and had not returned after 300 s at 2.5 ps. Such a run
+    now ends at the ceiling of its accepted time points, and run_point nudges the step."""
     return (min(MAX_STEP, delay / 5) if delay else MAX_STEP) * STEP_SKEW
 
 
 def run_point(bench, col, solved, path, events_for, edge_time):
     """One network: the half period grows until the transistor's probe settles, the time step shrinks until each
     edge holds EDGE_SAMPLES points and then until the transistor's metrics stop moving, and the model is played
-    back with the step of the kept run. solved is the reason
-    text instead of the coefficients when the model's switching coefficients could not be solved.
+    back with the step of the kept run. Where either deck stops or is halted, both run again at steps nudged
+    down by NUDGE, up to NUDGES times. solved is the reason text instead of the coefficients when the model's
+    switching coefficients could not be solved.
 
     ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a maximum step that suits
     the line can still leave a fast far-end edge with a handful of points."""
@@ -269,25 +272,36 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     def failure(problem):
         return TransistorFailure(f"{bench.pad} at {bench.corner.name} on {point.network}: the transistor waveform {problem}")
 
-    def attempt(half, step):
-        """(run, step) of the transistor deck at the step, or at a step nudged down where ngspice stops with
-        'Timestep too small': one of a line's breakpoints then fell a rounding error away from another breakpoint,
-        and another step moves them apart."""
-        first = step
-        for nudge in range(NUDGES + 1):
-            try:
-                return transistor(half, step), step
-            except SimulationError as error:
-                if "Timestep too small" not in str(error):
-                    raise
-                if nudge == NUDGES:
-                    raise failure(f"stops with 'Timestep too small' at {NUDGES + 1} steps from {first * 1e12:.4g} ps "
-                                  f"to {step * 1e12:.4g} ps") from None
-                step *= NUDGE
+    def tried(deck, half, step, why, run):
+        """The run, or None where its deck stopped with 'Timestep too small' or was halted at its ceiling; the point
+        records each run with the reason for its step and its outcome."""
+        try:
+            found = run()
+        except SimulationError as error:
+            reason = stop_reason(error)
+            if reason is None:
+                raise
+            point.tries.append({"deck": deck, "half": half, "step": step, "why": why, "outcome": reason})
+            return None
+        point.tries.append({"deck": deck, "half": half, "step": step, "why": why, "outcome": "ran"})
+        return found
 
-    half, doublings, halvings = FIRST_HALF, 0, 0
+    def attempt(half, step, why):
+        """(run, step) of the transistor deck at the step, or at a step nudged down where its run stops or is
+        halted: one of a line's breakpoints then fell a rounding error away from another breakpoint, and another
+        step moves them apart."""
+        outcomes = []
+        for nudge in range(NUDGES + 1):
+            found = tried("transistor", half, step, why if nudge == 0 else f"nudge {nudge} after the transistor deck", lambda: transistor(half, step))
+            if found is not None:
+                return found, step
+            outcomes.append(f"at {step * 1e12:.4g} ps it {point.tries[-1]['outcome']}")
+            step *= NUDGE
+        raise failure(f"cannot be simulated at {NUDGES + 1} steps: {'; '.join(outcomes)}")
+
+    half, doublings, halvings, why = FIRST_HALF, 0, 0, "first step"
     while True:
-        (t, reference, events, stop, analysis), step = attempt(half, step)
+        (t, reference, events, stop, analysis), step = attempt(half, step, why)
         try:
             windows = metrics.windows(t, reference, FIRST_EDGE, half)
             unsettled = metrics.settling(t, reference, windows)
@@ -297,7 +311,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             if doublings == HALF_DOUBLINGS:
                 raise failure(f"is not settled after {HALF_DOUBLINGS} doublings of the half period "
                               f"({half * 1e9:g} ns): {'; '.join(unsettled)}")
-            half, doublings = half * 2, doublings + 1
+            half, doublings, why = half * 2, doublings + 1, "half period doubled"
             continue
         try:
             found = metrics.measure(t, reference, windows)
@@ -308,7 +322,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             if halvings == STEP_HALVINGS:
                 raise failure(f"has an edge of {samples} time points after {STEP_HALVINGS} halvings of the step "
                               f"({step * 1e12:.4g} ps); {EDGE_SAMPLES} are needed")
-            step, halvings = step / 2, halvings + 1
+            step, halvings, why = step / 2, halvings + 1, "edge points"
             continue
         break
     # The edge-point rule alone leaves some references unconverged: at a 0.2 ns step the rise time of
@@ -317,7 +331,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         if converging == REFERENCE_HALVINGS:
             raise failure(f"still moves after {REFERENCE_HALVINGS} halvings of the step ({step * 1e12:.4g} ps): "
                           + "; ".join(f"{name} by {value:.4g}" for name, value in moved.items()))
-        finer, finer_step = attempt(half, step / 2)
+        finer, finer_step = attempt(half, step / 2, "convergence")
         try:
             finer_windows = metrics.windows(finer[0], finer[1], FIRST_EDGE, half)
             finer_found = metrics.measure(finer[0], finer[1], finer_windows)
@@ -336,14 +350,46 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     if isinstance(solved, str):
         point.failure = f"model: {solved}"
         return point
-    ku, kd = playback.coefficients(solved, events, stop)
-    try:
-        vectors = bench.run("playback_model.sp", analysis, ["time", "probe"], f"model on {point.network} with half period {half * 1e9:g} ns",
-                            header="", model=bench.pad, column=bench.corner.column, network=point.network, iovdd=f"{bench.corner.iovdd:g}",
-                            network_file=Path(path).resolve(), behavioural=playback.subcircuit(col), ku=ku, kd=kd)
-    except SimulationError as error:
-        point.failure = f"model deck: {error}"
+
+    def behavioural(events, stop, analysis):
+        ku, kd = playback.coefficients(solved, events, stop)
+        return bench.run("playback_model.sp", analysis, ["time", "probe"], f"model on {point.network} with half period {half * 1e9:g} ns",
+                         header="", model=bench.pad, column=bench.corner.column, network=point.network, iovdd=f"{bench.corner.iovdd:g}",
+                         network_file=Path(path).resolve(), behavioural=playback.subcircuit(col), ku=ku, kd=kd)
+
+    # A deck can stop or hang at one step alone, so both decks run again at the nudged steps. The nudged steps are
+    # finer than the converged one, so the reference stays converged; the model's figures come from the step at
+    # which both decks ran.
+    outcomes, shared, why = [], step, "converged step"
+    for nudge in range(NUDGES + 1):
+        if nudge:
+            shared, why = shared * NUDGE, f"nudge {nudge} after the model deck"
+            nudged = tried("transistor", half, shared, why, lambda: transistor(half, shared))
+            if nudged is None:
+                outcomes.append(f"at {shared * 1e12:.4g} ps the transistor deck {point.tries[-1]['outcome']}")
+                continue
+            try:
+                nudged_windows = metrics.windows(nudged[0], nudged[1], FIRST_EDGE, half)
+                run = (*nudged, nudged_windows, metrics.measure(nudged[0], nudged[1], nudged_windows))
+            except metrics.MetricError as error:
+                raise failure(f"cannot be measured at a step of {shared * 1e12:.4g} ps: {error}") from None
+        else:
+            run = (t, reference, events, stop, analysis, windows, found)
+        try:
+            vectors = tried("model", half, shared, why, lambda: behavioural(*run[2:5]))
+        except SimulationError as error:
+            point.failure = f"model deck: {error}"
+            return point
+        if vectors is not None:
+            break
+        outcomes.append(f"at {shared * 1e12:.4g} ps the model deck {point.tries[-1]['outcome']}")
+    else:
+        point.failure = f"model deck: stops or is halted at every step at which the transistor deck runs: {'; '.join(outcomes)}"
         return point
+    if nudge:
+        t, reference, _, _, _, windows, found = run
+        point.step, point.transistor = shared, found
+        point.ill_posed = metrics.well_posed(t, reference, windows, found)
     t_model, model = vectors["time"], vectors["probe"]
     try:
         point.levels = high, low = metrics.levels(t_model, model, windows)
@@ -605,7 +651,7 @@ def ill_posed_list(points, write):
 
 def _point_record(point):
     return {"network": point.network, "half": point.half, "step": point.step, "moved": point.moved, "ill_posed": point.ill_posed,
-            "errors": point.errors, "failure": point.failure,
+            "errors": point.errors, "failure": point.failure, "tries": point.tries,
             "transistor": None if point.transistor is None else point.transistor.__dict__,
             "model": None if point.model is None else point.model.__dict__}
 

@@ -52,9 +52,15 @@ SEND_INIT_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, c
 BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
-def stopped(error):
-    """Whether a run ended with 'Timestep too small' or was halted at its ceiling, which another step can cure."""
-    return "Timestep too small" in str(error) or HALTED in str(error)
+def stop_reason(error):
+    """How a run that another step may cure ended: it stopped with 'Timestep too small' or was halted at its
+    ceiling. None for any other error."""
+    text = str(error)
+    if "Timestep too small" in text:
+        return "stops with 'Timestep too small'"
+    if HALTED in text:
+        return "is " + text[text.index(HALTED):]
+    return None
 
 
 def _value(word, line):
@@ -120,7 +126,8 @@ def ceiling(line):
     asked = nominal(line)
     if asked is None:
         return None
-    return math.ceil(FACTOR * asked[0]), *asked
+    # stop / step of a round ratio comes out a rounding error above it, as 2e-8 / 1e-11 does
+    return math.ceil(FACTOR * asked[0] * (1 - 1e-12)), *asked
 
 
 def expand(path, seen=None):

@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -163,35 +164,61 @@ def test_too_few_points_after_the_last_halving_fails(tmp_path):
         run(tmp_path, Bench(samples=(check.EDGE_SAMPLES - 1) / 2 ** check.STEP_HALVINGS))
 
 
-class StoppingBench(Bench):
-    """Answers the transistor deck with 'Timestep too small' at the given steps."""
+TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23"
+HALT = ("fakepad at typ, deck playback_transistor.sp: halted after 163233 accepted time points at t = 2.595e-08 s, past the "
+        "ceiling of 163200 (4 x stop / step, with stop / step = 40800)")
+OUTCOMES = {TIMESTEP: "stops with 'Timestep too small'", HALT: "is " + HALT[HALT.index("halted after"):]}
 
-    def __init__(self, stopping, **options):
+
+def near(step, steps):
+    return any(abs(step - each) < 1e-3 * each for each in steps)
+
+
+class StoppingBench(Bench):
+    """Answers the transistor deck at the steps in stopping, and the model deck at those in model_stopping, with the
+    message of a run that stopped or was halted."""
+
+    def __init__(self, stopping, model_stopping=(), message=TIMESTEP, **options):
         super().__init__(**options)
-        self.stopping = stopping
+        self.stopping, self.model_stopping, self.message = stopping, model_stopping, message
 
     def run(self, name, analysis, vectors, detail="", **values):
         step = float(analysis[0].split()[4])
-        if name == "playback_transistor.sp" and any(abs(step - each) < 1e-3 * each for each in self.stopping):
+        if near(step, self.stopping if name == "playback_transistor.sp" else self.model_stopping):
             self.runs.append((name, None, step))
-            raise SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23")
+            raise SimulationError(self.message)
         return super().run(name, analysis, vectors, detail, **values)
 
 
-def test_transistor_deck_that_stops_runs_again_at_a_nudged_step(tmp_path):
-    bench = StoppingBench([START])
+def steps_of(bench, name):
+    return [step for each, _, step in bench.runs if each == name]
+
+
+@pytest.mark.parametrize("message", [TIMESTEP, HALT])
+def test_transistor_deck_that_stops_runs_again_at_a_nudged_step(tmp_path, message):
+    bench = StoppingBench([START], message=message)
     found = run(tmp_path, bench)
-    steps = [step for name, _, step in bench.runs if name == "playback_transistor.sp"]
+    steps = steps_of(bench, "playback_transistor.sp")
     assert steps == pytest.approx([START, START * check.NUDGE, START * check.NUDGE / 2], rel=1e-3, abs=0)
     assert found.step == pytest.approx(START * check.NUDGE / 2, rel=1e-3, abs=0)
     assert bench.runs[-1] == ("playback_model.sp", bench.runs[-2][1], bench.runs[-2][2])
+    assert found.tries[0] == {"deck": "transistor", "half": check.FIRST_HALF, "step": START, "why": "first step",
+                              "outcome": OUTCOMES[message]}
+    assert [(each["deck"], each["why"], each["outcome"]) for each in found.tries[1:]] == [
+        ("transistor", "nudge 1 after the transistor deck", "ran"), ("transistor", "convergence", "ran"),
+        ("model", "converged step", "ran")]
 
 
-def test_transistor_deck_that_stops_at_every_nudge_fails(tmp_path):
+@pytest.mark.parametrize("message", [TIMESTEP, HALT])
+def test_transistor_deck_that_stops_at_every_nudge_fails(tmp_path, message):
     steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
-    with pytest.raises(check.TransistorFailure, match=f"stops with 'Timestep too small' at {check.NUDGES + 1} steps from"):
-        run(tmp_path, StoppingBench(steps))
-    found = run(tmp_path, StoppingBench(steps[:-1]))
+    with pytest.raises(check.TransistorFailure) as failure:
+        run(tmp_path, StoppingBench(steps, message=message))
+    text = str(failure.value)
+    assert text.startswith(f"fakepad at typ on lumped: the transistor waveform cannot be simulated at {check.NUDGES + 1} steps: ")
+    for step in steps:
+        assert f"at {step * 1e12:.4g} ps it {OUTCOMES[message]}" in text
+    found = run(tmp_path, StoppingBench(steps[:-1], message=message))
     assert found.step == pytest.approx(steps[-1] / 2, rel=1e-3, abs=0)
 
 
@@ -226,14 +253,78 @@ def test_edge_samples_take_the_fewer(rising, falling):
 
 # model that cannot be measured
 
-def test_model_deck_that_stops_gives_nan(tmp_path):
-    def stops(stop, step):
-        raise SimulationError("fakepad at typ, deck playback_model.sp: ngspice: Timestep too small")
+def nudged_drift(step):
+    """A transistor edge 0.1 % slower at the nudged steps than at the converged one, well inside the tolerance."""
+    return 0.001 if step < 0.95 * START / 2 else 0.0
 
-    found = run(tmp_path, Bench(model=stops))
-    assert found.failure.startswith("model deck: ") and "Timestep too small" in found.failure
+
+@pytest.mark.parametrize("message", [TIMESTEP, HALT])
+def test_model_deck_that_stops_at_one_step_runs_both_decks_at_the_nudged_step(tmp_path, message):
+    bench = StoppingBench([], [START / 2], message=message, drift=nudged_drift)
+    found = run(tmp_path, bench)
+    nudged = START / 2 * check.NUDGE
+    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2 + ["playback_model.sp", "playback_transistor.sp",
+                                                                                   "playback_model.sp"]
+    assert [step for _, _, step in bench.runs] == pytest.approx([START, START / 2, START / 2, nudged, nudged], rel=1e-3, abs=0)
+    assert found.failure == ""
+    assert found.step == pytest.approx(nudged, rel=1e-3, abs=0)
+    # the error is taken against the transistor run at the nudged step, whose edge is 0.1 % slower
+    assert found.errors["rise_pct"] == pytest.approx(-0.1 / 1.001, rel=1e-6, abs=0)
+    assert found.transistor.rise == pytest.approx(0.6 * RAMP * 1.001, rel=1e-6, abs=0)
+    assert [(each["deck"], each["why"], each["outcome"]) for each in found.tries[-3:]] == [
+        ("model", "converged step", OUTCOMES[message]),
+        ("transistor", "nudge 1 after the model deck", "ran"), ("model", "nudge 1 after the model deck", "ran")]
+
+
+def test_model_deck_that_stops_at_every_step_the_transistor_runs_gives_nan(tmp_path):
+    steps = [START / 2 * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    bench = StoppingBench([steps[2]], steps, message=HALT)
+    found = run(tmp_path, bench)
+    assert steps_of(bench, "playback_model.sp") == pytest.approx([steps[0], steps[1], steps[3]], rel=1e-3, abs=0)
+    assert steps_of(bench, "playback_transistor.sp")[2:] == pytest.approx(steps[1:], rel=1e-3, abs=0)
+    halted = "is halted after 163233 accepted time points at t = 2.595e-08 s"
+    assert found.failure == (
+        "model deck: stops or is halted at every step at which the transistor deck runs: "
+        f"at {steps[0] * 1e12:.4g} ps the model deck {halted}, past the ceiling of 163200 (4 x stop / step, with stop / step = 40800); "
+        f"at {steps[1] * 1e12:.4g} ps the model deck {halted}, past the ceiling of 163200 (4 x stop / step, with stop / step = 40800); "
+        f"at {steps[2] * 1e12:.4g} ps the transistor deck {halted}, past the ceiling of 163200 (4 x stop / step, with stop / step = 40800); "
+        f"at {steps[3] * 1e12:.4g} ps the model deck {halted}, past the ceiling of 163200 (4 x stop / step, with stop / step = 40800)")
     assert all(math.isnan(value) for value in found.errors.values())
+    assert found.step == pytest.approx(steps[0], rel=1e-3, abs=0)
     assert found.transistor is not None
+
+
+def test_model_deck_that_runs_only_at_the_last_nudge_is_measured(tmp_path):
+    steps = [START / 2 * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    found = run(tmp_path, StoppingBench([], steps[:-1]))
+    assert found.failure == ""
+    assert found.step == pytest.approx(steps[-1], rel=1e-3, abs=0)
+
+
+def test_report_of_an_unmeasurable_model_names_the_steps(tmp_path):
+    steps = [START / 2 * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    found = run(tmp_path, StoppingBench([], steps))
+    lines = []
+    check.metric_table([found], lines.append)
+    line = next(line for line in lines if "cannot be measured" in line)
+    assert "the model cannot be measured, so its figures are nan: model deck: stops or is halted at every step" in line
+    for step in steps:
+        assert f"at {step * 1e12:.4g} ps the model deck stops with 'Timestep too small'" in line
+    record = json.loads(json.dumps(check._point_record(found), default=float))
+    assert [(each["deck"], each["step"], each["outcome"]) for each in record["tries"]][-2:] == [
+        ("transistor", pytest.approx(steps[-1], rel=1e-9, abs=0), "ran"), ("model", pytest.approx(steps[-1], rel=1e-9, abs=0),
+                                                                            "stops with 'Timestep too small'")]
+
+
+def test_other_model_deck_error_is_no_retry(tmp_path):
+    def broken(stop, step):
+        raise SimulationError("fakepad at typ, deck playback_model.sp: ngspice: unknown subckt")
+
+    bench = Bench(model=broken)
+    found = run(tmp_path, bench)
+    assert found.failure == "model deck: fakepad at typ, deck playback_model.sp: ngspice: unknown subckt"
+    assert steps_of(bench, "playback_model.sp") == [START / 2]
+    assert all(math.isnan(value) for value in found.errors.values())
 
 
 def test_flat_model_keeps_its_levels_and_loses_its_edges(tmp_path):

@@ -1,6 +1,9 @@
+import math
 import multiprocessing
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from iscorr import extract, kit, netlist, spice
@@ -106,3 +109,191 @@ def test_kit_antenna_diodes_still_stop_a_pad_transient(tmp_path):
     found = in_child(rising_edge, tmp_path / "working", "working")
     assert found["time"][-1] == pytest.approx(5e-9, rel=1e-9, abs=0)
     assert found["pad"][-1] > 0.5
+
+
+# ceiling of an analysis
+
+RC = "* rc\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.end"
+RC_RUN = "tran 1e-11 20e-9 0 1e-10"
+# A short lossless line between two mismatched ends rings, and each reflection sets breakpoints of its own: the run
+# needs thousands of times stop / step.
+RINGING_LINE = "* ringing line\nv1 a 0 pulse(0 1 0 10p 10p 1n 2n)\nr1 a b 10\nt1 b 0 c 0 z0=50 td=10p\nr2 c 0 1k\n.end"
+LINE_RUN = "tran 1e-11 2e-9 0 1e-10"
+
+
+@pytest.mark.parametrize("line, points, unit", [
+    ("tran 1e-11 20e-9 0 1e-10", 200, "stop / step"),
+    ("tran 1e-12 5.2e-08 0 1e-11 uic", 5200, "stop / step"),
+    ("tran 0.1n 10n", 100, "stop / step"),
+    ("tran 1n 10n", 50, "stop / step"),
+    ("dc vpad -3.6000 7.2000 0.005", 2161, "sweep points"),
+    ("dc v1 0 1 0.5 v2 0 2 1", 9, "sweep points"),
+    ("ac lin 1 10e6 10e6", 1, "sweep points"),
+    ("ac dec 10 1e3 1e6", 31, "sweep points"),
+    ("ac oct 3 1e3 1.1e6", 31, "sweep points"),
+    ("op", 1, "point"),
+])
+def test_points_asked_for_by_an_analysis(line, points, unit):
+    asked, found = spice.nominal(line)
+    assert asked == pytest.approx(points, rel=1e-12, abs=0)
+    assert found == unit
+    assert spice.ceiling(line) == (math.ceil(spice.FACTOR * points), asked, unit)
+
+
+def test_command_without_an_analysis_has_no_ceiling():
+    assert spice.nominal("alter vfixture dc=0") is None
+    assert spice.ceiling("destroy tran1") is None
+
+
+@pytest.mark.parametrize("line, problem", [
+    ("tran 1e-11", "needs a step and a stop time"),
+    ("tran 1e-11 fast", "cannot read fast"),
+    ("tran 1e-11 0", "no positive stop time and step"),
+    ("dc v1 0 1", "a source, start, stop and step"),
+    ("dc v1 0 1 0", "does not reach its stop"),
+    ("dc v1 1 0 0.1", "does not reach its stop"),
+    ("ac lin 0 1e6 1e7", "no frequencies to sweep"),
+    ("ac log 10 1e6 1e7", "lin, dec or oct"),
+    ("run", "no ceiling"),
+    ("noise v(out) vin dec 10 1 1e6", "no ceiling"),
+])
+def test_garbled_or_unbounded_analysis_is_refused(line, problem):
+    with pytest.raises(spice.IscorrError, match=re.escape(problem)):
+        spice.ceiling(line)
+
+
+def around_the_ceiling(root):
+    """The RC deck without a bound, then at a ceiling of its own count and of one less. Each run has a title of its
+    own, so that no run is answered from the cache of another."""
+    session = Session(Path(root) / "run", "spice test: ", root)
+    asked = spice.nominal(RC_RUN)[0]
+    spice.FACTOR = 1e6
+    free = session.simulate(RC, [RC_RUN], ["time", "v(b)"], what="free")
+    points = len(free["time"])
+    found = {"points": points, "free": free}
+    for name, ceiling in (("at", points), ("past", points - 1)):
+        spice.FACTOR = (ceiling - 0.5) / asked
+        try:
+            found[name] = session.simulate(RC.replace("* rc", f"* rc {name}"), [RC_RUN], ["time", "v(b)"], what=name)
+        except SimulationError as error:
+            found[name] = str(error)
+    return found
+
+
+def test_run_at_its_ceiling_gives_its_vectors_and_one_point_past_is_halted(tmp_path):
+    found = in_child(around_the_ceiling, tmp_path)
+    points = found["points"]
+    assert 200 < points < 400
+    assert np.array_equal(found["at"]["time"], found["free"]["time"])
+    assert np.array_equal(found["at"]["v(b)"], found["free"]["v(b)"])
+    assert re.fullmatch(rf"spice test: past: halted after {points} accepted time points at t = 2e-08 s, past the ceiling of "
+                        rf"{points - 1} \([0-9.]+ x stop / step, with stop / step = 200\)", found["past"]), found["past"]
+    assert len(list(tmp_path.rglob("*.npz"))) == 2
+
+
+def halted_then_good(root):
+    """A ringing line halted at the product's ceiling, then the RC deck; a sweep of the RC deck and one of the
+    divider halted half way, then a transient and an operating point of the same decks."""
+    session = Session(Path(root) / "run", "", root)
+    found = {}
+    try:
+        session.simulate(RINGING_LINE, [LINE_RUN], ["time", "v(c)"], what="ringing line")
+    except SimulationError as error:
+        found["line"] = str(error)
+    found["rc"] = session.simulate(RC, [RC_RUN], ["time", "v(b)"], what="rc")
+    factor = spice.FACTOR
+    for name, deck, after, vectors in (("rc", RC, RC_RUN, ["time", "v(b)", "v(a)"]), ("divider", DIVIDER, "op", ["v(a)", "v(b)"])):
+        spice.FACTOR = 0.5
+        try:
+            session.simulate(deck, ["dc v1 0 1 0.001"], ["v(b)"], what=f"{name} sweep")
+        except SimulationError as error:
+            found[f"{name} sweep"] = str(error)
+        spice.FACTOR = factor
+        found[f"{name} after"] = session.simulate(deck, [after], vectors, what=f"{name} after its sweep")
+    found["log"] = session.log()
+    return found
+
+
+def fresh_rc(root):
+    return Session(Path(root) / "run", "", root).simulate(RC, [RC_RUN], ["time", "v(b)", "v(a)"], what="fresh")
+
+
+def test_halted_run_is_followed_by_a_good_one_in_the_same_session(tmp_path):
+    found = in_child(halted_then_good, tmp_path / "halting")
+    fresh = in_child(fresh_rc, tmp_path / "fresh")
+    ceiling = math.ceil(spice.FACTOR * 20)
+    match = re.fullmatch(rf"ringing line: halted after (\d+) accepted time points at t = (\S+) s, past the ceiling of {ceiling} "
+                         rf"\({spice.FACTOR:g} x stop / step, with stop / step = 20\)", found["line"])
+    assert match, found["line"]
+    assert int(match[1]) > ceiling and float(match[2]) < 2e-9
+    for name in ("rc", "divider"):
+        assert re.fullmatch(rf"{name} sweep: halted after (\d+) points, past the ceiling of 501 \(0.5 x sweep points, with sweep "
+                            rf"points = 1001\)", found[f"{name} sweep"]), found[f"{name} sweep"]
+    assert found["rc"]["time"][-1] == pytest.approx(20e-9, rel=1e-9, abs=0)
+    # a halted sweep leaves v1 at its last value unless the circuit is loaded afresh
+    for name in ("time", "v(b)", "v(a)"):
+        assert np.array_equal(found["rc after"][name], fresh[name]), name
+    assert found["divider after"]["v(a)"][0] == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert found["divider after"]["v(b)"][0] == pytest.approx(0.5, rel=1e-9, abs=0)
+    assert "dc value used for op" not in found["log"]
+    assert len(list((tmp_path / "halting").rglob("*.npz"))) == 3
+
+
+def sweep_counts(root):
+    session = Session(Path(root) / "run", "", root)
+    session.simulate(RC, ["dc v1 0 1 0.1"], ["v(b)"], what="dc")
+    session.simulate(RC.replace("pulse(0 1 1n 1n 1n 5n 10n)", "dc 0 ac 1"), ["ac dec 10 1e3 1e6"], ["v(b)"], what="ac")
+    return [line for line in session.lines if line.startswith("iscorr: ")]
+
+
+def test_a_sweep_gives_exactly_the_points_it_asks_for(tmp_path):
+    lines = in_child(sweep_counts, tmp_path)
+    assert lines == [f"iscorr: dc v1 0 1 0.1: 11 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 11)}",
+                     f"iscorr: ac dec 10 1e3 1e6: 31 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 31)}"]
+
+
+def extract_past_its_ceiling(root):
+    """iscorr extract of one corner with a ceiling of once stop / step, which a V-t run passes, the I-V sweeps left
+    out and the corner's job run in this process; then the driver-off ramp in the same session."""
+    import contextlib
+    import io
+    import os
+
+    from iscorr import cli
+
+    os.chdir(root)
+    spice.FACTOR = 1
+    sessions = []
+    opened = extract.session_for
+
+    def session_for(*arguments, **options):
+        found = opened(*arguments, **options)
+        sessions.append(found[0])
+        return found
+
+    extract.session_for = session_for
+    extract.Bench.iv_refined = lambda self: {}
+    cli.run_jobs = lambda function, arguments, jobs: [function(*each) for each in arguments]
+    stderr = io.StringIO()
+    with contextlib.redirect_stderr(stderr):
+        status = cli.main(["extract", "--pad", PAD, "--corner", "typ", "-o", str(Path(root) / "ibis"), "-j", "1"])
+    corner = kit.corner("typ")
+    name, ports = kit.pad(PAD)
+    bench = extract.Bench(sessions[0], name, ports, corner, corner.header(), netlist.path(root))
+    try:
+        bench.ccomp_ramp()
+        ramp = "the ramp ran"
+    except SimulationError as error:
+        ramp = str(error)
+    return status, stderr.getvalue(), ramp
+
+
+def test_extraction_fails_with_the_reason_of_a_halted_run(tmp_path):
+    status, stderr, ramp = in_child(extract_past_its_ceiling, tmp_path)
+    assert status == 2
+    assert re.fullmatch(rf"iscorr: {PAD} at typ, deck vt.sp rising into 0 V: halted after \d+ accepted time points at t = \S+ s, "
+                        r"past the ceiling of 2000 \(1 x stop / step, with stop / step = 2000\)\n", stderr), stderr
+    assert re.fullmatch(rf"{PAD} at typ, deck ccomp_ramp.sp ramp: halted after \d+ accepted time points at t = \S+ s, "
+                        r"past the ceiling of 1150 \(1 x stop / step, with stop / step = 1150\)", ramp), ramp
+    assert not list(tmp_path.rglob("*.npz"))
+    assert not (tmp_path / "ibis").exists()
