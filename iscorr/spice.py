@@ -281,7 +281,7 @@ class Session:
             raise SimulationError(f"{self.label}{what}: {self.stuck}")
         points, failed = self.points, self._errors(start)
         if points <= limit and not failed and not self.exited:
-            self.lines.append(f"iscorr: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}")
+            self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}")
             return
         plot = lib.ngSpice_CurPlot().decode()
         reached = ""
@@ -297,7 +297,7 @@ class Session:
         self.loaded = None
         kind = "accepted time points" if unit == "stop / step" else "points"
         reason = f"{HALTED} {points} {kind}{reached}, past the ceiling of {limit} ({FACTOR:g} x {unit}, with {unit} = {asked:.6g})"
-        self.lines.append(f"iscorr: {line}: {reason}")
+        self.lines.append(f"iscorr: {what}: {line}: {reason}")
         raise SimulationError(f"{self.label}{what}: {reason}")
 
     def vector(self, plot, name):
@@ -321,7 +321,7 @@ class Session:
                 bound = ceiling(line)
                 if bound is not None:
                     points = len(found[vectors[0]])
-                    self.lines.append(f"iscorr: {line}: {points} points from the cache, {points / bound[1]:.4g} x {bound[2]}, "
+                    self.lines.append(f"iscorr: {what}: {line}: {points} points from the cache, {points / bound[1]:.4g} x {bound[2]}, "
                                       f"ceiling {bound[0]}")
             return found
         self.load(deck, what)

@@ -248,8 +248,8 @@ def sweep_counts(root):
 
 def test_a_sweep_gives_exactly_the_points_it_asks_for(tmp_path):
     lines = in_child(sweep_counts, tmp_path)
-    assert lines == [f"iscorr: dc v1 0 1 0.1: 11 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 11)}",
-                     f"iscorr: ac dec 10 1e3 1e6: 31 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 31)}"]
+    assert lines == [f"iscorr: dc: dc v1 0 1 0.1: 11 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 11)}",
+                     f"iscorr: ac: ac dec 10 1e3 1e6: 31 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 31)}"]
 
 
 def extract_past_its_ceiling(root):
