@@ -297,3 +297,27 @@ def test_extraction_fails_with_the_reason_of_a_halted_run(tmp_path):
                         r"past the ceiling of 1150 \(1 x stop / step, with stop / step = 1150\)", ramp), ramp
     assert not list(tmp_path.rglob("*.npz"))
     assert not (tmp_path / "ibis").exists()
+
+
+NO_SOLUTION = "* no operating point\nr1 a 0 1meg\nb1 a 0 i = 1 + v(a) * v(a) + v(b)\nv1 b 0 0\n.end"
+
+
+def without_a_solution(root):
+    session = Session(Path(root) / "run", "", root)
+    found = {}
+    for line in ("op", "dc v1 0 1 0.1"):
+        try:
+            session.simulate(NO_SOLUTION, [line], ["v(a)"], what=line)
+        except SimulationError as error:
+            found[line] = str(error)
+    return found, session.log()
+
+
+# ngspice bounds the iterations of each operating point and sweep point by count (itl1, itl2, then gmin and source
+# stepping), so a point without a solution ends with an error instead of running on.
+def test_operating_point_without_a_solution_ends_with_an_error(tmp_path):
+    found, log = in_child(without_a_solution, tmp_path)
+    assert found == {"op": "op: ngspice: Warning: Dynamic gmin stepping failed",
+                     "dc v1 0 1 0.1": "dc v1 0 1 0.1: ngspice: Warning: Dynamic gmin stepping failed"}
+    assert "source stepping failed" in log
+    assert not list(tmp_path.rglob("*.npz"))
