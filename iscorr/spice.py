@@ -16,7 +16,7 @@ ERROR_LINE = re.compile(r"(?i)^\s*(error\b|fatal\b)|error:|timestep too small|si
                         r"no such command|unable to open|could not find|undefined parameter|"
                         r"is not a valid .* line|too (few|many) parameters|can't evaluate|singular matrix|"
                         r"measure .*failed|gmin stepping failed|source stepping failed")
-FACTOR = 4
+FACTOR = 50
 POLL = 0.05
 ANALYSES = ("tran", "dc", "ac", "op")
 UNBOUNDED = ("run", "resume", "noise", "tf", "pz", "sens", "disto", "pss", "sp")
@@ -190,6 +190,7 @@ class Session:
         lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        lib.ngSpice_running.restype = ctypes.c_bool
         self.points, self.ceiling, self.finished, self.stuck = 0, math.inf, True, ""
         self.wake = threading.Event()
         self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit), SEND_DATA(self._data),
@@ -271,14 +272,17 @@ class Session:
         refused = [text for text in self.lines[start:] if "cannot execute" in text]
         if refused:
             raise SimulationError(f"{self.label}{what}: ngspice: {refused[0].strip()}")
+        halting = False
         while not self.finished and not self.exited:
             self.wake.wait(POLL)
-            if self.points > limit:
+            if self.points > limit and not halting:
+                # This build's bg_halt returns before the thread has reported its exit, so the loop waits on.
+                halting = True
                 lib.ngSpice_Command(b"bg_halt")
-                break
-        if not self.finished and not self.exited:
-            self.stuck = f"'{line}' could not be halted after {self.points} points"
-            raise SimulationError(f"{self.label}{what}: {self.stuck}")
+                self.wake.clear()
+                if lib.ngSpice_running():
+                    self.stuck = f"'{line}' could not be halted after {self.points} points"
+                    raise SimulationError(f"{self.label}{what}: {self.stuck}")
         points, failed = self.points, self._errors(start)
         if points <= limit and not failed and not self.exited:
             self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}")
