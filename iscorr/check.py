@@ -292,7 +292,8 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         step moves them apart."""
         outcomes = []
         for nudge in range(NUDGES + 1):
-            found = tried("transistor", half, step, why if nudge == 0 else f"nudge {nudge} after the transistor deck", lambda: transistor(half, step))
+            reason = why if nudge == 0 else f"nudge {nudge} after the transistor deck"
+            found = tried("transistor", half, step, reason, lambda: transistor(half, step))
             if found is not None:
                 return found, step
             outcomes.append(f"at {step * 1e12:.4g} ps it {point.tries[-1]['outcome']}")

@@ -191,7 +191,9 @@ class Session:
         lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         lib.ngSpice_running.restype = ctypes.c_bool
-        self.points, self.ceiling, self.finished, self.stuck = 0, math.inf, True, ""
+        ctypes.pythonapi.PyGILState_Ensure.restype = ctypes.c_int
+        ctypes.pythonapi.PyGILState_Release.argtypes = [ctypes.c_int]
+        self.points, self.ceiling, self.finished, self.stuck, self.held = 0, math.inf, True, "", None
         self.wake = threading.Event()
         self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit), SEND_DATA(self._data),
                            SEND_INIT_DATA(lambda *_: 0), BACKGROUND(self._background))
@@ -229,10 +231,17 @@ class Session:
         return 0
 
     def _background(self, exited, _ident, _user):
-        # this build passes whether the thread has exited, the reverse of what sharedspice.h says
-        self.finished = bool(exited)
-        if exited:
-            self.wake.set()
+        # This build passes whether the thread has exited, the reverse of what sharedspice.h says. The thread keeps
+        # one Python thread state for its run: otherwise ctypes makes one for each accepted point, which took
+        # 20 us a point and more than doubled the run time of a model deck.
+        if not exited:
+            self.held = ctypes.pythonapi.PyGILState_Ensure()
+            return 0
+        if self.held is not None:
+            ctypes.pythonapi.PyGILState_Release(self.held)
+            self.held = None
+        self.finished = True
+        self.wake.set()
         return 0
 
     def _errors(self, start):

@@ -53,7 +53,8 @@ def test_halted_transistor_deck_fails_the_audit_with_the_check_message(monkeypat
     for pad in kit.BUILT:
         kit_pad_file(tmp_path).rename(folder / kit.file_name(pad))
         text = (folder / kit.file_name(pad)).read_text()
-        (folder / kit.file_name(pad)).write_text(text.replace("sg13g2_IOPadOut4mA", pad).replace("handwritten.ibs", kit.file_name(pad)))
+        text = text.replace("sg13g2_IOPadOut4mA", pad).replace("handwritten.ibs", kit.file_name(pad))
+        (folder / kit.file_name(pad)).write_text(text)
     listing = tmp_path / "pending"
     listing.write_text("iscorr-plan:commands:export   export is not built yet\n")
 

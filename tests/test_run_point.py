@@ -165,8 +165,8 @@ def test_too_few_points_after_the_last_halving_fails(tmp_path):
 
 
 TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23"
-HALT = ("fakepad at typ, deck playback_transistor.sp: halted after 163233 accepted time points at t = 2.595e-08 s, past the "
-        "ceiling of 163200 (4 x stop / step, with stop / step = 40800)")
+HALT = ("fakepad at typ, deck playback_transistor.sp: halted after 2040001 accepted time points at t = 3.04e-08 s, past the "
+        "ceiling of 2040000 (50 x stop / step, with stop / step = 40800)")
 OUTCOMES = {TIMESTEP: "stops with 'Timestep too small'", HALT: "is " + HALT[HALT.index("halted after"):]}
 
 
@@ -282,13 +282,12 @@ def test_model_deck_that_stops_at_every_step_the_transistor_runs_gives_nan(tmp_p
     found = run(tmp_path, bench)
     assert steps_of(bench, "playback_model.sp") == pytest.approx([steps[0], steps[1], steps[3]], rel=1e-3, abs=0)
     assert steps_of(bench, "playback_transistor.sp")[2:] == pytest.approx(steps[1:], rel=1e-3, abs=0)
-    halted = "is halted after 163233 accepted time points at t = 2.595e-08 s"
+    halted = ("is halted after 2040001 accepted time points at t = 3.04e-08 s, past the ceiling of 2040000 "
+              "(50 x stop / step, with stop / step = 40800)")
     assert found.failure == (
         "model deck: stops or is halted at every step at which the transistor deck runs: "
-        f"at {steps[0] * 1e12:.4g} ps the model deck {halted}, past the ceiling of 163200 (4 x stop / step, with stop / step = 40800); "
-        f"at {steps[1] * 1e12:.4g} ps the model deck {halted}, past the ceiling of 163200 (4 x stop / step, with stop / step = 40800); "
-        f"at {steps[2] * 1e12:.4g} ps the transistor deck {halted}, past the ceiling of 163200 (4 x stop / step, with stop / step = 40800); "
-        f"at {steps[3] * 1e12:.4g} ps the model deck {halted}, past the ceiling of 163200 (4 x stop / step, with stop / step = 40800)")
+        f"at {steps[0] * 1e12:.4g} ps the model deck {halted}; at {steps[1] * 1e12:.4g} ps the model deck {halted}; "
+        f"at {steps[2] * 1e12:.4g} ps the transistor deck {halted}; at {steps[3] * 1e12:.4g} ps the model deck {halted}")
     assert all(math.isnan(value) for value in found.errors.values())
     assert found.step == pytest.approx(steps[0], rel=1e-3, abs=0)
     assert found.transistor is not None
