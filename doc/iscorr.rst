@@ -18,6 +18,49 @@ alter and analysis lines, the wanted vectors, the corner, the library and the OS
 read, lacks a wanted vector or holds wanted vectors of different lengths is simulated again, and one line on stderr
 names its path.
 
+Bounded analyses
+----------------
+
+Every analysis that a session runs (``tran``, ``dc``, ``ac``, ``op``) runs in ngspice's background thread, and the
+session counts the points that the library reports: each accepted time point of a transient and each point of a
+sweep. When the count passes the analysis's ceiling, the session halts the thread, removes the partial plot and the
+circuit, and the run fails with a message such as ``halted after 2040003 accepted time points at t = 3.04e-08 s, past
+the ceiling of 2040000 (50 x stop / step, with stop / step = 40800)``. Only the count decides, never a time. A halted
+run is never stored in the result cache, and the next run loads its circuit afresh, because a halted sweep leaves its
+source at the last swept value. Each analysis writes one line to the session log
+``build/runs/PAD/CORNER[/JOB]/ngspice.log`` with its points, their ratio to the points asked for, and its ceiling.
+Other analyses (``noise``, ``tf`` and the like) are refused.
+
+======================================  ==========================================================================
+analysis                                points asked for
+======================================  ==========================================================================
+``tran tstep tstop [tstart [tmax]]``    tstop / tmax, or tstop / min(tstep, (tstop - tstart) / 50) without tmax
+``dc``, one or two sweeps               the product of the sweep points
+``ac lin``, ``dec``, ``oct``            the sweep points
+``op``                                  1
+======================================  ==========================================================================
+
+The ceiling is 50 times the points asked for. The factor comes from the ratio of accepted to asked-for points over
+935 analyses of ``iscorr extract`` of both built pads and ``iscorr check`` of both files, at commit 84e8ce8 with the
+factor raised to 100 so that nothing was halted. The greatest ratio, 14.16, is a coarse first step of
+sg13g2_IOPadOut4mA at fast on thevenin_midrail, so 50 leaves a margin of 3.5.
+
+================================  ======  ======  ===============  ========
+deck                              runs    median  95th percentile  greatest
+================================  ======  ======  ===============  ========
+transistor, gate networks         354     1.27    4.54             5.47
+transistor, termination study     201     1.42    8.69             14.16
+model, gate networks              90      1.49    2.57             12.30
+model, termination study          60      1.25    4.02             5.40
+V-t                               74      1.00    1.00             1.005
+C_comp ramp                       6       1.02    1.02             1.017
+I-V sweeps and points, C_comp AC  150     1       1                1
+================================  ======  ======  ===============  ========
+
+A sweep always gives exactly its points, and ngspice bounds the iterations of each point itself, so for a sweep the
+ceiling is a guard. A transient that stops advancing keeps accepting points at steps of about 1e-22 s, so the count
+ends it.
+
 ============================  ==============================================================================
 module                        contents
 ============================  ==============================================================================
@@ -319,13 +362,35 @@ Well-posed rule
 Each point is first made measurable on the transistor waveform. The half period doubles, at most six times, until
 both level windows are settled: the probe stays within 5 mV of its final value, taken at the end of each window,
 from the start of that window to its end. The maximum step then halves, at most six times, until each 20 % to 80 %
-edge holds 20 time points. A transistor deck that stops with ``Timestep too small`` halves the step as well, within
-the same count. The reference is then converged: its step halves, at most four more times, until no well-posed metric
-moves by 0.5 % or more (the edge times and the duty cycle) or by 1 mV or more (the levels) between two successive
-runs, and the finer run is kept. The model deck runs at the step of the kept run. A transistor waveform that still
-cannot be measured fails the check of its pad and corner with the network named. That is a waveform without a
-crossing, one that has not settled after the last doubling, one with an edge of too few points or that still stops
-after the last halving, or one that still moves after the last halving for convergence.
+edge holds 20 time points. The reference is then converged: its step halves, at most four more times, until no
+well-posed metric moves by 0.5 % or more (the edge times and the duty cycle) or by 1 mV or more (the levels) between
+two successive runs, and the finer run is kept. The model deck runs at the step of the kept run. A transistor waveform
+that still cannot be measured fails the check of its pad and corner with the network named. That is a waveform
+without a crossing, one that has not settled after the last doubling, one with an edge of too few points after the
+last halving, one that still moves after the last halving for convergence, or one whose deck stops at every nudged
+step (see Decks that stop).
+
+Decks that stop
+---------------
+
+ngspice stops a transient with ``Timestep too small``, or never returns, where a time point falls a rounding error
+away from a breakpoint of a lossless line, and another step moves them apart. A run that stops and a run that is
+halted at its ceiling (see Bounded analyses) are treated alike.
+
+* Where a transistor deck stops, it runs again at 0.9 times the step, at most three times. A transistor deck that
+  stops at all four steps fails the pad and corner.
+* Where the model deck stops, both decks run again at 0.9, 0.81 and 0.729 times the converged step. A nudged step is
+  finer than the converged one, so the reference stays converged, and the transistor deck runs again so that both
+  decks share the step. The model's figures come from the first step at which both decks ran.
+* The model is unmeasurable, with nan figures, only when its deck stops at every step at which the transistor deck
+  ran. Its report line names each step and what happened there.
+
+Each point stores its tries, with the deck, half period, step, the reason the step was tried and the outcome, in
+``playback.json`` and ``study.json``. A hang can come from the step alone. The model deck of sg13g2_IOPadOut16mA at
+fast on r60_z60_td50p_c20 with a half period of 40 ns ran in 0.6 s at 2.4 ps and at 2.6 ps and never returned at
+2.5 ps, where the transistor deck ran. Built through the product's bench at commit f0cc5ea, it was halted at 2.5 ps
+after 2,040,003 accepted time points at 30.4 ns, 74.5 s after its start, and both decks ran at the first nudge,
+2.25 ps.
 
 A measurable point may still be ill-posed for some of its metrics. The rule is judged for each edge on the transistor
 waveform alone, and an edge is ill-conditioned in two cases.
@@ -743,10 +808,10 @@ first step 0.93 times the smaller of 0.2    with a step that divides the line de
 ns and a fifth of the line delay            sg13g2_IOPadOut16mA at fast did not return: its model deck on
                                             r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and at 2.6 ps and had not
                                             returned after 300 s at 2.5 ps
-transistor deck that stops with             sg13g2_IOPadOut16mA at fast on r0_z30_td50p_c0p5 stopped at 42 ns at
-``Timestep too small`` runs again at 0.9    10 ps and ran at 5 ps, and at typ on load_47r_10p it stopped at
-times the step, at most three times         1.86 ps and ran at 1.9 ps and 1.7 ps; the time was each time one of
-                                            the line's breakpoints
+a deck that stops or is halted runs        sg13g2_IOPadOut16mA at fast on r0_z30_td50p_c0p5 stopped at 42 ns at
+again at 0.9 times the step, at most        10 ps and ran at 5 ps, and at typ on load_47r_10p it stopped at
+three times, a model deck together with     1.86 ps and ran at 1.9 ps and 1.7 ps; the time was each time one of
+its transistor deck                         the line's breakpoints
 delay threshold midway between the          a pull-up termination holds the low level of sg13g2_IOPadOut4mA
 extremes of the first period                above half the high level, so half the maximum was never crossed
 DC sweeps at ``reltol=1e-6`` with 1 mV      see I-V tables
