@@ -212,7 +212,7 @@ therefore renames both subcircuits and their models with the prefix ``iscorr_`` 
 ``tests/test_spice.py::test_kit_antenna_diodes_still_stop_a_pad_transient`` shows that the kit's own models still fail, so that the
 workaround can go once they converge.
 
-Both figures below come from ``python3 -m iscorr.hazard`` on this machine. The DC clamp current with the driver off
+Both figures below come from ``python3 -m iscorr.hazard`` at commit e665c42. The DC clamp current with the driver off
 agrees between the kit's models and the working models over -3.6 V to 7.2 V at every corner.
 
 ======================  ======  ==================  =================================
@@ -228,8 +228,8 @@ sg13g2_IOPadOut16mA     fast    101.1               0.26 nA (0.03 %) at 3.97 V
 ======================  ======  ==================  =================================
 
 The 20 % to 80 % edge times into 50 ohm with nbv dropped agree with those with the transit time dropped instead to
-within 0.004 % at every corner of both pads, for example 446.31 ps rising and 529.31 ps falling for
-sg13g2_IOPadOut16mA at typ in both versions.
+within 0.004 % at every corner of both pads. For sg13g2_IOPadOut16mA at typ they are 446.15 ps rising in both
+versions, and 529.42 ps falling with nbv dropped against 529.41 ps with the transit time dropped.
 
 Measurements
 ============
