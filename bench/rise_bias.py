@@ -43,8 +43,9 @@ def gate_crossings(t, wave, start, stop):
     return found | {"pad 50%": study.crossing(t, wave["pad"], 0.5, start, stop) - start}
 
 
-def network_gates(bench, nodes, name, half=check.FIRST_HALF, step=study.GATE_STEP):
-    """Probe, pad and gate waveforms of the whole pad on one network over its first rising and falling edge."""
+def network_gates(bench, nodes, name, half=check.FIRST_HALF, step=study.GATE_STEP, path=None):
+    """Probe, pad and gate waveforms of the whole pad on one network over its first rising and falling edge. path is
+    the network file, by default the gate network of that name."""
     events = events_for(half)[:2]
     stop = check.FIRST_EDGE + 2 * half
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
@@ -52,7 +53,7 @@ def network_gates(bench, nodes, name, half=check.FIRST_HALF, step=study.GATE_STE
     # A print step of a tenth of a 2.5 ps maximum step, as the check would take, stopped heavy_load with 'Timestep
     # too small' at 0.8 ns, so both steps are the same here.
     vectors = bench.run("study_network_gates.sp", [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"], ["time", "probe", "pad", *names],
-                        f"gates on {name}", network=name, network_file=network_path(name).resolve(),
+                        f"gates on {name}", network=name, network_file=Path(path or network_path(name)).resolve(),
                         stimulus=playback.stimulus(events, bench.corner.vdd, extract.EDGE, stop), enable=enable,
                         ports=" ".join(bench.ports), ngate=nodes[0], pgate=nodes[1])
     wave = {"t": vectors["time"], "probe": vectors["probe"], "pad": vectors["pad"], "ngate": vectors[names[0]], "pgate": vectors[names[1]]}
