@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import contextlib
 import dataclasses
 import json
 import math
@@ -27,6 +28,10 @@ OUTPUT = study.STUDY / f"{SCRIPT}.json"
 # The stage alone must give the pad's edge time within the convergence rule of the check's transistor reference,
 # since the reference does not resolve a smaller difference.
 VALIDATION_LIMIT = check.REFERENCE_TIMING * 100
+# The output stage alone stops with 'Timestep too small' in quiet stretches far more often than the pad: at fast
+# on load_47r_10p at every step from 3.72 ps down to 1.30 ps in steps of 0.9. Its runs may therefore nudge the step
+# 15 times, where the check allows the pad 3.
+STAGE_NUDGES = 15
 CORNER_REASON = re.compile(r"^(rise|fall) error [-+]?\d+\.\d+ % on (\S+) ")
 
 
@@ -186,23 +191,38 @@ def cause_text(point, splits, commit):
     found, run = splits[point], f"(python3 bench/{SCRIPT}.py at {commit})"
     if "gates" in found:
         return f"cause measured at this point {run}: {parts_text(found)}"
+    # a row's pieces are split at '; ', which a failure message may hold
+    reason = found["reason"].replace("; ", ", ")
     other = resembling(point, splits)
     if other is None:
-        return f"cause not studied at this point {run}, since {found['reason']}, and no studied point of the same load and edge resembles it"
-    return f"cause not studied at this point {run}, since {found['reason']}, and it resembles the studied point {other.label}, where it is " \
+        return f"cause not studied at this point {run}, since {reason}, and no studied point of the same load and edge resembles it"
+    return f"cause not studied at this point {run}, since {reason}, and it resembles the studied point {other.label}, where it is " \
            f"{parts_text(splits[other])}"
 
 
-def nudged(work, step):
+def nudged(work, step, count=None):
     """(work(step), step) at the step, or at a step nudged down where ngspice stops with 'Timestep too small', as the
-    check does for its transistor deck."""
-    for nudge in range(check.NUDGES + 1):
+    check does for its transistor deck, at most count times."""
+    count = check.NUDGES if count is None else count
+    for nudge in range(count + 1):
         try:
             return work(step), step
         except SimulationError as error:
-            if "Timestep too small" not in str(error) or nudge == check.NUDGES:
+            if "Timestep too small" not in str(error) or nudge == count:
                 raise
             step *= check.NUDGE
+
+
+@contextlib.contextmanager
+def stage_steps(first, nudges=STAGE_NUDGES):
+    """run_point inside starts from the given step and may nudge it the given number of times. The stage starts from
+    the pad's kept step, so that its model is played back at that step or a finer one, as the row's model was."""
+    saved = check.first_step, check.NUDGES
+    check.first_step, check.NUDGES = (lambda delay: first), nudges
+    try:
+        yield
+    finally:
+        check.first_step, check.NUDGES = saved
 
 
 def cause_job(pad, corner_name, network, ibis_folder, output):
@@ -214,6 +234,7 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
     # The cache lies under the script's folder, so that removing build/study/runs/miss_cause makes a run cold.
     session = Session(folder, f"{pad} at {corner_name} on {network}: ", Path(output) / "runs" / SCRIPT)
     result = {"pad": pad, "corner": corner_name, "network": network}
+    part = "the set-up"
     try:
         path = network_file(network)
         bench = extract.Bench(session, pad, ports, corner, corner.header(), netlist.require(kit.ROOT))
@@ -227,10 +248,12 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
         result |= {"ibis": str(ibis), "network_file": str(path), "c_comp": col.c_comp, "pairing": heading["pairing"]}
 
         # the row's error
+        part = "the pad on this network"
         row = check.run_point(bench, col, solved, path, check.events_for, extract.EDGE)
         result["row"] = record(row)
 
         # gates on this network
+        part = "the pad's gates on this network"
         source = Path(bench.netlist).read_text()
         nodes, stage = study.gate_nodes(pad, source), study.output_stage(pad, source)
         (wave, events, _), gate_step = nudged(lambda step: bias.network_gates(bench, nodes, network, row.half, step, path),
@@ -239,10 +262,11 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
         result["gates"] = {"step": gate_step, "pwl_error": pwl_errors}
 
         # the stage's own fixtures and its model
+        part = "the output stage in its fixtures"
         fixtures, fixture_steps = {}, {}
         for key in bias.FIXTURES:
             fixtures[key], fixture_steps[" ".join(key)] = nudged(
-                lambda step: bias.stage_fixture(bench, stage, segments, *key, step=step), gate_step)
+                lambda step: bias.stage_fixture(bench, stage, segments, *key, step=step), gate_step, STAGE_NUDGES)
         result["fixture_steps"] = fixture_steps
         tables = {"pulldown": col.pulldown, "pullup": col.pullup, "gnd_clamp": col.gnd_clamp, "power_clamp": col.power_clamp}
         stage_column = bias.column_of(tables, fixtures, col.c_comp, corner.iovdd, bench.r_fixture)
@@ -252,12 +276,22 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
             stage_solved = f"the switching coefficients of the stage's fixtures cannot be solved: {error}"
 
         # the stage on this network, and the model of it
+        part = "the output stage on this network"
         stage_bench = bias.StageBench(bench, stage, segments)
-        result["stage"] = record(check.run_point(stage_bench, stage_column, stage_solved, path, stage_bench.events_for, extract.EDGE))
-    except IscorrError as error:
+        try:
+            with stage_steps(row.step):
+                staged = check.run_point(stage_bench, stage_column, stage_solved, path, stage_bench.events_for, extract.EDGE)
+        except check.TransistorFailure as error:
+            # run_point names the stage's waveform after the transistor pad that it stands in for
+            raise CauseError(f"the output stage alone, driven by the recorded gates, {str(error).split('the transistor waveform ', 1)[-1]}") from None
+        result["stage"] = record(staged)
+    except CauseError as error:
         result["failed"] = str(error)
+    except IscorrError as error:
+        result["failed"] = f"the run of {part} failed ({error})"
     except Exception:
-        result["failed"] = traceback.format_exc()
+        result["failed"] = f"the run of {part} failed ({traceback.format_exc().strip().splitlines()[-1]})"
+        result["traceback"] = traceback.format_exc()
     finally:
         (folder / "ngspice.log").write_text(session.log())
     result["seconds"] = time.time() - started
@@ -274,7 +308,7 @@ def run_jobs(arguments, workers):
             try:
                 results.append(future.result())
             except Exception as error:
-                results.append({"pad": each[0], "corner": each[1], "network": each[2], "failed": f"the worker stopped: {error!r}"})
+                results.append({"pad": each[0], "corner": each[1], "network": each[2], "failed": f"the worker stopped ({error!r})"})
         return results
 
 
@@ -287,8 +321,7 @@ def splits_of(points, results):
             found[point] = split(point.metric, result["row"], result["stage"])
         else:
             row = result.get("row")
-            found[point] = {"row": row["errors"][check.ERROR_KEYS[point.metric]] if row else math.nan,
-                            "reason": f"the measurement did not run through ({result['failed'].strip().splitlines()[-1]})"}
+            found[point] = {"row": row["errors"][check.ERROR_KEYS[point.metric]] if row else math.nan, "reason": result["failed"]}
     return found
 
 
@@ -325,7 +358,7 @@ def report(points, results, splits, causes, rows, write=print):
             write(f"note: {result['pad']} at {result['corner']} on {result['network']}: the stage ran at a half period of "
                   f"{halves[1] * 1e9:g} ns, the pad at {halves[0] * 1e9:g} ns")
         if "failed" in result:
-            write(f"failed: {result['pad']} at {result['corner']} on {result['network']}: {result['failed'].strip().splitlines()[-1]}")
+            write(f"failed: {result['pad']} at {result['corner']} on {result['network']}: {result['failed']}")
     for point in points:
         if point in rows:
             key, reason = rows[point]

@@ -149,6 +149,15 @@ def test_measured_cause_text():
         "as this load drives them")
 
 
+def test_a_failed_job_gives_its_reason_and_the_row_error():
+    failed = {"pad": POINT.pad, "corner": POINT.corner, "network": POINT.network, "row": record(1000 * PS, 9.11),
+              "failed": "the output stage alone, driven by the recorded gates, stops with 'Timestep too small'; at 16 steps"}
+    found = cause.splits_of([POINT], [failed])[POINT]
+    assert found == {"row": 9.11, "reason": failed["failed"]}
+    text = cause.cause_text(POINT, {POINT: found}, "abc1234")
+    assert "; " not in text and "'Timestep too small', at 16 steps" in text
+
+
 def test_cause_not_studied_names_the_point_it_resembles():
     other = cause.MissPoint("sg13g2_IOPadOut16mA", "typ", "load_100r_5p", "fall")
     unsplit = {"row": 9.11, "stage": 0.9, "reason": "the output stage alone misses"}
@@ -221,6 +230,28 @@ def test_a_run_that_keeps_stopping_fails():
     with pytest.raises(SimulationError, match="Timestep too small"):
         cause.nudged(work, 5 * PS)
     assert len(tried) == check.NUDGES + 1
+
+
+def test_nudges_are_counted_as_asked():
+    tried = []
+
+    def work(step):
+        tried.append(step)
+        raise SimulationError("Timestep too small")
+
+    with pytest.raises(SimulationError):
+        cause.nudged(work, 5 * PS, cause.STAGE_NUDGES)
+    assert len(tried) == cause.STAGE_NUDGES + 1
+
+
+def test_stage_steps_are_given_back_after_a_failure():
+    first, nudges = check.first_step, check.NUDGES
+    with pytest.raises(RuntimeError):
+        with cause.stage_steps(1.86 * PS):
+            assert check.first_step(20 * PS) == 1.86 * PS
+            assert check.NUDGES == cause.STAGE_NUDGES
+            raise RuntimeError
+    assert (check.first_step, check.NUDGES) == (first, nudges)
 
 
 def test_another_simulation_error_is_not_nudged():
