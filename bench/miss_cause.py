@@ -28,7 +28,7 @@ OUTPUT = study.STUDY / f"{SCRIPT}.json"
 # The stage alone must give the pad's edge time within the convergence rule of the check's transistor reference,
 # since the reference does not resolve a smaller difference.
 VALIDATION_LIMIT = check.REFERENCE_TIMING * 100
-# The output stage alone stops with 'Timestep too small' in quiet stretches far more often than the pad: at fast
+# The output stage alone stops with 'Timestep too small' in quiet stretches far more often than the pad, at fast
 # on load_47r_10p at every step from 3.72 ps down to 1.30 ps in steps of 0.9. Its runs may therefore nudge the step
 # 15 times, where the check allows the pad 3.
 STAGE_NUDGES = 15
@@ -214,15 +214,14 @@ def nudged(work, step, count=None):
 
 
 @contextlib.contextmanager
-def stage_steps(first, nudges=STAGE_NUDGES):
-    """run_point inside starts from the given step and may nudge it the given number of times. The stage starts from
-    the pad's kept step, so that its model is played back at that step or a finer one, as the row's model was."""
-    saved = check.first_step, check.NUDGES
-    check.first_step, check.NUDGES = (lambda delay: first), nudges
+def stage_nudges(count=STAGE_NUDGES):
+    """run_point inside may nudge its step count times."""
+    saved = check.NUDGES
+    check.NUDGES = count
     try:
         yield
     finally:
-        check.first_step, check.NUDGES = saved
+        check.NUDGES = saved
 
 
 def cause_job(pad, corner_name, network, ibis_folder, output):
@@ -279,7 +278,7 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
         part = "the output stage on this network"
         stage_bench = bias.StageBench(bench, stage, segments)
         try:
-            with stage_steps(row.step):
+            with stage_nudges():
                 staged = check.run_point(stage_bench, stage_column, stage_solved, path, stage_bench.events_for, extract.EDGE)
         except check.TransistorFailure as error:
             # run_point names the stage's waveform after the transistor pad that it stands in for

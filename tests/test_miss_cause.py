@@ -244,14 +244,13 @@ def test_nudges_are_counted_as_asked():
     assert len(tried) == cause.STAGE_NUDGES + 1
 
 
-def test_stage_steps_are_given_back_after_a_failure():
-    first, nudges = check.first_step, check.NUDGES
+def test_stage_nudges_are_given_back_after_a_failure():
+    nudges = check.NUDGES
     with pytest.raises(RuntimeError):
-        with cause.stage_steps(1.86 * PS):
-            assert check.first_step(20 * PS) == 1.86 * PS
+        with cause.stage_nudges():
             assert check.NUDGES == cause.STAGE_NUDGES
             raise RuntimeError
-    assert (check.first_step, check.NUDGES) == (first, nudges)
+    assert check.NUDGES == nudges
 
 
 def test_another_simulation_error_is_not_nudged():
