@@ -188,7 +188,7 @@ def resembling(point, splits):
 
 
 def cause_text(point, splits, commit):
-    found, run = splits[point], f"(python3 bench/{SCRIPT}.py at {commit})"
+    found, run = splits[point], f"(python3 bench/{SCRIPT}.py at commit {commit})"
     if "gates" in found:
         return f"cause measured at this point {run}: {parts_text(found)}"
     # a row's pieces are split at '; ', which a failure message may hold

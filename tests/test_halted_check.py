@@ -5,7 +5,7 @@ import subprocess
 
 from iscorr import check, cli, kit, pending
 from iscorr.spice import SimulationError
-from test_cli import CASES, kit_pad_file
+from test_cli import CASES, gather_here, kit_pad_file
 from test_run_point import COLUMN, HALT, SOLVED, Bench
 
 HALTED = re.escape(HALT[HALT.index("halted after"):])
@@ -28,16 +28,19 @@ def halting_job(pad, ports, corner_name, model, task, given, root="."):
     return heading | {"point": check.run_point(bench, COLUMN, SOLVED, path, check.events_for, 0.1e-9)}
 
 
-def check_in_process(monkeypatch):
+def check_in_process(monkeypatch, folder):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.setattr(cli.netlist, "require", lambda root: None)
-    monkeypatch.setattr(cli, "gather_jobs", lambda function, jobs, count: [function(*each) for each in jobs])
+    working = folder / "build" / "netlist" / "sg13g2_io.spi"
+    working.parent.mkdir(parents=True, exist_ok=True)
+    working.write_text("* stand-in for the working netlist\n")
+    monkeypatch.setattr(cli.netlist, "require", lambda root: working)
+    monkeypatch.setattr(cli, "gather_jobs", gather_here)
     monkeypatch.setattr(cli.check, "check_job", halting_job)
 
 
 def test_halted_transistor_deck_fails_the_check(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(tmp_path)
-    check_in_process(monkeypatch)
+    check_in_process(monkeypatch, tmp_path)
     path = kit_pad_file(tmp_path)
     status = cli.main(["check", path.name, "--corner", "typ", "--part", "playback", "--net", str(CASES / "lumped_load.cir")])
     assert status == 2
@@ -47,7 +50,7 @@ def test_halted_transistor_deck_fails_the_check(monkeypatch, tmp_path, capsys):
 
 def test_halted_transistor_deck_fails_the_audit_with_the_check_message(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(tmp_path)
-    check_in_process(monkeypatch)
+    check_in_process(monkeypatch, tmp_path)
     folder = tmp_path / "build" / "ibis"
     folder.mkdir(parents=True)
     for pad in kit.BUILT:

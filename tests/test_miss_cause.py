@@ -141,7 +141,7 @@ MEASURED = {"row": 9.11, "stage": 0.04, "two_table": 7.25, "gates": 1.86, "domin
 
 def test_measured_cause_text():
     text = cause.cause_text(POINT, {POINT: MEASURED}, "abc1234")
-    assert text == ("cause measured at this point (python3 bench/miss_cause.py at abc1234): mostly the two-table form, which gives "
+    assert text == ("cause measured at this point (python3 bench/miss_cause.py at commit abc1234): mostly the two-table form, which gives "
                     "+7.2 % with the gates as this load drives them, while the gate timing that the load imposes gives +1.9 points")
     gates = MEASURED | {"two_table": 2.0, "gates": 7.11, "dominant": "gates"}
     assert cause.cause_text(POINT, {POINT: gates}, "abc1234").endswith(
@@ -162,7 +162,7 @@ def test_cause_not_studied_names_the_point_it_resembles():
     other = cause.MissPoint("sg13g2_IOPadOut16mA", "typ", "load_100r_5p", "fall")
     unsplit = {"row": 9.11, "stage": 0.9, "reason": "the output stage alone misses"}
     text = cause.cause_text(POINT, {POINT: unsplit, other: MEASURED | {"row": 7.67}}, "abc1234")
-    assert text.startswith("cause not studied at this point (python3 bench/miss_cause.py at abc1234), since the output stage alone misses, "
+    assert text.startswith("cause not studied at this point (python3 bench/miss_cause.py at commit abc1234), since the output stage alone misses, "
                            "and it resembles the studied point sg13g2_IOPadOut16mA/typ/load_100r_5p/fall, where it is mostly the two-table form")
     alone = cause.cause_text(POINT, {POINT: unsplit}, "abc1234")
     assert alone.endswith("since the output stage alone misses, and no studied point of the same load and edge resembles it")

@@ -253,8 +253,8 @@ def test_a_sweep_gives_exactly_the_points_it_asks_for(tmp_path):
 
 
 def extract_past_its_ceiling(root):
-    """iscorr extract of one corner with a ceiling of once stop / step, which a V-t run passes, the I-V sweeps left
-    out and the corner's job run in this process; then the driver-off ramp in the same session."""
+    """iscorr extract with a ceiling of once stop / step, which the first V-t run of typ passes, the I-V sweeps left
+    out and the corner jobs run in this process; then the driver-off ramp in the same session."""
     import contextlib
     import io
     import os
@@ -273,10 +273,10 @@ def extract_past_its_ceiling(root):
 
     extract.session_for = session_for
     extract.Bench.iv_refined = lambda self: {}
-    cli.run_jobs = lambda function, arguments, jobs: [function(*each) for each in arguments]
+    cli.run_jobs = lambda function, arguments, jobs, name: [function(*each) for each in arguments]
     stderr = io.StringIO()
     with contextlib.redirect_stderr(stderr):
-        status = cli.main(["extract", "--pad", PAD, "--corner", "typ", "-o", str(Path(root) / "ibis"), "-j", "1"])
+        status = cli.main(["extract", "--pad", PAD, "--corner", "typ,slow,fast", "-o", str(Path(root) / "ibis"), "-j", "1"])
     corner = kit.corner("typ")
     name, ports = kit.pad(PAD)
     bench = extract.Bench(sessions[0], name, ports, corner, corner.header(), netlist.path(root))
