@@ -423,11 +423,12 @@ The accuracy gate and the termination study
        * ``tests/test_halted_check.py::test_halted_transistor_deck_fails_the_check``
        * ``tests/test_halted_check.py::test_halted_transistor_deck_fails_the_audit_with_the_check_message``
    * - G4
-     - The V-t transients ran at a fixed 10 ps step and were up to 0.66 % of the swing off a converged run, against
-       the 0.1 % that the extraction reports for its tables.
+     - The V-t transients ran at a fixed 10 ps step and were up to 0.66 % of the swing off a converged run (at commit
+       70a6e8b), against the 0.1 % that the extraction reports for its tables.
      - medium
-     - Fixed. The step halves until the waveform moves by less than 0.1 % of its swing, at most four times. The
-       converged tables moved the worst gate errors by at most 0.04 points.
+     - Fixed. The step halves until the waveform moves by less than 0.1 % of its swing, at most four times. When the
+       rule came in at commit 70a6e8b, the converged tables moved the worst gate errors by at most 0.04 points; the
+       command of that comparison is not recorded.
      - * ``tests/test_vt_step.py``
        * the extraction's printed step and movement in CI
    * - G5

@@ -279,12 +279,8 @@ fails the extraction with the pad, corner, edge, fixture, step and movement name
 are empty, differ in length or do not span the stop time. ``extract`` prints the finest step of the three corners and
 the largest movement for each table, and ``build/results/PAD/extract.json`` keeps both for each corner.
 
-In the extraction of this revision every waveform of both pads settled within 20 ns and converged at 5, 2.5 or
-1.25 ps, and the kept runs moved by 0.004 % to 0.099 % of the swing from the run before. The runs at the former fixed
-step of 10 ps were 0.07 % to 0.66 % of the swing off the kept runs, the most for sg13g2_IOPadOut4mA at fast on the
-rising edge into 0 V. Checked on the gate's fifteen networks with the check code of the commit that fixed the
-networks, the converged tables moved the worst errors by at most 0.04 percentage points and 0.01 mV against tables
-made at 10 ps, and changed no verdict.
+In the extraction of CI at commit d98b7c5 every waveform of both pads converged at 5, 2.5 or 1.25 ps, and the kept
+runs moved by 0.004 % to 0.099 % of the swing from the run before.
 
 The three corners share one time column, made from the union of their time points, and a corner that settled earlier
 holds its final value. Up to 1000 points are placed until linear interpolation is within 0.1 % of each column's
@@ -296,7 +292,7 @@ Fixture resistance
 R_fixture is 50 ohm for every pad, and no other rule is in use. The fixture is never chosen by the results of the
 check, because the gate's networks must stay unused by the extraction. ``extract --fixture`` takes another value for
 a trial and says so in its log. A trial is judged on networks outside the gate and outside the termination study,
-and none is adopted on this revision.
+and none is adopted.
 
 Check
 =====
@@ -667,12 +663,70 @@ sg13g2_IOPadOut16mA      fast    13.98 on pullup_iovdd        10.48 on thevenin_
 No study level error reaches 2 mV. The model is slower than the transistor on every study miss but one
 (sg13g2_IOPadOut16mA at fast on load_150r, fall -6.08 %).
 
-Cause of the misses
+Cause at each point
 -------------------
 
-``bench/termination_study.py`` studies the worst study points on the extracted files, the full file for
-sg13g2_IOPadOut16mA. On this revision its default
-points are sg13g2_IOPadOut16mA at slow on thevenin_midrail (fall +14.70 %, the worst of the study) and at fast on
+``bench/miss_cause.py`` measures the cause of each miss on the pending list at the point of its row, and the row
+states it. It first plays back the checked file on the pad as the check does, which gives the row's error. It then
+records the pad's N and P output gates on the same network over the point's half period, at the smaller of the
+point's step and 5 ps, and drives the output stage alone with them. The stage must give the pad's rise or fall time
+within 0.5 %, the convergence rule of the transistor reference, or the point gets no split. A model of the stage is
+then made from its own 50 ohm fixtures to 0 V and iovdd, driven by the same gates, with the I-V tables and C_comp of
+the checked file, and played back against the stage on the network. Its error is the part of the two-table form with
+the gate timing of this load. The row's error less that part is the gate timing that the load imposes, with whatever
+else differs between the fixtures and the network. The stage alone stops with ``Timestep too small`` in quiet
+stretches far more often than the pad, so its runs may nudge the step 15 times where the check nudges 3 times.
+
+The figures below come from ``python3 bench/miss_cause.py --ibis build/ibis -j 3`` at commit 1e4f759, run cold in
+717 s on three workers. Errors are in percent and the gate part in points. The stage column is the stage alone
+against the pad.
+
+====================  ======  ==================  ======  ======  ======  =========  =========
+pad                   corner  network             metric  row     stage   two-table  gate part
+====================  ======  ==================  ======  ======  ======  =========  =========
+sg13g2_IOPadOut16mA   typ     r0_z30_td50p_c0p5   fall    -7.53   +0.00   +5.48      -13.01
+sg13g2_IOPadOut16mA   slow    r0_z30_td50p_c0p5   fall    -8.24   -0.00   +6.16      -14.40
+sg13g2_IOPadOut16mA   fast    r0_z30_td50p_c0p5   fall    -6.52   stops   not run    not run
+sg13g2_IOPadOut16mA   typ     load_100r_5p        fall    +7.67   -0.01   +6.63      +1.03
+sg13g2_IOPadOut16mA   typ     load_47r_10p        fall    +6.09   -0.02   +3.84      +2.25
+sg13g2_IOPadOut16mA   typ     pullup_iovdd        rise    +12.30  -0.02   +21.42     -9.12
+sg13g2_IOPadOut16mA   typ     thevenin_midrail    rise    +10.34  -0.17   +14.33     -3.98
+sg13g2_IOPadOut16mA   typ     thevenin_midrail    fall    +13.69  +0.06   +17.61     -3.93
+sg13g2_IOPadOut16mA   slow    pullup_iovdd        rise    +7.10   -0.04   +12.57     -5.47
+sg13g2_IOPadOut16mA   slow    thevenin_midrail    rise    +9.79   +0.03   +11.92     -2.13
+sg13g2_IOPadOut16mA   slow    thevenin_midrail    fall    +14.70  +0.02   +17.72     -3.02
+sg13g2_IOPadOut16mA   fast    load_100r_5p        fall    +9.11   -0.01   +5.96      +3.16
+sg13g2_IOPadOut16mA   fast    load_150r           fall    -6.08   -0.01   +14.16     -20.24
+sg13g2_IOPadOut16mA   fast    load_47r_10p        fall    +8.51   -0.01   +3.99      +4.51
+sg13g2_IOPadOut16mA   fast    pullup_iovdd        rise    +13.98  +0.01   +21.77     -7.79
+sg13g2_IOPadOut16mA   fast    terminated_line     fall    +9.70   -0.00   +13.28     -3.58
+sg13g2_IOPadOut16mA   fast    thevenin_midrail    rise    +12.00  +0.13   +18.10     -6.09
+sg13g2_IOPadOut16mA   fast    thevenin_midrail    fall    +10.48  -0.02   +16.16     -5.68
+sg13g2_IOPadOut4mA    typ     thevenin_midrail    rise    +5.28   +0.02   +4.91      +0.37
+sg13g2_IOPadOut4mA    typ     thevenin_midrail    fall    +12.29  +0.04   +9.61      +2.69
+sg13g2_IOPadOut4mA    slow    thevenin_midrail    rise    +6.62   +0.37   +5.39      +1.23
+sg13g2_IOPadOut4mA    slow    thevenin_midrail    fall    +10.86  +0.07   +9.78      +1.08
+sg13g2_IOPadOut4mA    fast    load_150r           fall    +5.71   -0.05   +6.52      -0.81
+====================  ======  ==================  ======  ======  ======  =========  =========
+
+The stage alone stays within 0.37 % of the pad at every measured point. On 18 of the 20 termination rows the
+two-table form is the larger part, and the model is slower than the pad because of it. The gate timing is the larger
+part on the two measured corner rows, where the model falls too fast, and on two termination rows of
+sg13g2_IOPadOut16mA at fast: load_150r, the one study miss where the model is faster (-20.24 points against
++14.16 %), and load_47r_10p, narrowly (+4.51 points against +3.99 %). On load_47r_10p at typ and fast and on thevenin_midrail rising for sg13g2_IOPadOut4mA at typ
+the two-table part alone stays within the 5 % bound, and the row misses only because the gate part adds to it. Where
+the gate part is negative, the two-table form alone misses by more than the row states, up to +21.77 % on
+pullup_iovdd. The two-table part is not confined to loads with a DC path, since it reaches +5.48 % and +6.16 % on
+r0_z30_td50p_c0p5, which has none. At fast on r0_z30_td50p_c0p5 the stage alone stops at every one of its 16 steps
+from 3.767 ps to 0.7755 ps in the quiet high state, so that row states that no cause was studied there and names typ
+on the same network as the point it resembles.
+
+Studies of the two-table form
+-----------------------------
+
+Two studies show the mechanism of the two-table part on pads and corners as a whole. ``bench/termination_study.py``
+studies the worst study points on the extracted files, the full file for sg13g2_IOPadOut16mA. Its default points
+are sg13g2_IOPadOut16mA at slow on thevenin_midrail (fall +14.70 %, the worst of the study) and at fast on
 pullup_iovdd (rise +13.98 %), and sg13g2_IOPadOut4mA at typ on thevenin_midrail (fall +12.29 %) and at fast on
 load_150r (fall +5.71 %). Each point runs in its own worker with its own ngspice session. The figures below come from
 one cold run at commit 13da302, ``python3 bench/termination_study.py -o build/study/final``, which took 814 s on two
@@ -711,7 +765,7 @@ on both edges, always at 0 V or at iovdd. For sg13g2_IOPadOut16mA at typ, fallin
 stands at 1.77 V and the P gate at 0.67 V, and the best fit, Ku of 0.55 and Kd of 0.20, misses by 1.35 mA at 3.3 V.
 A partly-on output transistor is saturated over most of the sweep, so its current is not a scaled copy of the
 full-drive table, and a load whose operating point lies away from the two fixtures' sees the difference. The run that
-made these figures is ``python3 bench/output_stage_fit.py`` at commit 216d01e on the files of this revision, 5 s on a
+made these figures is ``python3 bench/output_stage_fit.py`` at commit 216d01e on the files extracted there, 5 s on a
 warm cache.
 
 The two-table form is what every IBIS simulator plays back, so the written files keep it, and no bound is widened
@@ -724,7 +778,7 @@ Rise times of sg13g2_IOPadOut16mA
 The rise times of sg13g2_IOPadOut16mA read 2.9 % short at every corner, on short_trace at typ and fast and on
 r30_z90_td50p_c3p2 at slow. ``bench/rise_bias.py`` records both gates of the output stage at typ in the four fixtures
 of the extraction and on tline_probe, short_trace, long_line and heavy_load, and plays back variants of the model on
-those networks. The figures below come from one run of it at commit 216d01e on the files of this revision (307 s).
+those networks. The figures below come from one run of it at commit 216d01e on the files extracted there (307 s).
 
 On the rising edge the P gate crosses 50 % of its swing 1090 ps after the c2p edge into 50 ohm to 0 V and 1166 ps
 after it into 50 ohm to iovdd, and between 1090 ps and 1093 ps on the four networks. The end of its swing follows the
@@ -744,7 +798,7 @@ The bias is not in the tables or the step. On short_trace, halving the check's s
 points, fresh I-V tables at full resolution by 0.08 points and both together by 0.12 points. C_comp 10 % higher or
 lower moves it by 0.21 points. The same stage driven by one load-independent gate waveform still misses its fall time
 by 1.54 % on short_trace, which this study does not explain. The fall-time miss of sg13g2_IOPadOut16mA on
-r0_z30_td50p_c0p5 was not studied further. On the falling edge the P gate crosses 50 % at 1142 ps into 50 ohm to 0 V
+r0_z30_td50p_c0p5 is split in Cause at each point. On the falling edge the P gate crosses 50 % at 1142 ps into 50 ohm to 0 V
 and at 1333 ps into 50 ohm to iovdd, against 1300 ps to 1359 ps on the four networks.
 
 Budgets
