@@ -1,10 +1,8 @@
 import argparse
-import concurrent.futures
 import contextlib
 import dataclasses
 import json
 import math
-import multiprocessing
 import re
 import subprocess
 import sys
@@ -299,16 +297,8 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
 
 
 def run_jobs(arguments, workers):
-    context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as executor:
-        futures = [executor.submit(cause_job, *each) for each in arguments]
-        results = []
-        for each, future in zip(arguments, futures):
-            try:
-                results.append(future.result())
-            except Exception as error:
-                results.append({"pad": each[0], "corner": each[1], "network": each[2], "failed": f"the worker stopped ({error!r})"})
-        return results
+    return study.gather(cause_job, arguments, workers,
+                        lambda each, reason: {"pad": each[0], "corner": each[1], "network": each[2], "failed": f"the worker stopped ({reason})"})
 
 
 def splits_of(points, results):

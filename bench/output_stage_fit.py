@@ -1,8 +1,6 @@
 import argparse
-import concurrent.futures
 import json
 import math
-import multiprocessing
 import re
 import sys
 import time
@@ -14,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from iscorr import IscorrError, extract, kit, netlist, tables
+from iscorr import IscorrError, cli, extract, kit, netlist, tables
 from iscorr.ibis import parser
 
 PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA")
@@ -270,22 +268,21 @@ def revision():
     return git("rev-parse", "--short", "HEAD") + (f" with {', '.join(changed)} changed" if changed else "")
 
 
-def pool(jobs):
-    return concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn"),
-                                                  max_tasks_per_child=1)
+def guarded(function, *arguments):
+    try:
+        return function(*arguments)
+    except IscorrError:
+        raise
+    except Exception as error:
+        raise IscorrError(f"{type(error).__name__}: {error}") from error
 
 
-def gather(function, arguments, jobs):
-    """Each job's result, or the text of the error that stopped it."""
-    with pool(jobs) as executor:
-        futures = [executor.submit(function, *each) for each in arguments]
-        outcomes = []
-        for each, future in zip(arguments, futures):
-            try:
-                outcomes.append(future.result())
-            except Exception as error:
-                outcomes.append({"job": list(each), "failed": f"{type(error).__name__}: {error}"})
-        return outcomes
+def gather(function, arguments, jobs, failed=None):
+    """Each job's result, or failed(job, reason) where it stopped; a worker that dies is run once more."""
+    failed = failed or (lambda each, reason: {"job": [str(part) for part in each], "failed": reason})
+    outcomes = cli.gather_jobs(guarded, [(function, *each) for each in arguments], jobs,
+                               lambda function, *each: " at ".join(str(part) for part in each[:3]))
+    return [failed(each, str(outcome)) if isinstance(outcome, Exception) else outcome for each, outcome in zip(arguments, outcomes)]
 
 
 def report(results, write=print):

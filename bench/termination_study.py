@@ -1,9 +1,7 @@
 import argparse
-import concurrent.futures
 import dataclasses
 import json
 import math
-import multiprocessing
 import sys
 import time
 import traceback
@@ -17,6 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from iscorr import IscorrError, check, extract, kit, metrics, netlist, playback, tables  # noqa: E402
 from iscorr.ibis import parser  # noqa: E402
 from iscorr.spice import Session  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import output_stage_fit  # noqa: E402
 
 POINTS = ("sg13g2_IOPadOut16mA:slow:thevenin_midrail", "sg13g2_IOPadOut16mA:fast:pullup_iovdd", "sg13g2_IOPadOut4mA:typ:thevenin_midrail",
           "sg13g2_IOPadOut4mA:fast:load_150r")
@@ -540,18 +541,11 @@ def report(results, seconds, workers, stream):
 
 
 def run_jobs(jobs, workers):
-    context = multiprocessing.get_context("spawn")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as executor:
-        futures = [executor.submit(study_job, *job) for job in jobs]
-        results = []
-        for job, future in zip(jobs, futures):
-            point = job[0]
-            try:
-                results.append(future.result())
-            except Exception as error:
-                results.append({"pad": point.pad, "corner": point.corner, "network": point.network.stem,
-                                "failed": f"the worker stopped: {error!r}"})
-        return results
+    def failed(job, reason):
+        point = job[0]
+        return {"pad": point.pad, "corner": point.corner, "network": point.network.stem, "failed": f"the worker stopped: {reason}"}
+
+    return output_stage_fit.gather(study_job, jobs, workers, failed)
 
 
 def main(argv=None):
