@@ -16,7 +16,7 @@ import rise_bias as bias  # noqa: E402
 import termination_study as terminations  # noqa: E402
 
 from iscorr import IscorrError, check, extract, kit, netlist, pending, playback  # noqa: E402
-from iscorr.spice import Session, SimulationError  # noqa: E402
+from iscorr.spice import Session, SimulationError, stop_reason  # noqa: E402
 
 SCRIPT = "miss_cause"
 CASES = kit.ROOT / "tests" / "cases"
@@ -199,14 +199,14 @@ def cause_text(point, splits, commit):
 
 
 def nudged(work, step, count=None):
-    """(work(step), step) at the step, or at a step nudged down where ngspice stops with 'Timestep too small', as the
-    check does for its transistor deck, at most count times."""
+    """(work(step), step) at the step, or at a step nudged down where the run stops or is halted, as the check does,
+    at most count times."""
     count = check.NUDGES if count is None else count
     for nudge in range(count + 1):
         try:
             return work(step), step
         except SimulationError as error:
-            if "Timestep too small" not in str(error) or nudge == count:
+            if stop_reason(error) is None or nudge == count:
                 raise
             step *= check.NUDGE
 

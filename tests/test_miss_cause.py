@@ -253,6 +253,19 @@ def test_stage_nudges_are_given_back_after_a_failure():
     assert check.NUDGES == nudges
 
 
+def test_a_halted_run_is_nudged_like_a_stop():
+    tried = []
+
+    def work(step):
+        tried.append(step)
+        if len(tried) < 2:
+            raise SimulationError("deck: halted after 2040003 accepted time points, past the ceiling of 2040000 (50 x stop / step)")
+        return "ran"
+
+    assert cause.nudged(work, 5 * PS) == ("ran", pytest.approx(5 * PS * check.NUDGE, rel=1e-12, abs=0))
+    assert len(tried) == 2
+
+
 def test_another_simulation_error_is_not_nudged():
     tried = []
 
