@@ -77,8 +77,7 @@ def parse_point(text, cases=CASES):
 
 
 def pending_points(text, cases=CASES):
-    """{point: (key, reason)} of the termination and corner rows of a pending list. A corner row names its
-    metric and network in its stated error."""
+    """{point: (key, reason)} of the termination and corner rows; a corner row's point comes from its stated error."""
     found = {}
     for key, reason in pending.rows(text):
         study_row, corner_row = pending.STUDY_ROW.fullmatch(key), pending.CORNER_ROW.fullmatch(key)
@@ -140,8 +139,7 @@ def figure(record, what, *keys):
 
 
 def split(metric, row, stage, limit=VALIDATION_LIMIT):
-    """The row's error split into the part of the two-table form and the rest, from the records of the pad and of the
-    stage driven by the pad's recorded gates. Where the split cannot be trusted, the reason is given instead."""
+    """The row's error, its two-table part and the rest, or the reason the split cannot be trusted."""
     key = check.ERROR_KEYS[metric]
     found = {"row": figure(row, "the pad", "errors", key)}
     if row.get("failure") or not math.isfinite(found["row"]):
@@ -174,8 +172,7 @@ def parts_text(found):
 
 
 def resembling(point, splits):
-    """The measured point of the same load and edge that point resembles most: the same pad first, then the
-    nearest row error. None where no such point was measured."""
+    """The measured point of the same load and edge, the same pad first and then the nearest row error, or None."""
     candidates = [(other, found) for other, found in splits.items()
                   if other != point and "gates" in found and (other.network, other.metric) == (point.network, point.metric)]
     if not candidates:

@@ -72,9 +72,7 @@ def current(table, at):
 
 
 def fit(v, swept, vcc, pullup, pulldown, gnd_clamp=None, power_clamp=None):
-    """(Ku, Kd, fitted current) of the least-squares fit of swept = Ku pullup(vcc - v) + Kd pulldown(v) + clamps.
-
-    Currents flow into the pad, as in the IBIS tables; the clamp tables are added as they are."""
+    """(Ku, Kd, fitted current) of swept = Ku pullup(vcc - v) + Kd pulldown(v) + clamps, currents into the pad."""
     if pullup is None or pulldown is None:
         raise IscorrError("the fit needs both the pull-up and the pull-down table")
     v, swept = np.asarray(v, dtype=float), np.asarray(swept, dtype=float)
@@ -87,8 +85,7 @@ def fit(v, swept, vcc, pullup, pulldown, gnd_clamp=None, power_clamp=None):
 
 
 def worst_miss(v, swept, fitted):
-    """The largest miss of the fit: {"v", "miss_a", "miss_pct"}, the miss signed as fit minus sweep and given in %
-    of the largest swept current. The first of equal misses wins."""
+    """{"v", "miss_a", "miss_pct"}: fit minus sweep, in % of the largest swept current; the first of equals wins."""
     v, swept, fitted = (np.asarray(array, dtype=float) for array in (v, swept, fitted))
     if v.size == 0 or v.shape != swept.shape or v.shape != fitted.shape:
         raise IscorrError("the worst miss needs a swept and a fitted current at every swept voltage")
@@ -160,8 +157,7 @@ def output_stage(pad, source):
 
 
 def session(script, pad, corner_name):
-    """A libngspice session of the study in its own run folder. Its result cache lies under the script's folder,
-    apart from the product's, so that removing build/study/runs/SCRIPT makes the next run cold."""
+    """A session whose cache lies under build/study/runs/SCRIPT, apart from the product's, so that it can be run cold."""
     from iscorr.spice import Session
 
     folder = STUDY / "runs" / script / pad / corner_name

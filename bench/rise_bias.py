@@ -44,8 +44,7 @@ def gate_crossings(t, wave, start, stop):
 
 
 def network_gates(bench, nodes, name, half=check.FIRST_HALF, step=study.GATE_STEP, path=None):
-    """Probe, pad and gate waveforms of the whole pad on one network over its first rising and falling edge. path is
-    the network file, by default the gate network of that name."""
+    """Probe, pad and gate waveforms over the first two edges; path defaults to the gate network of that name."""
     events = events_for(half)[:2]
     stop = check.FIRST_EDGE + 2 * half
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
@@ -145,11 +144,9 @@ def fresh_tables(bench):
 
 
 def gate_segment(t, ngate, pgate):
-    """One recorded edge of both gates, cut where both have settled and thinned to GATE_PWL_POINTS points; and the
-    thinning error as a share of the swing.
-
-    PWL breakpoints in the quiet stretch after an edge stopped the stage deck with 'Timestep too small' at some of
-    them, so the segment ends one point after the last one more than GATE_SETTLED off its final value."""
+    """(segment, thinning error as a share of the swing) of one recorded edge of both gates."""
+    # PWL breakpoints in the quiet stretch after an edge stopped the stage deck with 'Timestep too small', so the
+    # segment ends one point after the last one more than GATE_SETTLED off its final value
     moving = (np.abs(ngate - ngate[-1]) > GATE_SETTLED) | (np.abs(pgate - pgate[-1]) > GATE_SETTLED)
     end = min(int(np.flatnonzero(moving)[-1]) + 2, t.size) if moving.any() else 2
     t, ngate, pgate = t[:end], ngate[:end], pgate[:end]
@@ -315,8 +312,7 @@ def stage_part(bench, stage, iv_full, c_comp, fixture_waves, network_waves, resu
 
 
 def bias_job(pad, corner_name):
-    """One worker: every run of the study for one pad and corner. A part that fails is kept as failed and the
-    parts that do not need it still run."""
+    """Every run of the study for one pad and corner; a failed part is kept, and the parts that do not need it run."""
     started = time.time()
     bench, folder = study.bench_for("rise_bias", pad, corner_name)
     try:

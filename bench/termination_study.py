@@ -88,8 +88,7 @@ def move_pct(value, reference):
 
 
 def largest_difference(first, second):
-    """(signed difference, time) of the largest |a - b| between two sampled curves (t, a) and (t, b), on the union
-    of their time points within the span that both cover. The earliest of equal magnitudes wins."""
+    """(a - b, time) of the largest |a - b| on the union of time points that both cover; the earliest of equals wins."""
     for (t, values), name in ((first, "first"), (second, "second")):
         if t is None or values is None or len(t) < 2 or len(t) != len(values):
             raise StudyError(f"the {name} curve needs at least two time points with one value each")
@@ -168,8 +167,7 @@ def transistor_wave(bench, point, half, step):
 
 
 def model_wave(bench, col, point, half, step, reltol=None):
-    """The model deck of run_point at a given half period and maximum step. The deck has no header, so a reltol
-    goes in after the behavioural subcircuit."""
+    """The model deck of run_point; the deck has no header, so a reltol follows the behavioural subcircuit."""
     events = events_for(half)
     stop = check.FIRST_EDGE + 2.5 * half
     solved, _ = playback.switching(col)

@@ -66,9 +66,7 @@ def _elements(text):
 
 
 def network_form(text):
-    """(series ohm, Zo ohm, Td s, probe F) of a network of the specification's form: a series resistor from pad
-    (left out at 0 ohm), one lossless line to probe, and a capacitance from probe to ground, with no other
-    element. Any other network is refused with the element that breaks the form."""
+    """(series ohm, Zo ohm, Td s, probe F), or a refusal that names the element outside the form."""
     resistors, lines, capacitors = [], [], []
     elements = _elements(text)
     for name, nodes, _ in elements:
@@ -234,25 +232,13 @@ def edge_samples(t, found):
 
 
 def first_step(delay):
-    """The maximum step that a point starts from: the smaller of MAX_STEP and a fifth of the line delay, times
-    STEP_SKEW.
-
-    A step that divides the line delay puts time points a rounding error away from the line's breakpoints, where
-    ngspice stops with 'Timestep too small' or never returns: the model deck of sg13g2_IOPadOut16mA at fast on
-    r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and at 2.6 ps and had not returned after 300 s at 2.5 ps. Such a run
-    now ends at the ceiling of its accepted time points, and run_point nudges the step."""
+    # Skewed so that no step divides the line delay: time points a rounding error away from the line's breakpoints
+    # stop ngspice or keep it from returning (sg13g2_IOPadOut16mA at fast on r60_z60_td50p_c20 at 2.5 ps).
     return (min(MAX_STEP, delay / 5) if delay else MAX_STEP) * STEP_SKEW
 
 
 def run_point(bench, col, solved, path, events_for, edge_time):
-    """One network: the half period grows until the transistor's probe settles, the time step shrinks until each
-    edge holds EDGE_SAMPLES points and then until the transistor's metrics stop moving, and the model is played
-    back with the step of the kept run. Where either deck stops or is halted, both run again at steps nudged
-    down by NUDGE, up to NUDGES times. solved is the reason text instead of the coefficients when the model's
-    switching coefficients could not be solved.
-
-    ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a maximum step that suits
-    the line can still leave a fast far-end edge with a handful of points."""
+    """The check point of one network; solved is the coefficients, or the reason they could not be solved."""
     text = read_network(path)
     delay = playback.line_delay(text)
     step = first_step(delay)
@@ -273,8 +259,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         return TransistorFailure(f"{bench.pad} at {bench.corner.name} on {point.network}: the transistor waveform {problem}")
 
     def tried(deck, half, step, why, run):
-        """The run, or None where its deck stopped with 'Timestep too small' or was halted at its ceiling; the point
-        records each run with the reason for its step and its outcome."""
+        """The run, or None where its deck stopped or was halted; every try is recorded on the point."""
         try:
             found = run()
         except SimulationError as error:
@@ -287,9 +272,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         return found
 
     def attempt(half, step, why):
-        """(run, step) of the transistor deck at the step, or at a step nudged down where its run stops or is
-        halted: one of a line's breakpoints then fell a rounding error away from another breakpoint, and another
-        step moves them apart."""
+        # a stop falls where a breakpoint of the line lies a rounding error from another, and another step parts them
         outcomes = []
         for nudge in range(NUDGES + 1):
             reason = why if nudge == 0 else f"nudge {nudge} after the transistor deck"
@@ -318,6 +301,8 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             found = metrics.measure(t, reference, windows)
         except metrics.MetricError as error:
             raise failure(f"cannot be measured: {error}") from None
+        # ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step that suits the
+        # line can still leave a fast far-end edge with a handful of points
         samples = edge_samples(t, found)
         if samples < EDGE_SAMPLES:
             if halvings == STEP_HALVINGS:
@@ -462,9 +447,7 @@ FIGURES = {"rise_error_pct": "rise", "fall_error_pct": "fall", "duty_error_pct":
 
 
 def worst_cases(result):
-    """{figure: (network, signed error, well-posed points)} over the points where the figure's metric is well posed.
-
-    The error is nan where no point is well posed, or where the model could not be measured on one of them."""
+    """{figure: (network, signed error, well-posed points)}, nan where the model could not be measured on one."""
     found = {}
     for name, metric in FIGURES.items():
         key = ERROR_KEYS[metric]
@@ -482,8 +465,7 @@ def worst_cases(result):
 
 
 def figures(result):
-    """The name = number figures of one pad and corner from the parts that were run; magnitudes, with nan where a
-    figure has no value. well_posed_points is the least count of well-posed points over the five metrics."""
+    """Magnitudes for signoff, nan where a figure has no value; well_posed_points is the least of the five counts."""
     found = {}
     if "points" in result:
         cases = worst_cases(result)
@@ -497,10 +479,7 @@ def figures(result):
 
 
 def verdict(result, bounds, needed):
-    """("pass", "miss" or "undecided", reasons) of one pad and corner under the specification's bounds.
-
-    A miss of any bound decides. Without one, a metric with fewer than needed well-posed points leaves the
-    pad and corner undecided."""
+    """("pass", "miss" or "undecided", reasons); a miss decides before a short count of well-posed points."""
     cases = worst_cases(result) if "points" in result else {}
     found = figures(result)
     misses, short = [], []
@@ -664,9 +643,7 @@ def file_digest(path):
 
 
 def store(result, source, bounds, needed, root="."):
-    """build/results/PAD/CORNER/PART.json for each part of the check that was run, with the checked file's digest so
-    that a reader can tell a result of another file apart. The tables and the playback each carry their own figures
-    and verdict."""
+    """build/results/PAD/CORNER/PART.json of each part that was run, with the digest of the checked file."""
     import json
 
     folder = Path(root) / "build" / "results" / result["pad"] / result["corner"]

@@ -53,8 +53,7 @@ BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.
 
 
 def stop_reason(error):
-    """How a run that another step may cure ended: it stopped with 'Timestep too small' or was halted at its
-    ceiling. None for any other error."""
+    """How a run that another step may cure ended, or None for any other error."""
     text = str(error)
     if "Timestep too small" in text:
         return "stops with 'Timestep too small'"
@@ -77,11 +76,7 @@ def _sweep_points(start, stop, step, line):
 
 
 def nominal(line):
-    """(points, unit) that an analysis line asks for: stop over the maximum step of a transient, the points of a
-    sweep, one for an operating point; None for a command that runs no analysis.
-
-    The maximum step is the tran line's tmax, or else ngspice's own default, the smaller of tstep and a fiftieth
-    of the span."""
+    """(points, unit) that an analysis line asks for, or None for a command that runs no analysis."""
     words = line.split()
     kind = words[0].lower() if words else ""
     if kind in UNBOUNDED:
@@ -97,6 +92,7 @@ def nominal(line):
         values = [_value(word, line) for word in numbers[:4]]
         step, stop = values[0], values[1]
         start = values[2] if len(values) > 2 else 0.0
+        # without tmax, ngspice's own largest step
         largest = values[3] if len(values) > 3 and values[3] > 0 else min(step, (stop - start) / 50)
         if not (stop > 0 and largest > 0):
             raise IscorrError(f"the analysis '{line}' has no positive stop time and step")
@@ -165,7 +161,7 @@ def expand_deck(text):
 
 
 class Session:
-    """One libngspice session. The library keeps global state, so a process holds at most one."""
+    """The one libngspice session of a process, since the library keeps global state."""
 
     _lib = None
 
@@ -326,7 +322,7 @@ class Session:
         return None
 
     def simulate(self, deck, commands, vectors, what="", corner=""):
-        """Run one point: the deck, then the alter lines and the analysis. Every altered value is set by every point."""
+        """The deck, then its alter lines and analysis; every point sets every altered value."""
         name = cache.key([expand_deck(deck), *commands, *vectors, corner, self.library, *self.osdi])
         found = cache.load(name, self.root, vectors)
         if found is not None:
