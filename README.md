@@ -22,6 +22,7 @@ The second runs the tests:
 |---|---|
 | Python 3.11 with numpy, scipy, pandas and matplotlib | iscorr itself, installed by the first command |
 | pytest | the tests |
+| `setpriv` from util-linux, and `patch` | tests that deny a file to root, and the planted faults and mutants |
 | ngspice-45 as a shared library (`libngspice.so.0`) | every simulation, driven through ctypes |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | device models, OSDI files and the IO netlist |
 | `signoff` | the project's sign-off |
