@@ -297,7 +297,10 @@ def main(argv=None):
         text = path.read_text()
         table = rows(text)
         accuracy = accuracy_rows(text)
-    except (OSError, IscorrError) as error:
+    except OSError as error:
+        print(f"pending: cannot read the pending list {path}: {error.strerror}", file=sys.stderr)
+        return 2
+    except IscorrError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 2
     left_out = missed(table)

@@ -263,8 +263,7 @@ def test_pending_list_that_is_a_folder_or_unreadable_fails_in_one_line(tmp_path)
     for name, denied, reason in (("adir", False, "Is a directory"), ("pending", True, "Permission denied")):
         finished = iscorr(tmp_path, name, module="iscorr.pending", denied=denied)
         assert finished.returncode == 2
-        assert one_line(finished).startswith("pending: ")
-        assert name in one_line(finished) and reason in one_line(finished)
+        assert one_line(finished) == f"pending: cannot read the pending list {name}: {reason}"
     assert not (tmp_path / "build").exists()
 
 
