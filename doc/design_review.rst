@@ -310,7 +310,7 @@ Findings of the review of the revised plan
        ill-conditioned. Rise time uses the rising edge, fall time the falling edge, the duty cycle both rising edges
        and the falling edge, and the levels none. Every well-posed metric is gated, every ill-posed one is reported
        with its reason and its error, and each metric needs three well-posed points.
-     - In the CI run of this revision, tline_probe is ill-posed for the rise time of sg13g2_IOPadOut4mA at typ,
+     - In the CI run at commit 4f6e11e, tline_probe is ill-posed for the rise time of sg13g2_IOPadOut4mA at typ,
        and its fall time is gated at -0.04 %. In the termination study, the fall of sg13g2_IOPadOut16mA at typ on
        terminated_line is ill-posed and listed with its error of 14.04 %.
 
@@ -352,7 +352,7 @@ Rules changed by the mutation review of the measurement code
        and more than one makes the metrics of that edge ill-posed with the count as the reason. A crossing inside a
        level window breaks the 5 mV settling rule, so the half period doubles and, after the last doubling, the
        check fails.
-     - In the CI run of this revision, the 50 % rising threshold of sg13g2_IOPadOut4mA on terminated_line, now a
+     - In the CI run at commit 4f6e11e, the 50 % rising threshold of sg13g2_IOPadOut4mA on terminated_line, now a
        network of the termination study, is crossed three times at typ, slow and fast.
 
        * ``tests/test_metrics.py::test_threshold_crossed_three_times_is_ill_posed``
@@ -381,7 +381,7 @@ The accuracy gate and the termination study
        its folder. Nine networks were added by an L9 orthogonal array over the four ranges before any of them was
        run, so the gate holds fifteen. Every pad and corner is written or left out by the gate alone. Loads with a
        DC path form the termination study, run and reported without gating, and each study miss stands on
-       ``signoff/pending`` with its error and cause. On this revision sg13g2_IOPadOut16mA misses the gate at every
+       ``signoff/pending`` with its error and cause. In the CI run at commit 4f6e11e sg13g2_IOPadOut16mA misses the gate at every
        corner on r0_z30_td50p_c0p5 (fall -7.53 % at typ), so it leaves the written files and the sign-off
        configuration, and sg13g2_IOPadOut4mA passes at every corner.
      - * ``tests/test_check.py::test_network_just_outside_the_form_is_refused_from_the_gate``

@@ -57,8 +57,9 @@ C_comp ramp                       6       1.02    1.02             1.017
 I-V sweeps and points, C_comp AC  150     1       1                1
 ================================  ======  ======  ===============  ========
 
-A sweep always gives exactly its points, and ngspice bounds the iterations of each point itself, so for a sweep the
-ceiling is a guard. A transient that stops advancing keeps accepting points at steps of about 1e-22 s, so the count
+The CI run at commit 4f6e11e simulated 927 analyses cold, halted none, and reached the same greatest ratios of
+14.16 and 12.30. A sweep always gives exactly its points, and ngspice bounds the iterations of each point itself, so
+for a sweep the ceiling is a guard. A transient that stops advancing keeps accepting points at steps of about 1e-22 s, so the count
 ends it.
 
 ============================  ==============================================================================
@@ -581,7 +582,7 @@ among the tests: ``tests/test_cli.py::test_each_corner_is_judged_on_its_own`` an
 Results
 =======
 
-The figures below come from ``bash .ci/run`` on a clean clone of this revision. The rows of sg13g2_IOPadOut4mA come
+The figures below come from ``bash .ci/run`` on a clean clone at commit 4f6e11e. The rows of sg13g2_IOPadOut4mA come
 from the sign-off's benches, and those of sg13g2_IOPadOut16mA from the checks of its full file that ``python3 -m
 iscorr.pending`` makes in the same run. Errors are model minus transistor, each the worst over the points of the gate
 where its metric is well posed. The level errors are in mV, the others in percent. The last column counts the
@@ -646,7 +647,7 @@ for signoff come from the tables and the gate alone. In CI the study runs in ``p
 Each well-posed study metric beyond its bound is a study miss, and each has its own row
 ``iscorr-plan:terminations:PAD/CORNER/NETWORK/METRIC`` on ``signoff/pending`` with its error and cause. Each written
 file states in [Notes] that it was correlated on the specification's network form and gives the worst error of the
-termination study from these rows. The CI run of this revision gave these worst errors over the well-posed study
+termination study from these rows. The CI run at commit 4f6e11e gave these worst errors over the well-posed study
 metrics, in percent.
 
 =======================  ======  ===========================  ===========================  ======
