@@ -805,24 +805,27 @@ and at 1333 ps into 50 ohm to iovdd, against 1300 ps to 1359 ps on the four netw
 Budgets
 =======
 
-The figures below were measured at commit 1b4868d, whose code, decks and configuration are those of this revision.
-``bash .ci/run`` on a clean clone with an empty HOME, pinned to two cores (``taskset -c 0,1``), took 50 min 59 s
-against the budget of 60 minutes.
+``bash .ci/run`` on a clean clone at commit 4f6e11e with an empty HOME, pinned to two cores (``taskset -c 0,1``),
+took 54 min 45 s against the budget of 60 minutes. A second CI run of the same commit ran beside it on the other six
+cores for its first 31 minutes, so the two cores shared the memory and the caches of the machine for that time.
 
 =========================================================  ==========
 step of that run                                           time
 =========================================================  ==========
-tests                                                      59 s
-cold extraction of sg13g2_IOPadOut4mA at three corners     91.3 s
-cold extraction of sg13g2_IOPadOut16mA at three corners    113.3 s
-spec check of the sign-off                                 676 s
-planted faults of the sign-off, six entries                858 s
-``python3 -m iscorr.pending``                              about 22 min
+tests                                                      110 s
+cold extraction of sg13g2_IOPadOut4mA at three corners     107.4 s
+cold extraction of sg13g2_IOPadOut16mA at three corners    119.4 s
+spec check of the sign-off                                 623 s
+planted faults of the sign-off, six entries                815 s
+``python3 -m iscorr.pending``                              about 25 min
 =========================================================  ==========
 
-The pending list's run held the termination study of sg13g2_IOPadOut4mA and the playback and study of
-sg13g2_IOPadOut16mA, all with a cold cache. The tables of sg13g2_IOPadOut16mA, a few DC sweeps and ramps, joined
-that run after it was measured. Of the fault run, nearly all the time goes to nmos_length_fall, whose copy
+The largest resident set of any process of that run, as ``/usr/bin/time -v`` reports it, was 108 MB. At commit 1b4868d, before the bound on every
+analysis, the mutant and worker tests and the tables of sg13g2_IOPadOut16mA in the pending run, the same command took
+50 min 59 s on two cores with nothing beside it.
+
+The pending list's run holds the termination study of sg13g2_IOPadOut4mA and the tables, playback and study of
+sg13g2_IOPadOut16mA, all with a cold cache. Of the fault run, nearly all the time goes to nmos_length_fall, whose copy
 runs every transistor deck of the gate again at three corners. The writer faults and the single-item case reuse the
 copied cache and run only their model decks, and nmos_length_iv runs only the tables. The extraction misses its
 budget of 60 s because of the halving of the V-t step, and the miss stands on ``signoff/pending``. A second
