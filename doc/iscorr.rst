@@ -820,9 +820,9 @@ planted faults of the sign-off, six entries                815 s
 ``python3 -m iscorr.pending``                              about 25 min
 =========================================================  ==========
 
-The largest resident set of any process of that run, as ``/usr/bin/time -v`` reports it, was 108 MB. At commit 1b4868d, before the bound on every
-analysis, the mutant and worker tests and the tables of sg13g2_IOPadOut16mA in the pending run, the same command took
-50 min 59 s on two cores with nothing beside it.
+The largest resident set of any process of that run, as ``/usr/bin/time -v`` reports it, was 108 MB. At commit
+1b4868d, before the bound on every analysis, the mutant and worker tests and the tables of sg13g2_IOPadOut16mA in the
+pending run, the same command took 50 min 59 s on two cores with nothing beside it.
 
 The pending list's run holds the termination study of sg13g2_IOPadOut4mA and the tables, playback and study of
 sg13g2_IOPadOut16mA, all with a cold cache. Of the fault run, nearly all the time goes to nmos_length_fall, whose copy
