@@ -266,9 +266,9 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             reason = stop_reason(error)
             if reason is None:
                 raise
-            point.tries.append({"deck": deck, "half": half, "step": step, "why": why, "outcome": reason})
+            point.tries.append({"deck": deck, "half": half, "step": step, "why": why, "outcome": reason} | cost(getattr(bench, "session", None)))
             return None
-        point.tries.append({"deck": deck, "half": half, "step": step, "why": why, "outcome": "ran"})
+        point.tries.append({"deck": deck, "half": half, "step": step, "why": why, "outcome": "ran"} | cost(getattr(bench, "session", None), found, half))
         return found
 
     def attempt(half, step, why):
@@ -385,6 +385,32 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     except metrics.MetricError as error:
         point.failure = f"model waveform: {error}"
     return point
+
+
+def settled_points(t, edges, half, delay):
+    """Time points outside every span from a stimulus edge to the start of its level window."""
+    t = np.asarray(t)
+    inside = np.zeros(t.shape, dtype=bool)
+    for edge in edges:
+        inside |= (t >= edge) & (t < edge + delay + half / 3)
+    return int(np.count_nonzero(~inside & (t >= edges[0])))
+
+
+def cost(session, found=None, half=None):
+    """Time points, ngspice's own analysis seconds and wall seconds of the session's last analysis, and for a
+    transistor run the time points in its settled stretches."""
+    if session is None or not session.analyses:
+        return {}
+    record = session.analyses[-1]
+    entry = {key: record[key] for key in ("points", "seconds", "wall", "cached") if key in record}
+    if isinstance(found, tuple):
+        t, v, events = found[0], found[1], found[2]
+        try:
+            delay = metrics.delay(t, v, FIRST_EDGE, half)
+        except metrics.MetricError:
+            return entry
+        entry["settled_points"] = settled_points(t, [at for at, _ in events], half, delay)
+    return entry
 
 
 def reference_movement(coarse, fine, ill_posed):

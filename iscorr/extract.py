@@ -74,10 +74,11 @@ class Bench:
     def what(self, deck, detail=""):
         return f"{self.pad} at {self.corner.name}, deck {deck}{' ' + detail if detail else ''}"
 
-    def run(self, name, commands, vectors, detail="", **values):
+    def run(self, name, commands, vectors, detail="", profile=None, **values):
         deck = self.deck(name, **values)
         try:
-            return self.session.simulate(deck, commands, vectors, what=self.what(name, detail), corner=self.corner.name)
+            steps = {} if profile is None else {"profile": profile}
+            return self.session.simulate(deck, commands, vectors, what=self.what(name, detail), corner=self.corner.name, **steps)
         except SimulationError as error:
             raise SimulationError(str(error).replace(self.session.label, "", 1)) from None
 

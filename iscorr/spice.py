@@ -5,6 +5,7 @@ import math
 import os
 import re
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,9 @@ CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ct
 SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
 SEND_INIT_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+GET_SYNC_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_double, ctypes.c_int,
+                                 ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 
 def stop_reason(error):
@@ -60,6 +64,47 @@ def stop_reason(error):
     if HALTED in text:
         return "is " + text[text.index(HALTED):]
     return None
+
+
+class Profile:
+    """A maximum step of fine inside each span and of coarse elsewhere, for one transient analysis.
+
+    ngspice keeps one maximum step for a whole analysis and does not read it again on resume, so the session caps
+    each step through the synchronisation callback of the shared library instead."""
+
+    def __init__(self, fine, coarse, spans):
+        if not (fine > 0 and coarse >= fine):
+            raise IscorrError(f"a step profile needs 0 < fine <= coarse, got {fine:g} and {coarse:g}")
+        spans = sorted((float(start), float(stop)) for start, stop in spans)
+        if any(stop <= start for start, stop in spans):
+            raise IscorrError("a span of a step profile ends before it starts")
+        merged = []
+        for start, stop in spans:
+            if merged and start <= merged[-1][1]:
+                merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+            else:
+                merged.append((start, stop))
+        self.fine, self.coarse, self.spans = float(fine), float(coarse), merged
+
+    def text(self):
+        return f"fine {self.fine:.6g} coarse {self.coarse:.6g} spans " + " ".join(f"{a:.6g}:{b:.6g}" for a, b in self.spans)
+
+    def points(self, stop):
+        """The time points that the maximum steps alone ask for up to stop."""
+        inside = sum(max(0.0, min(b, stop) - a) for a, b in self.spans if a < stop)
+        return inside / self.fine + (stop - inside) / self.coarse
+
+    def limit(self, now, delta):
+        """The step from now: at most fine inside a span, and no step that passes the start of one."""
+        for start, stop in self.spans:
+            if now + delta <= start:
+                break
+            if now >= stop:
+                continue
+            if now >= start:
+                return min(delta, self.fine)
+            return min(delta, max(start - now, self.fine))
+        return delta
 
 
 def _value(word, line):
@@ -117,11 +162,14 @@ def nominal(line):
     return math.floor(count * span + 1e-9) + 1, "sweep points"
 
 
-def ceiling(line):
+def ceiling(line, profile=None):
     """(ceiling, points asked for, unit) of an analysis line, or None for a command that runs no analysis."""
     asked = nominal(line)
     if asked is None:
         return None
+    if profile is not None and line.split()[0].lower() == "tran":
+        stop = _value(line.split()[2], line)
+        asked = (profile.points(stop), "points of the step profile")
     # stop / step of a round ratio comes out a rounding error above it, as 2e-8 / 1e-11 does
     return math.ceil(FACTOR * asked[0] * (1 - 1e-12)), *asked
 
@@ -190,10 +238,14 @@ class Session:
         ctypes.pythonapi.PyGILState_Ensure.restype = ctypes.c_int
         ctypes.pythonapi.PyGILState_Release.argtypes = [ctypes.c_int]
         self.points, self.ceiling, self.finished, self.stuck, self.held = 0, math.inf, True, "", None
+        self.profile, self.stop, self.analyses = None, None, []
         self.wake = threading.Event()
         self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit), SEND_DATA(self._data),
                            SEND_INIT_DATA(lambda *_: 0), BACKGROUND(self._background))
         lib.ngSpice_Init(*self._callbacks, None)
+        self._sync = GET_SYNC_DATA(self._step)
+        self._ident = ctypes.c_int(0)
+        lib.ngSpice_Init_Sync.argtypes = [ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p, ctypes.POINTER(ctypes.c_int), ctypes.c_void_p]
         self.library = hashlib.sha256(path.read_bytes()).hexdigest()
         self.osdi = []
         self.command("set num_threads=1")
@@ -225,6 +277,25 @@ class Session:
         if self.points > self.ceiling:
             self.wake.set()
         return 0
+
+    def _step(self, now, delta, _old, _redo, _ident, location, _user):
+        # Called before each step (location 0) and after it (location 1), and a non-zero return would redo the step.
+        # The library shortens a step that passes the stop time to end 1.1 delmin short of it, and the step left
+        # then stops the run with 'Timestep too small', so no step may pass the stop time by a rounding error.
+        if location == 0 and self.profile is not None:
+            step = self.profile.limit(now, delta[0])
+            if now + step >= self.stop:
+                step = self.stop - now
+                while now + step > self.stop:
+                    step = math.nextafter(step, 0.0)
+            delta[0] = step
+        return 0
+
+    def _synchronise(self, profile, stop):
+        """Caps the steps of the next analysis by the profile; without one, ngspice alone sets them."""
+        self.profile, self.stop = profile, stop
+        Session._lib.ngSpice_Init_Sync(None, None, ctypes.cast(self._sync, ctypes.c_void_p) if profile is not None else None,
+                                       ctypes.byref(self._ident), None)
 
     def _background(self, exited, _ident, _user):
         # This build passes whether the thread has exited, the reverse of what sharedspice.h says. The thread keeps
@@ -263,15 +334,30 @@ class Session:
             raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
         self.loaded = deck
 
-    def analyse(self, line, what=""):
+    def analysis_time(self):
+        """ngspice's own total analysis time of the loaded circuit in seconds."""
+        start = len(self.lines)
+        self.command("rusage time")
+        found = [ANALYSIS_TIME.search(line) for line in self.lines[start:]]
+        found = [match for match in found if match]
+        if not found:
+            raise SimulationError(f"{self.label}: ngspice printed no analysis time")
+        del self.lines[start:]
+        return float(found[-1][1])
+
+    def analyse(self, line, what="", profile=None):
         """Run one analysis in ngspice's background thread and halt it once its points pass the ceiling."""
-        limit, asked, unit = ceiling(line)
+        limit, asked, unit = ceiling(line, profile)
         if self.stuck:
             raise SimulationError(f"{self.label}{what}: the session cannot run '{line}': {self.stuck}")
         lib = Session._lib
         before = lib.ngSpice_CurPlot().decode()
+        own = self.analysis_time()
+        wall = time.perf_counter()
         start = len(self.lines)
         self.points, self.ceiling, self.finished = 0, limit, False
+        if profile is not None and line.split()[0].lower() == "tran":
+            self._synchronise(profile, _value(line.split()[2], line))
         self.wake.clear()
         lib.ngSpice_Command(f"bg_{line}".encode())
         refused = [text for text in self.lines[start:] if "cannot execute" in text]
@@ -288,7 +374,13 @@ class Session:
                 if lib.ngSpice_running():
                     self.stuck = f"'{line}' could not be halted after {self.points} points"
                     raise SimulationError(f"{self.label}{what}: {self.stuck}")
+        if self.profile is not None:
+            self._synchronise(None, None)
         points, failed = self.points, self._errors(start)
+        record = {"what": what, "line": line, "points": points, "wall": time.perf_counter() - wall}
+        if not self.exited:
+            record["seconds"] = self.analysis_time() - own
+        self.analyses.append(record)
         if points <= limit and not failed and not self.exited:
             self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}")
             return
@@ -304,7 +396,7 @@ class Session:
         # A halted sweep leaves its source at the last swept value, so the circuit is loaded afresh.
         self.command("remcirc", what)
         self.loaded = None
-        kind = "accepted time points" if unit == "stop / step" else "points"
+        kind = "accepted time points" if line.split()[0].lower() == "tran" else "points"
         reason = f"{HALTED} {points} {kind}{reached}, past the ceiling of {limit} ({FACTOR:g} x {unit}, with {unit} = {asked:.6g})"
         self.lines.append(f"iscorr: {what}: {line}: {reason}")
         raise SimulationError(f"{self.label}{what}: {reason}")
@@ -321,13 +413,16 @@ class Session:
             return pairs[0::2] + 1j * pairs[1::2]
         return None
 
-    def simulate(self, deck, commands, vectors, what="", corner=""):
-        """The deck, then its alter lines and analysis; every point sets every altered value."""
-        name = cache.key([expand_deck(deck), *commands, *vectors, corner, self.library, *self.osdi])
+    def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
+        """The deck, then its alter lines and analysis; every point sets every altered value. A profile caps the
+        step of the transient analysis."""
+        name = cache.key([expand_deck(deck), *commands, *vectors, corner, self.library, *self.osdi,
+                          *([profile.text()] if profile is not None else [])])
         found = cache.load(name, self.root, vectors)
         if found is not None:
+            self.analyses.append({"what": what, "line": commands[-1] if commands else "", "points": len(found[vectors[0]]), "cached": True})
             for line in commands:
-                bound = ceiling(line)
+                bound = ceiling(line, profile)
                 if bound is not None:
                     points = len(found[vectors[0]])
                     self.lines.append(f"iscorr: {what}: {line}: {points} points from the cache, {points / bound[1]:.4g} x {bound[2]}, "
@@ -339,7 +434,7 @@ class Session:
             if ceiling(line) is None:
                 self.command(line, what)
             else:
-                self.analyse(line, what)
+                self.analyse(line, what, profile)
         plot = Session._lib.ngSpice_CurPlot().decode()
         result = {}
         for vector in vectors:
