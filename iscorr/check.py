@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from dataclasses import dataclass, field
@@ -577,6 +578,7 @@ def check_job(pad, ports, corner_name, model, task, given, root="."):
         return heading | {"point": run_point(bench, col, solved, path, events_for, extract.EDGE)}
     finally:
         (folder / "ngspice.log").write_text(session.log())
+        (folder / "analyses.json").write_text(json.dumps(session.analyses, indent=0) + "\n")
 
 
 def corner_result(outcomes):
@@ -670,8 +672,6 @@ def file_digest(path):
 
 def store(result, source, bounds, needed, root="."):
     """build/results/PAD/CORNER/PART.json of each part that was run, with the digest of the checked file."""
-    import json
-
     folder = Path(root) / "build" / "results" / result["pad"] / result["corner"]
     folder.mkdir(parents=True, exist_ok=True)
     heading = {key: result[key] for key in ("pad", "corner", "column", "pairing", "method")}
