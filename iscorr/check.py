@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import IscorrError, extract, kit, metrics, playback
-from .spice import SimulationError, stop_reason
+from .spice import Profile, SimulationError, stop_reason
 
 FIRST_EDGE = 2e-9
 FIRST_HALF = 20e-9
@@ -21,6 +21,10 @@ REFERENCE_TIMING = 0.005
 REFERENCE_LEVEL = 1e-3
 MAX_STEP = 0.2e-9
 STEP_SKEW = 0.93
+SEARCH_STEP = 1e-9
+COARSE_RATIO = 16
+SPAN_MARGIN = 0.1
+LINE_SLOPE = 1e5
 NETWORK = re.compile(r"(?im)^\.subckt\s+network\s+pad\s+probe\s*$")
 TABLES = {"pulldown": ("low", False), "pullup": ("high", True), "gnd_clamp": ("off", False), "power_clamp": ("off", True)}
 CCOMP_FLOOR = 10e-15
@@ -238,6 +242,51 @@ def first_step(delay):
     return (min(MAX_STEP, delay / 5) if delay else MAX_STEP) * STEP_SKEW
 
 
+def line_control(text):
+    """The network with ABS on each lossless line that sets none, so that a slope reversal smaller than LINE_SLOPE
+    sets no breakpoint."""
+    lines = []
+    for line in text.splitlines():
+        body, comment = (line.split(";", 1) + [None])[:2]
+        if re.match(r"(?i)^\s*t\S*\s", body) and not re.search(r"(?i)\babs\s*=", body):
+            body = f"{body.rstrip()} abs={LINE_SLOPE:g}"
+            line = body if comment is None else f"{body} ;{comment}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def controlled_network(bench, path):
+    """The network file that the decks include: a copy with line control beside the session's log, where the bench
+    has a session folder."""
+    folder = getattr(getattr(bench, "session", None), "folder", None)
+    if folder is None:
+        return Path(path).resolve()
+    target = Path(folder) / "networks" / Path(path).name
+    text = line_control(Path(path).read_text())
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if not target.is_file() or target.read_text() != text:
+        target.write_text(text)
+    return target.resolve()
+
+
+def edge_step(step, found):
+    """The largest of step, step / 2, step / 4 and so on that puts EDGE_SAMPLES time points with a quarter to spare
+    on the faster edge of the settling search."""
+    edge = min(found.rise, found.fall)
+    for halving in range(STEP_HALVINGS + 1):
+        if edge / step >= EDGE_SAMPLES * 1.25 or halving == STEP_HALVINGS:
+            return step
+        step /= 2
+    return step
+
+
+def profile_for(events, half, delay, step):
+    """A fine step from each stimulus edge to a reach past the start of its level window, and a coarse one
+    elsewhere."""
+    reach = half / 3 + delay * (1 + SPAN_MARGIN) + COARSE_RATIO * step
+    return Profile(step, COARSE_RATIO * step, [(at, at + reach) for at, _ in events])
+
+
 def run_point(bench, col, solved, path, events_for, edge_time):
     """The check point of one network; solved is the coefficients, or the reason they could not be solved."""
     text = read_network(path)
@@ -245,16 +294,21 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     step = first_step(delay)
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
     point = Point(Path(path).stem)
+    network_file = controlled_network(bench, path)
 
-    def transistor(half, step):
+    def transistor(half, step, reach=None):
+        """A run at a uniform maximum step, or with reach, the delay that the profile's spans allow for."""
         events = events_for(half)
         stop = FIRST_EDGE + 2.5 * half
-        analysis = [f"tran {step / 10:.4g} {stop:.6g} 0 {step:.4g}"]
+        profile = None if reach is None else profile_for(events, half, reach, step)
+        largest = step if profile is None else profile.coarse
+        analysis = [f"tran {step / 10:.4g} {stop:.6g} 0 {largest:.4g}"]
+        steps = {} if profile is None else {"profile": profile}
         vectors = bench.run("playback_transistor.sp", analysis, ["time", "probe"],
                             f"on {point.network} with half period {half * 1e9:g} ns", network=point.network,
-                            network_file=Path(path).resolve(), stimulus=playback.stimulus(events, bench.corner.vdd, edge_time, stop),
-                            enable=enable, ports=" ".join(bench.ports))
-        return vectors["time"], vectors["probe"], events, stop, analysis
+                            network_file=network_file, stimulus=playback.stimulus(events, bench.corner.vdd, edge_time, stop),
+                            enable=enable, ports=" ".join(bench.ports), **steps)
+        return vectors["time"], vectors["probe"], events, stop, analysis, profile
 
     def failure(problem):
         return TransistorFailure(f"{bench.pad} at {bench.corner.name} on {point.network}: the transistor waveform {problem}")
@@ -272,31 +326,55 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         point.tries.append({"deck": deck, "half": half, "step": step, "why": why, "outcome": "ran"} | cost(getattr(bench, "session", None), found, half))
         return found
 
-    def attempt(half, step, why):
+    def attempt(half, step, why, reach=None):
         # a stop falls where a breakpoint of the line lies a rounding error from another, and another step parts them
         outcomes = []
         for nudge in range(NUDGES + 1):
             reason = why if nudge == 0 else f"nudge {nudge} after the transistor deck"
-            found = tried("transistor", half, step, reason, lambda: transistor(half, step))
+            found = tried("transistor", half, step, reason, lambda: transistor(half, step, reach))
             if found is not None:
                 return found, step
             outcomes.append(f"at {step * 1e12:.4g} ps it {point.tries[-1]['outcome']}")
             step *= NUDGE
         raise failure(f"cannot be simulated at {NUDGES + 1} steps: {'; '.join(outcomes)}")
 
-    half, doublings, halvings, why = FIRST_HALF, 0, 0, "first step"
-    while True:
-        (t, reference, events, stop, analysis), step = attempt(half, step, why)
+    def settled(run, half):
+        """(windows, reasons the level windows are not settled) of a run."""
         try:
-            windows = metrics.windows(t, reference, FIRST_EDGE, half)
-            unsettled = metrics.settling(t, reference, windows)
+            windows = metrics.windows(run[0], run[1], FIRST_EDGE, half)
+            return windows, metrics.settling(run[0], run[1], windows)
         except metrics.MetricError as error:
-            unsettled = [str(error)]
+            return None, [str(error)]
+
+    # The settling search runs at a coarse uniform step, since only its level windows count. Its last run gives the
+    # half period, the delay that places the fine spans and the edge times that set the first fine step.
+    half, doublings = FIRST_HALF, 0
+    while True:
+        search, _ = attempt(half, SEARCH_STEP * STEP_SKEW, "settling search" if doublings == 0 else "settling search, half period doubled")
+        windows, unsettled = settled(search, half)
+        if not unsettled or doublings == HALF_DOUBLINGS:
+            break
+        half, doublings = half * 2, doublings + 1
+    reach = windows.delay if windows is not None else half
+    if windows is not None and not unsettled:
+        try:
+            step = edge_step(step, metrics.measure(search[0], search[1], windows))
+        except metrics.MetricError:
+            pass
+
+    halvings, why = 0, "first fine step"
+    while True:
+        reference_run, step = attempt(half, step, why, reach)
+        t, reference = reference_run[0], reference_run[1]
+        windows, unsettled = settled(reference_run, half)
         if unsettled:
             if doublings == HALF_DOUBLINGS:
                 raise failure(f"is not settled after {HALF_DOUBLINGS} doublings of the half period "
                               f"({half * 1e9:g} ns): {'; '.join(unsettled)}")
             half, doublings, why = half * 2, doublings + 1, "half period doubled"
+            continue
+        if windows.delay > reach * (1 + SPAN_MARGIN):
+            reach, why = windows.delay, "spans widened"
             continue
         try:
             found = metrics.measure(t, reference, windows)
@@ -318,7 +396,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         if converging == REFERENCE_HALVINGS:
             raise failure(f"still moves after {REFERENCE_HALVINGS} halvings of the step ({step * 1e12:.4g} ps): "
                           + "; ".join(f"{name} by {value:.4g}" for name, value in moved.items()))
-        finer, finer_step = attempt(half, step / 2, "convergence")
+        finer, finer_step = attempt(half, step / 2, "convergence", reach)
         try:
             finer_windows = metrics.windows(finer[0], finer[1], FIRST_EDGE, half)
             finer_found = metrics.measure(finer[0], finer[1], finer_windows)
@@ -327,7 +405,8 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         ill = metrics.well_posed(finer[0], finer[1], finer_windows, finer_found)
         moved = reference_movement(found, finer_found, ill)
         step = finer_step
-        t, reference, events, stop, analysis = finer
+        reference_run = finer
+        t, reference = finer[0], finer[1]
         windows, found = finer_windows, finer_found
         if all(value < (REFERENCE_LEVEL if name in ("high", "low") else REFERENCE_TIMING) for name, value in moved.items()):
             break
@@ -338,11 +417,12 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         point.failure = f"model: {solved}"
         return point
 
-    def behavioural(events, stop, analysis):
+    def behavioural(events, stop, analysis, profile):
         ku, kd = playback.coefficients(solved, events, stop)
+        steps = {} if profile is None else {"profile": profile}
         return bench.run("playback_model.sp", analysis, ["time", "probe"], f"model on {point.network} with half period {half * 1e9:g} ns",
                          header="", model=bench.pad, column=bench.corner.column, network=point.network, iovdd=f"{bench.corner.iovdd:g}",
-                         network_file=Path(path).resolve(), behavioural=playback.subcircuit(col), ku=ku, kd=kd)
+                         network_file=network_file, behavioural=playback.subcircuit(col), ku=ku, kd=kd, **steps)
 
     # A deck can stop or hang at one step alone, so both decks run again at the nudged steps. The nudged steps are
     # finer than the converged one, so the reference stays converged; the model's figures come from the step at
@@ -351,7 +431,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     for nudge in range(NUDGES + 1):
         if nudge:
             shared, why = shared * NUDGE, f"nudge {nudge} after the model deck"
-            nudged = tried("transistor", half, shared, why, lambda: transistor(half, shared))
+            nudged = tried("transistor", half, shared, why, lambda: transistor(half, shared, reach))
             if nudged is None:
                 outcomes.append(f"at {shared * 1e12:.4g} ps the transistor deck {point.tries[-1]['outcome']}")
                 continue
@@ -361,9 +441,9 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             except metrics.MetricError as error:
                 raise failure(f"cannot be measured at a step of {shared * 1e12:.4g} ps: {error}") from None
         else:
-            run = (t, reference, events, stop, analysis, windows, found)
+            run = (*reference_run, windows, found)
         try:
-            vectors = tried("model", half, shared, why, lambda: behavioural(*run[2:5]))
+            vectors = tried("model", half, shared, why, lambda: behavioural(*run[2:6]))
         except SimulationError as error:
             point.failure = f"model deck: {error}"
             return point
@@ -374,7 +454,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         point.failure = f"model deck: stops or is halted at every step at which the transistor deck runs: {'; '.join(outcomes)}"
         return point
     if nudge:
-        t, reference, _, _, _, windows, found = run
+        t, reference, _, _, _, _, windows, found = run
         point.step, point.transistor = shared, found
         point.ill_posed = metrics.well_posed(t, reference, windows, found)
     t_model, model = vectors["time"], vectors["probe"]

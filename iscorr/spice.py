@@ -216,7 +216,7 @@ class Session:
     def __init__(self, folder, label="", root=Path(".")):
         if Session._lib is not None:
             raise IscorrError("a process holds one ngspice session")
-        self.label, self.root = label, Path(root)
+        self.label, self.root, self.folder = label, Path(root), Path(folder)
         self.lines, self.exited = [], False
         # The session reads an empty start-up file of its own: the kit's reads $PDK, which names another kit
         # here, and ngSpice_nospiceinit crashes this build of the library when called before ngSpice_Init.

@@ -1,0 +1,148 @@
+import multiprocessing
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from iscorr import IscorrError, cache, check
+from iscorr.spice import Profile, Session
+
+NS = 1e-9
+PS = 1e-12
+RC = "* rc\nv1 a 0 pulse(0 1 1n 50p 50p 20n 40n)\nr1 a b 1k\nc1 b 0 2p\n.end"
+LINE = ("* line\nv1 a 0 pulse(0 1 1n 50p 50p 20n 40n)\nr1 a b 60\nt1 b 0 c 0 z0=30 td=3n\nc1 c 0 3.2p\n.end")
+
+
+def in_child(function, *arguments):
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        return pool.apply(function, arguments)
+
+
+# step limit
+
+PROFILE = Profile(10 * PS, 1 * NS, [(5 * NS, 8 * NS), (1 * NS, 2 * NS)])
+
+
+@pytest.mark.parametrize("now, delta, expected", [
+    (0.0, 0.5 * NS, 0.5 * NS),
+    (0.0, 1.5 * NS, 1 * NS),
+    (0.995 * NS, 1 * NS, 10 * PS),
+    (1.5 * NS, 1 * NS, 10 * PS),
+    (1.5 * NS, 4 * PS, 4 * PS),
+    (2 * NS, 1 * NS, 1 * NS),
+    (3 * NS, 1 * NS, 1 * NS),
+    (4.5 * NS, 1 * NS, 0.5 * NS),
+    (7.999 * NS, 1 * NS, 10 * PS),
+    (8 * NS, 1 * NS, 1 * NS),
+    (9 * NS, 3 * NS, 3 * NS),
+])
+def test_step_is_fine_inside_a_span_and_lands_on_its_start(now, delta, expected):
+    assert PROFILE.limit(now, delta) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_spans_are_sorted_and_overlapping_ones_merged():
+    profile = Profile(1 * PS, 1 * NS, [(4 * NS, 6 * NS), (1 * NS, 3 * NS), (2 * NS, 5 * NS)])
+    assert profile.spans == [(1 * NS, 6 * NS)]
+
+
+def test_points_asked_for_by_a_profile():
+    # 1 ns and 3 ns of span at 10 ps, 6 ns elsewhere at 1 ns, up to a stop of 10 ns
+    assert PROFILE.points(10 * NS) == pytest.approx(100 + 300 + 6, rel=1e-12, abs=0)
+    # a stop inside the second span counts only the part of it before the stop
+    assert PROFILE.points(6 * NS) == pytest.approx(100 + 100 + 4, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("fine, coarse, spans", [(0.0, 1 * NS, []), (-1 * PS, 1 * NS, []), (2 * NS, 1 * NS, []),
+                                                 (1 * PS, 1 * NS, [(3 * NS, 3 * NS)]), (1 * PS, 1 * NS, [(3 * NS, 2 * NS)])])
+def test_garbled_profile_is_refused(fine, coarse, spans):
+    with pytest.raises(IscorrError, match="step profile"):
+        Profile(fine, coarse, spans)
+
+
+def test_profile_text_names_every_span():
+    assert PROFILE.text() == "fine 1e-11 coarse 1e-09 spans 1e-09:2e-09 5e-09:8e-09"
+
+
+# runs with a profile
+
+def profiled(root, deck, line, profile):
+    session = Session(Path(root) / "run", "profile test: ", root)
+    found = session.simulate(deck, [line], ["time", "v(b)"], what="profiled", profile=profile)
+    plain = session.simulate(deck.replace("* ", "* plain ", 1), [line], ["time", "v(b)"], what="plain")
+    return found["time"], plain["time"], session.analyses
+
+
+def test_run_keeps_the_fine_step_inside_each_span_and_ends_at_its_stop(tmp_path):
+    profile = Profile(5 * PS, 0.5 * NS, [(1 * NS, 4 * NS), (21 * NS, 24 * NS)])
+    t, plain, analyses = in_child(profiled, tmp_path, RC, "tran 0.5p 40n 0 0.5n", profile)
+    steps = np.diff(t)
+    for start, stop in profile.spans:
+        inside = (t[:-1] >= start) & (t[1:] <= stop)
+        assert steps[inside].max() <= 5 * PS * (1 + 1e-9)
+        assert inside.sum() >= (stop - start) / (5 * PS) * 0.99
+    assert steps.max() > 0.4 * NS
+    assert t[-1] == pytest.approx(40 * NS, rel=1e-12, abs=0)
+    assert len(t) < len(plain) + 3000 and len(t) > 1200
+    assert [record["points"] for record in analyses] == [len(t), len(plain)]
+    assert all(record["seconds"] >= 0 for record in analyses)
+
+
+def test_analysis_after_a_profiled_one_runs_unlimited(tmp_path):
+    profile = Profile(1 * PS, 0.5 * NS, [(0.0, 40 * NS)])
+    _, plain, _ = in_child(profiled, tmp_path, RC, "tran 0.5p 40n 0 0.5n", profile)
+    assert np.diff(plain).max() > 0.4 * NS
+
+
+def test_profile_is_part_of_the_cache_key(tmp_path):
+    first = in_child(profiled, tmp_path, RC, "tran 0.5p 40n 0 0.5n", Profile(5 * PS, 0.5 * NS, [(1 * NS, 4 * NS)]))
+    other = in_child(profiled, tmp_path, RC, "tran 0.5p 40n 0 0.5n", Profile(5 * PS, 0.5 * NS, [(1 * NS, 6 * NS)]))
+    assert len(other[0]) > len(first[0])
+    assert not other[2][0].get("cached")
+    again = in_child(profiled, tmp_path, RC, "tran 0.5p 40n 0 0.5n", Profile(5 * PS, 0.5 * NS, [(1 * NS, 4 * NS)]))
+    assert again[2][0].get("cached") and np.array_equal(again[0], first[0])
+
+
+# line control
+
+def test_line_control_sets_abs_on_each_line_without_one():
+    text = ("* net\n.subckt network pad probe\nrseries pad near 60\ntline near 0 probe 0 z0=30 td=3n ; the line\n"
+            "T2 probe 0 far 0 Z0=50 TD=1n ABS=10\ncprobe probe 0 3.2p\n.ends network\n")
+    found = check.line_control(text).splitlines()
+    assert found[3] == f"tline near 0 probe 0 z0=30 td=3n abs={check.LINE_SLOPE:g} ; the line"
+    assert found[4] == "T2 probe 0 far 0 Z0=50 TD=1n ABS=10"
+    assert found[2] == "rseries pad near 60" and found[5] == "cprobe probe 0 3.2p"
+
+
+def line_runs(root):
+    session = Session(Path(root) / "run", "line test: ", root)
+    default = session.simulate(LINE, ["tran 0.2p 80n 0 0.1n"], ["time", "v(c)"], what="default")
+    controlled = session.simulate(check.line_control(LINE), ["tran 0.2p 80n 0 0.1n"], ["time", "v(c)"], what="controlled")
+    return default, controlled
+
+
+def test_line_control_keeps_the_far_end_waveform_and_drops_noise_breakpoints(tmp_path):
+    default, controlled = in_child(line_runs, tmp_path)
+    t = np.linspace(0.5 * NS, 79 * NS, 4000)
+    difference = np.interp(t, default["time"], default["v(c)"]) - np.interp(t, controlled["time"], controlled["v(c)"])
+    assert np.abs(difference).max() < 2e-3
+    assert len(controlled["time"]) <= len(default["time"])
+
+
+def test_network_copy_is_written_beside_the_session_log(tmp_path):
+    source = tmp_path / "net.cir"
+    source.write_text(".subckt network pad probe\ntline pad 0 probe 0 z0=50 td=1n\ncprobe probe 0 1p\n.ends network\n")
+    bench = type("Bench", (), {"session": type("Session", (), {"folder": tmp_path / "run"})()})()
+    copy = check.controlled_network(bench, source)
+    assert copy == (tmp_path / "run" / "networks" / "net.cir").resolve()
+    assert f"abs={check.LINE_SLOPE:g}" in copy.read_text()
+    assert check.controlled_network(object(), source) == source.resolve()
+
+
+def test_missing_network_file_fails(tmp_path):
+    bench = type("Bench", (), {"session": type("Session", (), {"folder": tmp_path / "run"})()})()
+    with pytest.raises(OSError):
+        check.controlled_network(bench, tmp_path / "nothing.cir")
+
+
+def test_cache_key_of_a_profile_run_differs_from_a_plain_one():
+    assert cache.key(["deck", "tran 1p 1n", PROFILE.text()]) != cache.key(["deck", "tran 1p 1n"])
