@@ -670,12 +670,52 @@ def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def store(result, source, bounds, needed, root="."):
-    """build/results/PAD/CORNER/PART.json of each part that was run, with the digest of the checked file."""
+def method_digest(root, corner, cells=None, header=None, networks=None):
+    """sha256 of what sets the deck texts and analyses of a check at the corner, with the signoff header and cells
+    file where a setting gives them."""
+    import hashlib
+
+    from . import netlist, spice
+
+    root = Path(root).resolve()
+    cells = Path(cells) if cells else netlist.path(root)
+    if not cells.is_file():
+        raise IscorrError(f"the working netlist {cells} is missing, so the method of a check has no digest")
+    cases = root / "tests" / "cases"
+    gate = [Path(path).resolve() for path in networks] if networks else sorted(cases.glob("*.cir"))
+    files = [*sorted((root / "iscorr").rglob("*.py")), *sorted(path for path in (root / "decks").rglob("*") if path.is_file()),
+             *gate, *sorted((cases / "terminations").glob("*.cir"))]
+
+    # name files by their place in the project, so that a copy of it in another folder has the same digest
+    parts = [(path.relative_to(root).as_posix() if path.is_relative_to(root) else path.name, path.read_bytes()) for path in files]
+    parts.append(("cells", spice.expand(cells).encode()))
+
+    # the C_comp pairing by rank runs the other corners too
+    corners = kit.corners()
+    if corner not in corners:
+        raise IscorrError(f"unknown corner {corner}, so the method of a check has no digest")
+    for each in corners.values():
+        text = header if header and each.name == corner else each.header()
+        parts.append((f"header {each.name}", spice.expand_deck(text).encode()))
+    parts.append(("ngspice", spice.library_path().read_bytes()))
+    parts += [(f"osdi {path.name}", path.read_bytes()) for path in kit.osdi_files()]
+
+    digest = hashlib.sha256()
+    for name, data in parts:
+        for each in (name.encode(), data):
+            digest.update(len(each).to_bytes(8, "little") + each)
+    return digest.hexdigest()
+
+
+def store(result, source, bounds, needed, root=".", given=None, networks=None):
+    """build/results/PAD/CORNER/PART.json of each part that was run, with the digests of the checked file and of
+    the method; given is the (header, cells) of a signoff setting."""
+    header, cells = given or (None, None)
     folder = Path(root) / "build" / "results" / result["pad"] / result["corner"]
     folder.mkdir(parents=True, exist_ok=True)
     heading = {key: result[key] for key in ("pad", "corner", "column", "pairing", "method")}
-    heading |= {"file": str(source), "file_sha256": file_digest(source)}
+    heading |= {"file": str(source), "file_sha256": file_digest(source),
+                "method_sha256": method_digest(root, result["corner"], cells, header, networks)}
     parts = {}
     if "iv" in result:
         parts["tables"] = heading | {"iv": result["iv"], "ccomp": result["ccomp"]}

@@ -372,7 +372,7 @@ def command_check(options):
         outcome = check.corner_result(mine)
         decision = check.verdict(outcome, bounds, needed) if {"tables", "playback"} & set(parts) else None
         check.report(outcome, sys.stdout, decision, bounds)
-        check.store(outcome, path, bounds, needed)
+        check.store(outcome, path, bounds, needed, given=given.get(corner.name), networks=options.net)
         if decision:
             states.append(decision[0])
         if setting:
