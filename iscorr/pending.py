@@ -58,8 +58,9 @@ def parts_for(pad, corner, left_out):
 
 
 def stored(pad, corner, path, root, parts=("study",)):
-    """The parts stored from this very file, each part's verdict under "verdicts", or None when one is missing."""
-    merged = {}
+    """The parts stored from this very file by the method of this very project, each part's verdict under "verdicts",
+    or None when one is missing."""
+    merged, method = {}, None
     for part in parts:
         found = Path(root) / "build" / "results" / pad / corner / f"{part}.json"
         if not found.is_file():
@@ -68,7 +69,10 @@ def stored(pad, corner, path, root, parts=("study",)):
             data = json.loads(found.read_text())
         except (OSError, ValueError):
             return None
-        if data.get("file_sha256") != check.file_digest(path):
+        if not isinstance(data, dict) or data.get("file_sha256") != check.file_digest(path):
+            return None
+        method = method or check.method_digest(root, corner)
+        if data.get("method_sha256") != method:
             return None
         # Both the tables and the playback store "verdict", so keep each part's apart: a merged one is the last part's.
         if "verdict" in data:

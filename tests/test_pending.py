@@ -69,6 +69,9 @@ PAD = "sg13g2_IOPadOut16mA"
 
 
 def files(tmp_path, text="[IBIS Ver] 7.0\n"):
+    working = tmp_path / "build" / "netlist" / "sg13g2_io.spi"
+    working.parent.mkdir(parents=True, exist_ok=True)
+    working.write_text("* stand-in for the working netlist\n")
     for folder in (tmp_path / "build" / "ibis", tmp_path / "build" / "ibis" / "full"):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "sg13g2_iopadout16ma.ibs").write_text(text + folder.name)
@@ -87,6 +90,7 @@ def stored_check(tmp_path, corner, source, misses=(), study=(), parts=("tables",
     data = {}
     for part in parts:
         records[part]["file_sha256"] = check.file_digest(source)
+        records[part]["method_sha256"] = check.method_digest(tmp_path, corner)
         (folder / f"{part}.json").write_text(json.dumps(records[part]))
         data |= records[part]
     return data
