@@ -1,0 +1,231 @@
+import json
+import shutil
+import subprocess
+
+import pytest
+
+from iscorr import IscorrError, check, kit, pending, spice
+
+PAD = "sg13g2_IOPadOut4mA"
+NETLIST = "build/netlist/sg13g2_io.spi"
+FILES = {
+    "iscorr/check.py": "FIRST_HALF = 20e-9\n",
+    "iscorr/ibis/parser.py": "KEYWORDS = ('[IBIS Ver]',)\n",
+    "decks/playback_transistor.sp": "* transistor pad on a network\n$header\n.include $netlist\n",
+    "tests/cases/short_trace.cir": ".subckt network pad probe\nT1 pad 0 probe 0 z0=50 td=10p\nC1 probe 0 1p\n.ends\n",
+    "tests/cases/terminations/load_150r.cir": ".subckt network pad probe\nR1 pad probe 1\nR2 probe 0 150\n.ends\n",
+    NETLIST: "* stand-in for the working netlist\n.subckt sg13g2_IOPadOut4mA pad\n.ends\n",
+    "build/ibis/sg13g2_iopadout4ma.ibs": "[IBIS Ver] 7.0\n",
+}
+
+
+def project(folder):
+    for name, text in FILES.items():
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+    return folder
+
+
+def ibis_file(root):
+    return root / "build" / "ibis" / kit.file_name(PAD)
+
+
+def store_study(root, method, fall=5.71):
+    folder = root / "build" / "results" / PAD / "typ"
+    folder.mkdir(parents=True, exist_ok=True)
+    record = {"file_sha256": check.file_digest(ibis_file(root)), "study_misses": [["load_150r", "fall", fall]], "study": []}
+    if method is not None:
+        record["method_sha256"] = method
+    (folder / "study.json").write_text(json.dumps(record))
+
+
+def refuse_runs(monkeypatch):
+    def run(*arguments, **options):
+        raise AssertionError("no check should run")
+
+    monkeypatch.setattr(pending.subprocess, "run", run)
+
+
+def rerun(monkeypatch, root, stores=True):
+    """Stands in for the check that the audit runs, storing the study by the method of this project."""
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        if stores:
+            store_study(root, check.method_digest(root, "typ"), fall=6.02)
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(pending.subprocess, "run", run)
+    return calls
+
+
+def change_one_byte(path):
+    data = bytearray(path.read_bytes())
+    data[0] ^= 1
+    path.write_bytes(bytes(data))
+
+
+# read or run again
+
+def test_a_part_stored_by_the_same_method_is_read(monkeypatch, tmp_path):
+    root = project(tmp_path)
+    store_study(root, check.method_digest(root, "typ"))
+    refuse_runs(monkeypatch)
+    assert pending.results(PAD, "typ", set(), root)["study_misses"] == [["load_150r", "fall", 5.71]]
+
+
+@pytest.mark.parametrize("name", ["iscorr/check.py", "iscorr/ibis/parser.py", "decks/playback_transistor.sp",
+                                  "tests/cases/short_trace.cir", "tests/cases/terminations/load_150r.cir", NETLIST])
+def test_one_byte_changed_after_the_store_runs_the_check_again(monkeypatch, tmp_path, name):
+    root = project(tmp_path)
+    store_study(root, check.method_digest(root, "typ"))
+    change_one_byte(root / name)
+    calls = rerun(monkeypatch, root)
+    assert pending.results(PAD, "typ", set(), root)["study_misses"] == [["load_150r", "fall", 6.02]]
+    assert len(calls) == 1
+
+
+def test_a_deck_added_after_the_store_runs_the_check_again(monkeypatch, tmp_path):
+    root = project(tmp_path)
+    store_study(root, check.method_digest(root, "typ"))
+    (root / "decks" / "vt.sp").write_text("* vt\n")
+    calls = rerun(monkeypatch, root)
+    pending.results(PAD, "typ", set(), root)
+    assert len(calls) == 1
+
+
+def test_another_netlist_text_runs_the_check_again(monkeypatch, tmp_path):
+    root = project(tmp_path)
+    store_study(root, check.method_digest(root, "typ"))
+    (root / NETLIST).write_text("* another working netlist\n.subckt sg13g2_IOPadOut4mA pad iovdd\n.ends\n")
+    calls = rerun(monkeypatch, root)
+    assert pending.results(PAD, "typ", set(), root)["study_misses"] == [["load_150r", "fall", 6.02]]
+    assert len(calls) == 1
+
+
+def test_a_part_without_a_method_digest_runs_the_check_again(monkeypatch, tmp_path):
+    root = project(tmp_path)
+    store_study(root, None)
+    calls = rerun(monkeypatch, root)
+    assert pending.results(PAD, "typ", set(), root)["study_misses"] == [["load_150r", "fall", 6.02]]
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("order", ["first in second", "second in first"])
+def test_unequal_method_digests_run_the_check_again_in_both_orders(monkeypatch, tmp_path, order):
+    first, second = project(tmp_path / "first"), project(tmp_path / "second")
+    change_one_byte(second / "decks" / "playback_transistor.sp")
+    digests = {"first": check.method_digest(first, "typ"), "second": check.method_digest(second, "typ")}
+    assert digests["first"] != digests["second"]
+    stored, audited = order.split(" in ")
+    root = tmp_path / audited
+    store_study(root, digests[stored])
+    calls = rerun(monkeypatch, root)
+    pending.results(PAD, "typ", set(), root)
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("text", ["{ not json", "[1, 2]", '{"file_sha256": null, "method_sha256": null}'])
+def test_a_garbled_stored_part_that_the_check_does_not_replace_fails(monkeypatch, tmp_path, text):
+    root = project(tmp_path)
+    folder = root / "build" / "results" / PAD / "typ"
+    folder.mkdir(parents=True)
+    (folder / "study.json").write_text(text)
+    rerun(monkeypatch, root, stores=False)
+    with pytest.raises(IscorrError, match="stored no result"):
+        pending.results(PAD, "typ", set(), root)
+
+
+def test_a_missing_working_netlist_fails(monkeypatch, tmp_path):
+    root = project(tmp_path)
+    store_study(root, check.method_digest(root, "typ"))
+    (root / NETLIST).unlink()
+    refuse_runs(monkeypatch)
+    with pytest.raises(IscorrError, match="working netlist .* is missing"):
+        pending.results(PAD, "typ", set(), root)
+
+
+def test_an_unknown_corner_has_no_digest(tmp_path):
+    with pytest.raises(IscorrError, match="unknown corner typical"):
+        check.method_digest(project(tmp_path), "typical")
+
+
+# what the digest holds
+
+def test_a_copy_in_another_folder_has_the_same_digest(tmp_path):
+    root = project(tmp_path / "first")
+    shutil.copytree(root, tmp_path / "second")
+    assert check.method_digest(tmp_path / "second", "typ") == check.method_digest(root, "typ")
+
+
+def test_the_header_counts_with_the_files_it_includes(tmp_path):
+    root = project(tmp_path / "project")
+    included = tmp_path / "models.lib"
+    included.write_text(".param extra=1\n")
+    header = kit.corner("typ").header() + f".include {included}\n"
+    before = check.method_digest(root, "typ", header=header)
+    assert before != check.method_digest(root, "typ")
+    change_one_byte(included)
+    assert check.method_digest(root, "typ", header=header) != before
+
+
+def test_the_ngspice_library_and_the_osdi_files_count(monkeypatch, tmp_path):
+    root = project(tmp_path / "project")
+    library, osdi = tmp_path / "libngspice.so.0", tmp_path / "psp103.osdi"
+    library.write_bytes(b"\x7fELF library")
+    osdi.write_bytes(b"\x7fELF osdi")
+    monkeypatch.setattr(spice, "library_path", lambda: library)
+    monkeypatch.setattr(kit, "osdi_files", lambda: [osdi])
+    before = check.method_digest(root, "typ")
+    change_one_byte(library)
+    after_library = check.method_digest(root, "typ")
+    change_one_byte(osdi)
+    assert len({before, after_library, check.method_digest(root, "typ")}) == 3
+
+
+def test_given_networks_count_in_place_of_the_gate(tmp_path):
+    root = project(tmp_path / "project")
+    gate = sorted((root / "tests" / "cases").glob("*.cir"))
+    assert check.method_digest(root, "typ", networks=gate) == check.method_digest(root, "typ")
+    other = tmp_path / "short_trace.cir"
+    other.write_text(FILES["tests/cases/short_trace.cir"].replace("td=10p", "td=20p"))
+    assert check.method_digest(root, "typ", networks=[other]) != check.method_digest(root, "typ")
+
+
+# store
+
+RESULT = {"pad": PAD, "corner": "typ", "column": "typ", "pairing": "[C Comp Corner]", "method": "two waveforms", "study": []}
+
+
+def test_store_writes_the_digest_that_the_audit_reads(monkeypatch, tmp_path):
+    root = project(tmp_path)
+    check.store(dict(RESULT), ibis_file(root), {}, 1, root)
+    record = json.loads((root / "build" / "results" / PAD / "typ" / "study.json").read_text())
+    assert record["method_sha256"] == check.method_digest(root, "typ")
+    refuse_runs(monkeypatch)
+    assert pending.results(PAD, "typ", set(), root)["study_misses"] == []
+
+
+def test_a_signoff_cells_file_counts_by_its_text(monkeypatch, tmp_path):
+    root = project(tmp_path / "project")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(FILES[NETLIST])
+    check.store(dict(RESULT), ibis_file(root), {}, 1, root, given=(kit.corner("typ").header(), str(cells)))
+    refuse_runs(monkeypatch)
+    pending.results(PAD, "typ", set(), root)
+
+    change_one_byte(cells)
+    check.store(dict(RESULT), ibis_file(root), {}, 1, root, given=(kit.corner("typ").header(), str(cells)))
+    calls = rerun(monkeypatch, root)
+    pending.results(PAD, "typ", set(), root)
+    assert len(calls) == 1
+
+
+def test_a_signoff_header_of_other_text_runs_the_check_again(monkeypatch, tmp_path):
+    root = project(tmp_path)
+    header = "* typ\n" + kit.corner("typ").header()
+    check.store(dict(RESULT), ibis_file(root), {}, 1, root, given=(header, str(root / NETLIST)))
+    calls = rerun(monkeypatch, root)
+    pending.results(PAD, "typ", set(), root)
+    assert len(calls) == 1
