@@ -677,17 +677,21 @@ def method_digest(root, corner, cells=None, header=None, networks=None):
 
     from . import netlist, spice
 
-    root = Path(root).resolve()
     cells = Path(cells) if cells else netlist.path(root)
     if not cells.is_file():
         raise IscorrError(f"the working netlist {cells} is missing, so the method of a check has no digest")
-    cases = root / "tests" / "cases"
+
+    # Read the code, decks and networks where the running package reads them, and the netlist from the working folder,
+    # as check_job does: the two are apart where iscorr runs from another folder than its own root.
+    project = kit.ROOT.resolve()
+    cases = project / "tests" / "cases"
     gate = [Path(path).resolve() for path in networks] if networks else sorted(cases.glob("*.cir"))
-    files = [*sorted((root / "iscorr").rglob("*.py")), *sorted(path for path in (root / "decks").rglob("*") if path.is_file()),
+    files = [*sorted((project / "iscorr").rglob("*.py")), *sorted(path for path in (project / "decks").rglob("*") if path.is_file()),
              *gate, *sorted((cases / "terminations").glob("*.cir"))]
 
     # name files by their place in the project, so that a copy of it in another folder has the same digest
-    parts = [(path.relative_to(root).as_posix() if path.is_relative_to(root) else path.name, path.read_bytes()) for path in files]
+    parts = [(path.relative_to(project).as_posix() if path.is_relative_to(project) else path.name, path.read_bytes())
+             for path in files]
     parts.append(("cells", spice.expand(cells).encode()))
 
     # the C_comp pairing by rank runs the other corners too

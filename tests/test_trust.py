@@ -26,6 +26,18 @@ def project(folder):
     return folder
 
 
+@pytest.fixture
+def here(monkeypatch, tmp_path):
+    """A small project in tmp_path, run from its own root."""
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    return project(tmp_path)
+
+
+def digest_of(monkeypatch, root, *arguments, **options):
+    monkeypatch.setattr(kit, "ROOT", root)
+    return check.method_digest(root, *arguments, **options)
+
+
 def ibis_file(root):
     return root / "build" / "ibis" / kit.file_name(PAD)
 
@@ -68,47 +80,42 @@ def change_one_byte(path):
 
 # read or run again
 
-def test_a_part_stored_by_the_same_method_is_read(monkeypatch, tmp_path):
-    root = project(tmp_path)
-    store_study(root, check.method_digest(root, "typ"))
+def test_a_part_stored_by_the_same_method_is_read(monkeypatch, here):
+    store_study(here, check.method_digest(here, "typ"))
     refuse_runs(monkeypatch)
-    assert pending.results(PAD, "typ", set(), root)["study_misses"] == [["load_150r", "fall", 5.71]]
+    assert pending.results(PAD, "typ", set(), here)["study_misses"] == [["load_150r", "fall", 5.71]]
 
 
 @pytest.mark.parametrize("name", ["iscorr/check.py", "iscorr/ibis/parser.py", "decks/playback_transistor.sp",
                                   "tests/cases/short_trace.cir", "tests/cases/terminations/load_150r.cir", NETLIST])
-def test_one_byte_changed_after_the_store_runs_the_check_again(monkeypatch, tmp_path, name):
-    root = project(tmp_path)
-    store_study(root, check.method_digest(root, "typ"))
-    change_one_byte(root / name)
-    calls = rerun(monkeypatch, root)
-    assert pending.results(PAD, "typ", set(), root)["study_misses"] == [["load_150r", "fall", 6.02]]
+def test_one_byte_changed_after_the_store_runs_the_check_again(monkeypatch, here, name):
+    store_study(here, check.method_digest(here, "typ"))
+    change_one_byte(here / name)
+    calls = rerun(monkeypatch, here)
+    assert pending.results(PAD, "typ", set(), here)["study_misses"] == [["load_150r", "fall", 6.02]]
     assert len(calls) == 1
 
 
-def test_a_deck_added_after_the_store_runs_the_check_again(monkeypatch, tmp_path):
-    root = project(tmp_path)
-    store_study(root, check.method_digest(root, "typ"))
-    (root / "decks" / "vt.sp").write_text("* vt\n")
-    calls = rerun(monkeypatch, root)
-    pending.results(PAD, "typ", set(), root)
+def test_a_deck_added_after_the_store_runs_the_check_again(monkeypatch, here):
+    store_study(here, check.method_digest(here, "typ"))
+    (here / "decks" / "vt.sp").write_text("* vt\n")
+    calls = rerun(monkeypatch, here)
+    pending.results(PAD, "typ", set(), here)
     assert len(calls) == 1
 
 
-def test_another_netlist_text_runs_the_check_again(monkeypatch, tmp_path):
-    root = project(tmp_path)
-    store_study(root, check.method_digest(root, "typ"))
-    (root / NETLIST).write_text("* another working netlist\n.subckt sg13g2_IOPadOut4mA pad iovdd\n.ends\n")
-    calls = rerun(monkeypatch, root)
-    assert pending.results(PAD, "typ", set(), root)["study_misses"] == [["load_150r", "fall", 6.02]]
+def test_another_netlist_text_runs_the_check_again(monkeypatch, here):
+    store_study(here, check.method_digest(here, "typ"))
+    (here / NETLIST).write_text("* another working netlist\n.subckt sg13g2_IOPadOut4mA pad iovdd\n.ends\n")
+    calls = rerun(monkeypatch, here)
+    assert pending.results(PAD, "typ", set(), here)["study_misses"] == [["load_150r", "fall", 6.02]]
     assert len(calls) == 1
 
 
-def test_a_part_without_a_method_digest_runs_the_check_again(monkeypatch, tmp_path):
-    root = project(tmp_path)
-    store_study(root, None)
-    calls = rerun(monkeypatch, root)
-    assert pending.results(PAD, "typ", set(), root)["study_misses"] == [["load_150r", "fall", 6.02]]
+def test_a_part_without_a_method_digest_runs_the_check_again(monkeypatch, here):
+    store_study(here, None)
+    calls = rerun(monkeypatch, here)
+    assert pending.results(PAD, "typ", set(), here)["study_misses"] == [["load_150r", "fall", 6.02]]
     assert len(calls) == 1
 
 
@@ -116,10 +123,11 @@ def test_a_part_without_a_method_digest_runs_the_check_again(monkeypatch, tmp_pa
 def test_unequal_method_digests_run_the_check_again_in_both_orders(monkeypatch, tmp_path, order):
     first, second = project(tmp_path / "first"), project(tmp_path / "second")
     change_one_byte(second / "decks" / "playback_transistor.sp")
-    digests = {"first": check.method_digest(first, "typ"), "second": check.method_digest(second, "typ")}
+    digests = {"first": digest_of(monkeypatch, first, "typ"), "second": digest_of(monkeypatch, second, "typ")}
     assert digests["first"] != digests["second"]
     stored, audited = order.split(" in ")
     root = tmp_path / audited
+    monkeypatch.setattr(kit, "ROOT", root)
     store_study(root, digests[stored])
     calls = rerun(monkeypatch, root)
     pending.results(PAD, "typ", set(), root)
@@ -127,70 +135,76 @@ def test_unequal_method_digests_run_the_check_again_in_both_orders(monkeypatch, 
 
 
 @pytest.mark.parametrize("text", ["{ not json", "[1, 2]", '{"file_sha256": null, "method_sha256": null}'])
-def test_a_garbled_stored_part_that_the_check_does_not_replace_fails(monkeypatch, tmp_path, text):
-    root = project(tmp_path)
-    folder = root / "build" / "results" / PAD / "typ"
+def test_a_garbled_stored_part_that_the_check_does_not_replace_fails(monkeypatch, here, text):
+    folder = here / "build" / "results" / PAD / "typ"
     folder.mkdir(parents=True)
     (folder / "study.json").write_text(text)
-    rerun(monkeypatch, root, stores=False)
+    rerun(monkeypatch, here, stores=False)
     with pytest.raises(IscorrError, match="stored no result"):
-        pending.results(PAD, "typ", set(), root)
+        pending.results(PAD, "typ", set(), here)
 
 
-def test_a_missing_working_netlist_fails(monkeypatch, tmp_path):
-    root = project(tmp_path)
-    store_study(root, check.method_digest(root, "typ"))
-    (root / NETLIST).unlink()
+def test_a_missing_working_netlist_fails(monkeypatch, here):
+    store_study(here, check.method_digest(here, "typ"))
+    (here / NETLIST).unlink()
     refuse_runs(monkeypatch)
     with pytest.raises(IscorrError, match="working netlist .* is missing"):
-        pending.results(PAD, "typ", set(), root)
+        pending.results(PAD, "typ", set(), here)
 
 
-def test_an_unknown_corner_has_no_digest(tmp_path):
+def test_an_unknown_corner_has_no_digest(here):
     with pytest.raises(IscorrError, match="unknown corner typical"):
-        check.method_digest(project(tmp_path), "typical")
+        check.method_digest(here, "typical")
 
 
 # what the digest holds
 
-def test_a_copy_in_another_folder_has_the_same_digest(tmp_path):
+def test_a_copy_in_another_folder_has_the_same_digest(monkeypatch, tmp_path):
     root = project(tmp_path / "first")
     shutil.copytree(root, tmp_path / "second")
-    assert check.method_digest(tmp_path / "second", "typ") == check.method_digest(root, "typ")
+    assert digest_of(monkeypatch, tmp_path / "second", "typ") == digest_of(monkeypatch, root, "typ")
 
 
-def test_the_header_counts_with_the_files_it_includes(tmp_path):
-    root = project(tmp_path / "project")
+def test_the_code_and_decks_are_read_where_the_package_runs(monkeypatch, tmp_path):
+    package, folder = project(tmp_path / "package"), project(tmp_path / "folder")
+    monkeypatch.setattr(kit, "ROOT", package)
+    before = check.method_digest(folder, "typ")
+    change_one_byte(folder / "decks" / "playback_transistor.sp")
+    assert check.method_digest(folder, "typ") == before
+    change_one_byte(package / "decks" / "playback_transistor.sp")
+    assert check.method_digest(folder, "typ") != before
+
+
+def test_the_header_counts_with_the_files_it_includes(tmp_path, here):
     included = tmp_path / "models.lib"
     included.write_text(".param extra=1\n")
     header = kit.corner("typ").header() + f".include {included}\n"
-    before = check.method_digest(root, "typ", header=header)
-    assert before != check.method_digest(root, "typ")
+    before = check.method_digest(here, "typ", header=header)
+    assert before != check.method_digest(here, "typ")
     change_one_byte(included)
-    assert check.method_digest(root, "typ", header=header) != before
+    assert check.method_digest(here, "typ", header=header) != before
 
 
-def test_the_ngspice_library_and_the_osdi_files_count(monkeypatch, tmp_path):
-    root = project(tmp_path / "project")
+def test_the_ngspice_library_and_the_osdi_files_count(monkeypatch, tmp_path, here):
     library, osdi = tmp_path / "libngspice.so.0", tmp_path / "psp103.osdi"
     library.write_bytes(b"\x7fELF library")
     osdi.write_bytes(b"\x7fELF osdi")
     monkeypatch.setattr(spice, "library_path", lambda: library)
     monkeypatch.setattr(kit, "osdi_files", lambda: [osdi])
-    before = check.method_digest(root, "typ")
+    before = check.method_digest(here, "typ")
     change_one_byte(library)
-    after_library = check.method_digest(root, "typ")
+    after_library = check.method_digest(here, "typ")
     change_one_byte(osdi)
-    assert len({before, after_library, check.method_digest(root, "typ")}) == 3
+    assert len({before, after_library, check.method_digest(here, "typ")}) == 3
 
 
-def test_given_networks_count_in_place_of_the_gate(tmp_path):
-    root = project(tmp_path / "project")
-    gate = sorted((root / "tests" / "cases").glob("*.cir"))
-    assert check.method_digest(root, "typ", networks=gate) == check.method_digest(root, "typ")
-    other = tmp_path / "short_trace.cir"
+def test_given_networks_count_in_place_of_the_gate(tmp_path, here):
+    gate = sorted((here / "tests" / "cases").glob("*.cir"))
+    assert check.method_digest(here, "typ", networks=gate) == check.method_digest(here, "typ")
+    other = tmp_path / "other" / "short_trace.cir"
+    other.parent.mkdir()
     other.write_text(FILES["tests/cases/short_trace.cir"].replace("td=10p", "td=20p"))
-    assert check.method_digest(root, "typ", networks=[other]) != check.method_digest(root, "typ")
+    assert check.method_digest(here, "typ", networks=[other]) != check.method_digest(here, "typ")
 
 
 # store
@@ -198,34 +212,32 @@ def test_given_networks_count_in_place_of_the_gate(tmp_path):
 RESULT = {"pad": PAD, "corner": "typ", "column": "typ", "pairing": "[C Comp Corner]", "method": "two waveforms", "study": []}
 
 
-def test_store_writes_the_digest_that_the_audit_reads(monkeypatch, tmp_path):
-    root = project(tmp_path)
-    check.store(dict(RESULT), ibis_file(root), {}, 1, root)
-    record = json.loads((root / "build" / "results" / PAD / "typ" / "study.json").read_text())
-    assert record["method_sha256"] == check.method_digest(root, "typ")
+def test_store_writes_the_digest_that_the_audit_reads(monkeypatch, here):
+    check.store(dict(RESULT), ibis_file(here), {}, 1, here)
+    record = json.loads((here / "build" / "results" / PAD / "typ" / "study.json").read_text())
+    assert record["method_sha256"] == check.method_digest(here, "typ")
     refuse_runs(monkeypatch)
-    assert pending.results(PAD, "typ", set(), root)["study_misses"] == []
+    assert pending.results(PAD, "typ", set(), here)["study_misses"] == []
 
 
-def test_a_signoff_cells_file_counts_by_its_text(monkeypatch, tmp_path):
-    root = project(tmp_path / "project")
-    cells = tmp_path / "cells.spice"
+def test_a_signoff_cells_file_counts_by_its_text(monkeypatch, tmp_path, here):
+    cells = tmp_path / "signoff" / "cells.spice"
+    cells.parent.mkdir()
     cells.write_text(FILES[NETLIST])
-    check.store(dict(RESULT), ibis_file(root), {}, 1, root, given=(kit.corner("typ").header(), str(cells)))
+    check.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(kit.corner("typ").header(), str(cells)))
     refuse_runs(monkeypatch)
-    pending.results(PAD, "typ", set(), root)
+    pending.results(PAD, "typ", set(), here)
 
     change_one_byte(cells)
-    check.store(dict(RESULT), ibis_file(root), {}, 1, root, given=(kit.corner("typ").header(), str(cells)))
-    calls = rerun(monkeypatch, root)
-    pending.results(PAD, "typ", set(), root)
+    check.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(kit.corner("typ").header(), str(cells)))
+    calls = rerun(monkeypatch, here)
+    pending.results(PAD, "typ", set(), here)
     assert len(calls) == 1
 
 
-def test_a_signoff_header_of_other_text_runs_the_check_again(monkeypatch, tmp_path):
-    root = project(tmp_path)
+def test_a_signoff_header_of_other_text_runs_the_check_again(monkeypatch, here):
     header = "* typ\n" + kit.corner("typ").header()
-    check.store(dict(RESULT), ibis_file(root), {}, 1, root, given=(header, str(root / NETLIST)))
-    calls = rerun(monkeypatch, root)
-    pending.results(PAD, "typ", set(), root)
+    check.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(header, str(here / NETLIST)))
+    calls = rerun(monkeypatch, here)
+    pending.results(PAD, "typ", set(), here)
     assert len(calls) == 1
