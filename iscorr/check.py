@@ -269,17 +269,6 @@ def controlled_network(bench, path):
     return target.resolve()
 
 
-def edge_step(step, found):
-    """The largest of step, step / 2, step / 4 and so on that puts EDGE_SAMPLES time points with a quarter to spare
-    on the faster edge of the settling search."""
-    edge = min(found.rise, found.fall)
-    for halving in range(STEP_HALVINGS + 1):
-        if edge / step >= EDGE_SAMPLES * 1.25 or halving == STEP_HALVINGS:
-            return step
-        step /= 2
-    return step
-
-
 def profile_for(events, half, delay, step):
     """A fine step from each stimulus edge to a reach past the start of its level window, and a coarse one
     elsewhere."""
@@ -347,7 +336,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             return None, [str(error)]
 
     # The settling search runs at a coarse uniform step, since only its level windows count. Its last run gives the
-    # half period, the delay that places the fine spans and the edge times that set the first fine step.
+    # half period and the delay that places the fine spans.
     half, doublings = FIRST_HALF, 0
     while True:
         search, _ = attempt(half, SEARCH_STEP * STEP_SKEW, "settling search" if doublings == 0 else "settling search, half period doubled")
@@ -356,11 +345,6 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             break
         half, doublings = half * 2, doublings + 1
     reach = windows.delay if windows is not None else half
-    if windows is not None and not unsettled:
-        try:
-            step = edge_step(step, metrics.measure(search[0], search[1], windows))
-        except metrics.MetricError:
-            pass
 
     halvings, why = 0, "first fine step"
     while True:

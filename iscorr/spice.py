@@ -243,9 +243,10 @@ class Session:
         self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit), SEND_DATA(self._data),
                            SEND_INIT_DATA(lambda *_: 0), BACKGROUND(self._background))
         lib.ngSpice_Init(*self._callbacks, None)
+        # The library cannot be told to stop synchronising: a null callback leaves it calling a null pointer.
         self._sync = GET_SYNC_DATA(self._step)
         self._ident = ctypes.c_int(0)
-        lib.ngSpice_Init_Sync.argtypes = [ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p, ctypes.POINTER(ctypes.c_int), ctypes.c_void_p]
+        lib.ngSpice_Init_Sync(None, None, self._sync, ctypes.byref(self._ident), None)
         self.library = hashlib.sha256(path.read_bytes()).hexdigest()
         self.osdi = []
         self.command("set num_threads=1")
@@ -280,22 +281,17 @@ class Session:
 
     def _step(self, now, delta, _old, _redo, _ident, location, _user):
         # Called before each step (location 0) and after it (location 1), and a non-zero return would redo the step.
-        # The library shortens a step that passes the stop time to end 1.1 delmin short of it, and the step left
-        # then stops the run with 'Timestep too small', so no step may pass the stop time by a rounding error.
+        # Once synchronised, the library shortens a step that passes the stop time to end 1.1 delmin short of it, and
+        # the step left then stops the run with 'Timestep too small', so no step may pass the stop time at all.
+        step = delta[0]
         if location == 0 and self.profile is not None:
-            step = self.profile.limit(now, delta[0])
-            if now + step >= self.stop:
-                step = self.stop - now
-                while now + step > self.stop:
-                    step = math.nextafter(step, 0.0)
-            delta[0] = step
+            step = self.profile.limit(now, step)
+        if self.stop is not None and now < self.stop and now + step > self.stop:
+            step = self.stop - now
+            while now + step > self.stop:
+                step = math.nextafter(step, 0.0)
+        delta[0] = step
         return 0
-
-    def _synchronise(self, profile, stop):
-        """Caps the steps of the next analysis by the profile; without one, ngspice alone sets them."""
-        self.profile, self.stop = profile, stop
-        Session._lib.ngSpice_Init_Sync(None, None, ctypes.cast(self._sync, ctypes.c_void_p) if profile is not None else None,
-                                       ctypes.byref(self._ident), None)
 
     def _background(self, exited, _ident, _user):
         # This build passes whether the thread has exited, the reverse of what sharedspice.h says. The thread keeps
@@ -356,8 +352,8 @@ class Session:
         wall = time.perf_counter()
         start = len(self.lines)
         self.points, self.ceiling, self.finished = 0, limit, False
-        if profile is not None and line.split()[0].lower() == "tran":
-            self._synchronise(profile, _value(line.split()[2], line))
+        if line.split()[0].lower() == "tran":
+            self.profile, self.stop = profile, _value(line.split()[2], line)
         self.wake.clear()
         lib.ngSpice_Command(f"bg_{line}".encode())
         refused = [text for text in self.lines[start:] if "cannot execute" in text]
@@ -374,8 +370,7 @@ class Session:
                 if lib.ngSpice_running():
                     self.stuck = f"'{line}' could not be halted after {self.points} points"
                     raise SimulationError(f"{self.label}{what}: {self.stuck}")
-        if self.profile is not None:
-            self._synchronise(None, None)
+        self.profile, self.stop = None, None
         points, failed = self.points, self._errors(start)
         record = {"what": what, "line": line, "points": points, "wall": time.perf_counter() - wall}
         if not self.exited:

@@ -115,17 +115,29 @@ def test_line_control_sets_abs_on_each_line_without_one():
 
 def line_runs(root):
     session = Session(Path(root) / "run", "line test: ", root)
-    default = session.simulate(LINE, ["tran 0.2p 80n 0 0.1n"], ["time", "v(c)"], what="default")
-    controlled = session.simulate(check.line_control(LINE), ["tran 0.2p 80n 0 0.1n"], ["time", "v(c)"], what="controlled")
+    default = session.simulate(LINE, ["tran 0.05p 80n 0 2.5p"], ["time", "v(c)"], what="default")
+    controlled = session.simulate(check.line_control(LINE), ["tran 0.05p 80n 0 2.5p"], ["time", "v(c)"], what="controlled")
     return default, controlled
 
 
-def test_line_control_keeps_the_far_end_waveform_and_drops_noise_breakpoints(tmp_path):
+def crossing(t, v, level, rising, after):
+    keep = t > after
+    t, v = t[keep], v[keep]
+    hits = np.flatnonzero((v[:-1] < level) & (v[1:] >= level)) if rising else np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    i = hits[0]
+    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+
+def test_line_control_keeps_the_far_end_crossings_and_levels(tmp_path):
     default, controlled = in_child(line_runs, tmp_path)
-    t = np.linspace(0.5 * NS, 79 * NS, 4000)
-    difference = np.interp(t, default["time"], default["v(c)"]) - np.interp(t, controlled["time"], controlled["v(c)"])
-    assert np.abs(difference).max() < 2e-3
-    assert len(controlled["time"]) <= len(default["time"])
+    for level in (0.2, 0.5, 0.8):
+        for rising, after in ((True, 0.0), (False, 21 * NS)):
+            found = [crossing(run["time"], run["v(c)"], level, rising, after) for run in (default, controlled)]
+            assert found[1] == pytest.approx(found[0], rel=0, abs=1 * PS)
+    for at in (18 * NS, 38 * NS, 58 * NS):
+        values = [np.interp(at, run["time"], run["v(c)"]) for run in (default, controlled)]
+        assert values[1] == pytest.approx(values[0], rel=0, abs=1e-4)
+    assert len(controlled["time"]) < len(default["time"])
 
 
 def test_network_copy_is_written_beside_the_session_log(tmp_path):
