@@ -25,6 +25,7 @@ SEARCH_STEP = 1e-9
 COARSE_RATIO = 16
 SPAN_MARGIN = 0.1
 LINE_SLOPE = 1e5
+PARTNER_SHARE = 0.25
 NETWORK = re.compile(r"(?im)^\.subckt\s+network\s+pad\s+probe\s*$")
 TABLES = {"pulldown": ("low", False), "pullup": ("high", True), "gnd_clamp": ("off", False), "power_clamp": ("off", True)}
 CCOMP_FLOOR = 10e-15
@@ -269,11 +270,30 @@ def controlled_network(bench, path):
     return target.resolve()
 
 
-def profile_for(events, half, delay, step):
+def coarse_step(step, line):
+    # A maximum step longer than the line delay stops the lossless line with 'Timestep too small'
+    # (sg13g2_IOPadOut4mA at slow on heavy_load, 0.2 ns line, at 0.25 ns), so no step passes the shortest delay.
+    return max(step, min(COARSE_RATIO * step, line * STEP_SKEW if line else math.inf))
+
+
+def shorter_settles(run, windows, half):
+    """Whether a run at twice half shows both level windows of half settled: the high one lies before the falling
+    edge, where both runs are the same, and the low one is read after the run's own falling edge."""
+    shift = windows.half - half
+    shorter = metrics.Windows(windows.edge, half, windows.delay)
+    moved = type("Shifted", (), {"high": shorter.high, "low": tuple(at + shift for at in shorter.low)})()
+    try:
+        return not metrics.settling(run[0], run[1], moved)
+    except metrics.MetricError:
+        return False
+
+
+def profile_for(events, half, delay, step, line=None):
     """A fine step from each stimulus edge to a reach past the start of its level window, and a coarse one
     elsewhere."""
-    reach = half / 3 + delay * (1 + SPAN_MARGIN) + COARSE_RATIO * step
-    return Profile(step, COARSE_RATIO * step, [(at, at + reach) for at, _ in events])
+    coarse = coarse_step(step, line)
+    reach = half / 3 + delay * (1 + SPAN_MARGIN) + coarse
+    return Profile(step, coarse, [(at, at + reach) for at, _ in events])
 
 
 def run_point(bench, col, solved, path, events_for, edge_time):
@@ -286,10 +306,11 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     network_file = controlled_network(bench, path)
 
     def transistor(half, step, reach=None):
-        """A run at a uniform maximum step, or with reach, the delay that the profile's spans allow for."""
+        """A run at a uniform maximum step up to the second rising edge, or with reach, the delay that the profile's
+        spans allow for, a run through the second rising edge."""
         events = events_for(half)
-        stop = FIRST_EDGE + 2.5 * half
-        profile = None if reach is None else profile_for(events, half, reach, step)
+        stop = FIRST_EDGE + (2.5 * half if reach is not None else 2 * half + step)
+        profile = None if reach is None else profile_for(events, half, reach, step, delay)
         largest = step if profile is None else profile.coarse
         analysis = [f"tran {step / 10:.4g} {stop:.6g} 0 {largest:.4g}"]
         steps = {} if profile is None else {"profile": profile}
@@ -335,18 +356,23 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         except metrics.MetricError as error:
             return None, [str(error)]
 
-    # The settling search runs at a coarse uniform step, since only its level windows count. Its last run gives the
-    # half period and the delay that places the fine spans.
-    half, doublings = FIRST_HALF, 0
+    # The settling search runs at a coarse uniform step, since only its level windows count, and quadruples the half
+    # period. Its last run gives the half period and the delay that places the fine spans.
+    half, doublings, coarse = FIRST_HALF, 0, min(SEARCH_STEP * STEP_SKEW, delay * STEP_SKEW if delay else math.inf)
     while True:
-        search, _ = attempt(half, SEARCH_STEP * STEP_SKEW, "settling search" if doublings == 0 else "settling search, half period doubled")
+        search, _ = attempt(half, coarse, "settling search" if doublings == 0 else "settling search, half period quadrupled")
         windows, unsettled = settled(search, half)
-        if not unsettled or doublings == HALF_DOUBLINGS:
+        if not unsettled:
+            if doublings and shorter_settles(search, windows, half / 2):
+                half, doublings = half / 2, doublings - 1
             break
-        half, doublings = half * 2, doublings + 1
+        if doublings == HALF_DOUBLINGS:
+            break
+        times = min(2, HALF_DOUBLINGS - doublings)
+        half, doublings = half * 2 ** times, doublings + times
     reach = windows.delay if windows is not None else half
 
-    halvings, why = 0, "first fine step"
+    halvings, why, previous = 0, "first fine step", None
     while True:
         reference_run, step = attempt(half, step, why, reach)
         t, reference = reference_run[0], reference_run[1]
@@ -355,10 +381,10 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             if doublings == HALF_DOUBLINGS:
                 raise failure(f"is not settled after {HALF_DOUBLINGS} doublings of the half period "
                               f"({half * 1e9:g} ns): {'; '.join(unsettled)}")
-            half, doublings, why = half * 2, doublings + 1, "half period doubled"
+            half, doublings, why, previous = half * 2, doublings + 1, "half period doubled", None
             continue
         if windows.delay > reach * (1 + SPAN_MARGIN):
-            reach, why = windows.delay, "spans widened"
+            reach, why, previous = windows.delay, "spans widened", None
             continue
         try:
             found = metrics.measure(t, reference, windows)
@@ -371,12 +397,32 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             if halvings == STEP_HALVINGS:
                 raise failure(f"has an edge of {samples} time points after {STEP_HALVINGS} halvings of the step "
                               f"({step * 1e12:.4g} ps); {EDGE_SAMPLES} are needed")
-            step, halvings, why = step / 2, halvings + 1, "edge points"
+            step, halvings, why, previous = step / 2, halvings + 1, "edge points", (step, found)
             continue
         break
+
+    # The first run at twice the step, where the edge points called for no halving, or else the last halving's run,
+    # shows whether this step has converged. Only where it has not does the step halve further.
+    ill = metrics.well_posed(t, reference, windows, found)
+    partner = None
+    if previous is not None and abs(previous[0] - 2 * step) <= 1e-9 * step:
+        partner = previous[1]
+    else:
+        try:
+            coarser, _ = attempt(half, 2 * step, "convergence partner", reach)
+            coarser_windows = metrics.windows(coarser[0], coarser[1], FIRST_EDGE, half)
+            partner = metrics.measure(coarser[0], coarser[1], coarser_windows)
+        except (TransistorFailure, metrics.MetricError):
+            partner = None
+    moved = reference_movement(partner, found, ill) if partner is not None else None
     # The edge-point rule alone leaves some references unconverged: at a 0.2 ns step the rise time of
-    # sg13g2_IOPadOut16mA at typ into thevenin_midrail reads 8 % long. Halve until the reference stops moving.
+    # sg13g2_IOPadOut16mA at typ into thevenin_midrail reads 8 % long. Halve until the reference stops moving. The
+    # partner at twice the step must show a quarter of the tolerance, since convergence need not be monotonic: on
+    # tline_probe at slow sg13g2_IOPadOut4mA moved its fall time by 0.17 % from 372 ps to 186 ps and by more than
+    # 0.5 % from 186 ps to 93 ps.
     for converging in range(REFERENCE_HALVINGS + 1):
+        if moved is not None and not still_moving(moved, PARTNER_SHARE if converging == 0 else 1.0):
+            break
         if converging == REFERENCE_HALVINGS:
             raise failure(f"still moves after {REFERENCE_HALVINGS} halvings of the step ({step * 1e12:.4g} ps): "
                           + "; ".join(f"{name} by {value:.4g}" for name, value in moved.items()))
@@ -392,8 +438,6 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         reference_run = finer
         t, reference = finer[0], finer[1]
         windows, found = finer_windows, finer_found
-        if all(value < (REFERENCE_LEVEL if name in ("high", "low") else REFERENCE_TIMING) for name, value in moved.items()):
-            break
     point.half, point.step, point.transistor, point.moved = half, step, found, moved
     point.ill_posed = metrics.well_posed(t, reference, windows, found)
     point.errors = dict.fromkeys(ERROR_KEYS.values(), math.nan)
@@ -476,6 +520,10 @@ def cost(session, found=None, half=None):
             return entry
         entry["settled_points"] = settled_points(t, [at for at, _ in events], half, delay)
     return entry
+
+
+def still_moving(moved, share=1.0):
+    return any(value >= share * (REFERENCE_LEVEL if name in ("high", "low") else REFERENCE_TIMING) for name, value in moved.items())
 
 
 def reference_movement(coarse, fine, ill_posed):

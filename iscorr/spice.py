@@ -281,15 +281,18 @@ class Session:
 
     def _step(self, now, delta, _old, _redo, _ident, location, _user):
         # Called before each step (location 0) and after it (location 1), and a non-zero return would redo the step.
-        # Once synchronised, the library shortens a step that passes the stop time to end 1.1 delmin short of it, and
-        # the step left then stops the run with 'Timestep too small', so no step may pass the stop time at all.
+        # Once synchronised, the library shortens a step that passes its stop time to end 1.1 delmin short of it, and
+        # the step left then stops the run with 'Timestep too small'. Its stop time can lie an ulp or two from the
+        # one read here, so every step ends at least four ulps before the stop, which the library takes as the end.
         step = delta[0]
         if location == 0 and self.profile is not None:
             step = self.profile.limit(now, step)
-        if self.stop is not None and now < self.stop and now + step > self.stop:
-            step = self.stop - now
-            while now + step > self.stop:
-                step = math.nextafter(step, 0.0)
+        if self.stop is not None:
+            end = self.stop - 4 * math.ulp(self.stop)
+            if now < end and now + step > end:
+                step = end - now
+                while now + step > end:
+                    step = math.nextafter(step, 0.0)
         delta[0] = step
         return 0
 
