@@ -1,0 +1,409 @@
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+# the project root, because an editable install may point at another checkout
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from iscorr import IscorrError, check, kit, netlist  # noqa: E402
+
+PARTS = ("playback", "study")
+KINDS = ("search", "first run", "doubling", "edge points", "spans widened", "convergence", "nudge", "model")
+
+# The search doublings run at the coarse search step, so they count with the search and not with the doublings at
+# the fine step.
+TRANSISTOR_KINDS = {
+    "settling search": "search",
+    "settling search, half period doubled": "search",
+    "first step": "first run",
+    "first fine step": "first run",
+    "half period doubled": "doubling",
+    "edge points": "edge points",
+    "spans widened": "spans widened",
+    "convergence": "convergence",
+}
+NUDGE = re.compile(r"nudge \d+ after the (transistor|model) deck")
+MODEL = re.compile(r"converged step|nudge \d+ after the model deck")
+
+
+class CostError(IscorrError):
+    pass
+
+
+def kind(entry):
+    deck, why = entry.get("deck"), entry.get("why")
+    if not isinstance(why, str):
+        raise CostError(f"a try has no reason 'why': {entry}")
+    if deck == "model":
+        if not MODEL.fullmatch(why):
+            raise CostError(f"a model run has the unknown reason '{why}'")
+        return "model"
+    if deck != "transistor":
+        raise CostError(f"a try names the unknown deck {deck!r}")
+    if why in TRANSISTOR_KINDS:
+        return TRANSISTOR_KINDS[why]
+    if NUDGE.fullmatch(why):
+        return "nudge"
+    raise CostError(f"a transistor run has the unknown reason '{why}'")
+
+
+def count(value, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise CostError(f"{what} is {value!r}, not a count")
+    return value
+
+
+def seconds(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise CostError(f"{what} is {value!r}, not a time in seconds")
+    return float(value)
+
+
+def run_cost(entry, where):
+    """(kind, points, seconds, settled points or None) of one try; a try without ngspice's own seconds fails."""
+    if not isinstance(entry, dict):
+        raise CostError(f"{where}: a try is {entry!r}, not a record")
+    found = kind(entry)
+    where = f"{where}, {entry['why']}"
+    if entry.get("cached"):
+        raise CostError(f"{where}: the run came from the cache, so ngspice's seconds of it are unknown")
+    for key in ("points", "seconds", "outcome"):
+        if key not in entry:
+            raise CostError(f"{where}: the try has no '{key}'")
+    points = count(entry["points"], f"{where}: points")
+    spent = seconds(entry["seconds"], f"{where}: seconds")
+    settled = entry.get("settled_points")
+    if settled is not None:
+        if found == "model":
+            raise CostError(f"{where}: a model run carries settled points")
+        settled = count(settled, f"{where}: settled points")
+        if settled > points:
+            raise CostError(f"{where}: {settled} settled points of {points}")
+    return found, points, spent, settled
+
+
+class Tally:
+    def __init__(self):
+        self.runs = self.stopped = self.points = self.counted = self.settled = 0
+        self.seconds = 0.0
+        self.transistor = False
+        self.uncounted = []
+
+    def add(self, entry, found, points, spent, settled, where):
+        self.runs += 1
+        self.points += points
+        self.seconds += spent
+        if found == "model":
+            return
+        self.transistor = True
+        if entry["outcome"] != "ran":
+            self.stopped += 1
+        elif settled is None:
+            self.uncounted.append(f"{where}, {entry['why']}")
+        else:
+            self.counted += points
+            self.settled += settled
+
+    def merge(self, other):
+        for name in ("runs", "stopped", "points", "counted", "settled", "seconds"):
+            setattr(self, name, getattr(self, name) + getattr(other, name))
+        self.transistor |= other.transistor
+        self.uncounted += other.uncounted
+
+    def share(self):
+        """Settled points per point of the transistor runs that ran and carry a count, or None."""
+        return self.settled / self.counted if self.counted else None
+
+
+def read_part(folder, part):
+    path = Path(folder) / f"{part}.json"
+    if not path.is_file():
+        raise CostError(f"no {part} results {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise CostError(f"{path} cannot be read: {error}") from None
+    key = "points" if part == "playback" else "study"
+    if not isinstance(data, dict) or not isinstance(data.get(key), list):
+        raise CostError(f"{path} holds no list '{key}' of check points")
+    return path, data
+
+
+def tally_results(folder, pad, corner, parts=PARTS):
+    """[(part, network, {kind: Tally})] in the order of the stored points."""
+    folder = Path(folder) / pad / corner
+    found = []
+    for part in parts:
+        path, data = read_part(folder, part)
+        if data.get("pad") != pad or data.get("corner") != corner:
+            raise CostError(f"{path} holds {data.get('pad')} at {data.get('corner')}, not {pad} at {corner}")
+        points = data["points" if part == "playback" else "study"]
+        if not points:
+            raise CostError(f"{path} holds no check point")
+        for point in points:
+            if not isinstance(point, dict) or not isinstance(point.get("network"), str) or not isinstance(point.get("tries"), list):
+                raise CostError(f"{path}: a check point without a network name and a list of tries")
+            where = f"{path}: {point['network']}"
+            if not point["tries"]:
+                raise CostError(f"{where}: the point records no run")
+            kinds = {}
+            for entry in point["tries"]:
+                cost = run_cost(entry, where)
+                kinds.setdefault(cost[0], Tally()).add(entry, *cost, where)
+            found.append((part, point["network"], kinds))
+    return found
+
+
+def totals(rows):
+    summed = {name: Tally() for name in KINDS}
+    for _, _, kinds in rows:
+        for name, tally in kinds.items():
+            summed[name].merge(tally)
+    return summed
+
+
+def cells(tally):
+    share = tally.share()
+    shown = f"{share * 100:.1f}" if share is not None else ("" if not tally.transistor else "none counted")
+    return [str(tally.runs), str(tally.stopped) if tally.transistor else "", str(tally.points), f"{tally.seconds:.1f}", shown]
+
+
+HEADINGS = ("runs", "stopped", "time points", "ngspice s", "settled %")
+
+
+def network_table(rows):
+    body = []
+    for part, network, kinds in rows:
+        for name in KINDS:
+            if name in kinds:
+                body.append([part, network, name, *cells(kinds[name])])
+    return ["part", "network", "kind", *HEADINGS], body
+
+
+def kind_table(rows):
+    summed = totals(rows)
+    overall = Tally()
+    for tally in summed.values():
+        overall.merge(tally)
+    body = [[name, *cells(summed[name])] for name in KINDS]
+    body.append(["all", *cells(overall)])
+    return ["kind", *HEADINGS], body
+
+
+def render(headings, body, style):
+    numeric = [all(re.fullmatch(r"[\d.]*", row[index]) for row in body) for index in range(len(headings))]
+    widths = [max(len(str(text)) for text in [headings[index], *(row[index] for row in body)]) for index in range(len(headings))]
+
+    def line(values):
+        texts = [value.rjust(width) if right and style != "rst" else value.ljust(width)
+                 for value, width, right in zip(values, widths, numeric)]
+        if style == "markdown":
+            return "| " + " | ".join(texts) + " |"
+        return "  ".join(texts).rstrip()
+
+    if style == "markdown":
+        rule = "|" + "|".join("-" * (width + 1) + (":" if right else "-") for width, right in zip(widths, numeric)) + "|"
+        return "\n".join([line(headings), rule, *(line(row) for row in body)])
+    if style == "rst":
+        rule = "  ".join("=" * width for width in widths)
+        return "\n".join([rule, line(headings), rule, *(line(row) for row in body), rule])
+    return "\n".join([line(headings), *(line(row) for row in body)])
+
+
+def command_table(options):
+    parts = split_parts(options.part)
+    rows = tally_results(options.results, options.pad, options.corner, parts)
+    style = "markdown" if options.markdown else "rst" if options.rst else "text"
+    print(f"Runs of the check of {options.pad} at {options.corner}, parts {', '.join(parts)}, from {options.results}")
+    print()
+    print(render(*network_table(rows), style))
+    print()
+    print(f"Totals over {len(rows)} networks")
+    print()
+    print(render(*kind_table(rows), style))
+    uncounted = [where for _, _, kinds in rows for tally in kinds.values() for where in tally.uncounted]
+    if uncounted:
+        print()
+        print("Transistor runs that ran but carry no settled count, since their delay was not measured; the settled share leaves them out:")
+        for where in uncounted:
+            print(f"  {where}")
+    return 0
+
+
+def split_parts(text, known=PARTS):
+    parts = [part.strip() for part in text.split(",") if part.strip()]
+    if not parts or any(part not in known for part in parts):
+        raise CostError(f"--part takes {', '.join(known)}, with commas between them; got '{text}'")
+    return [part for part in known if part in parts]
+
+
+def default_ibis(build, pad):
+    name = kit.file_name(pad)
+    for path in (Path(build) / "ibis" / name, Path(build) / "ibis" / "full" / name):
+        if path.is_file():
+            return path
+    raise CostError(f"no IBIS file {name} in {Path(build) / 'ibis'}/ or its full/ folder")
+
+
+def prepare(folder, build, ibis):
+    """The fresh working folder with links to the working netlist, its stamp and the IBIS file, and no cache."""
+    folder = Path(folder)
+    if folder.exists() and (not folder.is_dir() or any(folder.iterdir())):
+        raise CostError(f"the working folder {folder} is not empty, so its analyses would not be those of one cold check")
+    source = Path(build) / "netlist"
+    target = folder / "build" / "netlist"
+    target.mkdir(parents=True)
+    for name in (netlist.NAME, netlist.STAMP):
+        if not (source / name).is_file():
+            raise CostError(f"no {source / name}; run iscorr extract first or give --build")
+        (target / name).symlink_to((source / name).resolve())
+    ibis = Path(ibis)
+    if not ibis.is_file():
+        raise CostError(f"no IBIS file {ibis}")
+    linked = folder / "build" / "ibis" / ibis.name
+    linked.parent.mkdir(parents=True)
+    linked.symlink_to(ibis.resolve())
+    return linked.relative_to(folder)
+
+
+def run_check(folder, command):
+    """Wall seconds of the check; exit 0 and 1 are verdicts, any other exit fails."""
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
+    folder = Path(folder)
+    started = time.perf_counter()
+    with open(folder / "check.out", "w") as output, open(folder / "check.err", "w") as errors:
+        code = subprocess.run(command, cwd=folder, env=environment, stdout=output, stderr=errors).returncode
+    wall = time.perf_counter() - started
+    if code not in (0, 1):
+        said = (folder / "check.err").read_text().strip().splitlines()[-5:]
+        raise CostError(f"the check exited with {code}, so it has no cost to give" + "".join(f"\n  {line}" for line in said))
+    return wall, code
+
+
+def read_analyses(path):
+    """ngspice's own seconds of each analysis of one job; a cached record or one without seconds fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise CostError(f"no analyses file {path}")
+    try:
+        records = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise CostError(f"{path} cannot be read: {error}") from None
+    if not isinstance(records, list) or not records:
+        raise CostError(f"{path} holds no list of analyses")
+    found = []
+    for number, record in enumerate(records, 1):
+        where = f"{path}, analysis {number}"
+        if not isinstance(record, dict):
+            raise CostError(f"{where} is {record!r}, not a record")
+        where += f" ({record.get('what', '')}: {record.get('line', '')})"
+        if record.get("cached"):
+            raise CostError(f"{where} came from the cache, so the check did not run cold")
+        if "seconds" not in record:
+            raise CostError(f"{where} has no ngspice seconds")
+        found.append(seconds(record["seconds"], where))
+    return found
+
+
+def job_names(parts, gate=None, study=None):
+    names = []
+    if "tables" in parts:
+        names.append("tables")
+    if "playback" in parts:
+        names += [f"playback-{path.stem}" for path in check.networks(folder=gate)]
+    if "study" in parts:
+        names += [f"study-{path.stem}" for path in check.study_networks(study)]
+    return names
+
+
+def floor(runs, names):
+    """(ngspice seconds, analyses) summed over the analyses files of the named jobs in one run folder."""
+    runs = Path(runs)
+    present = sorted(path.name for path in runs.iterdir() if path.is_dir()) if runs.is_dir() else []
+    extra = sorted(set(present) - set(names))
+    if extra:
+        raise CostError(f"{runs} holds jobs that the check does not run: {', '.join(extra)}")
+    total, analyses = 0.0, 0
+    for name in names:
+        found = read_analyses(runs / name / "analyses.json")
+        total += sum(found)
+        analyses += len(found)
+    if total <= 0:
+        raise CostError(f"the analyses of {runs} add up to no ngspice time")
+    return total, analyses
+
+
+def command_run(options):
+    pad, _ = kit.built_pad(options.pad)
+    kit.corner(options.corner)
+    if options.jobs < 1:
+        raise CostError(f"-j takes a count of one or more workers, got {options.jobs}")
+    parts = split_parts(options.part, check.PARTS) if options.part else list(check.PARTS)
+    ibis = Path(options.ibis) if options.ibis else default_ibis(options.build, pad)
+    names = job_names(parts)
+    cores = sorted(os.sched_getaffinity(0))
+
+    if options.keep:
+        folder = Path(options.keep)
+        return measure(folder, options, pad, parts, ibis, names, cores)
+    with tempfile.TemporaryDirectory(prefix="check_cost_") as folder:
+        return measure(Path(folder), options, pad, parts, ibis, names, cores)
+
+
+def measure(folder, options, pad, parts, ibis, names, cores):
+    linked = prepare(folder, options.build, ibis)
+    command = [sys.executable, "-m", "iscorr", "check", str(linked), "--corner", options.corner, "-j", str(options.jobs)]
+    if options.part:
+        command += ["--part", ",".join(parts)]
+    wall, code = run_check(folder, command)
+    total, analyses = floor(folder / "build" / "runs" / pad / options.corner, names)
+    workers = min(options.jobs, len(cores), len(names))
+    print(f"check of {ibis} at {options.corner}, parts {', '.join(parts)}, exit {code}")
+    print(f"  command        {' '.join(command[1:])}")
+    print(f"  cores          {len(cores)} (affinity {','.join(str(core) for core in cores)}), -j {options.jobs}")
+    print(f"  wall           {wall:.1f} s")
+    print(f"  ngspice floor  {total:.1f} s over {analyses} analyses in {len(names)} jobs")
+    print(f"  wall / floor   {wall / total:.3f}")
+    print(f"  wall / (floor / {workers} workers)  {wall * workers / total:.3f}")
+    return 0
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(description="wall time of a cold check against ngspice's own analysis time, "
+                                                    "and the runs of a stored check by kind")
+    commands = arguments.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="time one cold check of one pad at one corner")
+    run.add_argument("--pad", required=True)
+    run.add_argument("--corner", required=True)
+    run.add_argument("--ibis", help="the IBIS file; by default the pad's file under the build folder's ibis/ or ibis/full/")
+    run.add_argument("--part", help="tables, playback or study, with commas between them (default: all three)")
+    run.add_argument("-j", "--jobs", type=int, default=2)
+    run.add_argument("--keep", help="an empty or new folder to work in and keep, in place of a temporary one")
+    run.add_argument("--build", default=str(ROOT / "build"), help="the build folder that holds netlist/ and ibis/, read only")
+    table = commands.add_parser("table", help="the runs of a stored check by network and kind")
+    table.add_argument("results", help="a results folder such as build/results")
+    table.add_argument("--pad", required=True)
+    table.add_argument("--corner", required=True)
+    table.add_argument("--part", default=",".join(PARTS))
+    style = table.add_mutually_exclusive_group()
+    style.add_argument("--markdown", action="store_true")
+    style.add_argument("--rst", action="store_true")
+    options = arguments.parse_args(argv)
+    try:
+        return command_run(options) if options.command == "run" else command_table(options)
+    except IscorrError as error:
+        print(f"check_cost: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
