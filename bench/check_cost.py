@@ -101,14 +101,14 @@ class Tally:
         self.runs += 1
         self.points += points
         self.seconds += spent
+        ran = entry["outcome"] == "ran"
+        self.stopped += not ran
         if found == "model":
             return
         self.transistor = True
-        if entry["outcome"] != "ran":
-            self.stopped += 1
-        elif settled is None:
+        if ran and settled is None:
             self.uncounted.append(f"{where}, {entry['why']}")
-        else:
+        elif ran:
             self.counted += points
             self.settled += settled
 
@@ -173,7 +173,7 @@ def totals(rows):
 def cells(tally):
     share = tally.share()
     shown = f"{share * 100:.1f}" if share is not None else ("" if not tally.transistor else "none counted")
-    return [str(tally.runs), str(tally.stopped) if tally.transistor else "", str(tally.points), f"{tally.seconds:.1f}", shown]
+    return [str(tally.runs), str(tally.stopped), str(tally.points), f"{tally.seconds:.1f}", shown]
 
 
 HEADINGS = ("runs", "stopped", "time points", "ngspice s", "settled %")
@@ -367,14 +367,22 @@ def measure(folder, options, pad, parts, ibis, names, cores):
     wall, code = run_check(folder, command)
     total, analyses = floor(folder / "build" / "runs" / pad / options.corner, names)
     workers = min(options.jobs, len(cores), len(names))
+    ratio, per_worker = ratios(wall, total, workers)
     print(f"check of {ibis} at {options.corner}, parts {', '.join(parts)}, exit {code}")
     print(f"  command        {' '.join(command[1:])}")
     print(f"  cores          {len(cores)} (affinity {','.join(str(core) for core in cores)}), -j {options.jobs}")
     print(f"  wall           {wall:.1f} s")
     print(f"  ngspice floor  {total:.1f} s over {analyses} analyses in {len(names)} jobs")
-    print(f"  wall / floor   {wall / total:.3f}")
-    print(f"  wall / (floor / {workers} workers)  {wall * workers / total:.3f}")
+    print(f"  wall / floor   {ratio:.3f}")
+    print(f"  wall / (floor / {workers} workers)  {per_worker:.3f}")
     return 0
+
+
+def ratios(wall, total, workers):
+    """Wall time per second of the floor, and the same with the floor shared by the workers that ran at once."""
+    if not (wall > 0 and total > 0 and workers >= 1):
+        raise CostError(f"no ratio of a wall time of {wall:g} s to a floor of {total:g} s on {workers} workers")
+    return wall / total, wall * workers / total
 
 
 def main(argv=None):
