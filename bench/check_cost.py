@@ -232,7 +232,8 @@ def command_table(options):
     uncounted = [where for _, _, kinds in rows for tally in kinds.values() for where in tally.uncounted]
     if uncounted:
         print()
-        print("Transistor runs that ran but carry no settled count, since their delay was not measured; the settled share leaves them out:")
+        print("These transistor runs ran, but their delay was not measured, so they carry no settled count and the settled "
+              "share leaves them out.")
         for where in uncounted:
             print(f"  {where}")
     return 0
