@@ -350,3 +350,23 @@ def test_the_check_runs_with_this_project_first_on_its_path(tmp_path):
     script = "import os, sys; print(os.environ['PYTHONPATH'].split(os.pathsep)[0]); sys.exit(1)"
     cost.run_check(tmp_path, [sys.executable, "-c", script])
     assert (tmp_path / "check.out").read_text().strip() == str(kit.ROOT)
+
+
+def test_run_prints_no_figure_when_the_check_exits_with_2(tmp_path, capsys):
+    build = build_folder(tmp_path / "build")
+    arguments = ["run", "--pad", PAD, "--corner", CORNER, "--part", "tables", "-j", "1", "--build", str(build),
+                 "--keep", str(tmp_path / "work")]
+    assert cost.main(arguments) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "the check exited with 2" in output.err
+    assert not (tmp_path / "work" / "build" / "cache").exists()
+
+
+def test_run_fails_without_a_working_netlist(tmp_path, capsys):
+    build = build_folder(tmp_path / "build")
+    shutil.rmtree(build / "netlist")
+    assert cost.main(["run", "--pad", PAD, "--corner", CORNER, "--build", str(build), "--keep", str(tmp_path / "work")]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert f"no {build / 'netlist' / netlist.NAME}" in output.err
