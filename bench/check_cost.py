@@ -16,18 +16,19 @@ sys.path.insert(0, str(ROOT))
 from iscorr import IscorrError, check, kit, netlist  # noqa: E402
 
 PARTS = ("playback", "study")
-KINDS = ("search", "first run", "doubling", "edge points", "spans widened", "convergence", "nudge", "model")
+KINDS = ("search", "first run", "doubling", "edge points", "spans widened", "partner", "convergence", "nudge", "model")
 
-# The search doublings run at the coarse search step, so they count with the search and not with the doublings at
-# the fine step.
+# The search's longer half periods run at the coarse search step, so they count with the search and not with the
+# doublings at the fine step.
 TRANSISTOR_KINDS = {
     "settling search": "search",
-    "settling search, half period doubled": "search",
+    "settling search, half period quadrupled": "search",
     "first step": "first run",
     "first fine step": "first run",
     "half period doubled": "doubling",
     "edge points": "edge points",
     "spans widened": "spans widened",
+    "convergence partner": "partner",
     "convergence": "convergence",
 }
 NUDGE = re.compile(r"nudge \d+ after the (transistor|model) deck")

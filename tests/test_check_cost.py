@@ -30,12 +30,13 @@ def figures(tally):
 
 @pytest.mark.parametrize("deck, why, kind", [
     ("transistor", "settling search", "search"),
-    ("transistor", "settling search, half period doubled", "search"),
+    ("transistor", "settling search, half period quadrupled", "search"),
     ("transistor", "first step", "first run"),
     ("transistor", "first fine step", "first run"),
     ("transistor", "half period doubled", "doubling"),
     ("transistor", "edge points", "edge points"),
     ("transistor", "spans widened", "spans widened"),
+    ("transistor", "convergence partner", "partner"),
     ("transistor", "convergence", "convergence"),
     ("transistor", "nudge 1 after the transistor deck", "nudge"),
     ("transistor", "nudge 3 after the transistor deck", "nudge"),
@@ -71,11 +72,12 @@ def test_totals_of_the_new_algorithm_against_a_hand_count():
         "doubling": (1, 0, 450, pytest.approx(150 / 450, rel=1e-12, abs=0)),
         "edge points": (2, 1, 600, pytest.approx(110 / 550, rel=1e-12, abs=0)),
         "spans widened": (1, 0, 400, pytest.approx(100 / 400, rel=1e-12, abs=0)),
+        "partner": (0, 0, 0, None),
         "convergence": (4, 0, 2210, pytest.approx(1105 / 2210, rel=1e-12, abs=0)),
         "nudge": (2, 0, 1300, pytest.approx(600 / 1300, rel=1e-12, abs=0)),
         "model": (4, 1, 3150, None),
     }
-    seconds = {"search": 4.1, "first run": 4.35, "doubling": 2.25, "edge points": 3.0, "spans widened": 2.0,
+    seconds = {"search": 4.1, "first run": 4.35, "doubling": 2.25, "edge points": 3.0, "spans widened": 2.0, "partner": 0.0,
                "convergence": 11.05, "nudge": 6.5, "model": 0.75}
     assert {name: tally.seconds for name, tally in found.items()} == {
         name: pytest.approx(value, rel=1e-12, abs=0) for name, value in seconds.items()}
@@ -89,6 +91,7 @@ def test_totals_of_the_old_algorithm_against_a_hand_count():
         "doubling": (2, 0, 6000, pytest.approx(2500 / 6000, rel=1e-12, abs=0)),
         "edge points": (1, 0, 3000, pytest.approx(0.5, rel=1e-12, abs=0)),
         "spans widened": (0, 0, 0, None),
+        "partner": (0, 0, 0, None),
         "convergence": (2, 0, 14000, pytest.approx(0.5, rel=1e-12, abs=0)),
         "nudge": (1, 0, 1500, pytest.approx(0.5, rel=1e-12, abs=0)),
         "model": (2, 0, 16000, None),
