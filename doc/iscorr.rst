@@ -348,24 +348,70 @@ and 3 ns and probe capacitance of 0.5, 3.2 and 20 pF. The generator ``tests/case
 all fifteen networks sit beside the files, and a test compares the files with the generator. None of them is used by
 the extraction, and a network that misses stays in the list.
 
-The stimulus rises at 2 ns, falls after one half period and rises again after another. The half period starts at
-20 ns and the maximum time step at the smaller of 0.2 ns and a fifth of the line delay, and both are adjusted as the
-well-posed rule describes. A network that refers to ``{iovdd}`` takes the corner's iovdd in both decks. ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step
-that suits the line can still leave a fast far-end edge with a handful of points.
+The stimulus rises at 2 ns, falls after one half period and rises again after another. The half period and the
+maximum time step are set as the well-posed rule describes. A network that refers to ``{iovdd}`` takes the corner's
+iovdd in both decks. ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step that
+suits the line can still leave a fast far-end edge with a handful of points.
+
+Both decks include a copy of the network, written beside the session's log, in which every lossless line that sets
+no ``ABS`` gets ``ABS=1e5``. A lossless line sets a breakpoint one delay after each reversal of the slope of its
+incident wave whose smaller slope exceeds ``ABS`` in V/s, and the default of 1 V/s lets the solver's own noise in a
+settled level reverse that slope at almost every time point. Each breakpoint cuts the next step to a tenth, so a
+settled stretch is stepped finely whatever the maximum step. ``python3 bench/line_breakpoints.py`` runs the transistor
+deck of sg13g2_IOPadOut4mA at slow on r60_z30_td3n_c3p2 with a half period of 1280 ns at a uniform maximum step of
+3 ns. As written, the run takes 27,676 time points and 16.1 s, and with ``ABS=1e5`` it takes 3,025 and 2.1 s (run at
+commit LINECOMMIT). At 1e5 V/s (0.1 mV/ns) a reversal of any ringing that the check can see still sets its
+breakpoint, and the effect on the figures is given under Cost of a check.
 
 Well-posed rule
 ---------------
 
-Each point is first made measurable on the transistor waveform. The half period doubles, at most six times, until
-both level windows are settled: the probe stays within 5 mV of its final value, taken at the end of each window,
-from the start of that window to its end. The maximum step then halves, at most six times, until each 20 % to 80 %
-edge holds 20 time points. The reference is then converged: its step halves, at most four more times, until no
-well-posed metric moves by 0.5 % or more (the edge times and the duty cycle) or by 1 mV or more (the levels) between
-two successive runs, and the finer run is kept. The model deck runs at the step of the kept run. A transistor waveform
-that still cannot be measured fails the check of its pad and corner with the network named. That is a waveform
-without a crossing, one that has not settled after the last doubling, one with an edge of too few points after the
-last halving, one that still moves after the last halving for convergence, or one whose deck stops at every nudged
-step (see Decks that stop).
+Each point is first made measurable on the transistor waveform, in three stages.
+
+1. The settling search finds the half period. It runs the transistor deck at a uniform maximum step of 0.93 ns, or
+   0.93 times the line delay where that is shorter, up to the second rising edge. Its half period starts at 20 ns
+   and quadruples until both level windows are settled, up to 1280 ns, six doublings from the start. A level window
+   is settled when the probe stays within 5 mV of its final value, taken at the end of the window, from the start of
+   the window to its end. Where a run of half period H settles after a quadrupling, the same run also shows whether
+   H / 2 would settle. Its high window of H / 2 lies before the falling edge, where both runs are the same, and its
+   low window is read the same time after the run's own falling edge. If both settle, the half period is H / 2.
+2. The fine stage runs with a step profile: a fine maximum step from each stimulus edge to past the start of the level
+   window that follows, and a coarse one elsewhere (see Step profile). The fine step starts at 0.93 times the smaller
+   of 0.2 ns and a fifth of the line delay and halves, at most six times, until each 20 % to 80 % edge holds 20 time
+   points. A fine run whose level windows are not settled doubles the half period, and one whose delay exceeds the
+   search's by more than 10 % runs again with spans that reach its own.
+3. The reference is then converged. Its partner is the run at twice its step: the run before the last halving for
+   edge points, or else a run of its own. The reference stands when the partner moved no well-posed metric by a
+   quarter of the tolerance or more. The tolerance is 0.5 % for the edge times and the duty cycle and 1 mV for the
+   levels. Otherwise the step halves, at most four more times, until no well-posed metric moves by the whole
+   tolerance between two successive runs, and the finer run is kept. The partner needs the smaller share because
+   convergence need not be monotonic. On tline_probe at slow, sg13g2_IOPadOut4mA moved its fall time by 0.17 % from
+   372 ps to 186 ps and by more than 0.5 % from 186 ps to 93 ps.
+
+The model deck runs at the step and with the profile of the kept run. A transistor waveform that still cannot be
+measured fails the check of its pad and corner with the network named. That is a waveform without a crossing, one
+that has not settled after the last doubling, one with an edge of too few points after the last halving, one that
+still moves after the last halving for convergence, or one whose deck stops at every nudged step (see Decks that
+stop).
+
+Step profile
+------------
+
+ngspice keeps one maximum step for a whole transient and does not read it again when a halted run resumes, so the
+session caps each step itself through the synchronisation callback of the shared library. Inside a span the step is
+at most the fine step, and a step that would pass the start of a span ends there. Each span runs from a stimulus edge
+to one third of the half period plus 1.1 times the search's delay plus one coarse step past it, which covers the
+span in which the well-posed rule counts crossings. Elsewhere the step is at most 16 times the fine step and never
+more than 0.93 times the line delay, since a longer step stops the lossless line with ``Timestep too small``
+(sg13g2_IOPadOut4mA at slow on heavy_load, a 0.2 ns line, at 0.25 ns). Halving the fine step halves the coarse step
+below that cap. The profile is part of the cache key of the run.
+
+Once the callback is installed, the library shortens a step that would pass its stop time so that it ends 1.1 delmin
+short of it, and the short step left then stops the run with ``Timestep too small``. The library's stop time can lie
+an ulp or two from the one that the session reads from the analysis line, so the callback ends every step of every
+transient at least four ulps before the stop, which the library takes as the end. The callback cannot be removed
+again, since a null callback leaves the library calling a null pointer, so it stays installed for every transient of
+the session, including those of ``extract``.
 
 Decks that stop
 ---------------
