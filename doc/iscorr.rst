@@ -360,7 +360,7 @@ settled level reverse that slope at almost every time point. Each breakpoint cut
 settled stretch is stepped finely whatever the maximum step. ``python3 bench/line_breakpoints.py`` runs the transistor
 deck of sg13g2_IOPadOut4mA at slow on r60_z30_td3n_c3p2 with a half period of 1280 ns at a uniform maximum step of
 3 ns. As written, the run takes 27,676 time points and 16.1 s, and with ``ABS=1e5`` it takes 3,025 and 2.1 s (run at
-commit LINECOMMIT). At 1e5 V/s (0.1 mV/ns) a reversal of any ringing that the check can see still sets its
+commit 668399e). At 1e5 V/s (0.1 mV/ns) a reversal of any ringing that the check can see still sets its
 breakpoint, and the effect on the figures is given under Cost of a check.
 
 Well-posed rule
