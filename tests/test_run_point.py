@@ -1,50 +1,73 @@
 import json
 import math
+from collections import namedtuple
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from iscorr import check, kit, playback
+from iscorr import check, kit, metrics, playback
 from iscorr.spice import SimulationError
 
 NS = 1e-9
 START = check.first_step(None)
+SEARCH = check.SEARCH_STEP * check.STEP_SKEW
 HIGH = 3.0
 DELAY = 1 * NS
 RAMP = 1 * NS
 CREEP = 1.0
+REACH = DELAY + RAMP / 2
+TRANSISTOR, MODEL = "playback_transistor.sp", "playback_model.sp"
+LUMPED = ".subckt network pad probe\nrseries pad probe 10\ncprobe probe 0 2p\n.ends network\n"
+LINE = ".subckt network pad probe\nrseries pad near 10\ntline near 0 probe 0 z0=50 td=0.5n\ncprobe probe 0 2p\n.ends network\n"
+
+Run = namedtuple("Run", "name stop step largest profile half network_file")
 
 
 class Bench:
     """A stand-in for extract.Bench that answers each deck with a clock of straight edges at the probe.
 
-    Each edge holds samples * MAX_STEP / step time points between its 20 % and 80 % levels, and each level
-    starts CREEP off its final value just after the ramp ends and reaches it settle seconds later. The model deck gets the
-    same waveform unless model says otherwise."""
+    Each edge holds samples * START / step time points between its 20 % and 80 % levels, and each level starts
+    CREEP off its final value just after the ramp ends and reaches it settle seconds later. Only fine transistor runs,
+    those with a profile, take the drift of their ramp, the lift of their high level and the shape in fine. The model
+    deck gets the base waveform unless model says otherwise."""
 
     pad = "fakepad"
     ports = ["vss", "vdd", "iovss", "iovdd", "c2p", "pad"]
     corner = kit.corner("typ")
 
-    def __init__(self, samples=40, settle=5 * NS, model=None, drift=None):
+    def __init__(self, samples=40, settle=5 * NS, model=None, drift=None, lift=None, fine=None):
         self.samples, self.settle, self.model = samples, settle, model
         self.drift = drift or (lambda step: 0.0)
+        self.lift = lift or (lambda step: 0.0)
+        self.fine = fine or {}
         self.runs = []
 
     def run(self, name, analysis, vectors, detail="", **values):
         words = analysis[0].split()
-        stop, step = float(words[2]), float(words[4])
-        self.runs.append((name, stop, step))
-        if name == "playback_model.sp" and self.model is not None:
-            return self.model(stop, step)
-        ramp = RAMP * (1 + self.drift(step)) if name == "playback_transistor.sp" else RAMP
-        return dict(zip(("time", "probe"), clock(stop, step, self.samples, self.settle, ramp=ramp)))
+        stop, largest = float(words[2]), float(words[4])
+        profile = values.get("profile")
+        step = largest if profile is None else profile.fine
+
+        # half period from the stop time
+        half = (stop - check.FIRST_EDGE - largest) / 2 if profile is None else (stop - check.FIRST_EDGE) / 2.5
+        found = Run(name, stop, step, largest, profile, half, values.get("network_file"))
+        self.runs.append(found)
+        return self.answer(found)
+
+    def answer(self, run):
+        if run.name == MODEL and self.model is not None:
+            return self.model(run.stop, run.step)
+        shape = {"settle": self.settle}
+        if run.name == TRANSISTOR and run.profile is not None:
+            shape |= self.fine | {"ramp": RAMP * (1 + self.drift(run.step)), "high": HIGH + self.lift(run.step)}
+        return dict(zip(("time", "probe"), clock(run.stop, run.step, self.samples, half=run.half, **shape)))
 
 
-def clock(stop, step, samples, settle, high=HIGH, ramp=RAMP):
-    half = (stop - check.FIRST_EDGE) / 2.5
+def clock(stop, step, samples, settle, high=HIGH, ramp=RAMP, delay=DELAY, half=None):
+    half = half or (stop - check.FIRST_EDGE) / 2.5
     count = int(round(samples * START / step))
-    starts = [(check.FIRST_EDGE + DELAY + index * half, index % 2 == 0) for index in range(3)]
+    starts = [(check.FIRST_EDGE + delay + index * half, index % 2 == 0) for index in range(3)]
     times = list(np.arange(0.0, stop, START)) + [stop]
     for start, _ in starts:
         inside = start + (0.2 + 0.6 * (np.arange(count) + 0.5) / count) * ramp
@@ -63,9 +86,9 @@ def clock(stop, step, samples, settle, high=HIGH, ramp=RAMP):
     return t, v
 
 
-def network(tmp_path):
-    path = tmp_path / "lumped.cir"
-    path.write_text(".subckt network pad probe\nrseries pad probe 10\ncprobe probe 0 2p\n.ends network\n")
+def network(tmp_path, text=LUMPED, name="lumped.cir"):
+    path = tmp_path / name
+    path.write_text(text)
     return path
 
 
@@ -78,47 +101,211 @@ SOLVED = {edge: (np.array([0.0, 1 * NS]), np.array(up), 1 - np.array(up))
           for edge, up in (("rising", [0.0, 1.0]), ("falling", [1.0, 0.0]))}
 
 
-def run(tmp_path, bench, solved=SOLVED):
-    return check.run_point(bench, COLUMN, solved, network(tmp_path), events_for, 0.1 * NS)
+def run(tmp_path, bench, solved=SOLVED, path=None):
+    return check.run_point(bench, COLUMN, solved, path or network(tmp_path), events_for, 0.1 * NS)
 
 
-# half period and step
+def whys(found):
+    return [each["why"] for each in found.tries]
 
-def test_sound_point_takes_two_transistor_runs_and_one_model_run(tmp_path):
+
+def steps_of(bench, name):
+    return [each.step for each in bench.runs if each.name == name]
+
+
+def partner(step):
+    return step > 1.5 * START
+
+
+def at_partner(step):
+    return step > 1.5 * START
+
+
+def near(step, steps):
+    return any(abs(step - each) < 1e-3 * each for each in steps)
+
+
+# settling search
+
+def test_sound_point_takes_a_search_run_a_fine_pair_and_one_model_run(tmp_path):
     bench = Bench()
-    found = run(tmp_path, bench)
-    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2 + ["playback_model.sp"]
+    path = network(tmp_path)
+    found = run(tmp_path, bench, path=path)
+    assert [each.name for each in bench.runs] == [TRANSISTOR] * 3 + [MODEL]
+    assert [each.step for each in bench.runs] == pytest.approx([SEARCH, START, 2 * START, START], rel=1e-12, abs=0)
+    assert whys(found) == ["settling search", "first fine step", "convergence partner", "converged step"]
     assert found.half == check.FIRST_HALF
-    assert found.step == START / 2
-    assert bench.runs[-1][2] == found.step
+    assert found.step == START
+    assert bench.runs[-1].profile.text() == bench.runs[1].profile.text()
+    assert {each.network_file for each in bench.runs} == {path.resolve()}
     assert all(not reasons for reasons in found.ill_posed.values())
     assert found.errors == pytest.approx(dict.fromkeys(check.ERROR_KEYS.values(), 0.0), abs=1e-9)
 
 
-@pytest.mark.parametrize("settle, doublings", [(5 * NS, 0), (20 * NS, 2), (300 * NS, check.HALF_DOUBLINGS)])
+def test_settling_search_quadruples_at_the_coarse_step_without_a_profile(tmp_path):
+    bench = Bench(settle=300 * NS)
+    found = run(tmp_path, bench)
+    halves = [20 * NS, 80 * NS, 320 * NS, 1280 * NS]
+    assert whys(found)[:5] == ["settling search"] + ["settling search, half period quadrupled"] * 3 + ["first fine step"]
+    assert [each["half"] for each in found.tries[:5]] == pytest.approx(halves + [1280 * NS], rel=1e-12, abs=0)
+    search = bench.runs[:4]
+    assert [each.profile for each in search] == [None] * 4
+    assert [each.largest for each in search] == pytest.approx([SEARCH] * 4, rel=1e-12, abs=0)
+    assert [each.stop for each in search] == pytest.approx([check.FIRST_EDGE + 2 * half + SEARCH for half in halves], rel=1e-12, abs=0)
+    assert bench.runs[4].profile.fine == START
+    assert found.half == pytest.approx(1280 * NS, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("settle, doublings", [(5 * NS, 0), (10 * NS, 1), (20 * NS, 2), (300 * NS, check.HALF_DOUBLINGS)])
 def test_half_period_doubles_until_settled(tmp_path, settle, doublings):
     found = run(tmp_path, Bench(settle=settle))
     assert found.half == pytest.approx(check.FIRST_HALF * 2 ** doublings, rel=1e-12, abs=0)
 
 
-def test_unsettled_after_the_last_doubling_fails(tmp_path):
-    with pytest.raises(check.TransistorFailure, match="fakepad at typ on lumped: the transistor waveform is not settled "
-                                                      "after 6 doublings of the half period"):
-        run(tmp_path, Bench(settle=450 * NS))
+@pytest.mark.parametrize("settle, half", [(10 * NS, 40 * NS), (20 * NS, 80 * NS)])
+def test_search_run_that_shows_half_its_period_settled_hands_on_that_half(tmp_path, settle, half):
+    found = run(tmp_path, Bench(settle=settle))
+    assert whys(found)[:3] == ["settling search", "settling search, half period quadrupled", "first fine step"]
+    assert [each["half"] for each in found.tries[:3]] == pytest.approx([20 * NS, 80 * NS, half], rel=1e-12, abs=0)
+
+
+def test_search_that_never_settles_hands_its_last_half_to_the_fine_stage(tmp_path):
+    bench = Bench(settle=450 * NS)
+    with pytest.raises(check.TransistorFailure, match=r"fakepad at typ on lumped: the transistor waveform is not settled "
+                                                      r"after 6 doublings of the half period \(1280 ns\)"):
+        run(tmp_path, bench)
+    assert [each.half for each in bench.runs] == pytest.approx([20 * NS, 80 * NS, 320 * NS, 1280 * NS, 1280 * NS], rel=1e-9, abs=0)
+    assert [each.profile is None for each in bench.runs] == [True] * 4 + [False]
+
+
+def test_fine_run_unsettled_after_a_settled_search_doubles_the_half(tmp_path):
+    found = run(tmp_path, Bench(fine={"settle": 8 * NS}))
+    assert whys(found) == ["settling search", "first fine step", "half period doubled", "convergence partner", "converged step"]
+    assert [each["half"] for each in found.tries] == pytest.approx([20 * NS, 20 * NS, 40 * NS, 40 * NS, 40 * NS], rel=1e-12, abs=0)
+    assert found.half == pytest.approx(40 * NS, rel=1e-12, abs=0)
+
+
+STRAYED_HALF = 40 * NS
+
+
+def strayed(high_stray, low_stray):
+    """A clock at STRAYED_HALF up to a step past its second rising edge whose levels hold their stray through the
+    start of the level windows of half that period and settle before those of the whole."""
+    half = STRAYED_HALF
+    rise, fall = check.FIRST_EDGE + DELAY, check.FIRST_EDGE + half + DELAY
+    corners = [(0.0, 0.0), (rise, 0.0), (rise + RAMP, HIGH + high_stray), (rise + 5 * half / 24, HIGH + high_stray),
+               (rise + half / 4, HIGH), (fall, HIGH), (fall + RAMP, -low_stray), (fall + 5 * half / 24, -low_stray),
+               (fall + half / 4, 0.0), (check.FIRST_EDGE + 2 * half + START, 0.0)]
+    t, v = np.array(corners).T
+    return t, v
+
+
+@pytest.mark.parametrize("high_stray, low_stray, settles", [(5.01e-3, 0.0, False), (0.0, 5.01e-3, False), (4.99e-3, 4.99e-3, True),
+                                                             (-5.01e-3, 0.0, False), (0.0, -5.01e-3, False)])
+def test_shorter_settles_reads_the_level_windows_of_half_the_period(high_stray, low_stray, settles):
+    t, v = strayed(high_stray, low_stray)
+    windows = metrics.windows(t, v, check.FIRST_EDGE, STRAYED_HALF)
+    assert not metrics.settling(t, v, windows)
+    assert check.shorter_settles((t, v), windows, STRAYED_HALF / 2) is settles
+
+
+def test_shorter_settles_is_false_on_a_run_that_ends_inside_a_window():
+    t, v = strayed(0.0, 0.0)
+    windows = metrics.windows(t, v, check.FIRST_EDGE, STRAYED_HALF)
+    keep = t < check.FIRST_EDGE + STRAYED_HALF + REACH + STRAYED_HALF / 4
+    assert check.shorter_settles((t[keep], v[keep]), windows, STRAYED_HALF / 2) is False
+
+
+# fine stage
+
+@pytest.mark.parametrize("text, search, coarse", [(LUMPED, SEARCH, check.COARSE_RATIO * START),
+                                                  (LINE, 0.5 * NS * check.STEP_SKEW, 0.5 * NS * check.STEP_SKEW)])
+def test_search_and_fine_runs_keep_their_largest_step_below_the_line_delay(tmp_path, text, search, coarse):
+    bench = Bench()
+    run(tmp_path, bench, path=network(tmp_path, text))
+    fine = check.first_step(playback.line_delay(text))
+    assert bench.runs[0].largest == pytest.approx(search, rel=1e-12, abs=0)
+    assert bench.runs[1].profile.fine == fine
+    assert bench.runs[1].profile.coarse == pytest.approx(coarse, rel=1e-12, abs=0)
+    assert bench.runs[1].largest == pytest.approx(coarse, rel=1e-6, abs=0)
+
+
+FINE = 0.1 * NS
+SKEW = check.STEP_SKEW
+RATIO = check.COARSE_RATIO
+
+
+@pytest.mark.parametrize("line, expected", [(None, RATIO * FINE), (RATIO * FINE / SKEW * 1.001, RATIO * FINE),
+                                            (RATIO * FINE / SKEW * 0.999, RATIO * FINE * 0.999),
+                                            (FINE / SKEW * 1.001, FINE * 1.001), (FINE / SKEW * 0.999, FINE)])
+def test_coarse_step_stays_below_the_line_delay_and_never_below_the_fine_step(line, expected):
+    coarse = check.coarse_step(FINE, line)
+    assert coarse == pytest.approx(expected, rel=1e-12, abs=0)
+    assert coarse >= FINE
+    if line and coarse > FINE:
+        assert coarse < line
+
+
+@pytest.mark.parametrize("half, line", [(20 * NS, None), (80 * NS, 0.5 * NS)])
+def test_profile_spans_start_at_each_stimulus_edge_and_reach_past_its_level_window(half, line):
+    events = events_for(half)
+    profile = check.profile_for(events, half, REACH, START, line)
+    windows = metrics.Windows(check.FIRST_EDGE, half, REACH)
+    assert (profile.fine, profile.coarse) == (START, check.coarse_step(START, line))
+    assert [start for start, _ in profile.spans] == [at for at, _ in events]
+    window_starts = [windows.high[0], windows.low[0], windows.high[0] + 2 * half]
+    past = [stop - start for (_, stop), start in zip(profile.spans, window_starts)]
+    assert past == pytest.approx([REACH * check.SPAN_MARGIN + profile.coarse] * 3, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("share, widened", [(1.001, True), (0.999, False)])
+def test_spans_widen_when_the_fine_delay_passes_the_search_delay_by_the_margin(tmp_path, share, widened):
+    delay = REACH * (1 + check.SPAN_MARGIN) * share
+    bench = Bench(fine={"delay": delay - RAMP / 2})
+    found = run(tmp_path, bench)
+    assert whys(found)[:3] == ["settling search", "first fine step", "spans widened" if widened else "convergence partner"]
+
+    def reach(each):
+        return (each.profile.spans[0][1] - check.FIRST_EDGE - check.FIRST_HALF / 3 - each.profile.coarse) / (1 + check.SPAN_MARGIN)
+
+    assert reach(bench.runs[1]) == pytest.approx(REACH, rel=1e-9, abs=0)
+    assert reach(bench.runs[-1]) == pytest.approx(delay if widened else REACH, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("samples, halvings", [(check.EDGE_SAMPLES, 0), (check.EDGE_SAMPLES - 1, 1),
                                                (check.EDGE_SAMPLES / 2 ** check.STEP_HALVINGS, check.STEP_HALVINGS)])
 def test_step_halves_until_each_edge_holds_its_points(tmp_path, samples, halvings):
     found = run(tmp_path, Bench(samples=samples))
-    assert found.step == pytest.approx(START / 2 ** (halvings + 1), rel=1e-12, abs=0)
+    assert found.step == pytest.approx(START / 2 ** halvings, rel=1e-12, abs=0)
+    assert whys(found).count("edge points") == halvings
+
+
+def test_too_few_points_after_the_last_halving_fails(tmp_path):
+    with pytest.raises(check.TransistorFailure, match=f"an edge of 19 time points after {check.STEP_HALVINGS} halvings of the step"):
+        run(tmp_path, Bench(samples=(check.EDGE_SAMPLES - 1) / 2 ** check.STEP_HALVINGS))
+
+
+@pytest.mark.parametrize("rising, falling", [(30, 25), (25, 30)])
+def test_edge_samples_take_the_fewer(rising, falling):
+    t = np.linspace(0.0, 1.0, 1001)
+    found = type("Found", (), {"t20r": 0.1, "t80r": 0.1 + (rising - 1) / 1000, "t80f": 0.5, "t20f": 0.5 + (falling - 1) / 1000})
+    assert check.edge_samples(t, found) == 25
+
+
+def test_decks_include_the_controlled_copy_beside_the_session_log(tmp_path):
+    bench = Bench()
+    bench.session = SimpleNamespace(folder=tmp_path / "run", analyses=[])
+    run(tmp_path, bench, path=network(tmp_path, LINE, "line.cir"))
+    copy = (tmp_path / "run" / "networks" / "line.cir").resolve()
+    assert {each.network_file for each in bench.runs} == {copy}
+    assert f"td=0.5n abs={check.LINE_SLOPE:g}" in copy.read_text()
 
 
 # convergence of the reference
 
 def settling_drift(halvings, share=check.REFERENCE_TIMING):
-    """A rise and fall time that shrinks by a quarter at each halving and moves by just under the tolerance after
-    the given number of halvings."""
+    """A rise and fall time that shrinks by a quarter at each halving from the partner on, and moves by just under
+    the tolerance after the given number of halvings."""
     def drift(step):
         count = round(math.log2(START / step))
         return 0.99 * share * 4 / 3 * 4.0 ** (halvings - 1 - count)
@@ -127,23 +314,63 @@ def settling_drift(halvings, share=check.REFERENCE_TIMING):
 
 @pytest.mark.parametrize("halvings", [1, 2, check.REFERENCE_HALVINGS])
 def test_reference_halves_until_it_stops_moving(tmp_path, halvings):
-    bench = Bench(drift=settling_drift(halvings))
-    found = run(tmp_path, bench)
+    found = run(tmp_path, Bench(drift=settling_drift(halvings)))
     assert found.step == pytest.approx(START / 2 ** halvings, rel=1e-12, abs=0)
+    assert "convergence partner" in whys(found)
+    assert whys(found).count("convergence") == halvings
     assert found.moved["rise"] < check.REFERENCE_TIMING
     assert found.moved["fall"] < check.REFERENCE_TIMING
 
 
-def test_reference_just_past_the_tolerance_halves_again(tmp_path):
-    moved = check.REFERENCE_TIMING * 1.02
+@pytest.mark.parametrize("factor, step", [(1.01, START / 2), (0.99, START)])
+def test_partner_that_moves_an_edge_by_a_share_of_the_tolerance(tmp_path, factor, step):
+    moved = check.PARTNER_SHARE * check.REFERENCE_TIMING * factor
+    found = run(tmp_path, Bench(drift=lambda each: moved if at_partner(each) else 0.0))
+    assert found.step == pytest.approx(step, rel=1e-12, abs=0)
+    assert found.moved["rise"] == pytest.approx(moved if step == START else 0.0, rel=1e-6, abs=1e-12)
 
-    def drift(step):
-        return moved if step == START else 0.0
+
+@pytest.mark.parametrize("factor, step", [(1.01, START / 2), (0.99, START)])
+def test_partner_that_moves_a_level_by_a_share_of_the_tolerance(tmp_path, factor, step):
+    lift = check.PARTNER_SHARE * check.REFERENCE_LEVEL * factor
+    found = run(tmp_path, Bench(lift=lambda each: lift if at_partner(each) else 0.0))
+    assert found.step == pytest.approx(step, rel=1e-12, abs=0)
+    assert found.moved["high"] == pytest.approx(lift if step == START else 0.0, rel=1e-6, abs=1e-12)
+    assert found.moved["rise"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("factor, step", [(1.02, START / 4), (0.98, START / 2)])
+def test_pairs_after_the_partner_need_the_whole_tolerance(tmp_path, factor, step):
+    def drift(each):
+        if near(each, [2 * START]):
+            return 0.05
+        return check.REFERENCE_TIMING * factor if near(each, [START]) else 0.0
 
     found = run(tmp_path, Bench(drift=drift))
-    assert found.step == pytest.approx(START / 4, rel=1e-12, abs=0)
-    found = run(tmp_path, Bench(drift=lambda step: check.REFERENCE_TIMING * 0.98 if step == START else 0.0))
+    assert found.step == pytest.approx(step, rel=1e-12, abs=0)
+
+
+def test_previous_edge_point_run_is_the_partner(tmp_path):
+    bench = Bench(samples=check.EDGE_SAMPLES - 1)
+    found = run(tmp_path, bench)
+    assert steps_of(bench, TRANSISTOR) == pytest.approx([SEARCH, START, START / 2], rel=1e-12, abs=0)
+    assert whys(found) == ["settling search", "first fine step", "edge points", "converged step"]
+    assert found.moved == pytest.approx(dict.fromkeys(("high", "low", "rise", "fall", "duty"), 0.0), abs=1e-12)
+
+
+def test_partner_that_cannot_be_measured_falls_back_to_halving(tmp_path):
+    bench = Bench()
+    answer = bench.answer
+
+    def flat_partner(each):
+        if each.profile is not None and at_partner(each.step):
+            return {"time": np.linspace(0.0, each.stop, 101), "probe": np.zeros(101)}
+        return answer(each)
+
+    bench.answer = flat_partner
+    found = run(tmp_path, bench)
     assert found.step == pytest.approx(START / 2, rel=1e-12, abs=0)
+    assert whys(found) == ["settling search", "first fine step", "convergence partner", "convergence", "converged step"]
 
 
 def test_reference_that_never_settles_fails(tmp_path):
@@ -159,19 +386,12 @@ def test_reference_movement_of_each_metric():
     assert check.reference_movement(fine, coarse, {}) ["rise"] == pytest.approx(0.01, rel=1e-6)
 
 
-def test_too_few_points_after_the_last_halving_fails(tmp_path):
-    with pytest.raises(check.TransistorFailure, match=f"an edge of 19 time points after {check.STEP_HALVINGS} halvings of the step"):
-        run(tmp_path, Bench(samples=(check.EDGE_SAMPLES - 1) / 2 ** check.STEP_HALVINGS))
-
+# decks that stop
 
 TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 4.2e-08, timestep = 1.25e-23"
 HALT = ("fakepad at typ, deck playback_transistor.sp: halted after 2040001 accepted time points at t = 3.04e-08 s, past the "
         "ceiling of 2040000 (50 x stop / step, with stop / step = 40800)")
 OUTCOMES = {TIMESTEP: "stops with 'Timestep too small'", HALT: "is " + HALT[HALT.index("halted after"):]}
-
-
-def near(step, steps):
-    return any(abs(step - each) < 1e-3 * each for each in steps)
 
 
 class StoppingBench(Bench):
@@ -182,30 +402,24 @@ class StoppingBench(Bench):
         super().__init__(**options)
         self.stopping, self.model_stopping, self.message = stopping, model_stopping, message
 
-    def run(self, name, analysis, vectors, detail="", **values):
-        step = float(analysis[0].split()[4])
-        if near(step, self.stopping if name == "playback_transistor.sp" else self.model_stopping):
-            self.runs.append((name, None, step))
+    def answer(self, run):
+        if near(run.step, self.stopping if run.name == TRANSISTOR else self.model_stopping):
             raise SimulationError(self.message)
-        return super().run(name, analysis, vectors, detail, **values)
-
-
-def steps_of(bench, name):
-    return [step for each, _, step in bench.runs if each == name]
+        return super().answer(run)
 
 
 @pytest.mark.parametrize("message", [TIMESTEP, HALT])
 def test_transistor_deck_that_stops_runs_again_at_a_nudged_step(tmp_path, message):
     bench = StoppingBench([START], message=message)
     found = run(tmp_path, bench)
-    steps = steps_of(bench, "playback_transistor.sp")
-    assert steps == pytest.approx([START, START * check.NUDGE, START * check.NUDGE / 2], rel=1e-3, abs=0)
-    assert found.step == pytest.approx(START * check.NUDGE / 2, rel=1e-3, abs=0)
-    assert bench.runs[-1] == ("playback_model.sp", bench.runs[-2][1], bench.runs[-2][2])
-    assert found.tries[0] == {"deck": "transistor", "half": check.FIRST_HALF, "step": START, "why": "first step",
+    nudged = START * check.NUDGE
+    assert steps_of(bench, TRANSISTOR) == pytest.approx([SEARCH, START, nudged, 2 * nudged], rel=1e-3, abs=0)
+    assert found.step == pytest.approx(nudged, rel=1e-3, abs=0)
+    assert bench.runs[-1][:3] == (MODEL, bench.runs[-3].stop, bench.runs[-3].step)
+    assert found.tries[1] == {"deck": "transistor", "half": check.FIRST_HALF, "step": START, "why": "first fine step",
                               "outcome": OUTCOMES[message]}
-    assert [(each["deck"], each["why"], each["outcome"]) for each in found.tries[1:]] == [
-        ("transistor", "nudge 1 after the transistor deck", "ran"), ("transistor", "convergence", "ran"),
+    assert [(each["deck"], each["why"], each["outcome"]) for each in found.tries[2:]] == [
+        ("transistor", "nudge 1 after the transistor deck", "ran"), ("transistor", "convergence partner", "ran"),
         ("model", "converged step", "ran")]
 
 
@@ -219,15 +433,32 @@ def test_transistor_deck_that_stops_at_every_nudge_fails(tmp_path, message):
     for step in steps:
         assert f"at {step * 1e12:.4g} ps it {OUTCOMES[message]}" in text
     found = run(tmp_path, StoppingBench(steps[:-1], message=message))
-    assert found.step == pytest.approx(steps[-1] / 2, rel=1e-3, abs=0)
+    assert found.step == pytest.approx(steps[-1], rel=1e-3, abs=0)
+
+
+def test_search_run_that_stops_is_nudged(tmp_path):
+    found = run(tmp_path, StoppingBench([SEARCH]))
+    assert [(each["step"], each["why"], each["outcome"]) for each in found.tries[:3]] == [
+        (pytest.approx(SEARCH, rel=1e-12, abs=0), "settling search", OUTCOMES[TIMESTEP]),
+        (pytest.approx(SEARCH * check.NUDGE, rel=1e-12, abs=0), "nudge 1 after the transistor deck", "ran"),
+        (START, "first fine step", "ran")]
 
 
 def test_finer_reference_that_stops_is_nudged(tmp_path):
-    bench = StoppingBench([START / 2])
+    moved = 2 * check.PARTNER_SHARE * check.REFERENCE_TIMING
+    bench = StoppingBench([START / 2], drift=lambda each: moved if at_partner(each) else 0.0)
     found = run(tmp_path, bench)
     assert found.step == pytest.approx(START / 2 * check.NUDGE, rel=1e-3, abs=0)
-    assert [step for name, _, step in bench.runs if name == "playback_transistor.sp"] == pytest.approx(
-        [START, START / 2, START / 2 * check.NUDGE], rel=1e-3, abs=0)
+    assert steps_of(bench, TRANSISTOR) == pytest.approx([SEARCH, START, 2 * START, START / 2, START / 2 * check.NUDGE], rel=1e-3, abs=0)
+
+
+def test_partner_that_stops_at_every_nudge_falls_back_to_halving(tmp_path):
+    found = run(tmp_path, StoppingBench([2 * START * check.NUDGE ** count for count in range(check.NUDGES + 1)]))
+    assert found.step == pytest.approx(START / 2, rel=1e-12, abs=0)
+    stopped = OUTCOMES[TIMESTEP]
+    assert [(each["why"], each["outcome"]) for each in found.tries[2:]] == [
+        ("convergence partner", stopped), *[(f"nudge {count} after the transistor deck", stopped) for count in range(1, check.NUDGES + 1)],
+        ("convergence", "ran"), ("converged step", "ran")]
 
 
 def test_other_transistor_deck_error_is_no_retry(tmp_path):
@@ -244,28 +475,21 @@ def test_transistor_waveform_without_a_crossing_fails(tmp_path):
         run(tmp_path, bench)
 
 
-@pytest.mark.parametrize("rising, falling", [(30, 25), (25, 30)])
-def test_edge_samples_take_the_fewer(rising, falling):
-    t = np.linspace(0.0, 1.0, 1001)
-    found = type("Found", (), {"t20r": 0.1, "t80r": 0.1 + (rising - 1) / 1000, "t80f": 0.5, "t20f": 0.5 + (falling - 1) / 1000})
-    assert check.edge_samples(t, found) == 25
-
-
 # model that cannot be measured
 
 def nudged_drift(step):
     """A transistor edge 0.1 % slower at the nudged steps than at the converged one, well inside the tolerance."""
-    return 0.001 if step < 0.95 * START / 2 else 0.0
+    return 0.001 if step < 0.95 * START else 0.0
 
 
 @pytest.mark.parametrize("message", [TIMESTEP, HALT])
 def test_model_deck_that_stops_at_one_step_runs_both_decks_at_the_nudged_step(tmp_path, message):
-    bench = StoppingBench([], [START / 2], message=message, drift=nudged_drift)
+    bench = StoppingBench([], [START], message=message, drift=nudged_drift)
     found = run(tmp_path, bench)
-    nudged = START / 2 * check.NUDGE
-    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2 + ["playback_model.sp", "playback_transistor.sp",
-                                                                                   "playback_model.sp"]
-    assert [step for _, _, step in bench.runs] == pytest.approx([START, START / 2, START / 2, nudged, nudged], rel=1e-3, abs=0)
+    nudged = START * check.NUDGE
+    assert [each.name for each in bench.runs] == [TRANSISTOR] * 3 + [MODEL, TRANSISTOR, MODEL]
+    assert [each.step for each in bench.runs] == pytest.approx([SEARCH, START, 2 * START, START, nudged, nudged], rel=1e-3, abs=0)
+    assert bench.runs[-1].profile.text() == bench.runs[-2].profile.text()
     assert found.failure == ""
     assert found.step == pytest.approx(nudged, rel=1e-3, abs=0)
     # the error is taken against the transistor run at the nudged step, whose edge is 0.1 % slower
@@ -277,11 +501,11 @@ def test_model_deck_that_stops_at_one_step_runs_both_decks_at_the_nudged_step(tm
 
 
 def test_model_deck_that_stops_at_every_step_the_transistor_runs_gives_nan(tmp_path):
-    steps = [START / 2 * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
     bench = StoppingBench([steps[2]], steps, message=HALT)
     found = run(tmp_path, bench)
-    assert steps_of(bench, "playback_model.sp") == pytest.approx([steps[0], steps[1], steps[3]], rel=1e-3, abs=0)
-    assert steps_of(bench, "playback_transistor.sp")[2:] == pytest.approx(steps[1:], rel=1e-3, abs=0)
+    assert steps_of(bench, MODEL) == pytest.approx([steps[0], steps[1], steps[3]], rel=1e-3, abs=0)
+    assert steps_of(bench, TRANSISTOR)[3:] == pytest.approx(steps[1:], rel=1e-3, abs=0)
     halted = ("is halted after 2040001 accepted time points at t = 3.04e-08 s, past the ceiling of 2040000 "
               "(50 x stop / step, with stop / step = 40800)")
     assert found.failure == (
@@ -294,14 +518,14 @@ def test_model_deck_that_stops_at_every_step_the_transistor_runs_gives_nan(tmp_p
 
 
 def test_model_deck_that_runs_only_at_the_last_nudge_is_measured(tmp_path):
-    steps = [START / 2 * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
     found = run(tmp_path, StoppingBench([], steps[:-1]))
     assert found.failure == ""
     assert found.step == pytest.approx(steps[-1], rel=1e-3, abs=0)
 
 
 def test_report_of_an_unmeasurable_model_names_the_steps(tmp_path):
-    steps = [START / 2 * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
     found = run(tmp_path, StoppingBench([], steps))
     lines = []
     check.metric_table([found], lines.append)
@@ -322,7 +546,7 @@ def test_other_model_deck_error_is_no_retry(tmp_path):
     bench = Bench(model=broken)
     found = run(tmp_path, bench)
     assert found.failure == "model deck: fakepad at typ, deck playback_model.sp: ngspice: unknown subckt"
-    assert steps_of(bench, "playback_model.sp") == [START / 2]
+    assert steps_of(bench, MODEL) == [START]
     assert all(math.isnan(value) for value in found.errors.values())
 
 
@@ -343,7 +567,7 @@ def test_model_without_switching_coefficients_gives_nan(tmp_path):
     found = run(tmp_path, bench, solved="the rising waveforms do not determine Ku and Kd")
     assert found.failure == "model: the rising waveforms do not determine Ku and Kd"
     assert all(math.isnan(value) for value in found.errors.values())
-    assert [name for name, _, _ in bench.runs] == ["playback_transistor.sp"] * 2
+    assert [each.name for each in bench.runs] == [TRANSISTOR] * 3
 
 
 def test_slower_model_reads_a_longer_rise(tmp_path):
