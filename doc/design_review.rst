@@ -474,9 +474,14 @@ Findings of the review of the gate form and the cost plan
      - The cost cuts of the check did not add up for six pads on two cores, and the cache cannot serve the netlist
        fault's copy or the audit.
      - high
-     - Not built yet. The first half period comes from a settling estimate of the transistor run and the network,
-       and a coarse step runs outside the span from each edge to its level window.
-     - ``iscorr-plan:budgets:check_cost``
+     - Fixed in part. A settling search of the transistor deck at a coarse step sets the half period, the fine step
+       runs only from each edge to past its level window, the lines set no breakpoints on the solver's noise, and the
+       reference pairs with a run at twice its step. The cut and the six-pad projection are given under Cost of a
+       check, and the part of the budget not met stands on the pending list.
+     - * ``tests/test_profile.py``
+       * ``tests/test_run_point.py``
+       * ``python3 bench/check_cost.py``
+       * ``iscorr-plan:budgets:ci``
    * - W5
      - A model deck that hangs at one step only would be halted by the point-count bound and counted as an
        unmeasurable model, so a sound corner would be left out with an error it does not have. The model deck of
