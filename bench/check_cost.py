@@ -387,6 +387,112 @@ def ratios(wall, total, workers):
     return wall / total, wall * workers / total
 
 
+TIMING = ("rise", "fall", "duty")
+LEVELS = ("high", "low")
+ERRORS = {"rise": "rise_pct", "fall": "fall_pct", "duty": "duty_pct", "high": "high_mv", "low": "low_mv"}
+
+
+def stored_points(results, pad, corner, part):
+    path = Path(results) / pad / corner / f"{part}.json"
+    if not path.is_file():
+        raise CostError(f"no stored part {path}")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise CostError(f"{path} cannot be read: {error}") from None
+    points = data.get("points" if part == "playback" else "study") if isinstance(data, dict) else None
+    if not isinstance(points, list) or not points:
+        raise CostError(f"{path} holds no points")
+    found = {}
+    for point in points:
+        if not isinstance(point, dict) or not isinstance(point.get("network"), str):
+            raise CostError(f"{path} holds a point without a network")
+        found[point["network"]] = point
+    return found
+
+
+def figure(point, side, metric, where):
+    values = point.get(side)
+    value = values.get(metric) if isinstance(values, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CostError(f"{where}: the {side} {metric} is {value!r}")
+    return float(value)
+
+
+def point_change(before, after, where):
+    """{(side, metric): change} with edges and duty in percent of the earlier figure and levels in mV, and the change
+    of each error figure in its own unit."""
+    changes = {}
+    for side in ("transistor", "model"):
+        if before.get(side) is None and after.get(side) is None:
+            continue
+        for metric in TIMING:
+            old, new = figure(before, side, metric, where), figure(after, side, metric, where)
+            changes[(side, metric)] = (new - old) / old * 100
+        for metric in LEVELS:
+            changes[(side, metric)] = (figure(after, side, metric, where) - figure(before, side, metric, where)) * 1e3
+    for metric, key in ERRORS.items():
+        old, new = before.get("errors", {}).get(key), after.get("errors", {}).get(key)
+        if isinstance(old, (int, float)) and isinstance(new, (int, float)) and math.isfinite(old) and math.isfinite(new):
+            changes[("error", metric)] = new - old
+    return changes
+
+
+def beyond(changes, timing, level):
+    """The transistor and model figures that moved by the tolerance or more."""
+    return [f"{side} {metric}" for (side, metric), value in changes.items() if side != "error"
+            and abs(value) >= (timing if metric in TIMING else level)]
+
+
+def compare(before_results, after_results, pad, corner, parts=PARTS, timing=0.5, level=1.0):
+    """[(part, network, half before, half after, step before, step after, changes)] of every stored point."""
+    rows = []
+    for part in parts:
+        old = stored_points(before_results, pad, corner, part)
+        new = stored_points(after_results, pad, corner, part)
+        if sorted(old) != sorted(new):
+            raise CostError(f"{pad} at {corner}, {part}: the two checks hold different networks: "
+                            f"{', '.join(sorted(set(old) ^ set(new)))}")
+        for network in old:
+            where = f"{pad} at {corner}, {part}, {network}"
+            rows.append((part, network, old[network].get("half"), new[network].get("half"), old[network].get("step"),
+                         new[network].get("step"), point_change(old[network], new[network], where)))
+    return rows
+
+
+def command_compare(options):
+    parts = split_parts(options.part)
+    style = "markdown" if options.markdown else "rst" if options.rst else "text"
+    headings = ["part", "network", "half ns", "step ps", "rise %", "fall %", "duty %", "high mV", "low mV", "errors moved"]
+    body, largest, outside = [], {}, []
+    for corner in options.corner.split(","):
+        for part, network, old_half, new_half, old_step, new_step, changes in compare(
+                options.before, options.after, options.pad, corner, parts):
+            for key, value in changes.items():
+                largest[key] = max(largest.get(key, 0.0), abs(value))
+            moved = beyond(changes, options.timing, options.level)
+            outside += [f"{corner} {part} {network}: {name}" for name in moved]
+            half = f"{old_half * 1e9:g}" if old_half == new_half else f"{old_half * 1e9:g} to {new_half * 1e9:g}"
+            cells = [f"{max(abs(changes.get((side, metric), 0.0)) for side in ('transistor', 'model')):.3f}"
+                     for metric in (*TIMING, *LEVELS)]
+            errors = max((abs(value) for (side, _), value in changes.items() if side == "error"), default=0.0)
+            body.append([part if len(options.corner.split(",")) == 1 else f"{corner} {part}", network, half,
+                         f"{old_step * 1e12:.1f} to {new_step * 1e12:.1f}", *cells, f"{errors:.3f}"])
+    print(f"Figures of {options.pad} at {options.corner} from {options.after} against {options.before}: the larger change of "
+          f"the transistor and model figure, edges and duty in percent and levels in mV, and the largest change of an error figure")
+    print()
+    print(render(headings, body, style))
+    print()
+    for side in ("transistor", "model", "error"):
+        print(f"largest {side} change: " + ", ".join(f"{metric} {largest.get((side, metric), 0.0):.3f}" for metric in (*TIMING, *LEVELS)))
+    if outside:
+        print(f"moved by the tolerance ({options.timing:g} % on edges and duty, {options.level:g} mV on levels) or more: "
+              + "; ".join(outside))
+        return 1
+    print(f"every transistor and model figure is within {options.timing:g} % on edges and duty and {options.level:g} mV on levels")
+    return 0
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(description="wall time of a cold check against ngspice's own analysis time, "
                                                     "and the runs of a stored check by kind")
@@ -407,9 +513,21 @@ def main(argv=None):
     style = table.add_mutually_exclusive_group()
     style.add_argument("--markdown", action="store_true")
     style.add_argument("--rst", action="store_true")
+    against = commands.add_parser("compare", help="the figures of two stored checks of the same file, point by point")
+    against.add_argument("before", help="the results folder of the earlier check")
+    against.add_argument("after", help="the results folder of the later check")
+    against.add_argument("--pad", required=True)
+    against.add_argument("--corner", required=True, help="one corner, or several with commas between them")
+    against.add_argument("--part", default=",".join(PARTS))
+    against.add_argument("--timing", type=float, default=0.5, help="tolerance on edges and duty in percent")
+    against.add_argument("--level", type=float, default=1.0, help="tolerance on levels in mV")
+    style = against.add_mutually_exclusive_group()
+    style.add_argument("--markdown", action="store_true")
+    style.add_argument("--rst", action="store_true")
     options = arguments.parse_args(argv)
     try:
-        return command_run(options) if options.command == "run" else command_table(options)
+        commands = {"run": command_run, "table": command_table, "compare": command_compare}
+        return commands[options.command](options)
     except IscorrError as error:
         print(f"check_cost: {error}", file=sys.stderr)
         return 2

@@ -851,36 +851,130 @@ and at 1333 ps into 50 ohm to iovdd, against 1300 ps to 1359 ps on the four netw
 Budgets
 =======
 
-``bash .ci/run`` on a clean clone at commit 4f6e11e with an empty HOME, pinned to two cores (``taskset -c 0,1``),
-took 54 min 45 s against the budget of 60 minutes. A second CI run of the same commit ran beside it on the other six
-cores for its first 31 minutes, so the two cores shared the memory and the caches of the machine for that time.
+CI_PARAGRAPH
 
-=========================================================  ==========
-step of that run                                           time
-=========================================================  ==========
-tests                                                      110 s
-cold extraction of sg13g2_IOPadOut4mA at three corners     107.4 s
-cold extraction of sg13g2_IOPadOut16mA at three corners    119.4 s
-spec check of the sign-off                                 623 s
-planted faults of the sign-off, six entries                815 s
-``python3 -m iscorr.pending``                              about 25 min
-=========================================================  ==========
+Cost of a check
+---------------
 
-The largest resident set of any process of that run, as ``/usr/bin/time -v`` reports it, was 108 MB. At commit
-1b4868d, before the bound on every analysis, the mutant and worker tests and the tables of sg13g2_IOPadOut16mA in the
-pending run, the same command took 50 min 59 s on two cores with nothing beside it.
+A check point runs the transistor deck several times before its model deck runs once, and nearly all of its cost
+lies in those transistor runs. ``python3 bench/check_cost.py run`` runs one pad and corner of ``check`` in a fresh
+working folder with an empty cache, and prints the check's wall time, the floor (the sum of ngspice's own analysis
+times over every analysis of the same check) and their ratio. ``python3 bench/check_cost.py table`` prints the runs of
+each point from the tries that the check stores. Both runs below are sg13g2_IOPadOut4mA at slow, all three parts,
+with ``-j 2`` on two cores (``taskset -c 2,3``) and the same IBIS file and working netlist. The machine ran other
+work on its other cores during both.
 
-The pending list's run holds the termination study of sg13g2_IOPadOut4mA and the tables, playback and study of
-sg13g2_IOPadOut16mA, all with a cold cache. Of the fault run, nearly all the time goes to nmos_length_fall, whose copy
-runs every transistor deck of the gate again at three corners. The writer faults and the single-item case reuse the
-copied cache and run only their model decks, and nmos_length_iv runs only the tables. The extraction misses its
-budget of 60 s because of the halving of the V-t step, and the miss stands on ``signoff/pending``. A second
-extraction on a warm cache took 3.7 s and 3.0 s on two cores at commit 13da302. A cold check of sg13g2_IOPadOut4mA at
-slow on tline_probe alone, in a scratch copy with an empty cache under ``/usr/bin/time -v``, peaked at 80 MB resident
-and took 27.5 s at commit 13da302, against the budget of 1 GB for a libngspice session. The comparison of
-``extract`` with the same decks run as separate ``ngspice -b`` processes is not made yet and stands on
-``signoff/pending``.
+========================  ================  ================
+figure                    commit 347abbf    commit 3a1e69d
+========================  ================  ================
+wall time                 440.4 s           223.7 s
+floor                     785.8 s           348.4 s
+wall over floor / 2       1.121             1.284
+transistor time points    1,353,633         494,725
+model time points         750,871           290,722
+========================  ================  ================
 
+The check therefore costs 1.97 times less wall time on two cores, with 2.26 times less ngspice time and 2.74 times
+fewer transistor time points. The cut is less than the factor of 3 that six pads need (see Projection), because
+the time points that remain are those of the edges, which take more Newton iterations each than the settled points
+that were removed. The wall time over half the floor rose from 1.12 to 1.28, since the set-up of each job and each
+deck (starting the worker, loading the OSDI models and parsing the pad's netlist for each new deck text) did not
+shrink with the analyses.
+
+In the tables each cell gives runs, time points and ngspice seconds, and the last column the share of transistor
+time points that lie outside every span from a stimulus edge to the start of its level window, where the old check
+stepped finely although nothing moved. Before, at commit 347abbf, the doublings of the half period and the
+convergence run at half the step took 85 % of the ngspice time, and 44 % of the transistor time points lay in the
+settled stretches.
+
+===================  =======  =======  ==================  ===================  ================  ===================  ==================  =========
+network              half ns  step ps  first               double               edge              conv                 model               settled %
+===================  =======  =======  ==================  ===================  ================  ===================  ==================  =========
+heavy_load           160      18.6     1 / 2128 / 2.6      3 / 21860 / 16.6                       1 / 22597 / 13.2     1 / 25674 / 0.8     40
+long_line            160      46.5     1 / 966 / 0.9       3 / 9405 / 7.4                         1 / 9321 / 6.8       1 / 12170 / 0.4     40
+lumped_load          160      9.3      1 / 3321 / 2.4      3 / 41399 / 31.0                       1 / 44296 / 26.0     1 / 46354 / 0.7     48
+r0_z30_td50p_c0p5    20       4.7      1 / 6648 / 3.9                                             1 / 11933 / 14.1     1 / 14347 / 0.2     36
+r0_z60_td390p_c3p2   80       36.3     1 / 1205 / 0.8      2 / 5454 / 3.9                         1 / 6243 / 3.8       1 / 9349 / 0.2      36
+r0_z90_td3n_c20      640      93.0     1 / 546 / 0.5       5 / 22861 / 12.9                       1 / 18962 / 11.6     1 / 21863 / 0.3     40
+r30_z30_td390p_c20   320      36.3     1 / 1272 / 0.8      4 / 25519 / 15.7                       1 / 23510 / 12.2     1 / 26512 / 0.4     41
+r30_z60_td3n_c0p5    640      93.0     1 / 1090 / 0.8      5 / 48926 / 27.0                       1 / 23981 / 11.6     1 / 29249 / 0.4     32
+r30_z90_td50p_c3p2   40       4.7      1 / 6290 / 4.1      1 / 11631 / 7.1                        1 / 22535 / 13.1     1 / 24491 / 0.4     43
+r60_z30_td3n_c3p2    1280     93.0     1 / 1144 / 0.8      6 / 95639 / 50.9                       1 / 56295 / 24.8     1 / 63173 / 0.6     33
+r60_z60_td50p_c20    320      4.7      1 / 5954 / 3.8      4 / 164803 / 89.1                      1 / 173087 / 86.9    1 / 174833 / 3.2    50
+r60_z90_td390p_c0p5  80       36.3     1 / 1028 / 0.5      2 / 4807 / 2.2                         1 / 5881 / 3.9       1 / 9630 / 0.2      45
+short_stub           80       27.9     1 / 1414 / 1.2      2 / 6688 / 2.6                         1 / 7845 / 2.9       1 / 10761 / 0.1     38
+short_trace          80       14.0     1 / 2162 / 1.0      2 / 11575 / 7.6                        1 / 15009 / 9.1      1 / 17439 / 0.3     46
+tline_probe          320      46.5     1 / 972 / 0.8       4 / 14669 / 8.9                        2 / 31382 / 18.8     1 / 23757 / 0.2     41
+load_100r_5p         20       1.9      1 / 14635 / 6.4                                            1 / 28640 / 14.4     1 / 33905 / 0.6     45
+load_150r            20       1.9      1 / 14591 / 7.7                                            1 / 28470 / 14.6     1 / 30036 / 0.3     47
+load_220r_2p         20       1.9      1 / 14679 / 6.1                                            1 / 28609 / 16.8     1 / 34320 / 0.7     45
+load_33r             20       1.9      1 / 14342 / 9.6                                            1 / 28260 / 19.2     1 / 30029 / 0.5     48
+load_47r_10p         20       1.9      1 / 14735 / 7.8                                            1 / 28687 / 16.7     1 / 33995 / 0.7     45
+load_83r             20       1.9      1 / 14437 / 10.1                                           1 / 28374 / 17.5     1 / 29978 / 0.5     47
+pullup_iovdd         20       11.6     1 / 1603 / 1.1                           1 / 2604 / 1.5    2 / 11023 / 5.8      1 / 9665 / 0.1      54
+series_parallel      20       5.8      1 / 2559 / 1.4                           4 / 17862 / 8.3   1 / 11400 / 8.2      1 / 13229 / 0.2     44
+terminated_line      80       93.0     1 / 1596 / 0.9      2 / 13292 / 8.3                        1 / 9687 / 6.4       1 / 11737 / 0.2     62
+thevenin_midrail     20       5.8      1 / 2264 / 1.7                           4 / 15965 / 10.4  1 / 11066 / 4.7      1 / 14375 / 0.3     48
+===================  =======  =======  ==================  ===================  ================  ===================  ==================  =========
+all                                    25 / 131581 / 77.6  48 / 498528 / 291.3  9 / 36431 / 20.1  27 / 687093 / 383.3  25 / 750871 / 12.6  44
+===================  =======  =======  ==================  ===================  ================  ===================  ==================  =========
+
+After, at commit 3a1e69d, the settling search replaces the doublings at the fine step, the step profile and the line
+control leave 23 % of the transistor time points in the settled stretches, and the convergence partner at twice the
+step replaces the run at half the step on 16 of the 25 points.
+
+===================  =======  =======  =================  ===================  ================  ==================  =================  =================  =========
+network              half ns  step ps  search             first                edge              partner             conv               model              settled %
+===================  =======  =======  =================  ===================  ================  ==================  =================  =================  =========
+heavy_load           160      37.2     3 / 6107 / 4.1     1 / 7444 / 5.1                         1 / 4526 / 3.1                         1 / 10421 / 0.3    27
+long_line            160      46.5     3 / 3082 / 2.7     1 / 3044 / 2.1                         1 / 2038 / 1.5      1 / 5229 / 3.3     1 / 8045 / 0.2     19
+lumped_load          160      18.6     3 / 10300 / 6.0    1 / 12944 / 8.5                        1 / 7730 / 4.7                         1 / 15433 / 0.4    33
+r0_z30_td50p_c0p5    20       9.3      1 / 1414 / 1.0     1 / 4394 / 3.3                         1 / 2806 / 2.4                         1 / 6832 / 0.1     17
+r0_z60_td390p_c3p2   80       36.3     2 / 1303 / 1.0     1 / 2157 / 1.9                         1 / 1491 / 1.5      1 / 3640 / 2.5     1 / 6554 / 0.1     14
+r0_z90_td3n_c20      640      186.0    4 / 6336 / 4.2     1 / 5611 / 3.9                         1 / 3476 / 2.5                         1 / 8445 / 0.2     20
+r30_z30_td390p_c20   320      72.5     3 / 4038 / 3.2     1 / 7464 / 5.0                         1 / 4698 / 3.3                         1 / 10399 / 0.2    23
+r30_z60_td3n_c0p5    640      93.0     4 / 7223 / 4.4     1 / 5803 / 3.4                         1 / 3792 / 2.4      1 / 9690 / 6.7     1 / 12765 / 0.3    15
+r30_z90_td50p_c3p2   40       9.3      2 / 4992 / 3.2     1 / 7224 / 3.9                         1 / 4269 / 2.7                         1 / 9465 / 0.2     29
+r60_z30_td3n_c3p2    1280     186.0    4 / 7833 / 6.0     1 / 10641 / 6.9                        1 / 6667 / 4.8                         1 / 13454 / 0.3    15
+r60_z60_td50p_c20    320      9.3      3 / 18952 / 13.5   1 / 49681 / 30.8                       1 / 29582 / 17.6                       1 / 51638 / 1.2    30
+r60_z90_td390p_c0p5  80       36.3     2 / 1058 / 1.0     1 / 1871 / 1.4                         1 / 1216 / 1.0      1 / 3163 / 2.6     1 / 6141 / 0.2     18
+short_stub           80       27.9     2 / 1402 / 1.3     1 / 2744 / 2.2                         1 / 1796 / 1.7      1 / 4590 / 3.9     1 / 7365 / 0.2     15
+short_trace          80       14.0     2 / 1901 / 1.6     1 / 4517 / 2.9                         1 / 2812 / 1.9      1 / 7988 / 6.2     1 / 10530 / 0.2    19
+tline_probe          320      46.5     3 / 4087 / 2.5     1 / 3484 / 2.2                         1 / 3105 / 2.2      2 / 15395 / 10.3   1 / 12816 / 0.3    12
+load_100r_5p         20       3.7      1 / 2739 / 1.8     1 / 9056 / 5.5                         1 / 5464 / 4.4                         1 / 13166 / 0.3    23
+load_150r            20       3.7      1 / 2586 / 1.7     1 / 8689 / 5.7                         1 / 5288 / 3.5                         1 / 10149 / 0.3    25
+load_220r_2p         20       3.7      1 / 2779 / 1.9     1 / 9028 / 6.4                         1 / 5527 / 4.4                         1 / 13156 / 0.3    23
+load_33r             20       3.7      1 / 2467 / 1.8     1 / 8470 / 6.8                         1 / 5109 / 3.8                         1 / 10042 / 0.2    26
+load_47r_10p         20       3.7      1 / 2730 / 2.0     1 / 8931 / 6.5                         1 / 5517 / 3.5                         1 / 13424 / 0.3    23
+load_83r             20       3.7      1 / 2499 / 1.4     1 / 8500 / 6.7                         1 / 5201 / 4.4                         1 / 10076 / 0.3    25
+pullup_iovdd         20       11.6     1 / 397 / 0.4      1 / 630 / 0.6        1 / 1106 / 0.9                        2 / 4722 / 3.3     1 / 5920 / 0.2     17
+series_parallel      20       5.8      1 / 1010 / 0.8     1 / 1278 / 1.0       4 / 8928 / 7.5                        1 / 6489 / 4.6     1 / 8135 / 0.2     23
+terminated_line      80       23.2     2 / 1165 / 1.0     1 / 1239 / 1.1                         1 / 1244 / 1.2      3 / 10835 / 7.7    1 / 7749 / 0.2     15
+thevenin_midrail     20       5.8      1 / 665 / 0.5      1 / 974 / 0.9        4 / 8559 / 5.6                        1 / 6154 / 4.2     1 / 8602 / 0.2     25
+===================  =======  =======  =================  ===================  ================  ==================  =================  =================  =========
+all                                    52 / 99065 / 68.7  25 / 185818 / 124.5  9 / 18593 / 14.1  22 / 113354 / 78.2  15 / 77895 / 55.3  25 / 290722 / 7.1  23
+===================  =======  =======  =================  ===================  ================  ==================  =================  =================  =========
+
+Figures before and after
+------------------------
+
+The change leaves every figure of the check within the convergence tolerances of the reference, 0.5 % on the edge
+times and the duty cycle and 1 mV on the levels. The comparison covers every point of sg13g2_IOPadOut16mA at every
+corner, gate and study, and every point of sg13g2_IOPadOut4mA at slow, from the check of the same IBIS files with the
+old method at commit 5a3ed42 and the new one at commit COMPARE_COMMIT. Every half period is the same. The steps differ
+where the convergence partner stood, and the reference then sits at twice the old step.
+
+COMPARE_TABLE
+
+Projection
+----------
+
+PROJECTION
+
+Extraction
+----------
+
+EXTRACTION
 Special cases
 =============
 

@@ -373,3 +373,88 @@ def test_run_fails_without_a_working_netlist(tmp_path, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert f"no {build / 'netlist' / netlist.NAME}" in output.err
+
+
+# figures of two checks, point by point
+
+BASE = {"rise": 1.0e-9, "fall": 2.0e-9, "duty": 0.5, "high": 3.0, "low": 0.001}
+
+
+def stored(folder, points, part="playback"):
+    path = folder / PAD / CORNER / f"{part}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    key = "points" if part == "playback" else "study"
+    path.write_text(json.dumps({key: points}))
+
+
+def point(network, transistor=None, model=None, errors=None, half=20e-9, step=9.3e-12):
+    return {"network": network, "half": half, "step": step, "transistor": {**BASE, **(transistor or {})},
+            "model": {**BASE, **(model or {})}, "errors": {"rise_pct": 0.0, "fall_pct": 0.0, "duty_pct": 0.0, "high_mv": 0.0,
+                                                          "low_mv": 0.0, **(errors or {})}}
+
+
+def pair(tmp_path, after_points, before_points=None):
+    before, after = tmp_path / "before", tmp_path / "after"
+    stored(before, before_points or [point(each["network"]) for each in after_points])
+    stored(after, after_points)
+    return before, after
+
+
+@pytest.mark.parametrize("change, moved", [(1.00501, True), (1.00499, False), (0.99499, True), (0.99501, False)])
+def test_an_edge_just_past_the_tolerance_is_beyond_it(tmp_path, change, moved):
+    before, after = pair(tmp_path, [point("net", transistor={"rise": 1.0e-9 * change})])
+    (_, _, _, _, _, _, changes), = cost.compare(before, after, PAD, CORNER, ("playback",))
+    assert changes[("transistor", "rise")] == pytest.approx((change - 1) * 100, rel=1e-9, abs=0)
+    assert cost.beyond(changes, 0.5, 1.0) == (["transistor rise"] if moved else [])
+
+
+@pytest.mark.parametrize("shift, moved", [(1.001e-3, True), (0.999e-3, False), (-1.001e-3, True)])
+def test_a_level_just_past_a_millivolt_is_beyond_it(tmp_path, shift, moved):
+    before, after = pair(tmp_path, [point("net", model={"high": 3.0 + shift})])
+    (*_, changes), = cost.compare(before, after, PAD, CORNER, ("playback",))
+    assert changes[("model", "high")] == pytest.approx(shift * 1e3, rel=1e-6, abs=0)
+    assert cost.beyond(changes, 0.5, 1.0) == (["model high"] if moved else [])
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.4), (0.4, 0.2)])
+def test_the_largest_change_is_taken_over_the_points_in_either_order(tmp_path, capsys, order):
+    points = [point(f"net{index}", transistor={"fall": 2.0e-9 * (1 + value / 100)}, errors={"fall_pct": -value})
+              for index, value in enumerate(order)]
+    before, after = pair(tmp_path, points)
+    assert cost.main(["compare", str(before), str(after), "--pad", PAD, "--corner", CORNER, "--part", "playback"]) == 0
+    said = capsys.readouterr().out
+    assert "largest transistor change: rise 0.000, fall 0.400" in said
+    assert "largest error change: rise 0.000, fall 0.400" in said
+
+
+def test_a_figure_beyond_the_tolerance_ends_the_command_with_1(tmp_path, capsys):
+    before, after = pair(tmp_path, [point("net", transistor={"duty": 0.5 * 1.006})])
+    assert cost.main(["compare", str(before), str(after), "--pad", PAD, "--corner", CORNER, "--part", "playback"]) == 1
+    assert "slow playback net: transistor duty" in capsys.readouterr().out
+
+
+def test_checks_of_other_networks_cannot_be_compared(tmp_path):
+    before, after = pair(tmp_path, [point("one")], [point("two")])
+    with pytest.raises(cost.CostError, match="different networks: one, two"):
+        cost.compare(before, after, PAD, CORNER, ("playback",))
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "no stored part"),
+    ("garbled", "cannot be read"),
+    ("empty", "holds no points"),
+    ("nan", "the transistor rise is nan"),
+])
+def test_a_stored_check_that_cannot_be_compared_fails(tmp_path, damage, message):
+    before, after = pair(tmp_path, [point("net")])
+    path = after / PAD / CORNER / "playback.json"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text('{"points": [')
+    elif damage == "empty":
+        path.write_text('{"points": []}')
+    else:
+        path.write_text(json.dumps({"points": [point("net", transistor={"rise": float("nan")})]}).replace("NaN", "NaN"))
+    with pytest.raises(cost.CostError, match=message):
+        cost.compare(before, after, PAD, CORNER, ("playback",))
