@@ -961,10 +961,25 @@ Figures before and after
 The change leaves every figure of the check within the convergence tolerances of the reference, 0.5 % on the edge
 times and the duty cycle and 1 mV on the levels. The comparison covers every point of sg13g2_IOPadOut16mA at every
 corner, gate and study, and every point of sg13g2_IOPadOut4mA at slow, from the check of the same IBIS files with the
-old method at commit 5a3ed42 and the new one at commit COMPARE_COMMIT. Every half period is the same. The steps differ
+old method at commit 5a3ed42 and the new one at commit 1d8be3a. Every half period is the same. The steps differ
 where the convergence partner stood, and the reference then sits at twice the old step.
 
-COMPARE_TABLE
+=====================  ======  ===========================  ===========  ==================================
+pad and corners        points  largest change of an edge    largest      largest change of an error figure
+                               or the duty cycle (%)        level (mV)
+=====================  ======  ===========================  ===========  ==================================
+sg13g2_IOPadOut16mA,   75      0.21, transistor fall time   0.019        0.23 points, rise time
+typ, slow and fast
+sg13g2_IOPadOut4mA,    25      0.45, transistor fall time   0.010        0.085 points, fall time
+slow                           on terminated_line
+=====================  ======  ===========================  ===========  ==================================
+
+``python3 bench/check_cost.py compare`` makes this comparison and ends with 1 where a figure moved by its tolerance or
+more. Each point's changes stand in the report Figures of the check before and after the cost cut. The largest change,
+0.45 % on terminated_line, comes with a finer reference than the old one. Its partner moved by more than a quarter
+of the tolerance, and the halvings went on to 23.2 ps where the old check stopped at 93 ps.
+
+RESULTS_BEFORE_AFTER
 
 Projection
 ----------
