@@ -1,3 +1,4 @@
+import json
 import math
 import string
 from dataclasses import dataclass
@@ -391,6 +392,7 @@ def extract_job(pad, corner_name, root=".", r_fixture=R_FIXTURE):
         return measure_corner(bench)
     finally:
         (folder / "ngspice.log").write_text(session.log())
+        (folder / "analyses.json").write_text(json.dumps(session.analyses, indent=0) + "\n")
 
 
 def without_columns(model, columns):
