@@ -127,7 +127,7 @@ def main(arguments=None):
         second = part_seconds(options.after / runs.relative_to(options.before) / "analyses.json")
         parts = sorted(set(first) | set(second))
         print(f"{runs.parent.name} at {runs.name}: " + ", ".join(
-            f"{part} {first.get(part, (0.0, 0))[0]:.1f} s to {second.get(part, (0.0, 0))[0]:.1f} s" for part in parts))
+            f"{part} {first.get(part, (0.0, 0))[0]:.2f} s to {second.get(part, (0.0, 0))[0]:.2f} s" for part in parts))
     within = worst < extract.VT_TOLERANCE
     print(f"largest V-t difference {worst * 100:.4f} % of the swing, {'within' if within else 'not within'} "
           f"{extract.VT_TOLERANCE * 100:g} %")

@@ -75,8 +75,9 @@ def vt_profile(settled, step, stop):
     """A fine step up to the settling time and its margin and a coarse one after, or None where the margin reaches
     the stop time."""
     # The coarse step runs only where the first run stays within VT_BAND of its final value, so it can move the
-    # waveform there by at most twice the band, half of VT_TOLERANCE. The steps after a time do not change the
-    # solution before it, so the fine part matches a uniform run.
+    # waveform there by at most twice the band, half of VT_TOLERANCE. The fine part is not bit for bit a uniform run
+    # at the same step, since the analysis line carries the coarse maximum step, so every profiled run is still judged
+    # by the convergence rule.
     end = settled + VT_MARGIN
     if end >= stop:
         return None
