@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import IscorrError, kit, netlist, tables
-from .spice import Profile, SimulationError
+from .spice import SimulationError
 
 DECKS = kit.ROOT / "decks"
 TABLE_RANGE = (-3.6, 7.2)
@@ -26,10 +26,6 @@ CCOMP_FREQUENCY = 10e6
 CCOMP_OUTLIER = 0.2
 IV_TOLERANCE = 0.001
 VT_TOLERANCE = 0.001
-VT_BAND = VT_TOLERANCE / 4
-VT_MARGIN = 1e-9
-VT_COARSE_RATIO = 16
-VT_COARSE_LIMIT = 0.2e-9
 
 
 class VtWaveform(NamedTuple):
@@ -51,37 +47,6 @@ def movement(coarse, fine):
     # both runs are linear between their points, as a table is, so the difference peaks at a point of either run
     times = np.union1d(t_coarse, t_fine)
     return float(np.max(np.abs(np.interp(times, t_coarse, v_coarse) - np.interp(times, t_fine, v_fine)))) / swing
-
-
-def settling_time(t, v):
-    """The first time from which every point lies within VT_BAND of the swing of the final value."""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
-        raise SimulationError(f"the settling time needs one pad voltage at each time point, got {t.size} and {v.size}")
-    if t.size < 2:
-        raise SimulationError(f"the settling time needs two or more time points, got {t.size}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise SimulationError("the waveform holds NaN or inf")
-    if np.any(np.diff(t) < 0):
-        raise SimulationError("the time points of the waveform are out of order")
-    swing = abs(v[-1] - v[0])
-    if not swing > 0:
-        raise SimulationError("the waveform has no swing")
-    outside = np.flatnonzero(np.abs(v - v[-1]) > VT_BAND * swing)
-    return float(t[outside[-1] + 1])
-
-
-def vt_profile(settled, step, stop):
-    """A fine step up to the settling time and its margin and a coarse one after, or None where the margin reaches
-    the stop time."""
-    # The coarse step runs only where the first run stays within VT_BAND of its final value, so it can move the
-    # waveform there by at most twice the band, half of VT_TOLERANCE. The fine part is not bit for bit a uniform run
-    # at the same step, since the analysis line carries the coarse maximum step, so every profiled run is still judged
-    # by the convergence rule.
-    end = settled + VT_MARGIN
-    if end >= stop:
-        return None
-    return Profile(step, min(VT_COARSE_RATIO * step, VT_COARSE_LIMIT), [(0.0, end)])
 
 
 def template(name):
@@ -180,14 +145,11 @@ class Bench:
         enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in self.ports else ""
         fixture = f"{edge} into {self.r_fixture:g} ohm to {v_fixture:g} V"
 
-        def run(step, stop, profile=None):
-            largest = step if profile is None else profile.coarse
+        def run(step, stop):
             commands = [f"alter vfixture dc={v_fixture:.6g}", f"alter @vc2p[pulse] = [ {first:.6g} {second:.6g} 0 {EDGE:.6g} {EDGE:.6g} 1 2 ]",
-                        f"tran {step:.4g} {stop:.4g} 0 {largest:.4g}"]
+                        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
             detail = f"{edge} into {v_fixture:g} V" + ("" if step == VT_STEP else f" at step {step * 1e12:.4g} ps")
-            if profile is not None:
-                detail += f" up to {profile.spans[-1][1] * 1e9:.4g} ns"
-            vectors = self.run("vt.sp", commands, ["time", "pad"], detail, profile=profile, ports=" ".join(self.ports),
+            vectors = self.run("vt.sp", commands, ["time", "pad"], detail, ports=" ".join(self.ports),
                                edge=f"{EDGE:.6g}", enable=enable, r_fixture=f"{self.r_fixture:g}")
             t, v = np.asarray(vectors["time"], dtype=float), np.asarray(vectors["pad"], dtype=float)
             problem = None
@@ -215,11 +177,10 @@ class Bench:
         else:
             raise SimulationError(f"{self.what('vt.sp', edge)}: the pad had not settled after {stop / 2:.3g} s")
 
-        settled = settling_time(t, v)
         step, last = VT_STEP, (t, v)
         for _ in range(VT_HALVINGS):
             step /= 2
-            finer = run(step, stop, vt_profile(settled, step, stop))
+            finer = run(step, stop)
             try:
                 moved = movement(last, finer)
             except SimulationError as error:

@@ -76,7 +76,7 @@ class Settling:
     def __init__(self, moving, settles=np.inf):
         self.moving, self.settles, self.stops, self.steps = moving, settles, [], []
 
-    def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
+    def simulate(self, deck, commands, vectors, what="", corner=""):
         stop = float(commands[-1].split()[2])
         self.stops.append(stop)
         self.steps.append(float(commands[-1].split()[1]))

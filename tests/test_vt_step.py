@@ -26,15 +26,13 @@ class Converging:
 
     def __init__(self, moves, falling=False, garble=None):
         self.moves, self.falling, self.garble = list(moves), falling, garble
-        self.steps, self.stops, self.lines, self.profiles = [], [], [], []
+        self.steps, self.stops = [], []
 
-    def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
+    def simulate(self, deck, commands, vectors, what="", corner=""):
         words = commands[-1].split()
         step, stop = float(words[1]), float(words[2])
         self.steps.append(step)
         self.stops.append(stop)
-        self.lines.append(commands[-1])
-        self.profiles.append(profile)
         halvings = int(round(np.log2(extract.VT_STEP / step)))
         height = sum(self.moves[halvings:]) * SWING
 
@@ -89,8 +87,8 @@ def test_halving_keeps_the_stop_time_of_the_settled_run():
     class Late(Converging):
         """Still moving in its last quarter until the stop time reaches 40 ns."""
 
-        def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
-            found = super().simulate(deck, commands, vectors, what, corner, profile)
+        def simulate(self, deck, commands, vectors, what="", corner=""):
+            found = super().simulate(deck, commands, vectors, what, corner)
             if self.stops[-1] < 2 * extract.VT_STOP:
                 found["pad"] = found["pad"] + 0.01 * found["time"] / self.stops[-1]
             return found
@@ -196,112 +194,3 @@ def test_measure_corner_carries_step_and_movement():
         ("rising", 0.0), ("rising", 3.3), ("falling", 0.0), ("falling", 3.3)]
     assert [wave["step"] for wave in result["waveforms"]] == pytest.approx([5e-12, 2.5e-12, 1.25e-12, 0.625e-12], rel=1e-12, abs=0)
     assert [wave["movement"] for wave in result["waveforms"]] == pytest.approx([1e-4, 2e-4, 3e-4, 4e-4], rel=1e-12, abs=0)
-
-
-# settling time of the first run
-
-GRID = np.linspace(0.0, extract.VT_STOP, 2001)
-BAND = extract.VT_BAND * SWING
-
-
-def settled_edge(excursions=(), falling=False):
-    """An edge over the first nanosecond that then holds its final value, apart from single points off it by the
-    given (time, share of the band, sign)."""
-    edge = np.clip(GRID / NS, 0.0, 1.0) * SWING
-    v = 2.0 + (SWING - edge if falling else edge)
-    for at, share, sign in excursions:
-        v[np.argmin(np.abs(GRID - at))] += sign * share * BAND
-    return GRID, v
-
-
-@pytest.mark.parametrize("falling", [False, True], ids=["rising", "falling"])
-@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
-@pytest.mark.parametrize("share, settled", [(1 - 1e-6, 1 * NS), (1 + 1e-6, 3.01 * NS)], ids=["just inside", "just past"])
-def test_settling_time_at_the_band(falling, sign, share, settled):
-    t, v = settled_edge([(3 * NS, share, sign)], falling)
-    assert extract.settling_time(t, v) == pytest.approx(settled, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("early, late, settled", [(1 + 1e-6, 1 - 1e-6, 3.01 * NS), (1 - 1e-6, 1 + 1e-6, 5.01 * NS)],
-                         ids=["earlier past", "later past"])
-def test_settling_time_follows_the_last_point_outside_the_band(early, late, settled):
-    t, v = settled_edge([(3 * NS, early, 1), (5 * NS, late, -1)])
-    assert extract.settling_time(t, v) == pytest.approx(settled, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("t, v, message", [
-    ([], [], "needs two or more time points, got 0"),
-    ([0.0], [1.0], "needs two or more time points, got 1"),
-    ([0.0, 1.0, 2.0], [0.0, 1.0], "one pad voltage at each time point, got 3 and 2"),
-    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], "NaN or inf"),
-    ([0.0, 2.0, 1.0], [0.0, 1.0, 1.0], "out of order"),
-    ([0.0, 1.0, 2.0], [1.0, 1.2, 1.0], "no swing"),
-], ids=["empty", "one point", "mismatched", "nan", "out of order", "no swing"])
-def test_garbled_waveform_has_no_settling_time(t, v, message):
-    with pytest.raises(SimulationError, match=message):
-        extract.settling_time(np.array(t), np.array(v))
-
-
-# step profile of the later runs
-
-@pytest.mark.parametrize("share, profiled", [(1 - 1e-9, True), (1.0, False)], ids=["margin short of the stop", "margin at the stop"])
-def test_profile_only_where_the_margin_ends_before_the_stop(share, profiled):
-    settled = share * extract.VT_STOP - extract.VT_MARGIN
-    profile = extract.vt_profile(settled, 5e-12, extract.VT_STOP)
-    assert (profile is not None) == profiled
-
-
-@pytest.mark.parametrize("share, coarse", [(1 - 1e-6, 16 * (1 - 1e-6) * 12.5e-12), (1 + 1e-6, 0.2 * NS)],
-                         ids=["16 times the fine step", "capped at 0.2 ns"])
-def test_coarse_step_at_its_limit(share, coarse):
-    profile = extract.vt_profile(2 * NS, share * 12.5e-12, extract.VT_STOP)
-    assert profile.coarse == pytest.approx(coarse, rel=1e-12, abs=0)
-    assert profile.fine == pytest.approx(share * 12.5e-12, rel=1e-12, abs=0)
-
-
-def test_later_runs_take_the_fine_step_up_to_the_settling_time_and_its_margin():
-    # the bump of 3.4 tolerances of the swing at 5 ns falls back inside the band at 5.9265 ns, and the next point of
-    # the first run lies at 5.93 ns
-    session = Converging([3 * TOLERANCE, 0.4 * TOLERANCE])
-    wave = bench(session).waveform("rising", 0.0)
-    assert wave.step == pytest.approx(2.5e-12, rel=1e-12, abs=0)
-    assert session.profiles[0] is None
-    assert session.lines[0] == "tran 1e-11 2e-08 0 1e-11"
-    for step, line, profile in zip(session.steps[1:], session.lines[1:], session.profiles[1:]):
-        coarse = 16 * step
-        assert profile.fine == pytest.approx(step, rel=1e-12, abs=0)
-        assert profile.coarse == pytest.approx(coarse, rel=1e-12, abs=0)
-        assert profile.spans == [(0.0, pytest.approx(5.93 * NS + extract.VT_MARGIN, rel=1e-9, abs=0))]
-        assert line == f"tran {step:.4g} 2e-08 0 {coarse:.4g}"
-    assert len(session.profiles) == 3
-
-
-def test_runs_that_find_the_stop_time_carry_no_profile():
-    class Late(Converging):
-        def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
-            found = super().simulate(deck, commands, vectors, what, corner, profile)
-            if self.stops[-1] < 2 * extract.VT_STOP:
-                found["pad"] = found["pad"] + 0.01 * found["time"] / self.stops[-1]
-            return found
-
-    session = Late([0.5 * TOLERANCE])
-    bench(session).waveform("rising", 0.0)
-    assert session.profiles[:2] == [None, None]
-    assert session.profiles[2].spans[0][0] == 0.0
-    assert session.profiles[2].spans[0][1] < 2 * extract.VT_STOP
-
-
-def test_waveform_that_never_settles_keeps_the_fine_step_everywhere():
-    class Rippling(Converging):
-        """A ripple of 0.04 % of the swing to the end of the run, inside VT_SETTLED and outside the band."""
-
-        def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
-            found = super().simulate(deck, commands, vectors, what, corner, profile)
-            found["pad"] = found["pad"] + 4e-4 * SWING * np.sin(2 * np.pi * found["time"] / NS)
-            return found
-
-    session = Rippling([3 * TOLERANCE, 0.4 * TOLERANCE])
-    bench(session).waveform("falling", CORNER.iovdd)
-    assert session.stops == [extract.VT_STOP] * 3
-    assert session.profiles == [None, None, None]
-    assert session.lines[1:] == ["tran 5e-12 2e-08 0 5e-12", "tran 2.5e-12 2e-08 0 2.5e-12"]
