@@ -1,3 +1,4 @@
+import json
 import math
 import multiprocessing
 import re
@@ -297,6 +298,12 @@ def test_extraction_fails_with_the_reason_of_a_halted_run(tmp_path):
                         r"past the ceiling of 1150 \(1 x stop / step, with stop / step = 1150\)", ramp), ramp
     assert not list(tmp_path.rglob("*.npz"))
     assert not (tmp_path / "ibis").exists()
+
+    # the halted run is kept in the analyses file of its corner, with the seconds that ngspice spent on it
+    analyses = json.loads((tmp_path / "build" / "runs" / PAD / "typ" / "analyses.json").read_text())
+    assert [record["what"] for record in analyses] == [f"{PAD} at typ, deck vt.sp rising into 0 V"]
+    assert analyses[0]["points"] > 2000
+    assert analyses[0]["seconds"] > 0
 
 
 NO_SOLUTION = "* no operating point\nr1 a 0 1meg\nb1 a 0 i = 1 + v(a) * v(a) + v(b)\nv1 b 0 0\n.end"
