@@ -989,7 +989,18 @@ PROJECTION
 Extraction
 ----------
 
-EXTRACTION
+Each corner job of ``extract`` writes ngspice's own seconds for every analysis to
+``build/runs/PAD/CORNER/analyses.json``. At slow, sg13g2_IOPadOut4mA spends 53.4 of its 56.7 s of ngspice time on
+the V-t runs, whose step halves to convergence over the whole 20 ns, 3.2 to 7.7 s per corner on the I-V sweeps and
+0.02 to 0.12 s on the C_comp points, so fewer C_comp points would save nothing. A step profile on the V-t runs was
+tried: after the run that finds the stop time, each later run took the fine step from 0 to 1 ns past the time from
+which the pad stays within 0.025 % of the swing of its final value, and a coarse step after it. It cut the V-t ngspice
+time 2.2 to 4.1 times and the cold wall time of an extraction about in half. ``python3 bench/vt_compare.py`` compares
+the written tables of two cold extractions, and six of the 24 V-t columns of the two pads moved by 0.1001 % to
+0.1035 % of the swing against the uniform runs, past the 0.1 % tolerance of a written table. The finest waveforms
+moved by at most 0.033 %, but the three corners share one time column, so any change moves the points of every
+column. The V-t runs therefore stay uniform, and the extraction budget stays on the pending list. The profiled code
+is commit e5cedef, and the comparison ran at commit b87bde2 with three workers on a loaded machine.
 Special cases
 =============
 

@@ -1,5 +1,7 @@
 import hashlib
+import os
 import re
+import tempfile
 from pathlib import Path
 
 from . import IscorrError, kit
@@ -99,10 +101,13 @@ def ensure(root=Path(".")):
     if target.is_file() and stamp.is_file() and stamp.read_text().strip() == wanted:
         return target
     target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_suffix(".tmp")
-    temporary.write_text(render())
-    temporary.replace(target)
-    stamp.write_text(wanted + "\n")
+    # each writer takes a temporary file of its own, since CI extracts two pads at once into one working folder
+    for place, text in ((target, render()), (stamp, wanted + "\n")):
+        handle, temporary = tempfile.mkstemp(dir=place.parent, suffix=".tmp")
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        Path(temporary).replace(place)
     return target
 
 
