@@ -314,10 +314,12 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         largest = step if profile is None else profile.coarse
         analysis = [f"tran {step / 10:.4g} {stop:.6g} 0 {largest:.4g}"]
         steps = {} if profile is None else {"profile": profile}
+        # The stimulus runs to the fine runs' stop even in a shorter search run, so that the search's last run and
+        # the fine runs share one deck text and ngspice parses the pad once for them.
+        stimulus = playback.stimulus(events, bench.corner.vdd, edge_time, FIRST_EDGE + 2.5 * half)
         vectors = bench.run("playback_transistor.sp", analysis, ["time", "probe"],
                             f"on {point.network} with half period {half * 1e9:g} ns", network=point.network,
-                            network_file=network_file, stimulus=playback.stimulus(events, bench.corner.vdd, edge_time, stop),
-                            enable=enable, ports=" ".join(bench.ports), **steps)
+                            network_file=network_file, stimulus=stimulus, enable=enable, ports=" ".join(bench.ports), **steps)
         return vectors["time"], vectors["probe"], events, stop, analysis, profile
 
     def failure(problem):
