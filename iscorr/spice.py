@@ -198,6 +198,11 @@ def _read_in(text, source, seen):
     return "".join(parts)
 
 
+def holds_line(text):
+    """Whether a deck, with its included files read in, holds a lossless transmission line."""
+    return playback.line_delay(text) is not None
+
+
 def expand_deck(text):
     for match in INCLUDE.finditer(text):
         name = Path(match[1])
@@ -414,7 +419,8 @@ class Session:
     def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
         """The deck, then its alter lines and analysis; every point sets every altered value. A profile caps the
         step of the transient analysis."""
-        name = cache.key([expand_deck(deck), *commands, *vectors, corner, self.library, *self.osdi,
+        expanded = expand_deck(deck)
+        name = cache.key([expanded, *commands, *vectors, corner, self.library, *self.osdi,
                           *([profile.text()] if profile is not None else [])])
         found = cache.load(name, self.root, vectors)
         if found is not None:
@@ -446,6 +452,12 @@ class Session:
         if failed:
             raise SimulationError(f"{self.label}{what}: ngspice: {failed[0]}")
         self.command(f"destroy {plot}", what)
+        if holds_line(expanded) and any(line.split()[0].lower() == "tran" for line in commands if line.split()):
+            # A second transient on a circuit with a lossless line corrupts the heap now and then: the check of
+            # sg13g2_IOPadOut4mA at slow on series_parallel died in 5 of 20 runs that kept the circuit and in none of
+            # 20 that loaded it afresh (python3 bench/circuit_reuse.py). The circuit is removed after each one.
+            self.command("remcirc", what)
+            self.loaded = None
         self.runs += 1
         cache.store(name, result, self.root)
         return result

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from iscorr import IscorrError, cache, check
+from iscorr import spice
 from iscorr.spice import Profile, Session
 
 NS = 1e-9
@@ -158,3 +159,22 @@ def test_missing_network_file_fails(tmp_path):
 
 def test_cache_key_of_a_profile_run_differs_from_a_plain_one():
     assert cache.key(["deck", "tran 1p 1n", PROFILE.text()]) != cache.key(["deck", "tran 1p 1n"])
+
+
+# a fresh circuit after each transient on a line
+
+def loaded_after(root, deck, line):
+    session = Session(Path(root) / "run", "reload test: ", root)
+    session.simulate(deck, [line], ["time"], what="first")
+    return session.loaded is not None
+
+
+def test_circuit_with_a_line_is_removed_after_its_transient(tmp_path):
+    assert in_child(loaded_after, tmp_path / "line", LINE, "tran 1p 10n 0 0.1n") is False
+    assert in_child(loaded_after, tmp_path / "rc", RC, "tran 1p 10n 0 0.1n") is True
+
+
+def test_a_deck_holds_a_line_only_with_a_transmission_line_element():
+    assert spice.holds_line(LINE)
+    assert not spice.holds_line(RC)
+    assert not spice.holds_line("* deck\n.param td=1n\nr1 a b 1k\n.end")
