@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -7,6 +8,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from iscorr import check, extract, kit, netlist, playback  # noqa: E402
 from iscorr.spice import Session  # noqa: E402
+
+SLOPE = 1e5
+
+
+def line_control(text, slope=SLOPE):
+    """The network with ABS on each lossless line that sets none."""
+    lines = []
+    for line in text.splitlines():
+        body, comment = (line.split(";", 1) + [None])[:2]
+        if re.match(r"(?i)^\s*t\S*\s", body) and not re.search(r"(?i)\babs\s*=", body):
+            body = f"{body.rstrip()} abs={slope:g}"
+            line = body if comment is None else f"{body} ;{comment}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -17,6 +32,7 @@ def main():
     parser.add_argument("--net", default="tests/cases/r60_z30_td3n_c3p2.cir")
     parser.add_argument("--half", type=float, default=1280.0, help="half period in ns")
     parser.add_argument("--step", type=float, default=3.0, help="uniform maximum step in ns")
+    parser.add_argument("--slope", type=float, default=SLOPE, help="ABS of each line in V/s")
     options = parser.parse_args()
 
     corner = kit.corner(options.corner)
@@ -26,13 +42,13 @@ def main():
     bench = extract.Bench(session, name, ports, corner, corner.header(), netlist.require(Path(".")))
     source = Path(options.net)
     controlled = scratch / source.name
-    controlled.write_text(check.line_control(source.read_text()))
+    controlled.write_text(line_control(source.read_text(), options.slope))
 
     half, step = options.half * 1e-9, options.step * 1e-9
     events = check.events_for(half)
     stop = check.FIRST_EDGE + 2.5 * half
     print(f"{name} at {corner.name} on {source.stem}, half period {options.half:g} ns, maximum step {options.step:g} ns")
-    for label, path in (("lines as written", source), (f"ABS={check.LINE_SLOPE:g} on each line", controlled)):
+    for label, path in (("lines as written", source), (f"ABS={options.slope:g} on each line", controlled)):
         found = bench.run("playback_transistor.sp", [f"tran {step / 10:.4g} {stop:.6g} 0 {step:.4g}"], ["time", "probe"], label,
                           network=source.stem, network_file=path.resolve(), ports=" ".join(ports), enable="",
                           stimulus=playback.stimulus(events, corner.vdd, extract.EDGE, stop))

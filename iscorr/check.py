@@ -24,7 +24,6 @@ STEP_SKEW = 0.93
 SEARCH_STEP = 1e-9
 COARSE_RATIO = 16
 SPAN_MARGIN = 0.1
-LINE_SLOPE = 1e5
 PARTNER_SHARE = 0.25
 NETWORK = re.compile(r"(?im)^\.subckt\s+network\s+pad\s+probe\s*$")
 TABLES = {"pulldown": ("low", False), "pullup": ("high", True), "gnd_clamp": ("off", False), "power_clamp": ("off", True)}
@@ -243,33 +242,6 @@ def first_step(delay):
     return (min(MAX_STEP, delay / 5) if delay else MAX_STEP) * STEP_SKEW
 
 
-def line_control(text):
-    """The network with ABS on each lossless line that sets none, so that a slope reversal smaller than LINE_SLOPE
-    sets no breakpoint."""
-    lines = []
-    for line in text.splitlines():
-        body, comment = (line.split(";", 1) + [None])[:2]
-        if re.match(r"(?i)^\s*t\S*\s", body) and not re.search(r"(?i)\babs\s*=", body):
-            body = f"{body.rstrip()} abs={LINE_SLOPE:g}"
-            line = body if comment is None else f"{body} ;{comment}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def controlled_network(bench, path):
-    """The network file that the decks include: a copy with line control beside the session's log, where the bench
-    has a session folder."""
-    folder = getattr(getattr(bench, "session", None), "folder", None)
-    if folder is None:
-        return Path(path).resolve()
-    target = Path(folder) / "networks" / Path(path).name
-    text = line_control(Path(path).read_text())
-    target.parent.mkdir(parents=True, exist_ok=True)
-    if not target.is_file() or target.read_text() != text:
-        target.write_text(text)
-    return target.resolve()
-
-
 def coarse_step(step, line):
     # A maximum step longer than the line delay stops the lossless line with 'Timestep too small'
     # (sg13g2_IOPadOut4mA at slow on heavy_load, 0.2 ns line, at 0.25 ns), so no step passes the shortest delay.
@@ -303,7 +275,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     step = first_step(delay)
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
     point = Point(Path(path).stem)
-    network_file = controlled_network(bench, path)
+    network_file = Path(path).resolve()
 
     def transistor(half, step, reach=None):
         """A run at a uniform maximum step up to the second rising edge, or with reach, the delay that the profile's

@@ -14,7 +14,7 @@ MUTANTS = {
     "solve_two_ccomp_dropped", "solve_two_ccomp_sign", "solve_one_ccomp_dropped", "solve_one_ccomp_sign",
     "column_min_for_max", "assemble_min_for_max", "iv_midpoints_iovdd_dropped", "line_delay_last",
     "iv_error_last", "cache_entry_trusted", "c_comp_bounds_without_typ", "hazard_edge_arguments_swapped", "check_failure_dropped",
-    "corner_line_pad_name", "vt_error_doubled", "profile_coarse_inside_span", "line_control_inverted", "partner_whole_tolerance", "line_circuit_kept",
+    "corner_line_pad_name", "vt_error_doubled", "profile_coarse_inside_span", "partner_whole_tolerance", "line_circuit_kept",
 }
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from iscorr import IscorrError, cache, check
+from iscorr import IscorrError, cache
 from iscorr import spice
 from iscorr.spice import Profile, Session
 
@@ -101,60 +101,6 @@ def test_profile_is_part_of_the_cache_key(tmp_path):
     assert not other[2][0].get("cached")
     again = in_child(profiled, tmp_path, RC, "tran 0.5p 40n 0 0.5n", Profile(5 * PS, 0.5 * NS, [(1 * NS, 4 * NS)]))
     assert again[2][0].get("cached") and np.array_equal(again[0], first[0])
-
-
-# line control
-
-def test_line_control_sets_abs_on_each_line_without_one():
-    text = ("* net\n.subckt network pad probe\nrseries pad near 60\ntline near 0 probe 0 z0=30 td=3n ; the line\n"
-            "T2 probe 0 far 0 Z0=50 TD=1n ABS=10\ncprobe probe 0 3.2p\n.ends network\n")
-    found = check.line_control(text).splitlines()
-    assert found[3] == f"tline near 0 probe 0 z0=30 td=3n abs={check.LINE_SLOPE:g} ; the line"
-    assert found[4] == "T2 probe 0 far 0 Z0=50 TD=1n ABS=10"
-    assert found[2] == "rseries pad near 60" and found[5] == "cprobe probe 0 3.2p"
-
-
-def line_runs(root):
-    session = Session(Path(root) / "run", "line test: ", root)
-    default = session.simulate(LINE, ["tran 0.05p 80n 0 2.5p"], ["time", "v(c)"], what="default")
-    controlled = session.simulate(check.line_control(LINE), ["tran 0.05p 80n 0 2.5p"], ["time", "v(c)"], what="controlled")
-    return default, controlled
-
-
-def crossing(t, v, level, rising, after):
-    keep = t > after
-    t, v = t[keep], v[keep]
-    hits = np.flatnonzero((v[:-1] < level) & (v[1:] >= level)) if rising else np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
-    i = hits[0]
-    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
-
-
-def test_line_control_keeps_the_far_end_crossings_and_levels(tmp_path):
-    default, controlled = in_child(line_runs, tmp_path)
-    for level in (0.2, 0.5, 0.8):
-        for rising, after in ((True, 0.0), (False, 21 * NS)):
-            found = [crossing(run["time"], run["v(c)"], level, rising, after) for run in (default, controlled)]
-            assert found[1] == pytest.approx(found[0], rel=0, abs=1 * PS)
-    for at in (18 * NS, 38 * NS, 58 * NS):
-        values = [np.interp(at, run["time"], run["v(c)"]) for run in (default, controlled)]
-        assert values[1] == pytest.approx(values[0], rel=0, abs=1e-4)
-    assert len(controlled["time"]) < len(default["time"])
-
-
-def test_network_copy_is_written_beside_the_session_log(tmp_path):
-    source = tmp_path / "net.cir"
-    source.write_text(".subckt network pad probe\ntline pad 0 probe 0 z0=50 td=1n\ncprobe probe 0 1p\n.ends network\n")
-    bench = type("Bench", (), {"session": type("Session", (), {"folder": tmp_path / "run"})()})()
-    copy = check.controlled_network(bench, source)
-    assert copy == (tmp_path / "run" / "networks" / "net.cir").resolve()
-    assert f"abs={check.LINE_SLOPE:g}" in copy.read_text()
-    assert check.controlled_network(object(), source) == source.resolve()
-
-
-def test_missing_network_file_fails(tmp_path):
-    bench = type("Bench", (), {"session": type("Session", (), {"folder": tmp_path / "run"})()})()
-    with pytest.raises(OSError):
-        check.controlled_network(bench, tmp_path / "nothing.cir")
 
 
 def test_cache_key_of_a_profile_run_differs_from_a_plain_one():

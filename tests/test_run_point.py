@@ -1,7 +1,6 @@
 import json
 import math
 from collections import namedtuple
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -290,15 +289,6 @@ def test_edge_samples_take_the_fewer(rising, falling):
     t = np.linspace(0.0, 1.0, 1001)
     found = type("Found", (), {"t20r": 0.1, "t80r": 0.1 + (rising - 1) / 1000, "t80f": 0.5, "t20f": 0.5 + (falling - 1) / 1000})
     assert check.edge_samples(t, found) == 25
-
-
-def test_decks_include_the_controlled_copy_beside_the_session_log(tmp_path):
-    bench = Bench()
-    bench.session = SimpleNamespace(folder=tmp_path / "run", analyses=[])
-    run(tmp_path, bench, path=network(tmp_path, LINE, "line.cir"))
-    copy = (tmp_path / "run" / "networks" / "line.cir").resolve()
-    assert {each.network_file for each in bench.runs} == {copy}
-    assert f"td=0.5n abs={check.LINE_SLOPE:g}" in copy.read_text()
 
 
 # convergence of the reference
