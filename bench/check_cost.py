@@ -438,14 +438,20 @@ def point_change(before, after, where):
     return changes
 
 
-def beyond(changes, timing, level):
-    """The transistor and model figures that moved by the tolerance or more."""
-    return [f"{side} {metric}" for (side, metric), value in changes.items() if side != "error"
+def beyond(changes, timing, level, ill_posed=()):
+    """The transistor and model figures of well-posed metrics that moved by the tolerance or more."""
+    return [f"{side} {metric}" for (side, metric), value in changes.items() if side != "error" and metric not in ill_posed
             and abs(value) >= (timing if metric in TIMING else level)]
 
 
+def ill_posed_metrics(*points):
+    """The metrics that either check found ill-posed on the point."""
+    return {metric for point in points for metric, reasons in (point.get("ill_posed") or {}).items() if reasons}
+
+
 def compare(before_results, after_results, pad, corner, parts=PARTS, timing=0.5, level=1.0):
-    """[(part, network, half before, half after, step before, step after, changes)] of every stored point."""
+    """[(part, network, half before, half after, step before, step after, changes, ill-posed metrics)] of every
+    stored point."""
     rows = []
     for part in parts:
         old = stored_points(before_results, pad, corner, part)
@@ -456,7 +462,8 @@ def compare(before_results, after_results, pad, corner, parts=PARTS, timing=0.5,
         for network in old:
             where = f"{pad} at {corner}, {part}, {network}"
             rows.append((part, network, old[network].get("half"), new[network].get("half"), old[network].get("step"),
-                         new[network].get("step"), point_change(old[network], new[network], where)))
+                         new[network].get("step"), point_change(old[network], new[network], where),
+                         ill_posed_metrics(old[network], new[network])))
     return rows
 
 
@@ -464,14 +471,17 @@ def command_compare(options):
     parts = split_parts(options.part)
     style = "markdown" if options.markdown else "rst" if options.rst else "text"
     headings = ["part", "network", "half ns", "step ps", "rise %", "fall %", "duty %", "high mV", "low mV", "errors moved"]
-    body, largest, outside = [], {}, []
+    body, largest, outside, unjudged = [], {}, [], []
     for corner in options.corner.split(","):
-        for part, network, old_half, new_half, old_step, new_step, changes in compare(
+        for part, network, old_half, new_half, old_step, new_step, changes, ill in compare(
                 options.before, options.after, options.pad, corner, parts):
             for key, value in changes.items():
-                largest[key] = max(largest.get(key, 0.0), abs(value))
-            moved = beyond(changes, options.timing, options.level)
+                if key[1] not in ill:
+                    largest[key] = max(largest.get(key, 0.0), abs(value))
+            moved = beyond(changes, options.timing, options.level, ill)
             outside += [f"{corner} {part} {network}: {name}" for name in moved]
+            unjudged += [f"{corner} {part} {network}: {name}" for name in beyond(changes, options.timing, options.level)
+                         if name not in moved]
             half = f"{old_half * 1e9:g}" if old_half == new_half else f"{old_half * 1e9:g} to {new_half * 1e9:g}"
             cells = [f"{max(abs(changes.get((side, metric), 0.0)) for side in ('transistor', 'model')):.3f}"
                      for metric in (*TIMING, *LEVELS)]
@@ -484,12 +494,16 @@ def command_compare(options):
     print(render(headings, body, style))
     print()
     for side in ("transistor", "model", "error"):
-        print(f"largest {side} change: " + ", ".join(f"{metric} {largest.get((side, metric), 0.0):.3f}" for metric in (*TIMING, *LEVELS)))
+        print(f"largest {side} change of a well-posed metric: "
+              + ", ".join(f"{metric} {largest.get((side, metric), 0.0):.3f}" for metric in (*TIMING, *LEVELS)))
+    if unjudged:
+        print("moved by the tolerance or more on ill-posed metrics, which are not judged: " + "; ".join(unjudged))
     if outside:
         print(f"moved by the tolerance ({options.timing:g} % on edges and duty, {options.level:g} mV on levels) or more: "
               + "; ".join(outside))
         return 1
-    print(f"every transistor and model figure is within {options.timing:g} % on edges and duty and {options.level:g} mV on levels")
+    print(f"every transistor and model figure of a well-posed metric is within {options.timing:g} % on edges and duty and "
+          f"{options.level:g} mV on levels")
     return 0
 
 

@@ -475,8 +475,7 @@ Findings of the review of the gate form and the cost plan
        fault's copy or the audit.
      - high
      - Fixed in part. A settling search of the transistor deck at a coarse step sets the half period, the fine step
-       runs only from each edge to past its level window, the lines set no breakpoints on the solver's noise, and the
-       reference pairs with a run at twice its step. The cut and the six-pad projection are given under Cost of a
+       runs only from each edge to past its level window, and the reference pairs with a run at twice its step. The cut and the six-pad projection are given under Cost of a
        check, and the part of the budget not met stands on the pending list.
      - * ``tests/test_profile.py``
        * ``tests/test_run_point.py``

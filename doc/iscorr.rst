@@ -353,15 +353,16 @@ maximum time step are set as the well-posed rule describes. A network that refer
 iovdd in both decks. ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step that
 suits the line can still leave a fast far-end edge with a handful of points.
 
-Both decks include a copy of the network, written beside the session's log, in which every lossless line that sets
-no ``ABS`` gets ``ABS=1e5``. A lossless line sets a breakpoint one delay after each reversal of the slope of its
-incident wave whose smaller slope exceeds ``ABS`` in V/s, and the default of 1 V/s lets the solver's own noise in a
-settled level reverse that slope at almost every time point. Each breakpoint cuts the next step to a tenth, so a
-settled stretch is stepped finely whatever the maximum step. ``python3 bench/line_breakpoints.py`` runs the transistor
-deck of sg13g2_IOPadOut4mA at slow on r60_z30_td3n_c3p2 with a half period of 1280 ns at a uniform maximum step of
-3 ns. As written, the run takes 27,676 time points and 16.1 s, and with ``ABS=1e5`` it takes 3,025 and 2.1 s (run at
-commit 668399e). At 1e5 V/s (0.1 mV/ns) a reversal of any ringing that the check can see still sets its
-breakpoint, and the effect on the figures is given under Cost of a check.
+The lossless lines keep ngspice's own breakpoint control. A line sets a breakpoint one delay after each reversal of
+the slope of its incident wave whose smaller slope exceeds its ``ABS`` in V/s, 1 by default, and the solver's own
+noise in a settled level reverses that slope at almost every time point, so a settled stretch is stepped finely
+whatever the maximum step. ``python3 bench/line_breakpoints.py`` runs the transistor deck of sg13g2_IOPadOut4mA at
+slow on r60_z30_td3n_c3p2 with a half period of 1280 ns at a uniform maximum step of 3 ns. As written, the run takes
+27,676 time points and 16.1 s, and with ``ABS=1e5`` it takes 3,025 and 2.1 s (run at commit 668399e). The check does
+not raise ``ABS``, because the breakpoints that it drops also serve real edges. The check of CI at commit 3cbc6a7,
+which set ``ABS=1e5`` on every line, read the fall time of the transistor reference of sg13g2_IOPadOut4mA at typ on
+terminated_line 0.88 % longer at 93 ps than the check of CI at commit 4f6e11e at the same step
+(``python3 bench/check_cost.py compare``), while its halving rule saw it move by 0.27 % only.
 
 Well-posed rule
 ---------------
@@ -865,21 +866,22 @@ with ``-j 2`` on two cores (``taskset -c 2,3``) and the same IBIS file and worki
 work on its other cores during both.
 
 ========================  ================  ================
-figure                    commit 347abbf    commit 3a1e69d
+figure                    commit 347abbf    commit 4b8190d
 ========================  ================  ================
-wall time                 440.4 s           223.7 s
-floor                     785.8 s           348.4 s
-wall over floor / 2       1.121             1.284
-transistor time points    1,353,633         494,725
-model time points         750,871           290,722
+wall time                 440.4 s           332.3 s
+floor                     785.8 s           503.9 s
+wall over floor / 2       1.121             1.319
+transistor time points    1,353,633         653,444
+model time points         750,871           329,679
 ========================  ================  ================
 
-The check therefore costs 1.97 times less wall time on two cores, with 2.26 times less ngspice time and 2.74 times
-fewer transistor time points. The cut is less than the factor of 3 that six pads need (see Projection), because
-the time points that remain are those of the edges, which take more Newton iterations each than the settled points
-that were removed. The wall time over half the floor rose from 1.12 to 1.28, since the set-up of each job and each
-deck (starting the worker, loading the OSDI models and parsing the pad's netlist for each new deck text) did not
-shrink with the analyses.
+The check therefore costs 1.33 times less wall time on two cores, with 1.56 times less ngspice time and 2.07 times
+fewer transistor time points, well short of the factor of 3 that six pads need (see Projection). The time points
+that remain are mostly those of the edges, which take more Newton iterations each than the settled points that were
+removed. The lossless lines still step their settled stretches finely (see Networks), which is why the settling
+search at a coarse step takes a quarter of the ngspice time. The wall time over half the floor rose from 1.12 to
+1.32. The set-up of each job and each deck did not shrink with the analyses, and each transient on a deck with a
+line now loads its circuit afresh (see Decks that stop).
 
 In the tables each cell gives runs, time points and ngspice seconds, and the last column the share of transistor
 time points that lie outside every span from a stimulus edge to the start of its level window, where the old check
@@ -919,41 +921,41 @@ thevenin_midrail     20       5.8      1 / 2264 / 1.7                           
 all                                    25 / 131581 / 77.6  48 / 498528 / 291.3  9 / 36431 / 20.1  27 / 687093 / 383.3  25 / 750871 / 12.6  44
 ===================  =======  =======  ==================  ===================  ================  ===================  ==================  =========
 
-After, at commit 3a1e69d, the settling search replaces the doublings at the fine step, the step profile and the line
-control leave 23 % of the transistor time points in the settled stretches, and the convergence partner at twice the
-step replaces the run at half the step on 16 of the 25 points.
+After, at commit 4b8190d, the settling search replaces the doublings at the fine step, the step profile leaves
+26 % of the transistor time points in the settled stretches, and the convergence partner at twice the step stands
+for the run at half the step on 14 of the 25 points.
 
-===================  =======  =======  =================  ===================  ================  ==================  =================  =================  =========
-network              half ns  step ps  search             first                edge              partner             conv               model              settled %
-===================  =======  =======  =================  ===================  ================  ==================  =================  =================  =========
-heavy_load           160      37.2     3 / 6107 / 4.1     1 / 7444 / 5.1                         1 / 4526 / 3.1                         1 / 10421 / 0.3    27
-long_line            160      46.5     3 / 3082 / 2.7     1 / 3044 / 2.1                         1 / 2038 / 1.5      1 / 5229 / 3.3     1 / 8045 / 0.2     19
-lumped_load          160      18.6     3 / 10300 / 6.0    1 / 12944 / 8.5                        1 / 7730 / 4.7                         1 / 15433 / 0.4    33
-r0_z30_td50p_c0p5    20       9.3      1 / 1414 / 1.0     1 / 4394 / 3.3                         1 / 2806 / 2.4                         1 / 6832 / 0.1     17
-r0_z60_td390p_c3p2   80       36.3     2 / 1303 / 1.0     1 / 2157 / 1.9                         1 / 1491 / 1.5      1 / 3640 / 2.5     1 / 6554 / 0.1     14
-r0_z90_td3n_c20      640      186.0    4 / 6336 / 4.2     1 / 5611 / 3.9                         1 / 3476 / 2.5                         1 / 8445 / 0.2     20
-r30_z30_td390p_c20   320      72.5     3 / 4038 / 3.2     1 / 7464 / 5.0                         1 / 4698 / 3.3                         1 / 10399 / 0.2    23
-r30_z60_td3n_c0p5    640      93.0     4 / 7223 / 4.4     1 / 5803 / 3.4                         1 / 3792 / 2.4      1 / 9690 / 6.7     1 / 12765 / 0.3    15
-r30_z90_td50p_c3p2   40       9.3      2 / 4992 / 3.2     1 / 7224 / 3.9                         1 / 4269 / 2.7                         1 / 9465 / 0.2     29
-r60_z30_td3n_c3p2    1280     186.0    4 / 7833 / 6.0     1 / 10641 / 6.9                        1 / 6667 / 4.8                         1 / 13454 / 0.3    15
-r60_z60_td50p_c20    320      9.3      3 / 18952 / 13.5   1 / 49681 / 30.8                       1 / 29582 / 17.6                       1 / 51638 / 1.2    30
-r60_z90_td390p_c0p5  80       36.3     2 / 1058 / 1.0     1 / 1871 / 1.4                         1 / 1216 / 1.0      1 / 3163 / 2.6     1 / 6141 / 0.2     18
-short_stub           80       27.9     2 / 1402 / 1.3     1 / 2744 / 2.2                         1 / 1796 / 1.7      1 / 4590 / 3.9     1 / 7365 / 0.2     15
-short_trace          80       14.0     2 / 1901 / 1.6     1 / 4517 / 2.9                         1 / 2812 / 1.9      1 / 7988 / 6.2     1 / 10530 / 0.2    19
-tline_probe          320      46.5     3 / 4087 / 2.5     1 / 3484 / 2.2                         1 / 3105 / 2.2      2 / 15395 / 10.3   1 / 12816 / 0.3    12
-load_100r_5p         20       3.7      1 / 2739 / 1.8     1 / 9056 / 5.5                         1 / 5464 / 4.4                         1 / 13166 / 0.3    23
-load_150r            20       3.7      1 / 2586 / 1.7     1 / 8689 / 5.7                         1 / 5288 / 3.5                         1 / 10149 / 0.3    25
-load_220r_2p         20       3.7      1 / 2779 / 1.9     1 / 9028 / 6.4                         1 / 5527 / 4.4                         1 / 13156 / 0.3    23
-load_33r             20       3.7      1 / 2467 / 1.8     1 / 8470 / 6.8                         1 / 5109 / 3.8                         1 / 10042 / 0.2    26
-load_47r_10p         20       3.7      1 / 2730 / 2.0     1 / 8931 / 6.5                         1 / 5517 / 3.5                         1 / 13424 / 0.3    23
-load_83r             20       3.7      1 / 2499 / 1.4     1 / 8500 / 6.7                         1 / 5201 / 4.4                         1 / 10076 / 0.3    25
-pullup_iovdd         20       11.6     1 / 397 / 0.4      1 / 630 / 0.6        1 / 1106 / 0.9                        2 / 4722 / 3.3     1 / 5920 / 0.2     17
-series_parallel      20       5.8      1 / 1010 / 0.8     1 / 1278 / 1.0       4 / 8928 / 7.5                        1 / 6489 / 4.6     1 / 8135 / 0.2     23
-terminated_line      80       23.2     2 / 1165 / 1.0     1 / 1239 / 1.1                         1 / 1244 / 1.2      3 / 10835 / 7.7    1 / 7749 / 0.2     15
-thevenin_midrail     20       5.8      1 / 665 / 0.5      1 / 974 / 0.9        4 / 8559 / 5.6                        1 / 6154 / 4.2     1 / 8602 / 0.2     25
-===================  =======  =======  =================  ===================  ================  ==================  =================  =================  =========
-all                                    52 / 99065 / 68.7  25 / 185818 / 124.5  9 / 18593 / 14.1  22 / 113354 / 78.2  15 / 77895 / 55.3  25 / 290722 / 7.1  23
-===================  =======  =======  =================  ===================  ================  ==================  =================  =================  =========
+===================  =======  =======  ===================  ===================  ================  ===================  =================  ==============  =================  =========
+network              half ns  step ps  search               first                edge              partner              conv               nudge           model              settled %
+===================  =======  =======  ===================  ===================  ================  ===================  =================  ==============  =================  =========
+heavy_load           160      37.2     3 / 6233 / 7.1       1 / 7431 / 7.0                         1 / 4583 / 3.2                                          1 / 10650 / 0.4    26
+long_line            160      46.5     3 / 3100 / 3.0       1 / 3110 / 2.3                         1 / 2079 / 2.4       1 / 5301 / 6.1                     1 / 8196 / 0.3     19
+lumped_load          160      18.6     3 / 10379 / 9.2      1 / 13049 / 10.9                       1 / 7912 / 5.9                                          1 / 15716 / 0.4    33
+r0_z30_td50p_c0p5    20       9.3      1 / 1542 / 1.2       1 / 4862 / 3.7                         1 / 3239 / 3.3                                          1 / 7084 / 0.3     15
+r0_z60_td390p_c3p2   80       36.3     2 / 1375 / 1.3       1 / 2217 / 2.1                         1 / 1544 / 1.2       1 / 3674 / 3.1                     1 / 6791 / 0.2     14
+r0_z90_td3n_c20      640      186.0    4 / 6520 / 5.4       1 / 5838 / 6.1                         1 / 3648 / 3.1                                          1 / 8759 / 0.2     19
+r30_z30_td390p_c20   320      72.5     3 / 4373 / 3.2       1 / 7617 / 5.6                         1 / 4846 / 3.2                                          1 / 10633 / 0.2    22
+r30_z60_td3n_c0p5    640      93.0     4 / 22534 / 17.0     1 / 15544 / 13.4                       1 / 14669 / 12.1     1 / 16924 / 9.5                    1 / 18892 / 0.4    15
+r30_z90_td50p_c3p2   40       9.3      2 / 5020 / 5.8       1 / 7395 / 6.8                         1 / 4359 / 3.0                                          1 / 9611 / 0.2     28
+r60_z30_td3n_c3p2    1280     186.0    4 / 35284 / 29.1     1 / 31218 / 19.9                       1 / 29088 / 21.4                                        1 / 33877 / 0.7    16
+r60_z60_td50p_c20    320      9.3      3 / 19181 / 14.9     1 / 49845 / 34.6                       1 / 29723 / 20.7                                        1 / 51797 / 1.2    30
+r60_z90_td390p_c0p5  80       36.3     2 / 1109 / 1.6       1 / 1874 / 1.5                         1 / 1276 / 1.2       1 / 3203 / 1.6                     1 / 6666 / 0.1     17
+short_stub           80       27.9     2 / 1561 / 1.0       1 / 2786 / 1.5                         1 / 1869 / 1.1       1 / 4660 / 3.6                     1 / 7553 / 0.2     15
+short_trace          80       14.0     2 / 1959 / 1.4       1 / 4550 / 3.9                         1 / 2848 / 2.1       1 / 7992 / 5.2                     1 / 10690 / 0.3    19
+tline_probe          320      93.0     3 / 5171 / 3.2       1 / 4568 / 4.7                         1 / 3881 / 2.7       1 / 6394 / 4.4                     1 / 10274 / 0.2    13
+load_100r_5p         20       3.7      1 / 2847 / 2.4       1 / 9097 / 8.6                         1 / 5615 / 5.3                                          1 / 13982 / 0.3    23
+load_150r            20       3.7      1 / 2695 / 2.7       1 / 8823 / 8.2                         1 / 5497 / 3.2                                          1 / 10315 / 0.3    24
+load_220r_2p         20       3.7      1 / 2815 / 2.5       1 / 9113 / 7.0                         1 / 5649 / 4.2                                          1 / 14522 / 0.5    23
+load_33r             20       3.7      1 / 2594 / 2.0       1 / 8586 / 7.8                         1 / 5315 / 3.7                                          1 / 10233 / 0.2    25
+load_47r_10p         20       3.7      1 / 2767 / 2.3       1 / 9013 / 5.2                         1 / 5619 / 3.7                                          1 / 14201 / 0.2    23
+load_83r             20       3.7      1 / 2671 / 1.0       1 / 8703 / 6.0                         1 / 5380 / 4.0                                          1 / 10179 / 0.3    25
+pullup_iovdd         20       11.6     1 / 751 / 0.6        1 / 1449 / 0.8       1 / 2134 / 1.4                         2 / 7448 / 5.1                     1 / 7601 / 0.2     44
+series_parallel      20       5.8      1 / 2310 / 1.4       1 / 2632 / 2.4       4 / 14411 / 11.2                       1 / 7935 / 5.9     1 / 2364 / 2.1  1 / 9507 / 0.2     37
+terminated_line      80       93.0     2 / 8917 / 6.5       1 / 9278 / 5.3                         1 / 9087 / 8.7       1 / 7963 / 4.8                     1 / 11440 / 0.4    67
+thevenin_midrail     20       5.8      1 / 1664 / 1.2       1 / 2244 / 1.3       4 / 12267 / 4.8                        1 / 6834 / 3.0                     1 / 10510 / 0.2    37
+===================  =======  =======  ===================  ===================  ================  ===================  =================  ==============  =================  =========
+all                                    52 / 155372 / 127.2  25 / 230842 / 176.5  9 / 28812 / 17.3  22 / 157726 / 119.3  12 / 78328 / 52.4  1 / 2364 / 2.1  25 / 329679 / 8.2  26
+===================  =======  =======  ===================  ===================  ================  ===================  =================  ==============  =================  =========
 
 Figures before and after
 ------------------------

@@ -334,7 +334,14 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     # period. Its last run gives the half period and the delay that places the fine spans.
     half, doublings, coarse = FIRST_HALF, 0, min(SEARCH_STEP * STEP_SKEW, delay * STEP_SKEW if delay else math.inf)
     while True:
-        search, _ = attempt(half, coarse, "settling search" if doublings == 0 else "settling search, half period quadrupled")
+        try:
+            search, _ = attempt(half, coarse, "settling search" if doublings == 0 else "settling search, half period quadrupled")
+        except TransistorFailure:
+            # The lines' breakpoints can hold a coarse run to steps so short that it passes its ceiling at every
+            # nudge (sg13g2_IOPadOut4mA at fast on thevenin_midrail at 930 ps). The fine stage then finds the half
+            # period itself, doubling from the start with the fine step everywhere.
+            half, doublings, windows = FIRST_HALF, 0, None
+            break
         windows, unsettled = settled(search, half)
         if not unsettled:
             if doublings and shorter_settles(search, windows, half / 2):

@@ -453,9 +453,8 @@ class Session:
             raise SimulationError(f"{self.label}{what}: ngspice: {failed[0]}")
         self.command(f"destroy {plot}", what)
         if holds_line(expanded) and any(line.split()[0].lower() == "tran" for line in commands if line.split()):
-            # A second transient on a circuit with a lossless line corrupts the heap now and then: the check of
-            # sg13g2_IOPadOut4mA at slow on series_parallel died in 5 of 20 runs that kept the circuit and in none of
-            # 20 that loaded it afresh (python3 bench/circuit_reuse.py). The circuit is removed after each one.
+            # A second transient on a circuit with a lossless line has corrupted the heap (workers of the check on
+            # series_parallel died with SIGSEGV or SIGABRT), so the circuit is removed after each such transient.
             self.command("remcirc", what)
             self.loaded = None
         self.runs += 1

@@ -403,7 +403,7 @@ def pair(tmp_path, after_points, before_points=None):
 @pytest.mark.parametrize("change, moved", [(1.00501, True), (1.00499, False), (0.99499, True), (0.99501, False)])
 def test_an_edge_just_past_the_tolerance_is_beyond_it(tmp_path, change, moved):
     before, after = pair(tmp_path, [point("net", transistor={"rise": 1.0e-9 * change})])
-    (_, _, _, _, _, _, changes), = cost.compare(before, after, PAD, CORNER, ("playback",))
+    (_, _, _, _, _, _, changes, _), = cost.compare(before, after, PAD, CORNER, ("playback",))
     assert changes[("transistor", "rise")] == pytest.approx((change - 1) * 100, rel=1e-9, abs=0)
     assert cost.beyond(changes, 0.5, 1.0) == (["transistor rise"] if moved else [])
 
@@ -411,7 +411,7 @@ def test_an_edge_just_past_the_tolerance_is_beyond_it(tmp_path, change, moved):
 @pytest.mark.parametrize("shift, moved", [(1.001e-3, True), (0.999e-3, False), (-1.001e-3, True)])
 def test_a_level_just_past_a_millivolt_is_beyond_it(tmp_path, shift, moved):
     before, after = pair(tmp_path, [point("net", model={"high": 3.0 + shift})])
-    (*_, changes), = cost.compare(before, after, PAD, CORNER, ("playback",))
+    (*_, changes, _), = cost.compare(before, after, PAD, CORNER, ("playback",))
     assert changes[("model", "high")] == pytest.approx(shift * 1e3, rel=1e-6, abs=0)
     assert cost.beyond(changes, 0.5, 1.0) == (["model high"] if moved else [])
 
@@ -423,8 +423,8 @@ def test_the_largest_change_is_taken_over_the_points_in_either_order(tmp_path, c
     before, after = pair(tmp_path, points)
     assert cost.main(["compare", str(before), str(after), "--pad", PAD, "--corner", CORNER, "--part", "playback"]) == 0
     said = capsys.readouterr().out
-    assert "largest transistor change: rise 0.000, fall 0.400" in said
-    assert "largest error change: rise 0.000, fall 0.400" in said
+    assert "largest transistor change of a well-posed metric: rise 0.000, fall 0.400" in said
+    assert "largest error change of a well-posed metric: rise 0.000, fall 0.400" in said
 
 
 def test_a_figure_beyond_the_tolerance_ends_the_command_with_1(tmp_path, capsys):
@@ -458,3 +458,15 @@ def test_a_stored_check_that_cannot_be_compared_fails(tmp_path, damage, message)
         path.write_text(json.dumps({"points": [point("net", transistor={"rise": float("nan")})]}).replace("NaN", "NaN"))
     with pytest.raises(cost.CostError, match=message):
         cost.compare(before, after, PAD, CORNER, ("playback",))
+
+
+@pytest.mark.parametrize("side", ["before", "after"])
+def test_a_metric_ill_posed_in_either_check_is_not_judged(tmp_path, capsys, side):
+    moved = point("net", transistor={"fall": 2.0e-9 * 1.02})
+    plain = point("net")
+    (moved if side == "after" else plain)["ill_posed"] = {"fall": ["crossed 3 times"], "rise": []}
+    before, after = pair(tmp_path, [moved], [plain])
+    assert cost.main(["compare", str(before), str(after), "--pad", PAD, "--corner", CORNER, "--part", "playback"]) == 0
+    said = capsys.readouterr().out
+    assert "not judged: slow playback net: transistor fall" in said
+    assert "largest transistor change of a well-posed metric: rise 0.000, fall 0.000" in said

@@ -577,3 +577,16 @@ def test_first_step_is_skewed_off_the_line_delay(delay, expected):
         for halvings in range(check.STEP_HALVINGS + check.REFERENCE_HALVINGS + 1):
             ratio = delay / (step / 2 ** halvings)
             assert abs(ratio - round(ratio)) > 1e-3
+
+
+def test_search_that_stops_at_every_nudge_leaves_the_half_period_to_the_fine_stage(tmp_path):
+    searches = [SEARCH * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    bench = StoppingBench(searches, message=HALT, settle=20 * NS)
+    found = run(tmp_path, bench)
+    whys = [each["why"] for each in found.tries if each["deck"] == "transistor"]
+    assert whys[:check.NUDGES + 1] == ["settling search"] + [f"nudge {count} after the transistor deck" for count in range(1, check.NUDGES + 1)]
+    assert whys[check.NUDGES + 1:check.NUDGES + 3] == ["first fine step", "half period doubled"]
+    assert found.half == pytest.approx(check.FIRST_HALF * 4, rel=1e-12, abs=0)
+    first_fine = next(each for each in bench.runs if each.profile is not None)
+    assert first_fine.half == pytest.approx(check.FIRST_HALF, rel=1e-12, abs=0)
+    assert first_fine.profile.spans[0][1] - first_fine.profile.spans[0][0] > check.FIRST_HALF
