@@ -375,7 +375,10 @@ Each point is first made measurable on the transistor waveform, in three stages.
    is settled when the probe stays within 5 mV of its final value, taken at the end of the window, from the start of
    the window to its end. Where a run of half period H settles after a quadrupling, the same run also shows whether
    H / 2 would settle. Its high window of H / 2 lies before the falling edge, where both runs are the same, and its
-   low window is read the same time after the run's own falling edge. If both settle, the half period is H / 2.
+   low window is read the same time after the run's own falling edge. If both settle, the half period is H / 2. The
+   lines' breakpoints can hold a coarse run to steps so short that it passes its ceiling at every nudge
+   (sg13g2_IOPadOut4mA at fast on thevenin_midrail at 930 ps). The fine stage then doubles the half period itself
+   from 20 ns, with spans that cover the whole of it.
 2. The fine stage runs with a step profile: a fine maximum step from each stimulus edge to past the start of the level
    window that follows, and a coarse one elsewhere (see Step profile). The fine step starts at 0.93 times the smaller
    of 0.2 ns and a fifth of the line delay and halves, at most six times, until each 20 % to 80 % edge holds 20 time
@@ -428,6 +431,16 @@ halted at its ceiling (see Bounded analyses) are treated alike.
   decks share the step. The model's figures come from the first step at which both decks ran.
 * The model is unmeasurable, with nan figures, only when its deck stops at every step at which the transistor deck
   ran. Its report line names each step and what happened there.
+
+A second transient on a loaded circuit with a lossless line has corrupted the heap of the worker. Workers of the
+check on series_parallel died with SIGSEGV, or with SIGABRT after glibc reported a corrupted heap, in runs of this
+change, and a worker of the study of sg13g2_IOPadOut4mA died with a general protection fault in a CI run at commit
+4233be9. The session therefore removes the circuit after each transient on a deck
+that holds a line and parses it again for the next run, which costs about 0.4 s for the pad's netlist.
+``python3 bench/circuit_reuse.py`` runs one point in fresh processes with the circuit kept and with it removed. At
+commit d7fc29e, which also raised ``ABS`` on the lines, 5 of 20 runs of sg13g2_IOPadOut4mA at slow on
+series_parallel died with the circuit kept. At commit 4b8190d, with the lines as written, CIRCUIT_FIGURES. A worker
+that dies still runs its job once more (see Workers).
 
 Each point stores its tries, with the deck, half period, step, the reason the step was tried and the outcome, in
 ``playback.json`` and ``study.json``. A hang can come from the step alone. The model deck of sg13g2_IOPadOut16mA at
@@ -960,26 +973,26 @@ all                                    52 / 155372 / 127.2  25 / 230842 / 176.5 
 Figures before and after
 ------------------------
 
-The change leaves every figure of the check within the convergence tolerances of the reference, 0.5 % on the edge
-times and the duty cycle and 1 mV on the levels. The comparison covers every point of sg13g2_IOPadOut16mA at every
-corner, gate and study, and every point of sg13g2_IOPadOut4mA at slow, from the check of the same IBIS files with the
-old method at commit 5a3ed42 and the new one at commit 1d8be3a. Every half period is the same. The steps differ
-where the convergence partner stood, and the reference then sits at twice the old step.
+The change leaves every figure of a well-posed metric within the convergence tolerances of the reference, 0.5 % on
+the edge times and the duty cycle and 1 mV on the levels. The comparison covers every point of both pads at every
+corner, gate and study, from the check of CI at commit 4f6e11e and the check of the same IBIS files with the method
+of commit 4b8190d (at fast for sg13g2_IOPadOut4mA, commit 37ed969, which adds the fall-back of a search that cannot
+run). Every half period is the same but one, pullup_iovdd of sg13g2_IOPadOut4mA at fast, where the search found
+20 ns settled and the old doublings had gone on to 40 ns. The steps differ where the convergence partner stood, and
+the reference then sits at twice the old step.
 
-=====================  ======  ===========================  ===========  ==================================
-pad and corners        points  largest change of an edge    largest      largest change of an error figure
-                               or the duty cycle (%)        level (mV)
-=====================  ======  ===========================  ===========  ==================================
-sg13g2_IOPadOut16mA,   75      0.21, transistor fall time   0.019        0.23 points, rise time
-typ, slow and fast
-sg13g2_IOPadOut4mA,    25      0.45, transistor fall time   0.010        0.085 points, fall time
-slow                           on terminated_line
-=====================  ======  ===========================  ===========  ==================================
+=====================  ======  ===========================  ===============  ==================================
+pad                    points  largest change of an edge    largest level    largest change of an error figure
+                               or the duty cycle (%)        change (mV)
+=====================  ======  ===========================  ===============  ==================================
+sg13g2_IOPadOut16mA    75      0.32, transistor fall time   0.019            0.21 points, fall time
+sg13g2_IOPadOut4mA     75      0.30, transistor rise time   0.70, model low  0.32 points, rise time
+=====================  ======  ===========================  ===============  ==================================
 
-``python3 bench/check_cost.py compare`` makes this comparison and ends with 1 where a figure moved by its tolerance or
-more. Each point's changes stand in the report Figures of the check before and after the cost cut. The largest change,
-0.45 % on terminated_line, comes with a finer reference than the old one. Its partner moved by more than a quarter
-of the tolerance, and the halvings went on to 23.2 ps where the old check stopped at 93 ps.
+``python3 bench/check_cost.py compare`` makes this comparison and ends with 1 where a figure of a well-posed metric
+moved by its tolerance or more. Each point's changes stand in the report Figures of the check before and after the
+cost cut. Ill-posed metrics moved by more on two points of sg13g2_IOPadOut4mA, tline_probe at slow and
+r60_z30_td3n_c3p2 at fast, as a staircase near a threshold does.
 
 RESULTS_BEFORE_AFTER
 
