@@ -32,15 +32,13 @@ class CompareError(IscorrError):
 def vt_difference(before, after):
     """Largest difference of two V-t columns, each linear between its points, over the union of their time points,
     as a fraction of the swing of the first."""
-    (t_before, v_before), (t_after, v_after) = before, after
     for t, v in (before, after):
         if len(t) < 2 or len(t) != len(v) or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
             raise CompareError("a V-t column is empty, NA or of a length other than its time points")
-    swing = abs(v_before[-1] - v_before[0])
-    if not swing > 0:
-        raise CompareError("the V-t column has no swing")
-    times = np.union1d(t_before, t_after)
-    return float(np.max(np.abs(np.interp(times, t_before, v_before) - np.interp(times, t_after, v_after)))) / swing
+    try:
+        return extract.movement(after, before)
+    except extract.SimulationError:
+        raise CompareError("the V-t column has no swing") from None
 
 
 def sections(text):
