@@ -439,8 +439,9 @@ change, and a worker of the study of sg13g2_IOPadOut4mA died with a general prot
 that holds a line and parses it again for the next run, which costs about 0.4 s for the pad's netlist.
 ``python3 bench/circuit_reuse.py`` runs one point in fresh processes with the circuit kept and with it removed. At
 commit d7fc29e, which also raised ``ABS`` on the lines, 5 of 20 runs of sg13g2_IOPadOut4mA at slow on
-series_parallel died with the circuit kept. At commit 4b8190d, with the lines as written, CIRCUIT_FIGURES. A worker
-that dies still runs its job once more (see Workers).
+series_parallel died with the circuit kept. At commit 4b8190d, with the lines as written, none of 20 runs died in
+either variant, so the removal is kept for the deaths seen before rather than for one measured at that commit. A
+worker that dies still runs its job once more (see Workers).
 
 Each point stores its tries, with the deck, half period, step, the reason the step was tried and the outcome, in
 ``playback.json`` and ``study.json``. A hang can come from the step alone. The model deck of sg13g2_IOPadOut16mA at
