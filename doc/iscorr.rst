@@ -866,7 +866,30 @@ and at 1333 ps into 50 ohm to iovdd, against 1300 ps to 1359 ps on the four netw
 Budgets
 =======
 
-CI_PARAGRAPH
+``bash .ci/run`` on a clean clone at commit e77b01c with an empty HOME, pinned to two cores (``taskset -c 0,1``),
+took 38 min (2,279 s). The goal of the cost issue for the two pads built now is 30 minutes, and the run misses it. A
+second run of the same commit ran beside it on four other cores (``taskset -c 2,3,4,5``) and took 24 min 55 s. Both
+runs ended at the pending list's audit, because two study rows stated errors 0.05 from their current ones, and the
+rows were restated at the next commit. The earlier figures come from the two-core run at commit 4f6e11e, with another
+CI run beside it for 31 minutes.
+
+==================================================  ==============  ==============
+step                                                commit 4f6e11e  commit e77b01c
+==================================================  ==============  ==============
+tests                                               110 s           132 s
+cold extraction of both pads                        227 s in turn   180 s at once
+spec check of the sign-off                          623 s           400 s
+planted faults of the sign-off, six entries         815 s           495 s
+``python3 -m iscorr.pending``                       about 25 min    1,056 s
+whole run                                           54 min 45 s     38 min
+==================================================  ==============  ==============
+
+The largest resident set of any process at commit 4f6e11e was 108 MB. The pending list's run holds the termination
+study of sg13g2_IOPadOut4mA and the tables, playback and study of sg13g2_IOPadOut16mA, all with a cold cache. Of the
+fault run, nearly all the time goes to nmos_length_fall, whose copy runs every transistor deck of the gate again at
+three corners. The writer faults and the single-item case reuse the copied cache and run only their model decks,
+and nmos_length_iv runs only the tables. The comparison of ``extract`` with the same decks run as separate
+``ngspice -b`` processes is not made yet and stands on ``signoff/pending``.
 
 Cost of a check
 ---------------
@@ -931,7 +954,6 @@ pullup_iovdd         20       11.6     1 / 1603 / 1.1                           
 series_parallel      20       5.8      1 / 2559 / 1.4                           4 / 17862 / 8.3   1 / 11400 / 8.2      1 / 13229 / 0.2     44
 terminated_line      80       93.0     1 / 1596 / 0.9      2 / 13292 / 8.3                        1 / 9687 / 6.4       1 / 11737 / 0.2     62
 thevenin_midrail     20       5.8      1 / 2264 / 1.7                           4 / 15965 / 10.4  1 / 11066 / 4.7      1 / 14375 / 0.3     48
-===================  =======  =======  ==================  ===================  ================  ===================  ==================  =========
 all                                    25 / 131581 / 77.6  48 / 498528 / 291.3  9 / 36431 / 20.1  27 / 687093 / 383.3  25 / 750871 / 12.6  44
 ===================  =======  =======  ==================  ===================  ================  ===================  ==================  =========
 
@@ -967,7 +989,6 @@ pullup_iovdd         20       11.6     1 / 751 / 0.6        1 / 1449 / 0.8      
 series_parallel      20       5.8      1 / 2310 / 1.4       1 / 2632 / 2.4       4 / 14411 / 11.2                       1 / 7935 / 5.9     1 / 2364 / 2.1  1 / 9507 / 0.2     37
 terminated_line      80       93.0     2 / 8917 / 6.5       1 / 9278 / 5.3                         1 / 9087 / 8.7       1 / 7963 / 4.8                     1 / 11440 / 0.4    67
 thevenin_midrail     20       5.8      1 / 1664 / 1.2       1 / 2244 / 1.3       4 / 12267 / 4.8                        1 / 6834 / 3.0                     1 / 10510 / 0.2    37
-===================  =======  =======  ===================  ===================  ================  ===================  =================  ==============  =================  =========
 all                                    52 / 155372 / 127.2  25 / 230842 / 176.5  9 / 28812 / 17.3  22 / 157726 / 119.3  12 / 78328 / 52.4  1 / 2364 / 2.1  25 / 329679 / 8.2  26
 ===================  =======  =======  ===================  ===================  ================  ===================  =================  ==============  =================  =========
 
@@ -995,12 +1016,50 @@ moved by its tolerance or more. Each point's changes stand in the report Figures
 cost cut. Ill-posed metrics moved by more on two points of sg13g2_IOPadOut4mA, tline_probe at slow and
 r60_z30_td3n_c3p2 at fast, as a staircase near a threshold does.
 
-RESULTS_BEFORE_AFTER
+The Results table of the check at the CI run of commit e77b01c, against the one at commit 4f6e11e, follows. Each
+cell gives the figure before and after.
+
+=======================  ======  ==============  ==============  ==============  ==============  ============
+pad                      corner  rise            fall            duty            high (mV)       low (mV)
+=======================  ======  ==============  ==============  ==============  ==============  ============
+sg13g2_IOPadOut4mA       typ     1.26, 1.29      0.75, 0.77      0.03, 0.03      0.06, 0.05      0.01, 0.01
+sg13g2_IOPadOut4mA       slow    1.10, 1.08      0.59, 0.59      0.04, 0.01      0.06, 0.06      0.02, 0.02
+sg13g2_IOPadOut4mA       fast    1.46, 1.46      0.77, 1.21      0.09, 0.09      0.05, 0.05      0.01, 0.01
+sg13g2_IOPadOut16mA      typ     2.94, 2.94      7.53, 7.54      0.26, 0.26      0.03, 0.03      0.01, 0.01
+sg13g2_IOPadOut16mA      slow    2.87, 2.87      8.24, 8.24      0.37, 0.37      0.40, 0.40      0.08, 0.08
+sg13g2_IOPadOut16mA      fast    2.93, 2.90      6.52, 6.52      0.08, 0.08      0.04, 0.04      0.01, 0.01
+=======================  ======  ==============  ==============  ==============  ==============  ============
+
+The figures are magnitudes in percent where no unit is given. C_comp and the I-V midpoints come from the tables part,
+which did not change, and are the same in both runs. One figure moved by more than a rounding: the worst fall time
+of sg13g2_IOPadOut4mA at fast went from 0.77 % on r30_z90_td50p_c3p2 to 1.21 % on r60_z90_td390p_c0p5. That point's
+fall was ill-posed before, its 20 % crossing moving 9.6 % of the fall time for a 1 % threshold shift at the old
+reference step of 18.1 ps, and it is well-posed at the new step of 36.3 ps, with an error of 1.16 % before and 1.21 %
+after. The well-posed points of rise, fall and duty cycle at that corner went from 9, 9 and 7 to 8, 10 and 7.
 
 Projection
 ----------
 
-PROJECTION
+The projection takes the stage times of the two-core run at commit e77b01c and scales each with the pads that drive
+it. The tests take 150 s. Extraction takes about 90 s a pad, since both pads took 180 s at once. Each written pad
+adds its spec benches, 400 s for sg13g2_IOPadOut4mA, and the termination study of its 30 points in the pending run,
+about 10 s a point, from 1,056 s for about 105 points and the tables. The planted faults, 495 s, are taken as they
+are, aimed at one pad.
+
+========================================  ============
+part, six pads on two cores               time
+========================================  ============
+tests                                     150 s
+extraction, 6 pads                        540 s
+spec benches, 6 pads                      2,400 s
+planted faults                            495 s
+termination study, 6 pads of 30 points    1,800 s
+whole run                                 about 90 min
+========================================  ============
+
+Against the budget of 60 minutes, the parts that scale with the check points, 4,695 s, would have to cost 1.6 times
+less again, and the budget stands on ``signoff/pending``. A pad left out of the written files moves its gate from the
+spec benches to the pending run at about the same cost.
 
 Extraction
 ----------
@@ -1044,11 +1103,15 @@ transistor reference halved until its       at the check's 0.2 ns step the rise 
 metrics stop moving                         typ on thevenin_midrail read 7.8 % longer than at an eighth of the
                                             step with reltol 1e-4 (``bench/termination_study.py`` at the commit
                                             before the rule), which hid a rise error of about 10 %
+a maximum step above 0.2 ns or a fifth of  the cost plan of the check (plan, Budgets); the settled stretches
+the line delay in the settling search and   and the search need no edge resolution, and every figure of a
+outside the spans of the fine stage         well-posed metric stayed within its convergence tolerance (see
+                                            Figures before and after)
 first step 0.93 times the smaller of 0.2    with a step that divides the line delay, the check of
 ns and a fifth of the line delay            sg13g2_IOPadOut16mA at fast did not return: its model deck on
                                             r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and at 2.6 ps and had not
                                             returned after 300 s at 2.5 ps
-a deck that stops or is halted runs        sg13g2_IOPadOut16mA at fast on r0_z30_td50p_c0p5 stopped at 42 ns at
+a deck that stops or is halted runs         sg13g2_IOPadOut16mA at fast on r0_z30_td50p_c0p5 stopped at 42 ns at
 again at 0.9 times the step, at most        10 ps and ran at 5 ps, and at typ on load_47r_10p it stopped at
 three times, a model deck together with     1.86 ps and ran at 1.9 ps and 1.7 ps; the time was each time one of
 its transistor deck                         the line's breakpoints
