@@ -1103,9 +1103,9 @@ transistor reference halved until its       at the check's 0.2 ns step the rise 
 metrics stop moving                         typ on thevenin_midrail read 7.8 % longer than at an eighth of the
                                             step with reltol 1e-4 (``bench/termination_study.py`` at the commit
                                             before the rule), which hid a rise error of about 10 %
-a maximum step above 0.2 ns or a fifth of  the cost plan of the check (plan, Budgets); the settled stretches
-the line delay in the settling search and   and the search need no edge resolution, and every figure of a
-outside the spans of the fine stage         well-posed metric stayed within its convergence tolerance (see
+a maximum step above 0.2 ns or a fifth      the cost plan of the check (plan, Budgets); the settled stretches
+of the line delay in the settling search    and the search need no edge resolution, and every figure of a
+and outside the spans of the fine stage     well-posed metric stayed within its convergence tolerance (see
                                             Figures before and after)
 first step 0.93 times the smaller of 0.2    with a step that divides the line delay, the check of
 ns and a fifth of the line delay            sg13g2_IOPadOut16mA at fast did not return: its model deck on
