@@ -3,6 +3,7 @@ import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -253,7 +254,7 @@ def shorter_settles(run, windows, half):
     edge, where both runs are the same, and the low one is read after the run's own falling edge."""
     shift = windows.half - half
     shorter = metrics.Windows(windows.edge, half, windows.delay)
-    moved = type("Shifted", (), {"high": shorter.high, "low": tuple(at + shift for at in shorter.low)})()
+    moved = SimpleNamespace(high=shorter.high, low=tuple(at + shift for at in shorter.low))
     try:
         return not metrics.settling(run[0], run[1], moved)
     except metrics.MetricError:
