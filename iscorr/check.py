@@ -26,6 +26,7 @@ SEARCH_STEP = 1e-9
 COARSE_RATIO = 16
 SPAN_MARGIN = 0.1
 PARTNER_SHARE = 0.25
+SETTLE_BAND = 0.1
 NETWORK = re.compile(r"(?im)^\.subckt\s+network\s+pad\s+probe\s*$")
 TABLES = {"pulldown": ("low", False), "pullup": ("high", True), "gnd_clamp": ("off", False), "power_clamp": ("off", True)}
 CCOMP_FLOOR = 10e-15
@@ -261,12 +262,54 @@ def shorter_settles(run, windows, half):
         return False
 
 
-def profile_for(events, half, delay, step, line=None):
-    """A fine step from each stimulus edge to a reach past the start of its level window, and a coarse one
-    elsewhere."""
-    coarse = coarse_step(step, line)
-    reach = half / 3 + delay * (1 + SPAN_MARGIN) + coarse
-    return Profile(step, coarse, [(at, at + reach) for at, _ in events])
+def profile_for(events, half, delay, step, line=None, settle=None):
+    """A fine step from each stimulus edge to a reach past the start of its level window, or to settle after the
+    edge where that comes first, and a coarse one elsewhere."""
+    length = span_length(half, delay, step, line, settle)
+    return Profile(step, coarse_step(step, line), [(at, at + length) for at, _ in events])
+
+
+def span_length(half, delay, step, line=None, settle=None):
+    reach = half / 3 + delay * (1 + SPAN_MARGIN) + coarse_step(step, line)
+    return reach if settle is None else min(reach, settle)
+
+
+def edge_levels(windows, high, low, stop=math.inf):
+    """(name, stimulus edge, start of the level window after it, level it goes to) of the three edges of a run."""
+    edge, half = windows.edge, windows.half
+    return (("rising", edge, windows.high[0], high), ("falling", edge + half, windows.low[0], low),
+            ("second rising", edge + 2 * half, min(edge + 2 * half + windows.delay + half / 3, stop), high))
+
+
+def settle_time(t, v, windows, band):
+    """The longest time from the rising or the falling stimulus edge to the first time point after which the waveform
+    stays within band times the swing of the level it goes to, up to the start of that level window."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    high, low = metrics.levels(t, v, windows)
+    swing = high - low
+    if not swing > 0:
+        raise metrics.MetricError(f"the high level {high:.4g} V is not above the low level {low:.4g} V")
+    longest = 0.0
+    for _, start, stop, level in edge_levels(windows, high, low)[:2]:
+        inside = (t >= start) & (t <= stop)
+        times, away = t[inside], np.abs(v[inside] - level) > band * swing
+        if not away.any():
+            continue
+        last = int(np.nonzero(away)[0][-1])
+        longest = max(longest, times[min(last + 1, len(times) - 1)] - start)
+    return longest
+
+
+def strays(t, v, windows, found, length, band):
+    """Edges whose waveform leaves band times the swing of its level between the end of a fine span of length and
+    the start of the level window, where a coarse step could hide a crossing."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    found_edges = []
+    for name, start, stop, level in edge_levels(windows, found.high, found.low, float(t[-1])):
+        inside = (t >= start + length) & (t <= stop)
+        if inside.any() and np.abs(v[inside] - level).max() > band * found.swing:
+            found_edges.append(name)
+    return found_edges
 
 
 def run_point(bench, col, solved, path, events_for, edge_time):
@@ -278,12 +321,12 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     point = Point(Path(path).stem)
     network_file = Path(path).resolve()
 
-    def transistor(half, step, reach=None):
+    def transistor(half, step, reach=None, settle=None):
         """A run at a uniform maximum step up to the second rising edge, or with reach, the delay that the profile's
         spans allow for, a run through the second rising edge."""
         events = events_for(half)
         stop = FIRST_EDGE + (2.5 * half if reach is not None else 2 * half + step)
-        profile = None if reach is None else profile_for(events, half, reach, step, delay)
+        profile = None if reach is None else profile_for(events, half, reach, step, delay, settle)
         largest = step if profile is None else profile.coarse
         analysis = [f"tran {step / 10:.4g} {stop:.6g} 0 {largest:.4g}"]
         steps = {} if profile is None else {"profile": profile}
@@ -311,12 +354,12 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         point.tries.append({"deck": deck, "half": half, "step": step, "why": why, "outcome": "ran"} | cost(getattr(bench, "session", None), found, half))
         return found
 
-    def attempt(half, step, why, reach=None):
+    def attempt(half, step, why, reach=None, settle=None):
         # a stop falls where a breakpoint of the line lies a rounding error from another, and another step parts them
         outcomes = []
         for nudge in range(NUDGES + 1):
             reason = why if nudge == 0 else f"nudge {nudge} after the transistor deck"
-            found = tried("transistor", half, step, reason, lambda: transistor(half, step, reach))
+            found = tried("transistor", half, step, reason, lambda: transistor(half, step, reach, settle))
             if found is not None:
                 return found, step
             outcomes.append(f"at {step * 1e12:.4g} ps it {point.tries[-1]['outcome']}")
@@ -341,7 +384,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
             # The lines' breakpoints can hold a coarse run to steps so short that it passes its ceiling at every
             # nudge (sg13g2_IOPadOut4mA at fast on thevenin_midrail at 930 ps). The fine stage then finds the half
             # period itself, doubling from the start with the fine step everywhere.
-            half, doublings, windows = FIRST_HALF, 0, None
+            half, doublings, windows, unsettled = FIRST_HALF, 0, None, True
             break
         windows, unsettled = settled(search, half)
         if not unsettled:
@@ -354,72 +397,89 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         half, doublings = half * 2 ** times, doublings + times
     reach = windows.delay if windows is not None else half
 
-    halvings, why, previous = 0, "first fine step", None
-    while True:
-        reference_run, step = attempt(half, step, why, reach)
-        t, reference = reference_run[0], reference_run[1]
-        windows, unsettled = settled(reference_run, half)
-        if unsettled:
-            if doublings == HALF_DOUBLINGS:
-                raise failure(f"is not settled after {HALF_DOUBLINGS} doublings of the half period "
-                              f"({half * 1e9:g} ns): {'; '.join(unsettled)}")
-            half, doublings, why, previous = half * 2, doublings + 1, "half period doubled", None
-            continue
-        if windows.delay > reach * (1 + SPAN_MARGIN):
-            reach, why, previous = windows.delay, "spans widened", None
-            continue
+    # The fine span of each edge ends two search steps after the search run stays within half the settle band of
+    # its level. The reference must then stay within the whole band up to its level window, or the spans run to the
+    # level windows: no threshold that the metrics read lies within a fifth of the swing of a level, so no crossing
+    # can fall under the coarse step.
+    settle = None
+    if not unsettled:
         try:
-            found = metrics.measure(t, reference, windows)
-        except metrics.MetricError as error:
-            raise failure(f"cannot be measured: {error}") from None
-        # ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step that suits the
-        # line can still leave a fast far-end edge with a handful of points
-        samples = edge_samples(t, found)
-        if samples < EDGE_SAMPLES:
-            if halvings == STEP_HALVINGS:
-                raise failure(f"has an edge of {samples} time points after {STEP_HALVINGS} halvings of the step "
-                              f"({step * 1e12:.4g} ps); {EDGE_SAMPLES} are needed")
-            step, halvings, why, previous = step / 2, halvings + 1, "edge points", (step, found)
+            settle = settle_time(search[0], search[1], windows, SETTLE_BAND / 2) + 2 * coarse
+        except metrics.MetricError:
+            settle = None
+
+    why = "first fine step"
+    while True:
+        halvings, previous = 0, None
+        while True:
+            reference_run, step = attempt(half, step, why, reach, settle)
+            t, reference = reference_run[0], reference_run[1]
+            windows, unsettled = settled(reference_run, half)
+            if unsettled:
+                if doublings == HALF_DOUBLINGS:
+                    raise failure(f"is not settled after {HALF_DOUBLINGS} doublings of the half period "
+                                  f"({half * 1e9:g} ns): {'; '.join(unsettled)}")
+                half, doublings, why, previous = half * 2, doublings + 1, "half period doubled", None
+                continue
+            if windows.delay > reach * (1 + SPAN_MARGIN):
+                reach, why, previous = windows.delay, "spans widened", None
+                continue
+            try:
+                found = metrics.measure(t, reference, windows)
+            except metrics.MetricError as error:
+                raise failure(f"cannot be measured: {error}") from None
+            # ngspice sets no breakpoint where a delayed edge reaches the far end of a line, so a step that suits the
+            # line can still leave a fast far-end edge with a handful of points
+            samples = edge_samples(t, found)
+            if samples < EDGE_SAMPLES:
+                if halvings == STEP_HALVINGS:
+                    raise failure(f"has an edge of {samples} time points after {STEP_HALVINGS} halvings of the step "
+                                  f"({step * 1e12:.4g} ps); {EDGE_SAMPLES} are needed")
+                step, halvings, why, previous = step / 2, halvings + 1, "edge points", (step, found)
+                continue
+            break
+
+        # The first run at twice the step, where the edge points called for no halving, or else the last halving's run,
+        # shows whether this step has converged. Only where it has not does the step halve further.
+        ill = metrics.well_posed(t, reference, windows, found)
+        partner = None
+        if previous is not None and abs(previous[0] - 2 * step) <= 1e-9 * step:
+            partner = previous[1]
+        else:
+            try:
+                coarser, _ = attempt(half, 2 * step, "convergence partner", reach, settle)
+                coarser_windows = metrics.windows(coarser[0], coarser[1], FIRST_EDGE, half)
+                partner = metrics.measure(coarser[0], coarser[1], coarser_windows)
+            except (TransistorFailure, metrics.MetricError):
+                partner = None
+        moved = reference_movement(partner, found, ill) if partner is not None else None
+        # The edge-point rule alone leaves some references unconverged: at a 0.2 ns step the rise time of
+        # sg13g2_IOPadOut16mA at typ into thevenin_midrail reads 8 % long. Halve until the reference stops moving. The
+        # partner at twice the step must show a quarter of the tolerance, since convergence need not be monotonic: on
+        # tline_probe at slow sg13g2_IOPadOut4mA moved its fall time by 0.17 % from 372 ps to 186 ps and by more than
+        # 0.5 % from 186 ps to 93 ps.
+        for converging in range(REFERENCE_HALVINGS + 1):
+            if moved is not None and not still_moving(moved, PARTNER_SHARE if converging == 0 else 1.0):
+                break
+            if converging == REFERENCE_HALVINGS:
+                raise failure(f"still moves after {REFERENCE_HALVINGS} halvings of the step ({step * 1e12:.4g} ps): "
+                              + "; ".join(f"{name} by {value:.4g}" for name, value in moved.items()))
+            finer, finer_step = attempt(half, step / 2, "convergence", reach, settle)
+            try:
+                finer_windows = metrics.windows(finer[0], finer[1], FIRST_EDGE, half)
+                finer_found = metrics.measure(finer[0], finer[1], finer_windows)
+            except metrics.MetricError as error:
+                raise failure(f"cannot be measured at a step of {finer_step * 1e12:.4g} ps: {error}") from None
+            ill = metrics.well_posed(finer[0], finer[1], finer_windows, finer_found)
+            moved = reference_movement(found, finer_found, ill)
+            step = finer_step
+            reference_run = finer
+            t, reference = finer[0], finer[1]
+            windows, found = finer_windows, finer_found
+        if settle is not None and strays(t, reference, windows, found, span_length(half, reach, step, delay, settle), SETTLE_BAND):
+            settle, why = None, "spans widened"
             continue
         break
-
-    # The first run at twice the step, where the edge points called for no halving, or else the last halving's run,
-    # shows whether this step has converged. Only where it has not does the step halve further.
-    ill = metrics.well_posed(t, reference, windows, found)
-    partner = None
-    if previous is not None and abs(previous[0] - 2 * step) <= 1e-9 * step:
-        partner = previous[1]
-    else:
-        try:
-            coarser, _ = attempt(half, 2 * step, "convergence partner", reach)
-            coarser_windows = metrics.windows(coarser[0], coarser[1], FIRST_EDGE, half)
-            partner = metrics.measure(coarser[0], coarser[1], coarser_windows)
-        except (TransistorFailure, metrics.MetricError):
-            partner = None
-    moved = reference_movement(partner, found, ill) if partner is not None else None
-    # The edge-point rule alone leaves some references unconverged: at a 0.2 ns step the rise time of
-    # sg13g2_IOPadOut16mA at typ into thevenin_midrail reads 8 % long. Halve until the reference stops moving. The
-    # partner at twice the step must show a quarter of the tolerance, since convergence need not be monotonic: on
-    # tline_probe at slow sg13g2_IOPadOut4mA moved its fall time by 0.17 % from 372 ps to 186 ps and by more than
-    # 0.5 % from 186 ps to 93 ps.
-    for converging in range(REFERENCE_HALVINGS + 1):
-        if moved is not None and not still_moving(moved, PARTNER_SHARE if converging == 0 else 1.0):
-            break
-        if converging == REFERENCE_HALVINGS:
-            raise failure(f"still moves after {REFERENCE_HALVINGS} halvings of the step ({step * 1e12:.4g} ps): "
-                          + "; ".join(f"{name} by {value:.4g}" for name, value in moved.items()))
-        finer, finer_step = attempt(half, step / 2, "convergence", reach)
-        try:
-            finer_windows = metrics.windows(finer[0], finer[1], FIRST_EDGE, half)
-            finer_found = metrics.measure(finer[0], finer[1], finer_windows)
-        except metrics.MetricError as error:
-            raise failure(f"cannot be measured at a step of {finer_step * 1e12:.4g} ps: {error}") from None
-        ill = metrics.well_posed(finer[0], finer[1], finer_windows, finer_found)
-        moved = reference_movement(found, finer_found, ill)
-        step = finer_step
-        reference_run = finer
-        t, reference = finer[0], finer[1]
-        windows, found = finer_windows, finer_found
     point.half, point.step, point.transistor, point.moved = half, step, found, moved
     point.ill_posed = metrics.well_posed(t, reference, windows, found)
     point.errors = dict.fromkeys(ERROR_KEYS.values(), math.nan)
@@ -427,16 +487,19 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         point.failure = f"model: {solved}"
         return point
 
+    # The model deck takes the spans to the level windows whatever the reference took, since it costs little and its
+    # waveform need not settle where the pad's does.
     def behavioural(events, stop, analysis, profile):
         ku, kd = playback.coefficients(solved, events, stop)
-        steps = {} if profile is None else {"profile": profile}
+        steps = {} if profile is None else {"profile": profile_for(events, half, reach, profile.fine, delay)}
         return bench.run("playback_model.sp", analysis, ["time", "probe"], f"model on {point.network} with half period {half * 1e9:g} ns",
                          header="", model=bench.pad, column=bench.corner.column, network=point.network, iovdd=f"{bench.corner.iovdd:g}",
                          network_file=network_file, behavioural=playback.subcircuit(col), ku=ku, kd=kd, **steps)
 
     # A deck can stop or hang at one step alone, so both decks run again at the nudged steps. The nudged steps are
     # finer than the converged one, so the reference stays converged; the model's figures come from the step at
-    # which both decks ran.
+    # which both decks ran. A nudged transistor run takes the spans to the level windows, since no check of the
+    # settle band follows it.
     outcomes, shared, why = [], step, "converged step"
     for nudge in range(NUDGES + 1):
         if nudge:

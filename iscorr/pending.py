@@ -1,5 +1,6 @@
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import subprocess
@@ -99,9 +100,14 @@ def gather(wanted, left_out, root=Path("."), jobs=1):
             runs.setdefault((path, parts), []).append(corner)
         else:
             found[(pad, corner)] = data
+    # The checks of the files run at once, so that the last points of one share the cores with the next.
+    with ThreadPoolExecutor(max_workers=max(1, len(runs))) as pool:
+        started = {(path, parts): pool.submit(subprocess.run, [sys.executable, "-m", "iscorr", "check", str(path.relative_to(root)),
+                                                              "--corner", ",".join(corners), "--part", ",".join(parts), "-j", str(jobs)],
+                                              capture_output=True, text=True, cwd=root)
+                   for (path, parts), corners in runs.items()}
     for (path, parts), corners in runs.items():
-        done = subprocess.run([sys.executable, "-m", "iscorr", "check", str(path.relative_to(root)), "--corner", ",".join(corners),
-                               "--part", ",".join(parts), "-j", str(jobs)], capture_output=True, text=True, cwd=root)
+        done = started[(path, parts)].result()
         if done.returncode not in (0, 1):
             raise IscorrError(f"the check of {path} at {', '.join(corners)} failed: "
                               f"{(done.stderr.strip().splitlines() or ['no message'])[-1]}")
@@ -292,8 +298,8 @@ def study_rows(figures, bounds):
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    listing = "--rows" in arguments
-    arguments = [argument for argument in arguments if argument != "--rows"]
+    listing, storing = "--rows" in arguments, "--gather" in arguments
+    arguments = [argument for argument in arguments if argument not in ("--rows", "--gather")]
     jobs = max(1, min(len(os.sched_getaffinity(0)), 8))
     path = Path(arguments[0] if arguments else kit.PENDING)
     root = Path(".")
@@ -313,6 +319,13 @@ def main(argv=None):
         figures = gather([(pad, corner) for pad in kit.BUILT for corner in kit.corners()], left_out, root, jobs)
     except IscorrError as error:
         failures.append(str(error))
+    if storing:
+        # Only the runs: the audit that follows reads what they stored, and runs again whatever they could not store.
+        for failure in failures:
+            print(f"pending: {failure}", file=sys.stderr)
+        if not failures:
+            print(f"pending: the checks of {len(figures)} pad and corner pairs are stored for the audit")
+        return 1 if failures else 0
     if listing:
         try:
             bounds = kit.bounds()

@@ -1,5 +1,6 @@
 import json
 import subprocess
+import threading
 from pathlib import Path
 
 import pytest
@@ -172,6 +173,59 @@ def test_missing_checks_of_one_file_run_together(monkeypatch, tmp_path):
     assert sorted(corner for _, corner in found) == ["fast", "slow", "typ"]
     assert len(calls) == 1
     assert calls[0][-7:] == ["build/ibis/full/sg13g2_iopadout16ma.ibs", "--corner", "slow,fast", "--part", "tables,playback,study", "-j", "3"]
+
+
+def test_checks_of_two_files_run_at_once(monkeypatch, tmp_path):
+    written, full = files(tmp_path)
+    both = threading.Barrier(2, timeout=5)
+
+    def run(command, **options):
+        both.wait()
+        corner = command[command.index("--corner") + 1]
+        stored_check(tmp_path, corner, full if "full" in command[4] else written,
+                     parts=("tables", "playback", "study") if "full" in command[4] else ("study",))
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(pending.subprocess, "run", run)
+    found = pending.gather([(PAD, "typ"), (PAD, "slow")], {(PAD, "typ")}, tmp_path, 2)
+    assert sorted(corner for _, corner in found) == ["slow", "typ"]
+
+
+def test_gathering_stores_the_checks_and_leaves_the_audit_to_a_later_run(monkeypatch, tmp_path, capsys):
+    written, _ = files(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(pending.kit, "BUILT", [PAD])
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        for corner in ("typ", "slow", "fast"):
+            stored_check(tmp_path, corner, written, misses=[("load_150r", "fall", 5.71)] if corner == "typ" else (), parts=("study",))
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(pending.subprocess, "run", run)
+    path = tmp_path / "pending"
+    path.write_text("iscorr-plan:pads:sg13g2_IOPadIn       pad not built yet\n")
+    assert pending.main(["--gather", str(path)]) == 0
+    assert len(calls) == 1
+    assert "stored for the audit" in capsys.readouterr().out
+
+    # the study miss has no row, which only the audit finds, and it runs nothing again
+    refuse_runs(monkeypatch)
+    assert pending.main([str(path)]) == 1
+    assert "has no row iscorr-plan:terminations:sg13g2_IOPadOut16mA/typ/load_150r/fall" in capsys.readouterr().err
+
+
+def test_gathering_fails_when_a_check_fails(monkeypatch, tmp_path, capsys):
+    files(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(pending.kit, "BUILT", [PAD])
+    failed = subprocess.CompletedProcess([], 2, "", "iscorr: the working netlist is missing\n")
+    monkeypatch.setattr(pending.subprocess, "run", lambda *arguments, **options: failed)
+    path = tmp_path / "pending"
+    path.write_text("iscorr-plan:pads:sg13g2_IOPadIn       pad not built yet\n")
+    assert pending.main(["--gather", str(path)]) == 1
+    assert "the working netlist is missing" in capsys.readouterr().err
 
 
 def test_failed_check_fails(monkeypatch, tmp_path):

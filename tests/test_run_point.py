@@ -112,6 +112,9 @@ def steps_of(bench, name):
     return [each.step for each in bench.runs if each.name == name]
 
 
+WIDE = check.FIRST_HALF / 3 + REACH * (1 + check.SPAN_MARGIN) + check.COARSE_RATIO * START
+
+
 def partner(step):
     return step > 1.5 * START
 
@@ -135,7 +138,10 @@ def test_sound_point_takes_a_search_run_a_fine_pair_and_one_model_run(tmp_path):
     assert whys(found) == ["settling search", "first fine step", "convergence partner", "converged step"]
     assert found.half == check.FIRST_HALF
     assert found.step == START
-    assert bench.runs[-1].profile.text() == bench.runs[1].profile.text()
+    reference, model = bench.runs[1].profile, bench.runs[-1].profile
+    assert (model.fine, model.coarse) == (reference.fine, reference.coarse)
+    assert [start for start, _ in model.spans] == [start for start, _ in reference.spans]
+    assert [stop - start for start, stop in model.spans] == pytest.approx([WIDE] * 3, rel=1e-9, abs=0)
     assert {each.network_file for each in bench.runs} == {path.resolve()}
     assert all(not reasons for reasons in found.ill_posed.values())
     assert found.errors == pytest.approx(dict.fromkeys(check.ERROR_KEYS.values(), 0.0), abs=1e-9)
@@ -257,8 +263,129 @@ def test_profile_spans_start_at_each_stimulus_edge_and_reach_past_its_level_wind
     assert past == pytest.approx([REACH * check.SPAN_MARGIN + profile.coarse] * 3, rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("settle, length", [(5 * NS, 5 * NS), (WIDE * 1.001, WIDE), (None, WIDE)])
+def test_profile_spans_end_at_the_settle_time_where_it_comes_first(settle, length):
+    profile = check.profile_for(events_for(check.FIRST_HALF), check.FIRST_HALF, REACH, START, None, settle)
+    assert [stop - start for start, stop in profile.spans] == pytest.approx([length] * 3, rel=1e-9, abs=0)
+
+
+# spans that end where the search run settles
+
+BAND = check.SETTLE_BAND
+
+
+def settled_at(settle):
+    """Time from the stimulus edge at which the clock of the stand-in bench comes within half the settle band."""
+    return DELAY + RAMP + (1 - BAND / 2 * HIGH / CREEP) * settle
+
+
+def test_fine_spans_end_two_search_steps_after_the_search_run_settles(tmp_path):
+    bench = Bench()
+    found = run(tmp_path, bench)
+    assert "spans widened" not in whys(found)
+    fine = [each for each in bench.runs if each.name == TRANSISTOR and each.profile is not None]
+    for each in fine:
+        lengths = [stop - start for start, stop in each.profile.spans]
+        assert lengths == pytest.approx([settled_at(5 * NS) + 2 * SEARCH] * 3, rel=0, abs=START / 4)
+        assert lengths[0] < WIDE
+    model = next(each for each in bench.runs if each.name == MODEL)
+    assert [stop - start for start, stop in model.profile.spans] == pytest.approx([WIDE] * 3, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("settle, widened", [(10 * NS, True), (8 * NS, False)])
+def test_reference_that_leaves_the_band_after_its_span_runs_again_to_the_level_windows(tmp_path, settle, widened):
+    bench = Bench(fine={"settle": settle})
+    found = run(tmp_path, bench)
+    assert ("spans widened" in whys(found)) is widened
+    last = [each for each, why in zip(bench.runs, whys(found)) if why in ("first fine step", "half period doubled", "spans widened")][-1]
+    wide = found.half / 3 + REACH * (1 + check.SPAN_MARGIN) + check.COARSE_RATIO * START
+    length = last.profile.spans[0][1] - last.profile.spans[0][0]
+    assert length == pytest.approx(wide if widened else settled_at(5 * NS) + 2 * SEARCH, rel=0, abs=START / 4)
+    if widened:
+        after = whys(found)[whys(found).index("spans widened") + 1:]
+        assert after == ["convergence partner", "converged step"]
+
+
+def test_search_that_fails_leaves_the_spans_to_the_level_windows(tmp_path):
+    bench = Bench()
+    failing = bench.run
+
+    def run_or_stop(name, analysis, vectors, detail="", **values):
+        if values.get("profile") is None:
+            raise SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-20: trouble with node probe")
+        return failing(name, analysis, vectors, detail, **values)
+
+    bench.run = run_or_stop
+    found = run(tmp_path, bench)
+    assert whys(found)[check.NUDGES + 1] == "first fine step"
+    # the search's half period stands for the delay, so the spans overlap and merge into one
+    first = next(each for each in bench.runs if each.profile is not None)
+    wide = check.FIRST_HALF / 3 + check.FIRST_HALF * (1 + check.SPAN_MARGIN) + check.COARSE_RATIO * START
+    assert len(first.profile.spans) == 1
+    assert first.profile.spans[0] == pytest.approx((check.FIRST_EDGE, check.FIRST_EDGE + 2 * check.FIRST_HALF + wide), rel=1e-9, abs=0)
+
+
+def creeping(rise_settle, fall_settle, stray=0.0, at=None):
+    """A clock of straight 1 ns edges at FIRST_HALF whose levels start 0.2 V off after the ramp and reach their value
+    the given times after the stimulus edge, at 1 ps points; stray lifts the one point at the time at."""
+    edge, half = check.FIRST_EDGE, check.FIRST_HALF
+    corners = [(0.0, 0.0), (edge, 0.0), (edge + RAMP, HIGH + 0.2), (edge + rise_settle, HIGH),
+               (edge + half, HIGH), (edge + half + RAMP, -0.2), (edge + half + fall_settle, 0.0), (edge + 2 * half, 0.0),
+               (edge + 2 * half + RAMP, HIGH + 0.2), (edge + 2 * half + rise_settle, HIGH), (edge + 2.5 * half, HIGH)]
+    t = np.linspace(0.0, edge + 2.5 * half, 52001)
+    if at is not None:
+        t = np.union1d(t, [at])
+    v = np.interp(t, *zip(*corners))
+    if at is not None:
+        v[t == at] += stray
+    return t, v
+
+
+WINDOWS = metrics.Windows(check.FIRST_EDGE, check.FIRST_HALF, 0.0)
+
+
+@pytest.mark.parametrize("rise_settle, fall_settle", [(3 * NS, 4 * NS), (4 * NS, 3 * NS)])
+def test_settle_time_takes_the_later_edge(rise_settle, fall_settle):
+    t, v = creeping(rise_settle, fall_settle)
+    # 0.2 V of creep comes within 0.15 V, a twentieth of the 3 V swing, a quarter of the way along it
+    later = RAMP + 0.25 * (4 * NS - RAMP)
+    assert check.settle_time(t, v, WINDOWS, 0.05) == pytest.approx(later, rel=0, abs=2e-12)
+
+
+@pytest.mark.parametrize("share, counted", [(1.001, True), (0.999, False)])
+def test_settle_time_counts_a_point_just_past_the_band(share, counted):
+    t, v = creeping(3 * NS, 3 * NS, stray=HIGH * 0.05 * share, at=check.FIRST_EDGE + 5 * NS)
+    assert bool(check.settle_time(t, v, WINDOWS, 0.05) > 5 * NS) is counted
+
+
+def test_settle_time_of_a_waveform_without_a_swing_fails():
+    t = np.linspace(0.0, 60 * NS, 601)
+    with pytest.raises(metrics.MetricError, match="not above the low level"):
+        check.settle_time(t, np.full_like(t, 1.0), WINDOWS, 0.05)
+
+
+def test_settle_time_of_a_run_that_ends_before_a_window_fails():
+    t, v = creeping(3 * NS, 3 * NS)
+    keep = t < check.FIRST_EDGE + check.FIRST_HALF
+    with pytest.raises(metrics.MetricError):
+        check.settle_time(t[keep], v[keep], WINDOWS, 0.05)
+
+
+EDGE, HALF = check.FIRST_EDGE, check.FIRST_HALF
+
+
+@pytest.mark.parametrize("at, share, edges", [(EDGE + 5 * NS, 1.001, ["rising"]), (EDGE + 5 * NS, 0.999, []),
+                                              (EDGE + 3.5 * NS, 1.5, []), (EDGE + HALF + 5 * NS, -1.001, ["falling"]),
+                                              (EDGE + 2 * HALF + 5 * NS, 1.001, ["second rising"])])
+def test_strays_names_the_edges_that_leave_the_band_past_their_span(at, share, edges):
+    t, v = creeping(3 * NS, 3 * NS, stray=HIGH * BAND * share, at=at)
+    found = metrics.measure(*creeping(3 * NS, 3 * NS), WINDOWS)
+    assert check.strays(t, v, WINDOWS, found, 4 * NS, BAND) == edges
+
+
 @pytest.mark.parametrize("share, widened", [(1.001, True), (0.999, False)])
-def test_spans_widen_when_the_fine_delay_passes_the_search_delay_by_the_margin(tmp_path, share, widened):
+def test_spans_widen_when_the_fine_delay_passes_the_search_delay_by_the_margin(tmp_path, monkeypatch, share, widened):
+    monkeypatch.setattr(check, "settle_time", lambda *arguments: 1.0)
     delay = REACH * (1 + check.SPAN_MARGIN) * share
     bench = Bench(fine={"delay": delay - RAMP / 2})
     found = run(tmp_path, bench)
