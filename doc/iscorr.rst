@@ -379,11 +379,11 @@ Each point is first made measurable on the transistor waveform, in three stages.
    lines' breakpoints can hold a coarse run to steps so short that it passes its ceiling at every nudge
    (sg13g2_IOPadOut4mA at fast on thevenin_midrail at 930 ps). The fine stage then doubles the half period itself
    from 20 ns, with spans that cover the whole of it.
-2. The fine stage runs with a step profile: a fine maximum step from each stimulus edge to past the start of the level
-   window that follows, and a coarse one elsewhere (see Step profile). The fine step starts at 0.93 times the smaller
-   of 0.2 ns and a fifth of the line delay and halves, at most six times, until each 20 % to 80 % edge holds 20 time
-   points. A fine run whose level windows are not settled doubles the half period, and one whose delay exceeds the
-   search's by more than 10 % runs again with spans that reach its own.
+2. The fine stage runs with a step profile: a fine maximum step from each stimulus edge to where the edge has settled,
+   and a coarse one elsewhere (see Step profile). The fine step starts at 0.93 times the smaller of 0.2 ns and a
+   fifth of the line delay and halves, at most six times, until each 20 % to 80 % edge holds 20 time points. A fine
+   run whose level windows are not settled doubles the half period, and one whose delay exceeds the search's by more
+   than 10 % runs again with spans that reach its own.
 3. The reference is then converged. Its partner is the run at twice its step: the run before the last halving for
    edge points, or else a run of its own. The reference stands when the partner moved no well-posed metric by a
    quarter of the tolerance or more. The tolerance is 0.5 % for the edge times and the duty cycle and 1 mV for the
@@ -392,7 +392,7 @@ Each point is first made measurable on the transistor waveform, in three stages.
    convergence need not be monotonic. On tline_probe at slow, sg13g2_IOPadOut4mA moved its fall time by 0.17 % from
    372 ps to 186 ps and by more than 0.5 % from 186 ps to 93 ps.
 
-The model deck runs at the step and with the profile of the kept run. A transistor waveform that still cannot be
+The model deck runs at the step of the kept run, with spans that reach past the start of each level window. A transistor waveform that still cannot be
 measured fails the check of its pad and corner with the network named. That is a waveform without a crossing, one
 that has not settled after the last doubling, one with an edge of too few points after the last halving, one that
 still moves after the last halving for convergence, or one whose deck stops at every nudged step (see Decks that
@@ -403,12 +403,22 @@ Step profile
 
 ngspice keeps one maximum step for a whole transient and does not read it again when a halted run resumes, so the
 session caps each step itself through the synchronisation callback of the shared library. Inside a span the step is
-at most the fine step, and a step that would pass the start of a span ends there. Each span runs from a stimulus edge
+at most the fine step, and a step that would pass the start of a span ends there. A span runs from a stimulus edge
 to one third of the half period plus 1.1 times the search's delay plus one coarse step past it, which covers the
-span in which the well-posed rule counts crossings. Elsewhere the step is at most 16 times the fine step and never
+span in which the well-posed rule counts crossings, or to the settle time where that comes first. Elsewhere the
+step is at most 16 times the fine step and never
 more than 0.93 times the line delay, since a longer step stops the lossless line with ``Timestep too small``
 (sg13g2_IOPadOut4mA at slow on heavy_load, a 0.2 ns line, at 0.25 ns). Halving the fine step halves the coarse step
 below that cap. The profile is part of the cache key of the run.
+
+The settle time is read from the search run. It is the later of the rising and the falling edge's time from the
+stimulus edge to the first point after which the probe stays within 5 % of the swing of the level it goes to, plus
+two search steps. The metrics read no threshold within 19 % of the swing of a level, so a coarse step past the
+settle time can neither hide nor move a crossing while the waveform stays within 10 % of the swing. The kept
+reference is checked against that band from the end of each span to the start of its level window, the second
+rising edge included. Where it strays, the fine stage runs again from the kept step with spans that reach the level
+windows, under the reason "spans widened". A transistor run at a nudged step after a model deck stopped takes the
+spans to the level windows as well, since no check of the band follows it.
 
 Once the callback is installed, the library shortens a step that would pass its stop time so that it ends 1.1 delmin
 short of it, and the short step left then stops the run with ``Timestep too small``. The library's stop time can lie
@@ -550,7 +560,12 @@ termination row, and audits every row that states an error. It needs the termina
 corner, and the whole check where the corner is left out of the written file. It reads those parts from
 ``build/results/`` when they were stored from the same file (the written one, or the full one for a corner that is
 left out), and otherwise runs ``iscorr check FILE --part ...`` on that file without gating, all its missing corners
-in one run.
+in one run and the runs of both files at once.
+
+``python3 -m iscorr.pending --gather`` makes and stores those runs and audits nothing. CI starts it at the lowest
+priority when the sign-off starts, so that it takes the cores that the sign-off leaves idle, and the audit after the
+sign-off reads what it stored. A file that changed in between, or a part that it failed to store, runs again in the
+audit.
 
 A corner row ``iscorr-plan:corners:PAD/CORNER`` begins with the worst error of one gate metric and its network, as in
 ``fall error -7.53 % on r0_z30_td50p_c0p5``. A termination row ``iscorr-plan:terminations:PAD/CORNER/NETWORK/METRIC``
@@ -992,6 +1007,32 @@ thevenin_midrail     20       5.8      1 / 1664 / 1.2       1 / 2244 / 1.3      
 all                                    52 / 155372 / 127.2  25 / 230842 / 176.5  9 / 28812 / 17.3  22 / 157726 / 119.3  12 / 78328 / 52.4  1 / 2364 / 2.1  25 / 329679 / 8.2  26
 ===================  =======  =======  ===================  ===================  ================  ===================  =================  ==============  =================  =========
 
+Spans that end where the edge settles
+-------------------------------------
+
+At commit 3ffac05 each fine span ends where its edge has settled rather than at the level window (see Step profile).
+The table compares cold checks of all three parts at commit e9e40c3 and at commit 3ffac05, each run by
+``python3 bench/check_cost.py run`` with ``-j 2`` on two cores of its own, the four checks of one commit at once on
+eight cores, with the IBIS files and working netlist of the CI run at commit e9e40c3.
+
+=======================  ======  ================  ================  =====================
+pad                      corner  wall time (s)     floor (s)         transistor points
+=======================  ======  ================  ================  =====================
+sg13g2_IOPadOut16mA      typ     211.2, 191.9      303.5, 255.8      306,260, 240,523
+sg13g2_IOPadOut16mA      slow    192.6, 176.4      280.9, 242.0      278,904, 221,474
+sg13g2_IOPadOut16mA      fast    240.6, 203.3      355.4, 302.1      364,899, 308,039
+sg13g2_IOPadOut4mA       slow    239.1, 202.9      354.9, 295.4      651,134, 548,696
+=======================  ======  ================  ================  =====================
+
+The cut is 8 % to 16 % of the wall time and 14 % to 17 % of the floor, less than the spans alone suggest. On a
+network with a line the coarse step stays below 0.93 times the line delay. The 20 ps line of six of the ten study
+networks holds the whole run to steps of 18.6 ps, five times the fine step, so a shorter span saves little there.
+No point ran its spans to the level windows again. ``python3 bench/check_cost.py compare`` on the stored
+results of both commits found every figure of a well-posed metric within its tolerance. The largest changes were
+0.090 % on a fall time (sg13g2_IOPadOut4mA at slow) and 0.034 mV on a high level (sg13g2_IOPadOut16mA at slow), both
+on the transistor side, and 0.021 % on a model edge. The rise time of sg13g2_IOPadOut4mA at slow on tline_probe,
+ill-posed on both sides, moved by more.
+
 Figures before and after
 ------------------------
 
@@ -1107,6 +1148,11 @@ a maximum step above 0.2 ns or a fifth      the cost plan of the check (plan, Bu
 of the line delay in the settling search    and the search need no edge resolution, and every figure of a
 and outside the spans of the fine stage     well-posed metric stayed within its convergence tolerance (see
                                             Figures before and after)
+fine spans that end where each edge has     the cost plan of the check (plan, Budgets) asks for the fine step
+settled, short of the level window          up to the level window, where crossings are counted; past the
+                                            settle time no crossing can lie, the reference is checked for it,
+                                            and no well-posed figure moved by a fifth of its tolerance (see
+                                            Spans that end where the edge settles)
 first step 0.93 times the smaller of 0.2    with a step that divides the line delay, the check of
 ns and a fifth of the line delay            sg13g2_IOPadOut16mA at fast did not return: its model deck on
                                             r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and at 2.6 ps and had not

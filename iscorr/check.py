@@ -330,12 +330,14 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         largest = step if profile is None else profile.coarse
         analysis = [f"tran {step / 10:.4g} {stop:.6g} 0 {largest:.4g}"]
         steps = {} if profile is None else {"profile": profile}
-        # The stimulus runs to the fine runs' stop even in a shorter search run, so that the search's last run and
-        # the fine runs share one deck text and ngspice parses the pad once for them.
-        stimulus = playback.stimulus(events, bench.corner.vdd, edge_time, FIRST_EDGE + 2.5 * half)
-        vectors = bench.run("playback_transistor.sp", analysis, ["time", "probe"],
+        # Every run of the point shares one deck text, whose stimulus is that of the first half period, and alters the
+        # stimulus to its own, so that ngspice reads the pad once a point. An altered stimulus gives the same waveform
+        # as a deck that holds it. The stimulus runs to the fine runs' stop even in a shorter search run.
+        clock = playback.stimulus(events, bench.corner.vdd, edge_time, FIRST_EDGE + 2.5 * half)
+        written = playback.stimulus(events_for(FIRST_HALF), bench.corner.vdd, edge_time, FIRST_EDGE + 2.5 * FIRST_HALF)
+        vectors = bench.run("playback_transistor.sp", [f"alter @vc2p[pwl] = [ {clock} ]", *analysis], ["time", "probe"],
                             f"on {point.network} with half period {half * 1e9:g} ns", network=point.network,
-                            network_file=network_file, stimulus=stimulus, enable=enable, ports=" ".join(bench.ports), **steps)
+                            network_file=network_file, stimulus=written, enable=enable, ports=" ".join(bench.ports), **steps)
         return vectors["time"], vectors["probe"], events, stop, analysis, profile
 
     def failure(problem):

@@ -2,6 +2,7 @@ import contextlib
 import io
 import re
 import subprocess
+import threading
 
 from iscorr import check, cli, kit, pending
 from iscorr.spice import SimulationError
@@ -61,10 +62,13 @@ def test_halted_transistor_deck_fails_the_audit_with_the_check_message(monkeypat
     listing = tmp_path / "pending"
     listing.write_text("iscorr-plan:commands:export   export is not built yet\n")
 
+    one_at_a_time = threading.Lock()
+
     def run(arguments, **options):
-        # the check that pending runs as a subprocess, run here with its output caught
+        # The check that pending runs as a subprocess runs here with its output caught. Pending runs the checks of
+        # both files at once, and the redirection holds for the whole process, so the stand-in takes them in turn.
         out, err = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        with one_at_a_time, contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
             status = cli.main(arguments[3:])
         return subprocess.CompletedProcess(arguments, status, out.getvalue(), err.getvalue())
 

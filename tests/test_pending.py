@@ -177,7 +177,7 @@ def test_missing_checks_of_one_file_run_together(monkeypatch, tmp_path):
 
 def test_checks_of_two_files_run_at_once(monkeypatch, tmp_path):
     written, full = files(tmp_path)
-    both = threading.Barrier(2, timeout=5)
+    both = threading.Barrier(2, timeout=2)
 
     def run(command, **options):
         both.wait()

@@ -109,15 +109,53 @@ def test_cache_key_of_a_profile_run_differs_from_a_plain_one():
 
 # a fresh circuit after each transient on a line
 
-def loaded_after(root, deck, line):
-    session = Session(Path(root) / "run", "reload test: ", root)
-    session.simulate(deck, [line], ["time"], what="first")
-    return session.loaded is not None
+def two_transients(root, deck, first, second):
+    """Whether the second run reset the circuit, and its waveform beside that of the same run in a fresh session."""
+    session = Session(Path(root) / "run", "reset test: ", root)
+    session.simulate(deck, [first], ["time", "v(c)" if "t1" in deck else "v(b)"], what="first")
+    again = session.simulate(deck, [second], ["time", "v(c)" if "t1" in deck else "v(b)"], what="second")
+    resets = sum(1 for line in session.lines if "Reset re-loads circuit" in line)
+    return resets, session.loaded is not None, again
 
 
-def test_circuit_with_a_line_is_removed_after_its_transient(tmp_path):
-    assert in_child(loaded_after, tmp_path / "line", LINE, "tran 1p 10n 0 0.1n") is False
-    assert in_child(loaded_after, tmp_path / "rc", RC, "tran 1p 10n 0 0.1n") is True
+def fresh(root, deck, line):
+    session = Session(Path(root) / "run", "fresh: ", root)
+    return session.simulate(deck, [line], ["time", "v(c)" if "t1" in deck else "v(b)"], what="only")
+
+
+def test_circuit_with_a_line_is_reset_after_each_transient(tmp_path):
+    resets, loaded, again = in_child(two_transients, tmp_path / "line", LINE, "tran 1p 10n 0 0.1n", "tran 1p 12n 0 0.05n")
+    assert (resets, loaded) == (2, True)
+    alone = in_child(fresh, tmp_path / "alone", LINE, "tran 1p 12n 0 0.05n")
+    assert len(again["time"]) == len(alone["time"])
+    assert np.array_equal(again["v(c)"], alone["v(c)"])
+
+
+def test_circuit_without_a_line_stays_as_it_is(tmp_path):
+    resets, loaded, _ = in_child(two_transients, tmp_path / "rc", RC, "tran 1p 10n 0 0.1n", "tran 1p 12n 0 0.05n")
+    assert (resets, loaded) == (0, True)
+
+
+CLOCKED = "* clocked line\nv1 a 0 pwl({clock})\nr1 a b 60\nt1 b 0 c 0 z0=30 td=0.4n\nc1 c 0 3.2p\n.end"
+SHORT = "0 0 1e-09 0 1.1e-09 1 6e-09 1 6.1e-09 0 2e-08 0"
+LONG = "0 0 1e-09 0 1.1e-09 1 1.1e-08 1 1.11e-08 0 2e-08 0"
+
+
+def altered_and_written(root):
+    session = Session(Path(root) / "run", "alter test: ", root)
+    written = session.simulate(CLOCKED.format(clock=SHORT), ["tran 1p 20n 0 0.1n"], ["time", "v(c)"], what="written")
+    altered = session.simulate(CLOCKED.format(clock=LONG), [f"alter @v1[pwl] = [ {SHORT} ]", "tran 1p 20n 0 0.1n"],
+                               ["time", "v(c)"], what="altered")
+    plain = session.simulate(CLOCKED.format(clock=LONG), ["tran 1p 20n 0 0.1n"], ["time", "v(c)"], what="as written after it")
+    return written, altered, plain
+
+
+def test_altered_stimulus_gives_the_waveform_of_a_deck_that_holds_it(tmp_path):
+    written, altered, plain = in_child(altered_and_written, tmp_path)
+    assert np.array_equal(written["time"], altered["time"]) and np.array_equal(written["v(c)"], altered["v(c)"])
+    # the reset after the altered run brings back the stimulus as written
+    assert np.interp(10e-9, plain["time"], plain["v(c)"]) > 0.5
+    assert np.interp(10e-9, altered["time"], altered["v(c)"]) < 0.5
 
 
 def test_a_deck_holds_a_line_only_with_a_transmission_line_element():

@@ -20,7 +20,7 @@ TRANSISTOR, MODEL = "playback_transistor.sp", "playback_model.sp"
 LUMPED = ".subckt network pad probe\nrseries pad probe 10\ncprobe probe 0 2p\n.ends network\n"
 LINE = ".subckt network pad probe\nrseries pad near 10\ntline near 0 probe 0 z0=50 td=0.5n\ncprobe probe 0 2p\n.ends network\n"
 
-Run = namedtuple("Run", "name stop step largest profile half network_file")
+Run = namedtuple("Run", "name stop step largest profile half network_file stimulus clock")
 
 
 class Bench:
@@ -43,14 +43,16 @@ class Bench:
         self.runs = []
 
     def run(self, name, analysis, vectors, detail="", **values):
-        words = analysis[0].split()
+        words = analysis[-1].split()
         stop, largest = float(words[2]), float(words[4])
         profile = values.get("profile")
         step = largest if profile is None else profile.fine
 
         # half period from the stop time
         half = (stop - check.FIRST_EDGE - largest) / 2 if profile is None else (stop - check.FIRST_EDGE) / 2.5
-        found = Run(name, stop, step, largest, profile, half, values.get("network_file"))
+        altered = [line for line in analysis if line.startswith("alter @vc2p[pwl]")]
+        clock = altered[0].split("[", 2)[2].strip(" ]") if altered else None
+        found = Run(name, stop, step, largest, profile, half, values.get("network_file"), values.get("stimulus"), clock)
         self.runs.append(found)
         return self.answer(found)
 
@@ -145,6 +147,19 @@ def test_sound_point_takes_a_search_run_a_fine_pair_and_one_model_run(tmp_path):
     assert {each.network_file for each in bench.runs} == {path.resolve()}
     assert all(not reasons for reasons in found.ill_posed.values())
     assert found.errors == pytest.approx(dict.fromkeys(check.ERROR_KEYS.values(), 0.0), abs=1e-9)
+
+
+def test_every_transistor_run_of_a_point_shares_one_deck_and_alters_the_stimulus_to_its_own(tmp_path):
+    bench = Bench(settle=10 * NS)
+    run(tmp_path, bench)
+    transistor = [each for each in bench.runs if each.name == TRANSISTOR]
+    written = playback.stimulus(events_for(check.FIRST_HALF), Bench.corner.vdd, 0.1 * NS, check.FIRST_EDGE + 2.5 * check.FIRST_HALF)
+    assert {each.half for each in transistor} >= {20 * NS, 40 * NS, 80 * NS}
+    assert {each.stimulus for each in transistor} == {written}
+    for each in transistor:
+        half = round(each.half / NS) * NS
+        assert each.clock == playback.stimulus(events_for(half), Bench.corner.vdd, 0.1 * NS, check.FIRST_EDGE + 2.5 * half)
+    assert all(each.clock is None for each in bench.runs if each.name == MODEL)
 
 
 def test_settling_search_quadruples_at_the_coarse_step_without_a_profile(tmp_path):

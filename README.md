@@ -14,7 +14,7 @@ The second runs the tests:
 
     python3 -m pytest -q
 
-`.ci/run` runs the second command, extracts both built pads and runs the sign-off.
+`.ci/run` runs the second command, extracts both built pads, runs the sign-off and audits `signoff/pending` (see the manual, Sign-off).
 
 ## What the project needs
 
