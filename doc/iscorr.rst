@@ -85,7 +85,8 @@ Workers
 -------
 
 Each job of ``extract``, ``check`` and ``python3 -m iscorr.hazard`` runs in a fresh process of its own, at most
-``-j`` at a time. A worker that dies takes no other job with it. Its job runs once more in a fresh process, and one
+``-j`` at a time. The processes fork from a server that has imported iscorr and numpy once and holds no ngspice
+session, so that no worker imports them again for its job. A worker that dies takes no other job with it. Its job runs once more in a fresh process, and one
 line on stderr names the job by pad and corner, and for ``check`` by part and network as well. A job whose worker
 dies again fails with its name and the exit code or signal of that worker. In ``check`` this fails its pad and
 corner like any other failed job, and the other corners are still reported. ``extract`` and ``python3 -m
@@ -443,15 +444,20 @@ halted at its ceiling (see Bounded analyses) are treated alike.
   ran. Its report line names each step and what happened there.
 
 A second transient on a loaded circuit with a lossless line has corrupted the heap of the worker. Workers of the
-check on series_parallel died with SIGSEGV, or with SIGABRT after glibc reported a corrupted heap, in runs of this
-change, and a worker of the study of sg13g2_IOPadOut4mA died with a general protection fault in a CI run at commit
-4233be9. The session therefore removes the circuit after each transient on a deck
-that holds a line and parses it again for the next run, which costs about 0.4 s for the pad's netlist.
-``python3 bench/circuit_reuse.py`` runs one point in fresh processes with the circuit kept and with it removed. At
-commit d7fc29e, which also raised ``ABS`` on the lines, 5 of 20 runs of sg13g2_IOPadOut4mA at slow on
-series_parallel died with the circuit kept. At commit 4b8190d, with the lines as written, none of 20 runs died in
-either variant, so the removal is kept for the deaths seen before rather than for one measured at that commit. A
-worker that dies still runs its job once more (see Workers).
+check on series_parallel died with SIGSEGV, or with SIGABRT after glibc reported a corrupted heap, and a worker of the
+study of sg13g2_IOPadOut4mA died with a general protection fault in a CI run at commit 4233be9. The session therefore
+builds the circuit afresh after each transient on a deck that holds a line, with ngspice's ``reset``. It builds the
+circuit again from the deck that ngspice has already read, without reading the model libraries and the netlist
+again, and the run after it gives the same waveform, bit for bit, as a fresh session. ``python3 bench/circuit_reuse.py`` runs one point in fresh processes with the circuit kept, reset, or
+removed and loaded again. At commit d7fc29e, which raised ``ABS`` on the lines, 5 of 20 runs of sg13g2_IOPadOut4mA at
+slow on series_parallel died with the circuit kept. At commit 65646b7, with ``ABS`` raised in the same way, no run
+died, but the 10 runs with the circuit kept gave two different sets of figures, while the 10 runs with the circuit
+reset and the 10 with it removed all gave one and the same set. A worker that dies still runs its job once more (see Workers).
+
+Every transistor run of a point shares one deck text, whose stimulus is that of the 20 ns half period. Each run
+alters the stimulus to its own half period with ``alter @vc2p[pwl]`` before its transient, so ngspice reads the pad's
+deck once a point, and the reset after a transient brings back the stimulus as written. An altered stimulus gives
+the same waveform, bit for bit, as a deck that holds it.
 
 Each point stores its tries, with the deck, half period, step, the reason the step was tried and the outcome, in
 ``playback.json`` and ``study.json``. A hang can come from the step alone. The model deck of sg13g2_IOPadOut16mA at

@@ -401,8 +401,8 @@ def run_point(bench, col, solved, path, events_for, edge_time):
 
     # The fine span of each edge ends two search steps after the search run stays within half the settle band of
     # its level. The reference must then stay within the whole band up to its level window, or the spans run to the
-    # level windows: no threshold that the metrics read lies within a fifth of the swing of a level, so no crossing
-    # can fall under the coarse step.
+    # level windows: no threshold that the metrics read, shifted thresholds included, lies within 19 % of the swing
+    # of a level, so no crossing can fall under the coarse step.
     settle = None
     if not unsettled:
         try:

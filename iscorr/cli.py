@@ -68,8 +68,8 @@ def _outcomes(function, arguments, jobs, name, keep):
 
 def _processes(function, arguments, jobs):
     """(index, outcome) of each job as it ends."""
-    # Each worker forks from a server that has imported iscorr and numpy once, which a spawned worker took 0.35 s a
-    # job to do. The server holds no ngspice session, so each worker still starts without one.
+    # Each worker forks from a server that has imported iscorr and numpy once, rather than importing them for every
+    # job. The server holds no ngspice session, so each worker still starts without one.
     context = multiprocessing.get_context("forkserver")
     context.set_forkserver_preload(["iscorr.check", "iscorr.extract"])
     waiting, running = list(enumerate(arguments)), {}
