@@ -475,9 +475,10 @@ Findings of the review of the gate form and the cost plan
        fault's copy or the audit.
      - high
      - Fixed in part. A settling search of the transistor deck at a coarse step sets the half period, the fine step
-       runs only from each edge to where it has settled, and the reference pairs with a run at twice its step. The
-       pending list's checks run beside the sign-off at the lowest priority. The cut and the six-pad projection are
-       given under Cost of a check, and the part of the budget not met stands on the pending list.
+       runs only from each edge to where it has settled, and the reference pairs with a run at twice its step. A
+       point reads its deck once and resets the circuit between runs, and the pending list's checks run beside the
+       sign-off at the lowest priority. CI on two cores takes 23 min with the two built pads. The cut and the six-pad
+       projection are given under Budgets, and the part of the budget not met stands on the pending list.
      - * ``tests/test_profile.py``
        * ``tests/test_run_point.py``
        * ``python3 bench/check_cost.py``

@@ -887,23 +887,28 @@ and at 1333 ps into 50 ohm to iovdd, against 1300 ps to 1359 ps on the four netw
 Budgets
 =======
 
-``bash .ci/run`` on a clean clone at commit e77b01c with an empty HOME, pinned to two cores (``taskset -c 0,1``),
-took 38 min (2,279 s). The goal of the cost issue for the two pads built now is 30 minutes, and the run misses it. A
-second run of the same commit ran beside it on four other cores (``taskset -c 2,3,4,5``) and took 24 min 55 s. Both
-runs ended at the pending list's audit, because two study rows stated errors 0.05 from their current ones, and the
-rows were restated at the next commit. The earlier figures come from the two-core run at commit 4f6e11e, with another
-CI run beside it for 31 minutes.
+``bash .ci/run`` on a clean clone at commit 2e7e562 with an empty HOME, pinned to two cores (``taskset -c 0,1``) on
+an otherwise idle machine, took 23 min 14 s (1,394 s), within the 30 minutes that the cost issue sets for the two
+pads built now. The speed of the machine depends on what else runs on it. The run at commit 65646b7, with cold checks
+of ``bench/check_cost.py`` and runs of ``bench/circuit_reuse.py`` on the other six cores in its first 19 minutes,
+took 34 min 47 s, and its spec check spent 1,234 s of ngspice time on the same 272 analyses that took 799 s in the
+run at commit 3ffac05. The runs at commits
+4f6e11e and e77b01c each had another CI run beside them.
 
-==================================================  ==============  ==============
-step                                                commit 4f6e11e  commit e77b01c
-==================================================  ==============  ==============
-tests                                               110 s           132 s
-cold extraction of both pads                        227 s in turn   180 s at once
-spec check of the sign-off                          623 s           400 s
-planted faults of the sign-off, six entries         815 s           495 s
-``python3 -m iscorr.pending``                       about 25 min    1,056 s
-whole run                                           54 min 45 s     38 min
-==================================================  ==============  ==============
+==================================================  ==============  ==============  ====================
+step                                                commit 4f6e11e  commit e77b01c  commit 2e7e562
+==================================================  ==============  ==============  ====================
+tests                                               110 s           132 s           126 s
+cold extraction of both pads                        227 s in turn   180 s at once   102 s after the tests
+spec check of the sign-off                          623 s           400 s           298 s
+planted faults of the sign-off, six entries         815 s           495 s           322 s
+``python3 -m iscorr.pending``                       about 25 min    1,056 s         534 s after sign-off
+whole run                                           54 min 45 s     38 min          23 min 14 s
+==================================================  ==============  ==============  ====================
+
+At commit 2e7e562 both extractions run beside the tests at the lowest priority and go on after them, and the pending
+list's checks run beside the sign-off in the same way, so the table gives the time that each stage added. The checks
+beside the sign-off finished 10 of their 108 jobs before it ended.
 
 The largest resident set of any process at commit 4f6e11e was 108 MB. The pending list's run holds the termination
 study of sg13g2_IOPadOut4mA and the tables, playback and study of sg13g2_IOPadOut16mA, all with a cold cache. Of the
@@ -1039,6 +1044,27 @@ results of both commits found every figure of a well-posed metric within its tol
 on the transistor side, and 0.021 % on a model edge. The rise time of sg13g2_IOPadOut4mA at slow on tline_probe,
 ill-posed on both sides, moved by more.
 
+Set-up of each run
+------------------
+
+At commit 3ffac05 the wall time of a check still stood 1.3 to 1.5 times above half its floor. Each transient on a
+deck with a line loaded the pad's deck afresh, each half period of the search had a deck of its own, and each job
+spawned a Python process that imported iscorr and numpy again. Commit 65646b7 resets the circuit instead of loading
+it, alters the stimulus of one deck (see Decks that stop) and forks the workers from a server (see Workers). Both
+commits ran side by side with ``python3 bench/check_cost.py run``, two cores each and the same inputs as above,
+one pad and corner at a time.
+
+=======================  ======  ================  ================  =======================
+pad                      corner  wall time (s)     floor (s)         wall over floor / 2
+=======================  ======  ================  ================  =======================
+sg13g2_IOPadOut16mA      typ     222.9, 193.6      304.8, 310.0      1.463, 1.249
+sg13g2_IOPadOut4mA       slow    259.6, 219.0      377.2, 379.7      1.376, 1.153
+=======================  ======  ================  ================  =======================
+
+The analyses are the same, and so is the floor within the noise of the machine. The wall time fell by 13 % and 16 %.
+Every stored figure of the checks at commit 65646b7, transistor and model, is the same, bit for bit, as that of the
+check at commit 3ffac05 beside it.
+
 Figures before and after
 ------------------------
 
@@ -1063,50 +1089,54 @@ moved by its tolerance or more. Each point's changes stand in the report Figures
 cost cut. Ill-posed metrics moved by more on two points of sg13g2_IOPadOut4mA, tline_probe at slow and
 r60_z30_td3n_c3p2 at fast, as a staircase near a threshold does.
 
-The Results table of the check at the CI run of commit e77b01c, against the one at commit 4f6e11e, follows. Each
-cell gives the figure before and after.
+The Results table of the check at the CI runs of commits 4f6e11e, e77b01c and 2e7e562 follows. Each cell gives
+the three figures in that order.
 
-=======================  ======  ==============  ==============  ==============  ==============  ============
-pad                      corner  rise            fall            duty            high (mV)       low (mV)
-=======================  ======  ==============  ==============  ==============  ==============  ============
-sg13g2_IOPadOut4mA       typ     1.26, 1.29      0.75, 0.77      0.03, 0.03      0.06, 0.05      0.01, 0.01
-sg13g2_IOPadOut4mA       slow    1.10, 1.08      0.59, 0.59      0.04, 0.01      0.06, 0.06      0.02, 0.02
-sg13g2_IOPadOut4mA       fast    1.46, 1.46      0.77, 1.21      0.09, 0.09      0.05, 0.05      0.01, 0.01
-sg13g2_IOPadOut16mA      typ     2.94, 2.94      7.53, 7.54      0.26, 0.26      0.03, 0.03      0.01, 0.01
-sg13g2_IOPadOut16mA      slow    2.87, 2.87      8.24, 8.24      0.37, 0.37      0.40, 0.40      0.08, 0.08
-sg13g2_IOPadOut16mA      fast    2.93, 2.90      6.52, 6.52      0.08, 0.08      0.04, 0.04      0.01, 0.01
-=======================  ======  ==============  ==============  ==============  ==============  ============
+=======================  ======  ================  ================  ================  ================  ================
+pad                      corner  rise              fall              duty              high (mV)         low (mV)
+=======================  ======  ================  ================  ================  ================  ================
+sg13g2_IOPadOut4mA       typ     1.26, 1.29, 1.29  0.75, 0.77, 0.77  0.03, 0.03, 0.03  0.06, 0.05, 0.05  0.01, 0.01, 0.01
+sg13g2_IOPadOut4mA       slow    1.10, 1.08, 1.08  0.59, 0.59, 0.59  0.04, 0.01, 0.01  0.06, 0.06, 0.06  0.02, 0.02, 0.02
+sg13g2_IOPadOut4mA       fast    1.46, 1.46, 1.46  0.77, 1.21, 1.21  0.09, 0.09, 0.09  0.05, 0.05, 0.05  0.01, 0.01, 0.01
+sg13g2_IOPadOut16mA      typ     2.94, 2.94, 2.94  7.53, 7.54, 7.54  0.26, 0.26, 0.26  0.03, 0.03, 0.03  0.01, 0.01, 0.01
+sg13g2_IOPadOut16mA      slow    2.87, 2.87, 2.87  8.24, 8.24, 8.24  0.37, 0.37, 0.37  0.40, 0.40, 0.41  0.08, 0.08, 0.10
+sg13g2_IOPadOut16mA      fast    2.93, 2.90, 2.92  6.52, 6.52, 6.52  0.08, 0.08, 0.08  0.04, 0.04, 0.04  0.01, 0.01, 0.01
+=======================  ======  ================  ================  ================  ================  ================
 
 The figures are magnitudes in percent where no unit is given. C_comp and the I-V midpoints come from the tables part,
-which did not change, and are the same in both runs. One figure moved by more than a rounding: the worst fall time
-of sg13g2_IOPadOut4mA at fast went from 0.77 % on r30_z90_td50p_c3p2 to 1.21 % on r60_z90_td390p_c0p5. That point's
-fall was ill-posed before, its 20 % crossing moving 9.6 % of the fall time for a 1 % threshold shift at the old
-reference step of 18.1 ps, and it is well-posed at the new step of 36.3 ps, with an error of 1.16 % before and 1.21 %
-after. The well-posed points of rise, fall and duty cycle at that corner went from 9, 9 and 7 to 8, 10 and 7.
+which did not change, and are the same in all three runs. One figure moved by more than a rounding: the worst fall
+time of sg13g2_IOPadOut4mA at fast went from 0.77 % on r30_z90_td50p_c3p2 to 1.21 % on r60_z90_td390p_c0p5 at commit
+e77b01c. That point's fall was ill-posed before, its 20 % crossing moving 9.6 % of the fall time for a 1 % threshold
+shift at the old reference step of 18.1 ps, and it is well-posed at the new step of 36.3 ps, with an error of 1.16 %
+before and 1.21 % after. The well-posed points of rise, fall and duty cycle at that corner went from 9, 9 and 7 to 8,
+10 and 7, and at commit 2e7e562 to 9, 10 and 8. From commit e77b01c to commit 2e7e562 the largest change is 0.012 mV
+on the low level of sg13g2_IOPadOut16mA at slow, from 0.084 mV to 0.096 mV on short_stub.
 
 Projection
 ----------
 
-The projection takes the stage times of the two-core run at commit e77b01c and scales each with the pads that drive
-it. The tests take 150 s. Extraction takes about 90 s a pad, since both pads took 180 s at once. Each written pad
-adds its spec benches, 400 s for sg13g2_IOPadOut4mA, and the termination study of its 30 points in the pending run,
-about 10 s a point, from 1,056 s for about 105 points and the tables. The planted faults, 495 s, are taken as they
-are, aimed at one pad.
+The projection takes the stage times of the two-core run at commit 2e7e562 and scales each with the pads that drive
+it. The tests take 150 s. Extraction takes about 120 s a pad, from the cold extractions of 111 s and 133 s on two
+cores at commit 3cbc6a7, and the part that runs beside the tests is not subtracted. Each written pad adds its spec benches, 298 s for sg13g2_IOPadOut4mA, and the
+termination study of its 30 points in the pending run, about 5 s a point on two cores, from 534 s for 108 points
+and the tables after the sign-off. The planted faults, 322 s, are taken as they are, aimed at one pad.
 
 ========================================  ============
 part, six pads on two cores               time
 ========================================  ============
 tests                                     150 s
-extraction, 6 pads                        540 s
-spec benches, 6 pads                      2,400 s
-planted faults                            495 s
-termination study, 6 pads of 30 points    1,800 s
-whole run                                 about 90 min
+extraction, 6 pads                        720 s
+spec benches, 6 pads                      1,788 s
+planted faults                            322 s
+termination study, 6 pads of 30 points    900 s
+whole run                                 about 65 min
 ========================================  ============
 
-Against the budget of 60 minutes, the parts that scale with the check points, 4,695 s, would have to cost 1.6 times
-less again, and the budget stands on ``signoff/pending``. A pad left out of the written files moves its gate from the
-spec benches to the pending run at about the same cost.
+The budget is 60 minutes, and the parts that scale with the check points, 3,010 s, would have to cost about 1.1
+times less again. The gate will also grow by the fresh networks of the driver-model issue, at least nine beside the
+fifteen of today, which adds about 60 % to each pad's spec benches and brings the run to about 83 min. The budget
+stands on ``signoff/pending``. A pad left out of the written files moves its gate from the spec benches to the
+pending run at about the same cost.
 
 Extraction
 ----------
