@@ -320,6 +320,7 @@ def run_point(bench, col, solved, path, events_for, edge_time):
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
     point = Point(Path(path).stem)
     network_file = Path(path).resolve()
+    written = playback.stimulus(events_for(FIRST_HALF), bench.corner.vdd, edge_time, FIRST_EDGE + 2.5 * FIRST_HALF)
 
     def transistor(half, step, reach=None, settle=None):
         """A run at a uniform maximum step up to the second rising edge, or with reach, the delay that the profile's
@@ -334,7 +335,6 @@ def run_point(bench, col, solved, path, events_for, edge_time):
         # stimulus to its own, so that ngspice reads the pad once a point. An altered stimulus gives the same waveform
         # as a deck that holds it. The stimulus runs to the fine runs' stop even in a shorter search run.
         clock = playback.stimulus(events, bench.corner.vdd, edge_time, FIRST_EDGE + 2.5 * half)
-        written = playback.stimulus(events_for(FIRST_HALF), bench.corner.vdd, edge_time, FIRST_EDGE + 2.5 * FIRST_HALF)
         vectors = bench.run("playback_transistor.sp", [f"alter @vc2p[pwl] = [ {clock} ]", *analysis], ["time", "probe"],
                             f"on {point.network} with half period {half * 1e9:g} ns", network=point.network,
                             network_file=network_file, stimulus=written, enable=enable, ports=" ".join(bench.ports), **steps)

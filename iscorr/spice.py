@@ -455,7 +455,7 @@ class Session:
         if holds_line(expanded) and any(line.split()[0].lower() == "tran" for line in commands if line.split()):
             # A second transient on a circuit with a lossless line has corrupted the heap (workers of the check on
             # series_parallel died with SIGSEGV or SIGABRT), so the circuit is built afresh after each such transient.
-            # reset builds it again from the deck that ngspice has already read, in under a third of the time of a load.
+            # reset builds it again from the deck that ngspice has already read, without reading the files again.
             self.command("reset", what)
         self.runs += 1
         cache.store(name, result, self.root)
