@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from iscorr import IscorrError, check, kit, netlist  # noqa: E402
+from iscorr import IscorrError, check, kit, netlist, networks  # noqa: E402
 
 PARTS = ("playback", "study")
 KINDS = ("search", "first run", "doubling", "edge points", "spans widened", "partner", "convergence", "nudge", "model")
@@ -321,9 +321,9 @@ def job_names(parts, gate=None, study=None):
     if "tables" in parts:
         names.append("tables")
     if "playback" in parts:
-        names += [f"playback-{path.stem}" for path in check.networks(folder=gate)]
+        names += [f"playback-{path.stem}" for path in networks.networks(folder=gate)]
     if "study" in parts:
-        names += [f"study-{path.stem}" for path in check.study_networks(study)]
+        names += [f"study-{path.stem}" for path in networks.study_networks(study)]
     return names
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from iscorr import check, cli, extract, kit, metrics, netlist  # noqa: E402
+from iscorr import checkpoint, cli, kit, metrics, netlist, networks, testbench  # noqa: E402
 
 LIMITS = (0.01, 0.05)
 
@@ -14,7 +14,7 @@ def classify_job(pad, corner_name, network):
     """{limit: {metric: well posed}} of one gate point, from the transistor reference that the check keeps."""
     corner = kit.corner(corner_name)
     name, ports = kit.built_pad(pad)
-    session, folder = extract.session_for(f"crossing_limit_{name}", corner_name, kit.ROOT, Path(network).stem)
+    session, folder = testbench.session_for(f"crossing_limit_{name}", corner_name, kit.ROOT, Path(network).stem)
     kept = {}
     judge = metrics.well_posed
 
@@ -25,8 +25,8 @@ def classify_job(pad, corner_name, network):
 
     metrics.well_posed = recording
     try:
-        bench = extract.Bench(session, name, ports, corner, corner.header(), netlist.require(kit.ROOT))
-        check.run_point(bench, None, "not played: only the transistor is classified", network, check.events_for, extract.EDGE)
+        bench = testbench.Bench(session, name, ports, corner, corner.header(), netlist.require(kit.ROOT))
+        checkpoint.run_point(bench, None, "not played: only the transistor is classified", network, checkpoint.events_for, testbench.EDGE)
     finally:
         metrics.well_posed = judge
         (folder / "ngspice.log").write_text(session.log())
@@ -39,11 +39,11 @@ def main(argv=None):
     options.add_argument("-j", "--jobs", type=int, default=2)
     options = options.parse_args(argv)
     started = time.time()
-    networks = check.networks()
-    arguments = [(pad, corner, str(path)) for pad in options.pad or kit.BUILT for corner in kit.corners() for path in networks]
+    gate = networks.networks()
+    arguments = [(pad, corner, str(path)) for pad in options.pad or kit.BUILT for corner in kit.corners() for path in gate]
     outcomes = cli.gather_jobs(classify_job, arguments, max(1, options.jobs), lambda pad, corner, network: f"{pad} at {corner} on {Path(network).stem}")
     failed = [(each, outcome) for each, outcome in zip(arguments, outcomes) if isinstance(outcome, Exception)]
-    print(f"well-posed points of {len(networks)} gate networks for rise, fall and duty cycle, at each crossing limit")
+    print(f"well-posed points of {len(gate)} gate networks for rise, fall and duty cycle, at each crossing limit")
     print(f"{'pad':22s} {'corner':6s} " + " ".join(f"{f'{limit:.0%} limit':>14s}" for limit in LIMITS))
     for pad in options.pad or kit.BUILT:
         for corner in kit.corners():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from iscorr import check, extract, kit, netlist, playback  # noqa: E402
+from iscorr import check, checkpoint, kit, netlist, playback, testbench  # noqa: E402
 from iscorr.spice import Session  # noqa: E402
 
 SLOPE = 1e5
@@ -39,21 +39,21 @@ def main():
     name, ports = kit.built_pad(options.pad)
     scratch = Path(tempfile.mkdtemp(prefix="line_breakpoints_"))
     session = Session(scratch / "run", "", scratch)
-    bench = extract.Bench(session, name, ports, corner, corner.header(), netlist.require(Path(".")))
+    bench = testbench.Bench(session, name, ports, corner, corner.header(), netlist.require(Path(".")))
     source = Path(options.net)
     controlled = scratch / source.name
     controlled.write_text(line_control(source.read_text(), options.slope))
 
     half, step = options.half * 1e-9, options.step * 1e-9
-    events = check.events_for(half)
-    stop = check.FIRST_EDGE + 2.5 * half
+    events = checkpoint.events_for(half)
+    stop = checkpoint.FIRST_EDGE + 2.5 * half
     print(f"{name} at {corner.name} on {source.stem}, half period {options.half:g} ns, maximum step {options.step:g} ns")
     for label, path in (("lines as written", source), (f"ABS={options.slope:g} on each line", controlled)):
         found = bench.run("playback_transistor.sp", [f"tran {step / 10:.4g} {stop:.6g} 0 {step:.4g}"], ["time", "probe"], label,
                           network=source.stem, network_file=path.resolve(), ports=" ".join(ports), enable="",
-                          stimulus=playback.stimulus(events, corner.vdd, extract.EDGE, stop))
+                          stimulus=playback.stimulus(events, corner.vdd, testbench.EDGE, stop))
         record = session.analyses[-1]
-        windows = check.metrics.windows(found["time"], found["probe"], check.FIRST_EDGE, half)
+        windows = check.metrics.windows(found["time"], found["probe"], checkpoint.FIRST_EDGE, half)
         measured = check.metrics.measure(found["time"], found["probe"], windows)
         print(f"  {label:24s} {record['points']:7d} time points, {record['seconds']:6.2f} s, rise {measured.rise * 1e9:.4f} ns, "
               f"fall {measured.fall * 1e9:.4f} ns")

@@ -15,7 +15,7 @@ import output_stage_fit as study  # noqa: E402
 import rise_bias as bias  # noqa: E402
 import termination_study as terminations  # noqa: E402
 
-from iscorr import IscorrError, check, extract, kit, netlist, pending, playback  # noqa: E402
+from iscorr import IscorrError, check, checkpoint, kit, netlist, pending, playback, testbench  # noqa: E402
 from iscorr.spice import Session, SimulationError, stop_reason  # noqa: E402
 
 SCRIPT = "miss_cause"
@@ -25,7 +25,7 @@ WORKERS = 3
 OUTPUT = study.STUDY / f"{SCRIPT}.json"
 # The stage alone must give the pad's edge time within the convergence rule of the check's transistor reference,
 # since the reference does not resolve a smaller difference.
-VALIDATION_LIMIT = check.REFERENCE_TIMING * 100
+VALIDATION_LIMIT = checkpoint.REFERENCE_TIMING * 100
 # The output stage alone stops with 'Timestep too small' in quiet stretches far more often than the pad, at fast
 # on load_47r_10p at every step from 3.72 ps down to 1.30 ps in steps of 0.9. Its runs may therefore nudge the step
 # 15 times, where the check allows the pad 3.
@@ -140,7 +140,7 @@ def figure(record, what, *keys):
 
 def split(metric, row, stage, limit=VALIDATION_LIMIT):
     """The row's error, its two-table part and the rest, or the reason the split cannot be trusted."""
-    key = check.ERROR_KEYS[metric]
+    key = checkpoint.ERROR_KEYS[metric]
     found = {"row": figure(row, "the pad", "errors", key)}
     if row.get("failure") or not math.isfinite(found["row"]):
         return found | {"reason": f"the model as written cannot be measured here ({row.get('failure') or 'no value'})"}
@@ -198,25 +198,25 @@ def cause_text(point, splits, commit):
 def nudged(work, step, count=None):
     """(work(step), step) at the step, or at a step nudged down where the run stops or is halted, as the check does,
     at most count times."""
-    count = check.NUDGES if count is None else count
+    count = checkpoint.NUDGES if count is None else count
     for nudge in range(count + 1):
         try:
             return work(step), step
         except SimulationError as error:
             if stop_reason(error) is None or nudge == count:
                 raise
-            step *= check.NUDGE
+            step *= checkpoint.NUDGE
 
 
 @contextlib.contextmanager
 def stage_nudges(count=STAGE_NUDGES):
     """run_point inside may nudge its step count times."""
-    saved = check.NUDGES
-    check.NUDGES = count
+    saved = checkpoint.NUDGES
+    checkpoint.NUDGES = count
     try:
         yield
     finally:
-        check.NUDGES = saved
+        checkpoint.NUDGES = saved
 
 
 def cause_job(pad, corner_name, network, ibis_folder, output):
@@ -231,11 +231,11 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
     part = "the set-up"
     try:
         path = network_file(network)
-        bench = extract.Bench(session, pad, ports, corner, corner.header(), netlist.require(kit.ROOT))
+        bench = testbench.Bench(session, pad, ports, corner, corner.header(), netlist.require(kit.ROOT))
         ibis, model = terminations.model_file(Path(ibis_folder), pad, corner.column)
 
         def measure_all():
-            return {other.column: extract.Bench(session, pad, ports, other, other.header(), bench.netlist).ccomp_ramp()
+            return {other.column: testbench.Bench(session, pad, ports, other, other.header(), bench.netlist).ccomp_ramp()
                     for other in kit.corners().values()}
 
         col, solved, heading = check.corner_model(bench, model, measure_all)
@@ -243,7 +243,7 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
 
         # the row's error
         part = "the pad on this network"
-        row = check.run_point(bench, col, solved, path, check.events_for, extract.EDGE)
+        row = checkpoint.run_point(bench, col, solved, path, checkpoint.events_for, testbench.EDGE)
         result["row"] = record(row)
 
         # gates on this network
@@ -274,8 +274,8 @@ def cause_job(pad, corner_name, network, ibis_folder, output):
         stage_bench = bias.StageBench(bench, stage, segments)
         try:
             with stage_nudges():
-                staged = check.run_point(stage_bench, stage_column, stage_solved, path, stage_bench.events_for, extract.EDGE)
-        except check.TransistorFailure as error:
+                staged = checkpoint.run_point(stage_bench, stage_column, stage_solved, path, stage_bench.events_for, testbench.EDGE)
+        except checkpoint.TransistorFailure as error:
             # run_point names the stage's waveform after the transistor pad that it stands in for
             raise CauseError(f"the output stage alone, driven by the recorded gates, {str(error).split('the transistor waveform ', 1)[-1]}") from None
         result["stage"] = record(staged)
@@ -307,7 +307,7 @@ def splits_of(points, results):
             found[point] = split(point.metric, result["row"], result["stage"])
         else:
             row = result.get("row")
-            found[point] = {"row": row["errors"][check.ERROR_KEYS[point.metric]] if row else math.nan, "reason": result["failed"]}
+            found[point] = {"row": row["errors"][checkpoint.ERROR_KEYS[point.metric]] if row else math.nan, "reason": result["failed"]}
     return found
 
 

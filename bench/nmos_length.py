@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import output_stage_fit as study
 
-from iscorr import check, extract, kit, netlist
+from iscorr import checkpoint, kit, netlist, testbench
 
 PAD = "sg13g2_IOPadOut4mA"
 PATCH = study.ROOT / "tests" / "faults" / "nmos_length.patch"
@@ -37,14 +37,14 @@ def pad_job(label, cells, corner_name):
     corner = kit.corner(corner_name)
     name, ports = kit.built_pad(PAD)
     session, folder = study.session("nmos_length", f"{name}_{label}", corner_name)
-    bench = extract.Bench(session, name, ports, corner, corner.header(), Path(cells))
+    bench = testbench.Bench(session, name, ports, corner, corner.header(), Path(cells))
     try:
         low, off = bench.iv_points("low", PAD_VOLTAGES), bench.iv_points("off", PAD_VOLTAGES)
         result = {"label": label, "corner": corner_name, "pulldown_a": dict(zip(map(str, PAD_VOLTAGES), np.abs(low["pad"] - off["pad"]).tolist())),
                   "fall_s": {}, "step_s": {}}
         for network in NETWORKS:
             path = study.ROOT / "tests" / "cases" / f"{network}.cir"
-            point = check.run_point(bench, None, "no model in this study", path, check.events_for, extract.EDGE)
+            point = checkpoint.run_point(bench, None, "no model in this study", path, checkpoint.events_for, testbench.EDGE)
             result["fall_s"][network], result["step_s"][network] = point.transistor.fall, point.step
         return result
     finally:

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from iscorr import IscorrError, cli, extract, kit, netlist, tables
+from iscorr import IscorrError, cli, kit, netlist, tables, testbench
 from iscorr.ibis import parser
 
 PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA")
@@ -169,7 +169,7 @@ def bench_for(script, pad, corner_name):
     name, ports = kit.built_pad(pad)
     cells = netlist.require(ROOT)
     spice, folder = session(script, name, corner_name)
-    return extract.Bench(spice, name, ports, corner, corner.header(), cells), folder
+    return testbench.Bench(spice, name, ports, corner, corner.header(), cells), folder
 
 
 def fixture_voltage(bench, fixture):
@@ -183,15 +183,15 @@ def fixture_gates(bench, nodes, edge, fixture, step=GATE_STEP, stop=GATE_STOP):
     first, second = (0, vdd) if edge == "rising" else (vdd, 0)
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
     names = [f"xpad.{node}" for node in nodes]
-    for _ in range(extract.VT_DOUBLINGS + 1):
-        commands = [f"alter vfixture dc={v_fixture:.6g}", f"alter @vc2p[pulse] = [ {first:.6g} {second:.6g} 0 {extract.EDGE:.6g} {extract.EDGE:.6g} 1 2 ]",
+    for _ in range(testbench.VT_DOUBLINGS + 1):
+        commands = [f"alter vfixture dc={v_fixture:.6g}", f"alter @vc2p[pulse] = [ {first:.6g} {second:.6g} 0 {testbench.EDGE:.6g} {testbench.EDGE:.6g} 1 2 ]",
                     f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
         vectors = bench.run("study_vt_gates.sp", commands, ["time", "pad", *names], f"{edge} into {v_fixture:g} V with gates",
-                            ports=" ".join(bench.ports), edge=f"{extract.EDGE:.6g}", enable=enable, r_fixture=f"{bench.r_fixture:g}",
+                            ports=" ".join(bench.ports), edge=f"{testbench.EDGE:.6g}", enable=enable, r_fixture=f"{bench.r_fixture:g}",
                             ngate=nodes[0], pgate=nodes[1])
         t, pad = vectors["time"], vectors["pad"]
         swing = abs(pad[-1] - pad[0])
-        if swing > 0 and np.ptp(pad[t >= 0.75 * stop]) <= extract.VT_SETTLED * swing:
+        if swing > 0 and np.ptp(pad[t >= 0.75 * stop]) <= testbench.VT_SETTLED * swing:
             return {"t": t, "pad": pad, "ngate": vectors[names[0]], "pgate": vectors[names[1]]}
         stop *= 2
     raise IscorrError(f"{bench.what('study_vt_gates.sp', edge)}: the pad had not settled after {stop / 2:.3g} s")

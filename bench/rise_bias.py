@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import output_stage_fit as study
 
-from iscorr import IscorrError, check, extract, playback, tables
+from iscorr import IscorrError, checkpoint, extract, playback, tables, testbench
 
 PAD = "sg13g2_IOPadOut16mA"
 CORNER = "typ"
@@ -32,7 +32,7 @@ def network_path(name):
 
 
 def events_for(half):
-    return [(check.FIRST_EDGE, "rising"), (check.FIRST_EDGE + half, "falling"), (check.FIRST_EDGE + 2 * half, "rising")]
+    return [(checkpoint.FIRST_EDGE, "rising"), (checkpoint.FIRST_EDGE + half, "falling"), (checkpoint.FIRST_EDGE + 2 * half, "rising")]
 
 
 def gate_crossings(t, wave, start, stop):
@@ -43,17 +43,17 @@ def gate_crossings(t, wave, start, stop):
     return found | {"pad 50%": study.crossing(t, wave["pad"], 0.5, start, stop) - start}
 
 
-def network_gates(bench, nodes, name, half=check.FIRST_HALF, step=study.GATE_STEP, path=None):
+def network_gates(bench, nodes, name, half=checkpoint.FIRST_HALF, step=study.GATE_STEP, path=None):
     """Probe, pad and gate waveforms over the first two edges; path defaults to the gate network of that name."""
     events = events_for(half)[:2]
-    stop = check.FIRST_EDGE + 2 * half
+    stop = checkpoint.FIRST_EDGE + 2 * half
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
     names = [f"xpad.{node}" for node in nodes]
     # A print step of a tenth of a 2.5 ps maximum step, as the check would take, stopped heavy_load with 'Timestep
     # too small' at 0.8 ns, so both steps are the same here.
     vectors = bench.run("study_network_gates.sp", [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"], ["time", "probe", "pad", *names],
                         f"gates on {name}", network=name, network_file=Path(path or network_path(name)).resolve(),
-                        stimulus=playback.stimulus(events, bench.corner.vdd, extract.EDGE, stop), enable=enable,
+                        stimulus=playback.stimulus(events, bench.corner.vdd, testbench.EDGE, stop), enable=enable,
                         ports=" ".join(bench.ports), ngate=nodes[0], pgate=nodes[1])
     wave = {"t": vectors["time"], "probe": vectors["probe"], "pad": vectors["pad"], "ngate": vectors[names[0]], "pgate": vectors[names[1]]}
     return wave, events, stop
@@ -75,7 +75,7 @@ def points(bench, col, names, events=events_for):
     found = []
     for name in names:
         try:
-            found.append(summary(check.run_point(bench, col, solved, network_path(name), events, extract.EDGE)))
+            found.append(summary(checkpoint.run_point(bench, col, solved, network_path(name), events, testbench.EDGE)))
         except IscorrError as error:
             found.append({"network": name, "failed": str(error)})
     return found
@@ -84,13 +84,13 @@ def points(bench, col, names, events=events_for):
 @contextlib.contextmanager
 def halved_step():
     """The check's maximum step halved, both its cap and its share of the line delay, for the runs inside."""
-    cap, delay = check.MAX_STEP, playback.line_delay
-    check.MAX_STEP = cap / 2
+    cap, delay = checkpoint.MAX_STEP, playback.line_delay
+    checkpoint.MAX_STEP = cap / 2
     playback.line_delay = lambda text: None if delay(text) is None else delay(text) / 2
     try:
         yield
     finally:
-        check.MAX_STEP, playback.line_delay = cap, delay
+        checkpoint.MAX_STEP, playback.line_delay = cap, delay
 
 
 def column_of(iv, waves, c_comp, vcc, r_fixture):
@@ -105,7 +105,7 @@ def column_of(iv, waves, c_comp, vcc, r_fixture):
 def thinned_iv(grid, curves, must):
     found = {}
     for name, curve in curves.items():
-        chosen, _ = tables.place_iv(grid, [curve], 100, extract.IV_TOLERANCE, must)
+        chosen, _ = tables.place_iv(grid, [curve], 100, testbench.IV_TOLERANCE, must)
         found[name] = (grid[chosen], curve[chosen])
     return found
 
@@ -113,7 +113,7 @@ def thinned_iv(grid, curves, must):
 def thinned_vt(waves):
     found = {}
     for key, (t, v) in waves.items():
-        chosen, _ = tables.place_vt(t, [v], 1000, extract.VT_TOLERANCE)
+        chosen, _ = tables.place_vt(t, [v], 1000, testbench.VT_TOLERANCE)
         found[key] = (t[chosen], v[chosen])
     return found
 
@@ -139,7 +139,7 @@ def fresh_tables(bench):
     for edge, fixture in FIXTURES:
         found = bench.waveform(edge, study.fixture_voltage(bench, fixture))
         waves[(edge, fixture)] = (np.asarray(found[0], dtype=float), np.asarray(found[1], dtype=float))
-        steps[f"{edge} {fixture}"] = float(found[2]) if len(found) > 2 else extract.VT_STEP
+        steps[f"{edge} {fixture}"] = float(found[2]) if len(found) > 2 else testbench.VT_STEP
     return grid, curves, waves, steps
 
 
@@ -203,14 +203,14 @@ class StageBench:
 
 def stage_fixture(bench, stage, segments, edge, fixture, step=study.GATE_STEP, stop=study.GATE_STOP):
     """The output stage alone into an extraction fixture, its gates driven by the recorded edge from t = 0."""
-    for _ in range(extract.VT_DOUBLINGS + 1):
+    for _ in range(testbench.VT_DOUBLINGS + 1):
         ngate, pgate = gate_pwl(segments, [(0.0, edge)], stop)
         vectors = bench.run("study_stage_vt.sp", [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"], ["time", "pad"], f"stage {edge} into {fixture}",
                             stage=stage, stage_name=study.stage_name(bench.pad), ngate=ngate, pgate=pgate,
                             r_fixture=f"{bench.r_fixture:g}", v_fixture=f"{study.fixture_voltage(bench, fixture):.6g}")
         t, v = vectors["time"], vectors["pad"]
         swing = abs(v[-1] - v[0])
-        if swing > 0 and np.ptp(v[t >= 0.75 * stop]) <= extract.VT_SETTLED * swing:
+        if swing > 0 and np.ptp(v[t >= 0.75 * stop]) <= testbench.VT_SETTLED * swing:
             return t, v
         stop *= 2
     raise IscorrError(f"{bench.what('study_stage_vt.sp', edge)}: the stage had not settled after {stop / 2:.3g} s")
@@ -290,11 +290,11 @@ def stage_part(bench, stage, iv_full, c_comp, fixture_waves, network_waves, resu
         if name not in network_waves:
             found.append({"network": name, "failed": f"the gates on {name} were not recorded"})
             continue
-        network_bench = StageBench(bench, stage, segments_of(*network_waves[name], check.FIRST_HALF)[0])
+        network_bench = StageBench(bench, stage, segments_of(*network_waves[name], checkpoint.FIRST_HALF)[0])
         found += points(network_bench, pad_column, [name], network_bench.events_for)
 
     wave, events = network_waves[DRIVE_NETWORK]
-    segments, result["stage"]["gate_pwl_error"] = segments_of(wave, events, check.FIRST_HALF)
+    segments, result["stage"]["gate_pwl_error"] = segments_of(wave, events, checkpoint.FIRST_HALF)
     stage_bench = StageBench(bench, stage, segments)
     own = {key: stage_fixture(bench, stage, segments, *key) for key in FIXTURES}
     errors["stage, own fixtures"] = points(stage_bench, column_of(iv_full, own, c_comp, corner.iovdd, bench.r_fixture),

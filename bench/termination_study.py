@@ -12,7 +12,7 @@ import numpy as np
 # the project root, because an editable install may point at another checkout
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from iscorr import IscorrError, check, extract, kit, metrics, netlist, playback, tables  # noqa: E402
+from iscorr import IscorrError, check, checkpoint, kit, metrics, netlist, networks, playback, tables, testbench  # noqa: E402
 from iscorr.ibis import parser  # noqa: E402
 from iscorr.spice import Session  # noqa: E402
 
@@ -40,7 +40,7 @@ RERUNS = ((4, RELTOL), (8, RELTOL), (4, None), (1, RELTOL))
 VT_STEP_SHARE = 4
 
 # fixtures as (ohm, share of iovdd)
-STANDARD = ((extract.R_FIXTURE, 0.0), (extract.R_FIXTURE, 1.0))
+STANDARD = ((testbench.R_FIXTURE, 0.0), (testbench.R_FIXTURE, 1.0))
 PAIRS = {
     "150 ohm to 0 V and iovdd": ((150.0, 0.0), (150.0, 1.0)),
     "25 ohm to 0 V and iovdd": ((25.0, 0.0), (25.0, 1.0)),
@@ -71,7 +71,7 @@ def study_point(text):
     path = Path(network)
     if not path.suffix:
         path = TERMINATIONS / f"{network}.cir"
-    check.read_network(path)
+    networks.read_network(path)
     return StudyPoint(pad, corner, path.resolve())
 
 
@@ -151,17 +151,17 @@ def swing_share(first, second):
 
 
 def events_for(half):
-    return [(check.FIRST_EDGE, "rising"), (check.FIRST_EDGE + half, "falling"), (check.FIRST_EDGE + 2 * half, "rising")]
+    return [(checkpoint.FIRST_EDGE, "rising"), (checkpoint.FIRST_EDGE + half, "falling"), (checkpoint.FIRST_EDGE + 2 * half, "rising")]
 
 
 def transistor_wave(bench, point, half, step):
     """The transistor deck of run_point at a given half period and maximum step."""
     events = events_for(half)
-    stop = check.FIRST_EDGE + 2.5 * half
+    stop = checkpoint.FIRST_EDGE + 2.5 * half
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
     vectors = bench.run("playback_transistor.sp", [f"tran {step / 10:.4g} {stop:.6g} 0 {step:.4g}"], ["time", "probe"],
                         f"on {point.network.stem} at step {step * 1e12:.4g} ps", network=point.network.stem,
-                        network_file=point.network, stimulus=playback.stimulus(events, bench.corner.vdd, extract.EDGE, stop),
+                        network_file=point.network, stimulus=playback.stimulus(events, bench.corner.vdd, testbench.EDGE, stop),
                         enable=enable, ports=" ".join(bench.ports))
     return vectors["time"], vectors["probe"]
 
@@ -169,7 +169,7 @@ def transistor_wave(bench, point, half, step):
 def model_wave(bench, col, point, half, step, reltol=None):
     """The model deck of run_point; the deck has no header, so a reltol follows the behavioural subcircuit."""
     events = events_for(half)
-    stop = check.FIRST_EDGE + 2.5 * half
+    stop = checkpoint.FIRST_EDGE + 2.5 * half
     solved, _ = playback.switching(col)
     ku, kd = playback.coefficients(solved, events, stop)
     behavioural = playback.subcircuit(col) + (f"\n.option reltol={reltol:g}" if reltol else "")
@@ -186,17 +186,17 @@ def vt_wave(bench, edge, v_fixture, stop, step):
     first, second = (0, vdd) if edge == "rising" else (vdd, 0)
     enable = "vc2p_en c2p_en 0 {vdd}" if "c2p_en" in bench.ports else ""
     commands = [f"alter vfixture dc={v_fixture:.6g}",
-                f"alter @vc2p[pulse] = [ {first:.6g} {second:.6g} 0 {extract.EDGE:.6g} {extract.EDGE:.6g} 1 2 ]",
+                f"alter @vc2p[pulse] = [ {first:.6g} {second:.6g} 0 {testbench.EDGE:.6g} {testbench.EDGE:.6g} 1 2 ]",
                 f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"]
     vectors = bench.run("vt.sp", commands, ["time", "pad"], f"{edge} into {v_fixture:g} V at step {step * 1e12:.4g} ps",
-                        ports=" ".join(bench.ports), edge=f"{extract.EDGE:.6g}", enable=enable, r_fixture=f"{bench.r_fixture:g}")
+                        ports=" ".join(bench.ports), edge=f"{testbench.EDGE:.6g}", enable=enable, r_fixture=f"{bench.r_fixture:g}")
     return vectors["time"], vectors["pad"]
 
 
 def fixture_wave(bench, edge, v_fixture):
     """(t, v, step) of Bench.waveform, which returns (t, v) or, once it converges its step, a VtWaveform."""
     wave = bench.waveform(edge, v_fixture)
-    return np.asarray(wave[0]), np.asarray(wave[1]), float(getattr(wave, "step", extract.VT_STEP))
+    return np.asarray(wave[0]), np.asarray(wave[1]), float(getattr(wave, "step", testbench.VT_STEP))
 
 
 def with_reltol(bench, reltol=RELTOL):
@@ -208,12 +208,12 @@ def with_reltol(bench, reltol=RELTOL):
 
 
 def errors_of(point):
-    return {key: point.errors[key] for key in check.ERROR_KEYS.values()}
+    return {key: point.errors[key] for key in checkpoint.ERROR_KEYS.values()}
 
 
 def played(bench, col, point):
     solved, _ = playback.switching(col)
-    found = check.run_point(bench, col, solved, point.network, events_for, extract.EDGE)
+    found = checkpoint.run_point(bench, col, solved, point.network, events_for, testbench.EDGE)
     if found.failure:
         raise StudyError(found.failure)
     return found
@@ -255,11 +255,11 @@ def study_job(point, ibis_folder, fixtures, output):
     result = {"pad": point.pad, "corner": point.corner, "network": point.network.stem, "network_file": str(point.network)}
     started = time.time()
     try:
-        bench = extract.Bench(session, point.pad, ports, corner, corner.header(), netlist.require(kit.ROOT))
+        bench = testbench.Bench(session, point.pad, ports, corner, corner.header(), netlist.require(kit.ROOT))
         path, model = model_file(Path(ibis_folder), point.pad, corner.column)
 
         def measure_all():
-            return {other.column: extract.Bench(session, point.pad, ports, other, other.header(), bench.netlist).ccomp_ramp()
+            return {other.column: testbench.Bench(session, point.pad, ports, other, other.header(), bench.netlist).ccomp_ramp()
                     for other in kit.corners().values()}
 
         c_comp, pairing = check.ccomp_for_corner(model, corner.column, measure_all)
@@ -272,7 +272,7 @@ def study_job(point, ibis_folder, fixtures, output):
                              "transistor": dataclasses.asdict(base.transistor), "model": dataclasses.asdict(base.model),
                              "ill_posed": {key: value for key, value in base.ill_posed.items() if value}}
         limit = bounds()
-        result["misses"] = [metric for metric, key in check.ERROR_KEYS.items() if abs(base.errors[key]) > limit[metric]]
+        result["misses"] = [metric for metric, key in checkpoint.ERROR_KEYS.items() if abs(base.errors[key]) > limit[metric]]
 
         # studies
         part(result, "converged", lambda: converged_reference(bench, col, point, base))
@@ -294,7 +294,7 @@ def study_job(point, ibis_folder, fixtures, output):
 def converged_reference(bench, col, point, base):
     """(a) The transistor deck again at a smaller maximum step or a tighter reltol, and the model deck beside it."""
     t, v = transistor_wave(bench, point, base.half, base.step)
-    windows = metrics.windows(t, v, check.FIRST_EDGE, base.half)
+    windows = metrics.windows(t, v, checkpoint.FIRST_EDGE, base.half)
     if metrics.measure(t, v, windows) != base.transistor:
         raise StudyError("the study's copy of the transistor deck does not reproduce the reference of run_point")
     if metrics.measure(*model_wave(bench, col, point, base.half, base.step), windows) != base.model:
@@ -303,7 +303,7 @@ def converged_reference(bench, col, point, base):
     def rerun(share, reltol):
         step = base.step / share
         t, v = transistor_wave(with_reltol(bench, reltol), point, base.half, step)
-        windows = metrics.windows(t, v, check.FIRST_EDGE, base.half)
+        windows = metrics.windows(t, v, checkpoint.FIRST_EDGE, base.half)
         found = metrics.measure(t, v, windows)
         moves = {name: move_pct(getattr(found, name), getattr(base.transistor, name)) for name in TIMING}
         moves |= {f"{name}_mv": (getattr(found, name) - getattr(base.transistor, name)) * 1e3 for name in ("high", "low")}
@@ -327,12 +327,12 @@ def rerun_name(share, reltol):
 def finer_tables(bench, col, point, model, base, sources):
     """(d) The point played back with V-t tables rebuilt from fresh 50 ohm fixture runs at several resolutions.
 
-    coarse holds runs at extract.VT_STEP, from which the current files were written, extraction the runs of
+    coarse holds runs at testbench.VT_STEP, from which the current files were written, extraction the runs of
     Bench.waveform as it stands, and converged runs at a quarter of that step with the tighter reltol."""
     iovdd = bench.corner.iovdd
     for edge in EDGES:
         for wave, share in zip(getattr(model, edge), RAILS):
-            if wave.r_fixture != extract.R_FIXTURE or abs(wave.fixture_voltage(bench.corner.column) - share * iovdd) > 1e-9:
+            if wave.r_fixture != testbench.R_FIXTURE or abs(wave.fixture_voltage(bench.corner.column) - share * iovdd) > 1e-9:
                 raise StudyError(f"the written {edge} waveforms are not the standard pair of 50 ohm to 0 V and iovdd")
 
     # fixture runs
@@ -345,7 +345,7 @@ def finer_tables(bench, col, point, model, base, sources):
             if not all(map(np.array_equal, vt_wave(bench, edge, share * iovdd, t[-1], step), (t, v))):
                 raise StudyError("the study's copy of the V-t deck does not reproduce Bench.waveform")
             sources["extraction"][edge, share] = (t, v)
-            sources["coarse"][edge, share] = vt_wave(bench, edge, share * iovdd, t[-1], extract.VT_STEP)
+            sources["coarse"][edge, share] = vt_wave(bench, edge, share * iovdd, t[-1], testbench.VT_STEP)
             sources["converged"][edge, share] = vt_wave(with_reltol(bench), edge, share * iovdd, t[-1], step / VT_STEP_SHARE)
             steps[f"{edge}_{share:g}"] = {"extraction": step, "converged": step / VT_STEP_SHARE}
 
@@ -361,7 +361,7 @@ def finer_tables(bench, col, point, model, base, sources):
         for edge in EDGES:
             for share in RAILS:
                 t_table, v_table, error = thin(*sources[source][edge, share], max_points, tolerance)
-                waves[edge].append((extract.R_FIXTURE, share * iovdd, 0.0, t_table, v_table))
+                waves[edge].append((testbench.R_FIXTURE, share * iovdd, 0.0, t_table, v_table))
                 made[f"{edge}_{share:g}"] = {"points": len(t_table), "error_pct": error}
         found = played(bench, dataclasses.replace(col, rising=waves["rising"], falling=waves["falling"]), point)
         if (found.half, found.step, found.transistor) != (base.half, base.step, base.transistor):
@@ -369,13 +369,13 @@ def finer_tables(bench, col, point, model, base, sources):
         return {"source": source, "max_points": max_points, "tolerance_pct": tolerance * 100, "tables": made, "errors": errors_of(found)}
 
     # rebuilt tables
-    plan = {"coarse": ("coarse", THINNED_POINTS, extract.VT_TOLERANCE),
-            "coarse_tighter": ("coarse", THINNED_POINTS, extract.VT_TOLERANCE / TOLERANCE_SHARE)}
-    if any(entry["extraction"] != extract.VT_STEP for entry in steps.values()):
-        plan |= {"extraction": ("extraction", THINNED_POINTS, extract.VT_TOLERANCE),
-                 "extraction_tighter": ("extraction", THINNED_POINTS, extract.VT_TOLERANCE / TOLERANCE_SHARE)}
+    plan = {"coarse": ("coarse", THINNED_POINTS, testbench.VT_TOLERANCE),
+            "coarse_tighter": ("coarse", THINNED_POINTS, testbench.VT_TOLERANCE / TOLERANCE_SHARE)}
+    if any(entry["extraction"] != testbench.VT_STEP for entry in steps.values()):
+        plan |= {"extraction": ("extraction", THINNED_POINTS, testbench.VT_TOLERANCE),
+                 "extraction_tighter": ("extraction", THINNED_POINTS, testbench.VT_TOLERANCE / TOLERANCE_SHARE)}
     plan["converged_thinned"] = ("converged", THINNED_POINTS, THINNING_TOLERANCE)
-    found = {"steps": steps, "coarse_step": extract.VT_STEP, "table_distance_pct": distances, "run_moves_pct": moves,
+    found = {"steps": steps, "coarse_step": testbench.VT_STEP, "table_distance_pct": distances, "run_moves_pct": moves,
              "variants": {"written": {"errors": errors_of(base), "tables": {
                  f"{edge}_{share:g}": {"points": len(wave[3])} for edge in EDGES for wave, share in zip(getattr(col, edge), RAILS)}}}}
     for name, arguments in plan.items():
@@ -391,7 +391,7 @@ def fixture_pairs(bench, col, standard):
     for edge in EDGES:
         waves = {}
         for ohms, share in fixtures:
-            if ohms == extract.R_FIXTURE and (edge, share) in standard:
+            if ohms == testbench.R_FIXTURE and (edge, share) in standard:
                 t, v = standard[edge, share]
             else:
                 t, v, _ = fixture_wave(dataclasses.replace(bench, r_fixture=ohms), edge, share * iovdd)
@@ -427,7 +427,7 @@ def variant_label(name, entry):
         return "written file"
     source = entry.get("source") or name.removesuffix("_tighter").removesuffix("_thinned")
     if source == "coarse":
-        step = f"{1e12 * extract.VT_STEP:g} ps runs"
+        step = f"{1e12 * testbench.VT_STEP:g} ps runs"
     elif source == "extraction":
         step = "runs of Bench.waveform"
     else:
@@ -526,9 +526,9 @@ def report(results, seconds, workers, stream):
         steps = ", ".join(f"{step * 1e12:g} ps" for step in sorted({value["extraction"] for value in entry["steps"].values()}))
         moves = {name: max(value[name] for value in entry["run_moves_pct"].values()) for name in ("coarse", "extraction")}
         distances = {name: max(value[name] for value in entry["table_distance_pct"].values()) for name in ("coarse", "extraction")}
-        write(f"  {'':44s} runs less the {VT_STEP_SHARE}x finer runs: {extract.VT_STEP * 1e12:g} ps runs {moves['coarse']:.3f} %, "
+        write(f"  {'':44s} runs less the {VT_STEP_SHARE}x finer runs: {testbench.VT_STEP * 1e12:g} ps runs {moves['coarse']:.3f} %, "
               f"runs of Bench.waveform ({steps}) {moves['extraction']:.3f} % of the swing\n")
-        write(f"  {'':44s} written tables less the runs: {extract.VT_STEP * 1e12:g} ps runs {distances['coarse']:.3f} %, "
+        write(f"  {'':44s} written tables less the runs: {testbench.VT_STEP * 1e12:g} ps runs {distances['coarse']:.3f} %, "
               f"runs of Bench.waveform {distances['extraction']:.3f} % of the swing\n")
 
     found = [(f"{result['pad']} {result['corner']} {result['network']}{' / ' + where if where else ''}", message)

@@ -10,9 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from iscorr import IscorrError, extract  # noqa: E402
+from iscorr import IscorrError, testbench  # noqa: E402
 from iscorr.ibis import model as ibis  # noqa: E402
 from iscorr.ibis import parser  # noqa: E402
+from iscorr.spice import SimulationError  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("check_cost", ROOT / "bench" / "check_cost.py")
 check_cost = importlib.util.module_from_spec(SPEC)
@@ -36,8 +37,8 @@ def vt_difference(before, after):
         if len(t) < 2 or len(t) != len(v) or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
             raise CompareError("a V-t column is empty, NA or of a length other than its time points")
     try:
-        return extract.movement(after, before)
-    except extract.SimulationError:
+        return testbench.movement(after, before)
+    except SimulationError:
         raise CompareError("the V-t column has no swing") from None
 
 
@@ -126,9 +127,9 @@ def main(arguments=None):
         parts = sorted(set(first) | set(second))
         print(f"{runs.parent.name} at {runs.name}: " + ", ".join(
             f"{part} {first.get(part, (0.0, 0))[0]:.2f} s to {second.get(part, (0.0, 0))[0]:.2f} s" for part in parts))
-    within = worst < extract.VT_TOLERANCE
+    within = worst < testbench.VT_TOLERANCE
     print(f"largest V-t difference {worst * 100:.4f} % of the swing, {'within' if within else 'not within'} "
-          f"{extract.VT_TOLERANCE * 100:g} %")
+          f"{testbench.VT_TOLERANCE * 100:g} %")
     return 0 if within else 1
 
 

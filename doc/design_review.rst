@@ -39,7 +39,7 @@ Findings of the design review of the plan
        late. Rise time, fall time and duty cycle still agree, so the rows named for this fault could not fail.
      - high
      - Fixed. The level windows start from the stimulus edges offset by the transistor's delay, and both decks share
-       them (``Windows`` in ``iscorr/metrics.py``, ``run_point`` in ``iscorr/check.py``). This ties the swap to the
+       them (``Windows`` in ``iscorr/metrics.py``, ``run_point`` in ``iscorr/checkpoint.py``). This ties the swap to the
        level rows.
      - The ``[[fault]]`` entries swapped_waveforms_high and swapped_waveforms_low in the signoff run at commit
        1b4868d. The swapped file misses Out4mA_high and Out4mA_low by 3600 mV at fast, iovdd at every corner.

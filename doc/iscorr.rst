@@ -70,11 +70,15 @@ module                        contents
 ``iscorr/netlist.py``         the working netlist, its stamp and the driver-off variants
 ``iscorr/spice.py``           the libngspice session through ctypes
 ``iscorr/cache.py``           the result cache
-``iscorr/extract.py``         I-V, V-t, ramp and C_comp measurements and the assembly of the model
+``iscorr/testbench.py``       the decks and the I-V, V-t and C_comp runs of one pad at one corner in one session
+``iscorr/extract.py``         the extraction job and the assembly of the model from its measurements
 ``iscorr/tables.py``          point placement and checked interpolation
 ``iscorr/ibis/``              data model, strict parser and writer
 ``iscorr/playback.py``        the behavioural subcircuit and its switching coefficients
-``iscorr/check.py``           check points, I-V midpoints, C_comp and the figures
+``iscorr/networks.py``        the network files of the gate and the study, and the specification's form
+``iscorr/checkpoint.py``      the runs of one check point, from the settling search to the model deck
+``iscorr/check.py``           the check job, I-V midpoints, C_comp, the figures, the verdicts and the report
+``iscorr/results.py``         the stored results under ``build/results/`` and their digests
 ``iscorr/metrics.py``         the five waveform metrics and the well-posed rule
 ``iscorr/pending.py``         the reading of ``signoff/pending`` for CI
 ``iscorr/hazard.py``          the measurement of the antenna diode workaround

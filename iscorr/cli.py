@@ -11,7 +11,7 @@ import time
 import traceback
 from pathlib import Path
 
-from . import IscorrError, check, extract, kit, netlist
+from . import IscorrError, check, extract, kit, netlist, networks, results, testbench
 
 NOT_BUILT = {"export": "iscorr-plan:commands:export", "report": "iscorr-plan:commands:report"}
 
@@ -156,11 +156,11 @@ def command_extract(options):
 
     netlist.ensure(root)
     started = time.time()
-    results = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs,
+    measured = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs,
                        extract_job_name)
     from .ibis import writer
 
-    model, report = extract.assemble(name, {result["corner"]: result for result in results}, {corner.name: corner for corner in corners},
+    model, report = extract.assemble(name, {result["corner"]: result for result in measured}, {corner.name: corner for corner in corners},
                                      options.fixture)
     left_out = kit.pending_reasons(name, "corners")
     missed = sorted(kit.corners()[corner].column for corner in left_out if corner in kit.corners())
@@ -185,7 +185,7 @@ def command_extract(options):
     results_folder.mkdir(parents=True, exist_ok=True)
     (results_folder / "extract.json").write_text(json.dumps(report, indent=1, default=float) + "\n")
     print(f"wrote {path} in {time.time() - started:.1f} s")
-    if options.fixture == extract.R_FIXTURE:
+    if options.fixture == testbench.R_FIXTURE:
         print(f"  R_fixture {options.fixture:g} ohm, the value that the manual's rule sets for every pad")
     else:
         print(f"  R_fixture {options.fixture:g} ohm, a trial value; judge it on networks outside the gate and the termination study")
@@ -206,7 +206,7 @@ def component(name, model, corners, missed, study):
     from . import check
     from .ibis import model as ibis
 
-    gate = len(check.networks())
+    gate = len(networks.networks())
     notes = [("Package left out. typ, min and max are the typ, slow and fast corners. C_comp is ordered by value over "
               "the columns that are written; [C Comp Corner] pairs it with the corners."),
              (f"Correlated by iscorr check on the {gate} networks of the specification's form, a series resistor, a lossless "
@@ -317,7 +317,7 @@ def command_check(options):
     _, ports = kit.pad(pad)
     for given in options.net or ():
         readable_file(given, "the network file")
-    paths = check.networks(options.net)
+    paths = networks.networks(options.net)
     setting = signoff_setting()
     readable_file(netlist.require(Path(".")), "the working netlist")
     for folder in ("runs", "results", "cache"):
@@ -355,7 +355,7 @@ def command_check(options):
     if options.net:
         needed = min(needed, len(paths))
     print(f"iscorr check of {path}{' (the kit spelling ' + options.file + ' names this file)' if renamed else ''}, model {model.name}")
-    study = [str(one) for one in check.study_networks()] if "study" in parts else []
+    study = [str(one) for one in networks.study_networks()] if "study" in parts else []
     tasks = []
     for corner in corners:
         if "tables" in parts:
@@ -375,7 +375,7 @@ def command_check(options):
         outcome = check.corner_result(mine)
         decision = check.verdict(outcome, bounds, needed) if {"tables", "playback"} & set(parts) else None
         check.report(outcome, sys.stdout, decision, bounds)
-        check.store(outcome, path, bounds, needed, given=given.get(corner.name), networks=options.net)
+        results.store(outcome, path, bounds, needed, given=given.get(corner.name), networks=options.net)
         if decision:
             states.append(decision[0])
         if setting:
@@ -410,7 +410,7 @@ def main(argv=None):
     one.add_argument("--pad", required=True)
     one.add_argument("--corner", default="typ,slow,fast")
     one.add_argument("-o", "--output", default="build/ibis")
-    one.add_argument("--fixture", type=float, default=extract.R_FIXTURE, help="R_fixture of the V-t tables in ohm")
+    one.add_argument("--fixture", type=float, default=testbench.R_FIXTURE, help="R_fixture of the V-t tables in ohm")
     one.add_argument("-j", "--jobs", type=int, default=jobs_default())
     two = commands.add_parser("check", help="check an IBIS file against the transistor pad")
     two.add_argument("file")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, kit, netlist
+from . import extract, kit, netlist, testbench
 
 PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA")
 VARIANTS = {"kit": None, "nbv dropped": "nbv", "tt dropped": "tt"}
@@ -26,9 +26,9 @@ def variant_netlist(drop, root="."):
 def _bench(pad, corner_name, variant, root):
     corner = kit.corner(corner_name)
     name, ports = kit.pad(pad)
-    session, _ = extract.session_for(f"hazard_{pad}_{variant.replace(' ', '_')}", corner_name, root)
+    session, _ = testbench.session_for(f"hazard_{pad}_{variant.replace(' ', '_')}", corner_name, root)
     path = Path(root) / "build" / "hazard" / f"sg13g2_io_{VARIANTS[variant] or 'kit'}.spi"
-    return extract.Bench(session, name, ports, corner, corner.header(), path.resolve())
+    return testbench.Bench(session, name, ports, corner, corner.header(), path.resolve())
 
 
 def clamp_job(pad, corner_name, variant, root="."):

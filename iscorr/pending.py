@@ -7,7 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import IscorrError, check, kit
+from . import IscorrError, check, checkpoint, kit
+from .results import file_digest, method_digest
 
 SPEC_ROW = re.compile(r"^[^:\s]+:spec(:|$)")
 CORNER_ROW = re.compile(r"iscorr-plan:corners:(\w+)/(\w+)")
@@ -70,9 +71,9 @@ def stored(pad, corner, path, root, parts=("study",)):
             data = json.loads(found.read_text())
         except (OSError, ValueError):
             return None
-        if not isinstance(data, dict) or data.get("file_sha256") != check.file_digest(path):
+        if not isinstance(data, dict) or data.get("file_sha256") != file_digest(path):
             return None
-        method = method or check.method_digest(root, corner)
+        method = method or method_digest(root, corner)
         if data.get("method_sha256") != method:
             return None
         # Both the tables and the playback store "verdict", so keep each part's apart: a merged one is the last part's.
@@ -154,7 +155,7 @@ def study_error(data, network, metric):
     point = next((point for point in data.get("study", []) if point["network"] == network), None)
     if point is None or metric not in UNITS:
         return None
-    return point["errors"][check.ERROR_KEYS[metric]]
+    return point["errors"][checkpoint.ERROR_KEYS[metric]]
 
 
 def stated(reason, metric=None):

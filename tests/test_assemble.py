@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from iscorr import extract, kit
+from iscorr import extract, kit, testbench
 
 NS = 1e-9
 FF = 1e-15
@@ -153,6 +153,6 @@ def test_assemble_reports_the_interpolation_error_of_each_vt_table():
                 errors[column] = placement_error(wave.table.x, wave.table.column(column), source["t"], source["v"]) * 100
             reported = report["waveforms"][f"{edge}_{fixture}"]["error_pct"]
             assert reported == pytest.approx(max(errors.values()), rel=1e-9, abs=0)
-            assert extract.VT_TOLERANCE * 50 < reported <= extract.VT_TOLERANCE * 100
+            assert testbench.VT_TOLERANCE * 50 < reported <= testbench.VT_TOLERANCE * 100
             worst_columns.add(max(errors, key=errors.get))
     assert len(worst_columns) > 1

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from iscorr import IscorrError, extract, kit, netlist
+from iscorr import IscorrError, kit, netlist, testbench
 from iscorr.spice import Session, SimulationError
 
 PAD = "test_pad"
@@ -35,7 +35,7 @@ def measure(root, method, cells, header):
     if cells is not None:
         path.write_text(cells)
     session = Session(root / "run", "", root)
-    return getattr(extract.Bench(session, PAD, PORTS, CORNER, header, path), method)()
+    return getattr(testbench.Bench(session, PAD, PORTS, CORNER, header, path), method)()
 
 
 # C_comp of a known capacitor
@@ -43,7 +43,7 @@ def measure(root, method, cells, header):
 @pytest.mark.parametrize("companion", COMPANIONS)
 def test_ccomp_ac_reads_the_capacitor(tmp_path, companion):
     bias, values = in_child(measure, tmp_path, "ccomp_ac", off_variant(COMPANIONS[companion]), HEADER)
-    np.testing.assert_allclose(bias, extract.CCOMP_FRACTIONS * CORNER.iovdd)
+    np.testing.assert_allclose(bias, testbench.CCOMP_FRACTIONS * CORNER.iovdd)
     assert values == pytest.approx(np.full(len(bias), CAPACITANCE), rel=0.01, abs=0)
 
 
@@ -87,36 +87,36 @@ class Settling:
 
 
 def settling_run(tmp_path, session):
-    return extract.Bench(session, PAD, PORTS, CORNER, "* no models\n", tmp_path / "cells.spi").waveform("rising", 0.0)
+    return testbench.Bench(session, PAD, PORTS, CORNER, "* no models\n", tmp_path / "cells.spi").waveform("rising", 0.0)
 
 
 def settling_stops(session):
     """Stop times of the runs at VT_STEP, which look for the settled pad."""
 
     # the fake's waveform does not change with the step, so one halving follows at the last stop time
-    assert session.steps[-1] == pytest.approx(extract.VT_STEP / 2, rel=1e-12, abs=0)
+    assert session.steps[-1] == pytest.approx(testbench.VT_STEP / 2, rel=1e-12, abs=0)
     assert session.stops[-1] == session.stops[-2]
-    return [stop for stop, step in zip(session.stops, session.steps) if step == extract.VT_STEP]
+    return [stop for stop, step in zip(session.stops, session.steps) if step == testbench.VT_STEP]
 
 
 def test_waveform_just_settled_is_kept(tmp_path):
-    session = Settling(0.999 * extract.VT_SETTLED)
+    session = Settling(0.999 * testbench.VT_SETTLED)
     wave = settling_run(tmp_path, session)
-    assert settling_stops(session) == [extract.VT_STOP]
-    assert wave.t[-1] == extract.VT_STOP
+    assert settling_stops(session) == [testbench.VT_STOP]
+    assert wave.t[-1] == testbench.VT_STOP
 
 
 def test_waveform_still_moving_runs_twice_as_long(tmp_path):
-    session = Settling(1.001 * extract.VT_SETTLED, settles=2 * extract.VT_STOP)
+    session = Settling(1.001 * testbench.VT_SETTLED, settles=2 * testbench.VT_STOP)
     wave = settling_run(tmp_path, session)
-    assert settling_stops(session) == pytest.approx([extract.VT_STOP, 2 * extract.VT_STOP], rel=1e-9, abs=0)
-    assert wave.t[-1] == pytest.approx(2 * extract.VT_STOP, rel=1e-9, abs=0)
+    assert settling_stops(session) == pytest.approx([testbench.VT_STOP, 2 * testbench.VT_STOP], rel=1e-9, abs=0)
+    assert wave.t[-1] == pytest.approx(2 * testbench.VT_STOP, rel=1e-9, abs=0)
 
 
 def test_waveform_never_settled_fails(tmp_path):
-    session = Settling(1.001 * extract.VT_SETTLED)
-    longest = extract.VT_STOP * 2 ** extract.VT_DOUBLINGS
+    session = Settling(1.001 * testbench.VT_SETTLED)
+    longest = testbench.VT_STOP * 2 ** testbench.VT_DOUBLINGS
     with pytest.raises(SimulationError, match=re.escape(f"had not settled after {longest:.3g} s")):
         settling_run(tmp_path, session)
-    assert session.stops == pytest.approx([extract.VT_STOP * 2 ** count for count in range(extract.VT_DOUBLINGS + 1)],
+    assert session.stops == pytest.approx([testbench.VT_STOP * 2 ** count for count in range(testbench.VT_DOUBLINGS + 1)],
                                           rel=1e-9, abs=0)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from iscorr import cache, extract, kit, netlist
+from iscorr import cache, kit, netlist, testbench
 from iscorr.spice import Session
 
 PAD = "sg13g2_IOPadOut16mA"
@@ -23,7 +23,7 @@ def typ_bench(session, root):
     cells.write_text(netlist.render())
     corner = kit.corner("typ")
     name, ports = kit.pad(PAD)
-    return extract.Bench(session, name, ports, corner, corner.header(), cells)
+    return testbench.Bench(session, name, ports, corner, corner.header(), cells)
 
 
 def rising_edge(bench, v_fixture):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from iscorr import IscorrError, check, extract, kit, metrics, playback
+from iscorr import IscorrError, check, checkpoint, extract, kit, metrics, networks, playback
 from iscorr.ibis import model as ibis
 
 CASES = Path(__file__).parent / "cases"
@@ -17,20 +17,20 @@ FF = 1e-15
 def test_network_without_the_subcircuit_is_refused():
     for name in ("no_network.cir", "network_without_probe.cir"):
         with pytest.raises(IscorrError, match="has no subcircuit 'network pad probe'"):
-            check.read_network(BAD / name)
+            networks.read_network(BAD / name)
 
 
 def test_missing_network_file_is_refused():
     with pytest.raises(IscorrError, match="absent.cir does not exist"):
-        check.read_network(BAD / "absent.cir")
+        networks.read_network(BAD / "absent.cir")
 
 
 def test_check_points_are_the_cases_folder():
-    paths = check.networks()
+    paths = networks.networks()
     assert paths
     assert all(path.parent == CASES and path.suffix == ".cir" for path in paths)
     with pytest.raises(IscorrError, match="no_network.cir has no subcircuit"):
-        check.networks([CASES / "lumped_load.cir", BAD / "no_network.cir"])
+        networks.networks([CASES / "lumped_load.cir", BAD / "no_network.cir"])
 
 
 def gate_folder(tmp_path, body):
@@ -42,7 +42,7 @@ def gate_folder(tmp_path, body):
 
 
 def test_gate_networks_have_the_form():
-    found = {path.stem: check.network_form(path.read_text()) for path in check.networks()}
+    found = {path.stem: networks.network_form(path.read_text()) for path in networks.networks()}
     assert found["tline_probe"] == pytest.approx((22.0, 50.0, 1e-9, 2e-12), rel=1e-9, abs=0)
     assert found["r0_z90_td3n_c20"] == pytest.approx((0.0, 90.0, 3e-9, 20e-12), rel=1e-9, abs=0)
     assert len(found) >= 12
@@ -73,7 +73,7 @@ def test_gate_list_is_the_written_rule():
 def test_network_just_outside_the_form_is_refused_from_the_gate(tmp_path, body, reason):
     folder = gate_folder(tmp_path, body)
     with pytest.raises(IscorrError) as caught:
-        check.networks(folder=folder)
+        networks.networks(folder=folder)
     message = str(caught.value)
     assert "edited.cir is not of the specification's network form" in message
     assert reason in message
@@ -82,34 +82,34 @@ def test_network_just_outside_the_form_is_refused_from_the_gate(tmp_path, body, 
 
 def test_network_of_the_form_without_series_resistor_is_taken(tmp_path):
     folder = gate_folder(tmp_path, "tline pad 0 probe 0 z0=30 td=50p\ncprobe probe 0 0.5p")
-    assert [path.stem for path in check.networks(folder=folder)] == ["edited", "tline_probe"]
+    assert [path.stem for path in networks.networks(folder=folder)] == ["edited", "tline_probe"]
 
 
 def test_study_refuses_a_network_of_the_gate_form(tmp_path):
     folder = tmp_path / "terminations"
     folder.mkdir()
     (folder / "load_150r.cir").write_text((CASES / "terminations" / "load_150r.cir").read_text())
-    assert [path.stem for path in check.study_networks(folder)] == ["load_150r"]
+    assert [path.stem for path in networks.study_networks(folder)] == ["load_150r"]
     (folder / "tline_probe.cir").write_text((CASES / "tline_probe.cir").read_text())
     with pytest.raises(IscorrError, match="tline_probe.cir has the specification's network form, so it belongs to the gate"):
-        check.study_networks(folder)
+        networks.study_networks(folder)
 
 
 def test_study_without_networks_fails(tmp_path):
     with pytest.raises(IscorrError, match="the termination study has no network"):
-        check.study_networks(tmp_path)
+        networks.study_networks(tmp_path)
 
 
 def test_every_termination_has_a_dc_path_at_the_far_end():
-    for path in check.study_networks():
+    for path in networks.study_networks():
         with pytest.raises(IscorrError, match="DC path at the far end"):
-            check.network_form(path.read_text())
+            networks.network_form(path.read_text())
 
 
 # study misses
 
 def study_point(network, ill=(), **errors):
-    point = check.Point(network, ill_posed={metric: ["crossed 3 times"] if metric in ill else [] for metric in metrics.METRICS})
+    point = checkpoint.Point(network, ill_posed={metric: ["crossed 3 times"] if metric in ill else [] for metric in metrics.METRICS})
     point.errors = {"rise_pct": 0.5, "fall_pct": -0.5, "duty_pct": 0.1, "high_mv": 0.2, "low_mv": 0.1, **errors}
     return point
 
@@ -163,7 +163,7 @@ def point(network, rise=0.0, fall=1.0, ill=(), failure=""):
     if failure:
         errors.update(rise_pct=math.nan, fall_pct=math.nan, duty_pct=math.nan)
     ill_posed = {metric: ["80 % rising crossing moves 12 %"] if metric in ill else [] for metric in metrics.METRICS}
-    return check.Point(network, ill_posed=ill_posed, errors=errors, failure=failure)
+    return checkpoint.Point(network, ill_posed=ill_posed, errors=errors, failure=failure)
 
 
 def result(*points, iv=None, score=42.0):
@@ -331,7 +331,7 @@ def test_duplicate_network_names_are_refused(tmp_path):
         (tmp_path / folder).mkdir()
         (tmp_path / folder / "load.cir").write_text(".subckt network pad probe\nr1 pad probe 1\n.ends network\n")
     with pytest.raises(IscorrError, match="share a name: load"):
-        check.networks([tmp_path / "a" / "load.cir", tmp_path / "b" / "load.cir"])
+        networks.networks([tmp_path / "a" / "load.cir", tmp_path / "b" / "load.cir"])
 
 
 def ranked_model(values):
@@ -436,10 +436,10 @@ def test_check_job_refuses_an_unknown_part():
 
 def test_corner_result_keeps_the_order_of_its_jobs():
     heading = {"pad": "sg13g2_IOPadOut4mA", "corner": "slow", "column": "min", "pairing": "[C Comp Corner]", "method": "two waveforms"}
-    outcomes = [("playback", heading | {"point": check.Point("r0_z90_td3n_c20")}),
+    outcomes = [("playback", heading | {"point": checkpoint.Point("r0_z90_td3n_c20")}),
                 ("tables", heading | {"iv": {"pulldown": {}}, "ccomp": {"score": 4.4}}),
-                ("study", heading | {"point": check.Point("load_150r")}),
-                ("playback", heading | {"point": check.Point("lumped_load")})]
+                ("study", heading | {"point": checkpoint.Point("load_150r")}),
+                ("playback", heading | {"point": checkpoint.Point("lumped_load")})]
     result = check.corner_result(outcomes)
     assert [point.network for point in result["points"]] == ["r0_z90_td3n_c20", "lumped_load"]
     assert [point.network for point in result["study"]] == ["load_150r"]

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from iscorr import IscorrError, check, cli, kit, metrics
+from iscorr import IscorrError, checkpoint, cli, kit, metrics
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -279,7 +279,7 @@ def test_hazard_refuses_arguments_and_a_working_folder_without_write_permission(
 
 def sound_point(network, ill=(), **errors):
     found = metrics.Metrics(3.0, 0.0, 1e-9, 1.2e-9, 0.5, *[math.nan] * 7)
-    point = check.Point(network, half=20e-9, step=0.2e-9, transistor=found, model=found, levels=(3.0, 0.0),
+    point = checkpoint.Point(network, half=20e-9, step=0.2e-9, transistor=found, model=found, levels=(3.0, 0.0),
                         ill_posed={metric: ["80 % rising crossing moves 24.4 %"] if metric in ill else [] for metric in metrics.METRICS},
                         errors={"rise_pct": 0.5, "fall_pct": -0.5, "duty_pct": 0.1, "high_mv": 0.2, "low_mv": 0.1, **errors})
     return point
@@ -374,7 +374,7 @@ def test_check_exits_1_on_a_single_ill_posed_network(monkeypatch, tmp_path, caps
 
 
 def test_check_exits_2_when_the_transistor_waveform_fails(monkeypatch, tmp_path, capsys):
-    failure = check.TransistorFailure("sg13g2_IOPadOut4mA at typ on tline_probe: the transistor waveform is not settled")
+    failure = checkpoint.TransistorFailure("sg13g2_IOPadOut4mA at typ on tline_probe: the transistor waveform is not settled")
     status = check_with(monkeypatch, tmp_path, lambda corner, names: failure)
     assert status == 2
     assert capsys.readouterr().err.strip() == f"iscorr: {failure}"

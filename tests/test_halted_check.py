@@ -4,7 +4,7 @@ import re
 import subprocess
 import threading
 
-from iscorr import check, cli, kit, pending
+from iscorr import checkpoint, cli, kit, pending
 from iscorr.spice import SimulationError
 from test_cli import CASES, gather_here, kit_pad_file
 from test_run_point import COLUMN, HALT, SOLVED, Bench
@@ -26,7 +26,7 @@ def halting_job(pad, ports, corner_name, model, task, given, root="."):
     bench = HaltingBench()
     bench.pad, bench.corner = pad, kit.corner(corner_name)
     heading = {"pad": pad, "corner": corner_name, "column": bench.corner.column, "pairing": "[C Comp Corner]", "method": "stand-in"}
-    return heading | {"point": check.run_point(bench, COLUMN, SOLVED, path, check.events_for, 0.1e-9)}
+    return heading | {"point": checkpoint.run_point(bench, COLUMN, SOLVED, path, checkpoint.events_for, 0.1e-9)}
 
 
 def check_in_process(monkeypatch, folder):

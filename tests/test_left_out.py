@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from iscorr import IscorrError, check, cli, extract, kit, playback
+from iscorr import IscorrError, check, cli, extract, kit, networks, playback
 from iscorr.ibis import parser, writer
 from test_assemble import CCOMP, CORNERS, PAD, assembled
 
@@ -43,7 +43,7 @@ def test_notes_state_the_na_column_the_form_and_the_study(tmp_path):
     notes = " ".join(component.notes.split())
     assert "The max column is NA because its corner misses a bound of the check (fall error 9.72 % on terminated_line against the 5 % bound)" in notes
     assert "readers fall back to typ there" in notes
-    assert f"on the {len(check.networks())} networks of the specification's form" in notes
+    assert f"on the {len(networks.networks())} networks of the specification's form" in notes
     assert "the worst error of the termination study is rise -12.30 % on pullup_iovdd at the fast corner" in notes
 
 

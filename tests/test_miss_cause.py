@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from iscorr import IscorrError, check, kit
+from iscorr import IscorrError, checkpoint, kit
 from iscorr.spice import SimulationError
 
 SPEC = importlib.util.spec_from_file_location("miss_cause", kit.ROOT / "bench" / "miss_cause.py")
@@ -19,7 +19,7 @@ CORNER_REASON = ("fall error -7.53 % on r0_z30_td50p_c0p5 against the 5 % bound 
 
 
 def record(fall, fall_pct, failure="", ill_posed=None):
-    errors = dict.fromkeys(check.ERROR_KEYS.values(), 0.0) | {"fall_pct": fall_pct}
+    errors = dict.fromkeys(checkpoint.ERROR_KEYS.values(), 0.0) | {"fall_pct": fall_pct}
     transistor = {"high": 3.3, "low": 0.0, "rise": 1000 * PS, "fall": fall, "duty": 0.5}
     return {"half": 20e-9, "step": 1.86 * PS, "failure": failure, "errors": errors, "transistor": transistor,
             "ill_posed": ill_posed or {}}
@@ -216,7 +216,7 @@ def test_a_run_that_stops_is_nudged_to_a_smaller_step():
             raise SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small")
         return "ran"
 
-    assert cause.nudged(work, 5 * PS) == ("ran", pytest.approx(5 * PS * check.NUDGE ** 2, rel=1e-12, abs=0))
+    assert cause.nudged(work, 5 * PS) == ("ran", pytest.approx(5 * PS * checkpoint.NUDGE ** 2, rel=1e-12, abs=0))
     assert tried == pytest.approx([5 * PS, 4.5 * PS, 4.05 * PS], rel=1e-12, abs=0)
 
 
@@ -229,7 +229,7 @@ def test_a_run_that_keeps_stopping_fails():
 
     with pytest.raises(SimulationError, match="Timestep too small"):
         cause.nudged(work, 5 * PS)
-    assert len(tried) == check.NUDGES + 1
+    assert len(tried) == checkpoint.NUDGES + 1
 
 
 def test_nudges_are_counted_as_asked():
@@ -245,12 +245,12 @@ def test_nudges_are_counted_as_asked():
 
 
 def test_stage_nudges_are_given_back_after_a_failure():
-    nudges = check.NUDGES
+    nudges = checkpoint.NUDGES
     with pytest.raises(RuntimeError):
         with cause.stage_nudges():
-            assert check.NUDGES == cause.STAGE_NUDGES
+            assert checkpoint.NUDGES == cause.STAGE_NUDGES
             raise RuntimeError
-    assert check.NUDGES == nudges
+    assert checkpoint.NUDGES == nudges
 
 
 def test_a_halted_run_is_nudged_like_a_stop():
@@ -262,7 +262,7 @@ def test_a_halted_run_is_nudged_like_a_stop():
             raise SimulationError("deck: halted after 2040003 accepted time points, past the ceiling of 2040000 (50 x stop / step)")
         return "ran"
 
-    assert cause.nudged(work, 5 * PS) == ("ran", pytest.approx(5 * PS * check.NUDGE, rel=1e-12, abs=0))
+    assert cause.nudged(work, 5 * PS) == ("ran", pytest.approx(5 * PS * checkpoint.NUDGE, rel=1e-12, abs=0))
     assert len(tried) == 2
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from iscorr import IscorrError, check, pending
+from iscorr import IscorrError, pending, results
 
 LIST = """# comment
 iscorr-plan:pads:sg13g2_IOPadIn       pad not built yet
@@ -90,8 +90,8 @@ def stored_check(tmp_path, corner, source, misses=(), study=(), parts=("tables",
                          "study": [{"network": network, "errors": {"fall_pct": value}} for network, value in study]}}
     data = {}
     for part in parts:
-        records[part]["file_sha256"] = check.file_digest(source)
-        records[part]["method_sha256"] = check.method_digest(tmp_path, corner)
+        records[part]["file_sha256"] = results.file_digest(source)
+        records[part]["method_sha256"] = results.method_digest(tmp_path, corner)
         (folder / f"{part}.json").write_text(json.dumps(records[part]))
         data |= records[part]
     return data
@@ -121,7 +121,7 @@ def test_left_out_corner_reads_the_full_file(monkeypatch, tmp_path):
     stored_check(tmp_path, "fast", full)
     refuse_runs(monkeypatch)
     data = pending.results(PAD, "fast", {(PAD, "fast")}, tmp_path)
-    assert data["file_sha256"] == check.file_digest(full)
+    assert data["file_sha256"] == results.file_digest(full)
     assert pending.corner_error(data) == ("miss (tables pass, playback miss); fall_error_pct 9.7247 on tline_probe (15 well-posed points); "
                                           "rise_error_pct -2.8840 on short_trace (15 well-posed points)")
 
@@ -152,7 +152,7 @@ def test_result_of_another_file_runs_the_check_again(monkeypatch, tmp_path):
         return subprocess.CompletedProcess(command, 1, "", "")
 
     monkeypatch.setattr(pending.subprocess, "run", run)
-    assert pending.results(PAD, "typ", set(), tmp_path)["file_sha256"] == check.file_digest(written)
+    assert pending.results(PAD, "typ", set(), tmp_path)["file_sha256"] == results.file_digest(written)
     assert calls and calls[0][-7:] == ["build/ibis/sg13g2_iopadout16ma.ibs", "--corner", "typ", "--part", "study", "-j", "1"]
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from iscorr import IscorrError, extract, playback
+from iscorr import IscorrError, extract, playback, testbench
 from iscorr.ibis import model as ibis
 from iscorr.spice import Session
 
@@ -311,7 +311,7 @@ def test_merge_holds_the_final_value_of_a_shorter_run():
 
 def play_on_load(root, behavioural, ku, kd, network):
     session = Session(Path(root) / "run", "playback test: ", root)
-    deck = extract.template("playback_model.sp").substitute(model="synthetic", column="typ", network="load", iovdd="3.3",
+    deck = testbench.template("playback_model.sp").substitute(model="synthetic", column="typ", network="load", iovdd="3.3",
                                                              network_file=network, behavioural=behavioural, ku=ku, kd=kd)
     return session.simulate(deck, ["tran 1e-11 3e-9 0 1e-11"], ["time", "probe"], what="rising on 50 ohm")
 

@@ -5,12 +5,12 @@ from collections import namedtuple
 import numpy as np
 import pytest
 
-from iscorr import check, kit, metrics, playback
+from iscorr import check, checkpoint, kit, metrics, playback, results
 from iscorr.spice import SimulationError
 
 NS = 1e-9
-START = check.first_step(None)
-SEARCH = check.SEARCH_STEP * check.STEP_SKEW
+START = checkpoint.first_step(None)
+SEARCH = checkpoint.SEARCH_STEP * checkpoint.STEP_SKEW
 HIGH = 3.0
 DELAY = 1 * NS
 RAMP = 1 * NS
@@ -24,7 +24,7 @@ Run = namedtuple("Run", "name stop step largest profile half network_file stimul
 
 
 class Bench:
-    """A stand-in for extract.Bench that answers each deck with a clock of straight edges at the probe.
+    """A stand-in for testbench.Bench that answers each deck with a clock of straight edges at the probe.
 
     Each edge holds samples * START / step time points between its 20 % and 80 % levels, and each level starts
     CREEP off its final value just after the ramp ends and reaches it settle seconds later. Only fine transistor runs,
@@ -49,7 +49,7 @@ class Bench:
         step = largest if profile is None else profile.fine
 
         # half period from the stop time
-        half = (stop - check.FIRST_EDGE - largest) / 2 if profile is None else (stop - check.FIRST_EDGE) / 2.5
+        half = (stop - checkpoint.FIRST_EDGE - largest) / 2 if profile is None else (stop - checkpoint.FIRST_EDGE) / 2.5
         altered = [line for line in analysis if line.startswith("alter @vc2p[pwl]")]
         clock = altered[0].split("[", 2)[2].strip(" ]") if altered else None
         found = Run(name, stop, step, largest, profile, half, values.get("network_file"), values.get("stimulus"), clock)
@@ -66,9 +66,9 @@ class Bench:
 
 
 def clock(stop, step, samples, settle, high=HIGH, ramp=RAMP, delay=DELAY, half=None):
-    half = half or (stop - check.FIRST_EDGE) / 2.5
+    half = half or (stop - checkpoint.FIRST_EDGE) / 2.5
     count = int(round(samples * START / step))
-    starts = [(check.FIRST_EDGE + delay + index * half, index % 2 == 0) for index in range(3)]
+    starts = [(checkpoint.FIRST_EDGE + delay + index * half, index % 2 == 0) for index in range(3)]
     times = list(np.arange(0.0, stop, START)) + [stop]
     for start, _ in starts:
         inside = start + (0.2 + 0.6 * (np.arange(count) + 0.5) / count) * ramp
@@ -94,7 +94,7 @@ def network(tmp_path, text=LUMPED, name="lumped.cir"):
 
 
 def events_for(half):
-    return [(check.FIRST_EDGE, "rising"), (check.FIRST_EDGE + half, "falling"), (check.FIRST_EDGE + 2 * half, "rising")]
+    return [(checkpoint.FIRST_EDGE, "rising"), (checkpoint.FIRST_EDGE + half, "falling"), (checkpoint.FIRST_EDGE + 2 * half, "rising")]
 
 
 COLUMN = playback.Column(None, None, None, None, 1e-12, 3.3, [], [])
@@ -103,7 +103,7 @@ SOLVED = {edge: (np.array([0.0, 1 * NS]), np.array(up), 1 - np.array(up))
 
 
 def run(tmp_path, bench, solved=SOLVED, path=None):
-    return check.run_point(bench, COLUMN, solved, path or network(tmp_path), events_for, 0.1 * NS)
+    return checkpoint.run_point(bench, COLUMN, solved, path or network(tmp_path), events_for, 0.1 * NS)
 
 
 def whys(found):
@@ -114,7 +114,7 @@ def steps_of(bench, name):
     return [each.step for each in bench.runs if each.name == name]
 
 
-WIDE = check.FIRST_HALF / 3 + REACH * (1 + check.SPAN_MARGIN) + check.COARSE_RATIO * START
+WIDE = checkpoint.FIRST_HALF / 3 + REACH * (1 + checkpoint.SPAN_MARGIN) + checkpoint.COARSE_RATIO * START
 
 
 def partner(step):
@@ -138,7 +138,7 @@ def test_sound_point_takes_a_search_run_a_fine_pair_and_one_model_run(tmp_path):
     assert [each.name for each in bench.runs] == [TRANSISTOR] * 3 + [MODEL]
     assert [each.step for each in bench.runs] == pytest.approx([SEARCH, START, 2 * START, START], rel=1e-12, abs=0)
     assert whys(found) == ["settling search", "first fine step", "convergence partner", "converged step"]
-    assert found.half == check.FIRST_HALF
+    assert found.half == checkpoint.FIRST_HALF
     assert found.step == START
     reference, model = bench.runs[1].profile, bench.runs[-1].profile
     assert (model.fine, model.coarse) == (reference.fine, reference.coarse)
@@ -146,19 +146,19 @@ def test_sound_point_takes_a_search_run_a_fine_pair_and_one_model_run(tmp_path):
     assert [stop - start for start, stop in model.spans] == pytest.approx([WIDE] * 3, rel=1e-9, abs=0)
     assert {each.network_file for each in bench.runs} == {path.resolve()}
     assert all(not reasons for reasons in found.ill_posed.values())
-    assert found.errors == pytest.approx(dict.fromkeys(check.ERROR_KEYS.values(), 0.0), abs=1e-9)
+    assert found.errors == pytest.approx(dict.fromkeys(checkpoint.ERROR_KEYS.values(), 0.0), abs=1e-9)
 
 
 def test_every_transistor_run_of_a_point_shares_one_deck_and_alters_the_stimulus_to_its_own(tmp_path):
     bench = Bench(settle=10 * NS)
     run(tmp_path, bench)
     transistor = [each for each in bench.runs if each.name == TRANSISTOR]
-    written = playback.stimulus(events_for(check.FIRST_HALF), Bench.corner.vdd, 0.1 * NS, check.FIRST_EDGE + 2.5 * check.FIRST_HALF)
+    written = playback.stimulus(events_for(checkpoint.FIRST_HALF), Bench.corner.vdd, 0.1 * NS, checkpoint.FIRST_EDGE + 2.5 * checkpoint.FIRST_HALF)
     assert {each.half for each in transistor} >= {20 * NS, 40 * NS, 80 * NS}
     assert {each.stimulus for each in transistor} == {written}
     for each in transistor:
         half = round(each.half / NS) * NS
-        assert each.clock == playback.stimulus(events_for(half), Bench.corner.vdd, 0.1 * NS, check.FIRST_EDGE + 2.5 * half)
+        assert each.clock == playback.stimulus(events_for(half), Bench.corner.vdd, 0.1 * NS, checkpoint.FIRST_EDGE + 2.5 * half)
     assert all(each.clock is None for each in bench.runs if each.name == MODEL)
 
 
@@ -171,15 +171,15 @@ def test_settling_search_quadruples_at_the_coarse_step_without_a_profile(tmp_pat
     search = bench.runs[:4]
     assert [each.profile for each in search] == [None] * 4
     assert [each.largest for each in search] == pytest.approx([SEARCH] * 4, rel=1e-12, abs=0)
-    assert [each.stop for each in search] == pytest.approx([check.FIRST_EDGE + 2 * half + SEARCH for half in halves], rel=1e-12, abs=0)
+    assert [each.stop for each in search] == pytest.approx([checkpoint.FIRST_EDGE + 2 * half + SEARCH for half in halves], rel=1e-12, abs=0)
     assert bench.runs[4].profile.fine == START
     assert found.half == pytest.approx(1280 * NS, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("settle, doublings", [(5 * NS, 0), (10 * NS, 1), (20 * NS, 2), (300 * NS, check.HALF_DOUBLINGS)])
+@pytest.mark.parametrize("settle, doublings", [(5 * NS, 0), (10 * NS, 1), (20 * NS, 2), (300 * NS, checkpoint.HALF_DOUBLINGS)])
 def test_half_period_doubles_until_settled(tmp_path, settle, doublings):
     found = run(tmp_path, Bench(settle=settle))
-    assert found.half == pytest.approx(check.FIRST_HALF * 2 ** doublings, rel=1e-12, abs=0)
+    assert found.half == pytest.approx(checkpoint.FIRST_HALF * 2 ** doublings, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("settle, half", [(10 * NS, 40 * NS), (20 * NS, 80 * NS)])
@@ -191,7 +191,7 @@ def test_search_run_that_shows_half_its_period_settled_hands_on_that_half(tmp_pa
 
 def test_search_that_never_settles_hands_its_last_half_to_the_fine_stage(tmp_path):
     bench = Bench(settle=450 * NS)
-    with pytest.raises(check.TransistorFailure, match=r"fakepad at typ on lumped: the transistor waveform is not settled "
+    with pytest.raises(checkpoint.TransistorFailure, match=r"fakepad at typ on lumped: the transistor waveform is not settled "
                                                       r"after 6 doublings of the half period \(1280 ns\)"):
         run(tmp_path, bench)
     assert [each.half for each in bench.runs] == pytest.approx([20 * NS, 80 * NS, 320 * NS, 1280 * NS, 1280 * NS], rel=1e-9, abs=0)
@@ -212,10 +212,10 @@ def strayed(high_stray, low_stray):
     """A clock at STRAYED_HALF up to a step past its second rising edge whose levels hold their stray through the
     start of the level windows of half that period and settle before those of the whole."""
     half = STRAYED_HALF
-    rise, fall = check.FIRST_EDGE + DELAY, check.FIRST_EDGE + half + DELAY
+    rise, fall = checkpoint.FIRST_EDGE + DELAY, checkpoint.FIRST_EDGE + half + DELAY
     corners = [(0.0, 0.0), (rise, 0.0), (rise + RAMP, HIGH + high_stray), (rise + 5 * half / 24, HIGH + high_stray),
                (rise + half / 4, HIGH), (fall, HIGH), (fall + RAMP, -low_stray), (fall + 5 * half / 24, -low_stray),
-               (fall + half / 4, 0.0), (check.FIRST_EDGE + 2 * half + START, 0.0)]
+               (fall + half / 4, 0.0), (checkpoint.FIRST_EDGE + 2 * half + START, 0.0)]
     t, v = np.array(corners).T
     return t, v
 
@@ -224,26 +224,26 @@ def strayed(high_stray, low_stray):
                                                              (-5.01e-3, 0.0, False), (0.0, -5.01e-3, False)])
 def test_shorter_settles_reads_the_level_windows_of_half_the_period(high_stray, low_stray, settles):
     t, v = strayed(high_stray, low_stray)
-    windows = metrics.windows(t, v, check.FIRST_EDGE, STRAYED_HALF)
+    windows = metrics.windows(t, v, checkpoint.FIRST_EDGE, STRAYED_HALF)
     assert not metrics.settling(t, v, windows)
-    assert check.shorter_settles((t, v), windows, STRAYED_HALF / 2) is settles
+    assert checkpoint.shorter_settles((t, v), windows, STRAYED_HALF / 2) is settles
 
 
 def test_shorter_settles_is_false_on_a_run_that_ends_inside_a_window():
     t, v = strayed(0.0, 0.0)
-    windows = metrics.windows(t, v, check.FIRST_EDGE, STRAYED_HALF)
-    keep = t < check.FIRST_EDGE + STRAYED_HALF + REACH + STRAYED_HALF / 4
-    assert check.shorter_settles((t[keep], v[keep]), windows, STRAYED_HALF / 2) is False
+    windows = metrics.windows(t, v, checkpoint.FIRST_EDGE, STRAYED_HALF)
+    keep = t < checkpoint.FIRST_EDGE + STRAYED_HALF + REACH + STRAYED_HALF / 4
+    assert checkpoint.shorter_settles((t[keep], v[keep]), windows, STRAYED_HALF / 2) is False
 
 
 # fine stage
 
-@pytest.mark.parametrize("text, search, coarse", [(LUMPED, SEARCH, check.COARSE_RATIO * START),
-                                                  (LINE, 0.5 * NS * check.STEP_SKEW, 0.5 * NS * check.STEP_SKEW)])
+@pytest.mark.parametrize("text, search, coarse", [(LUMPED, SEARCH, checkpoint.COARSE_RATIO * START),
+                                                  (LINE, 0.5 * NS * checkpoint.STEP_SKEW, 0.5 * NS * checkpoint.STEP_SKEW)])
 def test_search_and_fine_runs_keep_their_largest_step_below_the_line_delay(tmp_path, text, search, coarse):
     bench = Bench()
     run(tmp_path, bench, path=network(tmp_path, text))
-    fine = check.first_step(playback.line_delay(text))
+    fine = checkpoint.first_step(playback.line_delay(text))
     assert bench.runs[0].largest == pytest.approx(search, rel=1e-12, abs=0)
     assert bench.runs[1].profile.fine == fine
     assert bench.runs[1].profile.coarse == pytest.approx(coarse, rel=1e-12, abs=0)
@@ -251,15 +251,15 @@ def test_search_and_fine_runs_keep_their_largest_step_below_the_line_delay(tmp_p
 
 
 FINE = 0.1 * NS
-SKEW = check.STEP_SKEW
-RATIO = check.COARSE_RATIO
+SKEW = checkpoint.STEP_SKEW
+RATIO = checkpoint.COARSE_RATIO
 
 
 @pytest.mark.parametrize("line, expected", [(None, RATIO * FINE), (RATIO * FINE / SKEW * 1.001, RATIO * FINE),
                                             (RATIO * FINE / SKEW * 0.999, RATIO * FINE * 0.999),
                                             (FINE / SKEW * 1.001, FINE * 1.001), (FINE / SKEW * 0.999, FINE)])
 def test_coarse_step_stays_below_the_line_delay_and_never_below_the_fine_step(line, expected):
-    coarse = check.coarse_step(FINE, line)
+    coarse = checkpoint.coarse_step(FINE, line)
     assert coarse == pytest.approx(expected, rel=1e-12, abs=0)
     assert coarse >= FINE
     if line and coarse > FINE:
@@ -269,24 +269,24 @@ def test_coarse_step_stays_below_the_line_delay_and_never_below_the_fine_step(li
 @pytest.mark.parametrize("half, line", [(20 * NS, None), (80 * NS, 0.5 * NS)])
 def test_profile_spans_start_at_each_stimulus_edge_and_reach_past_its_level_window(half, line):
     events = events_for(half)
-    profile = check.profile_for(events, half, REACH, START, line)
-    windows = metrics.Windows(check.FIRST_EDGE, half, REACH)
-    assert (profile.fine, profile.coarse) == (START, check.coarse_step(START, line))
+    profile = checkpoint.profile_for(events, half, REACH, START, line)
+    windows = metrics.Windows(checkpoint.FIRST_EDGE, half, REACH)
+    assert (profile.fine, profile.coarse) == (START, checkpoint.coarse_step(START, line))
     assert [start for start, _ in profile.spans] == [at for at, _ in events]
     window_starts = [windows.high[0], windows.low[0], windows.high[0] + 2 * half]
     past = [stop - start for (_, stop), start in zip(profile.spans, window_starts)]
-    assert past == pytest.approx([REACH * check.SPAN_MARGIN + profile.coarse] * 3, rel=1e-9, abs=0)
+    assert past == pytest.approx([REACH * checkpoint.SPAN_MARGIN + profile.coarse] * 3, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("settle, length", [(5 * NS, 5 * NS), (WIDE * 1.001, WIDE), (None, WIDE)])
 def test_profile_spans_end_at_the_settle_time_where_it_comes_first(settle, length):
-    profile = check.profile_for(events_for(check.FIRST_HALF), check.FIRST_HALF, REACH, START, None, settle)
+    profile = checkpoint.profile_for(events_for(checkpoint.FIRST_HALF), checkpoint.FIRST_HALF, REACH, START, None, settle)
     assert [stop - start for start, stop in profile.spans] == pytest.approx([length] * 3, rel=1e-9, abs=0)
 
 
 # spans that end where the search run settles
 
-BAND = check.SETTLE_BAND
+BAND = checkpoint.SETTLE_BAND
 
 
 def settled_at(settle):
@@ -313,7 +313,7 @@ def test_reference_that_leaves_the_band_after_its_span_runs_again_to_the_level_w
     found = run(tmp_path, bench)
     assert ("spans widened" in whys(found)) is widened
     last = [each for each, why in zip(bench.runs, whys(found)) if why in ("first fine step", "half period doubled", "spans widened")][-1]
-    wide = found.half / 3 + REACH * (1 + check.SPAN_MARGIN) + check.COARSE_RATIO * START
+    wide = found.half / 3 + REACH * (1 + checkpoint.SPAN_MARGIN) + checkpoint.COARSE_RATIO * START
     length = last.profile.spans[0][1] - last.profile.spans[0][0]
     assert length == pytest.approx(wide if widened else settled_at(5 * NS) + 2 * SEARCH, rel=0, abs=START / 4)
     if widened:
@@ -332,18 +332,18 @@ def test_search_that_fails_leaves_the_spans_to_the_level_windows(tmp_path):
 
     bench.run = run_or_stop
     found = run(tmp_path, bench)
-    assert whys(found)[check.NUDGES + 1] == "first fine step"
+    assert whys(found)[checkpoint.NUDGES + 1] == "first fine step"
     # the search's half period stands for the delay, so the spans overlap and merge into one
     first = next(each for each in bench.runs if each.profile is not None)
-    wide = check.FIRST_HALF / 3 + check.FIRST_HALF * (1 + check.SPAN_MARGIN) + check.COARSE_RATIO * START
+    wide = checkpoint.FIRST_HALF / 3 + checkpoint.FIRST_HALF * (1 + checkpoint.SPAN_MARGIN) + checkpoint.COARSE_RATIO * START
     assert len(first.profile.spans) == 1
-    assert first.profile.spans[0] == pytest.approx((check.FIRST_EDGE, check.FIRST_EDGE + 2 * check.FIRST_HALF + wide), rel=1e-9, abs=0)
+    assert first.profile.spans[0] == pytest.approx((checkpoint.FIRST_EDGE, checkpoint.FIRST_EDGE + 2 * checkpoint.FIRST_HALF + wide), rel=1e-9, abs=0)
 
 
 def creeping(rise_settle, fall_settle, stray=0.0, at=None):
     """A clock of straight 1 ns edges at FIRST_HALF whose levels start 0.2 V off after the ramp and reach their value
     the given times after the stimulus edge, at 1 ps points; stray lifts the one point at the time at."""
-    edge, half = check.FIRST_EDGE, check.FIRST_HALF
+    edge, half = checkpoint.FIRST_EDGE, checkpoint.FIRST_HALF
     corners = [(0.0, 0.0), (edge, 0.0), (edge + RAMP, HIGH + 0.2), (edge + rise_settle, HIGH),
                (edge + half, HIGH), (edge + half + RAMP, -0.2), (edge + half + fall_settle, 0.0), (edge + 2 * half, 0.0),
                (edge + 2 * half + RAMP, HIGH + 0.2), (edge + 2 * half + rise_settle, HIGH), (edge + 2.5 * half, HIGH)]
@@ -356,7 +356,7 @@ def creeping(rise_settle, fall_settle, stray=0.0, at=None):
     return t, v
 
 
-WINDOWS = metrics.Windows(check.FIRST_EDGE, check.FIRST_HALF, 0.0)
+WINDOWS = metrics.Windows(checkpoint.FIRST_EDGE, checkpoint.FIRST_HALF, 0.0)
 
 
 @pytest.mark.parametrize("rise_settle, fall_settle", [(3 * NS, 4 * NS), (4 * NS, 3 * NS)])
@@ -364,29 +364,29 @@ def test_settle_time_takes_the_later_edge(rise_settle, fall_settle):
     t, v = creeping(rise_settle, fall_settle)
     # 0.2 V of creep comes within 0.15 V, a twentieth of the 3 V swing, a quarter of the way along it
     later = RAMP + 0.25 * (4 * NS - RAMP)
-    assert check.settle_time(t, v, WINDOWS, 0.05) == pytest.approx(later, rel=0, abs=2e-12)
+    assert checkpoint.settle_time(t, v, WINDOWS, 0.05) == pytest.approx(later, rel=0, abs=2e-12)
 
 
 @pytest.mark.parametrize("share, counted", [(1.001, True), (0.999, False)])
 def test_settle_time_counts_a_point_just_past_the_band(share, counted):
-    t, v = creeping(3 * NS, 3 * NS, stray=HIGH * 0.05 * share, at=check.FIRST_EDGE + 5 * NS)
-    assert bool(check.settle_time(t, v, WINDOWS, 0.05) > 5 * NS) is counted
+    t, v = creeping(3 * NS, 3 * NS, stray=HIGH * 0.05 * share, at=checkpoint.FIRST_EDGE + 5 * NS)
+    assert bool(checkpoint.settle_time(t, v, WINDOWS, 0.05) > 5 * NS) is counted
 
 
 def test_settle_time_of_a_waveform_without_a_swing_fails():
     t = np.linspace(0.0, 60 * NS, 601)
     with pytest.raises(metrics.MetricError, match="not above the low level"):
-        check.settle_time(t, np.full_like(t, 1.0), WINDOWS, 0.05)
+        checkpoint.settle_time(t, np.full_like(t, 1.0), WINDOWS, 0.05)
 
 
 def test_settle_time_of_a_run_that_ends_before_a_window_fails():
     t, v = creeping(3 * NS, 3 * NS)
-    keep = t < check.FIRST_EDGE + check.FIRST_HALF
+    keep = t < checkpoint.FIRST_EDGE + checkpoint.FIRST_HALF
     with pytest.raises(metrics.MetricError):
-        check.settle_time(t[keep], v[keep], WINDOWS, 0.05)
+        checkpoint.settle_time(t[keep], v[keep], WINDOWS, 0.05)
 
 
-EDGE, HALF = check.FIRST_EDGE, check.FIRST_HALF
+EDGE, HALF = checkpoint.FIRST_EDGE, checkpoint.FIRST_HALF
 
 
 @pytest.mark.parametrize("at, share, edges", [(EDGE + 5 * NS, 1.001, ["rising"]), (EDGE + 5 * NS, 0.999, []),
@@ -395,26 +395,26 @@ EDGE, HALF = check.FIRST_EDGE, check.FIRST_HALF
 def test_strays_names_the_edges_that_leave_the_band_past_their_span(at, share, edges):
     t, v = creeping(3 * NS, 3 * NS, stray=HIGH * BAND * share, at=at)
     found = metrics.measure(*creeping(3 * NS, 3 * NS), WINDOWS)
-    assert check.strays(t, v, WINDOWS, found, 4 * NS, BAND) == edges
+    assert checkpoint.strays(t, v, WINDOWS, found, 4 * NS, BAND) == edges
 
 
 @pytest.mark.parametrize("share, widened", [(1.001, True), (0.999, False)])
 def test_spans_widen_when_the_fine_delay_passes_the_search_delay_by_the_margin(tmp_path, monkeypatch, share, widened):
-    monkeypatch.setattr(check, "settle_time", lambda *arguments: 1.0)
-    delay = REACH * (1 + check.SPAN_MARGIN) * share
+    monkeypatch.setattr(checkpoint, "settle_time", lambda *arguments: 1.0)
+    delay = REACH * (1 + checkpoint.SPAN_MARGIN) * share
     bench = Bench(fine={"delay": delay - RAMP / 2})
     found = run(tmp_path, bench)
     assert whys(found)[:3] == ["settling search", "first fine step", "spans widened" if widened else "convergence partner"]
 
     def reach(each):
-        return (each.profile.spans[0][1] - check.FIRST_EDGE - check.FIRST_HALF / 3 - each.profile.coarse) / (1 + check.SPAN_MARGIN)
+        return (each.profile.spans[0][1] - checkpoint.FIRST_EDGE - checkpoint.FIRST_HALF / 3 - each.profile.coarse) / (1 + checkpoint.SPAN_MARGIN)
 
     assert reach(bench.runs[1]) == pytest.approx(REACH, rel=1e-9, abs=0)
     assert reach(bench.runs[-1]) == pytest.approx(delay if widened else REACH, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("samples, halvings", [(check.EDGE_SAMPLES, 0), (check.EDGE_SAMPLES - 1, 1),
-                                               (check.EDGE_SAMPLES / 2 ** check.STEP_HALVINGS, check.STEP_HALVINGS)])
+@pytest.mark.parametrize("samples, halvings", [(checkpoint.EDGE_SAMPLES, 0), (checkpoint.EDGE_SAMPLES - 1, 1),
+                                               (checkpoint.EDGE_SAMPLES / 2 ** checkpoint.STEP_HALVINGS, checkpoint.STEP_HALVINGS)])
 def test_step_halves_until_each_edge_holds_its_points(tmp_path, samples, halvings):
     found = run(tmp_path, Bench(samples=samples))
     assert found.step == pytest.approx(START / 2 ** halvings, rel=1e-12, abs=0)
@@ -422,20 +422,20 @@ def test_step_halves_until_each_edge_holds_its_points(tmp_path, samples, halving
 
 
 def test_too_few_points_after_the_last_halving_fails(tmp_path):
-    with pytest.raises(check.TransistorFailure, match=f"an edge of 19 time points after {check.STEP_HALVINGS} halvings of the step"):
-        run(tmp_path, Bench(samples=(check.EDGE_SAMPLES - 1) / 2 ** check.STEP_HALVINGS))
+    with pytest.raises(checkpoint.TransistorFailure, match=f"an edge of 19 time points after {checkpoint.STEP_HALVINGS} halvings of the step"):
+        run(tmp_path, Bench(samples=(checkpoint.EDGE_SAMPLES - 1) / 2 ** checkpoint.STEP_HALVINGS))
 
 
 @pytest.mark.parametrize("rising, falling", [(30, 25), (25, 30)])
 def test_edge_samples_take_the_fewer(rising, falling):
     t = np.linspace(0.0, 1.0, 1001)
     found = type("Found", (), {"t20r": 0.1, "t80r": 0.1 + (rising - 1) / 1000, "t80f": 0.5, "t20f": 0.5 + (falling - 1) / 1000})
-    assert check.edge_samples(t, found) == 25
+    assert checkpoint.edge_samples(t, found) == 25
 
 
 # convergence of the reference
 
-def settling_drift(halvings, share=check.REFERENCE_TIMING):
+def settling_drift(halvings, share=checkpoint.REFERENCE_TIMING):
     """A rise and fall time that shrinks by a quarter at each halving from the partner on, and moves by just under
     the tolerance after the given number of halvings."""
     def drift(step):
@@ -444,19 +444,19 @@ def settling_drift(halvings, share=check.REFERENCE_TIMING):
     return drift
 
 
-@pytest.mark.parametrize("halvings", [1, 2, check.REFERENCE_HALVINGS])
+@pytest.mark.parametrize("halvings", [1, 2, checkpoint.REFERENCE_HALVINGS])
 def test_reference_halves_until_it_stops_moving(tmp_path, halvings):
     found = run(tmp_path, Bench(drift=settling_drift(halvings)))
     assert found.step == pytest.approx(START / 2 ** halvings, rel=1e-12, abs=0)
     assert "convergence partner" in whys(found)
     assert whys(found).count("convergence") == halvings
-    assert found.moved["rise"] < check.REFERENCE_TIMING
-    assert found.moved["fall"] < check.REFERENCE_TIMING
+    assert found.moved["rise"] < checkpoint.REFERENCE_TIMING
+    assert found.moved["fall"] < checkpoint.REFERENCE_TIMING
 
 
 @pytest.mark.parametrize("factor, step", [(1.01, START / 2), (0.99, START)])
 def test_partner_that_moves_an_edge_by_a_share_of_the_tolerance(tmp_path, factor, step):
-    moved = check.PARTNER_SHARE * check.REFERENCE_TIMING * factor
+    moved = checkpoint.PARTNER_SHARE * checkpoint.REFERENCE_TIMING * factor
     found = run(tmp_path, Bench(drift=lambda each: moved if at_partner(each) else 0.0))
     assert found.step == pytest.approx(step, rel=1e-12, abs=0)
     assert found.moved["rise"] == pytest.approx(moved if step == START else 0.0, rel=1e-6, abs=1e-12)
@@ -464,7 +464,7 @@ def test_partner_that_moves_an_edge_by_a_share_of_the_tolerance(tmp_path, factor
 
 @pytest.mark.parametrize("factor, step", [(1.01, START / 2), (0.99, START)])
 def test_partner_that_moves_a_level_by_a_share_of_the_tolerance(tmp_path, factor, step):
-    lift = check.PARTNER_SHARE * check.REFERENCE_LEVEL * factor
+    lift = checkpoint.PARTNER_SHARE * checkpoint.REFERENCE_LEVEL * factor
     found = run(tmp_path, Bench(lift=lambda each: lift if at_partner(each) else 0.0))
     assert found.step == pytest.approx(step, rel=1e-12, abs=0)
     assert found.moved["high"] == pytest.approx(lift if step == START else 0.0, rel=1e-6, abs=1e-12)
@@ -476,14 +476,14 @@ def test_pairs_after_the_partner_need_the_whole_tolerance(tmp_path, factor, step
     def drift(each):
         if near(each, [2 * START]):
             return 0.05
-        return check.REFERENCE_TIMING * factor if near(each, [START]) else 0.0
+        return checkpoint.REFERENCE_TIMING * factor if near(each, [START]) else 0.0
 
     found = run(tmp_path, Bench(drift=drift))
     assert found.step == pytest.approx(step, rel=1e-12, abs=0)
 
 
 def test_previous_edge_point_run_is_the_partner(tmp_path):
-    bench = Bench(samples=check.EDGE_SAMPLES - 1)
+    bench = Bench(samples=checkpoint.EDGE_SAMPLES - 1)
     found = run(tmp_path, bench)
     assert steps_of(bench, TRANSISTOR) == pytest.approx([SEARCH, START, START / 2], rel=1e-12, abs=0)
     assert whys(found) == ["settling search", "first fine step", "edge points", "converged step"]
@@ -506,16 +506,16 @@ def test_partner_that_cannot_be_measured_falls_back_to_halving(tmp_path):
 
 
 def test_reference_that_never_settles_fails(tmp_path):
-    with pytest.raises(check.TransistorFailure, match=f"still moves after {check.REFERENCE_HALVINGS} halvings of the step"):
+    with pytest.raises(checkpoint.TransistorFailure, match=f"still moves after {checkpoint.REFERENCE_HALVINGS} halvings of the step"):
         run(tmp_path, Bench(drift=lambda step: 0.2 * step / START))
 
 
 def test_reference_movement_of_each_metric():
     coarse = type("Found", (), {"high": 3.0, "low": 0.0, "rise": 1.0e-9, "fall": 2.0e-9, "duty": 0.5})
     fine = type("Found", (), {"high": 2.9985, "low": 0.002, "rise": 1.01e-9, "fall": 1.98e-9, "duty": 0.5})
-    moved = check.reference_movement(coarse, fine, {"duty": ["crossed 3 times"]})
+    moved = checkpoint.reference_movement(coarse, fine, {"duty": ["crossed 3 times"]})
     assert moved == pytest.approx({"high": 1.5e-3, "low": 2e-3, "rise": 0.01 / 1.01, "fall": 0.02 / 1.98}, rel=1e-6)
-    assert check.reference_movement(fine, coarse, {}) ["rise"] == pytest.approx(0.01, rel=1e-6)
+    assert checkpoint.reference_movement(fine, coarse, {}) ["rise"] == pytest.approx(0.01, rel=1e-6)
 
 
 # decks that stop
@@ -544,11 +544,11 @@ class StoppingBench(Bench):
 def test_transistor_deck_that_stops_runs_again_at_a_nudged_step(tmp_path, message):
     bench = StoppingBench([START], message=message)
     found = run(tmp_path, bench)
-    nudged = START * check.NUDGE
+    nudged = START * checkpoint.NUDGE
     assert steps_of(bench, TRANSISTOR) == pytest.approx([SEARCH, START, nudged, 2 * nudged], rel=1e-3, abs=0)
     assert found.step == pytest.approx(nudged, rel=1e-3, abs=0)
     assert bench.runs[-1][:3] == (MODEL, bench.runs[-3].stop, bench.runs[-3].step)
-    assert found.tries[1] == {"deck": "transistor", "half": check.FIRST_HALF, "step": START, "why": "first fine step",
+    assert found.tries[1] == {"deck": "transistor", "half": checkpoint.FIRST_HALF, "step": START, "why": "first fine step",
                               "outcome": OUTCOMES[message]}
     assert [(each["deck"], each["why"], each["outcome"]) for each in found.tries[2:]] == [
         ("transistor", "nudge 1 after the transistor deck", "ran"), ("transistor", "convergence partner", "ran"),
@@ -557,11 +557,11 @@ def test_transistor_deck_that_stops_runs_again_at_a_nudged_step(tmp_path, messag
 
 @pytest.mark.parametrize("message", [TIMESTEP, HALT])
 def test_transistor_deck_that_stops_at_every_nudge_fails(tmp_path, message):
-    steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
-    with pytest.raises(check.TransistorFailure) as failure:
+    steps = [START * checkpoint.NUDGE ** count for count in range(checkpoint.NUDGES + 1)]
+    with pytest.raises(checkpoint.TransistorFailure) as failure:
         run(tmp_path, StoppingBench(steps, message=message))
     text = str(failure.value)
-    assert text.startswith(f"fakepad at typ on lumped: the transistor waveform cannot be simulated at {check.NUDGES + 1} steps: ")
+    assert text.startswith(f"fakepad at typ on lumped: the transistor waveform cannot be simulated at {checkpoint.NUDGES + 1} steps: ")
     for step in steps:
         assert f"at {step * 1e12:.4g} ps it {OUTCOMES[message]}" in text
     found = run(tmp_path, StoppingBench(steps[:-1], message=message))
@@ -572,24 +572,24 @@ def test_search_run_that_stops_is_nudged(tmp_path):
     found = run(tmp_path, StoppingBench([SEARCH]))
     assert [(each["step"], each["why"], each["outcome"]) for each in found.tries[:3]] == [
         (pytest.approx(SEARCH, rel=1e-12, abs=0), "settling search", OUTCOMES[TIMESTEP]),
-        (pytest.approx(SEARCH * check.NUDGE, rel=1e-12, abs=0), "nudge 1 after the transistor deck", "ran"),
+        (pytest.approx(SEARCH * checkpoint.NUDGE, rel=1e-12, abs=0), "nudge 1 after the transistor deck", "ran"),
         (START, "first fine step", "ran")]
 
 
 def test_finer_reference_that_stops_is_nudged(tmp_path):
-    moved = 2 * check.PARTNER_SHARE * check.REFERENCE_TIMING
+    moved = 2 * checkpoint.PARTNER_SHARE * checkpoint.REFERENCE_TIMING
     bench = StoppingBench([START / 2], drift=lambda each: moved if at_partner(each) else 0.0)
     found = run(tmp_path, bench)
-    assert found.step == pytest.approx(START / 2 * check.NUDGE, rel=1e-3, abs=0)
-    assert steps_of(bench, TRANSISTOR) == pytest.approx([SEARCH, START, 2 * START, START / 2, START / 2 * check.NUDGE], rel=1e-3, abs=0)
+    assert found.step == pytest.approx(START / 2 * checkpoint.NUDGE, rel=1e-3, abs=0)
+    assert steps_of(bench, TRANSISTOR) == pytest.approx([SEARCH, START, 2 * START, START / 2, START / 2 * checkpoint.NUDGE], rel=1e-3, abs=0)
 
 
 def test_partner_that_stops_at_every_nudge_falls_back_to_halving(tmp_path):
-    found = run(tmp_path, StoppingBench([2 * START * check.NUDGE ** count for count in range(check.NUDGES + 1)]))
+    found = run(tmp_path, StoppingBench([2 * START * checkpoint.NUDGE ** count for count in range(checkpoint.NUDGES + 1)]))
     assert found.step == pytest.approx(START / 2, rel=1e-12, abs=0)
     stopped = OUTCOMES[TIMESTEP]
     assert [(each["why"], each["outcome"]) for each in found.tries[2:]] == [
-        ("convergence partner", stopped), *[(f"nudge {count} after the transistor deck", stopped) for count in range(1, check.NUDGES + 1)],
+        ("convergence partner", stopped), *[(f"nudge {count} after the transistor deck", stopped) for count in range(1, checkpoint.NUDGES + 1)],
         ("convergence", "ran"), ("converged step", "ran")]
 
 
@@ -603,7 +603,7 @@ def test_other_transistor_deck_error_is_no_retry(tmp_path):
 def test_transistor_waveform_without_a_crossing_fails(tmp_path):
     bench = Bench()
     bench.run = lambda name, analysis, vectors, detail="", **values: {"time": np.linspace(0, 1e-6, 11), "probe": np.zeros(11)}
-    with pytest.raises(check.TransistorFailure, match="on lumped: the transistor waveform"):
+    with pytest.raises(checkpoint.TransistorFailure, match="on lumped: the transistor waveform"):
         run(tmp_path, bench)
 
 
@@ -618,7 +618,7 @@ def nudged_drift(step):
 def test_model_deck_that_stops_at_one_step_runs_both_decks_at_the_nudged_step(tmp_path, message):
     bench = StoppingBench([], [START], message=message, drift=nudged_drift)
     found = run(tmp_path, bench)
-    nudged = START * check.NUDGE
+    nudged = START * checkpoint.NUDGE
     assert [each.name for each in bench.runs] == [TRANSISTOR] * 3 + [MODEL, TRANSISTOR, MODEL]
     assert [each.step for each in bench.runs] == pytest.approx([SEARCH, START, 2 * START, START, nudged, nudged], rel=1e-3, abs=0)
     assert bench.runs[-1].profile.text() == bench.runs[-2].profile.text()
@@ -633,7 +633,7 @@ def test_model_deck_that_stops_at_one_step_runs_both_decks_at_the_nudged_step(tm
 
 
 def test_model_deck_that_stops_at_every_step_the_transistor_runs_gives_nan(tmp_path):
-    steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    steps = [START * checkpoint.NUDGE ** count for count in range(checkpoint.NUDGES + 1)]
     bench = StoppingBench([steps[2]], steps, message=HALT)
     found = run(tmp_path, bench)
     assert steps_of(bench, MODEL) == pytest.approx([steps[0], steps[1], steps[3]], rel=1e-3, abs=0)
@@ -650,14 +650,14 @@ def test_model_deck_that_stops_at_every_step_the_transistor_runs_gives_nan(tmp_p
 
 
 def test_model_deck_that_runs_only_at_the_last_nudge_is_measured(tmp_path):
-    steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    steps = [START * checkpoint.NUDGE ** count for count in range(checkpoint.NUDGES + 1)]
     found = run(tmp_path, StoppingBench([], steps[:-1]))
     assert found.failure == ""
     assert found.step == pytest.approx(steps[-1], rel=1e-3, abs=0)
 
 
 def test_report_of_an_unmeasurable_model_names_the_steps(tmp_path):
-    steps = [START * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    steps = [START * checkpoint.NUDGE ** count for count in range(checkpoint.NUDGES + 1)]
     found = run(tmp_path, StoppingBench([], steps))
     lines = []
     check.metric_table([found], lines.append)
@@ -665,7 +665,7 @@ def test_report_of_an_unmeasurable_model_names_the_steps(tmp_path):
     assert "the model cannot be measured, so its figures are nan: model deck: stops or is halted at every step" in line
     for step in steps:
         assert f"at {step * 1e12:.4g} ps the model deck stops with 'Timestep too small'" in line
-    record = json.loads(json.dumps(check._point_record(found), default=float))
+    record = json.loads(json.dumps(results._point_record(found), default=float))
     assert [(each["deck"], each["step"], each["outcome"]) for each in record["tries"]][-2:] == [
         ("transistor", pytest.approx(steps[-1], rel=1e-9, abs=0), "ran"), ("model", pytest.approx(steps[-1], rel=1e-9, abs=0),
                                                                             "stops with 'Timestep too small'")]
@@ -713,22 +713,22 @@ def test_slower_model_reads_a_longer_rise(tmp_path):
 @pytest.mark.parametrize("delay, expected", [(None, 0.2 * NS), (3 * NS, 0.2 * NS), (1 * NS, 0.2 * NS), (0.39 * NS, 0.078 * NS),
                                              (0.05 * NS, 0.01 * NS)])
 def test_first_step_is_skewed_off_the_line_delay(delay, expected):
-    step = check.first_step(delay)
-    assert step == pytest.approx(expected * check.STEP_SKEW, rel=1e-12, abs=0)
+    step = checkpoint.first_step(delay)
+    assert step == pytest.approx(expected * checkpoint.STEP_SKEW, rel=1e-12, abs=0)
     if delay:
-        for halvings in range(check.STEP_HALVINGS + check.REFERENCE_HALVINGS + 1):
+        for halvings in range(checkpoint.STEP_HALVINGS + checkpoint.REFERENCE_HALVINGS + 1):
             ratio = delay / (step / 2 ** halvings)
             assert abs(ratio - round(ratio)) > 1e-3
 
 
 def test_search_that_stops_at_every_nudge_leaves_the_half_period_to_the_fine_stage(tmp_path):
-    searches = [SEARCH * check.NUDGE ** count for count in range(check.NUDGES + 1)]
+    searches = [SEARCH * checkpoint.NUDGE ** count for count in range(checkpoint.NUDGES + 1)]
     bench = StoppingBench(searches, message=HALT, settle=20 * NS)
     found = run(tmp_path, bench)
     whys = [each["why"] for each in found.tries if each["deck"] == "transistor"]
-    assert whys[:check.NUDGES + 1] == ["settling search"] + [f"nudge {count} after the transistor deck" for count in range(1, check.NUDGES + 1)]
-    assert whys[check.NUDGES + 1:check.NUDGES + 3] == ["first fine step", "half period doubled"]
-    assert found.half == pytest.approx(check.FIRST_HALF * 4, rel=1e-12, abs=0)
+    assert whys[:checkpoint.NUDGES + 1] == ["settling search"] + [f"nudge {count} after the transistor deck" for count in range(1, checkpoint.NUDGES + 1)]
+    assert whys[checkpoint.NUDGES + 1:checkpoint.NUDGES + 3] == ["first fine step", "half period doubled"]
+    assert found.half == pytest.approx(checkpoint.FIRST_HALF * 4, rel=1e-12, abs=0)
     first_fine = next(each for each in bench.runs if each.profile is not None)
-    assert first_fine.half == pytest.approx(check.FIRST_HALF, rel=1e-12, abs=0)
-    assert first_fine.profile.spans[0][1] - first_fine.profile.spans[0][0] > check.FIRST_HALF
+    assert first_fine.half == pytest.approx(checkpoint.FIRST_HALF, rel=1e-12, abs=0)
+    assert first_fine.profile.spans[0][1] - first_fine.profile.spans[0][0] > checkpoint.FIRST_HALF

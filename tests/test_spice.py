@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from iscorr import extract, kit, netlist, spice
+from iscorr import kit, netlist, spice, testbench
 from iscorr.spice import Session, SimulationError
 
 PAD = "sg13g2_IOPadOut16mA"
@@ -37,7 +37,7 @@ def rising_edge(root, which):
         cells.write_text(netlist.render())
     corner = kit.corner("typ")
     name, ports = kit.pad(PAD)
-    bench = extract.Bench(session, name, ports, corner, corner.header(), cells)
+    bench = testbench.Bench(session, name, ports, corner, corner.header(), cells)
     commands = ["alter vfixture dc=0", "alter @vc2p[pulse] = [ 0 1.2 0 1e-10 1e-10 1 2 ]", "tran 1e-11 5e-9 0 1e-11"]
     return bench.run("vt.sp", commands, ["time", "pad"], which, ports=" ".join(ports), edge="1e-10", enable="", r_fixture="50")
 
@@ -265,22 +265,22 @@ def extract_past_its_ceiling(root):
     os.chdir(root)
     spice.FACTOR = 1
     sessions = []
-    opened = extract.session_for
+    opened = testbench.session_for
 
     def session_for(*arguments, **options):
         found = opened(*arguments, **options)
         sessions.append(found[0])
         return found
 
-    extract.session_for = session_for
-    extract.Bench.iv_refined = lambda self: {}
+    testbench.session_for = session_for
+    testbench.Bench.iv_refined = lambda self: {}
     cli.run_jobs = lambda function, arguments, jobs, name: [function(*each) for each in arguments]
     stderr = io.StringIO()
     with contextlib.redirect_stderr(stderr):
         status = cli.main(["extract", "--pad", PAD, "--corner", "typ,slow,fast", "-o", str(Path(root) / "ibis"), "-j", "1"])
     corner = kit.corner("typ")
     name, ports = kit.pad(PAD)
-    bench = extract.Bench(sessions[0], name, ports, corner, corner.header(), netlist.path(root))
+    bench = testbench.Bench(sessions[0], name, ports, corner, corner.header(), netlist.path(root))
     try:
         bench.ccomp_ramp()
         ramp = "the ramp ran"

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from iscorr import IscorrError, check, kit, pending, spice
+from iscorr import IscorrError, kit, pending, results, spice
 
 PAD = "sg13g2_IOPadOut4mA"
 NETLIST = "build/netlist/sg13g2_io.spi"
@@ -35,7 +35,7 @@ def here(monkeypatch, tmp_path):
 
 def digest_of(monkeypatch, root, *arguments, **options):
     monkeypatch.setattr(kit, "ROOT", root)
-    return check.method_digest(root, *arguments, **options)
+    return results.method_digest(root, *arguments, **options)
 
 
 def ibis_file(root):
@@ -45,7 +45,7 @@ def ibis_file(root):
 def store_study(root, method, fall=5.71):
     folder = root / "build" / "results" / PAD / "typ"
     folder.mkdir(parents=True, exist_ok=True)
-    record = {"file_sha256": check.file_digest(ibis_file(root)), "study_misses": [["load_150r", "fall", fall]], "study": []}
+    record = {"file_sha256": results.file_digest(ibis_file(root)), "study_misses": [["load_150r", "fall", fall]], "study": []}
     if method is not None:
         record["method_sha256"] = method
     (folder / "study.json").write_text(json.dumps(record))
@@ -65,7 +65,7 @@ def rerun(monkeypatch, root, stores=True):
     def run(command, **options):
         calls.append(command)
         if stores:
-            store_study(root, check.method_digest(root, "typ"), fall=6.02)
+            store_study(root, results.method_digest(root, "typ"), fall=6.02)
         return subprocess.CompletedProcess(command, 1, "", "")
 
     monkeypatch.setattr(pending.subprocess, "run", run)
@@ -81,7 +81,7 @@ def change_one_byte(path):
 # read or run again
 
 def test_a_part_stored_by_the_same_method_is_read(monkeypatch, here):
-    store_study(here, check.method_digest(here, "typ"))
+    store_study(here, results.method_digest(here, "typ"))
     refuse_runs(monkeypatch)
     assert pending.results(PAD, "typ", set(), here)["study_misses"] == [["load_150r", "fall", 5.71]]
 
@@ -89,7 +89,7 @@ def test_a_part_stored_by_the_same_method_is_read(monkeypatch, here):
 @pytest.mark.parametrize("name", ["iscorr/check.py", "iscorr/ibis/parser.py", "decks/playback_transistor.sp",
                                   "tests/cases/short_trace.cir", "tests/cases/terminations/load_150r.cir", NETLIST])
 def test_one_byte_changed_after_the_store_runs_the_check_again(monkeypatch, here, name):
-    store_study(here, check.method_digest(here, "typ"))
+    store_study(here, results.method_digest(here, "typ"))
     change_one_byte(here / name)
     calls = rerun(monkeypatch, here)
     assert pending.results(PAD, "typ", set(), here)["study_misses"] == [["load_150r", "fall", 6.02]]
@@ -97,7 +97,7 @@ def test_one_byte_changed_after_the_store_runs_the_check_again(monkeypatch, here
 
 
 def test_a_deck_added_after_the_store_runs_the_check_again(monkeypatch, here):
-    store_study(here, check.method_digest(here, "typ"))
+    store_study(here, results.method_digest(here, "typ"))
     (here / "decks" / "vt.sp").write_text("* vt\n")
     calls = rerun(monkeypatch, here)
     pending.results(PAD, "typ", set(), here)
@@ -105,7 +105,7 @@ def test_a_deck_added_after_the_store_runs_the_check_again(monkeypatch, here):
 
 
 def test_another_netlist_text_runs_the_check_again(monkeypatch, here):
-    store_study(here, check.method_digest(here, "typ"))
+    store_study(here, results.method_digest(here, "typ"))
     (here / NETLIST).write_text("* another working netlist\n.subckt sg13g2_IOPadOut4mA pad iovdd\n.ends\n")
     calls = rerun(monkeypatch, here)
     assert pending.results(PAD, "typ", set(), here)["study_misses"] == [["load_150r", "fall", 6.02]]
@@ -145,7 +145,7 @@ def test_a_garbled_stored_part_that_the_check_does_not_replace_fails(monkeypatch
 
 
 def test_a_missing_working_netlist_fails(monkeypatch, here):
-    store_study(here, check.method_digest(here, "typ"))
+    store_study(here, results.method_digest(here, "typ"))
     (here / NETLIST).unlink()
     refuse_runs(monkeypatch)
     with pytest.raises(IscorrError, match="working netlist .* is missing"):
@@ -154,7 +154,7 @@ def test_a_missing_working_netlist_fails(monkeypatch, here):
 
 def test_an_unknown_corner_has_no_digest(here):
     with pytest.raises(IscorrError, match="unknown corner typical"):
-        check.method_digest(here, "typical")
+        results.method_digest(here, "typical")
 
 
 # what the digest holds
@@ -168,21 +168,21 @@ def test_a_copy_in_another_folder_has_the_same_digest(monkeypatch, tmp_path):
 def test_the_code_and_decks_are_read_where_the_package_runs(monkeypatch, tmp_path):
     package, folder = project(tmp_path / "package"), project(tmp_path / "folder")
     monkeypatch.setattr(kit, "ROOT", package)
-    before = check.method_digest(folder, "typ")
+    before = results.method_digest(folder, "typ")
     change_one_byte(folder / "decks" / "playback_transistor.sp")
-    assert check.method_digest(folder, "typ") == before
+    assert results.method_digest(folder, "typ") == before
     change_one_byte(package / "decks" / "playback_transistor.sp")
-    assert check.method_digest(folder, "typ") != before
+    assert results.method_digest(folder, "typ") != before
 
 
 def test_the_header_counts_with_the_files_it_includes(tmp_path, here):
     included = tmp_path / "models.lib"
     included.write_text(".param extra=1\n")
     header = kit.corner("typ").header() + f".include {included}\n"
-    before = check.method_digest(here, "typ", header=header)
-    assert before != check.method_digest(here, "typ")
+    before = results.method_digest(here, "typ", header=header)
+    assert before != results.method_digest(here, "typ")
     change_one_byte(included)
-    assert check.method_digest(here, "typ", header=header) != before
+    assert results.method_digest(here, "typ", header=header) != before
 
 
 def test_the_ngspice_library_and_the_osdi_files_count(monkeypatch, tmp_path, here):
@@ -191,20 +191,20 @@ def test_the_ngspice_library_and_the_osdi_files_count(monkeypatch, tmp_path, her
     osdi.write_bytes(b"\x7fELF osdi")
     monkeypatch.setattr(spice, "library_path", lambda: library)
     monkeypatch.setattr(kit, "osdi_files", lambda: [osdi])
-    before = check.method_digest(here, "typ")
+    before = results.method_digest(here, "typ")
     change_one_byte(library)
-    after_library = check.method_digest(here, "typ")
+    after_library = results.method_digest(here, "typ")
     change_one_byte(osdi)
-    assert len({before, after_library, check.method_digest(here, "typ")}) == 3
+    assert len({before, after_library, results.method_digest(here, "typ")}) == 3
 
 
 def test_given_networks_count_in_place_of_the_gate(tmp_path, here):
     gate = sorted((here / "tests" / "cases").glob("*.cir"))
-    assert check.method_digest(here, "typ", networks=gate) == check.method_digest(here, "typ")
+    assert results.method_digest(here, "typ", networks=gate) == results.method_digest(here, "typ")
     other = tmp_path / "other" / "short_trace.cir"
     other.parent.mkdir()
     other.write_text(FILES["tests/cases/short_trace.cir"].replace("td=10p", "td=20p"))
-    assert check.method_digest(here, "typ", networks=[other]) != check.method_digest(here, "typ")
+    assert results.method_digest(here, "typ", networks=[other]) != results.method_digest(here, "typ")
 
 
 # store
@@ -213,9 +213,9 @@ RESULT = {"pad": PAD, "corner": "typ", "column": "typ", "pairing": "[C Comp Corn
 
 
 def test_store_writes_the_digest_that_the_audit_reads(monkeypatch, here):
-    check.store(dict(RESULT), ibis_file(here), {}, 1, here)
+    results.store(dict(RESULT), ibis_file(here), {}, 1, here)
     record = json.loads((here / "build" / "results" / PAD / "typ" / "study.json").read_text())
-    assert record["method_sha256"] == check.method_digest(here, "typ")
+    assert record["method_sha256"] == results.method_digest(here, "typ")
     refuse_runs(monkeypatch)
     assert pending.results(PAD, "typ", set(), here)["study_misses"] == []
 
@@ -224,12 +224,12 @@ def test_a_signoff_cells_file_counts_by_its_text(monkeypatch, tmp_path, here):
     cells = tmp_path / "signoff" / "cells.spice"
     cells.parent.mkdir()
     cells.write_text(FILES[NETLIST])
-    check.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(kit.corner("typ").header(), str(cells)))
+    results.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(kit.corner("typ").header(), str(cells)))
     refuse_runs(monkeypatch)
     pending.results(PAD, "typ", set(), here)
 
     change_one_byte(cells)
-    check.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(kit.corner("typ").header(), str(cells)))
+    results.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(kit.corner("typ").header(), str(cells)))
     calls = rerun(monkeypatch, here)
     pending.results(PAD, "typ", set(), here)
     assert len(calls) == 1
@@ -237,7 +237,7 @@ def test_a_signoff_cells_file_counts_by_its_text(monkeypatch, tmp_path, here):
 
 def test_a_signoff_header_of_other_text_runs_the_check_again(monkeypatch, here):
     header = "* typ\n" + kit.corner("typ").header()
-    check.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(header, str(here / NETLIST)))
+    results.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(header, str(here / NETLIST)))
     calls = rerun(monkeypatch, here)
     pending.results(PAD, "typ", set(), here)
     assert len(calls) == 1

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from iscorr import extract, kit
+from iscorr import kit, testbench
 from iscorr.ibis.writer import write
 from test_ibis import pad_file
 
@@ -54,7 +54,7 @@ def written_pair(tmp_path, change):
 def shifted(share):
     def change(model):
         table = model.rising[0].table
-        table.typ[5] += share * extract.VT_TOLERANCE * abs(table.typ[-1] - table.typ[0])
+        table.typ[5] += share * testbench.VT_TOLERANCE * abs(table.typ[-1] - table.typ[0])
     return change
 
 
@@ -64,7 +64,7 @@ def test_moved_row_of_a_written_table(tmp_path, capsys, share, code):
     before, after = written_pair(tmp_path, shifted(share))
     rows, ramps, changed = compare.compare_files(before, after)
     moved = {(row["edge"], row["v_fixture"], row["column"]): row["moved"] for row in rows}
-    assert moved[("rising", 0.0, "typ")] == pytest.approx(share * extract.VT_TOLERANCE, rel=5e-3, abs=0)
+    assert moved[("rising", 0.0, "typ")] == pytest.approx(share * testbench.VT_TOLERANCE, rel=5e-3, abs=0)
     assert max(value for key, value in moved.items() if key != ("rising", 0.0, "typ")) == 0.0
     assert changed == []
 

@@ -3,19 +3,19 @@ import re
 import numpy as np
 import pytest
 
-from iscorr import extract, kit
+from iscorr import extract, kit, testbench
 from iscorr.spice import SimulationError
 
 NS = 1e-9
 PAD = "test_pad"
 PORTS = ["vss", "vdd", "iovss", "iovdd", "c2p", "pad"]
 CORNER = kit.Corner("typ", "tt", 1.2, 3.3, 25.0)
-TOLERANCE = extract.VT_TOLERANCE
+TOLERANCE = testbench.VT_TOLERANCE
 SWING = 1.5
 
 
 def steps_of(halvings):
-    return [extract.VT_STEP / 2 ** count for count in range(halvings + 1)]
+    return [testbench.VT_STEP / 2 ** count for count in range(halvings + 1)]
 
 
 class Converging:
@@ -33,7 +33,7 @@ class Converging:
         step, stop = float(words[1]), float(words[2])
         self.steps.append(step)
         self.stops.append(stop)
-        halvings = int(round(np.log2(extract.VT_STEP / step)))
+        halvings = int(round(np.log2(testbench.VT_STEP / step)))
         height = sum(self.moves[halvings:]) * SWING
 
         # each run samples a grid of its own step, so two runs share few time points
@@ -47,8 +47,8 @@ class Converging:
         return found
 
 
-def bench(session, r_fixture=extract.R_FIXTURE):
-    return extract.Bench(session, PAD, PORTS, CORNER, "* no models\n", "cells.spi", r_fixture)
+def bench(session, r_fixture=testbench.R_FIXTURE):
+    return testbench.Bench(session, PAD, PORTS, CORNER, "* no models\n", "cells.spi", r_fixture)
 
 
 # the common grid of two runs
@@ -58,28 +58,28 @@ def test_movement_is_read_on_both_grids():
     fine = (np.array([0.0, 0.5, 1.5, 2.0]), np.array([0.0, 0.3, 1.0, 2.0]))
     # the coarse grid alone sees no difference at 1.0 and none at its ends; the peak 0.3 lies at 0.5, a point of the
     # fine run only, and at 1.0 the fine run reads 0.65
-    assert extract.movement(coarse, fine) == pytest.approx(0.65 / 2.0, rel=1e-12)
-    assert extract.movement(fine, coarse) == pytest.approx(0.65 / 2.0, rel=1e-12)
+    assert testbench.movement(coarse, fine) == pytest.approx(0.65 / 2.0, rel=1e-12)
+    assert testbench.movement(fine, coarse) == pytest.approx(0.65 / 2.0, rel=1e-12)
 
 
 def test_movement_of_a_run_without_swing_fails():
     flat = (np.array([0.0, 1.0]), np.array([1.0, 1.0]))
     with pytest.raises(SimulationError, match="no swing"):
-        extract.movement(flat, flat)
+        testbench.movement(flat, flat)
 
 
 # halving until converged
 
-@pytest.mark.parametrize("halvings", range(1, extract.VT_HALVINGS + 1))
+@pytest.mark.parametrize("halvings", range(1, testbench.VT_HALVINGS + 1))
 def test_step_halves_until_the_waveform_converges(halvings):
     moves = [3 * TOLERANCE] * (halvings - 1) + [0.4 * TOLERANCE]
     session = Converging(moves)
     wave = bench(session).waveform("rising", 0.0)
     assert session.steps == pytest.approx(steps_of(halvings), rel=1e-12, abs=0)
-    assert wave.step == pytest.approx(extract.VT_STEP / 2 ** halvings, rel=1e-12, abs=0)
+    assert wave.step == pytest.approx(testbench.VT_STEP / 2 ** halvings, rel=1e-12, abs=0)
     assert wave.movement == pytest.approx(0.4 * TOLERANCE, rel=1e-6)
     # the finest run is the one kept
-    assert len(wave.t) == int(round(extract.VT_STOP / wave.step)) + 1
+    assert len(wave.t) == int(round(testbench.VT_STOP / wave.step)) + 1
     assert wave.v[-1] == pytest.approx(2.0 + SWING)
 
 
@@ -89,15 +89,15 @@ def test_halving_keeps_the_stop_time_of_the_settled_run():
 
         def simulate(self, deck, commands, vectors, what="", corner=""):
             found = super().simulate(deck, commands, vectors, what, corner)
-            if self.stops[-1] < 2 * extract.VT_STOP:
+            if self.stops[-1] < 2 * testbench.VT_STOP:
                 found["pad"] = found["pad"] + 0.01 * found["time"] / self.stops[-1]
             return found
 
     session = Late([0.5 * TOLERANCE])
     wave = bench(session).waveform("rising", 0.0)
-    assert session.stops == pytest.approx([extract.VT_STOP, 2 * extract.VT_STOP, 2 * extract.VT_STOP], rel=1e-12, abs=0)
-    assert session.steps == pytest.approx([extract.VT_STEP, extract.VT_STEP, extract.VT_STEP / 2], rel=1e-12, abs=0)
-    assert wave.t[-1] == pytest.approx(2 * extract.VT_STOP, rel=1e-12, abs=0)
+    assert session.stops == pytest.approx([testbench.VT_STOP, 2 * testbench.VT_STOP, 2 * testbench.VT_STOP], rel=1e-12, abs=0)
+    assert session.steps == pytest.approx([testbench.VT_STEP, testbench.VT_STEP, testbench.VT_STEP / 2], rel=1e-12, abs=0)
+    assert wave.t[-1] == pytest.approx(2 * testbench.VT_STOP, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("share, halvings", [(1 - 1e-6, 1), (1 + 1e-6, 2)], ids=["just within", "just past"])
@@ -105,7 +105,7 @@ def test_movement_at_the_tolerance(share, halvings):
     session = Converging([share * TOLERANCE, 0.2 * TOLERANCE])
     wave = bench(session).waveform("falling", CORNER.iovdd)
     assert len(session.steps) == halvings + 1
-    assert wave.step == pytest.approx(extract.VT_STEP / 2 ** halvings, rel=1e-12, abs=0)
+    assert wave.step == pytest.approx(testbench.VT_STEP / 2 ** halvings, rel=1e-12, abs=0)
     expected = share * TOLERANCE if halvings == 1 else 0.2 * TOLERANCE
     assert wave.movement == pytest.approx(expected, rel=1e-6)
 
@@ -113,18 +113,18 @@ def test_movement_at_the_tolerance(share, halvings):
 @pytest.mark.parametrize("edge, v_fixture, fixture", [("rising", 0.0, "rising into 50 ohm to 0 V"),
                                                        ("falling", CORNER.iovdd, "falling into 50 ohm to 3.3 V")])
 def test_never_converged_fails_after_the_last_halving(edge, v_fixture, fixture):
-    session = Converging([2 * TOLERANCE] * (extract.VT_HALVINGS + 2), falling=edge == "falling")
-    finest = extract.VT_STEP / 2 ** extract.VT_HALVINGS
+    session = Converging([2 * TOLERANCE] * (testbench.VT_HALVINGS + 2), falling=edge == "falling")
+    finest = testbench.VT_STEP / 2 ** testbench.VT_HALVINGS
     message = (f"{PAD} at typ, deck vt.sp {fixture}: the waveform still moved by 0.200 % of the swing between the steps of "
-               f"{2 * finest * 1e12:.4g} ps and {finest * 1e12:.4g} ps after {extract.VT_HALVINGS} halvings of the step; "
+               f"{2 * finest * 1e12:.4g} ps and {finest * 1e12:.4g} ps after {testbench.VT_HALVINGS} halvings of the step; "
                f"less than 0.1 % is needed")
     with pytest.raises(SimulationError, match=re.escape(message)):
         bench(session).waveform(edge, v_fixture)
-    assert session.steps == pytest.approx(steps_of(extract.VT_HALVINGS), rel=1e-12, abs=0)
+    assert session.steps == pytest.approx(steps_of(testbench.VT_HALVINGS), rel=1e-12, abs=0)
 
 
 def test_failure_names_the_fixture_resistance():
-    session = Converging([2 * TOLERANCE] * (extract.VT_HALVINGS + 1))
+    session = Converging([2 * TOLERANCE] * (testbench.VT_HALVINGS + 1))
     with pytest.raises(SimulationError, match="rising into 30 ohm to 0 V: the waveform still moved"):
         bench(session, r_fixture=30.0).waveform("rising", 0.0)
 
@@ -156,7 +156,7 @@ def flat(found):
 ], ids=["empty", "mismatched", "short of the stop time"])
 def test_garbled_run_fails(run, garble, message):
     session = Converging([3 * TOLERANCE, 3 * TOLERANCE, 0.1 * TOLERANCE], garble=(run, garble))
-    step = extract.VT_STEP / 2 ** run
+    step = testbench.VT_STEP / 2 ** run
     with pytest.raises(SimulationError, match=rf"^{PAD} at typ, deck vt.sp rising into 50 ohm to 0 V at step {step * 1e12:.4g} ps: "
                                               + message):
         bench(session).waveform("rising", 0.0)
@@ -182,7 +182,7 @@ class Measured:
     def waveform(self, edge, v_fixture):
         index = 2 * (edge == "falling") + (v_fixture != 0.0)
         t = np.linspace(0.0, 1 * NS, 11)
-        return extract.VtWaveform(t, t / NS, extract.VT_STEP / 2 ** (index + 1), (index + 1) * 1e-4)
+        return testbench.VtWaveform(t, t / NS, testbench.VT_STEP / 2 ** (index + 1), (index + 1) * 1e-4)
 
     def ccomp_ac(self):
         return np.array([1.0, 2.0]), np.array([1e-13, 1e-13])
