@@ -137,8 +137,8 @@ command                            refused input
                                    the corner table
 ``python3 -m iscorr.hazard``       any argument; ``PDK_ROOT`` without ihp-sg13g2; a working folder under
                                    ``build/`` that cannot be made or written
-``python3 -m iscorr.pending``      a pending list that is missing, a folder or unreadable; a row without a key
-                                   and a reason of three words or more
+``python3 -m iscorr.pending``      a pending list that is missing, a folder, unreadable or not UTF-8 text; a
+                                   row without a key and a reason of three words or more
 =================================  ==========================================================================
 
 ``check`` ends the report of each pad and corner with one verdict, which is the same on its own and under signoff.

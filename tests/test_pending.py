@@ -66,6 +66,28 @@ def test_the_command_fails_on_a_missing_list(tmp_path):
     assert pending.main([str(tmp_path / "absent")]) == 2
 
 
+MODES = [[], ["--rows"], ["--gather"]]
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_the_command_fails_on_a_row_without_its_reason(monkeypatch, tmp_path, capsys, mode):
+    quiet_figures(monkeypatch, tmp_path)
+    path = tmp_path / "pending"
+    path.write_text("# list\niscorr-plan:pads:x   too short\n")
+    assert pending.main([*mode, str(path)]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        "pending: pending line 2: 'iscorr-plan:pads:x   too short' needs a key and a reason of three words or more"]
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_the_command_fails_on_a_list_that_is_not_utf8(monkeypatch, tmp_path, capsys, mode):
+    quiet_figures(monkeypatch, tmp_path)
+    path = tmp_path / "pending"
+    path.write_bytes(b"# list\niscorr-plan:pads:x   pad not built yet\niscorr-plan:pads:y   caf\xe9 pad not built yet\n")
+    assert pending.main([*mode, str(path)]) == 2
+    assert capsys.readouterr().err.splitlines() == [f"pending: the pending list {path} is not UTF-8 text: byte 0xe9 on line 3"]
+
+
 PAD = "sg13g2_IOPadOut16mA"
 
 
