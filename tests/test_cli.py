@@ -9,7 +9,10 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
 from iscorr import IscorrError, check, cli, kit, metrics
+from iscorr.ibis import parser
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -39,6 +42,32 @@ def kit_pad_file(folder):
     path = folder / "handwritten.ibs"
     path.write_text(re.sub(r"\bout4ma\b", "sg13g2_IOPadOut4mA", text))
     return path
+
+
+def kit_pad_component(folder, second=None):
+    """The hand-written parser case with its [Component] named after a kit pad, and a second model where named."""
+    text = re.sub(r"(?m)^\[Component\]\s+sg13g2_io$", "[Component]       sg13g2_IOPadOut4mA", (CASES / "ibis" / "handwritten.ibs").read_text())
+    if second:
+        head, model = text.split("[Model]", 1)
+        body = model.split("[End]")[0]
+        text = f"{head}[Model]{body}[Model]{body.replace('out4ma', second, 1)}[End]\n"
+    path = folder / "handwritten.ibs"
+    path.write_text(text)
+    return parser.parse(path)
+
+
+def test_component_named_after_a_kit_pad_gives_its_one_model(tmp_path):
+    component = kit_pad_component(tmp_path)
+    assert list(component.models) == ["out4ma"]
+    pad, model = cli.model_of(component)
+    assert (pad, model.name) == ("sg13g2_IOPadOut4mA", "out4ma")
+
+
+def test_component_named_after_a_kit_pad_with_two_other_models_is_refused(tmp_path):
+    component = kit_pad_component(tmp_path, "out8ma")
+    assert list(component.models) == ["out4ma", "out8ma"]
+    with pytest.raises(IscorrError, match=r"no \[Model\] is named after a kit pad \(out4ma, out8ma\)$"):
+        cli.model_of(component)
 
 
 def test_unknown_pad_lists_the_kit_pads(tmp_path):
