@@ -154,6 +154,16 @@ def test_window_outside_run():
         windows(t[keep], v[keep], EDGE, HALF)
 
 
+def test_window_past_the_run_names_the_end_of_the_run():
+    t, v = clock()
+    keep = t <= 44 * NS
+    assert t[keep][0] == 0.0
+    assert t[keep][-1] == pytest.approx(34.5 * NS, rel=1e-12, abs=0)
+    with pytest.raises(IscorrError) as caught:
+        windows(t[keep], v[keep], EDGE, HALF)
+    assert str(caught.value) == "the delay search window ends at 50 ns, after the run ends at 34.5 ns"
+
+
 def test_model_pointing_the_wrong_way():
     t, v = clock()
     window = windows(t, v, EDGE, HALF)
