@@ -101,7 +101,7 @@ def _columns(x, columns, name):
     return found
 
 
-def place_iv(v, currents, max_points=100, tolerance=0.002, must=()):
+def place_iv(v, currents, max_points, tolerance=0.002, must=()):
     """Indices of the grid v to keep in an I-V table, and the worst error as a fraction of each column's largest |I|."""
     v = _axis(v, "voltage")
     currents = _columns(v, currents, "current")

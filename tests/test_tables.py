@@ -81,7 +81,7 @@ def knee_columns():
 
 def test_place_iv_meets_tolerance_at_the_knee():
     voltage, columns = knee_columns()
-    chosen, error = place_iv(voltage, columns)
+    chosen, error = place_iv(voltage, columns, 100)
     assert error <= 0.002
     assert len(chosen) <= 100
     assert np.all(np.diff(chosen) > 0)
@@ -92,7 +92,7 @@ def test_place_iv_meets_tolerance_at_the_knee():
 
 def test_place_iv_keeps_ends_and_required_points():
     voltage, columns = knee_columns()
-    chosen, _ = place_iv(voltage, columns, must=(1.234, 3.3))
+    chosen, _ = place_iv(voltage, columns, 100, must=(1.234, 3.3))
     picked = voltage[chosen]
     assert picked[0] == voltage[0] and picked[-1] == voltage[-1]
     assert np.any(np.isclose(picked, 1.23)) and np.any(np.isclose(picked, 3.3))
@@ -110,11 +110,35 @@ def test_place_iv_reports_error_when_points_run_out():
 def test_place_iv_refusals():
     voltage, columns = knee_columns()
     with pytest.raises(IscorrError, match="outside"):
-        place_iv(voltage, columns, must=(4.5,))
+        place_iv(voltage, columns, 100, must=(4.5,))
     with pytest.raises(IscorrError, match="max_points"):
         place_iv(voltage, columns, max_points=3, must=(1.0, 2.0))
     with pytest.raises(IscorrError):
-        place_iv(voltage, [columns[0], columns[1][:-1]])
+        place_iv(voltage, [columns[0], columns[1][:-1]], 100)
+
+
+def test_place_iv_needs_its_row_limit():
+    voltage, columns = knee_columns()
+    with pytest.raises(TypeError, match="max_points"):
+        place_iv(voltage, columns)
+
+
+def test_place_iv_at_and_one_row_short_of_the_rows_it_needs():
+    voltage, columns = knee_columns()
+    needed = len(place_iv(voltage, columns, 100)[0])
+    assert needed < 100
+    chosen, error = place_iv(voltage, columns, needed)
+    assert len(chosen) == needed and error <= 0.002
+    chosen, error = place_iv(voltage, columns, needed - 1)
+    assert len(chosen) == needed - 1 and error > 0.002
+
+
+def test_place_iv_with_required_points_at_and_past_the_row_limit():
+    voltage, columns = knee_columns()
+    chosen, _ = place_iv(voltage, columns, 4, must=(1.0, 2.0))
+    assert list(voltage[chosen]) == pytest.approx([-1.0, 1.0, 2.0, 4.0], rel=0, abs=1e-12)
+    with pytest.raises(IscorrError, match="the end and required points number 5, more than max_points 4"):
+        place_iv(voltage, columns, 4, must=(1.0, 2.0, 3.0))
 
 
 def test_place_vt_meets_tolerance_on_ringing():
