@@ -130,8 +130,8 @@ command                            refused input
                                    missing, a folder or unreadable; a network file that is missing, a folder,
                                    unreadable or without ``.subckt network pad probe``; a file in the gate's
                                    folder outside the specification's network form; a working netlist that is
-                                   missing, stale or unreadable; a working or results folder under ``build/``
-                                   that cannot be made or written; ``SIGNOFF_HEADER`` or ``SIGNOFF_NETLIST``
+                                   stale or unreadable; a working or results folder under ``build/`` that
+                                   cannot be made or written; ``SIGNOFF_HEADER`` or ``SIGNOFF_NETLIST``
                                    naming a missing, unreadable file or a folder; ``SIGNOFF_VDD``,
                                    ``SIGNOFF_IOVDD`` or ``SIGNOFF_TEMP`` that is not a number or differs from
                                    the corner table
@@ -200,10 +200,13 @@ Working netlist
 ===============
 
 ``extract`` writes ``build/netlist/sg13g2_io.spi`` and a stamp beside it. The stamp is the SHA-256 of the kit's IO
-netlist, the kit's ``diodes.lib`` and the generator. ``extract`` writes the netlist again when the stamp differs, and
-``check`` stops when the netlist is missing or its stamp differs, so a model is never checked against a pad that the
-kit no longer holds. The stamp does not cover the working netlist itself, so a planted netlist fault survives into the
-check.
+netlist, the kit's ``diodes.lib`` and the generator. ``extract`` writes the netlist again when the stamp differs.
+
+The working netlist is derived from the kit alone, so ``check`` writes it and its stamp when the netlist is missing,
+after every other input has passed. A vendor's file of a kit pad can thus be checked in a folder where ``extract``
+has not run. ``check`` never writes an existing netlist again. It stops when the stamp is missing or differs, so a
+model is never checked against a pad that the kit no longer holds. The stamp does not cover the working netlist
+itself, so a planted netlist fault survives into the check.
 
 Antenna diodes
 --------------

@@ -319,7 +319,12 @@ def command_check(options):
         readable_file(given, "the network file")
     paths = check.networks(options.net)
     setting = signoff_setting()
-    readable_file(netlist.require(Path(".")), "the working netlist")
+    working = netlist.path(Path("."))
+    building = not working.exists()
+    if building:
+        writable_folder(working.parent, "the working folder")
+    else:
+        readable_file(netlist.require(Path(".")), "the working netlist")
     for folder in ("runs", "results", "cache"):
         writable_folder(Path("build") / folder, "the working folder")
     if setting:
@@ -354,6 +359,11 @@ def command_check(options):
         raise IscorrError(f"{kit.LIMITS}: no spec row sets the least count of well-posed points")
     if options.net:
         needed = min(needed, len(paths))
+
+    # The working netlist derives from the kit alone, so a check of a vendor's file writes a missing one rather than
+    # asking for an extraction. An existing one is never written again, so that a planted netlist fault survives.
+    if building:
+        netlist.ensure(Path("."))
     print(f"iscorr check of {path}{' (the kit spelling ' + options.file + ' names this file)' if renamed else ''}, model {model.name}")
     study = [str(one) for one in check.study_networks()] if "study" in parts else []
     tasks = []

@@ -106,12 +106,59 @@ def test_check_with_a_network_lacking_the_subcircuit(tmp_path):
     assert one_line(finished) == f"iscorr: the network file {network} has no subcircuit 'network pad probe'"
 
 
-def test_check_without_a_working_netlist(tmp_path):
-    path = kit_pad_file(tmp_path)
-    finished = iscorr(tmp_path, "check", path.name, "--net", str(CASES / "lumped_load.cir"))
-    assert finished.returncode == 2
-    assert "run iscorr extract first" in one_line(finished)
-    assert not (tmp_path / "build").exists()
+TABLES_AT_TYP = ("check", "handwritten.ibs", "--part", "tables", "--corner", "typ", "-j", "1")
+
+
+def test_check_of_the_tables_in_an_empty_folder_writes_the_working_netlist(tmp_path):
+    kit_pad_file(tmp_path)
+    finished = iscorr(tmp_path, *TABLES_AT_TYP)
+    assert finished.returncode == 1, finished.stderr
+    assert finished.stderr == ""
+    assert re.search(r"(?m)^  pulldown +3 ", finished.stdout)
+    assert "Verdict for sg13g2_IOPadOut4mA at typ: miss" in finished.stdout
+    assert (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / "tables.json").is_file()
+    working = tmp_path / "build" / "netlist"
+    assert (working / "sg13g2_io.spi").read_text() == cli.netlist.render()
+    assert (working / "sg13g2_io.stamp").read_text() == cli.netlist.fingerprint() + "\n"
+
+
+def test_check_keeps_a_working_netlist_patched_after_extraction(tmp_path):
+    kit_pad_file(tmp_path)
+    target = cli.netlist.ensure(tmp_path)
+    planted = target.read_text().replace("w=4.4um", "w=2.2um", 1)
+    assert planted != target.read_text()
+    target.write_text(planted)
+    finished = iscorr(tmp_path, *TABLES_AT_TYP)
+    assert finished.returncode == 1, finished.stderr
+    assert target.read_text() == planted
+
+
+def test_check_stops_on_a_working_netlist_of_another_kit(tmp_path):
+    kit_pad_file(tmp_path)
+    target = cli.netlist.ensure(tmp_path)
+    stamp = target.parent / "sg13g2_io.stamp"
+    stamp.write_text("0" * 64 + "\n")
+    refused(iscorr(tmp_path, *TABLES_AT_TYP),
+            "iscorr: the working netlist build/netlist/sg13g2_io.spi was made from another kit or generator; run iscorr extract again")
+    assert stamp.read_text() == "0" * 64 + "\n"
+    assert target.read_text() == cli.netlist.render()
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_refused_check_in_an_empty_folder_writes_no_working_netlist(tmp_path):
+    kit_pad_file(tmp_path)
+    (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA").mkdir(parents=True)
+    (tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ").write_text("")
+    refused(iscorr(tmp_path, *TABLES_AT_TYP), "iscorr: the results folder build/results/sg13g2_IOPadOut4mA/typ is a file")
+    assert not (tmp_path / "build" / "netlist").exists()
+
+
+def test_check_where_a_missing_working_netlist_cannot_be_written_is_refused(tmp_path):
+    kit_pad_file(tmp_path)
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    locked(tmp_path / "build" / "netlist", 0o555)
+    refused(iscorr(tmp_path, *TABLES_AT_TYP, denied=True), "iscorr: the working folder build/netlist is not writable")
+    assert not (tmp_path / "build" / "runs").exists()
 
 
 NOT_BUILT = (["export"], ["report"], ["check", "absent.ibs", "--pkg", "on"])
