@@ -141,10 +141,13 @@ Findings of the design review of the plan
    * - S2
      - A check that rewrote the working netlist would remove a fault planted in it before the check could find it.
      - smaller point
-     - Fixed. ``check`` never writes the working netlist.
+     - Fixed. ``check`` never writes an existing working netlist again. It writes one only where none exists, from
+       the kit, so that a vendor's file can be checked without an extraction.
      - * ``tests/test_netlist.py::test_require_stops_on_a_missing_netlist``
        * ``tests/test_netlist.py::test_require_stops_on_a_stale_stamp``
        * ``tests/test_netlist.py::test_require_passes_a_planted_fault``
+       * ``tests/test_cli.py::test_check_keeps_a_working_netlist_patched_after_extraction``
+       * ``tests/test_cli.py::test_check_stops_on_a_working_netlist_of_another_kit``
    * - S3
      - One C_comp bias point can read far below its neighbours and pull the mean down. sg13g2_IOPadInOut4mA at typ
        reads 58.5 fF at 0.33 V against about 128 fF at 0.30 V and 0.36 V.

@@ -340,7 +340,7 @@ class PointRuns:
         # which both decks ran. A nudged transistor run takes the spans to the level windows, since no check of the
         # settle band follows it.
         point, half = self.point, self.half
-        outcomes, shared, why = [], self.step, "converged step"
+        outcomes, shared, why, nudged = [], self.step, "converged step", 0
         for nudge in range(NUDGES + 1):
             if nudge:
                 shared, why = shared * NUDGE, f"nudge {nudge} after the model deck"
@@ -348,6 +348,7 @@ class PointRuns:
                 if run is None:
                     outcomes.append(f"at {shared * 1e12:.4g} ps the transistor deck {point.tries[-1]['outcome']}")
                     continue
+                nudged += 1
                 try:
                     windows = metrics.windows(run[0], run[1], FIRST_EDGE, half)
                     found = metrics.measure(run[0], run[1], windows)
@@ -363,6 +364,12 @@ class PointRuns:
             if vectors is not None:
                 return vectors, run, windows, found, shared
             outcomes.append(f"at {shared * 1e12:.4g} ps the model deck {point.tries[-1]['outcome']}")
+
+        # The model is charged only where the transistor deck ran at a nudged step beside it. Where none ran, the
+        # model's stop at the converged step alone does not tell a faulty model from a step that neither deck takes.
+        if not nudged:
+            raise self.failure(f"cannot be simulated at any of the {NUDGES} nudged steps at which the model deck was to run "
+                               f"again: {'; '.join(outcomes)}")
         point.failure = f"model deck: stops or is halted at every step at which the transistor deck runs: {'; '.join(outcomes)}"
         return None
 

@@ -482,6 +482,30 @@ def test_pairs_after_the_partner_need_the_whole_tolerance(tmp_path, factor, step
     assert found.step == pytest.approx(step, rel=1e-12, abs=0)
 
 
+@pytest.mark.parametrize("moved, moving", [({"high": 1.0e-3}, True), ({"high": 0.99e-3}, False), ({"low": 1.0e-3}, True),
+                                           ({"low": 0.99e-3}, False), ({"rise": 0.005}, True), ({"fall": 0.00499}, False),
+                                           ({"duty": 0.005}, True), ({"high": 0.99e-3, "rise": 0.005}, True)])
+def test_reference_is_still_moving_from_1_mV_on_a_level_and_half_a_percent_on_a_timing(moved, moving):
+    assert checkpoint.still_moving(moved) is moving
+
+
+@pytest.mark.parametrize("moved, moving", [({"high": 0.25e-3}, True), ({"high": 0.2475e-3}, False), ({"rise": 0.00125}, True),
+                                           ({"rise": 0.0012375}, False)])
+def test_partner_is_still_moving_from_a_quarter_of_the_figures(moved, moving):
+    assert checkpoint.still_moving(moved, 0.25) is moving
+
+
+@pytest.mark.parametrize("lift, step", [(1.01e-3, START / 4), (0.99e-3, START / 2)])
+def test_pairs_after_the_partner_halve_again_from_1_mV_on_the_high_level(tmp_path, lift, step):
+    def raised(each):
+        if near(each, [2 * START]):
+            return 0.05
+        return lift if near(each, [START]) else 0.0
+
+    found = run(tmp_path, Bench(lift=raised))
+    assert found.step == pytest.approx(step, rel=1e-12, abs=0)
+
+
 def test_previous_edge_point_run_is_the_partner(tmp_path):
     bench = Bench(samples=checkpoint.EDGE_SAMPLES - 1)
     found = run(tmp_path, bench)
@@ -647,6 +671,19 @@ def test_model_deck_that_stops_at_every_step_the_transistor_runs_gives_nan(tmp_p
     assert all(math.isnan(value) for value in found.errors.values())
     assert found.step == pytest.approx(steps[0], rel=1e-3, abs=0)
     assert found.transistor is not None
+
+
+def test_model_deck_that_stops_where_no_nudged_transistor_run_ran_fails_the_transistor(tmp_path):
+    steps = [START * checkpoint.NUDGE ** count for count in range(checkpoint.NUDGES + 1)]
+    bench = StoppingBench(steps[1:], steps[:1])
+    with pytest.raises(checkpoint.TransistorFailure) as failure:
+        run(tmp_path, bench)
+    stopped = OUTCOMES[TIMESTEP]
+    assert str(failure.value) == (
+        f"fakepad at typ on lumped: the transistor waveform cannot be simulated at any of the {checkpoint.NUDGES} nudged steps "
+        f"at which the model deck was to run again: at {steps[0] * 1e12:.4g} ps the model deck {stopped}; "
+        + "; ".join(f"at {step * 1e12:.4g} ps the transistor deck {stopped}" for step in steps[1:]))
+    assert steps_of(bench, MODEL) == pytest.approx(steps[:1], rel=1e-3, abs=0)
 
 
 def test_model_deck_that_runs_only_at_the_last_nudge_is_measured(tmp_path):
