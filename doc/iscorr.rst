@@ -312,8 +312,12 @@ simulations, and plays the model back on each network.
 The check has three parts, and ``--part`` runs some of them. Without it all three run, and with ``--net`` the first
 two. Each part of each corner is split into jobs: the tables are one job, and every network is a job of its own. Each
 job runs in its own process and run folder, ``build/runs/PAD/CORNER/PART-NETWORK/``, so ``-j`` spreads the networks of
-one corner over several cores. The results of each part are stored in ``build/results/PAD/CORNER/PART.json`` with the
-SHA-256 of the checked file.
+one corner over several cores. The results of each part are stored in ``build/results/PAD/CORNER/PART.json`` with two
+digests, both taken before the jobs start. The file digest is the SHA-256 of the bytes that the parser read. The method
+digest covers the package source, the decks, the networks, the working netlist, the corner headers, the ngspice
+library, the OSDI files and the bounds of the spec rows, since the stored verdicts and study misses were judged under
+them. A file or project that is rewritten while the check runs therefore never lends its digests to the figures of
+the one before.
 
 ==========  ============================================================  ================================================
 part        content                                                       figures
@@ -571,8 +575,8 @@ the whole model in ``build/ibis/full/`` in both cases.
 ``python3 -m iscorr.pending`` prints every row of the pending list, with the current error beneath each corner and
 termination row, and audits every row that states an error. It needs the termination study of each built pad and
 corner, and the whole check where the corner is left out of the written file. It reads those parts from
-``build/results/`` when they were stored from the same file (the written one, or the full one for a corner that is
-left out), and otherwise runs ``iscorr check FILE --part ...`` on that file without gating, all its missing corners
+``build/results/`` when both digests match, the file's (the written one, or the full one for a corner that is left
+out) and the method's under the bounds in force, and otherwise runs ``iscorr check FILE --part ...`` on that file without gating, all its missing corners
 in one run and the runs of both files at once.
 
 ``python3 -m iscorr.pending --gather`` makes and stores those runs and audits nothing. CI starts it at the lowest

@@ -364,6 +364,11 @@ def command_check(options):
     # asking for an extraction. An existing one is never written again, so that a planted netlist fault survives.
     if building:
         netlist.ensure(Path("."))
+
+    # The stored parts name the bytes that were parsed and the method as the jobs start, so that a file or a project
+    # rewritten while the check runs never lends its name to figures of the one before.
+    stamps = {corner.name: results.stamp(path, component.sha256, ".", corner.name, bounds, given.get(corner.name), options.net)
+              for corner in corners}
     print(f"iscorr check of {path}{' (the kit spelling ' + options.file + ' names this file)' if renamed else ''}, model {model.name}")
     study = [str(one) for one in networks.study_networks()] if "study" in parts else []
     tasks = []
@@ -385,7 +390,7 @@ def command_check(options):
         outcome = check.corner_result(mine)
         decision = check.verdict(outcome, bounds, needed) if {"tables", "playback"} & set(parts) else None
         check.report(outcome, sys.stdout, decision, bounds)
-        results.store(outcome, path, bounds, needed, given=given.get(corner.name), networks=options.net)
+        results.store(outcome, stamps[corner.name], bounds, needed)
         if decision:
             states.append(decision[0])
         if setting:

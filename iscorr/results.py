@@ -16,9 +16,9 @@ def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def method_digest(root, corner, cells=None, header=None, networks=None):
-    """sha256 of what sets the deck texts and analyses of a check at the corner, with the signoff header and cells
-    file where a setting gives them."""
+def method_digest(root, corner, cells=None, header=None, networks=None, bounds=None):
+    """sha256 of what sets the deck texts and analyses of a check at the corner and of the bounds that judge its
+    figures, with the signoff header and cells file where a setting gives them, and the spec rows' bounds by default."""
     cells = Path(cells) if cells else netlist.path(root)
     if not cells.is_file():
         raise IscorrError(f"the working netlist {cells} is missing, so the method of a check has no digest")
@@ -46,6 +46,9 @@ def method_digest(root, corner, cells=None, header=None, networks=None):
     parts.append(("ngspice", spice.library_path().read_bytes()))
     parts += [(f"osdi {path.name}", path.read_bytes()) for path in kit.osdi_files()]
 
+    # the stored verdicts and study misses were judged under these
+    parts.append(("bounds", json.dumps(sorted((kit.bounds() if bounds is None else bounds).items())).encode()))
+
     digest = hashlib.sha256()
     for name, data in parts:
         for each in (name.encode(), data):
@@ -53,15 +56,18 @@ def method_digest(root, corner, cells=None, header=None, networks=None):
     return digest.hexdigest()
 
 
-def store(result, source, bounds, needed, root=".", given=None, networks=None):
-    """build/results/PAD/CORNER/PART.json of each part that was run, with the digests of the checked file and of
-    the method; given is the (header, cells) of a signoff setting."""
+def stamp(source, parsed, root, corner, bounds, given=None, networks=None):
+    """The file and method digests of a check at the corner, taken before its jobs start; parsed is the sha256 of the
+    bytes that the parser read and given the (header, cells) of a signoff setting."""
     header, cells = given or (None, None)
+    return {"file": str(source), "file_sha256": parsed, "method_sha256": method_digest(root, corner, cells, header, networks, bounds)}
+
+
+def store(result, stamped, bounds, needed, root="."):
+    """build/results/PAD/CORNER/PART.json of each part that was run, under the digests that stamp took."""
     folder = Path(root) / "build" / "results" / result["pad"] / result["corner"]
     folder.mkdir(parents=True, exist_ok=True)
-    heading = {key: result[key] for key in ("pad", "corner", "column", "pairing", "method")}
-    heading |= {"file": str(source), "file_sha256": file_digest(source),
-                "method_sha256": method_digest(root, result["corner"], cells, header, networks)}
+    heading = {key: result[key] for key in ("pad", "corner", "column", "pairing", "method")} | stamped
     parts = {}
     if "iv" in result:
         parts["tables"] = heading | {"iv": result["iv"], "ccomp": result["ccomp"]}

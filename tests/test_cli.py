@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import os
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from iscorr import IscorrError, checkpoint, cli, kit, metrics
+from iscorr import IscorrError, checkpoint, cli, kit, metrics, pending
 from iscorr.ibis import parser
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -440,6 +441,43 @@ def test_study_miss_is_reported_but_not_gated(monkeypatch, tmp_path, capsys):
     stored = json.loads((tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / "study.json").read_text())
     assert stored["study_misses"] == [["terminated_line", "fall", 9.72]]
     assert len(stored["file_sha256"]) == 64
+
+
+def test_file_rewritten_while_its_check_runs_is_not_matched_by_the_audit(monkeypatch, tmp_path):
+    parsed = {}
+
+    def outcome(corner, names):
+        path = tmp_path / "handwritten.ibs"
+        if not parsed:
+            parsed["sha256"] = hashlib.sha256(path.read_bytes()).hexdigest()
+            path.write_text(path.read_text().replace("[File Rev]", "| rewritten by a later extraction\n[File Rev]", 1))
+        return [sound_point(name) for name in names]
+
+    assert check_with(monkeypatch, tmp_path, outcome) == 0
+    path = tmp_path / "handwritten.ibs"
+    assert hashlib.sha256(path.read_bytes()).hexdigest() != parsed["sha256"]
+    for part in ("tables", "playback", "study"):
+        stored = json.loads((tmp_path / "build" / "results" / "sg13g2_IOPadOut4mA" / "typ" / f"{part}.json").read_text())
+        assert stored["file_sha256"] == parsed["sha256"]
+    assert pending.stored("sg13g2_IOPadOut4mA", "typ", path, tmp_path, ("tables", "playback", "study")) is None
+
+
+def test_method_digest_of_a_check_is_taken_before_its_jobs_start(monkeypatch, tmp_path):
+    events = []
+    digest = cli.results.method_digest
+
+    def recorded(*arguments, **options):
+        events.append("digest")
+        return digest(*arguments, **options)
+
+    def outcome(corner, names):
+        events.append("job")
+        return [sound_point(name) for name in names]
+
+    monkeypatch.setattr(cli.results, "method_digest", recorded)
+    assert check_with(monkeypatch, tmp_path, outcome, "--corner", "typ,fast") == 0
+    assert events.count("digest") == 2 and "job" in events
+    assert events.index("job") > max(index for index, event in enumerate(events) if event == "digest")
 
 
 def test_check_exits_1_on_a_single_ill_posed_network(monkeypatch, tmp_path, capsys):

@@ -19,6 +19,7 @@ MUTANTS = {
     "pending_bad_row_exits_0", "component_one_model_refused", "component_two_models_taken", "window_end_names_run_start",
     "place_one_row_past_limit", "place_required_points_at_limit_refused", "check_ensures_every_netlist",
     "check_rewrites_working_netlist", "reference_level_doubled", "model_charged_without_transistor",
+    "digest_without_bounds",
 }
 
 

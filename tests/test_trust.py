@@ -212,8 +212,13 @@ def test_given_networks_count_in_place_of_the_gate(tmp_path, here):
 RESULT = {"pad": PAD, "corner": "typ", "column": "typ", "pairing": "[C Comp Corner]", "method": "two waveforms", "study": []}
 
 
+def stamped(root, given=None, bounds=None):
+    """The digests of a check of the small project's file, taken as a check takes them before its jobs start."""
+    return results.stamp(ibis_file(root), results.file_digest(ibis_file(root)), root, "typ", bounds, given)
+
+
 def test_store_writes_the_digest_that_the_audit_reads(monkeypatch, here):
-    results.store(dict(RESULT), ibis_file(here), {}, 1, here)
+    results.store(dict(RESULT), stamped(here), {}, 1, here)
     record = json.loads((here / "build" / "results" / PAD / "typ" / "study.json").read_text())
     assert record["method_sha256"] == results.method_digest(here, "typ")
     refuse_runs(monkeypatch)
@@ -224,12 +229,12 @@ def test_a_signoff_cells_file_counts_by_its_text(monkeypatch, tmp_path, here):
     cells = tmp_path / "signoff" / "cells.spice"
     cells.parent.mkdir()
     cells.write_text(FILES[NETLIST])
-    results.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(kit.corner("typ").header(), str(cells)))
+    results.store(dict(RESULT), stamped(here, (kit.corner("typ").header(), str(cells))), {}, 1, here)
     refuse_runs(monkeypatch)
     pending.results(PAD, "typ", set(), here)
 
     change_one_byte(cells)
-    results.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(kit.corner("typ").header(), str(cells)))
+    results.store(dict(RESULT), stamped(here, (kit.corner("typ").header(), str(cells))), {}, 1, here)
     calls = rerun(monkeypatch, here)
     pending.results(PAD, "typ", set(), here)
     assert len(calls) == 1
@@ -237,7 +242,32 @@ def test_a_signoff_cells_file_counts_by_its_text(monkeypatch, tmp_path, here):
 
 def test_a_signoff_header_of_other_text_runs_the_check_again(monkeypatch, here):
     header = "* typ\n" + kit.corner("typ").header()
-    results.store(dict(RESULT), ibis_file(here), {}, 1, here, given=(header, str(here / NETLIST)))
+    results.store(dict(RESULT), stamped(here, (header, str(here / NETLIST))), {}, 1, here)
     calls = rerun(monkeypatch, here)
     pending.results(PAD, "typ", set(), here)
     assert len(calls) == 1
+
+
+# bounds
+
+BOUNDS = kit.bounds()
+
+
+def bounds_with_rise(limit):
+    return BOUNDS | {"rise_error_pct": (None, limit)}
+
+
+@pytest.mark.parametrize("judged, audited", [(4, 5), (5, 4)])
+def test_a_part_judged_under_other_bounds_runs_the_check_again(monkeypatch, here, judged, audited):
+    results.store(dict(RESULT), stamped(here, bounds=bounds_with_rise(judged)), bounds_with_rise(judged), 1, here)
+    monkeypatch.setattr(kit, "bounds", lambda *arguments: bounds_with_rise(audited))
+    calls = rerun(monkeypatch, here)
+    assert pending.results(PAD, "typ", set(), here)["study_misses"] == [["load_150r", "fall", 6.02]]
+    assert len(calls) == 1
+
+
+def test_a_part_judged_under_the_bounds_in_force_is_read(monkeypatch, here):
+    results.store(dict(RESULT), stamped(here, bounds=bounds_with_rise(5)), bounds_with_rise(5), 1, here)
+    monkeypatch.setattr(kit, "bounds", lambda *arguments: bounds_with_rise(5))
+    refuse_runs(monkeypatch)
+    assert pending.results(PAD, "typ", set(), here)["study_misses"] == []

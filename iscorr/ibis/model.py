@@ -105,3 +105,4 @@ class IbisFile:
     disclaimer: str = ""
     copyright: str = ""
     path: str = None                              # where it was read from
+    sha256: str = None                            # of the bytes that were parsed

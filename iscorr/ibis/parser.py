@@ -1,3 +1,4 @@
+import hashlib
 import math
 import re
 from pathlib import Path
@@ -116,7 +117,7 @@ def parse(path, any_case=False):
     except OSError as error:
         raise IscorrError(f"{path}: cannot read: {error.strerror}") from None
     ibis = _Reader(str(path), path, any_case).read(data.decode("latin-1"))
-    ibis.path = str(path)
+    ibis.path, ibis.sha256 = str(path), hashlib.sha256(data).hexdigest()
     return ibis
 
 
