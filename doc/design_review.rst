@@ -492,10 +492,12 @@ Findings of the review of the gate form and the cost plan
        sg13g2_IOPadOut16mA at fast on r60_z60_td50p_c20 ran 0.6 s at 2.4 ps and 2.6 ps and never returned at 2.5 ps.
      - medium
      - Fixed. On a halt or a stop of the model deck both decks run again at 0.9, 0.81 and 0.729 times the step, and
-       the model is unmeasurable only when its deck stops at every step at which the transistor deck runs. Built
+       the model is unmeasurable only when its deck stops at every step at which the transistor deck runs. Where the
+       transistor deck runs at none of the nudged steps, the point fails as the transistor's. Built
        through the product's bench at commit f0cc5ea, that model deck was halted at 2.5 ps after 2,040,003 accepted
        time points, and both decks ran at 2.25 ps.
      - * ``tests/test_run_point.py::test_model_deck_that_stops_at_one_step_runs_both_decks_at_the_nudged_step``
        * ``tests/test_run_point.py::test_model_deck_that_stops_at_every_step_the_transistor_runs_gives_nan``
        * ``tests/test_run_point.py::test_model_deck_that_runs_only_at_the_last_nudge_is_measured``
+       * ``tests/test_run_point.py::test_model_deck_that_stops_where_no_nudged_transistor_run_ran_fails_the_transistor``
        * ``tests/test_run_point.py::test_report_of_an_unmeasurable_model_names_the_steps``

@@ -153,6 +153,8 @@ def command_extract(options):
     for folder in ("netlist", "runs", "results", "cache"):
         writable_folder(root / "build" / folder, "the working folder")
     writable_folder(root / "build" / "results" / name, "the results folder")
+    left_out = kit.pending_reasons(name, "corners")
+    study = kit.pending_reasons(name, "terminations")
 
     netlist.ensure(root)
     started = time.time()
@@ -162,9 +164,7 @@ def command_extract(options):
 
     model, report = extract.assemble(name, {result["corner"]: result for result in measured}, {corner.name: corner for corner in corners},
                                      options.fixture)
-    left_out = kit.pending_reasons(name, "corners")
     missed = sorted(kit.corners()[corner].column for corner in left_out if corner in kit.corners())
-    study = kit.pending_reasons(name, "terminations")
     (output / "full").mkdir(parents=True, exist_ok=True)
     written = output / kit.file_name(name)
     if missed:

@@ -182,12 +182,22 @@ PENDING = ROOT / "signoff" / "pending"
 STATED = re.compile(r"([-+]?\d+\.\d+) (%|mV)")
 
 
+def pending_text(path=PENDING):
+    """The pending list as text; an OSError of the read passes on to the caller."""
+    data = Path(path).read_bytes()
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise IscorrError(f"the pending list {path} is not UTF-8 text: byte 0x{data[error.start]:02x} on line {line}") from None
+
+
 def pending_reasons(pad, group, path=PENDING):
     """{item: reason} of the pad's rows iscorr-plan:GROUP:PAD/ITEM."""
     if not Path(path).is_file():
         return {}
     found = {}
-    for line in Path(path).read_text().splitlines():
+    for line in pending_text(path).splitlines():
         match = re.match(rf"^iscorr-plan:{group}:(\w+)/(\S+)\s+(.*\S)", line)
         if match and match[1] == pad:
             found[match[2]] = match[3]

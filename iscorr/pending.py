@@ -305,15 +305,11 @@ def main(argv=None):
     path = Path(arguments[0] if arguments else kit.PENDING)
     root = Path(".")
     try:
-        text = path.read_text(encoding="utf-8")
+        text = kit.pending_text(path)
         table = rows(text)
         accuracy = accuracy_rows(text)
     except OSError as error:
         print(f"pending: cannot read the pending list {path}: {error.strerror}", file=sys.stderr)
-        return 2
-    except UnicodeDecodeError as error:
-        line = error.object[:error.start].count(b"\n") + 1
-        print(f"pending: the pending list {path} is not UTF-8 text: byte 0x{error.object[error.start]:02x} on line {line}", file=sys.stderr)
         return 2
     except IscorrError as error:
         print(f"pending: {error}", file=sys.stderr)

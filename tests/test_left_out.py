@@ -76,3 +76,11 @@ def test_pending_reasons_of_a_pad(tmp_path):
     assert kit.pending_reasons(PAD, "corners", path) == {"fast": REASON}
     assert kit.pending_reasons(PAD, "terminations", path) == {"typ/load_150r/fall": "fall error +6.05 % against the 5 % bound"}
     assert kit.pending_reasons(PAD, "corners", tmp_path / "absent") == {}
+
+
+def test_pending_reasons_of_a_list_that_is_not_utf8_fail_in_one_line(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(f"iscorr-plan:corners:{PAD}/fast   {REASON}\n".encode() + b"iscorr-plan:pads:x   caf\xe9 pad not built yet\n")
+    with pytest.raises(IscorrError) as caught:
+        kit.pending_reasons(PAD, "corners", path)
+    assert str(caught.value) == f"the pending list {path} is not UTF-8 text: byte 0xe9 on line 2"
