@@ -338,6 +338,16 @@ class Session:
             raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
         self.loaded = deck
 
+    def discard(self, what=""):
+        """Remove the circuit after a failed or halted run, so that the next run loads its deck afresh."""
+        # A halted sweep leaves its source at the last swept value, and a transient on a lossless line must not run
+        # on the circuit that another transient has left, so no run meets the circuit of a failed one.
+        if self.loaded is None or self.exited:
+            self.loaded = None
+            return
+        self.loaded = None
+        self.command("remcirc", what)
+
     def analysis_time(self):
         """ngspice's own total analysis time of the loaded circuit in seconds."""
         start = len(self.lines)
@@ -394,11 +404,9 @@ class Session:
                 times = self.vector(plot, "time")
                 reached = f" at t = {times[-1]:.4g} s" if times is not None and len(times) else ""
             self.command(f"destroy {plot}", what)
+        self.discard(what)
         if points <= limit:
             raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
-        # A halted sweep leaves its source at the last swept value, so the circuit is loaded afresh.
-        self.command("remcirc", what)
-        self.loaded = None
         kind = "accepted time points" if line.split()[0].lower() == "tran" else "points"
         reason = f"{HALTED} {points} {kind}{reached}, past the ceiling of {limit} ({FACTOR:g} x {unit}, with {unit} = {asked:.6g})"
         self.lines.append(f"iscorr: {what}: {line}: {reason}")
@@ -419,6 +427,13 @@ class Session:
     def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
         """The deck, then its alter lines and analysis; every point sets every altered value. A profile caps the
         step of the transient analysis."""
+        try:
+            return self._simulate(deck, commands, vectors, what, corner, profile)
+        except SimulationError:
+            self.discard(what)
+            raise
+
+    def _simulate(self, deck, commands, vectors, what, corner, profile):
         expanded = expand_deck(deck)
         name = cache.key([expanded, *commands, *vectors, corner, self.library, *self.osdi,
                           *([profile.text()] if profile is not None else [])])

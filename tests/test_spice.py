@@ -240,6 +240,54 @@ def test_halted_run_is_followed_by_a_good_one_in_the_same_session(tmp_path):
     assert len(list((tmp_path / "halting").rglob("*.npz"))) == 3
 
 
+# A current that flips at 0.7 V, at the far end of a line whose near end rises to 2.4 V, leaves the far end no solution
+# once the incident wave passes 0.1 V. At a maximum step of 0.1 ns the run stops with 'Timestep too small', and at
+# 0.09 ns it steps over the gap.
+STOPPING_LINE = ("* stopping line\nv1 a 0 pulse(0 2.4 1n 0.1n 0.1n 5n 10n)\nr1 a b 60\nt1 b 0 c 0 z0=60 td=0.2n\n"
+                 "b1 c 0 i = v(c) > 0.7 ? 10m : -10m\n.end")
+STOPPING_RUN = "tran 1p 10n 0 0.1n"
+NUDGED_RUN = "tran 0.9p 10n 0 0.09n"
+
+
+def stopped_then_nudged(root):
+    """The line deck that stops, then its retry at 0.9 times the step, with the decks that ngspice read for each."""
+    session = Session(Path(root) / "run", "", root)
+    circuit, loads = Session._lib.ngSpice_Circ, []
+
+    def counted(array):
+        loads.append(array[0].decode())
+        return circuit(array)
+
+    Session._lib.ngSpice_Circ = counted
+    found = {}
+    try:
+        session.simulate(STOPPING_LINE, [STOPPING_RUN], ["time", "v(c)"], what="stopping")
+    except SimulationError as error:
+        found["stop"] = str(error)
+    found["loads before"], found["loaded"] = list(loads), session.loaded
+    found["retry"] = session.simulate(STOPPING_LINE, [NUDGED_RUN], ["time", "v(c)"], what="retry")
+    found["loads"] = loads
+    return found
+
+
+def nudged_alone(root):
+    return Session(Path(root) / "run", "", root).simulate(STOPPING_LINE, [NUDGED_RUN], ["time", "v(c)"], what="alone")
+
+
+def test_retry_after_a_stop_loads_the_line_deck_again(tmp_path):
+    found = in_child(stopped_then_nudged, tmp_path / "session")
+    assert re.fullmatch(r"stopping: ngspice: doAnalyses: TRAN:  Timestep too small; .*", found["stop"]), found["stop"]
+    assert spice.stop_reason(SimulationError(found["stop"])) == "stops with 'Timestep too small'"
+    assert found["loads before"] == ["* stopping line"]
+    assert found["loaded"] is None
+    assert found["loads"] == ["* stopping line", "* stopping line"]
+    alone = in_child(nudged_alone, tmp_path / "alone")
+    assert found["retry"]["time"][-1] == pytest.approx(10e-9, rel=1e-9, abs=0)
+    for name in ("time", "v(c)"):
+        assert np.array_equal(found["retry"][name], alone[name]), name
+    assert len(list((tmp_path / "session").rglob("*.npz"))) == 1
+
+
 def sweep_counts(root):
     session = Session(Path(root) / "run", "", root)
     session.simulate(RC, ["dc v1 0 1 0.1"], ["v(b)"], what="dc")
