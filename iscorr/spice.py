@@ -244,6 +244,7 @@ class Session:
         ctypes.pythonapi.PyGILState_Release.argtypes = [ctypes.c_int]
         self.points, self.ceiling, self.finished, self.stuck, self.held = 0, math.inf, True, "", None
         self.profile, self.stop, self.analyses = None, None, []
+        self.calls, self.first_calls, self.most_calls = 0, None, 0
         self.wake = threading.Event()
         self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit), SEND_DATA(self._data),
                            SEND_INIT_DATA(lambda *_: 0), BACKGROUND(self._background))
@@ -279,6 +280,10 @@ class Session:
 
     def _data(self, _values, _count, _ident, _user):
         # called once per accepted time point, or per sweep point, from the background thread
+        if self.points == 0:
+            self.first_calls = self.calls
+        self.most_calls = max(self.most_calls, self.calls)
+        self.calls = 0
         self.points += 1
         if self.points > self.ceiling:
             self.wake.set()
@@ -289,6 +294,7 @@ class Session:
         # Once synchronised, the library shortens a step that passes its stop time to end 1.1 delmin short of it, and
         # the step left then stops the run with 'Timestep too small'. Its stop time can lie an ulp or two from the
         # one read here, so every step ends at least four ulps before the stop, which the library takes as the end.
+        self.calls += 1
         step = delta[0]
         if location == 0 and self.profile is not None:
             step = self.profile.limit(now, step)
@@ -370,6 +376,7 @@ class Session:
         wall = time.perf_counter()
         start = len(self.lines)
         self.points, self.ceiling, self.finished = 0, limit, False
+        self.calls, self.first_calls, self.most_calls = 0, None, 0
         if line.split()[0].lower() == "tran":
             self.profile, self.stop = profile, _value(line.split()[2], line)
         self.wake.clear()
@@ -390,12 +397,16 @@ class Session:
                     raise SimulationError(f"{self.label}{what}: {self.stuck}")
         self.profile, self.stop = None, None
         points, failed = self.points, self._errors(start)
-        record = {"what": what, "line": line, "points": points, "wall": time.perf_counter() - wall}
+        first = self.calls if self.first_calls is None else self.first_calls
+        most = max(self.most_calls, self.calls)
+        record = {"what": what, "line": line, "points": points, "wall": time.perf_counter() - wall,
+                  "calls_before_first_point": first, "most_calls_between_points": most}
         if not self.exited:
             record["seconds"] = self.analysis_time() - own
         self.analyses.append(record)
         if points <= limit and not failed and not self.exited:
-            self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}")
+            self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}, "
+                              f"{first} step calls before the first point and at most {most} between points")
             return
         plot = lib.ngSpice_CurPlot().decode()
         reached = ""

@@ -297,8 +297,9 @@ def sweep_counts(root):
 
 def test_a_sweep_gives_exactly_the_points_it_asks_for(tmp_path):
     lines = in_child(sweep_counts, tmp_path)
-    assert lines == [f"iscorr: dc: dc v1 0 1 0.1: 11 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 11)}",
-                     f"iscorr: ac: ac dec 10 1e3 1e6: 31 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 31)}"]
+    calls = "0 step calls before the first point and at most 0 between points"
+    assert lines == [f"iscorr: dc: dc v1 0 1 0.1: 11 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 11)}, {calls}",
+                     f"iscorr: ac: ac dec 10 1e3 1e6: 31 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 31)}, {calls}"]
 
 
 def extract_past_its_ceiling(root):
