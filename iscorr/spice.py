@@ -29,6 +29,11 @@ class SimulationError(IscorrError):
     pass
 
 
+class StuckSessionError(IscorrError):
+    """A session whose background thread could not be halted, which refuses every later analysis. It is the
+    session's failure and never the deck's or the model's, so it is no SimulationError."""
+
+
 def library_path():
     for place in LIBRARY_PLACES:
         if Path(place).exists():
@@ -57,7 +62,9 @@ ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 
 def stop_reason(error):
-    """How a run that another step may cure ended, or None for any other error."""
+    """How a run that another step may cure ended, or None for any other error, a stuck session's among them."""
+    if not isinstance(error, SimulationError):
+        return None
     text = str(error)
     if "Timestep too small" in text:
         return "stops with 'Timestep too small'"
@@ -344,6 +351,10 @@ class Session:
             raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
         self.loaded = deck
 
+    def refuse_if_stuck(self, line, what=""):
+        if self.stuck:
+            raise StuckSessionError(f"{self.label}{what}: the session cannot run '{line}': {self.stuck}")
+
     def discard(self, what=""):
         """Remove the circuit after a failed or halted run, so that the next run loads its deck afresh."""
         # A halted sweep leaves its source at the last swept value, and a transient on a lossless line must not run
@@ -368,8 +379,7 @@ class Session:
     def analyse(self, line, what="", profile=None):
         """Run one analysis in ngspice's background thread and halt it once its points pass the ceiling."""
         limit, asked, unit = ceiling(line, profile)
-        if self.stuck:
-            raise SimulationError(f"{self.label}{what}: the session cannot run '{line}': {self.stuck}")
+        self.refuse_if_stuck(line, what)
         lib = Session._lib
         before = lib.ngSpice_CurPlot().decode()
         own = self.analysis_time()
@@ -394,7 +404,7 @@ class Session:
                 self.wake.clear()
                 if lib.ngSpice_running():
                     self.stuck = f"'{line}' could not be halted after {self.points} points"
-                    raise SimulationError(f"{self.label}{what}: {self.stuck}")
+                    raise StuckSessionError(f"{self.label}{what}: {self.stuck}")
         self.profile, self.stop = None, None
         points, failed = self.points, self._errors(start)
         first = self.calls if self.first_calls is None else self.first_calls
@@ -458,6 +468,8 @@ class Session:
                     self.lines.append(f"iscorr: {what}: {line}: {points} points from the cache, {points / bound[1]:.4g} x {bound[2]}, "
                                       f"ceiling {bound[0]}")
             return found
+        # the thread that could not be halted may still be running, so no deck is loaded beside it
+        self.refuse_if_stuck(commands[-1] if commands else "", what)
         self.load(deck, what)
         start = len(self.lines)
         for line in commands:

@@ -16,6 +16,7 @@ MUTANTS = {
     "iv_error_last", "cache_entry_trusted", "c_comp_bounds_without_typ", "hazard_edge_arguments_swapped", "check_failure_dropped",
     "corner_line_pad_name", "vt_error_doubled", "profile_coarse_inside_span", "partner_whole_tolerance", "line_circuit_kept",
     "stray_check_dropped", "settle_earlier_edge", "pending_checks_in_turn", "stimulus_not_altered",
+    "stuck_session_simulation_error",
 }
 
 

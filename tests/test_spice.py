@@ -377,3 +377,65 @@ def test_operating_point_without_a_solution_ends_with_an_error(tmp_path):
                      "dc v1 0 1 0.1": "dc v1 0 1 0.1: ngspice: Warning: Dynamic gmin stepping failed"}
     assert "source stepping failed" in log
     assert not list(tmp_path.rglob("*.npz"))
+
+
+# a session whose thread cannot be halted
+
+class Unhalted:
+    """The library, except that its background thread always reports that it is still running."""
+
+    def __init__(self, library):
+        self.library = library
+
+    def __getattr__(self, name):
+        return getattr(self.library, name)
+
+    def ngSpice_running(self):
+        return True
+
+
+def refused(error):
+    return type(error).__name__, str(error), isinstance(error, SimulationError), spice.stop_reason(error)
+
+
+def halt_that_fails(root):
+    """The ringing line past its ceiling with a halt that does not take, then the RC deck in the same session."""
+    session = Session(Path(root) / "run", "", root)
+    Session._lib = Unhalted(Session._lib)
+    found = {}
+    for name, deck, line, vector in (("line", RINGING_LINE, LINE_RUN, "v(c)"), ("rc", RC, RC_RUN, "v(b)")):
+        try:
+            session.simulate(deck, [line], ["time", vector], what=name)
+        except spice.IscorrError as error:
+            found[name] = refused(error)
+    return found
+
+
+def marked_stuck(root):
+    session = Session(Path(root) / "run", "", root)
+    session.stuck = f"'{LINE_RUN}' could not be halted after 1004 points"
+    try:
+        session.simulate(RC, [RC_RUN], ["time", "v(b)"], what="rc")
+    except spice.IscorrError as error:
+        return refused(error)
+
+
+def test_stuck_session_refuses_the_next_analysis_and_is_no_stop(tmp_path):
+    name, message, simulation, reason = in_child(marked_stuck, tmp_path)
+    assert message == f"rc: the session cannot run '{RC_RUN}': '{LINE_RUN}' could not be halted after 1004 points"
+    assert (name, simulation, reason) == ("StuckSessionError", False, None)
+    assert spice.stop_reason(spice.StuckSessionError(message)) is None
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_halt_that_does_not_take_leaves_the_session_stuck(tmp_path):
+    found = in_child(halt_that_fails, tmp_path)
+    ceiling = math.ceil(spice.FACTOR * 20)
+    name, message, simulation, reason = found["line"]
+    assert re.fullmatch(rf"line: '{LINE_RUN}' could not be halted after (\d+) points", message), message
+    assert int(re.search(r"after (\d+)", message)[1]) > ceiling
+    assert (name, simulation, reason) == ("StuckSessionError", False, None)
+    name, message, simulation, reason = found["rc"]
+    assert message.startswith(f"rc: the session cannot run '{RC_RUN}': '{LINE_RUN}' could not be halted after ")
+    assert (name, simulation, reason) == ("StuckSessionError", False, None)
+    assert not list(tmp_path.rglob("*.npz"))
