@@ -18,6 +18,7 @@ ERROR_LINE = re.compile(r"(?i)^\s*(error\b|fatal\b)|error:|timestep too small|si
                         r"is not a valid .* line|too (few|many) parameters|can't evaluate|singular matrix|"
                         r"measure .*failed|gmin stepping failed|source stepping failed")
 FACTOR = 50
+STEP_CALLS = 1000
 POLL = 0.05
 ANALYSES = ("tran", "dc", "ac", "op")
 UNBOUNDED = ("run", "resume", "noise", "tf", "pz", "sens", "disto", "pss", "sp")
@@ -251,7 +252,7 @@ class Session:
         ctypes.pythonapi.PyGILState_Release.argtypes = [ctypes.c_int]
         self.points, self.ceiling, self.finished, self.stuck, self.held = 0, math.inf, True, "", None
         self.profile, self.stop, self.analyses = None, None, []
-        self.calls, self.first_calls, self.most_calls = 0, None, 0
+        self.calls, self.first_calls, self.most_calls, self.call_bound, self.passed = 0, None, 0, math.inf, None
         self.wake = threading.Event()
         self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit), SEND_DATA(self._data),
                            SEND_INIT_DATA(lambda *_: 0), BACKGROUND(self._background))
@@ -302,6 +303,13 @@ class Session:
         # the step left then stops the run with 'Timestep too small'. Its stop time can lie an ulp or two from the
         # one read here, so every step ends at least four ulps before the stop, which the library takes as the end.
         self.calls += 1
+        if self.calls > self.call_bound or self.passed is not None:
+            # Past the bound every step is zero. bg_halt cannot stop ngspice's transient operating point, and a step
+            # of zero ends it, like any transient, with 'Timestep too small'.
+            if self.passed is None:
+                self.passed = self.points
+            delta[0] = 0.0
+            return 0
         step = delta[0]
         if location == 0 and self.profile is not None:
             step = self.profile.limit(now, step)
@@ -377,7 +385,8 @@ class Session:
         return float(found[-1][1])
 
     def analyse(self, line, what="", profile=None):
-        """Run one analysis in ngspice's background thread and halt it once its points pass the ceiling."""
+        """Run one analysis in ngspice's background thread and halt it once its points pass the ceiling or its step
+        callback calls without a point pass their bound."""
         limit, asked, unit = ceiling(line, profile)
         self.refuse_if_stuck(line, what)
         lib = Session._lib
@@ -386,7 +395,8 @@ class Session:
         wall = time.perf_counter()
         start = len(self.lines)
         self.points, self.ceiling, self.finished = 0, limit, False
-        self.calls, self.first_calls, self.most_calls = 0, None, 0
+        bound = STEP_CALLS
+        self.calls, self.first_calls, self.most_calls, self.call_bound, self.passed = 0, None, 0, bound, None
         if line.split()[0].lower() == "tran":
             self.profile, self.stop = profile, _value(line.split()[2], line)
         self.wake.clear()
@@ -397,7 +407,8 @@ class Session:
         halting = False
         while not self.finished and not self.exited:
             self.wake.wait(POLL)
-            if self.points > limit and not halting:
+            # past the ceiling, or a thread that steps of zero have not ended
+            if (self.points > limit or self.calls > 2 * bound) and not halting:
                 # This build's bg_halt returns before the thread has reported its exit, so the loop waits on.
                 halting = True
                 lib.ngSpice_Command(b"bg_halt")
@@ -409,14 +420,15 @@ class Session:
         points, failed = self.points, self._errors(start)
         first = self.calls if self.first_calls is None else self.first_calls
         most = max(self.most_calls, self.calls)
+        counted = f"{first} step calls before the first point and at most {most} between points"
         record = {"what": what, "line": line, "points": points, "wall": time.perf_counter() - wall,
                   "calls_before_first_point": first, "most_calls_between_points": most}
         if not self.exited:
             record["seconds"] = self.analysis_time() - own
         self.analyses.append(record)
-        if points <= limit and not failed and not self.exited:
-            self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}, "
-                              f"{first} step calls before the first point and at most {most} between points")
+        passed = self.passed
+        if points <= limit and passed is None and not failed and not self.exited:
+            self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}, {counted}")
             return
         plot = lib.ngSpice_CurPlot().decode()
         reached = ""
@@ -426,11 +438,15 @@ class Session:
                 reached = f" at t = {times[-1]:.4g} s" if times is not None and len(times) else ""
             self.command(f"destroy {plot}", what)
         self.discard(what)
-        if points <= limit:
+        if points <= limit and passed is None:
             raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
         kind = "accepted time points" if line.split()[0].lower() == "tran" else "points"
-        reason = f"{HALTED} {points} {kind}{reached}, past the ceiling of {limit} ({FACTOR:g} x {unit}, with {unit} = {asked:.6g})"
-        self.lines.append(f"iscorr: {what}: {line}: {reason}")
+        if points > limit:
+            reason = f"{HALTED} {points} {kind}{reached}, past the ceiling of {limit} ({FACTOR:g} x {unit}, with {unit} = {asked:.6g})"
+        else:
+            since = "before the first point" if passed == 0 else f"since point {passed}"
+            reason = f"{HALTED} {bound + 1} calls of the step callback {since}{reached}, past the bound of {bound} calls without a point"
+        self.lines.append(f"iscorr: {what}: {line}: {reason}; {counted}")
         raise SimulationError(f"{self.label}{what}: {reason}")
 
     def vector(self, plot, name):

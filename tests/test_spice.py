@@ -302,6 +302,81 @@ def test_a_sweep_gives_exactly_the_points_it_asks_for(tmp_path):
                      f"iscorr: ac: ac dec 10 1e3 1e6: 31 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 31)}, {calls}"]
 
 
+# bound on the step callback calls without a point
+
+# The flipping current has no DC solution, so gmin and source stepping fail and ngspice's transient operating point
+# runs on without end, calling the step callback before the analysis has a single point.
+OPERATING_POINT_STALL = ("* operating point stall\nv1 a 0 pulse(0 1.2 1n 0.1n 0.1n 10n 20n) dc 0 ac 1\nr1 a b 30\n"
+                         "t1 b 0 d 0 z0=60 td=0.2n\nc1 d 0 3p\nb1 d 0 i = v(d) > 0.5 ? 1 : -1\nc2 d 0 1f\n.end")
+# The same current at 10 mA and 0.7 V has a solution up to a source of 0.1 V, so the third point of the sweep stalls.
+SWEEP_STALL = ("* sweep stall\nv1 a 0 dc 0\nr1 a b 60\nt1 b 0 d 0 z0=60 td=0.2n\nc1 d 0 3p\n"
+               "b1 d 0 i = v(d) > 0.7 ? 10m : -10m\nc2 d 0 1f\n.end")
+
+
+def stalled(root):
+    """Each analysis of the stalling decks, then the RC deck in the same session."""
+    session = Session(Path(root) / "run", "", root)
+    found = {}
+    for deck, line in ((OPERATING_POINT_STALL, "tran 0.01n 30n 0 0.05n"), (OPERATING_POINT_STALL, "op"),
+                       (OPERATING_POINT_STALL, "ac dec 10 1e3 1e6"), (SWEEP_STALL, "dc v1 0 2.4 0.1")):
+        start = len(session.lines)
+        try:
+            session.simulate(deck, [line], ["v(d)"], what=line)
+            found[line] = "ran"
+        except SimulationError as error:
+            found[line] = (str(error), spice.stop_reason(error), session.analyses[-1], "\n".join(session.lines[start:]))
+    found["rc"] = session.simulate(RC, [RC_RUN], ["time", "v(b)", "v(a)"], what="rc")
+    return found
+
+
+def test_operating_point_without_end_is_halted_by_its_step_calls(tmp_path):
+    found = in_child(stalled, tmp_path / "stalled")
+    bound = spice.STEP_CALLS
+    past = f"past the bound of {bound} calls without a point"
+    for line in ("tran 0.01n 30n 0 0.05n", "op", "ac dec 10 1e3 1e6"):
+        message, reason, record, log = found[line]
+        assert message == f"{line}: halted after {bound + 1} calls of the step callback before the first point, {past}"
+        assert reason == "is " + message[message.index("halted after"):]
+        assert record["points"] == 0 and record["calls_before_first_point"] > bound
+        assert record["wall"] < 60
+        assert "Transient op started" in log
+    message, reason, record, log = found["dc v1 0 2.4 0.1"]
+    assert message == f"dc v1 0 2.4 0.1: halted after {bound + 1} calls of the step callback since point 2, {past}"
+    assert record["points"] == 2 and record["calls_before_first_point"] == 0 and record["most_calls_between_points"] > bound
+    # a halt inside the transient operating point leaves the session sound
+    fresh = in_child(fresh_rc, tmp_path / "fresh")
+    for name in ("time", "v(b)", "v(a)"):
+        assert np.array_equal(found["rc"][name], fresh[name]), name
+    assert len(list((tmp_path / "stalled").rglob("*.npz"))) == 1
+
+
+def around_the_step_calls(root):
+    """The RC deck without a bound on its step calls, then at a bound of its own greatest count and of one less."""
+    session = Session(Path(root) / "run", "spice test: ", root)
+    spice.STEP_CALLS = math.inf
+    free = session.simulate(RC, [RC_RUN], ["time", "v(b)"], what="free")
+    calls = session.analyses[-1]["most_calls_between_points"]
+    found = {"calls": calls, "free": free}
+    for name, bound in (("at", calls), ("past", calls - 1)):
+        spice.STEP_CALLS = bound
+        try:
+            found[name] = session.simulate(RC.replace("* rc", f"* rc {name}"), [RC_RUN], ["time", "v(b)"], what=name)
+        except SimulationError as error:
+            found[name] = str(error)
+    return found
+
+
+def test_run_at_its_step_calls_gives_its_vectors_and_one_call_past_is_halted(tmp_path):
+    found = in_child(around_the_step_calls, tmp_path)
+    calls = found["calls"]
+    assert calls >= 2
+    assert np.array_equal(found["at"]["time"], found["free"]["time"])
+    assert np.array_equal(found["at"]["v(b)"], found["free"]["v(b)"])
+    assert re.fullmatch(rf"spice test: past: halted after {calls} calls of the step callback since point \d+ at t = \S+ s, past the "
+                        rf"bound of {calls - 1} calls without a point", found["past"]), found["past"]
+    assert len(list(tmp_path.rglob("*.npz"))) == 2
+
+
 def extract_past_its_ceiling(root):
     """iscorr extract with a ceiling of once stop / step, which the first V-t run of typ passes, the I-V sweeps left
     out and the corner jobs run in this process; then the driver-off ramp in the same session."""
