@@ -26,10 +26,11 @@ session counts the points that the library reports: each accepted time point of 
 sweep. When the count passes the analysis's ceiling, the session halts the thread, removes the partial plot and the
 circuit, and the run fails with a message such as ``halted after 2040003 accepted time points at t = 3.04e-08 s, past
 the ceiling of 2040000 (50 x stop / step, with stop / step = 40800)``. Only the count decides, never a time. A halted
-run is never stored in the result cache, and the next run loads its circuit afresh, because a halted sweep leaves its
-source at the last swept value. Each analysis writes one line to the session log
-``build/runs/PAD/CORNER[/JOB]/ngspice.log`` with its points, their ratio to the points asked for, and its ceiling.
-Other analyses (``noise``, ``tf`` and the like) are refused.
+or failed run is never stored in the result cache. The session removes its circuit, and the next run loads its deck
+afresh, because a halted sweep leaves its source at the last swept value and a deck with a line must not run on the
+circuit that another transient has left (see Decks that stop). Each analysis writes one line to the session log
+``build/runs/PAD/CORNER[/JOB]/ngspice.log`` with its points, their ratio to the points asked for, its ceiling and its
+calls of the step callback (below). Other analyses (``noise``, ``tf`` and the like) are refused.
 
 ======================================  ==========================================================================
 analysis                                points asked for
@@ -58,9 +59,55 @@ I-V sweeps and points, C_comp AC  150     1       1                1
 ================================  ======  ======  ===============  ========
 
 The CI run at commit 4f6e11e simulated 927 analyses cold, halted none, and reached the same greatest ratios of
-14.16 and 12.30. A sweep always gives exactly its points, and ngspice bounds the iterations of each point itself, so
-for a sweep the ceiling is a guard. A transient that stops advancing keeps accepting points at steps of about 1e-22 s, so the count
-ends it.
+14.16 and 12.30. The cold run at commit 839624a that measured the step calls below halted 13 transistor search runs of
+the termination study at their ceiling, all on series_parallel and thevenin_midrail, 9 of them of sg13g2_IOPadOut4mA
+at fast. A check of the study of sg13g2_IOPadOut4mA at fast at commit 1329c8c, before any counting of step calls,
+halted the same 9 runs, so the margin of 3.5 no longer holds for the study. A sweep always gives exactly its points, so
+for a sweep the ceiling is a guard. A transient that stops advancing keeps accepting points at steps of about 1e-22 s,
+so the count ends it.
+
+Points alone do not bound an operating point. ngspice bounds Newton iteration, gmin stepping and source stepping by
+its own iteration counts, and where all three fail it falls back on a transient operating point, a transient of its
+own that reports no point and that ``bg_halt`` cannot stop (the library logs ``Couldn't stop ngspice`` and runs on).
+On the deck of ``test_operating_point_without_end_is_halted_by_its_step_calls``, whose DC point has no solution, it
+ran on until its process was ended, calling the step callback (the synchronisation callback, see Step profile) all the
+while with no point counted. Every analysis reaches it: ``tran``, ``op`` and ``ac`` before their first point, and
+``dc`` at any point of its sweep, so the same bound applies to all four.
+
+The session therefore also counts the calls of the step callback since the analysis's last point, or since its start.
+The bound is 1000 calls. Past it, the callback makes every further step zero, which ends a transient operating point,
+like any transient, with ``Timestep too small``. The run then fails with a message such as ``halted after 1001 calls of
+the step callback before the first point, past the bound of 1000 calls without a point`` and is treated like a run
+halted at its ceiling. If the thread still runs after twice the bound, the session halts it with ``bg_halt``. Each
+analysis records its calls before the first point and the most calls between two points in ``analyses.json`` of its
+run folder and in its log line.
+
+The bound comes from these counts over the 1086 analyses of a cold ``iscorr extract`` of both built pads and
+``iscorr check`` of both files, at commit 839624a, which counted without a bound. No analysis called back before its
+first point, and no log holds ``Transient op started``. The greatest count between two points, 6, came from the
+two transistor runs that stopped with ``Timestep too small``, sg13g2_IOPadOut16mA at slow on load_150r and at fast on
+pullup_iovdd, so 1000 leaves a margin of 166. A sweep calls back only through the transient operating point. ngspice
+starts that only after gmin and source stepping have failed, and their messages fail the analysis anyway, so the bound
+ends no operating point that could have passed.
+
+================================  ======  ==================  ======  ===============  ========
+deck                              runs    before first point  median  95th percentile  greatest
+================================  ======  ==================  ======  ===============  ========
+transistor, gate networks         421     0                   4       4                5
+transistor, termination study     285     0                   3       4                6
+model, gate networks              90      0                   3       3                3
+model, termination study          60      0                   2       3                3
+V-t                               74      0                   2       2                2
+C_comp ramp                       6       0                   2       2                2
+I-V sweeps and points, C_comp AC  150     0                   0       0                0
+================================  ======  ==================  ======  ===============  ========
+
+The second column is the greatest count before the first point, and the last three are the median, 95th percentile
+and greatest of each analysis's most calls between two points.
+
+A thread that ``bg_halt`` cannot stop leaves the session stuck. That analysis and every later one of the session fail
+with ``StuckSessionError``, which is the session's failure and never the deck's or the model's. It is no
+``SimulationError``, and ``stop_reason`` never takes it for a stop, whatever its message says.
 
 ============================  ==============================================================================
 module                        contents
@@ -433,7 +480,8 @@ Decks that stop
 
 ngspice stops a transient with ``Timestep too small``, or never returns, where a time point falls a rounding error
 away from a breakpoint of a lossless line, and another step moves them apart. A run that stops and a run that is
-halted at its ceiling (see Bounded analyses) are treated alike.
+halted at its ceiling or at its bound of step calls (see Bounded analyses) are treated alike. The error of a stuck
+session is neither a stop nor a failure of the deck.
 
 * Where a transistor deck stops, it runs again at 0.9 times the step, at most three times. A transistor deck that
   stops at all four steps fails the pad and corner.
@@ -453,6 +501,9 @@ removed and loaded again. At commit d7fc29e, which raised ``ABS`` on the lines, 
 slow on series_parallel died with the circuit kept. At commit 65646b7, with ``ABS`` raised in the same way, no run
 died, but the 10 runs with the circuit kept gave two different sets of figures, while the 10 runs with the circuit
 reset and the 10 with it removed all gave one and the same set. A worker that dies still runs its job once more (see Workers).
+After a run that stops, is halted or fails in any other way, the session removes the circuit with ``remcirc`` instead,
+so the retry at the nudged step loads the deck again and never runs on the circuit that has just stopped. A retry that completes is
+stored in the result cache under the deck's key like any other run.
 
 Every transistor run of a point shares one deck text, whose stimulus is that of the 20 ns half period. Each run
 alters the stimulus to its own half period with ``alter @vc2p[pwl]`` before its transient, so ngspice reads the pad's
