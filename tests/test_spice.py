@@ -240,9 +240,9 @@ def test_halted_run_is_followed_by_a_good_one_in_the_same_session(tmp_path):
     assert len(list((tmp_path / "halting").rglob("*.npz"))) == 3
 
 
-# A current that flips at 0.7 V, at the far end of a line whose near end rises to 2.4 V, leaves the far end no solution
-# once the incident wave passes 0.1 V. At a maximum step of 0.1 ns the run stops with 'Timestep too small', and at
-# 0.09 ns it steps over the gap.
+# A current of 10 mA that flips at 0.7 V leaves the far end of the line without a solution while the line's open-circuit
+# voltage there lies between 0.1 V and 1.3 V. At a maximum step of 0.1 ns the run stops with 'Timestep too small', and
+# at 0.09 ns it steps over the gap.
 STOPPING_LINE = ("* stopping line\nv1 a 0 pulse(0 2.4 1n 0.1n 0.1n 5n 10n)\nr1 a b 60\nt1 b 0 c 0 z0=60 td=0.2n\n"
                  "b1 c 0 i = v(c) > 0.7 ? 10m : -10m\n.end")
 STOPPING_RUN = "tran 1p 10n 0 0.1n"
@@ -305,7 +305,7 @@ def test_a_sweep_gives_exactly_the_points_it_asks_for(tmp_path):
 # bound on the step callback calls without a point
 
 # The flipping current has no DC solution, so gmin and source stepping fail and ngspice's transient operating point
-# runs on without end, calling the step callback before the analysis has a single point.
+# runs on, calling the step callback while the analysis has no point.
 OPERATING_POINT_STALL = ("* operating point stall\nv1 a 0 pulse(0 1.2 1n 0.1n 0.1n 10n 20n) dc 0 ac 1\nr1 a b 30\n"
                          "t1 b 0 d 0 z0=60 td=0.2n\nc1 d 0 3p\nb1 d 0 i = v(d) > 0.5 ? 1 : -1\nc2 d 0 1f\n.end")
 # The same current at 10 mA and 0.7 V has a solution up to a source of 0.1 V, so the third point of the sweep stalls.
