@@ -18,6 +18,7 @@ ERROR_LINE = re.compile(r"(?i)^\s*(error\b|fatal\b)|error:|timestep too small|si
                         r"is not a valid .* line|too (few|many) parameters|can't evaluate|singular matrix|"
                         r"measure .*failed|gmin stepping failed|source stepping failed")
 FACTOR = 50
+STEP_CALLS = 1000
 POLL = 0.05
 ANALYSES = ("tran", "dc", "ac", "op")
 UNBOUNDED = ("run", "resume", "noise", "tf", "pz", "sens", "disto", "pss", "sp")
@@ -27,6 +28,11 @@ INCLUDE = re.compile(r"""(?im)^[ \t]*\.(?:include|inc|lib(?=[ \t]+\S+[ \t]+\S))\
 
 class SimulationError(IscorrError):
     pass
+
+
+class StuckSessionError(IscorrError):
+    """A session whose background thread could not be halted, which refuses every later analysis. It is the
+    session's failure and never the deck's or the model's, so it is no SimulationError."""
 
 
 def library_path():
@@ -57,7 +63,9 @@ ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 
 def stop_reason(error):
-    """How a run that another step may cure ended, or None for any other error."""
+    """How a run that another step may cure ended, or None for any other error, a stuck session's among them."""
+    if not isinstance(error, SimulationError):
+        return None
     text = str(error)
     if "Timestep too small" in text:
         return "stops with 'Timestep too small'"
@@ -244,6 +252,7 @@ class Session:
         ctypes.pythonapi.PyGILState_Release.argtypes = [ctypes.c_int]
         self.points, self.ceiling, self.finished, self.stuck, self.held = 0, math.inf, True, "", None
         self.profile, self.stop, self.analyses = None, None, []
+        self.calls, self.first_calls, self.most_calls, self.call_bound, self.passed = 0, None, 0, math.inf, None
         self.wake = threading.Event()
         self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit), SEND_DATA(self._data),
                            SEND_INIT_DATA(lambda *_: 0), BACKGROUND(self._background))
@@ -279,6 +288,10 @@ class Session:
 
     def _data(self, _values, _count, _ident, _user):
         # called once per accepted time point, or per sweep point, from the background thread
+        if self.points == 0:
+            self.first_calls = self.calls
+        self.most_calls = max(self.most_calls, self.calls)
+        self.calls = 0
         self.points += 1
         if self.points > self.ceiling:
             self.wake.set()
@@ -289,6 +302,14 @@ class Session:
         # Once synchronised, the library shortens a step that passes its stop time to end 1.1 delmin short of it, and
         # the step left then stops the run with 'Timestep too small'. Its stop time can lie an ulp or two from the
         # one read here, so every step ends at least four ulps before the stop, which the library takes as the end.
+        self.calls += 1
+        if self.calls > self.call_bound or self.passed is not None:
+            # Past the bound every step is zero. bg_halt cannot stop ngspice's transient operating point, and a step
+            # of zero ends it, like any transient, with 'Timestep too small'.
+            if self.passed is None:
+                self.passed = self.points
+            delta[0] = 0.0
+            return 0
         step = delta[0]
         if location == 0 and self.profile is not None:
             step = self.profile.limit(now, step)
@@ -338,6 +359,20 @@ class Session:
             raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
         self.loaded = deck
 
+    def refuse_if_stuck(self, line, what=""):
+        if self.stuck:
+            raise StuckSessionError(f"{self.label}{what}: the session cannot run '{line}': {self.stuck}")
+
+    def discard(self, what=""):
+        """Remove the circuit after a failed or halted run, so that the next run loads its deck afresh."""
+        # A halted sweep leaves its source at the last swept value, and a transient on a lossless line must not run
+        # on the circuit that another transient has left, so no run meets the circuit of a failed one.
+        if self.loaded is None or self.exited:
+            self.loaded = None
+            return
+        self.loaded = None
+        self.command("remcirc", what)
+
     def analysis_time(self):
         """ngspice's own total analysis time of the loaded circuit in seconds."""
         start = len(self.lines)
@@ -350,16 +385,18 @@ class Session:
         return float(found[-1][1])
 
     def analyse(self, line, what="", profile=None):
-        """Run one analysis in ngspice's background thread and halt it once its points pass the ceiling."""
+        """Run one analysis in ngspice's background thread and halt it once its points pass the ceiling or its step
+        callback calls without a point pass their bound."""
         limit, asked, unit = ceiling(line, profile)
-        if self.stuck:
-            raise SimulationError(f"{self.label}{what}: the session cannot run '{line}': {self.stuck}")
+        self.refuse_if_stuck(line, what)
         lib = Session._lib
         before = lib.ngSpice_CurPlot().decode()
         own = self.analysis_time()
         wall = time.perf_counter()
         start = len(self.lines)
         self.points, self.ceiling, self.finished = 0, limit, False
+        bound = STEP_CALLS
+        self.calls, self.first_calls, self.most_calls, self.call_bound, self.passed = 0, None, 0, bound, None
         if line.split()[0].lower() == "tran":
             self.profile, self.stop = profile, _value(line.split()[2], line)
         self.wake.clear()
@@ -370,22 +407,28 @@ class Session:
         halting = False
         while not self.finished and not self.exited:
             self.wake.wait(POLL)
-            if self.points > limit and not halting:
+            # past the ceiling, or a thread that steps of zero have not ended
+            if (self.points > limit or self.calls > 2 * bound) and not halting:
                 # This build's bg_halt returns before the thread has reported its exit, so the loop waits on.
                 halting = True
                 lib.ngSpice_Command(b"bg_halt")
                 self.wake.clear()
                 if lib.ngSpice_running():
                     self.stuck = f"'{line}' could not be halted after {self.points} points"
-                    raise SimulationError(f"{self.label}{what}: {self.stuck}")
+                    raise StuckSessionError(f"{self.label}{what}: {self.stuck}")
         self.profile, self.stop = None, None
         points, failed = self.points, self._errors(start)
-        record = {"what": what, "line": line, "points": points, "wall": time.perf_counter() - wall}
+        first = self.calls if self.first_calls is None else self.first_calls
+        most = max(self.most_calls, self.calls)
+        counted = f"{first} step calls before the first point and at most {most} between points"
+        record = {"what": what, "line": line, "points": points, "wall": time.perf_counter() - wall,
+                  "calls_before_first_point": first, "most_calls_between_points": most}
         if not self.exited:
             record["seconds"] = self.analysis_time() - own
         self.analyses.append(record)
-        if points <= limit and not failed and not self.exited:
-            self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}")
+        passed = self.passed
+        if points <= limit and passed is None and not failed and not self.exited:
+            self.lines.append(f"iscorr: {what}: {line}: {points} points, {points / asked:.4g} x {unit}, ceiling {limit}, {counted}")
             return
         plot = lib.ngSpice_CurPlot().decode()
         reached = ""
@@ -394,14 +437,16 @@ class Session:
                 times = self.vector(plot, "time")
                 reached = f" at t = {times[-1]:.4g} s" if times is not None and len(times) else ""
             self.command(f"destroy {plot}", what)
-        if points <= limit:
+        self.discard(what)
+        if points <= limit and passed is None:
             raise SimulationError(f"{self.label}{what}: ngspice: {(failed or self.lines[-1:])[0]}")
-        # A halted sweep leaves its source at the last swept value, so the circuit is loaded afresh.
-        self.command("remcirc", what)
-        self.loaded = None
         kind = "accepted time points" if line.split()[0].lower() == "tran" else "points"
-        reason = f"{HALTED} {points} {kind}{reached}, past the ceiling of {limit} ({FACTOR:g} x {unit}, with {unit} = {asked:.6g})"
-        self.lines.append(f"iscorr: {what}: {line}: {reason}")
+        if points > limit:
+            reason = f"{HALTED} {points} {kind}{reached}, past the ceiling of {limit} ({FACTOR:g} x {unit}, with {unit} = {asked:.6g})"
+        else:
+            since = "before the first point" if passed == 0 else f"since point {passed}"
+            reason = f"{HALTED} {bound + 1} calls of the step callback {since}{reached}, past the bound of {bound} calls without a point"
+        self.lines.append(f"iscorr: {what}: {line}: {reason}; {counted}")
         raise SimulationError(f"{self.label}{what}: {reason}")
 
     def vector(self, plot, name):
@@ -419,6 +464,13 @@ class Session:
     def simulate(self, deck, commands, vectors, what="", corner="", profile=None):
         """The deck, then its alter lines and analysis; every point sets every altered value. A profile caps the
         step of the transient analysis."""
+        try:
+            return self._simulate(deck, commands, vectors, what, corner, profile)
+        except SimulationError:
+            self.discard(what)
+            raise
+
+    def _simulate(self, deck, commands, vectors, what, corner, profile):
         expanded = expand_deck(deck)
         name = cache.key([expanded, *commands, *vectors, corner, self.library, *self.osdi,
                           *([profile.text()] if profile is not None else [])])
@@ -432,6 +484,8 @@ class Session:
                     self.lines.append(f"iscorr: {what}: {line}: {points} points from the cache, {points / bound[1]:.4g} x {bound[2]}, "
                                       f"ceiling {bound[0]}")
             return found
+        # the thread that could not be halted may still be running, so no deck is loaded beside it
+        self.refuse_if_stuck(commands[-1] if commands else "", what)
         self.load(deck, what)
         start = len(self.lines)
         for line in commands:

@@ -240,6 +240,54 @@ def test_halted_run_is_followed_by_a_good_one_in_the_same_session(tmp_path):
     assert len(list((tmp_path / "halting").rglob("*.npz"))) == 3
 
 
+# A current of 10 mA that flips at 0.7 V leaves the far end of the line without a solution while the line's open-circuit
+# voltage there lies between 0.1 V and 1.3 V. At a maximum step of 0.1 ns the run stops with 'Timestep too small', and
+# at 0.09 ns it steps over the gap.
+STOPPING_LINE = ("* stopping line\nv1 a 0 pulse(0 2.4 1n 0.1n 0.1n 5n 10n)\nr1 a b 60\nt1 b 0 c 0 z0=60 td=0.2n\n"
+                 "b1 c 0 i = v(c) > 0.7 ? 10m : -10m\n.end")
+STOPPING_RUN = "tran 1p 10n 0 0.1n"
+NUDGED_RUN = "tran 0.9p 10n 0 0.09n"
+
+
+def stopped_then_nudged(root):
+    """The line deck that stops, then its retry at 0.9 times the step, with the decks that ngspice read for each."""
+    session = Session(Path(root) / "run", "", root)
+    circuit, loads = Session._lib.ngSpice_Circ, []
+
+    def counted(array):
+        loads.append(array[0].decode())
+        return circuit(array)
+
+    Session._lib.ngSpice_Circ = counted
+    found = {}
+    try:
+        session.simulate(STOPPING_LINE, [STOPPING_RUN], ["time", "v(c)"], what="stopping")
+    except SimulationError as error:
+        found["stop"] = str(error)
+    found["loads before"], found["loaded"] = list(loads), session.loaded
+    found["retry"] = session.simulate(STOPPING_LINE, [NUDGED_RUN], ["time", "v(c)"], what="retry")
+    found["loads"] = loads
+    return found
+
+
+def nudged_alone(root):
+    return Session(Path(root) / "run", "", root).simulate(STOPPING_LINE, [NUDGED_RUN], ["time", "v(c)"], what="alone")
+
+
+def test_retry_after_a_stop_loads_the_line_deck_again(tmp_path):
+    found = in_child(stopped_then_nudged, tmp_path / "session")
+    assert re.fullmatch(r"stopping: ngspice: doAnalyses: TRAN:  Timestep too small; .*", found["stop"]), found["stop"]
+    assert spice.stop_reason(SimulationError(found["stop"])) == "stops with 'Timestep too small'"
+    assert found["loads before"] == ["* stopping line"]
+    assert found["loaded"] is None
+    assert found["loads"] == ["* stopping line", "* stopping line"]
+    alone = in_child(nudged_alone, tmp_path / "alone")
+    assert found["retry"]["time"][-1] == pytest.approx(10e-9, rel=1e-9, abs=0)
+    for name in ("time", "v(c)"):
+        assert np.array_equal(found["retry"][name], alone[name]), name
+    assert len(list((tmp_path / "session").rglob("*.npz"))) == 1
+
+
 def sweep_counts(root):
     session = Session(Path(root) / "run", "", root)
     session.simulate(RC, ["dc v1 0 1 0.1"], ["v(b)"], what="dc")
@@ -249,8 +297,84 @@ def sweep_counts(root):
 
 def test_a_sweep_gives_exactly_the_points_it_asks_for(tmp_path):
     lines = in_child(sweep_counts, tmp_path)
-    assert lines == [f"iscorr: dc: dc v1 0 1 0.1: 11 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 11)}",
-                     f"iscorr: ac: ac dec 10 1e3 1e6: 31 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 31)}"]
+    calls = "0 step calls before the first point and at most 0 between points"
+    assert lines == [f"iscorr: dc: dc v1 0 1 0.1: 11 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 11)}, {calls}",
+                     f"iscorr: ac: ac dec 10 1e3 1e6: 31 points, 1 x sweep points, ceiling {math.ceil(spice.FACTOR * 31)}, {calls}"]
+
+
+# bound on the step callback calls without a point
+
+# The flipping current has no DC solution, so gmin and source stepping fail and ngspice's transient operating point
+# runs on, calling the step callback while the analysis has no point.
+OPERATING_POINT_STALL = ("* operating point stall\nv1 a 0 pulse(0 1.2 1n 0.1n 0.1n 10n 20n) dc 0 ac 1\nr1 a b 30\n"
+                         "t1 b 0 d 0 z0=60 td=0.2n\nc1 d 0 3p\nb1 d 0 i = v(d) > 0.5 ? 1 : -1\nc2 d 0 1f\n.end")
+# The same current at 10 mA and 0.7 V has a solution up to a source of 0.1 V, so the third point of the sweep stalls.
+SWEEP_STALL = ("* sweep stall\nv1 a 0 dc 0\nr1 a b 60\nt1 b 0 d 0 z0=60 td=0.2n\nc1 d 0 3p\n"
+               "b1 d 0 i = v(d) > 0.7 ? 10m : -10m\nc2 d 0 1f\n.end")
+
+
+def stalled(root):
+    """Each analysis of the stalling decks, then the RC deck in the same session."""
+    session = Session(Path(root) / "run", "", root)
+    found = {}
+    for deck, line in ((OPERATING_POINT_STALL, "tran 0.01n 30n 0 0.05n"), (OPERATING_POINT_STALL, "op"),
+                       (OPERATING_POINT_STALL, "ac dec 10 1e3 1e6"), (SWEEP_STALL, "dc v1 0 2.4 0.1")):
+        start = len(session.lines)
+        try:
+            session.simulate(deck, [line], ["v(d)"], what=line)
+            found[line] = "ran"
+        except SimulationError as error:
+            found[line] = (str(error), spice.stop_reason(error), session.analyses[-1], "\n".join(session.lines[start:]))
+    found["rc"] = session.simulate(RC, [RC_RUN], ["time", "v(b)", "v(a)"], what="rc")
+    return found
+
+
+def test_operating_point_without_end_is_halted_by_its_step_calls(tmp_path):
+    found = in_child(stalled, tmp_path / "stalled")
+    bound = spice.STEP_CALLS
+    past = f"past the bound of {bound} calls without a point"
+    for line in ("tran 0.01n 30n 0 0.05n", "op", "ac dec 10 1e3 1e6"):
+        message, reason, record, log = found[line]
+        assert message == f"{line}: halted after {bound + 1} calls of the step callback before the first point, {past}"
+        assert reason == "is " + message[message.index("halted after"):]
+        assert record["points"] == 0 and record["calls_before_first_point"] > bound
+        assert record["wall"] < 60
+        assert "Transient op started" in log
+    message, reason, record, log = found["dc v1 0 2.4 0.1"]
+    assert message == f"dc v1 0 2.4 0.1: halted after {bound + 1} calls of the step callback since point 2, {past}"
+    assert record["points"] == 2 and record["calls_before_first_point"] == 0 and record["most_calls_between_points"] > bound
+    # a halt inside the transient operating point leaves the session sound
+    fresh = in_child(fresh_rc, tmp_path / "fresh")
+    for name in ("time", "v(b)", "v(a)"):
+        assert np.array_equal(found["rc"][name], fresh[name]), name
+    assert len(list((tmp_path / "stalled").rglob("*.npz"))) == 1
+
+
+def around_the_step_calls(root):
+    """The RC deck without a bound on its step calls, then at a bound of its own greatest count and of one less."""
+    session = Session(Path(root) / "run", "spice test: ", root)
+    spice.STEP_CALLS = math.inf
+    free = session.simulate(RC, [RC_RUN], ["time", "v(b)"], what="free")
+    calls = session.analyses[-1]["most_calls_between_points"]
+    found = {"calls": calls, "free": free}
+    for name, bound in (("at", calls), ("past", calls - 1)):
+        spice.STEP_CALLS = bound
+        try:
+            found[name] = session.simulate(RC.replace("* rc", f"* rc {name}"), [RC_RUN], ["time", "v(b)"], what=name)
+        except SimulationError as error:
+            found[name] = str(error)
+    return found
+
+
+def test_run_at_its_step_calls_gives_its_vectors_and_one_call_past_is_halted(tmp_path):
+    found = in_child(around_the_step_calls, tmp_path)
+    calls = found["calls"]
+    assert calls >= 2
+    assert np.array_equal(found["at"]["time"], found["free"]["time"])
+    assert np.array_equal(found["at"]["v(b)"], found["free"]["v(b)"])
+    assert re.fullmatch(rf"spice test: past: halted after {calls} calls of the step callback since point \d+ at t = \S+ s, past the "
+                        rf"bound of {calls - 1} calls without a point", found["past"]), found["past"]
+    assert len(list(tmp_path.rglob("*.npz"))) == 2
 
 
 def extract_past_its_ceiling(root):
@@ -327,4 +451,66 @@ def test_operating_point_without_a_solution_ends_with_an_error(tmp_path):
     assert found == {"op": "op: ngspice: Warning: Dynamic gmin stepping failed",
                      "dc v1 0 1 0.1": "dc v1 0 1 0.1: ngspice: Warning: Dynamic gmin stepping failed"}
     assert "source stepping failed" in log
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+# a session whose thread cannot be halted
+
+class Unhalted:
+    """The library, except that its background thread always reports that it is still running."""
+
+    def __init__(self, library):
+        self.library = library
+
+    def __getattr__(self, name):
+        return getattr(self.library, name)
+
+    def ngSpice_running(self):
+        return True
+
+
+def refused(error):
+    return type(error).__name__, str(error), isinstance(error, SimulationError), spice.stop_reason(error)
+
+
+def halt_that_fails(root):
+    """The ringing line past its ceiling with a halt that does not take, then the RC deck in the same session."""
+    session = Session(Path(root) / "run", "", root)
+    Session._lib = Unhalted(Session._lib)
+    found = {}
+    for name, deck, line, vector in (("line", RINGING_LINE, LINE_RUN, "v(c)"), ("rc", RC, RC_RUN, "v(b)")):
+        try:
+            session.simulate(deck, [line], ["time", vector], what=name)
+        except spice.IscorrError as error:
+            found[name] = refused(error)
+    return found
+
+
+def marked_stuck(root):
+    session = Session(Path(root) / "run", "", root)
+    session.stuck = f"'{LINE_RUN}' could not be halted after 1004 points"
+    try:
+        session.simulate(RC, [RC_RUN], ["time", "v(b)"], what="rc")
+    except spice.IscorrError as error:
+        return refused(error)
+
+
+def test_stuck_session_refuses_the_next_analysis_and_is_no_stop(tmp_path):
+    name, message, simulation, reason = in_child(marked_stuck, tmp_path)
+    assert message == f"rc: the session cannot run '{RC_RUN}': '{LINE_RUN}' could not be halted after 1004 points"
+    assert (name, simulation, reason) == ("StuckSessionError", False, None)
+    assert spice.stop_reason(spice.StuckSessionError(message)) is None
+    assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_halt_that_does_not_take_leaves_the_session_stuck(tmp_path):
+    found = in_child(halt_that_fails, tmp_path)
+    ceiling = math.ceil(spice.FACTOR * 20)
+    name, message, simulation, reason = found["line"]
+    assert re.fullmatch(rf"line: '{LINE_RUN}' could not be halted after (\d+) points", message), message
+    assert int(re.search(r"after (\d+)", message)[1]) > ceiling
+    assert (name, simulation, reason) == ("StuckSessionError", False, None)
+    name, message, simulation, reason = found["rc"]
+    assert message.startswith(f"rc: the session cannot run '{RC_RUN}': '{LINE_RUN}' could not be halted after ")
+    assert (name, simulation, reason) == ("StuckSessionError", False, None)
     assert not list(tmp_path.rglob("*.npz"))
