@@ -501,6 +501,8 @@ session is neither a stop nor a failure of the deck.
   decks share the step. The model's figures come from the first step at which both decks ran.
 * The model is unmeasurable, with nan figures, only when its deck stops at every step at which the transistor deck
   ran. Its report line names each step and what happened there.
+* Where the transistor deck runs at none of the nudged steps, the pad and corner fail as the transistor's, because a
+  model deck that stops at the converged step alone does not tell a faulty model from a step that neither deck takes.
 
 A second transient on a loaded circuit with a lossless line has corrupted the heap of the worker. Workers of the
 check on series_parallel died with SIGSEGV, or with SIGABRT after glibc reported a corrupted heap, and a worker of the

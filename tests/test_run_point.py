@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from iscorr import check, checkpoint, kit, metrics, playback, results
-from iscorr.spice import SimulationError
+from iscorr.spice import SimulationError, StuckSessionError
 
 NS = 1e-9
 START = checkpoint.first_step(None)
@@ -684,6 +684,40 @@ def test_model_deck_that_stops_where_no_nudged_transistor_run_ran_fails_the_tran
         f"at which the model deck was to run again: at {steps[0] * 1e12:.4g} ps the model deck {stopped}; "
         + "; ".join(f"at {step * 1e12:.4g} ps the transistor deck {stopped}" for step in steps[1:]))
     assert steps_of(bench, MODEL) == pytest.approx(steps[:1], rel=1e-3, abs=0)
+
+
+STUCK = ("fakepad at typ, deck playback_model.sp: 'tran 2e-11 5.2e-08 0 3.2e-09' could not be halted after 2040001 "
+         "points")
+
+
+class StuckBench(StoppingBench):
+    """A StoppingBench whose session cannot be halted from the run named by deck and step on, which it refuses."""
+
+    def __init__(self, deck, step, *arguments, **options):
+        super().__init__(*arguments, **options)
+        self.stuck_deck, self.stuck_step, self.stuck = deck, step, False
+
+    def answer(self, run):
+        if self.stuck or (run.name == self.stuck_deck and near(run.step, [self.stuck_step])):
+            self.stuck = True
+            raise StuckSessionError(STUCK)
+        return super().answer(run)
+
+
+def test_model_deck_of_a_stuck_session_fails_the_point_and_not_the_model(tmp_path):
+    bench = StuckBench(MODEL, START, [])
+    with pytest.raises(StuckSessionError, match="could not be halted after 2040001 points"):
+        run(tmp_path, bench)
+    assert [each.name for each in bench.runs][-1] == MODEL
+
+
+def test_stuck_session_after_a_model_stop_fails_the_point_and_not_the_model(tmp_path):
+    nudged = START * checkpoint.NUDGE
+    bench = StuckBench(TRANSISTOR, nudged, [], [START])
+    with pytest.raises(StuckSessionError):
+        run(tmp_path, bench)
+    assert steps_of(bench, TRANSISTOR)[-1] == pytest.approx(nudged, rel=1e-3, abs=0)
+    assert steps_of(bench, MODEL) == pytest.approx([START], rel=1e-3, abs=0)
 
 
 def test_model_deck_that_runs_only_at_the_last_nudge_is_measured(tmp_path):
