@@ -15,10 +15,11 @@ MISSING_CELL = "* deck with a missing cell\nv1 a 0 1\nx1 a 0 nosuch_cell\n.end"
 DIVIDER = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.end"
 
 
-def in_child(function, *arguments):
-    """Run a libngspice session in a fresh process: the library keeps global state."""
+def in_child(function, *arguments, timeout=None):
+    """Run a libngspice session in a fresh process: the library keeps global state. A run that a bound should end and
+    that does not fails with TimeoutError, and the pool ends the child."""
     with multiprocessing.get_context("spawn").Pool(1) as pool:
-        return pool.apply(function, arguments)
+        return pool.apply_async(function, arguments).get(timeout)
 
 
 def simulate(root, deck, commands, vectors, what):
@@ -330,7 +331,7 @@ def stalled(root):
 
 
 def test_operating_point_without_end_is_halted_by_its_step_calls(tmp_path):
-    found = in_child(stalled, tmp_path / "stalled")
+    found = in_child(stalled, tmp_path / "stalled", timeout=600)
     bound = spice.STEP_CALLS
     past = f"past the bound of {bound} calls without a point"
     for line in ("tran 0.01n 30n 0 0.05n", "op", "ac dec 10 1e3 1e6"):
