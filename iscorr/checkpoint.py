@@ -137,8 +137,8 @@ def strays(t, v, windows, found, length, band):
 class PointRuns:
     """The transistor runs of one check point and the model deck beside them, in one bench's session.
 
-    The half period, the step and the reach of the fine spans grow or shrink as the steps below call for, and each
-    step reads them where the one before left them."""
+    The half period, the step, and the reach and settle time of the fine spans live on the object, and each stage of
+    the point starts from the values that the stage before it left."""
 
     def __init__(self, bench, path, events_for, edge_time):
         self.bench, self.events_for, self.edge_time = bench, events_for, edge_time
