@@ -160,27 +160,12 @@ def command_extract(options):
     started = time.time()
     measured = run_jobs(extract.extract_job, [(name, corner.name, str(root), options.fixture) for corner in corners], options.jobs,
                        extract_job_name)
-    from .ibis import writer
 
     model, report = extract.assemble(name, {result["corner"]: result for result in measured}, {corner.name: corner for corner in corners},
                                      options.fixture)
-    missed = sorted(kit.corners()[corner].column for corner in left_out if corner in kit.corners())
-    (output / "full").mkdir(parents=True, exist_ok=True)
-    written = output / kit.file_name(name)
-    if missed:
-        # The full file keeps every column, so that CI can go on checking the missed corners without gating.
-        path = writer.write(component(name, model, corners, {}, study), output / "full" / kit.file_name(name))
-        if "typ" in missed:
-            written.unlink(missing_ok=True)
-            print(f"{name} misses a bound of the check at typ, so no file of it is written (signoff/pending); {path} keeps every column")
-        else:
-            reasons = {kit.corners()[corner].column: reason for corner, reason in left_out.items()}
-            full, path = path, writer.write(component(name, extract.without_columns(model, missed), corners, reasons, study), written)
-            print(f"the {', '.join(missed)} column of {name} misses a bound of the check and is written as NA (signoff/pending); "
-                  f"{full} keeps it")
-    else:
-        (output / "full" / kit.file_name(name)).unlink(missing_ok=True)
-        path = writer.write(component(name, model, corners, {}, study), written)
+    path, left = write_files(name, model, corners, left_out, study, output)
+    if left:
+        print(left)
     results_folder = root / "build" / "results" / name
     results_folder.mkdir(parents=True, exist_ok=True)
     (results_folder / "extract.json").write_text(json.dumps(report, indent=1, default=float) + "\n")
@@ -199,6 +184,28 @@ def command_extract(options):
         for bias, value, reference in entry["outliers"]:
             print(f"    bias point {bias:.3f} V reads {value * 1e15:.1f} fF against {reference * 1e15:.1f} fF at its neighbours; left out of the mean")
     return 0
+
+
+def write_files(name, model, corners, left_out, study, output):
+    """The path of the file that holds the model, and a line on what was left out of it or None."""
+    from .ibis import writer
+
+    table = kit.corners()
+    missed = sorted(table[corner].column for corner in left_out if corner in table)
+    written, full = output / kit.file_name(name), output / "full" / kit.file_name(name)
+    full.parent.mkdir(parents=True, exist_ok=True)
+    if not missed:
+        full.unlink(missing_ok=True)
+        return writer.write(component(name, model, corners, {}, study), written), None
+
+    # The full file keeps every column, so that CI can go on checking the missed corners without gating.
+    path = writer.write(component(name, model, corners, {}, study), full)
+    if "typ" in missed:
+        written.unlink(missing_ok=True)
+        return path, f"{name} misses a bound of the check at typ, so no file of it is written (signoff/pending); {path} keeps every column"
+    reasons = {table[corner].column: reason for corner, reason in left_out.items()}
+    return (writer.write(component(name, extract.without_columns(model, missed), corners, reasons, study), written),
+            f"the {', '.join(missed)} column of {name} misses a bound of the check and is written as NA (signoff/pending); {path} keeps it")
 
 
 def component(name, model, corners, missed, study):

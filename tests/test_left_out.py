@@ -59,6 +59,59 @@ def test_study_row_without_its_error_is_refused(tmp_path):
         written(tmp_path, {}, {"typ/load_150r/fall": "fall misses the bound"})
 
 
+def missed_row(metric, value, network, corner):
+    return (f"{metric} error {value} on {network} against the 5 % bound (iscorr check build/ibis/full/x.ibs --corner {corner}); "
+            "cause not studied at this point")
+
+
+def files_of(tmp_path, left_out):
+    model, _ = assembled()
+    path, _ = cli.write_files(PAD, model, list(CORNERS.values()), left_out, {}, tmp_path)
+    full = tmp_path / "full" / kit.file_name(PAD)
+    return path, (" ".join(parser.parse(full).notes.split()) if full.exists() else None)
+
+
+def test_full_file_of_a_pad_missed_at_every_corner_says_it_is_not_signed_off(tmp_path):
+    left_out = {"typ": missed_row("fall", "-7.53 %", "r0_z30_td50p_c0p5", "typ"),
+                "fast": missed_row("fall", "-6.52 %", "r0_z30_td50p_c0p5", "fast"),
+                "slow": missed_row("fall", "-8.24 %", "r0_z30_td50p_c0p5", "slow")}
+    path, notes = files_of(tmp_path, left_out)
+    assert path == tmp_path / "full" / kit.file_name(PAD)
+    assert not (tmp_path / kit.file_name(PAD)).exists()
+    assert ("This model misses the specification's accuracy bound and is not signed off: fall error -7.53 % on "
+            "r0_z30_td50p_c0p5 at typ, -8.24 % at slow, -6.52 % at fast.") in notes
+    assert f"Correlated by iscorr check on the {len(networks.networks())} networks of the specification's form" in notes
+
+
+def test_full_file_names_each_metric_and_network_that_differs(tmp_path):
+    left_out = {"fast": missed_row("high", "+21.40 mV", "r60_z60_td50p_c20", "fast"),
+                "slow": missed_row("rise", "+6.10 %", "r0_z30_td50p_c0p5", "slow")}
+    _, notes = files_of(tmp_path, left_out)
+    assert ("not signed off: rise error +6.10 % on r0_z30_td50p_c0p5 at slow, high error +21.40 mV on "
+            "r60_z60_td50p_c20 at fast.") in notes
+
+
+def test_full_file_kept_for_a_missed_column_says_it_is_not_signed_off_and_the_written_file_does_not(tmp_path):
+    path, notes = files_of(tmp_path, {"fast": REASON})
+    assert path == tmp_path / kit.file_name(PAD)
+    assert "not signed off: fall error +9.72 % on terminated_line at fast." in notes
+    written = " ".join(parser.parse(path).notes.split())
+    assert "not signed off" not in written
+    assert "The max column is NA" in written
+
+
+def test_file_of_a_pad_without_a_missed_corner_is_written_whole_with_no_full_file(tmp_path):
+    path, notes = files_of(tmp_path, {})
+    assert path == tmp_path / kit.file_name(PAD)
+    assert notes is None
+    assert "not signed off" not in parser.parse(path).notes
+
+
+def test_missed_corner_row_without_its_error_is_refused(tmp_path):
+    with pytest.raises(IscorrError, match=f"the pending row of {PAD} at slow states no error"):
+        files_of(tmp_path, {"slow": "misses the 5 % bound on r0_z30_td50p_c0p5"})
+
+
 def test_left_out_column_plays_back_typ(tmp_path):
     component, _ = written(tmp_path, {"max": REASON})
     model = component.models[PAD]
