@@ -320,6 +320,12 @@ Findings of the review of the revised plan
        * ``tests/test_metrics.py::test_rising_staircase_leaves_fall_and_levels_gated``
        * ``tests/test_metrics.py::test_falling_staircase_leaves_rise_gated``
        * ``tests/test_check.py::test_ill_posed_metric_leaves_the_others_gated``
+   * - V6
+     - The full file of a pad that misses the gate said in [Notes] only that it was correlated.
+     - medium
+     - Fixed. Its [Notes] state that it misses the accuracy bound and is not signed off, with each missed
+       corner's error.
+     - ``tests/test_left_out.py::test_full_file_of_a_pad_missed_at_every_corner_says_it_is_not_signed_off``
 
 Rules changed by the mutation review of the measurement code
 ============================================================

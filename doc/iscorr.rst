@@ -623,7 +623,9 @@ with its measured error. ``extract`` reads these rows. It writes a missed min or
 in [C Comp Corner], orders [Model] C_comp from the corners that remain, and states in [Notes] the NA column, its error
 and that readers fall back to typ there; the pad's spec rows then carry ``corners`` with the pending row as the reason.
 A miss at typ leaves the whole pad out of the written files, of the benches and of the spec rows. ``extract`` keeps
-the whole model in ``build/ibis/full/`` in both cases.
+the whole model in ``build/ibis/full/`` in both cases. The [Notes] of that file state that the model misses the
+specification's accuracy bound and is not signed off, with each missed corner's error and network from its pending
+row.
 
 ``python3 -m iscorr.pending`` prints every row of the pending list, with the current error beneath each corner and
 termination row, and audits every row that states an error. It needs the termination study of each built pad and

@@ -11,7 +11,7 @@ import time
 import traceback
 from pathlib import Path
 
-from . import IscorrError, check, extract, kit, netlist, networks, results, testbench
+from . import IscorrError, check, extract, kit, netlist, networks, pending, results, testbench
 
 NOT_BUILT = {"export": "iscorr-plan:commands:export", "report": "iscorr-plan:commands:report"}
 
@@ -196,21 +196,22 @@ def write_files(name, model, corners, left_out, study, output):
     full.parent.mkdir(parents=True, exist_ok=True)
     if not missed:
         full.unlink(missing_ok=True)
-        return writer.write(component(name, model, corners, {}, study), written), None
+        return writer.write(component(name, model, corners, {}, study, {}), written), None
 
     # The full file keeps every column, so that CI can go on checking the missed corners without gating.
-    path = writer.write(component(name, model, corners, {}, study), full)
+    unmet = {corner: reason for corner, reason in left_out.items() if corner in table}
+    path = writer.write(component(name, model, corners, {}, study, unmet), full)
     if "typ" in missed:
         written.unlink(missing_ok=True)
         return path, f"{name} misses a bound of the check at typ, so no file of it is written (signoff/pending); {path} keeps every column"
     reasons = {table[corner].column: reason for corner, reason in left_out.items()}
-    return (writer.write(component(name, extract.without_columns(model, missed), corners, reasons, study), written),
+    return (writer.write(component(name, extract.without_columns(model, missed), corners, reasons, study, {}), written),
             f"the {', '.join(missed)} column of {name} misses a bound of the check and is written as NA (signoff/pending); {path} keeps it")
 
 
-def component(name, model, corners, missed, study):
-    """missed is {column: pending reason} of the NA columns, and study {item: pending reason} of the study misses."""
-    from . import check
+def component(name, model, corners, missed, study, unmet):
+    """missed is {column: pending reason} of the NA columns, study {item: pending reason} of the study misses, and
+    unmet {corner: pending reason} of the corners of the model that miss the gate."""
     from .ibis import model as ibis
 
     gate = len(networks.networks())
@@ -218,6 +219,8 @@ def component(name, model, corners, missed, study):
               "the columns that are written; [C Comp Corner] pairs it with the corners."),
              (f"Correlated by iscorr check on the {gate} networks of the specification's form, a series resistor, a lossless "
               "line and a probe capacitance with no DC path at the far end.")]
+    if unmet:
+        notes.append(f"This model misses the specification's accuracy bound and is not signed off: {unmet_errors(name, unmet)}.")
     for column, reason in sorted(missed.items()):
         notes.append(f"The {column} column is NA because its corner misses a bound of the check ({reason.split(' (')[0]}); "
                      f"readers fall back to typ there.")
@@ -236,6 +239,21 @@ def component(name, model, corners, missed, study):
         package={"R_pkg": {"typ": 0.0}, "L_pkg": {"typ": 0.0}, "C_pkg": {"typ": 0.0}}, file_rev="1.0", date=time.strftime("%Y-%m-%d"),
         source=f"iscorr extract from ngspice runs of the kit netlist at the corners {', '.join(corner.name for corner in corners)}",
         notes=" ".join(notes))
+
+
+def unmet_errors(name, unmet):
+    """Each missed corner's error as its pending row states it, in the order of the corner table."""
+    errors, previous = [], None
+    for corner in (corner for corner in kit.corners() if corner in unmet):
+        try:
+            metric, value, unit, network = pending.stated(unmet[corner])
+        except IscorrError as error:
+            raise IscorrError(f"the pending row of {name} at {corner} {error}") from None
+        where = f" on {network}" if network else ""
+        figure = f"{value:+.2f} {unit}"
+        errors.append(f"{figure} at {corner}" if (metric, network) == previous else f"{metric} error {figure}{where} at {corner}")
+        previous = metric, network
+    return ", ".join(errors)
 
 
 def worker_count(jobs):

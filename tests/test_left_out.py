@@ -15,7 +15,7 @@ STUDY = {"typ/load_100r_5p/fall": "fall error +7.68 % against the 5 % bound; cau
 def written(tmp_path, missed, study=STUDY):
     model, _ = assembled()
     kept = extract.without_columns(model, list(missed))
-    path = writer.write(cli.component(PAD, kept, list(CORNERS.values()), missed, study), tmp_path / kit.file_name(PAD))
+    path = writer.write(cli.component(PAD, kept, list(CORNERS.values()), missed, study, {}), tmp_path / kit.file_name(PAD))
     return parser.parse(path), path
 
 
