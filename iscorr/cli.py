@@ -198,8 +198,8 @@ def write_files(name, model, corners, left_out, study, output):
         full.unlink(missing_ok=True)
         return writer.write(component(name, model, corners, {}, study, {}), written), None
 
-    # The full file keeps every column, so that CI can go on checking the missed corners without gating.
     unmet = {corner: reason for corner, reason in left_out.items() if corner in table}
+    # The full file keeps every column, so that CI can go on checking the missed corners without gating.
     path = writer.write(component(name, model, corners, {}, study, unmet), full)
     if "typ" in missed:
         written.unlink(missing_ok=True)
