@@ -198,9 +198,8 @@ def write_files(name, model, corners, left_out, study, output):
         full.unlink(missing_ok=True)
         return writer.write(component(name, model, corners, {}, study, {}), written), None
 
-    unmet = {corner: reason for corner, reason in left_out.items() if corner in table}
     # The full file keeps every column, so that CI can go on checking the missed corners without gating.
-    path = writer.write(component(name, model, corners, {}, study, unmet), full)
+    path = writer.write(component(name, model, corners, {}, study, left_out), full)
     if "typ" in missed:
         written.unlink(missing_ok=True)
         return path, f"{name} misses a bound of the check at typ, so no file of it is written (signoff/pending); {path} keeps every column"
